@@ -1,0 +1,356 @@
+# ==========================================================================
+# calculator.py  driver model integrated into lumped loads
+# ==========================================================================
+
+import math
+from dataclasses import dataclass
+
+import numpy as np
+
+from .capture import ramp_time
+from .model import LEVELS, LEVEL_SAMPLES, NO_SWING, SLEW_RANGE, ModelError
+
+# Integration settings
+LTE_LIMIT      = 1e-4        # V, local error that halves the step
+LTE_GROW       = 1e-5        # V, local error below which the step doubles
+NEWTON_LIMIT   = 30
+NEWTON_TOL     = 1e-7        # V
+MAX_STEPS      = 200000
+MAX_HALVINGS   = 40
+STEPS_PER_SPAN = 40          # largest step while the coefficients move
+DELAY_LEVEL    = 0.5
+SLEW_LEVELS    = (0.2, 0.8)
+ECSM_LEVELS    = tuple(round(0.1 * k, 1) for k in range(1, 10))
+
+
+class CalculatorError(ValueError):
+    pass
+
+
+# ==========================================================================
+# Driver at one slew
+# ==========================================================================
+
+@dataclass
+class Curve:
+    t0: float
+    dt: float
+    values: np.ndarray
+
+    def at(self, t: float) -> float:
+        position = (t - self.t0) / self.dt
+        if position <= 0:
+            return float(self.values[0])
+        last = len(self.values) - 1
+        if position >= last:
+            return float(self.values[last])
+        index = int(position)
+        fraction = position - index
+        return float(self.values[index] + fraction * (self.values[index + 1] - self.values[index]))
+
+    @property
+    def end(self) -> float:
+        return self.t0 + self.dt * (len(self.values) - 1)
+
+
+def _curve(stored: dict, name: str) -> Curve:
+    return Curve(stored["t0"], stored["dt"], np.asarray(stored[name], dtype=float))
+
+
+def level_times(curve: Curve) -> np.ndarray | None:
+    """First time the curve reaches each level of its swing, or None without swing."""
+    start, end = curve.values[0], curve.values[-1]
+    swing = end - start
+    if abs(swing) < NO_SWING:
+        return None
+    progress = (curve.values - start) / swing
+    reached = np.maximum.accumulate(progress)
+    times = curve.t0 + curve.dt * np.arange(len(progress))
+    result = []
+    for level in LEVELS:
+        index = int(np.argmax(reached >= level))
+        if reached[index] < level:
+            raise ModelError(f"coefficient never reaches {level:.0%} of its swing")
+        if index == 0:
+            result.append(times[0])
+            continue
+        before, after = reached[index - 1], reached[index]
+        fraction = (level - before) / (after - before) if after > before else 0.0
+        result.append(times[index - 1] + fraction * curve.dt)
+    return np.array(result)
+
+
+def _sample(curve: Curve, times: np.ndarray) -> np.ndarray:
+    grid = curve.t0 + curve.dt * np.arange(len(curve.values))
+    return np.interp(times, grid, curve.values)
+
+
+def interpolate_curve(a: Curve, b: Curve, ramp_a: float, ramp_b: float, weight: float) -> Curve:
+    """Blend two capture slews by interpolating level times linearly in slew.
+
+    Between level times the shape is carried by its fraction of the interval,
+    before the first level by its fraction of the way from the input ramp's
+    start, and after the last level by its time offset. Values are blended in
+    proportion to each curve's local time stretch, which keeps the area of a
+    feature whose height goes as 1 / slew (the Miller kick) instead of its height.
+    """
+    levels_a, levels_b = level_times(a), level_times(b)
+    if levels_a is None or levels_b is None:
+        constant = (1 - weight) * a.values[-1] + weight * b.values[-1]
+        return Curve(min(a.t0, b.t0), min(a.dt, b.dt), np.array([constant, constant]))
+
+    fractions = np.linspace(0.0, 1.0, LEVEL_SAMPLES, endpoint=False)
+    times, values = [], []
+
+    def blend(ta, tb, stretch_a, stretch_b):
+        share_a, share_b = (1 - weight) * stretch_a, weight * stretch_b
+        total = share_a + share_b
+        if total <= 0:
+            share_a, share_b, total = 1 - weight, weight, 1.0
+        times.append((1 - weight) * ta + weight * tb)
+        values.append((share_a * _sample(a, ta) + share_b * _sample(b, tb)) / total)
+
+    # Before the first level
+    start_a, start_b = min(-ramp_a / 2, levels_a[0]), min(-ramp_b / 2, levels_b[0])
+    lead = max(start_a - a.t0, start_b - b.t0, 0.0)
+    for offset in np.linspace(lead, 0.0, LEVEL_SAMPLES, endpoint=False):
+        blend(start_a - offset, start_b - offset, 1.0, 1.0)
+    for fraction in fractions:
+        blend(start_a + fraction * (levels_a[0] - start_a),
+              start_b + fraction * (levels_b[0] - start_b),
+              levels_a[0] - start_a, levels_b[0] - start_b)
+
+    # Between levels
+    for index in range(len(LEVELS) - 1):
+        span_a = levels_a[index + 1] - levels_a[index]
+        span_b = levels_b[index + 1] - levels_b[index]
+        for fraction in fractions:
+            blend(levels_a[index] + fraction * span_a, levels_b[index] + fraction * span_b,
+                  span_a, span_b)
+
+    # After the last level
+    tail = max(a.end - levels_a[-1], b.end - levels_b[-1], 0.0)
+    for offset in np.linspace(0.0, tail, 4 * LEVEL_SAMPLES):
+        blend(levels_a[-1] + offset, levels_b[-1] + offset, 1.0, 1.0)
+
+    times, values = np.array(times), np.array(values)
+    order = np.argsort(times, kind="stable")
+    times, values = times[order], values[order]
+    step = min(a.dt, b.dt)
+    grid = np.arange(times[0], times[-1] + step, step)
+    return Curve(float(grid[0]), step, np.interp(grid, times, values))
+
+
+def check_slew(slew: float) -> None:
+    low, high = SLEW_RANGE
+    if not (math.isfinite(slew) and low * (1 - 1e-9) <= slew <= high * (1 + 1e-9)):
+        raise CalculatorError(f"input slew {slew * 1e12:g} ps is outside the capture range "
+                              f"{low * 1e12:g} ps to {high * 1e12:g} ps")
+
+
+def driver_curves(edge_model: dict, slew: float) -> tuple[Curve, Curve]:
+    check_slew(slew)
+    curves = edge_model["curves"]
+    slews = [c["slew"] for c in curves]
+    for stored in curves:
+        if abs(stored["slew"] - slew) <= 1e-9 * slew:
+            return _curve(stored, "ku"), _curve(stored, "kd")
+    upper = next(i for i, s in enumerate(slews) if s > slew)
+    below, above = curves[upper - 1], curves[upper]
+    weight = (slew - below["slew"]) / (above["slew"] - below["slew"])
+    ramps = ramp_time(below["slew"]), ramp_time(above["slew"])
+    return tuple(interpolate_curve(_curve(below, name), _curve(above, name), *ramps, weight)
+                 for name in ("ku", "kd"))
+
+
+# ==========================================================================
+# Integration into a lumped load
+# ==========================================================================
+
+@dataclass
+class IV:
+    v0: float
+    dv: float
+    pullup: np.ndarray
+    pulldown: np.ndarray
+
+    @classmethod
+    def from_model(cls, arc_model: dict) -> "IV":
+        iv = arc_model["iv"]
+        return cls(iv["v0"], iv["dv"], np.asarray(iv["pullup"], dtype=float),
+                   np.asarray(iv["pulldown"], dtype=float))
+
+    @property
+    def v_max(self) -> float:
+        return self.v0 + self.dv * (len(self.pullup) - 1)
+
+    def currents(self, v: float) -> tuple[float, float, float, float]:
+        position = (v - self.v0) / self.dv
+        last = len(self.pullup) - 1
+        if not 0.0 <= position <= last:
+            raise CalculatorError(f"pin voltage {v:.4f} V is outside the I-V range "
+                                  f"{self.v0:g} V to {self.v_max:g} V")
+        index = min(int(position), last - 1)
+        fraction = position - index
+        up0, up1 = self.pullup[index], self.pullup[index + 1]
+        down0, down1 = self.pulldown[index], self.pulldown[index + 1]
+        return (up0 + fraction * (up1 - up0), (up1 - up0) / self.dv,
+                down0 + fraction * (down1 - down0), (down1 - down0) / self.dv)
+
+
+def static_voltage(iv: IV, ku: float, kd: float, vdd: float) -> float:
+    """Pin voltage where the driver supplies no current."""
+    low, high = -0.5 * vdd, 1.5 * vdd
+    def current(v):
+        up, _, down, _ = iv.currents(v)
+        return ku * up + kd * down
+    f_low, f_high = current(low), current(high)
+    if f_low * f_high > 0:
+        raise CalculatorError("the driver has no static operating point between the rails")
+    for _ in range(80):
+        middle = 0.5 * (low + high)
+        f_middle = current(middle)
+        if f_low * f_middle <= 0:
+            high = middle
+        else:
+            low, f_low = middle, f_middle
+    return 0.5 * (low + high)
+
+
+@dataclass
+class Waveform:
+    time: np.ndarray
+    volts: np.ndarray
+    slope: np.ndarray
+
+    def crossing(self, level: float, rising: bool) -> float:
+        """First crossing of a level in the edge direction, by cubic Hermite interpolation."""
+        v = self.volts
+        above = v >= level if rising else v <= level
+        index = int(np.argmax(above))
+        if not above[index] or index == 0:
+            raise CalculatorError(f"the waveform never crosses {level:.4f} V")
+        t0, t1 = self.time[index - 1], self.time[index]
+        v0, v1 = v[index - 1], v[index]
+        h = t1 - t0
+        m0, m1 = self.slope[index - 1] * h, self.slope[index] * h
+        low, high = 0.0, 1.0
+        for _ in range(60):
+            s = 0.5 * (low + high)
+            value = ((2 * s**3 - 3 * s**2 + 1) * v0 + (s**3 - 2 * s**2 + s) * m0
+                     + (-2 * s**3 + 3 * s**2) * v1 + (s**3 - s**2) * m1)
+            if (value >= level) == rising:
+                high = s
+            else:
+                low = s
+        return t0 + 0.5 * (low + high) * h
+
+
+def integrate_lumped(ku: Curve, kd: Curve, iv: IV, capacitance: float, vdd: float,
+                     rising: bool) -> Waveform:
+    """Trapezoidal rule with Newton on the pin node and local error step control."""
+    if not capacitance > 0:
+        raise CalculatorError("total pin capacitance must be positive")
+    t = min(ku.t0, kd.t0)
+    t_moving = max(ku.end, kd.end)
+    v = static_voltage(iv, ku.values[0], kd.values[0], vdd)
+    v_end = static_voltage(iv, ku.values[-1], kd.values[-1], vdd)
+    target = v_end - 0.05 * (v_end - v)
+    h_span = (t_moving - t) / STEPS_PER_SPAN
+    h = min(ku.dt, kd.dt)
+
+    def force(time, volts):
+        up, d_up, down, d_down = iv.currents(volts)
+        k_up, k_down = ku.at(time), kd.at(time)
+        return k_up * up + k_down * down, k_up * d_up + k_down * d_down
+
+    f, _ = force(t, v)
+    times, volts, slopes = [t], [v], [f / capacitance]
+    previous = None
+    steps = halvings = 0
+    while True:
+        if t >= t_moving and ((v >= target) if rising else (v <= target)):
+            break
+        steps += 1
+        if steps > MAX_STEPS:
+            raise CalculatorError(f"no settled output after {MAX_STEPS} steps")
+        if t >= t_moving:
+            h_cap = float("inf")
+        else:
+            h_cap = h_span
+        h = min(h, h_cap)
+        t_next = t + h
+        v_next = v + h * f / capacitance
+        for _ in range(NEWTON_LIMIT):
+            f_next, df_next = force(t_next, v_next)
+            residual = capacitance * (v_next - v) / h - 0.5 * (f + f_next)
+            correction = residual / (capacitance / h - 0.5 * df_next)
+            v_next -= correction
+            if abs(correction) < NEWTON_TOL:
+                break
+        else:
+            halvings += 1
+            if halvings > MAX_HALVINGS:
+                raise CalculatorError(f"Newton did not converge at t = {t_next:.4g} s")
+            h /= 2
+            continue
+        f_next, _ = force(t_next, v_next)
+        slope_next = f_next / capacitance
+        error = 0.0
+        if previous is not None:
+            h_previous, slope_previous = previous
+            third = 2 * ((slope_next - slopes[-1]) / h - (slopes[-1] - slope_previous) / h_previous) \
+                / (h + h_previous)
+            error = h**3 / 12 * abs(third)
+        if error > LTE_LIMIT:
+            halvings += 1
+            if halvings > MAX_HALVINGS:
+                raise CalculatorError(f"step control failed at t = {t_next:.4g} s")
+            h /= 2
+            continue
+        halvings = 0
+        previous = (h, slopes[-1])
+        t, v, f = t_next, v_next, f_next
+        times.append(t)
+        volts.append(v)
+        slopes.append(slope_next)
+        if error < LTE_GROW:
+            h *= 2
+    return Waveform(np.array(times), np.array(volts), np.array(slopes))
+
+
+# ==========================================================================
+# Delay and slew
+# ==========================================================================
+
+@dataclass
+class Result:
+    delay: float
+    slew: float
+    waveform: Waveform
+    ecsm: list
+
+
+def measure(wave: Waveform, vdd: float, rising: bool) -> Result:
+    t50 = wave.crossing(DELAY_LEVEL * vdd, rising)
+    low, high = (wave.crossing(level * vdd, rising) for level in SLEW_LEVELS)
+    slew = high - low if rising else low - high
+    levels = ECSM_LEVELS if rising else tuple(reversed(ECSM_LEVELS))
+    ecsm = [wave.crossing(level * vdd, rising) for level in levels]
+    return Result(delay=t50, slew=slew, waveform=wave, ecsm=ecsm)
+
+
+def lumped_delay(model: dict, arc: str, edge: str, slew: float, load: float) -> Result:
+    """Delay from the input's 50 % crossing and 20 % to 80 % slew into a lumped load."""
+    if arc not in model["arcs"]:
+        raise CalculatorError(f"model of {model['cell']} has no arc '{arc}'")
+    if edge not in ("rise", "fall"):
+        raise CalculatorError(f"edge must be rise or fall, not '{edge}'")
+    if not (math.isfinite(load) and load >= 0):
+        raise CalculatorError(f"load {load!r} F is not a non-negative capacitance")
+    arc_model = model["arcs"][arc]
+    ku, kd = driver_curves(arc_model["edges"][edge], slew)
+    iv = IV.from_model(arc_model)
+    total = load + (model["ccomp"]["value"] if model["ccomp"]["rule"] == "once" else 0.0)
+    wave = integrate_lumped(ku, kd, iv, total, model["vdd"], edge == "rise")
+    return measure(wave, model["vdd"], edge == "rise")

@@ -1,0 +1,321 @@
+# ==========================================================================
+# capture.py  I-V and V-t capture for driver models
+# ==========================================================================
+
+import re
+from dataclasses import dataclass
+from pathlib import Path
+
+import numpy as np
+
+from .cells import ROOT, SUPPLY_PINS, Cell
+from .corners import Corner, device_models
+from .spice import SimulationError, check_span, read_raw, run_deck
+
+DECKS = ROOT / "decks"
+
+# Capture settings
+LIBERTY_SLEWS   = (10e-12, 23e-12, 35e-12, 53e-12, 80e-12, 122e-12, 185e-12, 282e-12,
+                   430e-12, 651e-12, 990e-12, 1500e-12)
+CAPTURE_SLEWS   = (2e-12,) + LIBERTY_SLEWS + (4e-9,)
+SLEW_FRACTION   = 0.6          # 20 % to 80 % of a straight ramp
+INPUT_DELAY     = 20e-12       # flat input before the ramp starts
+MAX_STEP        = 0.5e-12
+SETTLE_WINDOW   = 0.9          # flatness looks at the last 10 % of the window
+FLAT_MV         = 1.0
+STEADY_MV       = 5.0
+MAX_DOUBLINGS   = 6
+IV_STEP         = 0.01
+RAMP_RATE       = 1e9          # V/s
+RAMP_MARGIN     = 0.2
+RAMP_STEP       = 1e-12
+PINCAP_SLEW     = 53e-12
+FIXTURES        = {"gnd": "VGND", "pwr": "VPWR"}
+EDGES           = ("rise", "fall")
+
+
+class CaptureError(RuntimeError):
+    pass
+
+
+@dataclass(frozen=True)
+class Job:
+    cell: Cell
+    corner: Corner
+    run_dir: Path
+    slews: tuple = CAPTURE_SLEWS
+    fixture_scale: float = 1.0
+
+
+def template(name: str) -> str:
+    return (DECKS / name).read_text()
+
+
+def ramp_time(slew: float) -> float:
+    return slew / SLEW_FRACTION
+
+
+def max_step(slew: float) -> float:
+    return min(MAX_STEP, slew / 50.0)
+
+
+def slew_tag(slew: float) -> str:
+    return f"{slew * 1e12:g}p".replace(".", "d")
+
+
+def label(arc, edge, slew, fixture) -> str:
+    return f"vt_{arc.related_pin}{arc.pin}_{edge}_{slew_tag(slew)}_{fixture}".lower()
+
+
+# ==========================================================================
+# Deck assembly
+# ==========================================================================
+
+def _nodes(cell: Cell, arc) -> dict:
+    nodes = {p: p.lower() for p in SUPPLY_PINS}
+    nodes[arc.related_pin] = "in"
+    nodes[cell.output] = "out"
+    for pin in cell.inputs:
+        nodes.setdefault(pin, f"side_{pin.lower()}")
+    return nodes
+
+
+def _side_sources(cell: Cell, arc, vdd: float) -> str:
+    lines = []
+    for pin in cell.inputs:
+        if pin != arc.related_pin:
+            level = arc.side.get(pin)
+            if level is None:
+                raise CaptureError(f"{cell.name} arc {arc.name}: side input {pin} has no level")
+            lines.append(f"VSIDE_{pin} side_{pin.lower()} 0 {level * vdd:g}")
+    return "\n".join(lines)
+
+
+def edge_levels(arc, edge: str, vdd: float) -> tuple[float, float]:
+    before, after = arc.input_level(edge)
+    return before * vdd, after * vdd
+
+
+def output_high_input(arc, vdd: float) -> float:
+    """Input level that holds the output high (the pullup state)."""
+    return edge_levels(arc, "rise", vdd)[1]
+
+
+def vt_stop(slew: float) -> float:
+    return INPUT_DELAY + 1.5 * ramp_time(slew) + 100e-12
+
+
+def session_deck(job: Job, arc) -> tuple[str, dict]:
+    """One deck for one arc of one cell at one corner, with every capture block."""
+    cell, corner = job.cell, job.corner
+    vdd = corner.vdd
+    tag = f"{arc.related_pin}{arc.pin}".lower()
+    blocks, plan = [], {"iv": {}, "vt": {}, "ramp": {}, "pincap": {}}
+
+    # I-V sweeps
+    high_in = output_high_input(arc, vdd)
+    low_in = vdd - high_in
+    for state, vin in (("pullup", high_in), ("pulldown", low_in)):
+        name = f"iv_{tag}_{state}"
+        blocks.append(template("iv.ctl") % dict(label=name, vin=f"{vin:g}", vstart=f"{-vdd:g}",
+                                                vstop=f"{2 * vdd:g}", vstep=f"{IV_STEP:g}",
+                                                vhalf=f"{vdd / 2:g}"))
+        plan["iv"][state] = name
+    blocks.append(template("rfix.ctl") % dict(arc=tag, pullup=plan["iv"]["pullup"],
+                                              pulldown=plan["iv"]["pulldown"],
+                                              vhalf=f"{job.fixture_scale * vdd / 2:.9g}"))
+
+    # V-t waveforms
+    for edge in EDGES:
+        v0, v1 = edge_levels(arc, edge, vdd)
+        for slew in job.slews:
+            for fixture, rail in FIXTURES.items():
+                name = label(arc, edge, slew, fixture)
+                vfix = vdd if rail == "VPWR" else 0.0
+                blocks.append(template("vt.ctl") % dict(
+                    label=name, arc=tag, vfix=f"{vfix:g}", v0=f"{v0:g}", v1=f"{v1:g}",
+                    delay=f"{INPUT_DELAY:.6g}", ramp=f"{ramp_time(slew):.6g}",
+                    stop=f"{vt_stop(slew):.6g}", tstep=f"{max_step(slew):.6g}",
+                    window=f"{SETTLE_WINDOW:g}", flat_mv=f"{FLAT_MV:g}",
+                    steady_mv=f"{STEADY_MV:g}", doublings=MAX_DOUBLINGS))
+                plan["vt"][(edge, slew, fixture)] = name
+
+    # Die capacitance ramps
+    vlow, vhigh = -RAMP_MARGIN, vdd + RAMP_MARGIN
+    sweep = (vhigh - vlow) / RAMP_RATE
+    t1 = 50e-12
+    times = [float(f"{t:.6g}") for t in
+             (t1, t1 + sweep, 2 * t1 + sweep, 2 * t1 + 2 * sweep, 3 * t1 + 2 * sweep)]
+    for state, vin in (("high", high_in), ("low", low_in)):
+        name = f"ramp_{tag}_{state}"
+        blocks.append(template("ramp.ctl") % dict(
+            label=name, vin=f"{vin:g}", vlow=f"{vlow:g}", vhigh=f"{vhigh:g}",
+            t1=f"{times[0]:.6g}", t2=f"{times[1]:.6g}", t3=f"{times[2]:.6g}",
+            t4=f"{times[3]:.6g}", t5=f"{times[4]:.6g}", tstep=f"{RAMP_STEP:g}",
+            stop=f"{times[4]:.6g}"))
+        plan["ramp"][state] = dict(name=name, times=times, vlow=vlow, vhigh=vhigh)
+
+    # Input pin charge
+    for edge, (v0, v1) in (("rise", (0.0, vdd)), ("fall", (vdd, 0.0))):
+        name = f"pincap_{tag}_{edge}"
+        stop = float(f"{INPUT_DELAY + ramp_time(PINCAP_SLEW) + 300e-12:.6g}")
+        blocks.append(template("pincap.ctl") % dict(
+            label=name, v0=f"{v0:g}", v1=f"{v1:g}", delay=f"{INPUT_DELAY:.6g}",
+            ramp=f"{ramp_time(PINCAP_SLEW):.6g}", stop=f"{stop:.6g}",
+            tstep=f"{max_step(PINCAP_SLEW):.6g}"))
+        plan["pincap"][edge] = dict(name=name, stop=stop)
+
+    nodes = _nodes(cell, arc)
+    deck = template("capture.sp") % dict(
+        cell=cell.name, corner=corner.name, models=device_models(), process=corner.process,
+        netlist=cell.schematic, temp=f"{corner.temp:g}", vdd=f"{vdd:g}",
+        side=_side_sources(cell, arc, vdd), ports=" ".join(nodes[p] for p in cell.ports),
+        blocks="\n".join(blocks))
+    return deck, plan
+
+
+# ==========================================================================
+# Session log
+# ==========================================================================
+
+_SETTLE = re.compile(r"^settle (\S+) stop=(\S+) doublings=(\S+) final=(\S+) dc=(\S+) "
+                     r"flat_mv=(\S+) steady_mv=(\S+)\s*$")
+_RFIX = re.compile(r"^rfix (\S+) (\S+)\s*$")
+
+
+def parse_settle(log: str) -> dict:
+    found = {}
+    for line in log.splitlines():
+        if line.startswith("settle "):
+            match = _SETTLE.match(line.strip())
+            if not match:
+                raise CaptureError(f"unparsed settling line: {line.strip()}")
+            name, *numbers = match.groups()
+            try:
+                stop, doublings, final, dc, flat, steady = (float(x) for x in numbers)
+            except ValueError as exc:
+                raise CaptureError(f"unparsed settling line: {line.strip()}") from exc
+            found[name] = dict(stop=stop, doublings=int(doublings), final=final, dc=dc,
+                               flat_mv=flat, steady_mv=steady)
+    return found
+
+
+def parse_rfix(log: str) -> dict:
+    found = {}
+    for line in log.splitlines():
+        if line.startswith("rfix "):
+            match = _RFIX.match(line.strip())
+            if not match:
+                raise CaptureError(f"unparsed fixture line: {line.strip()}")
+            found[match.group(1)] = float(match.group(2))
+    return found
+
+
+def judge_settling(settle: dict, where: str) -> None:
+    """Flatness and steady state are judged and reported separately."""
+    problems = []
+    if not settle["flat_mv"] < FLAT_MV:
+        problems.append(f"flatness criterion: the last 10 % of the window moved "
+                        f"{settle['flat_mv']:.3f} mV (limit {FLAT_MV:g} mV)")
+    if not settle["steady_mv"] < STEADY_MV:
+        problems.append(f"steady-state criterion: final value {settle['final']:.6f} V, "
+                        f"DC solution {settle['dc']:.6f} V, difference "
+                        f"{settle['steady_mv']:.3f} mV (limit {STEADY_MV:g} mV)")
+    if problems:
+        raise CaptureError(f"capture error {where} after {settle['doublings']} doublings "
+                           f"to {settle['stop']:.4g} s: " + "; ".join(problems))
+
+
+# ==========================================================================
+# Capture of one cell at one corner
+# ==========================================================================
+
+def rfix_from_iv(pullup: np.ndarray, pulldown: np.ndarray, volts: np.ndarray, vdd: float,
+                 scale: float = 1.0) -> float:
+    up = abs(np.interp(vdd / 2, volts, pullup))
+    down = abs(np.interp(vdd / 2, volts, pulldown))
+    weaker = min(up, down)
+    if not weaker > 0:
+        raise CaptureError("no current at VDD / 2, so the fixture resistance is undefined")
+    return float(round(scale * vdd / 2 / weaker))
+
+
+def _iv(run_dir: Path, name: str, vdd: float) -> tuple[np.ndarray, np.ndarray]:
+    vectors = read_raw(run_dir / f"{name}.raw")
+    axis = next((k for k in vectors if "sweep" in k), None)
+    if axis is None:
+        raise SimulationError(f"{run_dir}/{name}.raw: no sweep vector")
+    check_span(vectors, axis, -vdd, 2 * vdd, f"{run_dir}/{name}.raw")
+    current = vectors.get("i(vfix)")
+    if current is None:
+        raise SimulationError(f"{run_dir}/{name}.raw: no i(vfix) vector")
+    return vectors[axis], current
+
+
+def _ramp_capacitance(run_dir: Path, spec: dict, vdd: float) -> dict:
+    vectors = read_raw(run_dir / f"{spec['name']}.raw")
+    times = spec["times"]
+    check_span(vectors, "time", 0.0, times[4], f"{run_dir}/{spec['name']}.raw")
+    t, v, i = vectors["time"], vectors["v(out)"], vectors["i(vfix)"]
+    grid = np.arange(0.0, vdd + 1e-9, 0.01)
+    up = (t > times[0]) & (t < times[1])
+    down = (t > times[2]) & (t < times[3])
+    i_up = np.interp(grid, v[up], i[up])
+    i_down = np.interp(grid, v[down][::-1], i[down][::-1])
+    # i(vfix) is current out of the cell, so charging the pin lowers it
+    cap = (i_down - i_up) / (2 * RAMP_RATE)
+    return {"volts": grid.tolist(), "farads": cap.tolist(), "mean": float(np.mean(cap))}
+
+
+def _pincap(run_dir: Path, spec: dict, vdd: float) -> float:
+    vectors = read_raw(run_dir / f"{spec['name']}.raw")
+    check_span(vectors, "time", 0.0, spec["stop"], f"{run_dir}/{spec['name']}.raw")
+    charge = -np.trapezoid(vectors["i(vin)"], vectors["time"])
+    return float(abs(charge) / vdd)
+
+
+def _waveform(run_dir: Path, name: str, settle: dict) -> dict:
+    vectors = read_raw(run_dir / f"{name}.raw")
+    check_span(vectors, "time", 0.0, settle["stop"], f"{run_dir}/{name}.raw")
+    return {"time": vectors["time"], "v": vectors["v(out)"], "vin": vectors["v(in)"]}
+
+
+def capture_arc(job: Job, arc) -> dict:
+    cell, corner, vdd = job.cell, job.corner, job.corner.vdd
+    deck, plan = session_deck(job, arc)
+    run_dir = job.run_dir
+    log = run_deck(deck, run_dir.resolve(), f"capture_{arc.related_pin}{arc.pin}".lower())
+    where = f"{cell.name} {arc.name} {corner.name}"
+
+    # I-V curves and fixture
+    volts, pullup = _iv(run_dir, plan["iv"]["pullup"], vdd)
+    volts_down, pulldown = _iv(run_dir, plan["iv"]["pulldown"], vdd)
+    pulldown = np.interp(volts, volts_down, pulldown)
+    rfix = rfix_from_iv(pullup, pulldown, volts, vdd, job.fixture_scale)
+    session = parse_rfix(log).get(f"{arc.related_pin}{arc.pin}".lower())
+    if session is None:
+        raise CaptureError(f"{where}: the session printed no fixture resistance")
+    if abs(session - rfix) > 1.0:
+        raise CaptureError(f"{where}: fixture resistance {session:g} ohm in the session, "
+                           f"{rfix:g} ohm from the I-V curves")
+
+    # V-t waveforms
+    settles = parse_settle(log)
+    waveforms = {}
+    for (edge, slew, fixture), name in plan["vt"].items():
+        if name not in settles:
+            raise CaptureError(f"{where}: no settling report for {name}")
+        judge_settling(settles[name], f"{cell.name} arc {arc.name} edge {edge} "
+                                      f"slew {slew * 1e12:g} ps fixture {fixture} "
+                                      f"corner {corner.name}")
+        waveforms[(edge, slew, fixture)] = _waveform(run_dir, name, settles[name])
+        waveforms[(edge, slew, fixture)]["settle"] = settles[name]
+
+    ramps = {state: _ramp_capacitance(run_dir, spec, vdd) for state, spec in plan["ramp"].items()}
+    pincap = {edge: _pincap(run_dir, spec, vdd) for edge, spec in plan["pincap"].items()}
+    return {"volts": volts, "pullup": pullup, "pulldown": pulldown, "rfix": rfix,
+            "waveforms": waveforms, "ramps": ramps, "pincap": pincap}
+
+
+def input_t50(slew: float) -> float:
+    return INPUT_DELAY + ramp_time(slew) / 2

@@ -1,0 +1,159 @@
+# ==========================================================================
+# characterise.py  capture jobs, models, Liberty and Verilog views
+# ==========================================================================
+
+import logging
+import math
+import os
+import shutil
+from concurrent.futures import ProcessPoolExecutor, as_completed
+from pathlib import Path
+
+import numpy as np
+
+from . import calculator, liberty
+from .capture import LIBERTY_SLEWS, CaptureError, Job, capture_arc
+from .cells import ROOT, cell as find_cell, LIBRARIES
+from .corners import corner as find_corner
+from .model import build_model, load_model, model_path, write_model
+from .runid import run_text
+from .spice import SimulationError
+
+BUILD            = ROOT / "build"
+FIRST_LOAD       = 0.5e-15
+MAX_TRANSITION   = 1.5e-9
+VERILOG_ENTRY    = (3, 3)          # index_1 and index_2 positions of the specify delay
+
+log = logging.getLogger("aldric.characterise")
+
+
+class CharacteriseError(RuntimeError):
+    pass
+
+
+# ==========================================================================
+# Capture jobs
+# ==========================================================================
+
+def run_folder(cell_name: str, corner_name: str) -> Path:
+    return BUILD / "runs" / corner_name / cell_name
+
+
+def capture_job(cell_name: str, corner_name: str, run: dict) -> str:
+    """One cell at one corner: capture every arc, build and write its model."""
+    cell, corner = find_cell(cell_name), find_corner(corner_name)
+    folder = run_folder(cell_name, corner_name)
+    if folder.exists():
+        shutil.rmtree(folder)
+    job = Job(cell, corner, folder)
+    captures = {arc.name: capture_arc(job, arc) for arc in cell.arcs}
+    model = build_model(cell, corner, captures, run)
+    path = model_path(BUILD, cell_name, corner_name)
+    write_model(model, path)
+    return str(path)
+
+
+def capture_all(cells: list[str], corners: list[str], run: dict, workers: int | None = None,
+                progress=None) -> None:
+    jobs = [(c, k) for k in corners for c in cells]
+    workers = workers or min(len(jobs), os.cpu_count() or 1)
+    failures = []
+    with ProcessPoolExecutor(max_workers=workers) as pool:
+        futures = {pool.submit(capture_job, c, k, run): (c, k) for c, k in jobs}
+        for future in as_completed(futures):
+            cell_name, corner_name = futures[future]
+            try:
+                future.result()
+            except (CaptureError, SimulationError, ValueError) as exc:
+                failures.append(f"{cell_name} at {corner_name}: {exc}")
+                model_path(BUILD, cell_name, corner_name).unlink(missing_ok=True)
+            if progress:
+                progress.update(1)
+    if failures:
+        raise CharacteriseError("characterisation failed, models of the voided jobs deleted:\n  "
+                                + "\n  ".join(failures))
+
+
+# ==========================================================================
+# Liberty tables
+# ==========================================================================
+
+def table_evaluator(model: dict, arc: str):
+    def evaluate(slews, loads):
+        tables = {name: np.zeros((len(slews), len(loads))) for name in liberty.TABLE_NAMES}
+        for i, slew in enumerate(slews):
+            for j, load in enumerate(loads):
+                for edge in ("rise", "fall"):
+                    result = calculator.lumped_delay(model, arc, edge, float(slew), float(load))
+                    tables[f"cell_{edge}"][i, j] = result.delay
+                    tables[f"{edge}_transition"][i, j] = result.slew
+        return tables
+    return evaluate
+
+
+def load_for_transition(model: dict, arc: str, edge: str, target: float) -> float:
+    """Load at which the output transition reaches target at the largest Liberty slew."""
+    slew = LIBERTY_SLEWS[-1]
+    low, high = 1e-15, 1e-15
+    while calculator.lumped_delay(model, arc, edge, slew, high).slew < target:
+        low, high = high, high * 2
+        if high > 1e-10:
+            raise CharacteriseError(f"{model['cell']} {arc} {edge}: transition stays under "
+                                    f"{target * 1e9:g} ns beyond 100 pF")
+    for _ in range(30):
+        middle = math.sqrt(low * high)
+        if calculator.lumped_delay(model, arc, edge, slew, middle).slew < target:
+            low = middle
+        else:
+            high = middle
+    return low
+
+
+def max_capacitance(models_by_corner: dict, cell_name: str) -> tuple[float, str]:
+    """Smallest load that reaches the transition limit, over corners and edges."""
+    found = []
+    for corner_name, model in models_by_corner.items():
+        for arc in model["arcs"]:
+            for edge in ("rise", "fall"):
+                found.append((load_for_transition(model, arc, edge, MAX_TRANSITION), corner_name))
+    return min(found)
+
+
+def cell_entry(model: dict, cell_name: str, cmax: float, residues: list) -> dict:
+    cell = find_cell(cell_name)
+    arcs = []
+    for arc in cell.arcs:
+        grid = liberty.refine_load_axis(table_evaluator(model, arc.name), np.array(LIBERTY_SLEWS),
+                                        FIRST_LOAD, cmax)
+        residues.append({"cell": cell_name, "arc": arc.name, "corner": model["corner"],
+                         "points": len(grid.loads), "converged": grid.converged,
+                         "table": grid.worst.table, "residue": grid.worst.residue,
+                         "ratio": grid.worst.ratio})
+        arcs.append({"related_pin": arc.related_pin, "pin": arc.pin,
+                     "timing_sense": arc.timing_sense, "timing_type": "combinational",
+                     "index_1": list(grid.slews), "index_2": list(grid.loads),
+                     "tables": grid.tables})
+    inputs = [{"name": pin, "rise_capacitance": model["input_capacitance"][pin]["rise"],
+               "fall_capacitance": model["input_capacitance"][pin]["fall"]}
+              for pin in cell.inputs]
+    return {"name": cell_name, "area": cell.area, "inputs": inputs,
+            "outputs": [{"name": cell.output, "function": cell.function, "max_capacitance": cmax}],
+            "arcs": arcs}
+
+
+def write_library(library: str, corners: list[str], run: dict, cells: list[str]) -> dict:
+    models = {k: {c: load_model(model_path(BUILD, c, k), find_cell(c), find_corner(k))
+                  for c in cells} for k in corners}
+    limits = {c: max_capacitance({k: models[k][c] for k in corners}, c) for c in cells}
+    residues, written = [], {}
+    for corner_name in corners:
+        corner = find_corner(corner_name)
+        header = liberty.read_kit_header(corner)
+        entries = [cell_entry(models[corner_name][c], c, limits[c][0], residues) for c in cells]
+        folder = BUILD / "lib" / library
+        folder.mkdir(parents=True, exist_ok=True)
+        path = folder / f"{corner_name}.lib"
+        liberty.write_liberty(path, f"{library}_{corner_name}", corner, header, entries,
+                              run_text(run))
+        written[corner_name] = {"path": path, "cells": entries}
+    return {"written": written, "residues": residues, "max_capacitance": limits}

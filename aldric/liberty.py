@@ -1,0 +1,724 @@
+# ==========================================================================
+# liberty.py  Liberty header, grid rule and writer
+# ==========================================================================
+
+import math
+import os
+import re
+import shutil
+import subprocess
+import tempfile
+from dataclasses import dataclass
+from pathlib import Path
+
+import numpy as np
+from liberty.parser import parse_liberty
+
+from aldric.corners import kit_liberty
+
+
+class LibertyError(ValueError):
+    pass
+
+
+# ==========================================================================
+# Units and conventions
+# ==========================================================================
+
+# Units the writer assumes
+UNITS = {
+    "time_unit":               "1ns",
+    "voltage_unit":            "1V",
+    "current_unit":            "1mA",
+    "pulling_resistance_unit": "1kohm",
+    "leakage_power_unit":      "1nW",
+}
+CAPACITIVE_LOAD_UNIT = (1.0, "pf")
+
+SECOND_PER_TIME_UNIT = 1e-9
+FARAD_PER_LOAD_UNIT  = 1e-12
+
+THRESHOLDS = (
+    "input_threshold_pct_rise",
+    "input_threshold_pct_fall",
+    "output_threshold_pct_rise",
+    "output_threshold_pct_fall",
+    "slew_lower_threshold_pct_rise",
+    "slew_lower_threshold_pct_fall",
+    "slew_upper_threshold_pct_rise",
+    "slew_upper_threshold_pct_fall",
+)
+
+HEADER_KEYS = (*UNITS, "capacitive_load_unit", *THRESHOLDS,
+               "slew_derate_from_library", "source", "nearest")
+
+TRANSITION_TABLES = ("rise_transition", "fall_transition")
+TABLE_NAMES       = ("cell_rise", "rise_transition", "cell_fall", "fall_transition")
+
+# Grid rule
+RELATIVE_TOLERANCE = 0.01
+ABSOLUTE_FLOOR     = 0.5e-12        # s
+
+# Library defaults
+NOM_PROCESS            = 1.0
+DEFAULT_MAX_TRANSITION = 1.5        # ns
+
+POWER_PINS = (
+    ("VPWR", "primary_power"),
+    ("VGND", "primary_ground"),
+    ("VPB",  "nwell"),
+    ("VNB",  "pwell"),
+)
+
+TIMING_SENSES = ("positive_unate", "negative_unate", "non_unate")
+TIMING_TYPES  = ("combinational", "combinational_rise", "combinational_fall",
+                 "three_state_enable", "three_state_disable",
+                 "rising_edge", "falling_edge")
+
+TOOL_TIMEOUT = 300                  # s
+
+_NAME       = re.compile(r"[A-Za-z_][A-Za-z0-9_]*")
+_FUNCTION   = re.compile(r"[A-Za-z0-9_!&|^*+'() ]+")
+_CELL_GROUP = re.compile(r"^\s*cell\s*\(")
+
+
+# ==========================================================================
+# Kit header
+# ==========================================================================
+
+def read_kit_header(corner, path=None):
+    source = Path(path) if path is not None else kit_liberty(corner)
+    library = _parse_header(source)
+
+    name = _plain(library.args[0]) if library.args else ""
+    expected = kit_liberty(corner).stem
+    if library.group_name != "library" or name != expected:
+        raise LibertyError(f"{source}: library '{name}' is not the kit corner "
+                           f"{expected} wanted by corner {corner.name}")
+
+    header = {}
+    for key in UNITS:
+        header[key] = _unit_text(_attribute(library, key, source), key, source)
+
+    load_unit = _attribute(library, "capacitive_load_unit", source)
+    if not isinstance(load_unit, list) or len(load_unit) != 2:
+        raise LibertyError(f"{source}: capacitive_load_unit is garbled ({load_unit})")
+    header["capacitive_load_unit"] = (_number(load_unit[0], "capacitive_load_unit", source),
+                                      _plain(load_unit[1]))
+
+    for key in (*THRESHOLDS, "slew_derate_from_library"):
+        header[key] = _number(_attribute(library, key, source), key, source)
+
+    header["source"] = name
+    header["nearest"] = corner.nearest_kit
+    check_header(header, corner, where=source)
+    return header
+
+
+def check_header(header, corner, where="header"):
+    missing = [key for key in HEADER_KEYS if key not in header]
+    if missing:
+        raise LibertyError(f"{where}: header lacks {', '.join(missing)}")
+
+    for key, unit in UNITS.items():
+        if str(header[key]).strip().lower() != unit.lower():
+            raise LibertyError(f"{where}: {key} is {header[key]}, the writer assumes {unit}")
+    scale, unit = header["capacitive_load_unit"]
+    if scale != CAPACITIVE_LOAD_UNIT[0] or str(unit).lower() != CAPACITIVE_LOAD_UNIT[1]:
+        raise LibertyError(f"{where}: capacitive_load_unit is ({scale}, {unit}), "
+                           f"the writer assumes (1, pf)")
+
+    for key in THRESHOLDS:
+        value = header[key]
+        if not isinstance(value, (int, float)) or not 0.0 < value < 100.0:
+            raise LibertyError(f"{where}: {key} is {value}, not a percentage")
+    for edge in ("rise", "fall"):
+        lower = header[f"slew_lower_threshold_pct_{edge}"]
+        upper = header[f"slew_upper_threshold_pct_{edge}"]
+        if lower >= upper:
+            raise LibertyError(f"{where}: slew thresholds for {edge} are {lower} and {upper}")
+    derate = header["slew_derate_from_library"]
+    if not isinstance(derate, (int, float)) or not 0.0 < derate <= 1.0:
+        raise LibertyError(f"{where}: slew_derate_from_library is {derate}")
+
+    expected = kit_liberty(corner).stem
+    if header["source"] != expected:
+        raise LibertyError(f"{where}: header comes from {header['source']}, "
+                           f"corner {corner.name} takes it from {expected}")
+    if bool(header["nearest"]) != corner.nearest_kit:
+        raise LibertyError(f"{where}: nearest flag {header['nearest']} does not match "
+                           f"corner {corner.name}")
+
+
+def _parse_header(source):
+    # Stop at the first cell group and close the library there, because the
+    # kit file is about 12 MB and only its header is needed.
+    lines = []
+    found = False
+    try:
+        with open(source, encoding="ascii") as stream:
+            for line in stream:
+                if _CELL_GROUP.match(line):
+                    found = True
+                    break
+                lines.append(line)
+    except FileNotFoundError as error:
+        raise LibertyError(f"{source}: kit Liberty file not found") from error
+    except (OSError, UnicodeDecodeError) as error:
+        raise LibertyError(f"{source}: kit Liberty file cannot be read ({error})") from error
+    if not found:
+        raise LibertyError(f"{source}: no cell group found, so the header end is unknown")
+
+    try:
+        return parse_liberty("".join(lines) + "}\n")
+    except Exception as error:
+        raise LibertyError(f"{source}: header does not parse ({error})") from error
+
+
+def _attribute(group, key, source):
+    values = group.get_attributes(key)
+    if not values:
+        raise LibertyError(f"{source}: header has no {key}")
+    if len(values) > 1:
+        raise LibertyError(f"{source}: header gives {key} {len(values)} times")
+    return values[0]
+
+
+def _plain(value):
+    if isinstance(value, str):
+        return value
+    return str(getattr(value, "value", value))
+
+
+def _unit_text(value, key, source):
+    if hasattr(value, "unit"):
+        return f"{value.value:g}{value.unit}"
+    text = _plain(value)
+    if not isinstance(text, str) or not text:
+        raise LibertyError(f"{source}: {key} is garbled ({value})")
+    return text
+
+
+def _number(value, key, source):
+    try:
+        number = float(_plain(value) if not isinstance(value, (int, float)) else value)
+    except (TypeError, ValueError) as error:
+        raise LibertyError(f"{source}: {key} is not a number ({value})") from error
+    if not math.isfinite(number):
+        raise LibertyError(f"{source}: {key} is not finite ({value})")
+    return number
+
+
+# ==========================================================================
+# Table lookup
+# ==========================================================================
+
+def bilinear(index_1, index_2, values, x, y):
+    return float(bilinear_grid(index_1, index_2, values, [x], [y])[0, 0])
+
+
+def bilinear_grid(index_1, index_2, values, xs, ys):
+    # Follows the OpenSTA two-axis lookup. A point outside the table is
+    # extrapolated linearly from the edge interval, and an axis with one
+    # point is held constant.
+    index_1 = _axis(index_1, "index_1")
+    index_2 = _axis(index_2, "index_2")
+    values = np.asarray(values, dtype=float)
+    if values.shape != (len(index_1), len(index_2)):
+        raise LibertyError(f"table shape {values.shape} does not match indices "
+                           f"({len(index_1)}, {len(index_2)})")
+    xs = np.atleast_1d(np.asarray(xs, dtype=float))
+    ys = np.atleast_1d(np.asarray(ys, dtype=float))
+    if not (np.all(np.isfinite(xs)) and np.all(np.isfinite(ys))):
+        raise LibertyError("lookup point is not finite")
+
+    lower_1, upper_1, fraction_1 = _axis_weights(index_1, xs)
+    lower_2, upper_2, fraction_2 = _axis_weights(index_2, ys)
+    f1 = fraction_1[:, None]
+    f2 = fraction_2[None, :]
+    return ((1 - f1) * (1 - f2) * values[np.ix_(lower_1, lower_2)]
+            + f1 * (1 - f2) * values[np.ix_(upper_1, lower_2)]
+            + f1 * f2 * values[np.ix_(upper_1, upper_2)]
+            + (1 - f1) * f2 * values[np.ix_(lower_1, upper_2)])
+
+
+def _axis_weights(index, points):
+    if len(index) == 1:
+        zero = np.zeros(len(points), dtype=int)
+        return zero, zero, np.zeros(len(points))
+    lower = np.clip(np.searchsorted(index, points, side="right") - 1, 0, len(index) - 2)
+    upper = lower + 1
+    return lower, upper, (points - index[lower]) / (index[upper] - index[lower])
+
+
+def _axis(index, name, minimum=1):
+    try:
+        index = np.asarray(index, dtype=float)
+    except (TypeError, ValueError) as error:
+        raise LibertyError(f"{name} is not numeric") from error
+    if index.ndim != 1 or len(index) < minimum:
+        raise LibertyError(f"{name} must be a list of at least {minimum} values")
+    if not np.all(np.isfinite(index)):
+        raise LibertyError(f"{name} holds a value that is not finite")
+    if np.any(np.diff(index) <= 0.0):
+        raise LibertyError(f"{name} is not strictly increasing")
+    return index
+
+
+# ==========================================================================
+# Grid rule
+# ==========================================================================
+
+@dataclass(frozen=True)
+class Residue:
+    table: str
+    slew: float           # s
+    load: float           # F
+    value: float          # calculator at the centre, s
+    residue: float        # |calculator - table lookup|, s
+    allowance: float      # s
+
+    @property
+    def ratio(self):
+        return self.residue / self.allowance
+
+
+@dataclass
+class LoadGrid:
+    slews: np.ndarray
+    loads: np.ndarray
+    tables: dict
+    worst: Residue
+    converged: bool
+
+
+def allowance(value):
+    return np.maximum(RELATIVE_TOLERANCE * np.abs(value), ABSOLUTE_FLOOR)
+
+
+def refine_load_axis(evaluate, slews, load_min, load_max, start_points=7, cap=12):
+    slews = _axis(slews, "slew axis", minimum=2)
+    if not (math.isfinite(load_min) and math.isfinite(load_max)) or load_min <= 0.0:
+        raise LibertyError(f"load range {load_min} to {load_max} must be finite and positive")
+    if load_min >= load_max:
+        raise LibertyError(f"load_min {load_min} is not below load_max {load_max}")
+    if not isinstance(start_points, int) or not isinstance(cap, int) \
+            or not 2 <= start_points <= cap:
+        raise LibertyError(f"start_points {start_points} must lie between 2 and cap {cap}")
+
+    # Starting grid and centres
+    loads = np.geomspace(load_min, load_max, start_points)
+    slew_centres = _centres(slews)
+    grid = _evaluate(evaluate, slews, loads, None)
+    names = tuple(grid)
+    centres = _evaluate(evaluate, slew_centres, _centres(loads), names)
+
+    # Evaluate only the new load column and its two new centres. This
+    # relies on each (slew, load) point being independent of the others.
+    while True:
+        worst, interval, failing = _worst_centre(slews, loads, grid, centres)
+        if not failing or len(loads) >= cap:
+            break
+        low, high = loads[interval], loads[interval + 1]
+        middle = 0.5 * (low + high)
+        column = _evaluate(evaluate, slews, np.array([middle]), names)
+        halves = _evaluate(evaluate, slew_centres,
+                           np.array([0.5 * (low + middle), 0.5 * (middle + high)]), names)
+        for name in names:
+            grid[name] = np.insert(grid[name], interval + 1, column[name][:, 0], axis=1)
+            centres[name] = np.concatenate((centres[name][:, :interval], halves[name],
+                                            centres[name][:, interval + 1:]), axis=1)
+        loads = np.insert(loads, interval + 1, middle)
+
+    return LoadGrid(slews=slews, loads=loads, tables=grid, worst=worst, converged=not failing)
+
+
+def _centres(axis):
+    return 0.5 * (axis[:-1] + axis[1:])
+
+
+def _evaluate(evaluate, slews, loads, names):
+    result = evaluate(slews.copy(), loads.copy())
+    if not isinstance(result, dict) or not result:
+        raise LibertyError("evaluate returned no tables")
+    unknown = [name for name in result if name not in TABLE_NAMES]
+    if unknown:
+        raise LibertyError(f"evaluate returned unknown tables {', '.join(map(str, unknown))}")
+    if names is not None and set(result) != set(names):
+        raise LibertyError(f"evaluate returned tables {', '.join(result)}, "
+                           f"earlier calls gave {', '.join(names)}")
+
+    tables = {}
+    for name in names or tuple(result):
+        try:
+            table = np.array(result[name], dtype=float)
+        except (TypeError, ValueError) as error:
+            raise LibertyError(f"evaluate returned a non-numeric {name}") from error
+        if table.shape != (len(slews), len(loads)):
+            raise LibertyError(f"evaluate returned {name} of shape {table.shape}, "
+                               f"expected ({len(slews)}, {len(loads)})")
+        if not np.all(np.isfinite(table)):
+            raise LibertyError(f"evaluate returned a non-finite {name} value")
+        tables[name] = table
+    return tables
+
+
+def _worst_centre(slews, loads, grid, centres):
+    slew_centres = _centres(slews)
+    load_centres = _centres(loads)
+    worst = None
+    failing = False
+    for name in grid:
+        value = centres[name]
+        residue = np.abs(value - bilinear_grid(slews, loads, grid[name],
+                                               slew_centres, load_centres))
+        limit = allowance(value)
+        failing = failing or bool(np.any(residue > limit))
+        ratio = residue / limit
+        i, j = np.unravel_index(int(np.argmax(ratio)), ratio.shape)
+        if worst is None or ratio[i, j] > worst[0].ratio:
+            worst = (Residue(table=name, slew=float(slew_centres[i]),
+                             load=float(load_centres[j]), value=float(value[i, j]),
+                             residue=float(residue[i, j]), allowance=float(limit[i, j])),
+                     int(j))
+    return worst[0], worst[1], failing
+
+
+# ==========================================================================
+# Writer
+# ==========================================================================
+
+def write_liberty(path, library_name, corner, header, cells, run_id):
+    path = Path(path)
+    text = _library_text(library_name, corner, header, cells, run_id)
+    if not path.parent.is_dir():
+        raise LibertyError(f"{path}: folder {path.parent} does not exist")
+
+    # Write beside the target and rename, so a reader never sees half a library
+    handle, temporary = tempfile.mkstemp(prefix=f".{path.name}.", suffix=".tmp",
+                                         dir=path.parent)
+    try:
+        with os.fdopen(handle, "w", encoding="ascii") as stream:
+            stream.write(text)
+            stream.flush()
+            os.fsync(stream.fileno())
+        os.chmod(temporary, 0o644)
+        os.replace(temporary, path)
+    except BaseException:
+        Path(temporary).unlink(missing_ok=True)
+        raise
+    return path
+
+
+def _library_text(library_name, corner, header, cells, run_id):
+    _check_name(library_name, "library name")
+    _check_comment(run_id, "run identifier")
+    check_header(header, corner)
+    if not isinstance(cells, (list, tuple)) or not cells:
+        raise LibertyError("no cells to write")
+
+    # Cells first, so every table is checked before any text is kept
+    cell_lines = []
+    shapes = set()
+    seen = set()
+    for cell in cells:
+        name = _check_name(_required(cell, "name", "cell"), "cell name")
+        if name in seen:
+            raise LibertyError(f"cell {name} is given twice")
+        seen.add(name)
+        cell_lines += _cell_lines(cell, shapes)
+
+    lines = [f'library ("{library_name}") {{',
+             f"    /* ALDRIC run {run_id} */",
+             f"    /* Units and thresholds from {header['source']} */"]
+    if header["nearest"]:
+        lines.append(f"    /* Header taken from the nearest kit corner {corner.kit_lib} */")
+
+    # Units and thresholds
+    attributes = [("delay_model", '"table_lookup"')]
+    attributes += [(key, f'"{UNITS[key]}"') for key in UNITS]
+    attributes += [(key, _fixed(header[key], 4)) for key in THRESHOLDS]
+    attributes += [("slew_derate_from_library", _fixed(header["slew_derate_from_library"], 4)),
+                   ("nom_process",              _fixed(NOM_PROCESS, 4)),
+                   ("nom_temperature",          _fixed(corner.temp, 4)),
+                   ("nom_voltage",              _fixed(corner.vdd, 4)),
+                   ("default_max_transition",   _fixed(DEFAULT_MAX_TRANSITION, 4)),
+                   ("default_operating_conditions", f'"{corner.name}"')]
+    lines += _attribute_lines(attributes, 1)
+    lines.append('    capacitive_load_unit (1, "pf");')
+
+    # Operating point and rails
+    lines.append(f'    operating_conditions ("{corner.name}") {{')
+    lines += _attribute_lines([("process",     _fixed(NOM_PROCESS, 4)),
+                               ("temperature", _fixed(corner.temp, 4)),
+                               ("voltage",     _fixed(corner.vdd, 4))], 2)
+    lines.append("    }")
+    for rail, voltage in (("VPWR", corner.vdd), ("VGND", 0.0),
+                          ("VPB", corner.vdd), ("VNB", 0.0)):
+        lines.append(f'    voltage_map ("{rail}", {_fixed(voltage, 4)});')
+
+    # Table templates
+    for rows, columns in sorted(shapes):
+        lines += [f'    lu_table_template ("{_template(rows, columns)}") {{',
+                  '        variable_1 : input_net_transition;',
+                  '        variable_2 : total_output_net_capacitance;',
+                  f'        index_1 ("{", ".join(str(k + 1) for k in range(rows))}");',
+                  f'        index_2 ("{", ".join(str(k + 1) for k in range(columns))}");',
+                  "    }"]
+
+    lines += cell_lines
+    lines.append("}")
+    return "\n".join(lines) + "\n"
+
+
+def _cell_lines(cell, shapes):
+    name = _check_name(_required(cell, "name", "cell"), "cell name")
+    where = f"cell {name}"
+    area = _finite(_required(cell, "area", where), f"{where} area")
+    inputs = _required(cell, "inputs", where)
+    outputs = _required(cell, "outputs", where)
+    arcs = _required(cell, "arcs", where)
+    if not inputs or not outputs or not arcs:
+        raise LibertyError(f"{where}: needs at least one input, output and arc")
+
+    input_names = [_check_name(_required(pin, "name", f"{where} input"), f"{where} pin")
+                   for pin in inputs]
+    output_names = [_check_name(_required(pin, "name", f"{where} output"), f"{where} pin")
+                    for pin in outputs]
+    pin_names = input_names + output_names
+    if len(set(pin_names)) != len(pin_names):
+        raise LibertyError(f"{where}: pin names repeat ({', '.join(pin_names)})")
+
+    lines = [f'    cell ("{name}") {{', f"        area : {_fixed(area, 6)};"]
+
+    # Supply pins
+    for rail, kind in POWER_PINS:
+        lines += [f'        pg_pin ("{rail}") {{',
+                  f"            pg_type      : {kind};",
+                  f'            voltage_name : "{rail}";',
+                  "        }"]
+
+    # Input pins
+    for pin in inputs:
+        pin_where = f"{where} pin {pin['name']}"
+        rise = _capacitance(_required(pin, "rise_capacitance", pin_where), pin_where)
+        fall = _capacitance(_required(pin, "fall_capacitance", pin_where), pin_where)
+        lines.append(f'        pin ("{pin["name"]}") {{')
+        lines += _attribute_lines([("direction",          "input"),
+                                   ("capacitance",        _load_units(0.5 * (rise + fall))),
+                                   ("rise_capacitance",   _load_units(rise)),
+                                   ("fall_capacitance",   _load_units(fall)),
+                                   ("related_power_pin",  '"VPWR"'),
+                                   ("related_ground_pin", '"VGND"')], 3)
+        lines.append("        }")
+
+    # Output pins and timing arcs
+    for pin in outputs:
+        pin_where = f"{where} pin {pin['name']}"
+        function = _check_function(_required(pin, "function", pin_where),
+                                   input_names, pin_where)
+        maximum = _capacitance(_required(pin, "max_capacitance", pin_where), pin_where)
+        lines.append(f'        pin ("{pin["name"]}") {{')
+        lines += _attribute_lines([("direction",          "output"),
+                                   ("function",           f'"{function}"'),
+                                   ("max_capacitance",    _load_units(maximum)),
+                                   ("related_power_pin",  '"VPWR"'),
+                                   ("related_ground_pin", '"VGND"')], 3)
+        for arc in arcs:
+            if _required(arc, "pin", f"{where} arc") == pin["name"]:
+                lines += _arc_lines(arc, input_names, pin_where, shapes)
+        lines.append("        }")
+
+    for arc in arcs:
+        if arc["pin"] not in output_names:
+            raise LibertyError(f"{where}: arc drives {arc['pin']}, which is not an output")
+    lines.append("    }")
+    return lines
+
+
+def _arc_lines(arc, input_names, where, shapes):
+    related = _required(arc, "related_pin", f"{where} arc")
+    where = f"{where} arc from {related}"
+    if related not in input_names:
+        raise LibertyError(f"{where}: related pin {related} is not an input")
+    sense = _required(arc, "timing_sense", where)
+    if sense not in TIMING_SENSES:
+        raise LibertyError(f"{where}: timing_sense {sense} is not one of "
+                           f"{', '.join(TIMING_SENSES)}")
+    kind = _required(arc, "timing_type", where)
+    if kind not in TIMING_TYPES:
+        raise LibertyError(f"{where}: timing_type {kind} is not one of {', '.join(TIMING_TYPES)}")
+
+    # Indices and tables
+    slews = _index(_required(arc, "index_1", where), f"{where} index_1")
+    loads = _index(_required(arc, "index_2", where), f"{where} index_2")
+    tables = _required(arc, "tables", where)
+    if not isinstance(tables, dict):
+        raise LibertyError(f"{where}: tables is not a mapping")
+    checked = {}
+    for name in TABLE_NAMES:
+        table_where = f"{where} {name}"
+        try:
+            table = np.array(_required(tables, name, where), dtype=float)
+        except (TypeError, ValueError) as error:
+            raise LibertyError(f"{table_where}: values are not numeric") from error
+        if table.shape != (len(slews), len(loads)):
+            raise LibertyError(f"{table_where}: shape {table.shape} does not match indices "
+                               f"({len(slews)}, {len(loads)})")
+        if not np.all(np.isfinite(table)):
+            raise LibertyError(f"{table_where}: holds a value that is not finite")
+        if name in TRANSITION_TABLES and np.any(table < 0.0):
+            raise LibertyError(f"{table_where}: holds a negative transition")
+        checked[name] = table
+    extra = [name for name in tables if name not in TABLE_NAMES]
+    if extra:
+        raise LibertyError(f"{where}: unknown tables {', '.join(map(str, extra))}")
+    shapes.add((len(slews), len(loads)))
+
+    lines = ["            timing () {"]
+    if arc.get("comment"):
+        lines.append(f"                /* {_check_comment(arc['comment'], f'{where} comment')} */")
+    lines += _attribute_lines([("related_pin",  f'"{related}"'),
+                               ("timing_sense", sense),
+                               ("timing_type",  kind)], 4)
+    template = _template(len(slews), len(loads))
+    index_1 = ", ".join(_fixed(value / SECOND_PER_TIME_UNIT, 6) for value in slews)
+    index_2 = ", ".join(_load_units(value) for value in loads)
+    for name in TABLE_NAMES:
+        rows = [", ".join(_fixed(value / SECOND_PER_TIME_UNIT, 6) for value in row)
+                for row in checked[name]]
+        lines += [f'                {name} ("{template}") {{',
+                  f'                    index_1 ("{index_1}");',
+                  f'                    index_2 ("{index_2}");']
+        for k, row in enumerate(rows):
+            opening = "values (" if k == 0 else "        "
+            closing = ");" if k == len(rows) - 1 else ", \\"
+            lines.append(f'                    {opening}"{row}"{closing}')
+        lines.append("                }")
+    lines.append("            }")
+    return lines
+
+
+def _template(rows, columns):
+    return f"delay_template_{rows}x{columns}"
+
+
+def _attribute_lines(pairs, depth):
+    width = max(len(key) for key, _ in pairs)
+    indent = "    " * depth
+    return [f"{indent}{key:<{width}} : {value};" for key, value in pairs]
+
+
+def _required(mapping, key, where):
+    if not isinstance(mapping, dict) or key not in mapping:
+        raise LibertyError(f"{where}: missing {key}")
+    return mapping[key]
+
+
+def _check_name(name, where):
+    if not isinstance(name, str) or not _NAME.fullmatch(name):
+        raise LibertyError(f"{where} '{name}' is not a plain identifier")
+    return name
+
+
+def _check_comment(text, where):
+    if not isinstance(text, str) or not text or not text.isascii() \
+            or "*/" in text or "\n" in text:
+        raise LibertyError(f"{where} '{text}' cannot be written as a one-line comment")
+    return text
+
+
+def _check_function(function, input_names, where):
+    if not isinstance(function, str) or not _FUNCTION.fullmatch(function):
+        raise LibertyError(f"{where}: function '{function}' is garbled")
+    unknown = [name for name in _NAME.findall(function) if name not in input_names]
+    if unknown:
+        raise LibertyError(f"{where}: function names unknown pins {', '.join(unknown)}")
+    return function
+
+
+def _finite(value, where):
+    try:
+        number = float(value)
+    except (TypeError, ValueError) as error:
+        raise LibertyError(f"{where} is not a number ({value})") from error
+    if not math.isfinite(number) or number < 0.0:
+        raise LibertyError(f"{where} is {value}, not a finite non-negative number")
+    return number
+
+
+def _capacitance(value, where):
+    return _finite(value, f"{where} capacitance")
+
+
+def _index(values, where):
+    index = _axis(values, where)
+    if index[0] < 0.0:
+        raise LibertyError(f"{where} starts below zero")
+    return index
+
+
+def _load_units(farads):
+    return _fixed(farads / FARAD_PER_LOAD_UNIT, 8)
+
+
+def _fixed(value, decimals):
+    text = f"{value:.{decimals}f}"
+    return text[1:] if text.startswith("-") and not text.strip("-0.") else text
+
+
+# ==========================================================================
+# Reader checks
+# ==========================================================================
+
+def opensta_check(path):
+    path = _tool_path(path)
+    sta = _tool("sta", "OpenSTA")
+    with tempfile.TemporaryDirectory() as folder:
+        script = Path(folder) / "read_liberty.tcl"
+        script.write_text(f"read_liberty {{{path}}}\n"
+                          "foreach cell [get_lib_cells */*] {\n"
+                          "    puts \"cell [get_name $cell]\"\n"
+                          "}\n")
+        output = _run([sta, "-no_init", "-no_splash", "-exit", str(script)], "OpenSTA", path)
+    return [line.split()[1] for line in output.splitlines() if line.startswith("cell ")]
+
+
+def yosys_check(path):
+    path = _tool_path(path)
+    yosys = _tool("yosys", "Yosys")
+    output = _run([yosys, "-p", f"read_liberty -lib {path}"], "Yosys", path)
+    found = re.search(r"Imported (\d+) cell types", output)
+    if not found:
+        raise LibertyError(f"{path}: Yosys reported no imported cells")
+    return int(found.group(1))
+
+
+def _tool_path(path):
+    path = Path(path).resolve()
+    if not path.is_file():
+        raise LibertyError(f"{path}: Liberty file not found")
+    if re.search(r"[\s{}\"';]", str(path)):
+        raise LibertyError(f"{path}: path holds spaces or quotes the tools cannot take")
+    return path
+
+
+def _tool(command, title):
+    found = shutil.which(command)
+    if found is None:
+        raise LibertyError(f"{title} ({command}) is not on PATH, so the library cannot be checked")
+    return found
+
+
+def _run(command, title, path):
+    try:
+        result = subprocess.run(command, capture_output=True, text=True, timeout=TOOL_TIMEOUT)
+    except subprocess.TimeoutExpired as error:
+        raise LibertyError(f"{path}: {title} did not finish in {TOOL_TIMEOUT} s") from error
+    output = result.stdout + result.stderr
+    complaints = [line for line in output.splitlines()
+                  if re.search(r"\b(warning|error)\b", line, re.IGNORECASE)]
+    if result.returncode != 0 or complaints:
+        detail = "\n".join(complaints) or output.strip()
+        raise LibertyError(f"{path}: {title} exited with {result.returncode}\n{detail}")
+    return output

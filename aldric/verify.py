@@ -1,0 +1,242 @@
+# ==========================================================================
+# verify.py  unseen points against direct ngspice runs
+# ==========================================================================
+
+import math
+import re
+import tomllib
+from collections import defaultdict
+from dataclasses import dataclass, field
+from pathlib import Path
+
+from . import calculator
+from .capture import INPUT_DELAY, MAX_DOUBLINGS, max_step, ramp_time, template
+from .cells import ROOT, SUPPLY_PINS, cell as find_cell
+from .corners import corner as find_corner, device_models
+from .spice import run_deck
+
+POINTS_FILE = ROOT / "tests/cases/unseen_points.toml"
+BOUND_PCT   = 5.0
+BOUND_PS    = 2.0
+SETTLE_FRACTION = 0.01
+
+
+class VerifyError(RuntimeError):
+    pass
+
+
+@dataclass
+class Point:
+    cell: str
+    arc: str
+    edge: str
+    corner: str
+    slew: float
+    load: float
+    label: str = ""
+    direct: dict = field(default_factory=dict)
+    model: dict = field(default_factory=dict)
+
+    @property
+    def arc_class(self) -> str:
+        return find_cell(self.cell).arc(self.arc).arc_class
+
+
+def load_points(path: Path = POINTS_FILE) -> list[Point]:
+    try:
+        data = tomllib.loads(path.read_text())
+    except (OSError, tomllib.TOMLDecodeError) as exc:
+        raise VerifyError(f"{path}: {exc}") from exc
+    points = []
+    for index, entry in enumerate(data.get("point", [])):
+        try:
+            point = Point(cell=entry["cell"], arc=entry["arc"], edge=entry["edge"],
+                          corner=entry["corner"], slew=float(entry["slew_ps"]) * 1e-12,
+                          load=float(entry["load_ff"]) * 1e-15)
+        except (KeyError, TypeError, ValueError) as exc:
+            raise VerifyError(f"{path}: point {index + 1} is malformed: {exc}") from exc
+        find_cell(point.cell).arc(point.arc)
+        find_corner(point.corner)
+        if point.edge not in ("rise", "fall"):
+            raise VerifyError(f"{path}: point {index + 1} has edge '{point.edge}'")
+        point.label = f"p{index + 1:03d}"
+        points.append(point)
+    if not points:
+        raise VerifyError(f"{path}: no [[point]] entries")
+    return points
+
+
+# ==========================================================================
+# Direct transistor runs
+# ==========================================================================
+
+_POINT = re.compile(r"^point (\S+) delay=(\S+) slew=(\S+) final=(\S+) stop=(\S+)\s*$")
+
+
+def direct_deck(points: list[Point]) -> str:
+    corner = find_corner(points[0].corner)
+    vdd = corner.vdd
+    cells = sorted({p.cell for p in points})
+    duts = {name: f"d{index}" for index, name in enumerate(cells)}
+    instances, includes = [], []
+    for name in cells:
+        cell = find_cell(name)
+        includes.append(f'.include "{cell.schematic}"')
+        dut = duts[name]
+        nodes = {pin: pin.lower() for pin in SUPPLY_PINS}
+        nodes[cell.inputs[0]] = f"in_{dut}"
+        nodes[cell.output] = f"out_{dut}"
+        instances.append(template("direct_dut.sp") % dict(
+            dut=dut, cell=name, vstatic="0", ports=" ".join(nodes[p] for p in cell.ports)))
+    blocks = []
+    for point in points:
+        cell = find_cell(point.cell)
+        arc = cell.arc(point.arc)
+        before, after = arc.input_level(point.edge)
+        rising = point.edge == "rise"
+        ramp = ramp_time(point.slew)
+        blocks.append(template("direct.ctl") % dict(
+            label=point.label, dut=duts[point.cell], load=f"{point.load:.6g}",
+            v0=f"{before * vdd:g}", v1=f"{after * vdd:g}", delay=f"{INPUT_DELAY:.6g}",
+            ramp=f"{ramp:.6g}", stop=f"{INPUT_DELAY + 1.5 * ramp + 200e-12:.6g}",
+            tstep=f"{max_step(point.slew):.6g}", vend=f"{vdd if rising else 0:g}",
+            settle=f"{SETTLE_FRACTION * vdd:g}", doublings=MAX_DOUBLINGS + 4,
+            vhalf=f"{vdd / 2:g}", vlow=f"{0.2 * vdd:g}", vhigh=f"{0.8 * vdd:g}",
+            in_sense="rise" if after > before else "fall",
+            out_sense="rise" if rising else "fall"))
+    return template("direct.sp") % dict(
+        arc_class=points[0].arc_class, corner=corner.name, models=device_models(),
+        process=corner.process, includes="\n".join(includes), temp=f"{corner.temp:g}",
+        vdd=f"{vdd:g}", instances="\n".join(instances), points="\n".join(blocks))
+
+
+def parse_direct(log: str, points: list[Point], vdd: float) -> None:
+    found = {}
+    for line in log.splitlines():
+        if line.startswith("point "):
+            match = _POINT.match(line.strip())
+            if not match:
+                raise VerifyError(f"unparsed direct-run line: {line.strip()}")
+            try:
+                found[match.group(1)] = [float(x) for x in match.groups()[1:]]
+            except ValueError as exc:
+                raise VerifyError(f"unparsed direct-run line: {line.strip()}") from exc
+    for point in points:
+        if point.label not in found:
+            raise VerifyError(f"direct run gave no figure for point {point.label}")
+        delay, slew, final, _ = found[point.label]
+        target = vdd if point.edge == "rise" else 0.0
+        if abs(final - target) >= SETTLE_FRACTION * vdd:
+            raise VerifyError(f"direct run of point {point.label} did not settle "
+                              f"(final {final:.4f} V)")
+        point.direct = {"delay": delay, "slew": slew}
+
+
+def run_direct(points: list[Point], run_dir: Path) -> None:
+    """One deck and one ngspice session per arc class and corner."""
+    groups = defaultdict(list)
+    for point in points:
+        groups[(point.arc_class, point.corner)].append(point)
+    for (arc_class, corner_name), group in sorted(groups.items()):
+        folder = run_dir / f"{arc_class.replace(' ', '_')}_{corner_name}"
+        log = run_deck(direct_deck(group), folder, "direct")
+        parse_direct(log, group, find_corner(corner_name).vdd)
+
+
+# ==========================================================================
+# Comparison
+# ==========================================================================
+
+def error_ratio(model_value: float, direct_value: float) -> float:
+    """Error as a share of its allowance, the larger of 5 % and 2 ps."""
+    allowance = max(BOUND_PCT / 100 * abs(direct_value), BOUND_PS * 1e-12)
+    return abs(model_value - direct_value) / allowance
+
+
+def worst(records: list[dict]) -> dict:
+    if not records:
+        raise VerifyError("no figures to judge")
+    return max(records, key=lambda r: r["ratio"])
+
+
+def compare(points: list[Point], models: dict) -> list[dict]:
+    records = []
+    for point in points:
+        model = models[(point.cell, point.corner)]
+        result = calculator.lumped_delay(model, point.arc, point.edge, point.slew, point.load)
+        point.model = {"delay": result.delay, "slew": result.slew}
+        for figure in ("delay", "slew"):
+            direct, ours = point.direct[figure], point.model[figure]
+            records.append({"point": point.label, "cell": point.cell, "arc": point.arc,
+                            "edge": point.edge, "corner": point.corner,
+                            "arc_class": point.arc_class, "figure": figure,
+                            "slew": point.slew, "load": point.load,
+                            "direct": direct, "model": ours, "error": ours - direct,
+                            "error_pct": 100 * (ours - direct) / direct,
+                            "ratio": error_ratio(ours, direct)})
+    return records
+
+
+def gate(records: list[dict], points: list[Point]) -> list[dict]:
+    """Worst error per arc class and corner; a class short of figures fails."""
+    listed = defaultdict(int)
+    for point in points:
+        listed[(point.arc_class, point.corner)] += 2
+    groups = defaultdict(list)
+    for record in records:
+        if math.isfinite(record["model"]) and math.isfinite(record["direct"]):
+            groups[(record["arc_class"], record["corner"])].append(record)
+    results = []
+    for key, count in sorted(listed.items()):
+        got = groups.get(key, [])
+        entry = {"arc_class": key[0], "corner": key[1], "figures": len(got), "listed": count}
+        if len(got) < count:
+            entry.update(passed=False, reason=f"{len(got)} of {count} figures")
+        else:
+            entry.update(worst=worst(got))
+            entry["passed"] = entry["worst"]["ratio"] <= 1.0
+        results.append(entry)
+    return results
+
+
+# ==========================================================================
+# Report
+# ==========================================================================
+
+def _figure(record: dict) -> str:
+    return (f"{record['error_pct']:+.2f} % ({record['error'] * 1e12:+.2f} ps, "
+            f"{record['point']})")
+
+
+def report(records: list[dict], results: list[dict], run: dict) -> str:
+    from .runid import run_text
+    lines = [f"Regenerated by `python -m aldric verify --report reports/unseen_points.md`; "
+             f"run {run_text(run)}.", "",
+             "# Unseen points", "",
+             f"The bound is the larger of {BOUND_PCT:g} % and {BOUND_PS:g} ps on the worst "
+             "point of each arc class and corner. The worst errors are listed below.", "",
+             "| Arc class | Corner | Figures | Worst delay error | Worst slew error | Result |",
+             "|---|---|---|---|---|---|"]
+    for result in results:
+        group = [r for r in records if r["arc_class"] == result["arc_class"]
+                 and r["corner"] == result["corner"]]
+        delays = [r for r in group if r["figure"] == "delay"]
+        slews = [r for r in group if r["figure"] == "slew"]
+        lines.append(f"| {result['arc_class']} | {result['corner']} | "
+                     f"{result['figures']} of {result['listed']} | "
+                     f"{_figure(worst(delays)) if delays else 'none'} | "
+                     f"{_figure(worst(slews)) if slews else 'none'} | "
+                     f"{'pass' if result['passed'] else 'FAIL'} |")
+    lines += ["", "Every point is listed below, with ngspice first and the calculator second.", "",
+              "| Point | Cell | Edge | Corner | Slew (ps) | Load (fF) | Delay (ps) | Slew (ps) |",
+              "|---|---|---|---|---|---|---|---|"]
+    by_point = {}
+    for record in records:
+        by_point.setdefault(record["point"], {})[record["figure"]] = record
+    for label, pair in by_point.items():
+        d, s = pair["delay"], pair["slew"]
+        lines.append(f"| {label} | {d['cell']} | {d['edge']} | {d['corner']} | "
+                     f"{d['slew'] * 1e12:g} | {d['load'] * 1e15:g} | "
+                     f"{d['direct'] * 1e12:.2f} / {d['model'] * 1e12:.2f} | "
+                     f"{s['direct'] * 1e12:.2f} / {s['model'] * 1e12:.2f} |")
+    return "\n".join(lines) + "\n"
