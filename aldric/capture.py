@@ -301,15 +301,22 @@ def capture_arc(job: Job, arc) -> dict:
 
     # V-t waveforms
     settles = parse_settle(log)
-    waveforms = {}
+    waveforms, errors = {}, []
     for (edge, slew, fixture), name in plan["vt"].items():
         if name not in settles:
             raise CaptureError(f"{where}: no settling report for {name}")
-        judge_settling(settles[name], f"{cell.name} arc {arc.name} edge {edge} "
-                                      f"slew {slew * 1e12:g} ps fixture {fixture} "
-                                      f"corner {corner.name}")
+        try:
+            judge_settling(settles[name], f"{cell.name} arc {arc.name} edge {edge} "
+                                          f"slew {slew * 1e12:g} ps fixture {fixture} "
+                                          f"corner {corner.name}")
+        except CaptureError as exc:
+            errors.append(str(exc))
+            continue
         waveforms[(edge, slew, fixture)] = _waveform(run_dir, name, settles[name])
         waveforms[(edge, slew, fixture)]["settle"] = settles[name]
+    if errors:
+        raise CaptureError(f"{len(errors)} of {len(plan['vt'])} waveforms failed to settle:\n  "
+                           + "\n  ".join(errors))
 
     ramps = {state: _ramp_capacitance(run_dir, spec, vdd) for state, spec in plan["ramp"].items()}
     pincap = {edge: _pincap(run_dir, spec, vdd) for edge, spec in plan["pincap"].items()}

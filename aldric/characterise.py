@@ -15,6 +15,7 @@ from . import calculator, liberty
 from .capture import LIBERTY_SLEWS, CaptureError, Job, capture_arc
 from .cells import ROOT, cell as find_cell, LIBRARIES
 from .corners import corner as find_corner
+from .pending import LeftEdge, left_edges
 from .model import build_model, load_model, model_path, write_model
 from .runid import run_text
 from .spice import SimulationError
@@ -119,10 +120,14 @@ def max_capacitance(models_by_corner: dict, cell_name: str) -> tuple[float, str]
     return min(found)
 
 
-def cell_entry(model: dict, cell_name: str, cmax: float, residues: list) -> dict:
+def cell_entry(model: dict, cell_name: str, cmax: float, residues: list, left: set) -> dict:
     cell = find_cell(cell_name)
     arcs = []
     for arc in cell.arcs:
+        dropped = {edge for edge in ("rise", "fall")
+                   if LeftEdge(cell_name, arc.name, edge, model["corner"]) in left}
+        if len(dropped) == 2:
+            continue
         grid = liberty.refine_load_axis(table_evaluator(model, arc.name), np.array(LIBERTY_SLEWS),
                                         FIRST_LOAD, cmax)
         residues.append({"cell": cell_name, "arc": arc.name, "corner": model["corner"],
@@ -132,7 +137,9 @@ def cell_entry(model: dict, cell_name: str, cmax: float, residues: list) -> dict
         arcs.append({"related_pin": arc.related_pin, "pin": arc.pin,
                      "timing_sense": arc.timing_sense, "timing_type": "combinational",
                      "index_1": list(grid.slews), "index_2": list(grid.loads),
-                     "tables": grid.tables})
+                     "tables": {name: table for name, table in grid.tables.items()
+                                if not any(edge in name for edge in dropped)},
+                     "model_tables": grid.tables})
     inputs = [{"name": pin, "rise_capacitance": model["input_capacitance"][pin]["rise"],
                "fall_capacitance": model["input_capacitance"][pin]["fall"]}
               for pin in cell.inputs]
@@ -146,10 +153,12 @@ def write_library(library: str, corners: list[str], run: dict, cells: list[str])
                   for c in cells} for k in corners}
     limits = {c: max_capacitance({k: models[k][c] for k in corners}, c) for c in cells}
     residues, written = [], {}
+    left = left_edges()
     for corner_name in corners:
         corner = find_corner(corner_name)
         header = liberty.read_kit_header(corner)
-        entries = [cell_entry(models[corner_name][c], c, limits[c][0], residues) for c in cells]
+        entries = [cell_entry(models[corner_name][c], c, limits[c][0], residues, left)
+                   for c in cells]
         folder = BUILD / "lib" / library
         folder.mkdir(parents=True, exist_ok=True)
         path = folder / f"{corner_name}.lib"

@@ -16,6 +16,7 @@ from .cells import LIBRARIES, CellError, cell as find_cell
 from .corners import BUILT_CORNERS, CornerError, corner as find_corner
 from .liberty import LibertyError
 from .model import ModelError, load_model, model_path
+from .pending import PendingError, left_edges
 from .runid import run_id, run_text
 from .spice import SimulationError
 
@@ -143,8 +144,10 @@ def cmd_verify(args) -> int:
                                      find_cell(key[0]), find_corner(key[1]))
     verify.run_direct(points, characterise.BUILD / "runs" / "unseen")
     records = verify.compare(points, models)
-    results = verify.gate(records, points)
-    text = verify.report(records, results, run)
+    left = {(e.cell, e.arc, e.edge, e.corner) for e in left_edges()}
+    results = verify.gate(records, points, left)
+    status = verify.left_status(records, left)
+    text = verify.report(records, results, run, status)
     out = characterise.BUILD / "reports" / "unseen_points.md"
     out.parent.mkdir(parents=True, exist_ok=True)
     out.write_text(text)
@@ -152,7 +155,12 @@ def cmd_verify(args) -> int:
         Path(args.report).write_text(text)
     print(text)
     failed = [r for r in results if not r["passed"]]
-    if failed:
+    stale = [e for e in status if e["passed"] is not False]
+    for entry in stale:
+        cell, arc, edge, corner = entry["key"]
+        why = entry.get("reason") or "every unseen point now passes; remove the row"
+        print(f"pending row left:arc:{cell}/{arc}/{edge}/{corner}: {why}")
+    if failed or stale:
         print("unseen-point gate FAILED: " + ", ".join(f"{r['arc_class']} {r['corner']}"
                                                      for r in failed))
         return 1
@@ -243,7 +251,7 @@ def main(argv=None) -> int:
         return args.run(args)
     except (UsageError, CellError, CornerError, ModelError, calculator.CalculatorError,
             verify.VerifyError, LibertyError, characterise.CharacteriseError,
-            CaptureError, SimulationError) as exc:
+            CaptureError, SimulationError, PendingError) as exc:
         print(f"aldric: error: {exc}", file=sys.stderr)
         return 2
 

@@ -555,8 +555,16 @@ def _arc_lines(arc, input_names, where, shapes):
     tables = _required(arc, "tables", where)
     if not isinstance(tables, dict):
         raise LibertyError(f"{where}: tables is not a mapping")
+    # An edge left out of the library drops its delay and transition pair
+    present = [name for name in TABLE_NAMES if name in tables]
+    pairs = {("cell_rise", "rise_transition"), ("cell_fall", "fall_transition")}
+    for delay, transition in pairs:
+        if (delay in tables) != (transition in tables):
+            raise LibertyError(f"{where}: {delay} and {transition} must be written together")
+    if not present:
+        raise LibertyError(f"{where}: no table")
     checked = {}
-    for name in TABLE_NAMES:
+    for name in present:
         table_where = f"{where} {name}"
         try:
             table = np.array(_required(tables, name, where), dtype=float)
@@ -584,7 +592,7 @@ def _arc_lines(arc, input_names, where, shapes):
     template = _template(len(slews), len(loads))
     index_1 = ", ".join(_fixed(value / SECOND_PER_TIME_UNIT, 6) for value in slews)
     index_2 = ", ".join(_load_units(value) for value in loads)
-    for name in TABLE_NAMES:
+    for name in present:
         rows = [", ".join(_fixed(value / SECOND_PER_TIME_UNIT, 6) for value in row)
                 for row in checked[name]]
         lines += [f'                {name} ("{template}") {{',

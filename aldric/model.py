@@ -82,6 +82,8 @@ def column_scaled_condition(matrices: np.ndarray) -> np.ndarray:
         singular = np.linalg.svd(np.nan_to_num(scaled), compute_uv=False)
         condition = singular[:, 0] / singular[:, 1]
     condition[~np.all(norms[:, 0, :] > 0, axis=1)] = np.inf
+    # Rounding leaves a singular pair a tiny second singular value
+    condition[singular[:, 1] <= 1e-12 * singular[:, 0]] = np.inf
     return np.where(np.isfinite(condition), condition, np.inf)
 
 
@@ -237,8 +239,10 @@ def load_model(path: Path, cell: Cell, corner: Corner, view="schematic") -> dict
                          "run aldric characterise first")
     try:
         model = json.loads(path.read_text())
-    except json.JSONDecodeError as exc:
+    except (json.JSONDecodeError, UnicodeDecodeError) as exc:
         raise ModelError(f"{path}: not a model file: {exc}") from exc
+    if not isinstance(model, dict):
+        raise ModelError(f"{path}: not a model file: holds a {type(model).__name__}")
     missing = [key for key in REQUIRED if key not in model]
     if missing:
         raise ModelError(f"{path}: missing field(s) {', '.join(missing)}")

@@ -20,7 +20,8 @@ class SimulationError(RuntimeError):
 _FAILURE = re.compile(r"error|timestep too small|singular matrix|no convergence|"
                       r"convergence problem|aborted|gmin stepping failed|"
                       r"source stepping failed|cannot open|not found|no such vector|"
-                      r"is not available|out of interval", re.IGNORECASE)
+                      r"is not available|out of interval|can't find|could not find",
+                      re.IGNORECASE)
 
 
 def scan_log(text: str, where: str) -> None:
@@ -45,8 +46,9 @@ def run_deck(deck: str, run_dir: Path, name: str) -> str:
         text += "\n" + exe.read_text(errors="replace")
     where = f"{run_dir}/{path.name}"
     if status != 0:
-        first = next((l for l in text.splitlines() if _FAILURE.search(l)), "no message")
-        raise SimulationError(f"{where}: ngspice exited with status {status}: {first.strip()}")
+        lines = [l.strip() for l in text.splitlines() if _FAILURE.search(l)] or ["no message"]
+        raise SimulationError(f"{where}: ngspice exited with status {status}: "
+                              + " | ".join(lines[:5]))
     scan_log(text, where)
     if "ngspice-" not in text and "Circuit:" not in text:
         raise SimulationError(f"{where}: log does not look like an ngspice log")

@@ -163,3 +163,69 @@ edge    = "fall"
 corner  = "ss_125C_1v60"
 slew_ps = 14
 load_ff = 0.6
+
+# Slow input into light loads, one point per cell, edge and corner
+
+[[point]]
+cell    = "aldric__inv_2"
+arc     = "A-Y"
+edge    = "rise"
+corner  = "tt_025C_1v80"
+slew_ps = 800
+load_ff = 2.2
+
+[[point]]
+cell    = "aldric__inv_2"
+arc     = "A-Y"
+edge    = "fall"
+corner  = "tt_025C_1v80"
+slew_ps = 1200
+load_ff = 4.7
+
+[[point]]
+cell    = "aldric__inv_8"
+arc     = "A-Y"
+edge    = "rise"
+corner  = "tt_025C_1v80"
+slew_ps = 1200
+load_ff = 9.1
+
+[[point]]
+cell    = "aldric__inv_8"
+arc     = "A-Y"
+edge    = "fall"
+corner  = "tt_025C_1v80"
+slew_ps = 800
+load_ff = 9.1
+
+[[point]]
+cell    = "aldric__inv_2"
+arc     = "A-Y"
+edge    = "rise"
+corner  = "ss_125C_1v60"
+slew_ps = 800
+load_ff = 2.2
+
+[[point]]
+cell    = "aldric__inv_2"
+arc     = "A-Y"
+edge    = "fall"
+corner  = "ss_125C_1v60"
+slew_ps = 1200
+load_ff = 4.7
+
+[[point]]
+cell    = "aldric__inv_8"
+arc     = "A-Y"
+edge    = "rise"
+corner  = "ss_125C_1v60"
+slew_ps = 1200
+load_ff = 9.1
+
+[[point]]
+cell    = "aldric__inv_8"
+arc     = "A-Y"
+edge    = "fall"
+corner  = "ss_125C_1v60"
+slew_ps = 800
+load_ff = 9.1

@@ -1,0 +1,54 @@
+# ==========================================================================
+# pending.py  reader of the pending list
+# ==========================================================================
+
+from dataclasses import dataclass
+from pathlib import Path
+
+from .cells import ROOT
+
+PENDING = ROOT / "signoff" / "pending"
+
+
+class PendingError(ValueError):
+    pass
+
+
+@dataclass(frozen=True)
+class LeftEdge:
+    cell: str
+    arc: str
+    edge: str
+    corner: str
+
+    @property
+    def key(self) -> str:
+        return f"left:arc:{self.cell}/{self.arc}/{self.edge}/{self.corner}"
+
+
+def rows(path: Path = PENDING) -> dict:
+    if not path.exists():
+        raise PendingError(f"{path}: pending list missing")
+    found = {}
+    for number, line in enumerate(path.read_text().splitlines(), 1):
+        text = line.strip()
+        if not text or text.startswith("#"):
+            continue
+        parts = text.split(None, 1)
+        if len(parts) < 2:
+            raise PendingError(f"{path}:{number}: row '{text}' has no reason")
+        if parts[0] in found:
+            raise PendingError(f"{path}:{number}: row '{parts[0]}' is listed twice")
+        found[parts[0]] = parts[1].strip()
+    return found
+
+
+def left_edges(path: Path = PENDING) -> set[LeftEdge]:
+    edges = set()
+    for key in rows(path):
+        if key.startswith("left:arc:"):
+            fields = key[len("left:arc:"):].split("/")
+            if len(fields) != 4 or fields[2] not in ("rise", "fall"):
+                raise PendingError(f"{path}: row '{key}' is not left:arc:CELL/ARC/EDGE/CORNER")
+            edges.add(LeftEdge(*fields))
+    return edges

@@ -1,0 +1,47 @@
+#!/usr/bin/env bash
+# ==========================================================================
+# install.sh  system packages, tools and the Python environment
+# ==========================================================================
+set -euo pipefail
+cd "$(dirname "$0")/.."
+
+# System packages
+missing=()
+for command in make rsync; do
+    command -v "$command" >/dev/null 2>&1 || missing+=("$command")
+done
+if [ ${#missing[@]} -gt 0 ]; then
+    apt-get update -q
+    DEBIAN_FRONTEND=noninteractive apt-get install -y -q "${missing[@]}"
+fi
+
+# Tools of the machine image
+for tool in ngspice sta yosys signoff; do
+    if ! command -v "$tool" >/dev/null 2>&1; then
+        echo "install: $tool is not on PATH; the chip machine image provides it" >&2
+        exit 1
+    fi
+done
+if [ ! -f "${PDK_ROOT:-/opt/pdk}/sky130A/libs.tech/combined/sky130.lib.spice" ]; then
+    echo "install: sky130 device models not found under ${PDK_ROOT:-/opt/pdk}" >&2
+    exit 1
+fi
+
+# Python environment
+python=""
+for candidate in python3.11 python3; do
+    if command -v "$candidate" >/dev/null 2>&1 && \
+       "$candidate" -c 'import sys; sys.exit(sys.version_info[:2] != (3, 11))' 2>/dev/null; then
+        python=$candidate
+        break
+    fi
+done
+if [ -z "$python" ]; then
+    echo "install: Python 3.11 not found" >&2
+    exit 1
+fi
+if [ ! -x build/venv/bin/python ]; then
+    mkdir -p build
+    "$python" -m venv build/venv
+fi
+build/venv/bin/python -m pip install -q --disable-pip-version-check -e ".[test]"

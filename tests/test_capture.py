@@ -1,0 +1,251 @@
+# ==========================================================================
+# test_capture.py  settling judgement, ngspice log and vector checks
+# ==========================================================================
+
+import numpy as np
+import pytest
+
+from aldric import capture
+from aldric.capture import CaptureError
+from aldric.cells import cell
+from aldric.corners import corner
+from aldric.spice import SimulationError, check_span, run_deck, scan_log
+
+SLEW = 23e-12
+
+
+def settle(flat_mv, steady_mv):
+    return {"stop": 1.775e-10, "doublings": 0, "final": 0.9 + steady_mv / 1000, "dc": 0.9,
+            "flat_mv": flat_mv, "steady_mv": steady_mv}
+
+
+# ==========================================================================
+# Settling judgement
+# ==========================================================================
+
+@pytest.mark.parametrize("flat_mv, steady_mv", [(0.0, 0.0), (0.999, 4.999)])
+def test_settled(flat_mv, steady_mv):
+    capture.judge_settling(settle(flat_mv, steady_mv), "stand-in")
+
+
+@pytest.mark.parametrize("flat_mv, steady_mv", [(0.5, 6.0), (0.0, 5.0)])
+def test_steady_state_criterion_alone(flat_mv, steady_mv):
+    with pytest.raises(CaptureError, match="steady-state criterion") as caught:
+        capture.judge_settling(settle(flat_mv, steady_mv), "stand-in")
+    assert "flatness criterion" not in str(caught.value)
+    assert "stand-in" in str(caught.value)
+
+
+@pytest.mark.parametrize("flat_mv, steady_mv", [(1.5, 2.0), (1.0, 0.0)])
+def test_flatness_criterion_alone(flat_mv, steady_mv):
+    with pytest.raises(CaptureError, match="flatness criterion") as caught:
+        capture.judge_settling(settle(flat_mv, steady_mv), "stand-in")
+    assert "steady-state criterion" not in str(caught.value)
+
+
+def test_both_criteria():
+    with pytest.raises(CaptureError, match="flatness criterion.*steady-state criterion"):
+        capture.judge_settling(settle(1.0, 5.0), "stand-in")
+
+
+def test_settle_line_parsed():
+    line = ("settle vt_ay_rise_23p_gnd stop=1.136e-08 doublings=6 final=0.925 dc=0.9 "
+            "flat_mv=0 steady_mv=25\n")
+    record = capture.parse_settle("ngspice log\n" + line)["vt_ay_rise_23p_gnd"]
+    assert record == {"stop": 1.136e-08, "doublings": 6, "final": 0.925, "dc": 0.9,
+                      "flat_mv": 0.0, "steady_mv": 25.0}
+
+
+@pytest.mark.parametrize("line", [
+    "settle vt_ay_rise_23p_gnd stop=1e-10 doublings=0 final=0.9",
+    "settle vt_ay_rise_23p_gnd stop=1e-10 doublings=0 final=0.9 dc=0.9 flat_mv=x steady_mv=1",
+])
+def test_settle_line_garbled(line):
+    with pytest.raises(CaptureError, match="unparsed settling line"):
+        capture.parse_settle(line)
+
+
+def test_rfix_from_iv():
+    volts = np.linspace(-1.8, 3.6, 541)
+    pullup = (1.8 - volts) / 1000
+    pulldown = -volts / 2000
+    assert capture.rfix_from_iv(pullup, pulldown, volts, 1.8) == 2000.0
+    assert capture.rfix_from_iv(pullup, pulldown, volts, 1.8, scale=0.5) == 1000.0
+    with pytest.raises(CaptureError, match="no current at VDD / 2"):
+        capture.rfix_from_iv(pullup, np.zeros_like(volts), volts, 1.8)
+
+
+# ==========================================================================
+# Capture session with a stand-in cell
+# ==========================================================================
+
+def standin_session(offset):
+    """capture.sp with the cell replaced by an inverting source and a resistor.
+
+    A PWL source in series steps by offset volts after the input edge and stays
+    there, so the output tail is flat but away from its DC solution.
+    """
+    return f"""* ALDRIC stand-in capture session %(cell)s %(corner)s
+.temp %(temp)s
+
+* Supplies
+VPWR vpwr 0 %(vdd)s
+VGND vgnd 0 0
+VPB  vpb  0 %(vdd)s
+VNB  vnb  0 0
+
+* Related input, side inputs
+VIN in 0 DC 0 PULSE(0 0 0 1p 1p 1 2)
+%(side)s
+
+* Stand-in cell
+.subckt %(cell)s A VGND VNB VPB VPWR Y
+EDRIVE drive VGND VPWR A 1
+VSHIFT shifted drive DC 0 PWL(0 0 60p 0 70p {offset:g} 1 {offset:g})
+RDRIVE shifted Y 1k
+CLOAD Y VGND 10f
+.ends
+XDUT %(ports)s %(cell)s
+
+* Fixture and output drive
+RFIX out fix 1e12
+VFIX fix 0 DC 0 PWL(0 0 1 0)
+
+.control
+set num_threads=1
+set filetype=binary
+%(blocks)s
+quit
+.endc
+.end
+"""
+
+
+@pytest.fixture
+def standin(monkeypatch, tmp_path):
+    def make(offset):
+        original = capture.template
+        monkeypatch.setattr(capture, "template", lambda name: standin_session(offset)
+                            if name == "capture.sp" else original(name))
+        job = capture.Job(cell("aldric__inv_2"), corner("tt_025C_1v80"), tmp_path / "run",
+                          slews=(SLEW,))
+        return job, job.cell.arc("A-Y")
+    return make
+
+
+def test_standin_steady_state_failure(standin):
+    job, arc = standin(0.05)
+    deck, plan = capture.session_deck(job, arc)
+    assert "* ---- V-t waveform vt_ay_rise_23p_gnd" in deck
+
+    log = run_deck(deck, job.run_dir, "capture_ay")
+    settles = capture.parse_settle(log)
+
+    assert set(settles) == set(plan["vt"].values())
+    for (edge, slew, fixture), name in plan["vt"].items():
+        record = settles[name]
+        assert record["doublings"] == capture.MAX_DOUBLINGS
+        assert record["flat_mv"] < capture.FLAT_MV
+        assert record["steady_mv"] > capture.STEADY_MV
+        with pytest.raises(CaptureError, match="steady-state criterion") as caught:
+            capture.judge_settling(record, f"{job.cell.name} {arc.name} {edge} {fixture}")
+        assert "flatness criterion" not in str(caught.value)
+        assert f"after {capture.MAX_DOUBLINGS} doublings" in str(caught.value)
+
+
+def test_standin_capture_refused(standin):
+    job, arc = standin(0.05)
+    with pytest.raises(CaptureError, match="steady-state criterion") as caught:
+        capture.capture_arc(job, arc)
+    assert "flatness criterion" not in str(caught.value)
+    assert "aldric__inv_2 arc A-Y" in str(caught.value)
+
+
+def test_standin_capture_settles(standin):
+    job, arc = standin(0.0)
+
+    captured = capture.capture_arc(job, arc)
+
+    assert captured["rfix"] == 1000.0
+    for record in (w["settle"] for w in captured["waveforms"].values()):
+        assert record["doublings"] == 0
+        capture.judge_settling(record, "stand-in")
+
+
+# ==========================================================================
+# ngspice log scan
+# ==========================================================================
+
+@pytest.mark.parametrize("text, message", [
+    ("Circuit: * session\nq8#@ xx\nError: unknown subckt: xdut a y nokit__inv_1\n~~~\n",
+     "unknown subckt"),
+    ("Circuit: * session\ndoAnalyses: TRAN:  Timestep too small; time = 1.2e-10\n",
+     "Timestep too small"),
+    ("", "ngspice log is empty"),
+    ("  \n\n", "ngspice log is empty"),
+])
+def test_log_refused(text, message):
+    with pytest.raises(SimulationError, match=message) as caught:
+        scan_log(text, "run/session.sp")
+    assert str(caught.value).startswith("run/session.sp: ")
+
+
+def test_log_clean():
+    scan_log("Circuit: * session\nNo. of Data Rows : 201\nngspice-45 done\n", "run/session.sp")
+
+
+def tiny_deck(element):
+    return f"""* ALDRIC tiny deck
+V1 a 0 DC 1
+R1 a b 1k
+{element}
+.control
+op
+print v(b)
+quit
+.endc
+.end
+"""
+
+
+def test_run_deck_clean(tmp_path):
+    log = run_deck(tiny_deck("C1 b 0 1p"), tmp_path, "tiny")
+    assert "v(b) = 1.0" in log
+
+
+def test_run_deck_unknown_model(tmp_path):
+    with pytest.raises(SimulationError, match="tiny.sp: ngspice exited with status 1: .*Error on line"):
+        run_deck(tiny_deck("D1 b 0 dmissing"), tmp_path, "tiny")
+
+
+def test_run_deck_unknown_model_named(tmp_path):
+    with pytest.raises(SimulationError, match="dmissing"):
+        run_deck(tiny_deck("D1 b 0 dmissing"), tmp_path, "tiny")
+
+
+# ==========================================================================
+# Vector span
+# ==========================================================================
+
+def vectors(points=11, stop=1e-9):
+    time = np.linspace(0.0, stop, points)
+    return {"time": time, "v(out)": np.linspace(0.0, 1.8, points)}
+
+
+def test_span_complete():
+    check_span(vectors(), "time", 0.0, 1e-9, "run.raw")
+
+
+@pytest.mark.parametrize("spoil, message", [
+    (lambda v: v.update(vectors(stop=0.9e-9)), "spans 0 to 9e-10, requested 0 to 1e-09"),
+    (lambda v: v.update({"v(out)": v["v(out)"][:-1]}), "'v\\(out\\)' has 10 points, 'time' has 11"),
+    (lambda v: v["v(out)"].__setitem__(4, np.nan), "'v\\(out\\)' holds non-finite values"),
+    (lambda v: v.pop("time"), "no 'time' vector"),
+    (lambda v: v.update(time=np.array([0.0]), **{"v(out)": np.array([0.0])}), "has 1 points"),
+])
+def test_span_refused(spoil, message):
+    data = vectors()
+    spoil(data)
+    with pytest.raises(SimulationError, match=message) as caught:
+        check_span(data, "time", 0.0, 1e-9, "run.raw")
+    assert str(caught.value).startswith("run.raw: ")

@@ -1,0 +1,224 @@
+# ==========================================================================
+# test_model.py  switching coefficient and model file tests
+# ==========================================================================
+
+import json
+import logging
+import math
+
+import numpy as np
+import pytest
+from scipy.optimize import brentq
+
+from aldric import model
+from aldric.cells import cell
+from aldric.corners import corner
+from aldric.model import ModelError
+
+VDD = 1.8
+ISAT = 1e-3
+RFIX = 1000.0
+CCOMP = 2e-15
+VOLTS = np.round(np.arange(-VDD, 2 * VDD + 0.005, 0.01), 6)
+PULLUP = ISAT * np.tanh((VDD - VOLTS) / 0.3)
+PULLDOWN = -ISAT * np.tanh(VOLTS / 0.3)
+TIME = np.linspace(0.0, 500e-12, 501)
+RAIL = {"gnd": 0.0, "pwr": VDD}
+
+
+def dc_solution(ku, kd, fixture):
+    def residual(v):
+        drive = ku * np.interp(v, VOLTS, PULLUP) + kd * np.interp(v, VOLTS, PULLDOWN)
+        return drive - (v - RAIL[fixture]) / RFIX
+    return brentq(residual, -0.5 * VDD, 1.5 * VDD, xtol=1e-12)
+
+
+def flat_waves(ku, kd):
+    return {fixture: (TIME, np.full_like(TIME, dc_solution(ku, kd, fixture)))
+            for fixture in ("gnd", "pwr")}
+
+
+def unit_column_matrix(condition):
+    """Unit columns at the angle whose column-scaled condition number is given."""
+    angle = 2 * math.atan(1 / condition)
+    return np.array([[1.0, math.cos(angle)], [0.0, math.sin(angle)]])
+
+
+# ==========================================================================
+# Switching coefficients
+# ==========================================================================
+
+@pytest.mark.parametrize("ku, kd", [(1.0, 0.0), (0.0, 1.0)])
+@pytest.mark.parametrize("edge", ["rise", "fall"])
+def test_static_states(ku, kd, edge):
+    solved = model.solve_coefficients(VOLTS, PULLUP, PULLDOWN, flat_waves(ku, kd), edge, VDD,
+                                      RFIX, CCOMP, "static")
+
+    assert solved["fallback"] is False
+    assert np.all(np.abs(solved["ku"] - ku) < 0.01)
+    assert np.all(np.abs(solved["kd"] - kd) < 0.01)
+
+
+@pytest.mark.parametrize("edge", ["rise", "fall"])
+@pytest.mark.parametrize("duration", [10e-12, 1500e-12])
+def test_equal_fixture_voltages(caplog, edge, duration):
+    time = np.linspace(0.0, 3 * duration, 601)
+    share = np.clip((time - 0.5 * duration) / duration, 0.0, 1.0)
+    volts = VDD * share if edge == "rise" else VDD * (1 - share)
+    where = f"cell aldric__inv_2 arc A-Y edge {edge} slew {duration * 1e12:g} ps"
+
+    with caplog.at_level(logging.WARNING, logger="aldric.model"):
+        solved = model.solve_coefficients(VOLTS, PULLUP, PULLDOWN,
+                                          {"gnd": (time, volts), "pwr": (time, volts.copy())},
+                                          edge, VDD, RFIX, CCOMP, where)
+
+    assert solved["fallback"] is True
+    assert solved["worst_condition"] > model.CONDITION_LIMIT
+    assert np.all(np.isfinite(solved["ku"])) and np.all(np.isfinite(solved["kd"]))
+    assert np.allclose(solved["ku"] + solved["kd"], 1.0)
+    warnings = [r for r in caplog.records if r.levelno == logging.WARNING]
+    assert any(where in r.getMessage() for r in warnings)
+
+
+# ==========================================================================
+# Column-scaled condition number
+# ==========================================================================
+
+def test_condition_identity():
+    assert model.column_scaled_condition(np.eye(2)[None])[0] == pytest.approx(1.0, rel=1e-12)
+
+
+def test_condition_column_scaling():
+    general = np.array([[2.0, -0.7], [0.4, 1.3]])
+    scaled = general * np.array([1.0, 1e6])
+    identity = np.diag([1.0, 1e6])
+
+    condition = model.column_scaled_condition(np.stack([general, scaled, identity]))
+
+    assert condition[1] == pytest.approx(condition[0], rel=1e-9)
+    assert condition[2] == pytest.approx(1.0, rel=1e-12)
+
+
+@pytest.mark.parametrize("matrix", [
+    [[0.0, 1.0], [0.0, 2.0]],
+    [[3.0, 6.0], [1.0, 2.0]],
+    [[1.0, 2.0], [2.0, 4.0]],
+    [[1e-3, -0.5e-3], [-2e-3, 1e-3]],
+], ids=["zero column", "rank one", "rank one symmetric", "rank one currents"])
+def test_condition_singular(matrix):
+    assert model.column_scaled_condition(np.array([matrix]))[0] == math.inf
+
+
+@pytest.mark.parametrize("target", [0.99e3, 1.01e3])
+def test_condition_limit(target):
+    matrix = unit_column_matrix(target)
+    assert model.column_scaled_condition(matrix[None])[0] == pytest.approx(target, rel=1e-6)
+
+    # I-V curves placing the rows
+    v_gnd, v_pwr = 0.5, 1.0
+    pullup = np.interp(VOLTS, [v_gnd, v_pwr], 1e-3 * matrix[:, 0])
+    pulldown = np.interp(VOLTS, [v_gnd, v_pwr], -1e-3 * matrix[:, 1])
+    waves = {"gnd": (TIME, np.full_like(TIME, v_gnd)), "pwr": (TIME, np.full_like(TIME, v_pwr))}
+
+    solved = model.solve_coefficients(VOLTS, pullup, pulldown, waves, "rise", VDD, RFIX, CCOMP,
+                                      "limit")
+
+    assert solved["worst_condition"] == pytest.approx(target, rel=1e-3)
+    assert solved["fallback"] is (target > model.CONDITION_LIMIT)
+
+
+# ==========================================================================
+# Model file
+# ==========================================================================
+
+CELL = cell("aldric__inv_2")
+CORNER = corner("tt_025C_1v80")
+
+
+def synthetic_model():
+    return {
+        "schema": model.SCHEMA_VERSION, "cell": CELL.name, "corner": CORNER.name,
+        "process": CORNER.process, "temp": CORNER.temp, "vdd": CORNER.vdd,
+        "view": "schematic", "hashes": model.current_hashes(CELL, CORNER),
+        "run": {"commit": "uncommitted", "command": "pytest", "corners": [CORNER.name],
+                "seed": 1},
+        "capture_slews": [53e-12],
+        "ccomp": {"rule": "once", "method": "ramp", "value": 2e-15, "curves": {}},
+        "input_capacitance": {"A": {"rise": 4e-15, "fall": 4e-15}},
+        "arcs": {}, "fallbacks": [], "excursions": [],
+    }
+
+
+@pytest.fixture
+def model_file(tmp_path):
+    path = model.model_path(tmp_path, CELL.name, CORNER.name)
+    model.write_model(synthetic_model(), path)
+    return path
+
+
+def edit(path, change):
+    data = json.loads(path.read_text())
+    change(data)
+    path.write_text(json.dumps(data))
+
+
+def test_model_round_trip(model_file):
+    loaded = model.load_model(model_file, CELL, CORNER)
+    assert loaded["hashes"] == model.current_hashes(CELL, CORNER)
+    assert not model_file.with_suffix(".json.tmp").exists()
+
+
+@pytest.mark.parametrize("key", ["netlist", "device_models", "decks"])
+def test_model_stale_hash(model_file, key):
+    edit(model_file, lambda data: data["hashes"].update({key: "0" * 64}))
+    with pytest.raises(ModelError, match=f"{key} hash differs"):
+        model.load_model(model_file, CELL, CORNER)
+
+
+def test_model_netlist_changed(model_file, monkeypatch):
+    changed = dict(model.current_hashes(CELL, CORNER), netlist="f" * 64)
+    monkeypatch.setattr(model, "current_hashes", lambda *_: changed)
+    with pytest.raises(ModelError, match="netlist hash differs.*stale"):
+        model.load_model(model_file, CELL, CORNER)
+
+
+@pytest.mark.parametrize("field", model.REQUIRED)
+def test_model_missing_field(model_file, field):
+    edit(model_file, lambda data: data.pop(field))
+    with pytest.raises(ModelError, match=f"missing field.*{field}"):
+        model.load_model(model_file, CELL, CORNER)
+
+
+def test_model_other_schema(model_file):
+    edit(model_file, lambda data: data.update(schema=model.SCHEMA_VERSION + 1))
+    with pytest.raises(ModelError, match="schema version 2"):
+        model.load_model(model_file, CELL, CORNER)
+
+
+@pytest.mark.parametrize("change, message", [
+    (lambda data: data.update(cell="aldric__inv_8"), "holds aldric__inv_8"),
+    (lambda data: data.update(corner="ss_125C_1v60"), "at ss_125C_1v60"),
+    (lambda data: data.update(view="layout"), "layout view"),
+])
+def test_model_other_target(model_file, change, message):
+    edit(model_file, change)
+    with pytest.raises(ModelError, match=message):
+        model.load_model(model_file, CELL, CORNER)
+
+
+@pytest.mark.parametrize("content", [
+    b"",
+    b"model of aldric__inv_2\n",
+    b'{"schema": 1, "cell": "aldric__inv_2", "corner": ',
+    b"3\n",
+    b"\xff\xfe\x00\x81 binary",
+])
+def test_model_unreadable(model_file, content):
+    model_file.write_bytes(content)
+    with pytest.raises(ModelError, match="aldric__inv_2.json"):
+        model.load_model(model_file, CELL, CORNER)
+
+
+def test_model_absent(tmp_path):
+    with pytest.raises(ModelError, match="no model for aldric__inv_2 at tt_025C_1v80"):
+        model.load_model(tmp_path / "absent.json", CELL, CORNER)
