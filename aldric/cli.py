@@ -89,6 +89,8 @@ def cmd_characterise(args) -> int:
         "fallbacks": [f for m in models for f in m["fallbacks"]],
         "excursions": [e for m in models for e in m["excursions"]]}, indent=1))
     fallbacks = sum(len(m["fallbacks"]) for m in models)
+    (characterise.BUILD / "reports" / "characterisation.md").write_text(
+        characterise.summary(run, models, result))
     print(f"run: {run_text(run)}")
     for corner_name, entry in result["written"].items():
         print(f"liberty: {entry['path'].relative_to(characterise.ROOT)}")
