@@ -53,8 +53,15 @@ class Curve:
         return self.t0 + self.dt * (len(self.values) - 1)
 
 
+def _array(stored: dict, name: str) -> np.ndarray:
+    """Model lists become arrays once, in place, to keep repeated evaluations fast."""
+    if not isinstance(stored[name], np.ndarray):
+        stored[name] = np.asarray(stored[name], dtype=float)
+    return stored[name]
+
+
 def _curve(stored: dict, name: str) -> Curve:
-    return Curve(stored["t0"], stored["dt"], np.asarray(stored[name], dtype=float))
+    return Curve(stored["t0"], stored["dt"], _array(stored, name))
 
 
 def level_times(curve: Curve) -> np.ndarray | None:
@@ -100,40 +107,42 @@ def interpolate_curve(a: Curve, b: Curve, ramp_a: float, ramp_b: float, weight: 
         return Curve(min(a.t0, b.t0), min(a.dt, b.dt), np.array([constant, constant]))
 
     fractions = np.linspace(0.0, 1.0, LEVEL_SAMPLES, endpoint=False)
-    times, values = [], []
+    times_a, times_b, stretch_a, stretch_b = [], [], [], []
 
-    def blend(ta, tb, stretch_a, stretch_b):
-        share_a, share_b = (1 - weight) * stretch_a, weight * stretch_b
-        total = share_a + share_b
-        if total <= 0:
-            share_a, share_b, total = 1 - weight, weight, 1.0
-        times.append((1 - weight) * ta + weight * tb)
-        values.append((share_a * _sample(a, ta) + share_b * _sample(b, tb)) / total)
+    def add(ta, tb, sa, sb):
+        times_a.append(ta)
+        times_b.append(tb)
+        stretch_a.append(np.broadcast_to(sa, np.shape(ta)))
+        stretch_b.append(np.broadcast_to(sb, np.shape(tb)))
 
     # Before the first level
     start_a, start_b = min(-ramp_a / 2, levels_a[0]), min(-ramp_b / 2, levels_b[0])
     lead = max(start_a - a.t0, start_b - b.t0, 0.0)
-    for offset in np.linspace(lead, 0.0, LEVEL_SAMPLES, endpoint=False):
-        blend(start_a - offset, start_b - offset, 1.0, 1.0)
-    for fraction in fractions:
-        blend(start_a + fraction * (levels_a[0] - start_a),
-              start_b + fraction * (levels_b[0] - start_b),
-              levels_a[0] - start_a, levels_b[0] - start_b)
+    offsets = np.linspace(lead, 0.0, LEVEL_SAMPLES, endpoint=False)
+    add(start_a - offsets, start_b - offsets, 1.0, 1.0)
+    add(start_a + fractions * (levels_a[0] - start_a), start_b + fractions * (levels_b[0] - start_b),
+        levels_a[0] - start_a, levels_b[0] - start_b)
 
     # Between levels
     for index in range(len(LEVELS) - 1):
         span_a = levels_a[index + 1] - levels_a[index]
         span_b = levels_b[index + 1] - levels_b[index]
-        for fraction in fractions:
-            blend(levels_a[index] + fraction * span_a, levels_b[index] + fraction * span_b,
-                  span_a, span_b)
+        add(levels_a[index] + fractions * span_a, levels_b[index] + fractions * span_b,
+            span_a, span_b)
 
     # After the last level
     tail = max(a.end - levels_a[-1], b.end - levels_b[-1], 0.0)
-    for offset in np.linspace(0.0, tail, 4 * LEVEL_SAMPLES):
-        blend(levels_a[-1] + offset, levels_b[-1] + offset, 1.0, 1.0)
+    offsets = np.linspace(0.0, tail, 4 * LEVEL_SAMPLES)
+    add(levels_a[-1] + offsets, levels_b[-1] + offsets, 1.0, 1.0)
 
-    times, values = np.array(times), np.array(values)
+    ta, tb = np.concatenate(times_a), np.concatenate(times_b)
+    share_a = (1 - weight) * np.concatenate(stretch_a)
+    share_b = weight * np.concatenate(stretch_b)
+    total = share_a + share_b
+    flat = total <= 0
+    share_a[flat], share_b[flat], total[flat] = 1 - weight, weight, 1.0
+    times = (1 - weight) * ta + weight * tb
+    values = (share_a * _sample(a, ta) + share_b * _sample(b, tb)) / total
     order = np.argsort(times, kind="stable")
     times, values = times[order], values[order]
     step = min(a.dt, b.dt)
@@ -177,8 +186,7 @@ class IV:
     @classmethod
     def from_model(cls, arc_model: dict) -> "IV":
         iv = arc_model["iv"]
-        return cls(iv["v0"], iv["dv"], np.asarray(iv["pullup"], dtype=float),
-                   np.asarray(iv["pulldown"], dtype=float))
+        return cls(iv["v0"], iv["dv"], _array(iv, "pullup"), _array(iv, "pulldown"))
 
     @property
     def v_max(self) -> float:
@@ -235,7 +243,7 @@ class Waveform:
         h = t1 - t0
         m0, m1 = self.slope[index - 1] * h, self.slope[index] * h
         low, high = 0.0, 1.0
-        for _ in range(60):
+        for _ in range(45):
             s = 0.5 * (low + high)
             value = ((2 * s**3 - 3 * s**2 + 1) * v0 + (s**3 - 2 * s**2 + s) * m0
                      + (-2 * s**3 + 3 * s**2) * v1 + (s**3 - s**2) * m1)

@@ -1,0 +1,81 @@
+# ==========================================================================
+# test_figures.py  second simulations of figures signoff does not redo
+# ==========================================================================
+
+import json
+import re
+import subprocess
+from pathlib import Path
+
+import pytest
+
+from aldric import verify
+from aldric.capture import INPUT_DELAY, PINCAP_SLEW, ramp_time
+from aldric.cells import cell as find_cell
+from aldric.corners import corner as find_corner, device_models
+from aldric.verilog import specify_delays
+
+ROOT = Path(__file__).resolve().parents[1]
+BUILD = ROOT / "build"
+
+
+def _model(cell, corner):
+    return json.loads((BUILD / "models" / corner / f"{cell}.json").read_text())
+
+
+# Input capacitance
+def test_input_capacitance_second_simulation(tmp_path):
+    cell, corner = find_cell("aldric__inv_2"), find_corner("tt_025C_1v80")
+    ramp = ramp_time(PINCAP_SLEW)
+    stop = INPUT_DELAY + ramp + 300e-12
+    deck = f"""* input charge of aldric__inv_2, independent deck
+.lib "{device_models()}" tt
+.include "{cell.schematic}"
+.temp 25
+.option reltol=1e-4
+vsupply vdd 0 1.8
+vdrive a 0 PWL(0 0 {INPUT_DELAY:.6g} 0 {INPUT_DELAY + ramp:.6g} 1.8)
+xcell a 0 0 vdd vdd y aldric__inv_2
+.control
+tran 0.5p {stop:.6g} 0 0.5p
+meas tran charge integ i(vdrive) from=0 to={stop:.6g}
+.endc
+.end
+"""
+    (tmp_path / "pin.sp").write_text(deck)
+    run = subprocess.run(["ngspice", "-b", "pin.sp"], cwd=tmp_path, capture_output=True,
+                         text=True, check=True)
+    match = re.search(r"^charge\s*=\s*(\S+)", run.stdout, re.MULTILINE)
+    assert match, run.stdout[-2000:]
+    second = abs(float(match.group(1))) / 1.8
+    ours = _model("aldric__inv_2", "tt_025C_1v80")["input_capacitance"]["A"]["rise"]
+    assert ours == pytest.approx(second, rel=0.02)
+
+
+# max_capacitance
+def test_max_capacitance_reaches_transition_limit(tmp_path):
+    report = json.loads((BUILD / "reports" / "characterise.json").read_text())
+    limit = report["max_capacitance"]["aldric__inv_2"]
+    points = [verify.Point("aldric__inv_2", "A-Y", edge, limit["corner"], 1.5e-9,
+                           limit["farads"], label=f"p{index:03d}")
+              for index, edge in enumerate(("rise", "fall"), 1)]
+    verify.run_direct(points, tmp_path)
+    slowest = max(point.direct["slew"] for point in points)
+    assert slowest == pytest.approx(1.5e-9, rel=0.05)
+
+
+# Verilog specify delays
+def test_verilog_delay_is_its_table_entry():
+    from aldric.characterise import VERILOG_ENTRY, table_evaluator
+    from aldric.capture import LIBERTY_SLEWS
+    import numpy as np
+    model = _model("aldric__inv_2", "tt_025C_1v80")
+    lib = (BUILD / "lib/aldric/tt_025C_1v80.lib").read_text()
+    block = lib[lib.index('cell ("aldric__inv_2")'):]
+    loads = [float(x) * 1e-12 for x in
+             re.search(r'index_2 \("([^"]+)"\)', block).group(1).split(",")]
+    slew, load = LIBERTY_SLEWS[VERILOG_ENTRY[0]], loads[VERILOG_ENTRY[1]]
+    tables = table_evaluator(model, "A-Y")(np.array([slew]), np.array([load]))
+    rise, fall = specify_delays(ROOT / "cells/aldric__inv_2.v")[("A", "Y")]
+    assert rise == pytest.approx(tables["cell_rise"][0, 0] * 1e9, abs=0.0006)
+    assert fall == pytest.approx(tables["cell_fall"][0, 0] * 1e9, abs=0.0006)
