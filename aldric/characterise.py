@@ -57,7 +57,7 @@ def capture_job(cell_name: str, corner_name: str, run: dict) -> str:
 def capture_all(cells: list[str], corners: list[str], run: dict, workers: int | None = None,
                 progress=None) -> None:
     jobs = [(c, k) for k in corners for c in cells]
-    workers = workers or min(len(jobs), os.cpu_count() or 1)
+    workers = workers or min(len(jobs), len(os.sched_getaffinity(0)))
     failures = []
     with ProcessPoolExecutor(max_workers=workers) as pool:
         futures = {pool.submit(capture_job, c, k, run): (c, k) for c, k in jobs}

@@ -1,0 +1,57 @@
+ALDRIC driver model
+===================
+
+1. Design
+---------
+
+A cell output is modelled by its pullup and pulldown I-V curves, two switching coefficients Ku(t) and Kd(t), and one die capacitance C_comp. Both curves are current out of the cell at the output pin, so the driver supplies Ku Ipu(V) + Kd Ipd(V), and a static high output solves to Ku = 1, Kd = 0. The coefficients are solved from a pair of V-t waveforms captured with a fixture resistor R_fix to VGND and to VPWR, with no fixture capacitor.
+
+2. Capture settings
+-------------------
+
+The settings below are used for every cell and corner. They are held in aldric/capture.py.
+
+=====================  ===========================================================
+Quantity               Value
+=====================  ===========================================================
+Input stimulus         straight ramp, 20 % to 80 % slew, t = 0 at the 50 % crossing
+Capture slews          2 ps, the 12 Liberty index_1 values, 4 ns
+Liberty index_1        10, 23, 35, 53, 80, 122, 185, 282, 430, 651, 990, 1500 ps
+R_fix                  VDD / 2 over the smaller current at VDD / 2, rounded to 1 ohm
+Time step              at most 0.5 ps or slew / 50, whichever is smaller
+Settling               last 10 % of the window within 1 mV, final value within 5 mV
+                       of the DC solution, up to 6 doublings of the window
+I-V sweep              -VDD to 2 VDD in 10 mV steps
+C_comp                 ramp method at 1 V/ns, mean over 0 to VDD, rule "once"
+Input capacitance      charge over one swing at a 53 ps input slew
+=====================  ===========================================================
+
+The Liberty index_1 axis holds 12 capture slews instead of the kit's seven. With seven, the sign-off command's point between 282 ps and 651 ps on aldric__inv_8 at tt_025C_1v80 came out 6.9 % low against ngspice, while the calculator at the same point was within 1 %. Every Liberty slew is still a capture slew, so no table entry carries slew interpolation.
+
+3. Slew interpolation
+---------------------
+
+Between two capture slews, the times at which a coefficient reaches 2 %, 5 %, 10 % to 90 % in steps of 5 %, 95 % and 98 % of its swing are interpolated linearly in slew. Between those times the curve keeps its shape as a fraction of each interval, and the two curves are blended in proportion to their local time stretch. A plain blend of values would double-count the Miller kick, whose height goes as 1 / slew: at 5 ps between 2 ps and 10 ps it put the rising delay of aldric__inv_2 11 % above a direct capture, while the stretch-weighted blend agrees within 1 % (tests/test_slew_capture.py holds the check at 150 ps).
+
+4. Model file
+-------------
+
+One JSON file per cell and corner is written under build/models/CORNER/. Its schema version is 1. A file of another version, with a missing field, or whose hashes differ from the current netlist, device model section or deck templates is refused.
+
+==================  ==============================================================
+Field               Contents
+==================  ==============================================================
+schema, run         schema version and run identifier
+view, hashes        netlist view (schematic) and SHA-256 of netlist, models, decks
+ccomp               rule, method, value and the ramp curves of both states
+input_capacitance   rise and fall capacitance of each input
+arcs                per arc: R_fix, I-V curves, and per edge the coefficient curves
+                    of every capture slew on a uniform grid
+fallbacks           single-waveform fallbacks with the worst condition number
+excursions          coefficients outside -0.05 to 1.05, which are kept unclipped
+==================  ==============================================================
+
+5. Known limit
+--------------
+
+At input slews of 800 ps and more into loads of a few femtofarads the output follows the inverter's DC transfer curve during the input ramp. The two static I-V curves then do not describe the partly switched devices, and the model misses the 5 % or 2 ps bound (run commit d5936ebdceb2, reports/unseen_points.md). The fixture resistance was varied from 0.5 to 8 times the rule's value on aldric__inv_2 at tt_025C_1v80, and no value removed the misses, so the rule was kept. The four edges that miss are left out of the written library and stand in signoff/pending.

@@ -1,0 +1,69 @@
+# ==========================================================================
+# test_slew_capture.py  interpolated slew against a direct capture
+# ==========================================================================
+
+import copy
+
+import numpy as np
+import pytest
+
+from aldric import calculator, characterise
+from aldric.capture import Job, capture_arc
+from aldric.cells import cell as find_cell
+from aldric.corners import corner as find_corner
+from aldric.model import build_model
+
+BETWEEN = 150e-12
+
+
+@pytest.fixture(scope="module")
+def captured_model(tmp_path_factory):
+    cell, corner = find_cell("aldric__inv_2"), find_corner("tt_025C_1v80")
+    job = Job(cell, corner, tmp_path_factory.mktemp("capture"),
+              slews=(122e-12, BETWEEN, 185e-12))
+    captures = {arc.name: capture_arc(job, arc) for arc in cell.arcs}
+    return build_model(cell, corner, captures, {"commit": "test"})
+
+
+@pytest.mark.parametrize("edge", ["rise", "fall"])
+@pytest.mark.parametrize("load", [2e-15, 30e-15])
+def test_interpolated_slew_matches_capture(captured_model, edge, load):
+    direct = calculator.lumped_delay(captured_model, "A-Y", edge, BETWEEN, load)
+    without = copy.deepcopy(captured_model)
+    curves = without["arcs"]["A-Y"]["edges"][edge]["curves"]
+    without["arcs"]["A-Y"]["edges"][edge]["curves"] = [c for c in curves
+                                                       if c["slew"] != BETWEEN]
+    interpolated = calculator.lumped_delay(without, "A-Y", edge, BETWEEN, load)
+    assert interpolated.delay == pytest.approx(direct.delay, rel=0.01)
+    assert interpolated.slew == pytest.approx(direct.slew, rel=0.01)
+
+
+# One-dimensional interpolation
+def test_curve_off_grid_and_last_interval():
+    curve = calculator.Curve(t0=1.0, dt=2.0, values=np.array([3.0, 7.0, 4.0, 10.0]))
+    assert curve.at(2.0) == pytest.approx(5.0)
+    assert curve.at(6.5) == pytest.approx(4.0 + 0.75 * 6.0)
+    assert curve.at(0.0) == 3.0
+    assert curve.at(99.0) == 10.0
+
+
+def test_iv_off_grid_and_last_interval():
+    iv = calculator.IV(v0=-1.0, dv=0.5, pullup=np.array([4.0, 3.0, 1.5, 0.5]),
+                       pulldown=np.array([0.0, -0.2, -1.0, -3.0]))
+    up, d_up, down, d_down = iv.currents(-0.75)
+    assert (up, d_up, down, d_down) == pytest.approx((3.5, -2.0, -0.1, -0.4))
+    up, d_up, down, d_down = iv.currents(0.4)
+    assert (up, d_up, down, d_down) == pytest.approx((0.7, -2.0, -2.6, -4.0))
+    with pytest.raises(calculator.CalculatorError, match="outside the I-V range"):
+        iv.currents(0.51)
+
+
+# max_capacitance picks the least load
+@pytest.mark.parametrize("order", [("tt", "ss"), ("ss", "tt")])
+def test_max_capacitance_least_in_both_orders(monkeypatch, order):
+    loads = {"tt": 3e-13, "ss": 2e-13}
+    models = {name: {"cell": "x", "corner": name, "arcs": {"A-Y": {}}} for name in order}
+    monkeypatch.setattr(characterise, "load_for_transition",
+                        lambda model, arc, edge, target: loads[model["corner"]]
+                        + (1e-15 if edge == "rise" else 0.0))
+    assert characterise.max_capacitance(models, "x") == (2e-13, "ss")

@@ -37,7 +37,7 @@ The calculator integrates C dV/dt = Ku Ipu(V) + Kd Ipd(V) with the trapezoidal r
 
 ## 4. Status
 
-The table below gives what the last CI run measured. The figures come from reports/unseen_points.md and reports/characterisation.md, which name their runs.
+The table below gives the unseen-point results of run commit d5936ebdceb2 ('aldric verify'), from reports/unseen_points.md.
 
 | Item | Result |
 |---|---|
