@@ -162,9 +162,10 @@ def cmd_verify(args) -> int:
         cell, arc, edge, corner = entry["key"]
         why = entry.get("reason") or "every unseen point now passes; remove the row"
         print(f"pending row left:arc:{cell}/{arc}/{edge}/{corner}: {why}")
-    if failed or stale:
+    if failed:
         print("unseen-point gate FAILED: " + ", ".join(f"{r['arc_class']} {r['corner']}"
                                                      for r in failed))
+    if failed or stale:
         return 1
     print("unseen-point gate passed")
     return 0

@@ -1,0 +1,66 @@
+# ==========================================================================
+# test_pending.py  left-out edges in the pending list and the gate
+# ==========================================================================
+
+import pytest
+
+from aldric import verify
+from aldric.pending import LeftEdge, PendingError, left_edges, rows
+
+KEY = ("aldric__inv_2", "A-Y", "fall", "tt_025C_1v80")
+
+
+def record(point, edge, ratio, figure="delay"):
+    return {"point": point, "cell": "aldric__inv_2", "arc": "A-Y", "edge": edge,
+            "corner": "tt_025C_1v80", "arc_class": "single-stage inverting",
+            "figure": figure, "direct": 1e-10, "model": 1e-10, "error": 0.0,
+            "error_pct": 0.0, "ratio": ratio}
+
+
+# Pending list
+def test_left_rows_parse(tmp_path):
+    path = tmp_path / "pending"
+    path.write_text("# list\nleft:arc:aldric__inv_2/A-Y/fall/tt_025C_1v80   worst -16 %\n"
+                    "plan:load:pi   not built yet\n")
+    assert left_edges(path) == {LeftEdge(*KEY)}
+    assert set(rows(path)) == {"left:arc:aldric__inv_2/A-Y/fall/tt_025C_1v80", "plan:load:pi"}
+
+
+@pytest.mark.parametrize("text", ["left:arc:aldric__inv_2/A-Y/fall   reason\n",
+                                  "left:arc:aldric__inv_2/A-Y/sideways/tt_025C_1v80  reason\n",
+                                  "plan:load:pi\n",
+                                  "plan:load:pi  one\nplan:load:pi  two\n"])
+def test_garbled_rows_fail(tmp_path, text):
+    path = tmp_path / "pending"
+    path.write_text(text)
+    with pytest.raises(PendingError):
+        left_edges(path)
+
+
+def test_missing_list_fails(tmp_path):
+    with pytest.raises(PendingError, match="missing"):
+        rows(tmp_path / "pending")
+
+
+# Left-out edges in the gate
+def test_left_edge_is_out_of_the_gate():
+    points = [verify.Point(*KEY[:3], KEY[3], 1e-10, 1e-15, label="p001"),
+              verify.Point("aldric__inv_2", "A-Y", "rise", KEY[3], 1e-10, 1e-15, label="p002")]
+    records = [record("p001", "fall", 3.0), record("p001", "fall", 0.1, "slew"),
+               record("p002", "rise", 0.5), record("p002", "rise", 0.4, "slew")]
+    assert not verify.gate(records, points)[0]["passed"]
+    (result,) = verify.gate(records, points, {KEY})
+    assert result["passed"] is True and result["figures"] == 2
+
+
+@pytest.mark.parametrize("ratios, passed", [((3.0, 0.2), False), ((0.2, 3.0), False),
+                                            ((0.9, 0.2), True)])
+def test_left_status_in_both_orders(ratios, passed):
+    records = [record("p001", "fall", ratios[0]), record("p002", "fall", ratios[1], "slew")]
+    (entry,) = verify.left_status(records, {KEY})
+    assert entry["passed"] is passed
+
+
+def test_left_edge_without_points():
+    (entry,) = verify.left_status([record("p001", "rise", 3.0)], {KEY})
+    assert entry["passed"] is None and "no unseen point" in entry["reason"]
