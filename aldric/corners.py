@@ -49,7 +49,11 @@ def pdk_root() -> Path:
 
 
 def device_models() -> Path:
-    return pdk_root() / "sky130A/libs.tech/combined/sky130.lib.spice"
+    path = pdk_root() / "sky130A/libs.tech/combined/sky130.lib.spice"
+    if not path.is_file():
+        raise CornerError(f"sky130 device models not found at {path}; PDK_ROOT must name "
+                          "the folder that holds sky130A")
+    return path
 
 
 def kit_liberty(c: Corner) -> Path:

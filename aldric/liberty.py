@@ -3,11 +3,7 @@
 # ==========================================================================
 
 import math
-import os
 import re
-import shutil
-import subprocess
-import tempfile
 from dataclasses import dataclass
 from pathlib import Path
 
@@ -15,6 +11,7 @@ import numpy as np
 from liberty.parser import parse_liberty
 
 from aldric.corners import kit_liberty
+from aldric.output import write_text
 
 
 class LibertyError(ValueError):
@@ -74,8 +71,6 @@ TIMING_SENSES = ("positive_unate", "negative_unate", "non_unate")
 TIMING_TYPES  = ("combinational", "combinational_rise", "combinational_fall",
                  "three_state_enable", "three_state_disable",
                  "rising_edge", "falling_edge")
-
-TOOL_TIMEOUT = 300                  # s
 
 _NAME       = re.compile(r"[A-Za-z_][A-Za-z0-9_]*")
 _FUNCTION   = re.compile(r"[A-Za-z0-9_!&|^*+'() ]+")
@@ -393,21 +388,7 @@ def write_liberty(path, library_name, corner, header, cells, run_id):
     text = _library_text(library_name, corner, header, cells, run_id)
     if not path.parent.is_dir():
         raise LibertyError(f"{path}: folder {path.parent} does not exist")
-
-    # Write beside the target and rename, so a reader never sees half a library
-    handle, temporary = tempfile.mkstemp(prefix=f".{path.name}.", suffix=".tmp",
-                                         dir=path.parent)
-    try:
-        with os.fdopen(handle, "w", encoding="ascii") as stream:
-            stream.write(text)
-            stream.flush()
-            os.fsync(stream.fileno())
-        os.chmod(temporary, 0o644)
-        os.replace(temporary, path)
-    except BaseException:
-        Path(temporary).unlink(missing_ok=True)
-        raise
-    return path
+    return write_text(path, text, encoding="ascii")
 
 
 def _library_text(library_name, corner, header, cells, run_id):
@@ -676,57 +657,77 @@ def _fixed(value, decimals):
 
 
 # ==========================================================================
-# Reader checks
+# Written tables
 # ==========================================================================
 
-def opensta_check(path):
-    path = _tool_path(path)
-    sta = _tool("sta", "OpenSTA")
-    with tempfile.TemporaryDirectory() as folder:
-        script = Path(folder) / "read_liberty.tcl"
-        script.write_text(f"read_liberty {{{path}}}\n"
-                          "foreach cell [get_lib_cells */*] {\n"
-                          "    puts \"cell [get_name $cell]\"\n"
-                          "}\n")
-        output = _run([sta, "-no_init", "-no_splash", "-exit", str(script)], "OpenSTA", path)
-    return [line.split()[1] for line in output.splitlines() if line.startswith("cell ")]
+def read_tables(path):
+    """Delay and transition tables of a written library, in seconds and farads.
 
+    Keys are (cell, related_pin, pin), and each value maps a table name to
+    (index_1, index_2, values).
+    """
+    path = Path(path)
+    try:
+        text = path.read_text(encoding="ascii")
+    except FileNotFoundError as error:
+        raise LibertyError(f"{path}: Liberty file not found") from error
+    except (OSError, UnicodeDecodeError) as error:
+        raise LibertyError(f"{path}: Liberty file cannot be read ({error})") from error
+    try:
+        library = parse_liberty(text)
+    except Exception as error:
+        raise LibertyError(f"{path}: does not parse ({error})") from error
 
-def yosys_check(path):
-    path = _tool_path(path)
-    yosys = _tool("yosys", "Yosys")
-    output = _run([yosys, "-p", f"read_liberty -lib {path}"], "Yosys", path)
-    found = re.search(r"Imported (\d+) cell types", output)
+    # Units the lookup assumes
+    if _plain(library["time_unit"]).strip('"') != UNITS["time_unit"]:
+        raise LibertyError(f"{path}: time_unit is {library['time_unit']}, not 1ns")
+    load_unit = library["capacitive_load_unit"]
+    if not isinstance(load_unit, list) or len(load_unit) != 2 \
+            or _number(load_unit[0], "capacitive_load_unit", path) != CAPACITIVE_LOAD_UNIT[0] \
+            or _plain(load_unit[1]).strip('"').lower() != CAPACITIVE_LOAD_UNIT[1]:
+        raise LibertyError(f"{path}: capacitive_load_unit is {load_unit}, not (1, pf)")
+
+    found = {}
+    for cell in library.get_groups("cell"):
+        cell_name = _plain(cell.args[0]).strip('"')
+        for pin in cell.get_groups("pin"):
+            pin_name = _plain(pin.args[0]).strip('"')
+            for timing in pin.get_groups("timing"):
+                related = _plain(timing["related_pin"]).strip('"')
+                key = (cell_name, related, pin_name)
+                if key in found:
+                    raise LibertyError(f"{path}: {cell_name} has two timing groups "
+                                       f"from {related} to {pin_name}")
+                found[key] = _timing_tables(timing, f"{path}: {cell_name} {related} to {pin_name}")
     if not found:
-        raise LibertyError(f"{path}: Yosys reported no imported cells")
-    return int(found.group(1))
-
-
-def _tool_path(path):
-    path = Path(path).resolve()
-    if not path.is_file():
-        raise LibertyError(f"{path}: Liberty file not found")
-    if re.search(r"[\s{}\"';]", str(path)):
-        raise LibertyError(f"{path}: path holds spaces or quotes the tools cannot take")
-    return path
-
-
-def _tool(command, title):
-    found = shutil.which(command)
-    if found is None:
-        raise LibertyError(f"{title} ({command}) is not on PATH, so the library cannot be checked")
+        raise LibertyError(f"{path}: no timing group")
     return found
 
 
-def _run(command, title, path):
-    try:
-        result = subprocess.run(command, capture_output=True, text=True, timeout=TOOL_TIMEOUT)
-    except subprocess.TimeoutExpired as error:
-        raise LibertyError(f"{path}: {title} did not finish in {TOOL_TIMEOUT} s") from error
-    output = result.stdout + result.stderr
-    complaints = [line for line in output.splitlines()
-                  if re.search(r"\b(warning|error)\b", line, re.IGNORECASE)]
-    if result.returncode != 0 or complaints:
-        detail = "\n".join(complaints) or output.strip()
-        raise LibertyError(f"{path}: {title} exited with {result.returncode}\n{detail}")
-    return output
+def _timing_tables(timing, where):
+    tables = {}
+    for name in TABLE_NAMES:
+        groups = timing.get_groups(name)
+        if not groups:
+            continue
+        if len(groups) > 1:
+            raise LibertyError(f"{where}: {name} is given {len(groups)} times")
+        group = groups[0]
+        try:
+            index_1 = _axis(group.get_array("index_1").ravel() * SECOND_PER_TIME_UNIT,
+                            f"{where} {name} index_1")
+            index_2 = _axis(group.get_array("index_2").ravel() * FARAD_PER_LOAD_UNIT,
+                            f"{where} {name} index_2")
+            values = np.asarray(group.get_array("values"), dtype=float) * SECOND_PER_TIME_UNIT
+        except (KeyError, TypeError, ValueError, AttributeError) as error:
+            raise LibertyError(f"{where}: {name} is garbled ({error})") from error
+        if values.shape != (len(index_1), len(index_2)):
+            raise LibertyError(f"{where}: {name} has shape {values.shape}, indices give "
+                               f"({len(index_1)}, {len(index_2)})")
+        if not np.all(np.isfinite(values)):
+            raise LibertyError(f"{where}: {name} holds a value that is not finite")
+        tables[name] = (index_1, index_2, values)
+    for delay, transition in (("cell_rise", "rise_transition"), ("cell_fall", "fall_transition")):
+        if (delay in tables) != (transition in tables):
+            raise LibertyError(f"{where}: {delay} and {transition} must come together")
+    return tables

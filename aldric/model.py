@@ -47,14 +47,21 @@ def netlist_hash(cell: Cell) -> str:
 def device_model_hash(corner: Corner, library: Path | None = None) -> str:
     """Hash of the corner's .lib section and every file it includes."""
     library = library or device_models()
-    text = library.read_text(errors="replace")
+    try:
+        text = library.read_text(errors="replace")
+    except OSError as exc:
+        raise ModelError(f"{library}: device models cannot be read ({exc})") from exc
     match = re.search(rf"^\.lib\s+{re.escape(corner.process)}\s*$(.*?)^\.endl",
                       text, re.MULTILINE | re.DOTALL)
     if not match:
         raise ModelError(f"{library}: no .lib section '{corner.process}'")
     digest = hashlib.sha256(match.group(1).encode())
     for name in re.findall(r"^\.include\s+(\S+)", match.group(1), re.MULTILINE):
-        digest.update((library.parent / name.strip("\"'")).read_bytes())
+        included = library.parent / name.strip("\"'")
+        try:
+            digest.update(included.read_bytes())
+        except OSError as exc:
+            raise ModelError(f"{included}: included device models cannot be read ({exc})") from exc
     return digest.hexdigest()
 
 

@@ -38,7 +38,10 @@ def run_deck(deck: str, run_dir: Path, name: str) -> str:
     path = run_dir / f"{name}.sp"
     path.write_text(deck)
     NGspiceSimulator.set_compatibility_mode(None)
-    status = NGspiceSimulator.run(path.resolve(), cwd=run_dir, exe_log=True)
+    # No start-up file: a .spiceinit in HOME or the run folder can change
+    # options such as temp, so results would depend on where ngspice runs.
+    status = NGspiceSimulator.run(path.resolve(), cmd_line_switches=["-n"], cwd=run_dir,
+                                  exe_log=True)
     log_path = path.with_suffix(".log")
     text = log_path.read_text(errors="replace") if log_path.exists() else ""
     exe = path.with_suffix(".exe.log")

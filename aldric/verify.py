@@ -9,16 +9,17 @@ from collections import defaultdict
 from dataclasses import dataclass, field
 from pathlib import Path
 
-from . import calculator
+from . import calculator, liberty
 from .capture import INPUT_DELAY, MAX_DOUBLINGS, max_step, ramp_time, template
 from .cells import ROOT, SUPPLY_PINS, cell as find_cell
 from .corners import corner as find_corner, device_models
 from .spice import run_deck
 
 POINTS_FILE = ROOT / "tests/cases/unseen_points.toml"
-BOUND_PCT   = 5.0
-BOUND_PS    = 2.0
+BOUND_PCT       = 5.0
+BOUND_PS        = 2.0
 SETTLE_FRACTION = 0.01
+MIN_JUDGED      = 8            # lumped points per arc class and corner
 
 
 class VerifyError(RuntimeError):
@@ -143,6 +144,34 @@ def run_direct(points: list[Point], run_dir: Path) -> None:
         parse_direct(log, group, find_corner(corner_name).vdd)
 
 
+_ELAPSED = re.compile(r"^elapsed time since last call \(seconds\) = (\S+)\s*$", re.MULTILINE)
+
+
+def session_point_time(points: list[Point], run_dir: Path) -> float:
+    """Time of one more point in an ngspice session whose models are loaded.
+
+    ngspice's own clock is read after the first point and after the last, so
+    process start, model load and the first point are left out.
+    """
+    if len(points) < 2 or len({(p.arc_class, p.corner) for p in points}) != 1:
+        raise VerifyError("the session timing needs two or more points of one class and corner")
+    deck = direct_deck(points)
+    second = f"* ---- point {points[1].label}\n"
+    if deck.count(second) != 1 or deck.count("\nquit\n") != 1:
+        raise VerifyError("the direct deck does not have the layout the session timing expects")
+    deck = deck.replace(second, "rusage cputime\n" + second).replace(
+        "\nquit\n", "\nrusage cputime\nquit\n")
+    log = run_deck(deck, run_dir, "session")
+    parse_direct(log, points, find_corner(points[0].corner).vdd)
+    found = _ELAPSED.findall(log)
+    if not found:
+        raise VerifyError(f"{run_dir}: ngspice printed no elapsed time")
+    elapsed = float(found[-1])
+    if not elapsed > 0:
+        raise VerifyError(f"{run_dir}: ngspice gave {elapsed} s for {len(points) - 1} points")
+    return elapsed / (len(points) - 1)
+
+
 # ==========================================================================
 # Comparison
 # ==========================================================================
@@ -153,10 +182,29 @@ def error_ratio(model_value: float, direct_value: float) -> float:
     return abs(model_value - direct_value) / allowance
 
 
+def error_percent(model_value: float, direct_value: float) -> float:
+    """Signed error in percent of the direct figure's size, NaN where that is zero.
+
+    A delay can be negative (an output that crosses 50 % before a slow input
+    does), so the sign follows model minus direct and never the direct figure.
+    """
+    if not (math.isfinite(direct_value) and math.isfinite(model_value)) or direct_value == 0:
+        return math.nan
+    return 100 * (model_value - direct_value) / abs(direct_value)
+
+
 def worst(records: list[dict]) -> dict:
     if not records:
         raise VerifyError("no figures to judge")
     return max(records, key=lambda r: r["ratio"])
+
+
+def figure_record(point: Point, figure: str, ours: float, direct: float, source: str) -> dict:
+    return {"point": point.label, "cell": point.cell, "arc": point.arc, "edge": point.edge,
+            "corner": point.corner, "arc_class": point.arc_class, "figure": figure,
+            "source": source, "slew": point.slew, "load": point.load, "direct": direct,
+            "model": ours, "error": ours - direct, "error_pct": error_percent(ours, direct),
+            "ratio": error_ratio(ours, direct)}
 
 
 def compare(points: list[Point], models: dict) -> list[dict]:
@@ -166,14 +214,36 @@ def compare(points: list[Point], models: dict) -> list[dict]:
         result = calculator.lumped_delay(model, point.arc, point.edge, point.slew, point.load)
         point.model = {"delay": result.delay, "slew": result.slew}
         for figure in ("delay", "slew"):
-            direct, ours = point.direct[figure], point.model[figure]
-            records.append({"point": point.label, "cell": point.cell, "arc": point.arc,
-                            "edge": point.edge, "corner": point.corner,
-                            "arc_class": point.arc_class, "figure": figure,
-                            "slew": point.slew, "load": point.load,
-                            "direct": direct, "model": ours, "error": ours - direct,
-                            "error_pct": 100 * (ours - direct) / direct,
-                            "ratio": error_ratio(ours, direct)})
+            records.append(figure_record(point, figure, point.model[figure], point.direct[figure],
+                                  "calculator"))
+    return records
+
+
+def liberty_compare(points: list[Point], tables: dict, left: set = frozenset()) -> list[dict]:
+    """Bilinear lookup of the written tables at every point whose edge the library holds.
+
+    tables maps a corner to the tables read from its library. A library that
+    holds an edge the pending list leaves out, or lacks one it keeps, is an error.
+    """
+    records = []
+    for point in points:
+        if point.corner not in tables:
+            raise VerifyError(f"no written library for corner {point.corner}")
+        arc = find_cell(point.cell).arc(point.arc)
+        held = tables[point.corner].get((point.cell, arc.related_pin, arc.pin), {})
+        names = (f"cell_{point.edge}", f"{point.edge}_transition")
+        where = f"{point.cell} {point.arc} {point.edge} at {point.corner}"
+        if edge_key(point) in left:
+            if any(name in held for name in names):
+                raise VerifyError(f"the written library holds {where}, "
+                                  "which signoff/pending leaves out")
+            continue
+        if not all(name in held for name in names):
+            raise VerifyError(f"the written library lacks {where}, "
+                              "which no pending row leaves out")
+        for figure, name in zip(("delay", "slew"), names):
+            ours = liberty.bilinear(*held[name], point.slew, point.load)
+            records.append(figure_record(point, figure, ours, point.direct[figure], "liberty"))
     return records
 
 
@@ -186,25 +256,31 @@ def edge_key(item) -> tuple:
 def gate(records: list[dict], points: list[Point], left: set = frozenset()) -> list[dict]:
     """Worst error per arc class and corner over the edges in the library.
 
-    left holds (cell, arc, edge, corner) keys of edges left out of the library.
-    A class with fewer figures than listed points fails.
+    Every (arc class, corner) of the point list is judged, whichever edges are
+    left out. left holds (cell, arc, edge, corner) keys of edges left out of
+    the library. A key with fewer than MIN_JUDGED judged points, or fewer
+    figures than its judged points give, fails.
     """
-    listed = defaultdict(int)
+    judged = {(point.arc_class, point.corner): 0 for point in points}
     for point in points:
         if edge_key(point) not in left:
-            listed[(point.arc_class, point.corner)] += 2
+            judged[(point.arc_class, point.corner)] += 1
     groups = defaultdict(list)
-    for record in records:
-        if edge_key(record) in left:
+    for item in records:
+        if edge_key(item) in left:
             continue
-        if math.isfinite(record["model"]) and math.isfinite(record["direct"]):
-            groups[(record["arc_class"], record["corner"])].append(record)
+        if math.isfinite(item["model"]) and math.isfinite(item["direct"]):
+            groups[(item["arc_class"], item["corner"])].append(item)
     results = []
-    for key, count in sorted(listed.items()):
+    for key, count in sorted(judged.items()):
         got = groups.get(key, [])
-        entry = {"arc_class": key[0], "corner": key[1], "figures": len(got), "listed": count}
-        if len(got) < count:
-            entry.update(passed=False, reason=f"{len(got)} of {count} figures")
+        entry = {"arc_class": key[0], "corner": key[1], "points": count,
+                 "figures": len(got), "listed": 2 * count}
+        if count < MIN_JUDGED:
+            entry.update(passed=False, reason=f"{count} judged points, at least {MIN_JUDGED} "
+                                              "needed")
+        elif len(got) < 2 * count:
+            entry.update(passed=False, reason=f"{len(got)} of {2 * count} figures")
         else:
             entry.update(worst=worst(got))
             entry["passed"] = bool(entry["worst"]["ratio"] <= 1.0)
@@ -231,32 +307,44 @@ def left_status(records: list[dict], left: set) -> list[dict]:
 # Report
 # ==========================================================================
 
-def _figure(record: dict) -> str:
-    return (f"{record['error_pct']:+.2f} % ({record['error'] * 1e12:+.2f} ps, "
-            f"{record['point']})")
+def _figure(item: dict) -> str:
+    percent = "n/a" if math.isnan(item["error_pct"]) else f"{item['error_pct']:+.2f} %"
+    return f"{percent} ({item['error'] * 1e12:+.2f} ps, {item['point']})"
 
 
-def report(records: list[dict], results: list[dict], run: dict, left: list = ()) -> str:
-    from .runid import run_text
-    lines = [f"Regenerated by `python -m aldric verify --report reports/unseen_points.md`; "
-             f"run {run_text(run)}.", "",
-             "# Unseen points", "",
-             f"The bound is the larger of {BOUND_PCT:g} % and {BOUND_PS:g} ps on the worst "
-             "point of each arc class and corner, over the edges in the written library. "
-             "The worst errors are listed below.", "",
-             "| Arc class | Corner | Figures | Worst delay error | Worst slew error | Result |",
-             "|---|---|---|---|---|---|"]
-    excluded = {entry["key"] for entry in left}
+def _worst_rows(records: list[dict], results: list[dict], excluded: set) -> list[str]:
+    rows = []
     for result in results:
         group = [r for r in records if r["arc_class"] == result["arc_class"]
                  and r["corner"] == result["corner"] and edge_key(r) not in excluded]
         delays = [r for r in group if r["figure"] == "delay"]
         slews = [r for r in group if r["figure"] == "slew"]
-        lines.append(f"| {result['arc_class']} | {result['corner']} | "
-                     f"{result['figures']} of {result['listed']} | "
-                     f"{_figure(worst(delays)) if delays else 'none'} | "
-                     f"{_figure(worst(slews)) if slews else 'none'} | "
-                     f"{'pass' if result['passed'] else 'FAIL'} |")
+        verdict = "pass" if result["passed"] else f"FAIL ({result.get('reason', 'bound')})"
+        rows.append(f"| {result['arc_class']} | {result['corner']} | "
+                    f"{result['figures']} of {result['listed']} | "
+                    f"{_figure(worst(delays)) if delays else 'none'} | "
+                    f"{_figure(worst(slews)) if slews else 'none'} | {verdict} |")
+    return rows
+
+
+def report(records: list[dict], results: list[dict], run: dict, left: list = (),
+           lookups: list[dict] = (), lookup_results: list[dict] = ()) -> str:
+    from .runid import run_text
+    excluded = {entry["key"] for entry in left}
+    heading = ["| Arc class | Corner | Figures | Worst delay error | Worst slew error | Result |",
+               "|---|---|---|---|---|---|"]
+    lines = [f"Regenerated by `python -m aldric verify --report reports/unseen_points.md`; "
+             f"run {run_text(run)}.", "",
+             "# Unseen points", "",
+             f"The bound is the larger of {BOUND_PCT:g} % and {BOUND_PS:g} ps on the worst "
+             "point of each arc class and corner, over the edges in the written library, with "
+             f"at least {MIN_JUDGED} judged points per class and corner. The calculator's "
+             "worst errors against ngspice are listed below.", "", *heading,
+             *_worst_rows(records, results, excluded)]
+    if lookup_results:
+        lines += ["", "The written Liberty tables are looked up bilinearly, as OpenSTA looks "
+                  "them up, at every point whose edge the library holds, and held to the same "
+                  "bound.", "", *heading, *_worst_rows(lookups, lookup_results, excluded)]
     if left:
         lines += ["", "The edges below are left out of the written library because a point "
                   "misses the bound. Their worst errors are these.", "",
@@ -266,16 +354,23 @@ def report(records: list[dict], results: list[dict], run: dict, left: list = ())
             figure = (f"{entry['worst']['figure']} {_figure(entry['worst'])}"
                       if "worst" in entry else entry["reason"])
             lines.append(f"| {cell} | {arc} | {edge} | {corner} | {entry['points']} | {figure} |")
-    lines += ["", "Every point is listed below, with ngspice first and the calculator second.", "",
+    table = {(item["point"], item["figure"]): item for item in lookups}
+    lines += ["", "Every point is listed below: ngspice, the calculator and, where the library "
+              "holds the edge, the Liberty lookup.", "",
               "| Point | Cell | Edge | Corner | Slew (ps) | Load (fF) | Delay (ps) | Slew (ps) |",
               "|---|---|---|---|---|---|---|---|"]
     by_point = {}
-    for record in records:
-        by_point.setdefault(record["point"], {})[record["figure"]] = record
+    for item in records:
+        by_point.setdefault(item["point"], {})[item["figure"]] = item
+
+    def figures(item):
+        text = f"{item['direct'] * 1e12:.2f} / {item['model'] * 1e12:.2f}"
+        looked_up = table.get((item["point"], item["figure"]))
+        return text + (f" / {looked_up['model'] * 1e12:.2f}" if looked_up else "")
+
     for label, pair in by_point.items():
-        d, s = pair["delay"], pair["slew"]
-        lines.append(f"| {label} | {d['cell']} | {d['edge']} | {d['corner']} | "
-                     f"{d['slew'] * 1e12:g} | {d['load'] * 1e15:g} | "
-                     f"{d['direct'] * 1e12:.2f} / {d['model'] * 1e12:.2f} | "
-                     f"{s['direct'] * 1e12:.2f} / {s['model'] * 1e12:.2f} |")
+        delay, slew = pair["delay"], pair["slew"]
+        lines.append(f"| {label} | {delay['cell']} | {delay['edge']} | {delay['corner']} | "
+                     f"{delay['slew'] * 1e12:g} | {delay['load'] * 1e15:g} | "
+                     f"{figures(delay)} | {figures(slew)} |")
     return "\n".join(lines) + "\n"

@@ -22,16 +22,17 @@ Time step              at most 0.5 ps or slew / 50, whichever is smaller
 Settling               last 10 % of the window within 1 mV, final value within 5 mV
                        of the DC solution, up to 6 doublings of the window
 I-V sweep              -VDD to 2 VDD in 10 mV steps
+ngspice                one thread, started with -n so that no .spiceinit is read
 C_comp                 ramp method at 1 V/ns, mean over 0 to VDD, rule "once"
 Input capacitance      charge over one swing at a 53 ps input slew
 =====================  ===========================================================
 
-The Liberty index_1 axis holds 12 capture slews instead of the kit's seven. With seven, the sign-off command's point between 282 ps and 651 ps on aldric__inv_8 at tt_025C_1v80 came out 6.9 % low against ngspice, while the calculator at the same point was within 1 %. Every Liberty slew is still a capture slew, so no table entry carries slew interpolation.
+The Liberty index_1 axis holds 12 capture slews instead of the kit's seven, so that bilinear interpolation between neighbouring slews stays inside the bound at the unseen points. Every Liberty slew is a capture slew, so no table entry carries slew interpolation.
 
 3. Slew interpolation
 ---------------------
 
-Between two capture slews, the times at which a coefficient reaches 2 %, 5 %, 10 % to 90 % in steps of 5 %, 95 % and 98 % of its swing are interpolated linearly in slew. Between those times the curve keeps its shape as a fraction of each interval, and the two curves are blended in proportion to their local time stretch. A plain blend of values would double-count the Miller kick, whose height goes as 1 / slew: at 5 ps between 2 ps and 10 ps it put the rising delay of aldric__inv_2 11 % above a direct capture, while the stretch-weighted blend agrees within 1 % (tests/test_slew_capture.py holds the check at 150 ps).
+Between two capture slews, the times at which a coefficient reaches 2 %, 5 %, 10 % to 90 % in steps of 5 %, 95 % and 98 % of its swing are interpolated linearly in slew. Between those times the curve keeps its shape as a fraction of each interval, and the two curves are blended in proportion to their local time stretch. A plain blend of values would count the Miller kick, whose height goes as 1 / slew, at the wrong height. The stretch-weighted blend keeps its area, and tests/test_slew_capture.py holds the interpolated model within 1 % of a direct capture at 150 ps.
 
 4. Model file
 -------------
@@ -54,4 +55,4 @@ excursions          coefficients outside -0.05 to 1.05, which are kept unclipped
 5. Known limit
 --------------
 
-At input slews of 800 ps and more into loads of a few femtofarads the output follows the inverter's DC transfer curve during the input ramp. The two static I-V curves then do not describe the partly switched devices, and the model misses the 5 % or 2 ps bound (run commit d5936ebdceb2, reports/unseen_points.md). The fixture resistance was varied from 0.5 to 8 times the rule's value on aldric__inv_2 at tt_025C_1v80, and no value removed the misses, so the rule was kept. The four edges that miss are left out of the written library and stand in signoff/pending.
+At input slews of 800 ps and more into loads of a few femtofarads the output follows the inverter's DC transfer curve during the input ramp. The two static I-V curves then do not describe the partly switched devices, and the model misses the 5 % or 2 ps bound (run commit d5936ebdceb2, reports/unseen_points.md). The four edges that miss are left out of the written library and stand in signoff/pending. The fixture rule is not final until the separability report at the lightest and heaviest unseen loads is made, which also stands in signoff/pending.

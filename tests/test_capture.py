@@ -2,6 +2,8 @@
 # test_capture.py  settling judgement, ngspice log and vector checks
 # ==========================================================================
 
+import subprocess
+
 import numpy as np
 import pytest
 
@@ -221,6 +223,44 @@ def test_run_deck_unknown_model(tmp_path):
 def test_run_deck_unknown_model_named(tmp_path):
     with pytest.raises(SimulationError, match="dmissing"):
         run_deck(tiny_deck("D1 b 0 dmissing"), tmp_path, "tiny")
+
+
+# Start-up files
+# option temp=125 in a .spiceinit moves the divider below, because R1 has a
+# temperature coefficient; a run that read either file would print 0.336 V.
+DIVIDER = """* ALDRIC divider with a temperature coefficient
+V1 a 0 DC 1
+R1 a b 1k tc1=0.01
+R2 b 0 1k
+.control
+op
+print v(b)
+quit
+.endc
+.end
+"""
+
+
+@pytest.mark.parametrize("place", ["run folder", "home"])
+def test_spiceinit_not_read(tmp_path, monkeypatch, place):
+    home = tmp_path / "home"
+    run = tmp_path / "run"
+    home.mkdir()
+    run.mkdir()
+    monkeypatch.setenv("HOME", str(home))
+    (run if place == "run folder" else home).joinpath(".spiceinit").write_text("option temp=125\n")
+
+    log = run_deck(DIVIDER, run, "divider")
+
+    assert "v(b) = 5.000000e-01" in log
+
+
+def test_spiceinit_would_change_result(tmp_path):
+    (tmp_path / ".spiceinit").write_text("option temp=125\n")
+    (tmp_path / "divider.sp").write_text(DIVIDER)
+    plain = subprocess.run(["ngspice", "-b", "divider.sp"], cwd=tmp_path, capture_output=True,
+                           text=True, timeout=60)
+    assert "v(b) = 3.355705e-01" in plain.stdout
 
 
 # ==========================================================================

@@ -102,7 +102,7 @@ def half_supply_currents(tmp_path):
     deck.write_text(HALF_SUPPLY.format(models=device_models(), process=CORNER.process,
                                        netlist=CELL.schematic, temp=CORNER.temp, vdd=vdd,
                                        half=vdd / 2))
-    run = subprocess.run(["ngspice", "-b", str(deck)], cwd=tmp_path, capture_output=True,
+    run = subprocess.run(["ngspice", "-n", "-b", str(deck)], cwd=tmp_path, capture_output=True,
                          text=True, timeout=120)
     assert run.returncode == 0, run.stdout + run.stderr
     currents = [float(x) for x in re.findall(r"^i\(vy\) = (\S+)", run.stdout, re.MULTILINE)]

@@ -12,6 +12,7 @@ import pytest
 
 from aldric import cli
 from aldric.cli import UsageError
+from aldric.pending import rows
 
 ROOT = Path(__file__).resolve().parent.parent
 
@@ -30,13 +31,21 @@ def test_quantity():
 def test_parse_load():
     assert cli.parse_load("c:17f") == 17e-15
     assert cli.parse_load("17f") == pytest.approx(17e-15, rel=1e-12)
+    assert cli.parse_load("17fF") == pytest.approx(17e-15, rel=1e-12)
     assert cli.parse_load("0.017p") == pytest.approx(17e-15, rel=1e-12)
+    assert cli.parse_load("100p") == pytest.approx(100e-12, rel=1e-12)
+    assert cli.parse_load("1e-13F") == pytest.approx(100e-15, rel=1e-12)
 
 
 @pytest.mark.parametrize("spec, message", [
-    ("abc", "load 'abc' is not a number"),
-    ("-3f", "load '-3f' is not a number"),
-    ("0f", "must be positive"),
+    ("abc", "load 'abc' is not a capacitance with a unit"),
+    ("-3f", "load '-3f' is not a capacitance with a unit"),
+    ("17", "load '17' is not a capacitance with a unit"),
+    ("17s", "load '17s' is not a capacitance with a unit"),
+    ("0f", "must lie above 0 and at most 100 pF"),
+    ("100.001p", "must lie above 0 and at most 100 pF"),
+    ("1e9f", "must lie above 0 and at most 100 pF"),
+    ("17F", "must lie above 0 and at most 100 pF"),
     ("pi:1,2", "load kind 'pi' is not built yet"),
 ])
 def test_parse_load_refused(spec, message):
@@ -68,8 +77,8 @@ def snapshot(root):
             for p in root.rglob("*")}
 
 
-def aldric(root, *arguments):
-    environment = dict(os.environ, PYTHONDONTWRITEBYTECODE="1")
+def aldric(root, *arguments, **variables):
+    environment = dict(os.environ, PYTHONDONTWRITEBYTECODE="1", **variables)
     environment.pop("PYTHONPATH", None)
     return subprocess.run([sys.executable, "-m", "aldric", *arguments], cwd=root,
                           env=environment, capture_output=True, text=True, timeout=60)
@@ -80,9 +89,14 @@ def aldric(root, *arguments):
     (["delay", "--corner", "nokit_025C_1v80"], "unknown corner 'nokit_025C_1v80'"),
     (["delay", "--slew", "1p"], "input slew 1 ps is outside the capture range 2 ps to 4000 ps"),
     (["delay", "--slew", "5n"], "input slew 5000 ps is outside the capture range"),
-    (["delay", "--load", "abc"], "load 'abc' is not a number"),
-    (["delay", "--load=-3f"], "load '-3f' is not a number"),
+    (["delay", "--load", "abc"], "load 'abc' is not a capacitance with a unit"),
+    (["delay", "--load=-3f"], "load '-3f' is not a capacitance with a unit"),
+    (["delay", "--load", "17"], "load '17' is not a capacitance with a unit"),
+    (["delay", "--load", "1e9f"], "load '1e9f' must lie above 0 and at most 100 pF"),
     (["delay", "--load", "pi:1,2"], "load kind 'pi' is not built yet"),
+    (["characterise", "--corners", ""], "--corners '' names no corner"),
+    (["characterise", "--corners", " , "], "--corners ' , ' names no corner"),
+    (["characterise", "--corners", "nokit_025C_1v80"], "unknown corner 'nokit_025C_1v80'"),
 ])
 def test_refused_command(copy_root, arguments, message):
     before = snapshot(copy_root)
@@ -94,3 +108,55 @@ def test_refused_command(copy_root, arguments, message):
     assert "Traceback" not in run.stderr
     assert run.stdout == ""
     assert snapshot(copy_root) == before
+
+
+@pytest.mark.parametrize("arguments", [["delay"], ["characterise", "--quiet"], ["bench"]])
+def test_refused_without_device_models(copy_root, tmp_path, arguments):
+    before = snapshot(copy_root)
+
+    run = aldric(copy_root, *arguments, PDK_ROOT=str(tmp_path / "nokit"))
+
+    assert run.returncode == 2, run.stderr
+    assert "aldric: error: sky130 device models not found at " in run.stderr
+    assert "Traceback" not in run.stderr
+    assert snapshot(copy_root) == before
+
+
+# ==========================================================================
+# Left-out edges
+# ==========================================================================
+
+@pytest.fixture
+def served_root(tmp_path):
+    """A scratch tree with the built tt_025C_1v80 model of aldric__inv_2."""
+    root = tmp_path / "aldric"
+    for folder in ("aldric", "decks", "cells", "signoff"):
+        shutil.copytree(ROOT / folder, root / folder,
+                        ignore=shutil.ignore_patterns("__pycache__", "*.egg-info"))
+    name = "models/tt_025C_1v80/aldric__inv_2.json"
+    (root / "build" / name).parent.mkdir(parents=True)
+    shutil.copy(ROOT / "build" / name, root / "build" / name)
+    (root / "signoff" / "pending").write_text(
+        "left:arc:aldric__inv_2/A-Y/fall/tt_025C_1v80   left out, worst unseen error -9.9 %\n")
+    return root
+
+
+@pytest.mark.parametrize("edge, left", [("fall", True), ("rise", False)])
+def test_delay_names_left_out_edge(served_root, edge, left):
+    run = aldric(served_root, "delay", "--corner", "tt_025C_1v80", "--edge", edge)
+
+    assert run.returncode == 0, run.stderr
+    lines = run.stdout.splitlines()
+    figures = next(k for k, line in enumerate(lines) if line.strip().startswith("aldric "))
+    row = [k for k, line in enumerate(lines)
+           if "left:arc:aldric__inv_2/A-Y/fall/tt_025C_1v80   left out, worst unseen error -9.9 %"
+           in line]
+    assert bool(row) is left
+    if left:
+        assert row[0] < figures
+
+
+def test_default_point_is_held():
+    point = cli.DEFAULT_POINT
+    key = f"left:arc:{point['cell']}/{point['arc']}/{point['edge']}/{point['corner']}"
+    assert key not in rows()

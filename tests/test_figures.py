@@ -43,7 +43,7 @@ meas tran charge integ i(vdrive) from=0 to={stop:.6g}
 .end
 """
     (tmp_path / "pin.sp").write_text(deck)
-    run = subprocess.run(["ngspice", "-b", "pin.sp"], cwd=tmp_path, capture_output=True,
+    run = subprocess.run(["ngspice", "-n", "-b", "pin.sp"], cwd=tmp_path, capture_output=True,
                          text=True, check=True)
     match = re.search(r"^charge\s*=\s*(\S+)", run.stdout, re.MULTILINE)
     assert match, run.stdout[-2000:]
@@ -65,17 +65,16 @@ def test_max_capacitance_reaches_transition_limit(tmp_path):
 
 
 # Verilog specify delays
-def test_verilog_delay_is_its_table_entry():
-    from aldric.characterise import VERILOG_ENTRY, table_evaluator
-    from aldric.capture import LIBERTY_SLEWS
-    import numpy as np
-    model = _model("aldric__inv_2", "tt_025C_1v80")
-    lib = (BUILD / "lib/aldric/tt_025C_1v80.lib").read_text()
-    block = lib[lib.index('cell ("aldric__inv_2")'):]
-    loads = [float(x) * 1e-12 for x in
-             re.search(r'index_2 \("([^"]+)"\)', block).group(1).split(",")]
-    slew, load = LIBERTY_SLEWS[VERILOG_ENTRY[0]], loads[VERILOG_ENTRY[1]]
-    tables = table_evaluator(model, "A-Y")(np.array([slew]), np.array([load]))
-    rise, fall = specify_delays(ROOT / "cells/aldric__inv_2.v")[("A", "Y")]
-    assert rise == pytest.approx(tables["cell_rise"][0, 0] * 1e9, abs=0.0006)
-    assert fall == pytest.approx(tables["cell_fall"][0, 0] * 1e9, abs=0.0006)
+@pytest.mark.parametrize("name", ["aldric__inv_2", "aldric__inv_8"])
+def test_verilog_delay_is_its_written_table_entry(name):
+    from aldric.characterise import VERILOG_ENTRY
+    from aldric.corners import BUILT_CORNERS, REFERENCE_CORNER
+    from aldric.liberty import read_tables
+    order = [REFERENCE_CORNER] + [c for c in BUILT_CORNERS if c != REFERENCE_CORNER]
+    written = {c: read_tables(BUILD / "lib" / "aldric" / f"{c}.lib") for c in order}
+    i, j = VERILOG_ENTRY
+    delays = specify_delays(BUILD / "verilog" / f"{name}.v")[("A", "Y")]
+    for edge, delay in zip(("rise", "fall"), delays):
+        holder = next(c for c in order if f"cell_{edge}" in written[c][(name, "A", "Y")])
+        index_1, index_2, values = written[holder][(name, "A", "Y")][f"cell_{edge}"]
+        assert delay == pytest.approx(values[i, j] * 1e9, abs=0.0006), (edge, holder)

@@ -507,34 +507,52 @@ def test_bad_run_identifier(tmp_path, run_id):
 
 
 # ==========================================================================
-# Readers
+# Reading written tables and the OpenSTA lookup
 # ==========================================================================
 
-def test_opensta_reads_library(tmp_path):
+def test_read_tables_round_trip(tmp_path):
     path = write_sample(tmp_path / "aldric.lib")
-    assert sorted(liberty.opensta_check(path)) == ["aldric__inv_2", "aldric__nand2_1"]
+    tables = liberty.read_tables(path)
+
+    assert set(tables) == {("aldric__inv_2", "A", "Y"), ("aldric__nand2_1", "A", "Y"),
+                           ("aldric__nand2_1", "B", "Y")}
+    expected = inverter_tables(INVERTER_SLEWS, INVERTER_LOADS)
+    for name in liberty.TABLE_NAMES:
+        index_1, index_2, values = tables[("aldric__inv_2", "A", "Y")][name]
+        assert index_1 == pytest.approx(INVERTER_SLEWS, rel=1e-6)
+        assert index_2 == pytest.approx(INVERTER_LOADS, rel=1e-6)
+        assert values == pytest.approx(expected[name], abs=6e-16)
 
 
-def test_yosys_reads_library(tmp_path):
+def test_read_tables_left_out_edge(tmp_path):
+    cells = sample_cells()
+    arc = cells[0]["arcs"][0]
+    arc["tables"] = {name: table for name, table in arc["tables"].items() if "fall" not in name}
+    path = write_sample(tmp_path / "aldric.lib", cells=cells)
+
+    assert set(liberty.read_tables(path)[("aldric__inv_2", "A", "Y")]) == \
+        {"cell_rise", "rise_transition"}
+
+
+@pytest.mark.parametrize("old, new, message", [
+    ('time_unit', 'time_unit_x', "time_unit"),
+    ('capacitive_load_unit (1, "pf")', 'capacitive_load_unit (1, "ff")', "capacitive_load_unit"),
+    ("fall_transition (", "fall_slope (", "cell_fall and fall_transition must come together"),
+    ('values ("', 'values ("x, ', "garbled|does not parse"),
+    ("library (", "library ((", "does not parse"),
+])
+def test_read_tables_garbled(tmp_path, old, new, message):
     path = write_sample(tmp_path / "aldric.lib")
-    assert liberty.yosys_check(path) == 2
+    text = path.read_text()
+    assert old in text
+    path.write_text(text.replace(old, new, 1))
+    with pytest.raises(LibertyError, match=message):
+        liberty.read_tables(path)
 
 
-def test_reader_check_fails_without_tools(tmp_path, monkeypatch):
-    path = write_sample(tmp_path / "aldric.lib")
-    monkeypatch.setenv("PATH", str(tmp_path))
-    with pytest.raises(LibertyError, match="not on PATH"):
-        liberty.opensta_check(path)
-    with pytest.raises(LibertyError, match="not on PATH"):
-        liberty.yosys_check(path)
-
-
-def test_opensta_warning_fails(tmp_path):
-    path = write_sample(tmp_path / "aldric.lib")
-    path.write_text(path.read_text().replace("timing_sense : negative_unate",
-                                             "timing_sense : sideways", 1))
-    with pytest.raises(LibertyError, match="sideways"):
-        liberty.opensta_check(path)
+def test_read_tables_missing(tmp_path):
+    with pytest.raises(LibertyError, match="not found"):
+        liberty.read_tables(tmp_path / "absent.lib")
 
 
 @pytest.mark.parametrize("slew, load", [

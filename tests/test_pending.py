@@ -44,13 +44,17 @@ def test_missing_list_fails(tmp_path):
 
 # Left-out edges in the gate
 def test_left_edge_is_out_of_the_gate():
-    points = [verify.Point(*KEY[:3], KEY[3], 1e-10, 1e-15, label="p001"),
-              verify.Point("aldric__inv_2", "A-Y", "rise", KEY[3], 1e-10, 1e-15, label="p002")]
-    records = [record("p001", "fall", 3.0), record("p001", "fall", 0.1, "slew"),
-               record("p002", "rise", 0.5), record("p002", "rise", 0.4, "slew")]
+    count = verify.MIN_JUDGED
+    points = [verify.Point("aldric__inv_2", "A-Y", edge, KEY[3], 1e-10, 1e-15,
+                           label=f"p{index:03d}")
+              for index, edge in enumerate(["fall"] + ["rise"] * count, 1)]
+    records = [record("p001", "fall", 3.0), record("p001", "fall", 0.1, "slew")]
+    for index in range(2, count + 2):
+        records += [record(f"p{index:03d}", "rise", 0.5), record(f"p{index:03d}", "rise", 0.4,
+                                                                 "slew")]
     assert not verify.gate(records, points)[0]["passed"]
     (result,) = verify.gate(records, points, {KEY})
-    assert result["passed"] is True and result["figures"] == 2
+    assert result["passed"] is True and result["figures"] == 2 * count
 
 
 @pytest.mark.parametrize("ratios, passed", [((3.0, 0.2), False), ((0.2, 3.0), False),

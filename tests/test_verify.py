@@ -4,6 +4,7 @@
 
 import math
 
+import numpy as np
 import pytest
 
 from aldric import verify
@@ -39,25 +40,27 @@ def test_error_ratio_allowance():
 # Worst figure and gate
 # ==========================================================================
 
-def points():
-    return [Point("aldric__inv_2", "A-Y", "rise", "tt_025C_1v80", 41e-12, 7.3e-15, label="p001"),
-            Point("aldric__inv_2", "A-Y", "fall", "tt_025C_1v80", 170e-12, 0.8e-15, label="p002")]
+def points(count=verify.MIN_JUDGED, corner="tt_025C_1v80"):
+    return [Point("aldric__inv_2", "A-Y", ("rise", "fall")[index % 2], corner,
+                  (41 + index) * 1e-12, (7.3 + index) * 1e-15, label=f"p{index + 1:03d}")
+            for index in range(count)]
 
 
 def record(point, figure, ratio):
     """A figure laid out as verify.compare lays it out."""
     direct = 100e-12
-    model = direct * (1 + 0.05 * ratio)
-    return {"point": point.label, "cell": point.cell, "arc": point.arc, "edge": point.edge,
-            "corner": point.corner, "arc_class": point.arc_class, "figure": figure,
-            "slew": point.slew, "load": point.load, "direct": direct, "model": model,
-            "error": model - direct, "error_pct": 100 * (model - direct) / direct,
-            "ratio": ratio}
+    laid_out = verify.figure_record(point, figure, direct * (1 + 0.05 * ratio), direct,
+                                    "calculator")
+    laid_out["ratio"] = ratio          # exact, so a ratio of 1.0 sits on the bound
+    return laid_out
 
 
-def records(ratios):
-    listed = [(p, f) for p in points() for f in ("delay", "slew")]
+def records(ratios, listed_points=None):
+    listed = [(p, f) for p in (listed_points or points()) for f in ("delay", "slew")]
     return [record(p, f, r) for (p, f), r in zip(listed, ratios)]
+
+
+FIGURES = 2 * verify.MIN_JUDGED
 
 
 @pytest.mark.parametrize("order", [(0, 1), (1, 0)])
@@ -72,30 +75,179 @@ def test_worst_empty():
 
 
 def test_gate_passes():
-    (result,) = verify.gate(records([0.2, 0.9, 1.0, 0.1]), points())
+    (result,) = verify.gate(records([0.2, 0.9, 1.0] + [0.1] * (FIGURES - 3)), points())
     assert result["passed"] is True
     assert result["worst"]["ratio"] == 1.0
-    assert (result["figures"], result["listed"]) == (4, 4)
+    assert (result["figures"], result["listed"]) == (FIGURES, FIGURES)
 
 
-def test_gate_fails_on_ratio():
-    (result,) = verify.gate(records([0.2, 1.01, 0.3, 0.1]), points())
+@pytest.mark.parametrize("position", [1, FIGURES - 1])
+def test_gate_fails_on_ratio(position):
+    ratios = [0.3] * FIGURES
+    ratios[position] = 1.01
+    (result,) = verify.gate(records(ratios), points())
     assert result["passed"] is False
-    assert result["worst"]["point"] == "p001"
+    assert result["worst"]["point"] == f"p{position // 2 + 1:03d}"
 
 
 def test_gate_missing_figure():
-    (result,) = verify.gate(records([0.2, 0.3, 0.1]), points())
+    (result,) = verify.gate(records([0.2] * (FIGURES - 1)), points())
     assert result["passed"] is False
-    assert result["reason"] == "3 of 4 figures"
+    assert result["reason"] == f"{FIGURES - 1} of {FIGURES} figures"
 
 
 def test_gate_non_finite_figure():
-    spoiled = records([0.2, 0.3, 0.1, 0.1])
+    spoiled = records([0.2] * FIGURES)
     spoiled[2]["model"] = math.nan
     (result,) = verify.gate(spoiled, points())
     assert result["passed"] is False
-    assert result["reason"] == "3 of 4 figures"
+    assert result["reason"] == f"{FIGURES - 1} of {FIGURES} figures"
+
+
+@pytest.mark.parametrize("count, passed", [(verify.MIN_JUDGED - 1, False),
+                                           (verify.MIN_JUDGED, True)])
+def test_gate_judged_point_count(count, passed):
+    listed = points(count)
+    (result,) = verify.gate(records([0.1] * (2 * count), listed), listed)
+    assert result["passed"] is passed
+    assert result["points"] == count
+    if not passed:
+        assert result["reason"] == f"{count} judged points, at least {verify.MIN_JUDGED} needed"
+
+
+def test_gate_left_out_points_do_not_count():
+    listed = points(verify.MIN_JUDGED + 1)
+    left = {("aldric__inv_2", "A-Y", "fall", "tt_025C_1v80")}
+    (result,) = verify.gate(records([0.1] * len(listed) * 2, listed), listed, left)
+    assert result["passed"] is False
+    assert result["points"] == (verify.MIN_JUDGED + 2) // 2
+
+
+def test_gate_all_left_out_fails():
+    listed = points() + points(corner="ss_125C_1v60")
+    left = {("aldric__inv_2", "A-Y", edge, "ss_125C_1v60") for edge in ("rise", "fall")}
+    results = verify.gate(records([0.1] * len(listed) * 2, listed), listed, left)
+    assert [(r["corner"], r["passed"]) for r in results] == \
+        [("ss_125C_1v60", False), ("tt_025C_1v80", True)]
+    assert results[0]["figures"] == 0
+    assert results[0]["reason"] == f"0 judged points, at least {verify.MIN_JUDGED} needed"
+
+
+# ==========================================================================
+# Error percentages
+# ==========================================================================
+
+@pytest.mark.parametrize("direct, ours, percent, error", [
+    (100e-12, 104e-12, 4.0, 4e-12),
+    (-20e-12, -19e-12, 5.0, 1e-12),          # model later than a negative direct delay
+    (-20e-12, -21e-12, -5.0, -1e-12),
+    (0.0, 1.5e-12, math.nan, 1.5e-12),
+])
+def test_compare_zero_and_negative_direct(direct, ours, percent, error):
+    point = points(1)[0]
+    point.direct = {"delay": direct, "slew": 50e-12}
+    model = {"vdd": 1.8}
+
+    class Fixed:
+        delay, slew = ours, 50e-12
+
+    original = verify.calculator.lumped_delay
+    verify.calculator.lumped_delay = lambda *arguments: Fixed
+    try:
+        delay, slew = verify.compare([point], {(point.cell, point.corner): model})
+    finally:
+        verify.calculator.lumped_delay = original
+    assert delay["error"] == pytest.approx(error, abs=1e-18)
+    if math.isnan(percent):
+        assert math.isnan(delay["error_pct"])
+        assert "n/a (+1.50 ps, p001)" == verify._figure(delay)
+    else:
+        assert delay["error_pct"] == pytest.approx(percent)
+    assert delay["ratio"] == pytest.approx(abs(error) / max(0.05 * abs(direct), 2e-12))
+    assert slew["error_pct"] == 0.0
+
+
+# ==========================================================================
+# Liberty lookup at the unseen points
+# ==========================================================================
+
+SLEWS = np.array([10e-12, 100e-12, 1000e-12])
+LOADS = np.array([1e-15, 10e-15, 100e-15])
+
+
+def lookup_tables(edges=("rise", "fall"), cell_rise=None):
+    """Tables whose entries are slew plus 2 ps per fF, so a lookup is exact."""
+    values = SLEWS[:, None] + 2e-12 * LOADS[None, :] / 1e-15
+    held = {}
+    for edge in edges:
+        delays = cell_rise if edge == "rise" and cell_rise is not None else values
+        held[f"cell_{edge}"] = (SLEWS, LOADS, delays)
+        held[f"{edge}_transition"] = (SLEWS, LOADS, 2 * values)
+    return {"tt_025C_1v80": {("aldric__inv_2", "A", "Y"): held}}
+
+
+def measured(point):
+    point.direct = {"delay": point.slew + 2e-12 * point.load / 1e-15,
+                    "slew": 2 * (point.slew + 2e-12 * point.load / 1e-15)}
+    return point
+
+
+def test_liberty_lookup_exact():
+    listed = [measured(p) for p in points()]
+    lookups = verify.liberty_compare(listed, lookup_tables())
+    assert len(lookups) == FIGURES
+    assert all(item["ratio"] < 1e-6 and item["source"] == "liberty" for item in lookups)
+    (result,) = verify.gate(lookups, listed)
+    assert result["passed"] is True
+
+
+def test_liberty_lookup_off_grid_in_both_axes_and_last_interval():
+    # Corners all differ; 550 ps and 55 fF lie in the last interval of both axes
+    table = np.array([[1.0, 2.0, 4.0], [3.0, 5.0, 8.0], [6.0, 9.0, 13.0]]) * 1e-12
+    point = measured(points(1)[0])
+    point.slew, point.load = 550e-12, 55e-15
+    point.direct = {"delay": 0.25 * (5 + 8 + 9 + 13) * 1e-12, "slew": 1e-9}
+    tables = lookup_tables()
+    held = tables["tt_025C_1v80"][("aldric__inv_2", "A", "Y")]
+    held["cell_rise"] = (SLEWS, LOADS, table)
+    held["rise_transition"] = (SLEWS, LOADS, np.full((3, 3), 1e-9))
+    delay, slew = verify.liberty_compare([point], tables)
+    assert delay["model"] == pytest.approx(point.direct["delay"], rel=1e-9)
+    assert slew["model"] == pytest.approx(1e-9)
+
+
+def test_liberty_lookup_misses_bound():
+    listed = [measured(p) for p in points()]
+    skewed = (SLEWS[:, None] + 2e-12 * LOADS[None, :] / 1e-15) * 1.06
+    (result,) = verify.gate(verify.liberty_compare(listed, lookup_tables(cell_rise=skewed)),
+                            listed)
+    assert result["passed"] is False
+    assert result["worst"]["figure"] == "delay" and result["worst"]["edge"] == "rise"
+
+
+def test_liberty_lookup_skips_left_out_edge():
+    listed = [measured(p) for p in points()]
+    left = {("aldric__inv_2", "A-Y", "fall", "tt_025C_1v80")}
+    lookups = verify.liberty_compare(listed, lookup_tables(edges=("rise",)), left)
+    assert {item["edge"] for item in lookups} == {"rise"}
+    (result,) = verify.gate(lookups, listed, left)
+    assert result["passed"] is False and result["points"] == verify.MIN_JUDGED // 2
+
+
+def test_liberty_lookup_holds_left_out_edge():
+    left = {("aldric__inv_2", "A-Y", "fall", "tt_025C_1v80")}
+    with pytest.raises(VerifyError, match="holds aldric__inv_2 A-Y fall .* leaves out"):
+        verify.liberty_compare([measured(p) for p in points()], lookup_tables(), left)
+
+
+def test_liberty_lookup_lacks_kept_edge():
+    with pytest.raises(VerifyError, match="lacks aldric__inv_2 A-Y fall"):
+        verify.liberty_compare([measured(p) for p in points()], lookup_tables(edges=("rise",)))
+
+
+def test_liberty_lookup_without_library():
+    with pytest.raises(VerifyError, match="no written library for corner ss_125C_1v60"):
+        verify.liberty_compare(points(1, corner="ss_125C_1v60"), lookup_tables())
 
 
 # ==========================================================================

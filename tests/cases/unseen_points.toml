@@ -229,3 +229,35 @@ edge    = "fall"
 corner  = "ss_125C_1v60"
 slew_ps = 800
 load_ff = 9.1
+
+[[point]]
+cell    = "aldric__inv_2"
+arc     = "A-Y"
+edge    = "rise"
+corner  = "tt_025C_1v80"
+slew_ps = 110
+load_ff = 31
+
+[[point]]
+cell    = "aldric__inv_8"
+arc     = "A-Y"
+edge    = "rise"
+corner  = "tt_025C_1v80"
+slew_ps = 600
+load_ff = 2.9
+
+[[point]]
+cell    = "aldric__inv_2"
+arc     = "A-Y"
+edge    = "fall"
+corner  = "ss_125C_1v60"
+slew_ps = 27
+load_ff = 95
+
+[[point]]
+cell    = "aldric__inv_8"
+arc     = "A-Y"
+edge    = "fall"
+corner  = "ss_125C_1v60"
+slew_ps = 520
+load_ff = 1.6

@@ -1,0 +1,160 @@
+.. ==========================================================================
+.. design_review.rst  design review findings and what covers them
+.. ==========================================================================
+
+ALDRIC design review findings
+=============================
+
+1. Design
+---------
+
+The tables below hold the findings of the design review against the ALDRIC architecture. Each row gives the failing case, its severity, the fix that the plan adopted and the test or run that covers the fix in this repository. A test is named by its file and function. A part that is not built yet is named by its row in ``signoff/pending``.
+
+The current build holds the IBIS view only, with the cells aldric__inv_2 and aldric__inv_8 at the corners tt_025C_1v80 and ss_125C_1v60. The runs named in the tables are stages of ``.ci/run``, which prints the wall time of each stage. The unseen-points stage runs ``aldric verify`` on ``tests/cases/unseen_points.toml``, and the signoff stage runs the sign-off command on ``signoff/aldric.toml`` with its planted faults.
+
+2. Findings against the first plan
+----------------------------------
+
+The thirteen findings against the first plan are listed below.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 30 7 29 30
+
+   * - No.
+     - Failing case
+     - Severity
+     - Fix
+     - Covered here by
+   * - 1
+     - aldric__inv_2 rise at tt_025C_1v80 with a 224 ps input slew, between capture slews of 120 and 420 ps. Level times interpolated in log(slew) rebuild a 270 ps edge, and the delay comes out about 12 % slow.
+     - high
+     - Level times are interpolated linearly in slew, and every index_1 value is a capture slew (ALDRIC architecture, sections 3.2 and 4.4).
+     - ``tests/test_slew_capture.py`` ``test_interpolated_slew_matches_capture`` holds a direct 150 ps capture against the model interpolated between 122 and 185 ps within 1 %, and ``tests/test_calculator.py`` ``test_level_times_scale_with_slew`` holds the level times. The unseen-points stage judges the single-stage inverting class only, and the other classes stand under ``plan:arc_class:multi-stage_buffer``, ``plan:arc_class:two-input_stack`` and ``plan:arc_class:tri-state``.
+   * - 2
+     - aldric__ebufn_4 driving 4.4 fF. OpenSTA adds the off-state pin capacitance to the lookup index (ebufn_2 with a 1 fF set_load is looked up at 3.75 fF), so tables indexed by external load count the die capacitance twice.
+     - high
+     - Three-state tables are simulated at an external load of index minus the off-state C_comp. Sign-off entries that differ by this convention stand under a 'tool:' row, and direct runs at every grid point take their place (ALDRIC architecture, sections 5.1 and 13).
+     - Not built, because no three-state cell exists (``plan:cell:aldric__ebufn_4``, ``plan:arc_class:tri-state``). The report_dcalc comparison on a net under 5 fF stands under ``plan:check:report_dcalc``.
+   * - 3
+     - aldric__inv_2 cell_fall at tt_025C_1v80 in the last slew interval, where the delay crosses zero. A relative 2 % rule asks for 0.06 ps at a 3 ps centre and never converges.
+     - high
+     - Load points are added until the residue is below 1 % or 0.5 ps, whichever is larger, with at most 12 points per axis. A residue left at the cap is reported and counted (ALDRIC architecture, section 7).
+     - ``tests/test_liberty.py`` ``test_grid_zero_crossing_uses_floor`` converges on a table that crosses zero, and ``test_grid_stops_at_cap`` stops a case that needs 13 points at 12 and reports its residue. ``tests/test_verify.py`` ``test_compare_zero_and_negative_direct`` takes zero and negative direct delays, and the signoff stage checks the written tables between their points.
+   * - 4
+     - aldric__inv_8 into one aldric__inv_2 input gives a 7 ps slew, and aldric__inv_2 into 205 fF at ss_n40C_1v60 gives about 1.9 ns. A capture range of 10 ps to 1.5 ns would refuse the next stage of ordinary paths.
+     - medium
+     - Capture slews run from 2 ps to 4 ns, and the index_1 axis stays at 10 ps to 1.5 ns (ALDRIC architecture, section 3.2).
+     - ``tests/test_verify.py`` ``test_unseen_points`` holds every unseen-point slew inside the capture range, and ``tests/test_calculator.py`` ``test_slew_refused`` and ``test_slew_accepted`` hold its 2 ps and 4 ns ends. The path list is not built (``plan:check:timed_paths``), so path stage slews are not checked yet.
+   * - 5
+     - aldric__inv_2 falling edge in its final state. With Ipd as current out of the cell, Ku Ipu - Kd Ipd solves to Kd = -1, and the fallback Kd = 1 - Ku takes the wrong sign.
+     - medium
+     - Both curves are current out of the cell and the solve is Ku Ipu + Kd Ipd. R_fix is taken from current magnitudes (ALDRIC architecture, sections 3.1 and 4.1).
+     - ``tests/test_model.py`` ``test_static_states`` solves static high and low outputs on both edges to Ku = 1, Kd = 0 and Ku = 0, Kd = 1 within 1 %. ``tests/test_capture.py`` ``test_rfix_from_iv`` and ``tests/test_ccomp.py`` ``test_rfix_matches_half_supply_currents`` hold R_fix with a negative Ipd.
+   * - 6
+     - aldric__ebufn_4 disable into 50 fF at ss_125C_1v60. The floating output never crosses 50 %, R_fix from the off curve would be about 0.8 Gohm, and a class with no figure passes as the worst of none.
+     - high
+     - Disable delay is taken at a 10 % move with R_fix to the opposite rail, enable starts from the other rail, and TE_B arcs take their I-V curves from the driven states. A class with fewer figures than listed points fails (ALDRIC architecture, sections 3.1, 5.1 and 6.1).
+     - ``tests/test_verify.py`` ``test_gate_missing_figure``, ``test_gate_judged_point_count`` and ``test_gate_all_left_out_fails`` cover the gate part. The enable and disable classes are not built (``plan:cell:aldric__ebufn_4``, ``plan:arc_class:tri-state``).
+   * - 7
+     - Equal fixture voltages at 1500 ps. Conditioning was judged only where a waveform moves over 1 % of VDD per ps, which no slow edge does, so the singular pair reached the solver.
+     - high
+     - The column-scaled condition number is judged at every solved point against a limit of 1e3, flat parts included, and a coefficient with no swing is held constant (ALDRIC architecture, section 4.1).
+     - ``tests/test_model.py`` ``test_equal_fixture_voltages`` requires both edges at 10 ps and 1500 ps to fall back and log, and ``test_condition_limit`` places the limit between 0.99e3 and 1.01e3.
+   * - 8
+     - The planted truncated waveform (about 88 mV residue) was caught by the flatness test first, and the fault would pass even with a broken DC comparison.
+     - high
+     - Flatness and steady state are separate criteria with separate messages, and the fault expects the steady-state message (ALDRIC architecture, sections 3.2 and 6.5).
+     - The truncated_waveform ``[[fault]]`` of ``signoff/aldric.toml`` (``tests/faults/truncated_waveform.patch``) is matched on "steady-state criterion" in the signoff stage. ``tests/test_capture.py`` ``test_standin_steady_state_failure`` and ``test_standin_capture_refused`` hold a tail flat at 50 mV from its DC solution to that message alone.
+   * - 9
+     - One transient in a .control loop stops with "timestep too small". The short vector reads as not settled, the deck is retried six times, and the arc drops out of the library while CI passes.
+     - high
+     - Every analysis is followed by a log scan and a vector-span check, with no retry and a non-zero exit that names the job. A cell or arc leaves a library only with its pending row (ALDRIC architecture, section 3.2).
+     - ``tests/test_capture.py`` ``test_log_refused``, ``test_settle_line_garbled``, ``test_span_refused``, ``test_run_deck_unknown_model`` and ``test_standin_capture_refused`` each require a failure. ``tests/test_pending.py`` ``test_left_edge_is_out_of_the_gate`` and ``tests/test_verify.py`` ``test_gate_all_left_out_fails`` hold the pending-row rule.
+   * - 10
+     - After the own cells move to extracted netlists, a failed characterisation leaves the schematic model in place, and ``aldric delay`` serves it for the extracted cell.
+     - high
+     - Models record the netlist view and the hashes of netlist, device models and decks, and are refused on a mismatch. Voided jobs delete their models, and the switch lands whole (ALDRIC architecture, sections 4.5 and 13).
+     - ``tests/test_model.py`` ``test_model_stale_hash``, ``test_model_netlist_changed`` and ``test_model_other_target`` refuse a model of another hash or view. The deletion of voided models has no test of its own, and the switch stands under ``plan:layout:own_cells``.
+   * - 11
+     - The kit median gate of 10 % had no measured baseline. The kit's own ebufn_2 and bufbuf_8 tables differ from ngspice by a median of 13.0 % (C-extracted) and 13.4 % (plain) over 24 sampled points at tt_025C_1v80.
+     - high
+     - The bound is kept. A kit cell or corner that misses it is left out and listed with its measured median (ALDRIC architecture, section 13).
+     - Not built, because no kit cell is characterised and the kit sign-off configuration does not exist (``plan:cell:sky130_fd_sc_hd__ebufn_2``, ``plan:cell:sky130_fd_sc_hd__bufbuf_8``).
+   * - 12
+     - CI on two cores took 59 to 61 minutes, with 189 model loads, verification at four corners and faults that rebuild whole stages.
+     - high
+     - ngspice is started once per cell and corner, direct runs share their decks, faults run on one cell, arc and corner, CI verifies a sample at two corners, and the full run precedes each release (ALDRIC architecture, section 13).
+     - ``.ci/run`` prints each stage's wall time, ngspice is started once per cell and corner (each inverter has one arc), and the truncated_waveform fault runs on aldric__inv_2 at tt_025C_1v80 only. The two-core timing is a run, and its stage times are recorded in each landing's closing note.
+   * - 13
+     - The accuracy budget left the model nothing. Table interpolation took 2 % of the 5 % sign-off bound, OpenSTA's effective capacitance on a 5 kohm net driven by about 2.3 kohm had no allowance, and neither had separability.
+     - medium
+     - Interpolation residue is at most 1 % or 0.5 ps, and the model's design target is 3 % under the 5 % gate. Separability and OpenSTA's error are measured before the fixture rule and the delay calculator are frozen (ALDRIC architecture, sections 6.1, 6.4 and 7).
+     - The residue rule has the grid tests of finding 3, and the unseen-points stage looks the written tables up bilinearly at every point whose edge the library holds, under the same bound. The separability report and the report_dcalc comparison are not built (``plan:report:separability``, ``plan:check:report_dcalc``).
+
+3. Findings against the drive-view change
+-----------------------------------------
+
+The drive view is not built and stands in ``signoff/pending`` as ``plan:view:drive``. The IBIS-view misses that it is meant to remove stand as the four ``left:arc:`` rows, and each row below names the pending rows of the cells and classes that its part needs.
+
+The five findings against the drive-view change are listed below.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 30 7 29 30
+
+   * - No.
+     - Failing case
+     - Severity
+     - Fix
+     - Covered here by
+   * - 14
+     - aldric__buf_16 A to X fall at tt_025C_1v80. With dg/dt of the coupling term taken from the solved levels, an error in g grows by gm dt / C_m (about 1.3 per 0.5 ps step), and the level leaves the family within tens of picoseconds.
+     - high
+     - Both fixture captures record the output-stage gate net, which supplies dg/dt and makes each point an algebraic solve (ALDRIC architecture, section 4.2).
+     - Not built (``plan:view:drive``). aldric__buf_16 and its class stand under ``plan:cell:aldric__buf_16`` and ``plan:arc_class:multi-stage_buffer``.
+   * - 15
+     - sky130_fd_sc_hd__ebufn_2 at index_2 = 3.2537 fF. The sign-off decks load the whole index while the entry is computed at 0.5 fF external, and the command's help reads as refusing a 'tool:' row over a missed delay in kind models.
+     - high
+     - An earlier probe found a 'tool:' row accepted over an arcs item in kind models. The first three-state landing repeats that probe and the OpenSTA index probe, and settles the convention again if either has changed (ALDRIC architecture, section 13).
+     - Not built, because no three-state cell exists (``plan:cell:aldric__ebufn_4``, ``plan:cell:sky130_fd_sc_hd__ebufn_2``). The two probes are a run whose output goes in that landing's closing note.
+   * - 16
+     - CI on two cores. internal_power and three_state_disable taken from one transient per entry on the 12 by 12 timing axes add 6,200 to 10,700 uncounted runs, and the AC grids had no bound.
+     - high
+     - Power and disable tables get four by four templates in the cell's capture run, the AC grid spans -0.2 V to VDD + 0.2 V at 100 mV, and each stage prints its run count and is timed on two cores by the landing that adds it (ALDRIC architecture, sections 3.3, 7 and 13).
+     - ``.ci/run`` prints each stage's wall time. The power, disable and AC-grid runs are not built (``plan:liberty:internal_power``, ``plan:arc_class:tri-state``, ``plan:ccomp:ac_method``), and their run counts and two-core times come with the landings that add them.
+   * - 17
+     - aldric__inv_2 at 1500 ps with equal fixture voltages. A device-off rule at 1e-3 of the fixture conductance logs a fallback on every edge, misses a singular pair while both devices conduct, and holds g_pd flat while V(A) moves 0.3 V.
+     - medium
+     - Conditioning uses the column-scaled condition number over the conducting devices (limit 1e3), and an off device is recorded as a state, not as a fallback. The 20 mV test applies only where the device carries 1 % of VDD / (2 R_fix) (ALDRIC architecture, section 4.2).
+     - The IBIS-view part has ``tests/test_model.py`` ``test_equal_fixture_voltages`` and ``test_condition_limit``. The drive-view cases and the 20 mV test are not built (``plan:view:drive``).
+   * - 18
+     - aldric__buf_16 gate sweep with A = 0. The pre-driver's current into the forcing source is counted in Ipu, about 0.45 mA at full drive where the real pullup carries nothing.
+     - medium
+     - The probe copy gives each stage that drives a forced net its own supply sources (ALDRIC architecture, section 3.1).
+     - Not built. The 1 % full-drive test needs the drive sweep and aldric__buf_16 (``plan:cell:aldric__buf_16``).
+
+4. Findings on the three-state index and internal power
+-------------------------------------------------------
+
+The two findings on the three-state index and on internal power are listed below.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 30 7 29 30
+
+   * - No.
+     - Failing case
+     - Severity
+     - Fix
+     - Covered here by
+   * - 19
+     - The index_2 axis starts at 0.5 fF for every table, while three-state tables are simulated at the index minus the off-state C_comp. A tri-state output with 2.754 fF off-state capacitance would need -2.254 fF in its first column.
+     - high
+     - A three-state table's index_2 starts at 0.5 fF plus the off-state C_comp, and its max_capacitance is the external limit plus the same value. A negative external load is refused (ALDRIC architecture, section 5.1).
+     - ``tests/test_calculator.py`` ``test_lumped_delay_refused`` refuses a -1 fF load, and ``tests/test_cli.py`` ``test_parse_load_refused`` refuses loads of 0 fF and -3 fF. The table rule is not built, because no three-state cell exists (``plan:liberty:three_state_index``).
+   * - 20
+     - Internal power had no definition and no check. A writer that integrates the whole supply current counts the load's C VDD^2 a second time (0.324 pJ for 100 fF at 1.80 V).
+     - high
+     - Internal energy is the supply energy over the edge, less leakage over the same time and less 0.5 C VDD^2 of the total output capacitance (three-state pin capacitance included). Internal power and leakage each get a one-point independent check that catches a factor of 2 (ALDRIC architecture, section 7).
+     - Not built, because no internal_power or leakage_power groups are written (``plan:liberty:internal_power``, ``plan:liberty:leakage_power``). The same one-point check exists for input capacitance in ``tests/test_figures.py`` ``test_input_capacitance_second_simulation``.

@@ -8,8 +8,8 @@ A fresh machine of the project's kind (Debian with ngspice 45, OpenSTA, Yosys, t
 
 | Command | What it does |
 |---|---|
-| `make main` | Installs the Python environment (build/venv), characterises aldric__inv_2 and aldric__inv_8 at tt_025C_1v80 and ss_125C_1v60, writes build/lib/aldric/CORNER.lib, and prints the delay and slew of aldric__inv_2 (A to Y, rising output, 60 ps input slew, 17 fF) at ss_125C_1v60 beside a direct ngspice run of the same point. |
-| `make test` | Installs everything it uses, characterises both cells at both corners, runs the unit tests, the unseen-point gate and the benchmark, and runs `signoff run signoff/aldric.toml`. Each stage prints its wall time. CI runs this command through .ci/run. |
+| `make main` | Installs the Python environment (build/venv), characterises aldric__inv_2 and aldric__inv_8 at tt_025C_1v80 and ss_125C_1v60, writes build/lib/aldric/CORNER.lib and the Verilog views, and prints the delay and slew of aldric__inv_2 (A to Y, falling output, 60 ps input slew, 17 fF) at ss_125C_1v60 beside a direct ngspice run of the same point. |
+| `make test` | Installs everything it uses, characterises both cells at both corners, runs the unit tests, the unseen-point gate with the Liberty lookup and the benchmark, and runs `signoff run signoff/aldric.toml`. Each stage prints its wall time. CI runs the install script and then this command through .ci/run. |
 
 The project needs the sign-off command `signoff`, which is part of the machine image and not of this repository. Its last line is the verdict, and only SIGNOFF PASS is signed off. SIGNOFF OPEN means that everything that failed stands in signoff/pending.
 
@@ -19,17 +19,17 @@ The package runs as `build/venv/bin/python -m aldric VERB`.
 
 | Verb | Purpose |
 |---|---|
-| characterise --library L --corners C | capture, model, Liberty and Verilog views |
+| characterise --library L --corners C [--report F] | capture, model, Liberty and Verilog views, and the characterisation summary |
 | delay --cell C --arc A --edge E --slew S --load SPEC --corner K [--check] | one delay into a lumped load, with --check also run directly in ngspice |
-| verify | the unseen points of tests/cases/unseen_points.toml against direct ngspice runs, with the gate |
+| verify [--report F] | the unseen points of tests/cases/unseen_points.toml against direct ngspice runs, the calculator and the written Liberty each held to the gate |
 | capture --cell C --corner K | capture one cell at one corner and judge its settling |
-| bench | calculator time per lumped-load evaluation against one direct ngspice run |
+| bench | calculator time per lumped-load evaluation against one more point in a loaded ngspice session and against a one-off run |
 
-A load is given as a capacitance with an optional unit prefix (17f, 0.017p or c:17f). Bad input (an unknown cell or corner, a slew outside 2 ps to 4 ns, a malformed load) stops with a message and exit status 2, and writes nothing.
+A load is a capacitance with a unit (17f, 17fF, 0.017p or c:17f), above 0 and at most 100 pF. `aldric delay` on an edge that the written library leaves out still answers, and prints that edge's row of signoff/pending, with its measured error, above the figures. Bad input (an unknown cell or corner, an empty corner list, a slew outside 2 ps to 4 ns, a malformed load, a PDK_ROOT without the sky130 device models) stops with a message and exit status 2, and writes nothing. Reports are written to a temporary file and renamed when complete.
 
 ## 3. Method
 
-Capture runs one ngspice session per cell and corner, with one thread, in its own folder under build/runs. The session sweeps the output from -VDD to 2 VDD in 10 mV steps in both static states, computes R_fix as VDD / 2 over the smaller current at VDD / 2, and captures the V-t pair at 14 input slews: 2 ps, the 12 index_1 values of the Liberty tables, and 4 ns. Each waveform is extended by doubling until the last 10 % of its window moves less than 1 mV and its final value lies within 5 mV of the DC solution of the fixture. The two criteria are reported separately, and a waveform that fails either is a capture error. Every analysis is followed by a log scan and a check that each vector spans the requested stop. C_comp comes from a 1 V/ns ramp of the pin up and down in both static states, and the input capacitance from the charge over one input swing.
+Capture runs one ngspice session per cell and corner, with one thread, in its own folder under build/runs. Every ngspice process is started with -n, so no .spiceinit in HOME or in the run folder is read. The session sweeps the output from -VDD to 2 VDD in 10 mV steps in both static states, computes R_fix as VDD / 2 over the smaller current at VDD / 2, and captures the V-t pair at 14 input slews: 2 ps, the 12 index_1 values of the Liberty tables, and 4 ns. Each waveform is extended by doubling until the last 10 % of its window moves less than 1 mV and its final value lies within 5 mV of the DC solution of the fixture. The two criteria are reported separately, and a waveform that fails either is a capture error. Every analysis is followed by a log scan and a check that each vector spans the requested stop. C_comp comes from a 1 V/ns ramp of the pin up and down in both static states, and the input capacitance from the charge over one input swing.
 
 The coefficients are solved at every point of a common time grid. A pair whose column-scaled condition number exceeds 1e3 anywhere falls back to the single waveform whose switching device drives against its fixture. Between capture slews, the times at which each coefficient reaches 2 %, 5 %, 10 % to 90 % and 95 %, 98 % of its swing are interpolated linearly in slew. The shape between those times is blended in proportion to each curve's local time stretch, so a Miller kick whose height goes as 1 / slew keeps its area.
 
