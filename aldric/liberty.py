@@ -547,15 +547,8 @@ def _arc_lines(arc, input_names, where, shapes):
     checked = {}
     for name in present:
         table_where = f"{where} {name}"
-        try:
-            table = np.array(_required(tables, name, where), dtype=float)
-        except (TypeError, ValueError) as error:
-            raise LibertyError(f"{table_where}: values are not numeric") from error
-        if table.shape != (len(slews), len(loads)):
-            raise LibertyError(f"{table_where}: shape {table.shape} does not match indices "
-                               f"({len(slews)}, {len(loads)})")
-        if not np.all(np.isfinite(table)):
-            raise LibertyError(f"{table_where}: holds a value that is not finite")
+        table = _table_values(_required(tables, name, where), (len(slews), len(loads)),
+                              table_where)
         if name in TRANSITION_TABLES and np.any(table < 0.0):
             raise LibertyError(f"{table_where}: holds a negative transition")
         checked[name] = table
@@ -586,6 +579,18 @@ def _arc_lines(arc, input_names, where, shapes):
         lines.append("                }")
     lines.append("            }")
     return lines
+
+
+def _table_values(values, shape, where):
+    try:
+        table = np.array(values, dtype=float)
+    except (TypeError, ValueError) as error:
+        raise LibertyError(f"{where}: values are not numeric") from error
+    if table.shape != shape:
+        raise LibertyError(f"{where}: shape {table.shape} does not match indices {shape}")
+    if not np.all(np.isfinite(table)):
+        raise LibertyError(f"{where}: holds a value that is not finite")
+    return table
 
 
 def _template(rows, columns):
@@ -718,15 +723,11 @@ def _timing_tables(timing, where):
                             f"{where} {name} index_1")
             index_2 = _axis(group.get_array("index_2").ravel() * FARAD_PER_LOAD_UNIT,
                             f"{where} {name} index_2")
-            values = np.asarray(group.get_array("values"), dtype=float) * SECOND_PER_TIME_UNIT
+            values = group.get_array("values")
         except (KeyError, TypeError, ValueError, AttributeError) as error:
             raise LibertyError(f"{where}: {name} is garbled ({error})") from error
-        if values.shape != (len(index_1), len(index_2)):
-            raise LibertyError(f"{where}: {name} has shape {values.shape}, indices give "
-                               f"({len(index_1)}, {len(index_2)})")
-        if not np.all(np.isfinite(values)):
-            raise LibertyError(f"{where}: {name} holds a value that is not finite")
-        tables[name] = (index_1, index_2, values)
+        values = _table_values(values, (len(index_1), len(index_2)), f"{where} {name}")
+        tables[name] = (index_1, index_2, values * SECOND_PER_TIME_UNIT)
     for delay, transition in (("cell_rise", "rise_transition"), ("cell_fall", "fall_transition")):
         if (delay in tables) != (transition in tables):
             raise LibertyError(f"{where}: {delay} and {transition} must come together")

@@ -37,13 +37,17 @@ The calculator integrates C dV/dt = Ku Ipu(V) + Kd Ipd(V) with the trapezoidal r
 
 ## 4. Status
 
-The table below gives the unseen-point results of run commit d5936ebdceb2 ('aldric verify'), from reports/unseen_points.md.
+The table below gives the unseen-point results of run commit ddec48f76d7d ('aldric verify --report reports/unseen_points.md'), from reports/unseen_points.md. Each class and corner judges 9 points of edges that the library holds.
 
 | Item | Result |
 |---|---|
-| Unseen points, tt_025C_1v80, edges in the library | worst delay error +2.74 %, worst slew error +2.70 % |
-| Unseen points, ss_125C_1v60, edges in the library | worst delay error -1.66 %, worst slew error +2.76 % |
+| Calculator, tt_025C_1v80 | worst delay error +3.84 %, worst slew error +4.16 % |
+| Calculator, ss_125C_1v60 | worst delay error +2.42 %, worst slew error +3.57 % |
+| Liberty lookup, tt_025C_1v80 | worst delay error +3.38 %, worst slew error +3.29 % |
+| Liberty lookup, ss_125C_1v60 | worst delay error -3.30 %, worst slew error +2.91 % |
 | Edges left out | aldric__inv_2 and aldric__inv_8 falling output at tt_025C_1v80, rising output at ss_125C_1v60 |
+
+The benchmark of the same commit ('aldric bench') took 5.47 ms per lumped evaluation against 24.5 ms for one more point in a loaded ngspice session, a ratio of 4, far from the target of 1000 that stands in signoff/pending with batch integration.
 
 An input slew of 800 ps or more into a load of a few femtofarads is where the two-waveform model misses. The output then follows the inverter's DC transfer curve during the input ramp, and the pair of static I-V curves does not describe a partly switched device. Those edges stay out of the written library, each with its measured error in signoff/pending, until the method meets the bound there. Everything else that is planned and not built stands in the same list.
 
