@@ -166,7 +166,10 @@ def session_point_time(points: list[Point], run_dir: Path) -> float:
     found = _ELAPSED.findall(log)
     if not found:
         raise VerifyError(f"{run_dir}: ngspice printed no elapsed time")
-    elapsed = float(found[-1])
+    try:
+        elapsed = float(found[-1])
+    except ValueError as exc:
+        raise VerifyError(f"{run_dir}: unparsed elapsed time '{found[-1]}'") from exc
     if not elapsed > 0:
         raise VerifyError(f"{run_dir}: ngspice gave {elapsed} s for {len(points) - 1} points")
     return elapsed / (len(points) - 1)

@@ -216,12 +216,13 @@ def test_liberty_lookup_off_grid_in_both_axes_and_last_interval():
     assert slew["model"] == pytest.approx(1e-9)
 
 
-def test_liberty_lookup_misses_bound():
+@pytest.mark.parametrize("scale, passed", [(1.049, True), (1.051, False)])
+def test_liberty_lookup_bound(scale, passed):
     listed = [measured(p) for p in points()]
-    skewed = (SLEWS[:, None] + 2e-12 * LOADS[None, :] / 1e-15) * 1.06
+    skewed = (SLEWS[:, None] + 2e-12 * LOADS[None, :] / 1e-15) * scale
     (result,) = verify.gate(verify.liberty_compare(listed, lookup_tables(cell_rise=skewed)),
                             listed)
-    assert result["passed"] is False
+    assert result["passed"] is passed
     assert result["worst"]["figure"] == "delay" and result["worst"]["edge"] == "rise"
 
 
@@ -301,3 +302,46 @@ def test_points_empty(tmp_path):
 def test_points_absent(tmp_path):
     with pytest.raises(VerifyError, match="absent.toml"):
         verify.load_points(tmp_path / "absent.toml")
+
+
+# ==========================================================================
+# Session timing of the benchmark
+# ==========================================================================
+
+def session_log(points, elapsed_line):
+    lines = ["Circuit: * ALDRIC direct runs"]
+    lines += [f"point {p.label} delay=5e-11 slew=4e-11 final={1.8 if p.edge == 'rise' else 0} "
+              "stop=4e-10" for p in points]
+    return "\n".join(lines + [elapsed_line, "ngspice-45 done"])
+
+
+def test_session_point_time(monkeypatch, tmp_path):
+    listed = points(11)
+    decks = []
+
+    def fake_run(deck, run_dir, name):
+        decks.append(deck)
+        return session_log(listed, "elapsed time since last call (seconds) = 0.200 ")
+
+    monkeypatch.setattr(verify, "run_deck", fake_run)
+    assert verify.session_point_time(listed, tmp_path) == pytest.approx(0.02)
+    (deck,) = decks
+    assert deck.index("rusage cputime") < deck.index("* ---- point p002")
+    assert deck.count("rusage cputime") == 2
+
+
+@pytest.mark.parametrize("line, message", [
+    ("", "printed no elapsed time"),
+    ("elapsed time since last call (seconds) = 0.000 ", "gave 0.0 s for 10 points"),
+    ("elapsed time since last call (seconds) = soon ", "unparsed elapsed time 'soon'"),
+])
+def test_session_point_time_refused(monkeypatch, tmp_path, line, message):
+    listed = points(11)
+    monkeypatch.setattr(verify, "run_deck", lambda *arguments: session_log(listed, line))
+    with pytest.raises(VerifyError, match=message):
+        verify.session_point_time(listed, tmp_path)
+
+
+def test_session_point_time_needs_two_points(tmp_path):
+    with pytest.raises(VerifyError, match="two or more points"):
+        verify.session_point_time(points(1), tmp_path)
