@@ -8,7 +8,7 @@ ALDRIC design review findings
 1. Design
 ---------
 
-The tables below hold the findings of the design review against the ALDRIC architecture. Each row gives the failing case, its severity, the fix that the plan adopted and the test or run that covers the fix in this repository. A test is named by its file and function. A part that is not built yet is named by its row in ``signoff/pending``.
+The tables below hold the findings of the design review against the ALDRIC architecture. Each row gives the failing case, its severity, the fix that the plan adopted and the test or run that covers the fix in this repository. A test is named by its file and function. A part that is not built yet is named by its row in ``signoff/pending``. The figures in the failing cases are those that the review worked out, not results of this project's runs.
 
 The current build holds the IBIS view only, with the cells aldric__inv_2 and aldric__inv_8 at the corners tt_025C_1v80 and ss_125C_1v60. The runs named in the tables are stages of ``.ci/run``, which prints the wall time of each stage. The unseen-points stage runs ``aldric verify`` on ``tests/cases/unseen_points.toml``, and the signoff stage runs the sign-off command on ``signoff/aldric.toml`` with its planted faults.
 

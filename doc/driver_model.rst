@@ -55,4 +55,4 @@ excursions          coefficients outside -0.05 to 1.05, which are kept unclipped
 5. Known limit
 --------------
 
-At input slews of 800 ps and more into loads of a few femtofarads the output follows the inverter's DC transfer curve during the input ramp. The two static I-V curves then do not describe the partly switched devices, and the model misses the 5 % or 2 ps bound (run commit d5936ebdceb2, reports/unseen_points.md). The four edges that miss are left out of the written library and stand in signoff/pending. The fixture rule is not final until the separability report at the lightest and heaviest unseen loads is made, which also stands in signoff/pending.
+At input slews of 800 ps and more into loads of a few femtofarads the output follows the inverter's DC transfer curve during the input ramp. The two static I-V curves then do not describe the partly switched devices, and the model misses the 5 % or 2 ps bound (run commit ddec48f76d7d, reports/unseen_points.md). The four edges that miss are left out of the written library and stand in signoff/pending. The fixture rule is not final until the separability report at the lightest and heaviest unseen loads is made, which also stands in signoff/pending.
