@@ -5,6 +5,7 @@
 import argparse
 import json
 import logging
+import math
 import re
 import sys
 import time
@@ -145,7 +146,7 @@ def left_row(cell: str, arc: str, edge: str, corner: str) -> str | None:
 
 def _error_text(ours: float, direct: float) -> str:
     percent = verify.error_percent(ours, direct)
-    shown = "     n/a" if percent != percent else f"{percent:+8.2f} %"
+    shown = "     n/a" if math.isnan(percent) else f"{percent:+8.2f} %"
     return f"{shown} ({(ours - direct) * 1e12:+.3f} ps)"
 
 
