@@ -49,8 +49,6 @@ The table below gives the unseen-point results of run commit ddec48f76d7d ('aldr
 
 The benchmark of the same commit ('aldric bench') took 5.47 ms per lumped evaluation against 24.5 ms for one more point in a loaded ngspice session, a ratio of 4, far from the target of 1000 that stands in signoff/pending with batch integration.
 
-The written tables are also compared with direct ngspice runs at every entry of 282 ps and more into the three lightest loads (tests/test_table_entries.py, on the library of run commit ddec48f76d7d). 16 of those 120 figures miss the bound on the edges that the library holds, up to +7.14 % on the fall_transition of aldric__inv_8 at ss_125C_1v60 (1500 ps, 0.5 fF). The test stands as an expected failure with its row in signoff/pending.
-
 An input slew of 800 ps or more into a load of a few femtofarads is where the two-waveform model misses. The output then follows the inverter's DC transfer curve during the input ramp, and the pair of static I-V curves does not describe a partly switched device. Those edges stay out of the written library, each with its measured error in signoff/pending, until the method meets the bound there. Everything else that is planned and not built stands in the same list.
 
 ## 5. Repository
