@@ -1,5 +1,5 @@
 # ==========================================================================
-# calculator.py  driver model integrated into lumped loads
+# calculator.py  driver model integrated into C, pi and RC loads
 # ==========================================================================
 
 import math
@@ -8,6 +8,7 @@ from dataclasses import dataclass
 import numpy as np
 
 from .capture import ramp_time
+from .loads import Load
 from .model import LEVELS, LEVEL_SAMPLES, NO_SWING, SLEW_RANGE, ModelError
 
 # Integration settings
@@ -362,3 +363,201 @@ def lumped_delay(model: dict, arc: str, edge: str, slew: float, load: float) -> 
     total = load + (model["ccomp"]["value"] if model["ccomp"]["rule"] == "once" else 0.0)
     wave = integrate_lumped(ku, kd, iv, total, model["vdd"], edge == "rise")
     return measure(wave, model["vdd"], edge == "rise")
+
+
+# ==========================================================================
+# Integration into RC networks, one vector system per batch
+# ==========================================================================
+
+def iv_arrays(iv: IV, volts: np.ndarray) -> tuple[np.ndarray, ...]:
+    """Pullup and pulldown currents and their slopes at many pin voltages."""
+    position = (volts - iv.v0) / iv.dv
+    last = len(iv.pullup) - 1
+    outside = (position < 0) | (position > last) | ~np.isfinite(position)
+    if np.any(outside):
+        v = float(volts[np.argmax(outside)])
+        raise CalculatorError(f"pin voltage {v:.4f} V is outside the I-V range "
+                              f"{iv.v0:g} V to {iv.v_max:g} V")
+    index = np.minimum(position.astype(int), last - 1)
+    fraction = position - index
+    up0, up1 = iv.pullup[index], iv.pullup[index + 1]
+    down0, down1 = iv.pulldown[index], iv.pulldown[index + 1]
+    return (up0 + fraction * (up1 - up0), (up1 - up0) / iv.dv,
+            down0 + fraction * (down1 - down0), (down1 - down0) / iv.dv)
+
+
+@dataclass
+class Network:
+    """Nodal capacitances and conductances of one load with the pin capacitance added."""
+    caps: np.ndarray
+    conductance: np.ndarray
+    far: int
+
+    @classmethod
+    def from_load(cls, load: Load, pin_capacitance: float) -> "Network":
+        caps = load.capacitances()
+        caps[0] += pin_capacitance
+        if not np.all(caps > 0):
+            raise CalculatorError(f"load {load} with {pin_capacitance * 1e15:g} fF at the pin "
+                                  "leaves a node without capacitance")
+        return cls(caps, load.conductances(), load.nodes - 1)
+
+
+def integrate_networks(ku: Curve, kd: Curve, iv: IV, networks: list[Network], vdd: float,
+                       rising: bool) -> list[tuple[Waveform, Waveform]]:
+    """Trapezoidal rule on every node of every load on one common time grid.
+
+    Each step is linear in the wire nodes, so they are eliminated through the
+    inverse of C / h + G / 2 (kept per step size) and Newton runs on the pin
+    voltages alone. The step is the smallest that every load asks for.
+    Returns the pin and far-end waveform of each load.
+    """
+    if not networks:
+        raise CalculatorError("no loads to integrate")
+    batch, size = len(networks), max(len(n.caps) for n in networks)
+    caps = np.ones((batch, size))
+    conductance = np.zeros((batch, size, size))
+    real = np.zeros((batch, size), dtype=bool)
+    for row, network in enumerate(networks):
+        count = len(network.caps)
+        caps[row, :count] = network.caps
+        conductance[row, :count, :count] = network.conductance
+        real[row, :count] = True
+    rows = np.arange(batch)
+    far = np.array([n.far for n in networks])
+
+    t = min(ku.t0, kd.t0)
+    t_moving = max(ku.end, kd.end)
+    v_start = static_voltage(iv, ku.values[0], kd.values[0], vdd)
+    v_end = static_voltage(iv, ku.values[-1], kd.values[-1], vdd)
+    target = v_end - 0.05 * (v_end - v_start)
+    h_span = (t_moving - t) / STEPS_PER_SPAN
+    h = min(ku.dt, kd.dt)
+    inverses = {}
+
+    def force(time, volts):
+        up, d_up, down, d_down = iv_arrays(iv, volts)
+        k_up, k_down = ku.at(time), kd.at(time)
+        return k_up * up + k_down * down, k_up * d_up + k_down * d_down
+
+    def slopes_of(volts, pin_current):
+        flow = -np.einsum("bij,bj->bi", conductance, volts)
+        flow[:, 0] += pin_current
+        return flow / caps
+
+    v = np.full((batch, size), v_start)
+    f, _ = force(t, v[:, 0])
+    slope = slopes_of(v, f)
+    times, pins, fars, pin_slopes, far_slopes = [t], [v[:, 0].copy()], [v[rows, far]], \
+        [slope[:, 0].copy()], [slope[rows, far]]
+    previous = None
+    steps = halvings = 0
+    while True:
+        settled = (v >= target) if rising else (v <= target)
+        if t >= t_moving and np.all(settled | ~real):
+            break
+        steps += 1
+        if steps > MAX_STEPS:
+            raise CalculatorError(f"no settled output after {MAX_STEPS} steps")
+        if t < t_moving:
+            h = min(h, h_span)
+        t_next = t + h
+        if h not in inverses:
+            system = conductance / 2
+            system[:, np.arange(size), np.arange(size)] += caps / h
+            inverses[h] = np.linalg.inv(system)
+        inverse = inverses[h]
+        known = caps / h * v - 0.5 * np.einsum("bij,bj->bi", conductance, v)
+        known[:, 0] += 0.5 * f
+        base = np.einsum("bij,bj->bi", inverse, known)
+        column = inverse[:, :, 0]
+        v_pin = v[:, 0] + h * slope[:, 0]
+        for _ in range(NEWTON_LIMIT):
+            f_next, df_next = force(t_next, v_pin)
+            residual = v_pin - base[:, 0] - 0.5 * column[:, 0] * f_next
+            correction = residual / (1 - 0.5 * column[:, 0] * df_next)
+            v_pin = v_pin - correction
+            if np.max(np.abs(correction)) < NEWTON_TOL:
+                break
+        else:
+            halvings += 1
+            if halvings > MAX_HALVINGS:
+                raise CalculatorError(f"Newton did not converge at t = {t_next:.4g} s")
+            h /= 2
+            continue
+        f_next, _ = force(t_next, v_pin)
+        v_next = base + 0.5 * f_next[:, None] * column
+        slope_next = slopes_of(v_next, f_next)
+        error = 0.0
+        if previous is not None:
+            h_previous, slope_previous = previous
+            third = 2 * ((slope_next - slope) / h - (slope - slope_previous) / h_previous) \
+                / (h + h_previous)
+            error = float(np.max(h**3 / 12 * np.abs(third)))
+        if error > LTE_LIMIT:
+            halvings += 1
+            if halvings > MAX_HALVINGS:
+                raise CalculatorError(f"step control failed at t = {t_next:.4g} s")
+            h /= 2
+            continue
+        halvings = 0
+        previous = (h, slope)
+        t, v, f, slope = t_next, v_next, f_next, slope_next
+        times.append(t)
+        pins.append(v[:, 0].copy())
+        fars.append(v[rows, far])
+        pin_slopes.append(slope[:, 0].copy())
+        far_slopes.append(slope[rows, far])
+        if error < LTE_GROW:
+            h *= 2
+
+    time_axis = np.array(times)
+    pins, fars = np.array(pins), np.array(fars)
+    pin_slopes, far_slopes = np.array(pin_slopes), np.array(far_slopes)
+    return [(Waveform(time_axis, pins[:, row], pin_slopes[:, row]),
+             Waveform(time_axis, fars[:, row], far_slopes[:, row])) for row in range(batch)]
+
+
+# ==========================================================================
+# Delay and slew into any load
+# ==========================================================================
+
+@dataclass
+class LoadResult:
+    load: Load
+    pin: Result
+    far: Result | None
+
+
+def _arc_setup(model: dict, arc: str, edge: str, slew: float):
+    if arc not in model["arcs"]:
+        raise CalculatorError(f"model of {model['cell']} has no arc '{arc}'")
+    if edge not in ("rise", "fall"):
+        raise CalculatorError(f"edge must be rise or fall, not '{edge}'")
+    arc_model = model["arcs"][arc]
+    ku, kd = driver_curves(arc_model["edges"][edge], slew)
+    pin_capacitance = model["ccomp"]["value"] if model["ccomp"]["rule"] == "once" else 0.0
+    return ku, kd, IV.from_model(arc_model), pin_capacitance
+
+
+def load_delays(model: dict, arc: str, edge: str, slew: float,
+                loads: list[Load]) -> list[LoadResult]:
+    """Delay and slew at the pin and the far end of a batch of loads, in one call."""
+    ku, kd, iv, pin_capacitance = _arc_setup(model, arc, edge, slew)
+    if not all(isinstance(load, Load) for load in loads):
+        raise CalculatorError("every load must be a parsed load specification")
+    networks = [Network.from_load(load, pin_capacitance) for load in loads]
+    rising, vdd = edge == "rise", model["vdd"]
+    results = []
+    for load, (pin, far) in zip(loads, integrate_networks(ku, kd, iv, networks, vdd, rising)):
+        results.append(LoadResult(load, measure(pin, vdd, rising),
+                                  measure(far, vdd, rising) if load.has_far_end else None))
+    return results
+
+
+def load_delay(model: dict, arc: str, edge: str, slew: float, load: Load) -> LoadResult:
+    """One load. A lumped load takes the scalar path that the Liberty tables use."""
+    if load.kind == "c":
+        return LoadResult(load, lumped_delay(model, arc, edge, slew, load.c_near), None)
+    (result,) = load_delays(model, arc, edge, slew, [load])
+    return result

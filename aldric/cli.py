@@ -11,12 +11,15 @@ import sys
 import time
 from pathlib import Path
 
-from . import calculator, characterise, liberty, verify
+import numpy as np
+
+from . import calculator, characterise, liberty, loads, verify
 from .capture import CaptureError, Job, capture_arc
 from .cells import LIBRARIES, CellError, cell as find_cell
 from .corners import (BUILT_CORNERS, REFERENCE_CORNER, CornerError, corner as find_corner,
                       device_models)
 from .liberty import LibertyError
+from .loads import Load, LoadError
 from .model import ModelError, load_model, model_path
 from .output import write_text
 from .pending import PendingError, left_edges, rows as pending_rows
@@ -28,10 +31,10 @@ DEFAULT_POINT = dict(cell="aldric__inv_2", arc="A-Y", edge="fall", slew="60p", l
                      corner="ss_125C_1v60")
 SUFFIX = {"f": 1e-15, "p": 1e-12, "n": 1e-9, "u": 1e-6, "m": 1e-3, "": 1.0}
 _QUANTITY = re.compile(r"^([0-9]*\.?[0-9]+(?:e[-+]?[0-9]+)?)([fpnum]?)(?:s|f|F)?$", re.IGNORECASE)
-_LOAD = re.compile(r"^([0-9]*\.?[0-9]+(?:e[-+]?[0-9]+)?)(?:([fpnum])F?|F)$")
-MAX_LOAD = 100e-12
 BENCH_REPEATS = 50
 BENCH_SWEEP = 11            # points of the warm ngspice session, the first untimed
+BENCH_BATCH = 100
+BENCH_LADDER = "rc:20,1k,200f,5f"
 
 
 class UsageError(ValueError):
@@ -45,22 +48,11 @@ def quantity(text: str, what: str) -> float:
     return float(match.group(1)) * SUFFIX[match.group(2).lower()]
 
 
-def parse_load(spec: str) -> float:
-    """A lumped load with a unit: '17f', '17fF', '0.017p' or 'c:17f', above 0 and at most 100 pF."""
-    text = spec.strip()
-    if text.lower().startswith("c:"):
-        text = text[2:]
-    elif ":" in text:
-        kind = text.split(":", 1)[0]
-        raise UsageError(f"load kind '{kind}' is not built yet; only lumped loads (c:VALUE)")
-    match = _LOAD.match(text)
-    if not match:
-        raise UsageError(f"load '{spec}' is not a capacitance with a unit "
-                         "(f, p, n, u or m, optionally followed by F, as in 17f or 0.017pF)")
-    value = float(match.group(1)) * SUFFIX[match.group(2) or ""]
-    if not 0 < value <= MAX_LOAD:
-        raise UsageError(f"load '{spec}' must lie above 0 and at most {MAX_LOAD * 1e12:g} pF")
-    return value
+def parse_load(spec: str) -> Load:
+    try:
+        return loads.parse_load(spec)
+    except LoadError as exc:
+        raise UsageError(str(exc)) from exc
 
 
 # ==========================================================================
@@ -150,25 +142,66 @@ def _error_text(ours: float, direct: float) -> str:
     return f"{shown} ({(ours - direct) * 1e12:+.3f} ps)"
 
 
+def _figures(result) -> dict:
+    """Delay and slew per node of a calculator result."""
+    found = {"pin": (result.pin.delay, result.pin.slew)}
+    if result.far is not None:
+        found["far end"] = (result.far.delay, result.far.slew)
+    return found
+
+
+def _direct_figures(point: verify.Point) -> dict:
+    found = {"pin": (point.direct[("pin", "delay")], point.direct[("pin", "slew")])}
+    if point.load.has_far_end:
+        found["far end"] = (point.direct[("far", "delay")], point.direct[("far", "slew")])
+    return found
+
+
+def _slowdown(figures: dict, reference: dict) -> str:
+    parts = []
+    for node, (delay, _) in figures.items():
+        base = reference[node][0]
+        ratio = f"{delay / base:.3f}x" if base > 0 and math.isfinite(delay) else "n/a"
+        parts.append(f"{node} delay {ratio}")
+    return ", ".join(parts)
+
+
 def cmd_delay(args) -> int:
     cell, corner, slew, load = _point_args(args)
     model = load_model(model_path(characterise.BUILD, cell.name, corner.name), cell, corner)
-    row = left_row(cell.name, args.arc, args.edge, corner.name)
-    result = calculator.lumped_delay(model, args.arc, args.edge, slew, load)
-    if row:
-        print("this edge is left out of the written library:")
-        print(f"  {row}")
+    result = _figures(calculator.load_delay(model, args.arc, args.edge, slew, load))
+    reference = None
+    if corner.name != REFERENCE_CORNER:
+        base = find_corner(REFERENCE_CORNER)
+        base_model = load_model(model_path(characterise.BUILD, cell.name, base.name), cell, base)
+        reference = _figures(calculator.load_delay(base_model, args.arc, args.edge, slew, load))
+    for name in [corner.name] + ([REFERENCE_CORNER] if reference else []):
+        row = left_row(cell.name, args.arc, args.edge, name)
+        if row:
+            print(f"this edge is left out of the written library at {name}:")
+            print(f"  {row}")
     print(f"{cell.name} {args.arc} {args.edge} at {corner.name}, input slew "
-          f"{slew * 1e12:g} ps, load {load * 1e15:g} fF")
-    print(f"  aldric   delay {result.delay * 1e12:9.3f} ps   slew {result.slew * 1e12:9.3f} ps")
+          f"{slew * 1e12:g} ps, load {load.spec()}")
+    for node, (delay, slew_out) in result.items():
+        print(f"  aldric   {node:<8} delay {delay * 1e12:9.3f} ps   slew {slew_out * 1e12:9.3f} ps")
+    if reference:
+        print(f"  slowdown against {REFERENCE_CORNER}, aldric:  {_slowdown(result, reference)}")
     if args.check:
-        point = verify.Point(cell.name, args.arc, args.edge, corner.name, slew, load, label="p001")
-        verify.run_direct([point], characterise.BUILD / "runs" / "delay_check")
-        direct = point.direct
-        print(f"  ngspice  delay {direct['delay'] * 1e12:9.3f} ps   "
-              f"slew {direct['slew'] * 1e12:9.3f} ps")
-        print(f"  error    delay {_error_text(result.delay, direct['delay'])}   "
-              f"slew {_error_text(result.slew, direct['slew'])}")
+        names = [corner.name] + ([REFERENCE_CORNER] if reference else [])
+        points = [verify.Point(cell.name, args.arc, args.edge, name, slew, load,
+                               label=f"p{index:03d}") for index, name in enumerate(names, 1)]
+        verify.run_direct(points, characterise.BUILD / "runs" / "delay_check")
+        direct = {point.corner: _direct_figures(point) for point in points}
+        for node, (delay, slew_out) in direct[corner.name].items():
+            print(f"  ngspice  {node:<8} delay {delay * 1e12:9.3f} ps   "
+                  f"slew {slew_out * 1e12:9.3f} ps")
+        for node, (delay, slew_out) in direct[corner.name].items():
+            ours = result[node]
+            print(f"  error    {node:<8} delay {_error_text(ours[0], delay)}   "
+                  f"slew {_error_text(ours[1], slew_out)}")
+        if reference:
+            print(f"  slowdown against {REFERENCE_CORNER}, ngspice: "
+                  f"{_slowdown(direct[corner.name], direct[REFERENCE_CORNER])}")
     return 0
 
 
@@ -189,13 +222,25 @@ def cmd_verify(args) -> int:
     left = {(e.cell, e.arc, e.edge, e.corner) for e in left_edges()}
     results = verify.gate(records, points, left)
     lookups = verify.liberty_compare(points, tables, left)
-    lookup_results = verify.gate(lookups, points, left)
+    lookup_results = verify.gate(lookups, points, left, verify.LOOKUP_KINDS)
     status = verify.left_status(records, left)
-    text = verify.report(records, results, run, status, lookups, lookup_results)
-    write_text(characterise.BUILD / "reports" / "unseen_points.md", text)
-    if args.report:
-        write_text(args.report, text)
-    print(text)
+    reports = characterise.BUILD / "reports"
+    outputs = (
+        (verify.report(records, results, run, status, lookups, lookup_results),
+         "unseen_points.md", args.report),
+        (verify.summary_report(records, run, status), "error_summary.md", args.summary),
+        (verify.separability_report(points, records, models, run, left), "separability.md",
+         args.separability))
+    for text, name, copy in outputs:
+        write_text(reports / name, text)
+        if copy:
+            write_text(copy, text)
+    histograms = verify.write_histograms(records, left, reports, run)
+    print(outputs[0][0])
+    print(outputs[1][0])
+    print(outputs[2][0])
+    for path in histograms:
+        print(f"histogram: {path.relative_to(characterise.ROOT)}")
     stale = [e for e in status if e["passed"] is not False]
     for entry in stale:
         cell, arc, edge, corner = entry["key"]
@@ -223,38 +268,57 @@ def cmd_capture(args) -> int:
     return 0
 
 
-def cmd_bench(args) -> int:
-    cell, corner, slew, load = _point_args(args)
+def _bench_point(cell, corner, arc, edge, slew, load) -> dict:
+    """Calculator and ngspice times of one point, all from this one run."""
     path = model_path(characterise.BUILD, cell.name, corner.name)
-
-    # Calculator, cold and warm
     started = time.perf_counter()
     model = load_model(path, cell, corner)
-    calculator.lumped_delay(model, args.arc, args.edge, slew, load)
+    calculator.load_delay(model, arc, edge, slew, load)
     cold = time.perf_counter() - started
     started = time.perf_counter()
     for _ in range(BENCH_REPEATS):
-        calculator.lumped_delay(model, args.arc, args.edge, slew, load)
+        calculator.load_delay(model, arc, edge, slew, load)
     warm = (time.perf_counter() - started) / BENCH_REPEATS
 
-    # ngspice, one-off and one more point in a loaded session
-    points = [verify.Point(cell.name, args.arc, args.edge, corner.name, slew, load,
-                           label=f"p{index:03d}") for index in range(1, BENCH_SWEEP + 1)]
+    folder = characterise.BUILD / "runs" / f"bench_{load.kind}"
+    points = [verify.Point(cell.name, arc, edge, corner.name, slew, load, label=f"p{index:03d}")
+              for index in range(1, BENCH_SWEEP + 1)]
     started = time.perf_counter()
-    verify.run_direct(points[:1], characterise.BUILD / "runs" / "bench_one")
+    verify.run_direct(points[:1], folder / "one")
     one_off = time.perf_counter() - started
-    marginal = verify.session_point_time(points, characterise.BUILD / "runs" / "bench_session")
+    marginal = verify.session_point_time(points, folder / "session")
+    return dict(model=model, cold=cold, warm=warm, one_off=one_off, marginal=marginal)
 
-    print(f"benchmark {cell.name} {args.arc} {args.edge} {corner.name} slew {slew * 1e12:g} ps "
-          f"load {load * 1e15:g} fF")
-    print(f"  calculator, one evaluation, model loaded  {warm * 1e3:10.3f} ms "
-          f"(mean of {BENCH_REPEATS})")
-    print(f"  calculator, model load and one evaluation {cold * 1e3:10.3f} ms")
-    print(f"  ngspice, one more point in a session      {marginal * 1e3:10.1f} ms "
-          f"(ngspice's clock over points 2 to {BENCH_SWEEP})")
-    print(f"  ngspice, one-off run                      {one_off * 1e3:10.1f} ms")
-    print(f"  ratio against one more ngspice point      {marginal / warm:10.0f}x (target 1000x)")
-    print(f"  ratio of one-off runs                     {one_off / cold:10.0f}x")
+
+def cmd_bench(args) -> int:
+    cell, corner, slew, load = _point_args(args)
+    ladder = parse_load(BENCH_LADDER)
+    print(f"benchmark {cell.name} {args.arc} {args.edge} {corner.name} slew {slew * 1e12:g} ps")
+    timed = {}
+    for item in (load, ladder):
+        timed[item] = figures = _bench_point(cell, corner, args.arc, args.edge, slew, item)
+        print(f"  load {item.spec()}")
+        print(f"    calculator, one evaluation, model loaded  {figures['warm'] * 1e3:10.3f} ms "
+              f"(mean of {BENCH_REPEATS})")
+        print(f"    calculator, model load and one evaluation {figures['cold'] * 1e3:10.3f} ms")
+        print(f"    ngspice, one more point in a session      {figures['marginal'] * 1e3:10.1f} ms "
+              f"(ngspice's clock over points 2 to {BENCH_SWEEP})")
+        print(f"    ngspice, one-off run                      {figures['one_off'] * 1e3:10.1f} ms")
+        print(f"    ratio against one more ngspice point      "
+              f"{figures['marginal'] / figures['warm']:10.0f}x (target 1000x)")
+        print(f"    ratio of one-off runs                     "
+              f"{figures['one_off'] / figures['cold']:10.0f}x")
+
+    # Batch of lumped loads in one vector system
+    base = timed[load]
+    batch = [loads.Load("c", c_near=value) for value in np.geomspace(1e-15, 200e-15, BENCH_BATCH)]
+    started = time.perf_counter()
+    calculator.load_delays(base["model"], args.arc, args.edge, slew, batch)
+    per_load = (time.perf_counter() - started) / BENCH_BATCH
+    print(f"  batch of {BENCH_BATCH} lumped loads, 1 fF to 200 fF, one vector system")
+    print(f"    calculator, per load                      {per_load * 1e3:10.3f} ms")
+    print(f"    ratio against one more ngspice point      "
+          f"{base['marginal'] / per_load:10.0f}x (target 1000x, ngspice point of {load.spec()})")
     return 0
 
 
@@ -292,7 +356,10 @@ def parser() -> argparse.ArgumentParser:
     p = verbs.add_parser("verify", help="unseen points against direct ngspice runs")
     p.add_argument("--points", default=str(verify.POINTS_FILE))
     p.add_argument("--library", default="aldric")
-    p.add_argument("--report", default="")
+    p.add_argument("--report", default="", help="also write the point report to this file")
+    p.add_argument("--summary", default="", help="also write the error summary to this file")
+    p.add_argument("--separability", default="",
+                   help="also write the separability report to this file")
     p.set_defaults(run=cmd_verify)
 
     p = verbs.add_parser("capture", help="capture one arc at one corner")

@@ -3,9 +3,11 @@
 # ==========================================================================
 
 import math
+import os
 import re
 import tomllib
 from collections import defaultdict
+from concurrent.futures import ThreadPoolExecutor
 from dataclasses import dataclass, field
 from pathlib import Path
 
@@ -13,13 +15,17 @@ from . import calculator, liberty
 from .capture import INPUT_DELAY, MAX_DOUBLINGS, max_step, ramp_time, template
 from .cells import ROOT, SUPPLY_PINS, cell as find_cell
 from .corners import corner as find_corner, device_models
+from .loads import KINDS, KIND_NAMES, Load, LoadError, parse_load
 from .spice import run_deck
 
 POINTS_FILE = ROOT / "tests/cases/unseen_points.toml"
 BOUND_PCT       = 5.0
 BOUND_PS        = 2.0
 SETTLE_FRACTION = 0.01
-MIN_JUDGED      = 8            # lumped points per arc class and corner
+MIN_JUDGED      = 8            # points per arc class, corner and load kind
+GATE_KINDS      = KINDS        # load kinds the unseen-point gate requires
+LOOKUP_KINDS    = ("c",)       # load kinds the Liberty lookup covers
+SETTLE_TAU      = 5            # initial stop, in time constants of the wire
 
 
 class VerifyError(RuntimeError):
@@ -33,7 +39,7 @@ class Point:
     edge: str
     corner: str
     slew: float
-    load: float
+    load: Load
     label: str = ""
     direct: dict = field(default_factory=dict)
     model: dict = field(default_factory=dict)
@@ -41,6 +47,10 @@ class Point:
     @property
     def arc_class(self) -> str:
         return find_cell(self.cell).arc(self.arc).arc_class
+
+    @property
+    def nodes(self) -> tuple[str, ...]:
+        return ("pin", "far") if self.load.has_far_end else ("pin",)
 
 
 def load_points(path: Path = POINTS_FILE) -> list[Point]:
@@ -53,7 +63,7 @@ def load_points(path: Path = POINTS_FILE) -> list[Point]:
         try:
             point = Point(cell=entry["cell"], arc=entry["arc"], edge=entry["edge"],
                           corner=entry["corner"], slew=float(entry["slew_ps"]) * 1e-12,
-                          load=float(entry["load_ff"]) * 1e-15)
+                          load=parse_load(str(entry["load"])))
         except (KeyError, TypeError, ValueError) as exc:
             raise VerifyError(f"{path}: point {index + 1} is malformed: {exc}") from exc
         find_cell(point.cell).arc(point.arc)
@@ -71,7 +81,16 @@ def load_points(path: Path = POINTS_FILE) -> list[Point]:
 # Direct transistor runs
 # ==========================================================================
 
-_POINT = re.compile(r"^point (\S+) delay=(\S+) slew=(\S+) final=(\S+) stop=(\S+)\s*$")
+_POINT = re.compile(r"^point (\S+) delay=(\S+) slew=(\S+) far_delay=(\S+) far_slew=(\S+) "
+                    r"final=(\S+) stop=(\S+)\s*$")
+
+
+def load_params(load: Load) -> dict:
+    """Parameters of the deck's wire: near capacitor, ladder of up to its length, receiver."""
+    if load.kind == "c":
+        return dict(cnear=load.c_near, nseg=0, rseg=1.0, cseg=0.0, crecv=0.0)
+    return dict(cnear=load.c_near, nseg=load.segments, rseg=load.resistance / load.segments,
+                cseg=load.c_wire / load.segments, crecv=load.c_receiver)
 
 
 def direct_deck(points: list[Point]) -> str:
@@ -87,19 +106,35 @@ def direct_deck(points: list[Point]) -> str:
         nodes = {pin: pin.lower() for pin in SUPPLY_PINS}
         nodes[cell.inputs[0]] = f"in_{dut}"
         nodes[cell.output] = f"out_{dut}"
+        length = max([1] + [p.load.segments for p in points if p.cell == name])
+        wire = [f"out_{dut}"] + [f"w{index}_{dut}" for index in range(1, length)] + [f"far_{dut}"]
+        segments = [template("direct_segment.sp") % dict(
+            index=index, dut=dut, near=wire[index - 1], far=wire[index])
+            for index in range(1, length + 1)]
         instances.append(template("direct_dut.sp") % dict(
-            dut=dut, cell=name, vstatic="0", ports=" ".join(nodes[p] for p in cell.ports)))
+            dut=dut, cell=name, vstatic="0", ports=" ".join(nodes[p] for p in cell.ports))
+            + "".join(segments))
     blocks = []
+    loaded = {}
     for point in points:
         cell = find_cell(point.cell)
         arc = cell.arc(point.arc)
         before, after = arc.input_level(point.edge)
         rising = point.edge == "rise"
         ramp = ramp_time(point.slew)
+        dut = duts[point.cell]
+
+        # The wire is reloaded only when it changes, because reset re-reads the circuit.
+        params = dict(dut=dut, nseg=load_params(point.load)["nseg"], **{
+            k: f"{v:.6g}" for k, v in load_params(point.load).items() if k != "nseg"})
+        reload = "" if loaded.get(dut) == params else template("direct_load.ctl") % params
+        loaded[dut] = params
+        wire_tau = point.load.resistance * (point.load.c_wire + point.load.c_receiver)
         blocks.append(template("direct.ctl") % dict(
-            label=point.label, dut=duts[point.cell], load=f"{point.load:.6g}",
+            label=point.label, dut=dut, reload=reload,
             v0=f"{before * vdd:g}", v1=f"{after * vdd:g}", delay=f"{INPUT_DELAY:.6g}",
-            ramp=f"{ramp:.6g}", stop=f"{INPUT_DELAY + 1.5 * ramp + 200e-12:.6g}",
+            ramp=f"{ramp:.6g}",
+            stop=f"{INPUT_DELAY + 1.5 * ramp + 200e-12 + SETTLE_TAU * wire_tau:.6g}",
             tstep=f"{max_step(point.slew):.6g}", vend=f"{vdd if rising else 0:g}",
             settle=f"{SETTLE_FRACTION * vdd:g}", doublings=MAX_DOUBLINGS + 4,
             vhalf=f"{vdd / 2:g}", vlow=f"{0.2 * vdd:g}", vhigh=f"{0.8 * vdd:g}",
@@ -125,23 +160,31 @@ def parse_direct(log: str, points: list[Point], vdd: float) -> None:
     for point in points:
         if point.label not in found:
             raise VerifyError(f"direct run gave no figure for point {point.label}")
-        delay, slew, final, _ = found[point.label]
+        delay, slew, far_delay, far_slew, final, _ = found[point.label]
         target = vdd if point.edge == "rise" else 0.0
-        if abs(final - target) >= SETTLE_FRACTION * vdd:
+        if not abs(final - target) < SETTLE_FRACTION * vdd:
             raise VerifyError(f"direct run of point {point.label} did not settle "
                               f"(final {final:.4f} V)")
-        point.direct = {"delay": delay, "slew": slew}
+        point.direct = {("pin", "delay"): delay, ("pin", "slew"): slew}
+        if point.load.has_far_end:
+            point.direct.update({("far", "delay"): far_delay, ("far", "slew"): far_slew})
 
 
-def run_direct(points: list[Point], run_dir: Path) -> None:
-    """One deck and one ngspice session per arc class and corner."""
+def run_direct(points: list[Point], run_dir: Path, workers: int | None = None) -> None:
+    """One deck and one ngspice session per arc class and corner, sessions side by side."""
     groups = defaultdict(list)
     for point in points:
         groups[(point.arc_class, point.corner)].append(point)
-    for (arc_class, corner_name), group in sorted(groups.items()):
+
+    def run(key):
+        arc_class, corner_name = key
         folder = run_dir / f"{arc_class.replace(' ', '_')}_{corner_name}"
-        log = run_deck(direct_deck(group), folder, "direct")
-        parse_direct(log, group, find_corner(corner_name).vdd)
+        log = run_deck(direct_deck(groups[key]), folder, "direct")
+        parse_direct(log, groups[key], find_corner(corner_name).vdd)
+
+    with ThreadPoolExecutor(max_workers=workers or os.cpu_count() or 1) as pool:
+        for done in [pool.submit(run, key) for key in sorted(groups)]:
+            done.result()
 
 
 _ELAPSED = re.compile(r"^elapsed time since last call \(seconds\) = (\S+)\s*$", re.MULTILINE)
@@ -202,10 +245,21 @@ def worst(records: list[dict]) -> dict:
     return max(records, key=lambda r: r["ratio"])
 
 
-def figure_record(point: Point, figure: str, ours: float, direct: float, source: str) -> dict:
+def median_error(records: list[dict]) -> float:
+    """Median size of the percentage errors, leaving out figures whose direct value is zero."""
+    sizes = sorted(abs(r["error_pct"]) for r in records if math.isfinite(r["error_pct"]))
+    if not sizes:
+        raise VerifyError("no figures for a median")
+    middle = len(sizes) // 2
+    return sizes[middle] if len(sizes) % 2 else 0.5 * (sizes[middle - 1] + sizes[middle])
+
+
+def figure_record(point: Point, node: str, figure: str, ours: float, direct: float,
+                  source: str) -> dict:
     return {"point": point.label, "cell": point.cell, "arc": point.arc, "edge": point.edge,
-            "corner": point.corner, "arc_class": point.arc_class, "figure": figure,
-            "source": source, "slew": point.slew, "load": point.load, "direct": direct,
+            "corner": point.corner, "arc_class": point.arc_class, "load_kind": point.load.kind,
+            "load": point.load.spec(), "node": node, "figure": figure, "source": source,
+            "slew": point.slew, "load_total": point.load.total_capacitance, "direct": direct,
             "model": ours, "error": ours - direct, "error_pct": error_percent(ours, direct),
             "ratio": error_ratio(ours, direct)}
 
@@ -214,22 +268,29 @@ def compare(points: list[Point], models: dict) -> list[dict]:
     records = []
     for point in points:
         model = models[(point.cell, point.corner)]
-        result = calculator.lumped_delay(model, point.arc, point.edge, point.slew, point.load)
-        point.model = {"delay": result.delay, "slew": result.slew}
-        for figure in ("delay", "slew"):
-            records.append(figure_record(point, figure, point.model[figure], point.direct[figure],
-                                  "calculator"))
+        result = calculator.load_delay(model, point.arc, point.edge, point.slew, point.load)
+        point.model = {("pin", "delay"): result.pin.delay, ("pin", "slew"): result.pin.slew}
+        if result.far is not None:
+            point.model.update({("far", "delay"): result.far.delay,
+                                ("far", "slew"): result.far.slew})
+        for node in point.nodes:
+            for figure in ("delay", "slew"):
+                key = (node, figure)
+                records.append(figure_record(point, node, figure, point.model[key],
+                                             point.direct[key], "calculator"))
     return records
 
 
 def liberty_compare(points: list[Point], tables: dict, left: set = frozenset()) -> list[dict]:
-    """Bilinear lookup of the written tables at every point whose edge the library holds.
+    """Bilinear lookup of the written tables at every lumped point whose edge the library holds.
 
     tables maps a corner to the tables read from its library. A library that
     holds an edge the pending list leaves out, or lacks one it keeps, is an error.
     """
     records = []
     for point in points:
+        if point.load.kind not in LOOKUP_KINDS:
+            continue
         if point.corner not in tables:
             raise VerifyError(f"no written library for corner {point.corner}")
         arc = find_cell(point.cell).arc(point.arc)
@@ -245,8 +306,9 @@ def liberty_compare(points: list[Point], tables: dict, left: set = frozenset()) 
             raise VerifyError(f"the written library lacks {where}, "
                               "which no pending row leaves out")
         for figure, name in zip(("delay", "slew"), names):
-            ours = liberty.bilinear(*held[name], point.slew, point.load)
-            records.append(figure_record(point, figure, ours, point.direct[figure], "liberty"))
+            ours = liberty.bilinear(*held[name], point.slew, point.load.total_capacitance)
+            records.append(figure_record(point, "pin", figure, ours, point.direct[("pin", figure)],
+                                         "liberty"))
     return records
 
 
@@ -256,34 +318,41 @@ def edge_key(item) -> tuple:
     return (item["cell"], item["arc"], item["edge"], item["corner"])
 
 
-def gate(records: list[dict], points: list[Point], left: set = frozenset()) -> list[dict]:
+def gate(records: list[dict], points: list[Point], left: set = frozenset(),
+         kinds: tuple = GATE_KINDS) -> list[dict]:
     """Worst error per arc class and corner over the edges in the library.
 
     Every (arc class, corner) of the point list is judged, whichever edges are
     left out. left holds (cell, arc, edge, corner) keys of edges left out of
-    the library. A key with fewer than MIN_JUDGED judged points, or fewer
-    figures than its judged points give, fails.
+    the library, and kinds the load kinds the gate covers. A key with fewer
+    than MIN_JUDGED judged points of any of those kinds, or fewer figures than
+    its judged points give, fails.
     """
-    judged = {(point.arc_class, point.corner): 0 for point in points}
+    judged = {(point.arc_class, point.corner): {kind: 0 for kind in kinds} for point in points}
+    listed = {key: 0 for key in judged}
     for point in points:
-        if edge_key(point) not in left:
-            judged[(point.arc_class, point.corner)] += 1
+        key = (point.arc_class, point.corner)
+        if edge_key(point) not in left and point.load.kind in kinds:
+            judged[key][point.load.kind] += 1
+            listed[key] += 2 * len(point.nodes)
     groups = defaultdict(list)
     for item in records:
-        if edge_key(item) in left:
+        if edge_key(item) in left or item["load_kind"] not in kinds:
             continue
         if math.isfinite(item["model"]) and math.isfinite(item["direct"]):
             groups[(item["arc_class"], item["corner"])].append(item)
     results = []
-    for key, count in sorted(judged.items()):
+    for key, counts in sorted(judged.items()):
         got = groups.get(key, [])
-        entry = {"arc_class": key[0], "corner": key[1], "points": count,
-                 "figures": len(got), "listed": 2 * count}
-        if count < MIN_JUDGED:
-            entry.update(passed=False, reason=f"{count} judged points, at least {MIN_JUDGED} "
-                                              "needed")
-        elif len(got) < 2 * count:
-            entry.update(passed=False, reason=f"{len(got)} of {2 * count} figures")
+        entry = {"arc_class": key[0], "corner": key[1], "points": sum(counts.values()),
+                 "kinds": counts, "figures": len(got), "listed": listed[key]}
+        short = [f"{KIND_NAMES[kind]} {count} judged points" for kind, count in counts.items()
+                 if count < MIN_JUDGED]
+        if short:
+            entry.update(passed=False, reason=", ".join(short) + f", at least {MIN_JUDGED} "
+                                                                 "needed of each kind")
+        elif len(got) < listed[key]:
+            entry.update(passed=False, reason=f"{len(got)} of {listed[key]} figures")
         else:
             entry.update(worst=worst(got))
             entry["passed"] = bool(entry["worst"]["ratio"] <= 1.0)
@@ -296,7 +365,7 @@ def left_status(records: list[dict], left: set) -> list[dict]:
     status = []
     for key in sorted(left):
         mine = [r for r in records if edge_key(r) == key]
-        entry = {"key": key, "points": len(mine) // 2}
+        entry = {"key": key, "points": len({r["point"] for r in mine})}
         if not mine:
             entry.update(passed=None, reason="no unseen point measures it")
         else:
@@ -307,12 +376,128 @@ def left_status(records: list[dict], left: set) -> list[dict]:
 
 
 # ==========================================================================
-# Report
+# Summaries
 # ==========================================================================
 
+def summary(records: list[dict], excluded: set) -> list[dict]:
+    """Worst and median error per arc class, load kind, corner and figure."""
+    groups = defaultdict(list)
+    for item in records:
+        if edge_key(item) not in excluded:
+            groups[(item["arc_class"], item["load_kind"], item["corner"],
+                    item["figure"])].append(item)
+    order = {kind: index for index, kind in enumerate(KINDS)}
+    rows = []
+    for key in sorted(groups, key=lambda k: (k[0], order[k[1]], k[2], k[3])):
+        group = groups[key]
+        rows.append({"arc_class": key[0], "load_kind": key[1], "corner": key[2],
+                     "figure": key[3], "figures": len(group), "worst": worst(group),
+                     "median": median_error(group)})
+    return rows
+
+
+def extremes(points: list[Point]) -> dict:
+    """Lightest and heaviest unseen load of each cell and corner, by total capacitance."""
+    found = {}
+    for point in points:
+        key = (point.corner, point.cell)
+        light, heavy = found.get(key, (point, point))
+        total = point.load.total_capacitance
+        if total < light.load.total_capacitance:
+            light = point
+        if total > heavy.load.total_capacitance:
+            heavy = point
+        found[key] = (light, heavy)
+    return found
+
+
+HISTOGRAM_EDGES = tuple(range(-6, 7))      # percent; one bin below and one above
+
+
+def histogram(values: list[float], edges=HISTOGRAM_EDGES) -> list[int]:
+    """Counts below the first edge, in each interval [a, b), and at or above the last edge."""
+    counts = [0] * (len(edges) + 1)
+    for value in values:
+        if not math.isfinite(value):
+            raise VerifyError("a histogram value is not finite")
+        counts[sum(value >= edge for edge in edges)] += 1
+    return counts
+
+
+def histogram_text(title: str, series: dict, edges=HISTOGRAM_EDGES) -> str:
+    labels = [f"below {edges[0]:+d} %"] + [f"{a:+d} to {b:+d} %" for a, b in
+                                           zip(edges, edges[1:])] + [f"{edges[-1]:+d} % and up"]
+    lines = [title, ""]
+    for name, values in series.items():
+        counts = histogram(values, edges)
+        lines.append(f"{name} error, {len(values)} figures")
+        for label, count in zip(labels, counts):
+            lines.append(f"  {label:>16} | {'#' * count:<40} {count}")
+        lines.append("")
+    return "\n".join(lines)
+
+
+def histogram_png(path: Path, title: str, series: dict, edges=HISTOGRAM_EDGES) -> None:
+    import matplotlib
+    matplotlib.use("Agg")
+    from matplotlib import pyplot
+
+    figure, axes = pyplot.subplots(1, len(series), figsize=(4.2 * len(series), 3.2))
+    positions = list(range(len(edges) + 1))
+    labels = [f"<{edges[0]}"] + [str(a) for a in edges[:-1]] + [f">={edges[-1]}"]
+    for axis, (name, values) in zip(list(getattr(axes, "flat", [axes])), series.items()):
+        axis.bar(positions, histogram(values, edges), color="0.35")
+        axis.set_xticks(positions, labels, fontsize=7)
+        axis.set_xlabel(f"{name} error (%), each bar from its label to the next")
+        axis.set_ylabel("figures")
+    figure.suptitle(title, fontsize=9)
+    figure.tight_layout()
+    path.parent.mkdir(parents=True, exist_ok=True)
+    temporary = path.with_name(path.name + ".tmp.png")
+    figure.savefig(temporary, dpi=100)
+    pyplot.close(figure)
+    temporary.replace(path)
+
+
+def write_histograms(records: list[dict], excluded: set, folder: Path, run: dict) -> list[Path]:
+    """One text and one PNG histogram of signed errors per arc class and corner."""
+    from .output import write_text
+    from .runid import run_text
+    groups = defaultdict(list)
+    for item in records:
+        if edge_key(item) not in excluded:
+            groups[(item["arc_class"], item["corner"])].append(item)
+    written = []
+    for (arc_class, corner), group in sorted(groups.items()):
+        series = {figure: [r["error_pct"] for r in group if r["figure"] == figure
+                           and math.isfinite(r["error_pct"])] for figure in ("delay", "slew")}
+        title = (f"Signed error of the calculator against ngspice, {arc_class}, {corner}, "
+                 f"pin and far end of every load kind, edges in the library; run {run_text(run)}")
+        stem = folder / f"histogram_{arc_class.replace(' ', '_')}_{corner}"
+        write_text(stem.with_suffix(".txt"), histogram_text(title, series))
+        histogram_png(stem.with_suffix(".png"), f"{arc_class} {corner}", series)
+        written += [stem.with_suffix(".txt"), stem.with_suffix(".png")]
+    return written
+
+
+# ==========================================================================
+# Reports
+# ==========================================================================
+
+COMMAND = ("python -m aldric verify --report reports/unseen_points.md "
+           "--summary reports/error_summary.md --separability reports/separability.md")
+
+
+def _percent(value: float) -> str:
+    return "n/a" if math.isnan(value) else f"{value:+.2f} %"
+
+
 def _figure(item: dict) -> str:
-    percent = "n/a" if math.isnan(item["error_pct"]) else f"{item['error_pct']:+.2f} %"
-    return f"{percent} ({item['error'] * 1e12:+.2f} ps, {item['point']})"
+    return f"{_percent(item['error_pct'])} ({item['error'] * 1e12:+.2f} ps, {item['point']})"
+
+
+def _where(item: dict) -> str:
+    return f"{item['figure']} at the {'pin' if item['node'] == 'pin' else 'far end'}"
 
 
 def _worst_rows(records: list[dict], results: list[dict], excluded: set) -> list[str]:
@@ -323,7 +508,8 @@ def _worst_rows(records: list[dict], results: list[dict], excluded: set) -> list
         delays = [r for r in group if r["figure"] == "delay"]
         slews = [r for r in group if r["figure"] == "slew"]
         verdict = "pass" if result["passed"] else f"FAIL ({result.get('reason', 'bound')})"
-        rows.append(f"| {result['arc_class']} | {result['corner']} | "
+        counts = ", ".join(f"{count} {KIND_NAMES[kind]}" for kind, count in result["kinds"].items())
+        rows.append(f"| {result['arc_class']} | {result['corner']} | {counts} | "
                     f"{result['figures']} of {result['listed']} | "
                     f"{_figure(worst(delays)) if delays else 'none'} | "
                     f"{_figure(worst(slews)) if slews else 'none'} | {verdict} |")
@@ -334,46 +520,94 @@ def report(records: list[dict], results: list[dict], run: dict, left: list = (),
            lookups: list[dict] = (), lookup_results: list[dict] = ()) -> str:
     from .runid import run_text
     excluded = {entry["key"] for entry in left}
-    heading = ["| Arc class | Corner | Figures | Worst delay error | Worst slew error | Result |",
-               "|---|---|---|---|---|---|"]
-    lines = [f"Regenerated by `python -m aldric verify --report reports/unseen_points.md`; "
-             f"run {run_text(run)}.", "",
+    heading = ["| Arc class | Corner | Judged points | Figures | Worst delay error | "
+               "Worst slew error | Result |", "|---|---|---|---|---|---|---|"]
+    lines = [f"Regenerated by `{COMMAND}`; run {run_text(run)}.", "",
              "# Unseen points", "",
              f"The bound is the larger of {BOUND_PCT:g} % and {BOUND_PS:g} ps on the worst "
-             "point of each arc class and corner, over the edges in the written library, with "
-             f"at least {MIN_JUDGED} judged points per class and corner. The calculator's "
-             "worst errors against ngspice are listed below.", "", *heading,
+             "figure of each arc class and corner, over the edges in the written library, with "
+             f"at least {MIN_JUDGED} judged points of each load kind per class and corner. Delay "
+             "and slew are compared at the pin and, for pi loads and RC ladders, at the far end. "
+             "The calculator's worst errors against ngspice are listed below.", "", *heading,
              *_worst_rows(records, results, excluded)]
     if lookup_results:
         lines += ["", "The written Liberty tables are looked up bilinearly, as OpenSTA looks "
-                  "them up, at every point whose edge the library holds, and held to the same "
-                  "bound.", "", *heading, *_worst_rows(lookups, lookup_results, excluded)]
+                  "them up, at every lumped point whose edge the library holds, and held to the "
+                  "same bound.", "", *heading, *_worst_rows(lookups, lookup_results, excluded)]
     if left:
         lines += ["", "The edges below are left out of the written library because a point "
                   "misses the bound. Their worst errors are these.", "",
                   "| Cell | Arc | Edge | Corner | Points | Worst error |", "|---|---|---|---|---|---|"]
         for entry in left:
             cell, arc, edge, corner = entry["key"]
-            figure = (f"{entry['worst']['figure']} {_figure(entry['worst'])}"
+            figure = (f"{_where(entry['worst'])} {_figure(entry['worst'])}"
                       if "worst" in entry else entry["reason"])
             lines.append(f"| {cell} | {arc} | {edge} | {corner} | {entry['points']} | {figure} |")
-    table = {(item["point"], item["figure"]): item for item in lookups}
-    lines += ["", "Every point is listed below: ngspice, the calculator and, where the library "
-              "holds the edge, the Liberty lookup.", "",
-              "| Point | Cell | Edge | Corner | Slew (ps) | Load (fF) | Delay (ps) | Slew (ps) |",
-              "|---|---|---|---|---|---|---|---|"]
+    table = {(item["point"], item["node"], item["figure"]): item for item in lookups}
+    lines += ["", "Every point is listed below with ngspice, the calculator and, where the "
+              "library holds the edge of a lumped point, the Liberty lookup, in ps. A far-end "
+              "row follows the pin row of each pi load and RC ladder.", "",
+              "| Point | Cell | Edge | Corner | Slew (ps) | Load | Node | Delay | Slew |",
+              "|---|---|---|---|---|---|---|---|---|"]
     by_point = {}
     for item in records:
-        by_point.setdefault(item["point"], {})[item["figure"]] = item
+        by_point.setdefault((item["point"], item["node"]), {})[item["figure"]] = item
 
     def figures(item):
         text = f"{item['direct'] * 1e12:.2f} / {item['model'] * 1e12:.2f}"
-        looked_up = table.get((item["point"], item["figure"]))
+        looked_up = table.get((item["point"], item["node"], item["figure"]))
         return text + (f" / {looked_up['model'] * 1e12:.2f}" if looked_up else "")
 
-    for label, pair in by_point.items():
+    for (label, node), pair in by_point.items():
         delay, slew = pair["delay"], pair["slew"]
         lines.append(f"| {label} | {delay['cell']} | {delay['edge']} | {delay['corner']} | "
-                     f"{delay['slew'] * 1e12:g} | {delay['load'] * 1e15:g} | "
+                     f"{delay['slew'] * 1e12:g} | {delay['load']} | {node} | "
                      f"{figures(delay)} | {figures(slew)} |")
+    return "\n".join(lines) + "\n"
+
+
+def summary_report(records: list[dict], run: dict, left: list = ()) -> str:
+    from .runid import run_text
+    excluded = {entry["key"] for entry in left}
+    lines = [f"Regenerated by `{COMMAND}`; run {run_text(run)}.", "",
+             "# Error per load kind", "",
+             "The table gives the calculator's worst error and the median size of its errors "
+             "against ngspice at the unseen points, per arc class, load kind and corner, over "
+             "the edges in the written library. Pin and far-end figures are taken together.", "",
+             "| Arc class | Load kind | Corner | Figure | Figures | Worst error | Median size |",
+             "|---|---|---|---|---|---|---|"]
+    for row in summary(records, excluded):
+        lines.append(f"| {row['arc_class']} | {KIND_NAMES[row['load_kind']]} | {row['corner']} | "
+                     f"{row['figure']} | {row['figures']} | {_where(row['worst'])} "
+                     f"{_figure(row['worst'])} | {row['median']:.2f} % |")
+    return "\n".join(lines) + "\n"
+
+
+def separability_report(points: list[Point], records: list[dict], models: dict, run: dict,
+                        left: set = frozenset()) -> str:
+    from .runid import run_text
+    lines = [f"Regenerated by `{COMMAND}`; run {run_text(run)}.", "",
+             "# Separability", "",
+             "A driver model captured with one fixture resistance is taken to hold into any "
+             "load. The table tests that at the ends of the load range, with the calculator's "
+             "error against ngspice at the lightest and the heaviest unseen load of each cell "
+             "and corner (by total capacitance) and the fixture resistance R_fix of the model "
+             "that made it. Edges left out of the library are marked.", "",
+             "| Corner | Cell | Load | Point | Edge | Slew (ps) | Load spec | R_fix (ohm) | "
+             "Delay error | Slew error | Far-end delay error | In library |",
+             "|---|---|---|---|---|---|---|---|---|---|---|---|"]
+    by_figure = {(r["point"], r["node"], r["figure"]): r for r in records}
+    for (corner, cell), pair in sorted(extremes(points).items()):
+        for name, point in zip(("lightest", "heaviest"), pair):
+            if any((point.label, "pin", figure) not in by_figure for figure in ("delay", "slew")):
+                raise VerifyError(f"no figures for point {point.label}")
+            rfix = models[(cell, corner)]["arcs"][point.arc]["rfix"]
+            far = by_figure.get((point.label, "far", "delay"))
+            lines.append(
+                f"| {corner} | {cell} | {name} | {point.label} | {point.edge} | "
+                f"{point.slew * 1e12:g} | {point.load.spec()} | {rfix:g} | "
+                f"{_figure(by_figure[(point.label, 'pin', 'delay')])} | "
+                f"{_figure(by_figure[(point.label, 'pin', 'slew')])} | "
+                f"{_figure(far) if far else 'none'} | "
+                f"{'no' if edge_key(point) in left else 'yes'} |")
     return "\n".join(lines) + "\n"

@@ -1,6 +1,5 @@
 * ---- point %(label)s
-alter cl_%(dut)s = %(load)s
-alter vin_%(dut)s dc = %(v0)s
+%(reload)salter vin_%(dut)s dc = %(v0)s
 alter @vin_%(dut)s[pulse] = [ %(v0)s %(v1)s %(delay)s %(ramp)s %(ramp)s 1 2 ]
 set stop = %(stop)s
 set doublings = 0
@@ -8,7 +7,7 @@ while 1
   destroy all
   tran %(tstep)s $stop 0 %(tstep)s
   let last = length(time) - 1
-  let final = v(out_%(dut)s)[last]
+  let final = v(far_%(dut)s)[last]
   if abs(final - %(vend)s) lt %(settle)s
     break
   end
@@ -24,6 +23,8 @@ meas tran delay trig v(in_%(dut)s) val=%(vhalf)s %(in_sense)s=1 targ v(out_%(dut
 meas tran tlow when v(out_%(dut)s)=%(vlow)s %(out_sense)s=1
 meas tran thigh when v(out_%(dut)s)=%(vhigh)s %(out_sense)s=1
 let slew = abs(thigh - tlow)
-echo "point %(label)s delay=$&delay slew=$&slew final=$&final stop=$stop"
-alter vin_%(dut)s dc = %(v0)s
-alter @vin_%(dut)s[pulse] = [ %(v0)s %(v0)s 0 1p 1p 1 2 ]
+meas tran far_delay trig v(in_%(dut)s) val=%(vhalf)s %(in_sense)s=1 targ v(far_%(dut)s) val=%(vhalf)s %(out_sense)s=1
+meas tran far_tlow when v(far_%(dut)s)=%(vlow)s %(out_sense)s=1
+meas tran far_thigh when v(far_%(dut)s)=%(vhigh)s %(out_sense)s=1
+let far_slew = abs(far_thigh - far_tlow)
+echo "point %(label)s delay=$&delay slew=$&slew far_delay=$&far_delay far_slew=$&far_slew final=$&final stop=$stop"

@@ -1,6 +1,6 @@
 * ALDRIC direct runs %(arc_class)s %(corner)s
 * ==========================================================================
-* direct.sp  transistor-level reference runs into lumped loads
+* direct.sp  transistor-level reference runs into C, pi and RC loads
 * ==========================================================================
 .lib "%(models)s" %(process)s
 %(includes)s

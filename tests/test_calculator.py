@@ -1,15 +1,19 @@
 # ==========================================================================
-# test_calculator.py  slew range, curve blending and lumped-load delay
+# test_calculator.py  slew range, curve blending and delay into loads
 # ==========================================================================
 
 import math
 
 import numpy as np
 import pytest
+from scipy.linalg import expm
+from scipy.optimize import brentq
 
 from aldric import calculator
 from aldric.calculator import CalculatorError, Curve
 from aldric.capture import INPUT_DELAY, ramp_time
+from aldric.loads import parse_load
+from aldric.spice import run_deck
 
 VDD = 1.8
 
@@ -182,3 +186,112 @@ def test_linear_driver_ccomp_added_once():
 def test_lumped_delay_refused(arc, edge, load, message):
     with pytest.raises(CalculatorError, match=message):
         calculator.lumped_delay(linear_driver_model("rise"), arc, edge, SLEW, load)
+
+
+# ==========================================================================
+# Linear driver into pi and RC loads
+# ==========================================================================
+
+PIN_CCOMP = 1e-15
+
+
+def exact_crossings(caps, conductance, rising, levels):
+    """Crossing times of every node of a linear RC network driven by a step through RESISTANCE."""
+    matrix = np.array(conductance, dtype=float)
+    matrix[0, 0] += 1 / RESISTANCE
+    system = -np.linalg.solve(np.diag(caps), matrix)
+    final = np.full(len(caps), VDD if rising else 0.0)
+    start = np.full(len(caps), 0.0 if rising else VDD)
+
+    def volts(t):
+        return final + expm(system * t) @ (start - final)
+
+    def crossing(node, level):
+        return brentq(lambda t: volts(t)[node] - level * VDD, 0.0, 1e-8, xtol=1e-19)
+
+    return {(node, level): crossing(node, level) for node in (0, len(caps) - 1)
+            for level in levels}
+
+
+@pytest.mark.parametrize("edge", ["rise", "fall"])
+def test_linear_driver_pi_exact(edge):
+    load = parse_load("pi:5f,1k,20f")
+    model = linear_driver_model(edge, PIN_CCOMP)
+
+    (result,) = calculator.load_delays(model, "A-Y", edge, SLEW, [load])
+
+    caps = load.capacitances() + np.array([PIN_CCOMP, 0.0])
+    exact = exact_crossings(caps, load.conductances(), edge == "rise", (0.2, 0.5, 0.8))
+    for node, got in ((0, result.pin), (1, result.far)):
+        slew = abs(exact[(node, 0.8)] - exact[(node, 0.2)])
+        assert got.delay == pytest.approx(exact[(node, 0.5)], rel=0.002)
+        assert got.slew == pytest.approx(slew, rel=0.002)
+    assert result.far.delay > 1.8 * result.pin.delay
+
+
+def test_linear_driver_ladder_against_ngspice(tmp_path):
+    load = parse_load("rc:20,1k,200f,5f")
+    model = linear_driver_model("rise", PIN_CCOMP)
+    (result,) = calculator.load_delays(model, "A-Y", "rise", SLEW, [load])
+
+    step = 10e-12
+    lines = ["* linear driver into a 20-segment ladder",
+             f"VSRC src 0 PWL(0 0 {step - 0.01e-12:.6g} 0 {step:.6g} {VDD})",
+             f"RD src n0 {RESISTANCE:g}", f"C0 n0 0 {PIN_CCOMP:g}"]
+    for index in range(1, 21):
+        lines += [f"R{index} n{index - 1} n{index} 50", f"C{index} n{index} 0 10f"]
+    lines += ["CRECV n20 0 5f", ".option reltol=1e-5", ".control", "set num_threads=1",
+              "tran 0.05p 3n 0 0.05p"]
+    for name, node, level in (("pin", "n0", 0.5), ("far", "n20", 0.5), ("low", "n20", 0.2),
+                              ("high", "n20", 0.8)):
+        lines.append(f"meas tran {name} when v({node})={level * VDD:g} rise=1")
+    lines += ['echo "ladder pin=$&pin far=$&far low=$&low high=$&high"', "quit", ".endc", ".end"]
+    log = run_deck("\n".join(lines) + "\n", tmp_path, "ladder")
+    (line,) = [l for l in log.splitlines() if l.startswith("ladder ")]
+    direct = {k: float(v) - (step - 0.005e-12) for k, v in
+              (item.split("=") for item in line.split()[1:])}
+
+    assert result.pin.delay == pytest.approx(direct["pin"], rel=0.003)
+    assert result.far.delay == pytest.approx(direct["far"], rel=0.003)
+    assert result.far.slew == pytest.approx(direct["high"] - direct["low"], rel=0.003)
+    assert result.far.delay > 1.3 * result.pin.delay
+
+
+def test_batch_matches_single_loads():
+    model = linear_driver_model("fall", PIN_CCOMP)
+    loads = [parse_load(spec) for spec in ("c:20f", "pi:5f,1k,20f", "rc:20,1k,200f,5f")]
+
+    batch = calculator.load_delays(model, "A-Y", "fall", SLEW, loads)
+
+    for load, together in zip(loads, batch):
+        alone = calculator.load_delay(model, "A-Y", "fall", SLEW, load)
+        assert together.pin.delay == pytest.approx(alone.pin.delay, rel=0.002)
+        assert together.pin.slew == pytest.approx(alone.pin.slew, rel=0.002)
+        assert (together.far is None) is (load.kind == "c") is (alone.far is None)
+        if together.far:
+            assert together.far.delay == pytest.approx(alone.far.delay, rel=0.002)
+
+
+def test_lumped_load_through_network_matches_scalar_path():
+    model = linear_driver_model("rise", PIN_CCOMP)
+
+    (network,) = calculator.load_delays(model, "A-Y", "rise", SLEW, [parse_load("c:20f")])
+    scalar = calculator.lumped_delay(model, "A-Y", "rise", SLEW, LOAD)
+
+    assert network.pin.delay == pytest.approx(scalar.delay, rel=1e-4)
+    assert network.pin.slew == pytest.approx(scalar.slew, rel=1e-4)
+
+
+@pytest.mark.parametrize("loads, message", [
+    ([], "no loads to integrate"),
+    ([20e-15], "parsed load specification"),
+])
+def test_load_delays_refused(loads, message):
+    with pytest.raises(CalculatorError, match=message):
+        calculator.load_delays(linear_driver_model("rise", PIN_CCOMP), "A-Y", "rise", SLEW, loads)
+
+
+def test_ladder_without_pin_capacitance_refused():
+    with pytest.raises(CalculatorError, match="leaves a node without capacitance"):
+        calculator.load_delays(linear_driver_model("rise"), "A-Y", "rise", SLEW,
+                               [parse_load("rc:20,1k,200f")])

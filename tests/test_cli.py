@@ -2,7 +2,9 @@
 # test_cli.py  command line input checks and quantities
 # ==========================================================================
 
+import json
 import os
+import re
 import shutil
 import subprocess
 import sys
@@ -29,27 +31,32 @@ def test_quantity():
 
 
 def test_parse_load():
-    assert cli.parse_load("c:17f") == 17e-15
-    assert cli.parse_load("17f") == pytest.approx(17e-15, rel=1e-12)
-    assert cli.parse_load("17fF") == pytest.approx(17e-15, rel=1e-12)
-    assert cli.parse_load("0.017p") == pytest.approx(17e-15, rel=1e-12)
-    assert cli.parse_load("100p") == pytest.approx(100e-12, rel=1e-12)
-    assert cli.parse_load("1e-13F") == pytest.approx(100e-15, rel=1e-12)
+    assert cli.parse_load("c:17f").c_near == 17e-15
+    assert cli.parse_load("17f").c_near == pytest.approx(17e-15, rel=1e-12)
+    assert cli.parse_load("17fF").c_near == pytest.approx(17e-15, rel=1e-12)
+    assert cli.parse_load("0.017p").c_near == pytest.approx(17e-15, rel=1e-12)
+    assert cli.parse_load("100p").c_near == pytest.approx(100e-12, rel=1e-12)
+    assert cli.parse_load("1e-13F").c_near == pytest.approx(100e-15, rel=1e-12)
+    ladder = cli.parse_load("rc:20,1k,200f,5f")
+    assert (ladder.kind, ladder.segments, ladder.resistance) == ("rc", 20, 1e3)
+    assert (ladder.c_wire, ladder.c_receiver) == pytest.approx((200e-15, 5e-15), rel=1e-12)
 
 
 @pytest.mark.parametrize("spec, message", [
-    ("abc", "load 'abc' is not a capacitance with a unit"),
-    ("-3f", "load '-3f' is not a capacitance with a unit"),
-    ("17", "load '17' is not a capacitance with a unit"),
-    ("17s", "load '17s' is not a capacitance with a unit"),
-    ("0f", "must lie above 0 and at most 100 pF"),
-    ("100.001p", "must lie above 0 and at most 100 pF"),
-    ("1e9f", "must lie above 0 and at most 100 pF"),
-    ("17F", "must lie above 0 and at most 100 pF"),
-    ("pi:1,2", "load kind 'pi' is not built yet"),
+    ("abc", "C 'abc' is not a capacitance with a unit"),
+    ("-3f", "C '-3f' is not a capacitance with a unit"),
+    ("17", "C '17' is not a capacitance with a unit"),
+    ("17s", "C '17s' is not a capacitance with a unit"),
+    ("0f", "C must lie above 0"),
+    ("100.001p", "the whole load must be at most 100 pF"),
+    ("1e9f", "the whole load must be at most 100 pF"),
+    ("17F", "the whole load must be at most 100 pF"),
+    ("pi:1,2", "a pi load takes C_NEAR,R,C_FAR"),
+    ("rc:0,1k,10f", "segment count 0 must lie between 1 and 200"),
+    ("nokit:5f", "unknown kind 'nokit'"),
 ])
 def test_parse_load_refused(spec, message):
-    with pytest.raises(UsageError, match=message):
+    with pytest.raises(UsageError, match=re.escape(message)):
         cli.parse_load(spec)
 
 
@@ -89,11 +96,14 @@ def aldric(root, *arguments, **variables):
     (["delay", "--corner", "nokit_025C_1v80"], "unknown corner 'nokit_025C_1v80'"),
     (["delay", "--slew", "1p"], "input slew 1 ps is outside the capture range 2 ps to 4000 ps"),
     (["delay", "--slew", "5n"], "input slew 5000 ps is outside the capture range"),
-    (["delay", "--load", "abc"], "load 'abc' is not a capacitance with a unit"),
-    (["delay", "--load=-3f"], "load '-3f' is not a capacitance with a unit"),
-    (["delay", "--load", "17"], "load '17' is not a capacitance with a unit"),
-    (["delay", "--load", "1e9f"], "load '1e9f' must lie above 0 and at most 100 pF"),
-    (["delay", "--load", "pi:1,2"], "load kind 'pi' is not built yet"),
+    (["delay", "--load", "abc"], "load 'abc': C 'abc' is not a capacitance with a unit"),
+    (["delay", "--load=-3f"], "load '-3f': C '-3f' is not a capacitance with a unit"),
+    (["delay", "--load", "17"], "load '17': C '17' is not a capacitance with a unit"),
+    (["delay", "--load", "1e9f"], "load '1e9f': the whole load must be at most 100 pF"),
+    (["delay", "--load", "pi:1,2"], "load 'pi:1,2': a pi load takes C_NEAR,R,C_FAR"),
+    (["delay", "--load", "rc:20,1k,-200f"], "load 'rc:20,1k,-200f': C '-200f' is not a "
+                                            "capacitance"),
+    (["delay", "--load", "rc:0,1k,200f"], "load 'rc:0,1k,200f': segment count 0 must lie"),
     (["characterise", "--corners", ""], "--corners '' names no corner"),
     (["characterise", "--corners", " , "], "--corners ' , ' names no corner"),
     (["characterise", "--corners", "nokit_025C_1v80"], "unknown corner 'nokit_025C_1v80'"),
@@ -160,3 +170,37 @@ def test_default_point_is_held():
     point = cli.DEFAULT_POINT
     key = f"left:arc:{point['cell']}/{point['arc']}/{point['edge']}/{point['corner']}"
     assert key not in rows()
+
+
+# ==========================================================================
+# Delay into an RC ladder
+# ==========================================================================
+
+def test_delay_into_ladder_with_slowdown(served_root):
+    from aldric import calculator
+    from aldric.loads import parse_load
+    name = "models/ss_125C_1v60/aldric__inv_2.json"
+    (served_root / "build" / name).parent.mkdir(parents=True)
+    shutil.copy(ROOT / "build" / name, served_root / "build" / name)
+
+    run = aldric(served_root, "delay", "--edge", "rise", "--load", "rc:20,1k,200f,5f",
+                 "--corner", "ss_125C_1v60")
+
+    assert run.returncode == 0, run.stderr
+    found = {}
+    for line in run.stdout.splitlines():
+        words = line.split()
+        if words[:1] == ["aldric"]:
+            node = " ".join(words[1:words.index("delay")])
+            found[node] = float(words[words.index("delay") + 1]) * 1e-12
+    assert set(found) == {"pin", "far end"}
+    models = {corner: json.loads((ROOT / "build" / "models" / corner / "aldric__inv_2.json")
+                                 .read_text()) for corner in ("ss_125C_1v60", "tt_025C_1v80")}
+    load = parse_load("rc:20,1k,200f,5f")
+    ours = {corner: calculator.load_delay(model, "A-Y", "rise", 60e-12, load)
+            for corner, model in models.items()}
+    assert found["far end"] == pytest.approx(ours["ss_125C_1v60"].far.delay, abs=1e-15)
+    assert found["pin"] == pytest.approx(ours["ss_125C_1v60"].pin.delay, abs=1e-15)
+    slowdown = ours["ss_125C_1v60"].far.delay / ours["tt_025C_1v80"].far.delay
+    assert f"far end delay {slowdown:.3f}x" in run.stdout
+    assert found["far end"] > found["pin"]

@@ -13,6 +13,7 @@ from aldric import verify
 from aldric.capture import INPUT_DELAY, PINCAP_SLEW, ramp_time
 from aldric.cells import cell as find_cell
 from aldric.corners import corner as find_corner, device_models
+from aldric.loads import Load, parse_load
 from aldric.verilog import specify_delays
 
 ROOT = Path(__file__).resolve().parents[1]
@@ -57,11 +58,55 @@ def test_max_capacitance_reaches_transition_limit(tmp_path):
     report = json.loads((BUILD / "reports" / "characterise.json").read_text())
     limit = report["max_capacitance"]["aldric__inv_2"]
     points = [verify.Point("aldric__inv_2", "A-Y", edge, limit["corner"], 1.5e-9,
-                           limit["farads"], label=f"p{index:03d}")
+                           Load("c", c_near=limit["farads"]), label=f"p{index:03d}")
               for index, edge in enumerate(("rise", "fall"), 1)]
     verify.run_direct(points, tmp_path)
-    slowest = max(point.direct["slew"] for point in points)
+    slowest = max(point.direct[("pin", "slew")] for point in points)
     assert slowest == pytest.approx(1.5e-9, rel=0.05)
+
+
+# Far end of the direct runs
+def test_direct_ladder_second_simulation(tmp_path):
+    cell, corner = find_cell("aldric__inv_2"), find_corner("tt_025C_1v80")
+    slew = 53e-12
+    ladder = verify.Point(cell.name, "A-Y", "rise", corner.name, slew,
+                          parse_load("rc:3,1k,30f,2f"), label="p001")
+    lumped = verify.Point(cell.name, "A-Y", "rise", corner.name, slew, parse_load("c:32f"),
+                          label="p002")
+    verify.run_direct([ladder, lumped], tmp_path / "shared")
+
+    ramp = ramp_time(slew)
+    deck = f"""* aldric__inv_2 into a three-segment ladder, independent deck
+.lib "{device_models()}" tt
+.include "{cell.schematic}"
+.temp 25
+.option reltol=1e-4
+vsupply vdd 0 1.8
+vdrive a 0 PWL(0 1.8 {INPUT_DELAY:.6g} 1.8 {INPUT_DELAY + ramp:.6g} 0)
+xcell a 0 0 vdd vdd y aldric__inv_2
+r1 y w1 333.333333
+c1 w1 0 10f
+r2 w1 w2 333.333333
+c2 w2 0 10f
+r3 w2 w3 333.333333
+c3 w3 0 10f
+creceiver w3 0 2f
+.control
+tran 0.5p 1.2n 0 0.5p
+meas tran near trig v(a) val=0.9 fall=1 targ v(y) val=0.9 rise=1
+meas tran far trig v(a) val=0.9 fall=1 targ v(w3) val=0.9 rise=1
+.endc
+.end
+"""
+    (tmp_path / "ladder.sp").write_text(deck)
+    run = subprocess.run(["ngspice", "-n", "-b", "ladder.sp"], cwd=tmp_path, capture_output=True,
+                         text=True, check=True)
+    found = dict(re.findall(r"^(near|far)\s*=\s*(\S+)", run.stdout, re.MULTILINE))
+    assert set(found) == {"near", "far"}, run.stdout[-2000:]
+    assert ladder.direct[("pin", "delay")] == pytest.approx(float(found["near"]), rel=0.005)
+    assert ladder.direct[("far", "delay")] == pytest.approx(float(found["far"]), rel=0.005)
+    assert ladder.direct[("far", "delay")] > ladder.direct[("pin", "delay")] + 10e-12
+    assert ("far", "delay") not in lumped.direct
 
 
 # Verilog specify delays

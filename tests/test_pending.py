@@ -5,6 +5,7 @@
 import pytest
 
 from aldric import verify
+from aldric.loads import parse_load
 from aldric.pending import LeftEdge, PendingError, left_edges, rows
 
 KEY = ("aldric__inv_2", "A-Y", "fall", "tt_025C_1v80")
@@ -13,7 +14,7 @@ KEY = ("aldric__inv_2", "A-Y", "fall", "tt_025C_1v80")
 def record(point, edge, ratio, figure="delay"):
     return {"point": point, "cell": "aldric__inv_2", "arc": "A-Y", "edge": edge,
             "corner": "tt_025C_1v80", "arc_class": "single-stage inverting",
-            "figure": figure, "direct": 1e-10, "model": 1e-10, "error": 0.0,
+            "load_kind": "c", "node": "pin", "figure": figure, "direct": 1e-10, "model": 1e-10, "error": 0.0,
             "error_pct": 0.0, "ratio": ratio}
 
 
@@ -45,15 +46,15 @@ def test_missing_list_fails(tmp_path):
 # Left-out edges in the gate
 def test_left_edge_is_out_of_the_gate():
     count = verify.MIN_JUDGED
-    points = [verify.Point("aldric__inv_2", "A-Y", edge, KEY[3], 1e-10, 1e-15,
+    points = [verify.Point("aldric__inv_2", "A-Y", edge, KEY[3], 1e-10, parse_load("c:1f"),
                            label=f"p{index:03d}")
               for index, edge in enumerate(["fall"] + ["rise"] * count, 1)]
     records = [record("p001", "fall", 3.0), record("p001", "fall", 0.1, "slew")]
     for index in range(2, count + 2):
         records += [record(f"p{index:03d}", "rise", 0.5), record(f"p{index:03d}", "rise", 0.4,
                                                                  "slew")]
-    assert not verify.gate(records, points)[0]["passed"]
-    (result,) = verify.gate(records, points, {KEY})
+    assert not verify.gate(records, points, kinds=("c",))[0]["passed"]
+    (result,) = verify.gate(records, points, {KEY}, kinds=("c",))
     assert result["passed"] is True and result["figures"] == 2 * count
 
 

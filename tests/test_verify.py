@@ -3,12 +3,15 @@
 # ==========================================================================
 
 import math
+from collections import Counter
+from types import SimpleNamespace
 
 import numpy as np
 import pytest
 
-from aldric import verify
+from aldric import pending, verify
 from aldric.capture import CAPTURE_SLEWS
+from aldric.loads import parse_load
 from aldric.verify import Point, VerifyError
 
 
@@ -40,27 +43,49 @@ def test_error_ratio_allowance():
 # Worst figure and gate
 # ==========================================================================
 
-def points(count=verify.MIN_JUDGED, corner="tt_025C_1v80"):
+SPECS = {"c": "c:{:g}f", "pi": "pi:1f,500,{:g}f", "rc": "rc:4,1k,{:g}f,2f"}
+
+
+def points(count=verify.MIN_JUDGED, corner="tt_025C_1v80", kind="c"):
     return [Point("aldric__inv_2", "A-Y", ("rise", "fall")[index % 2], corner,
-                  (41 + index) * 1e-12, (7.3 + index) * 1e-15, label=f"p{index + 1:03d}")
+                  (41 + index) * 1e-12, parse_load(SPECS[kind].format(7.3 + index)),
+                  label=f"p{index + 1:03d}")
             for index in range(count)]
 
 
-def record(point, figure, ratio):
+def mixed(pi=verify.MIN_JUDGED, rc=verify.MIN_JUDGED):
+    """Lumped, pi and RC points of one class and corner, numbered in that order."""
+    listed = points() + points(pi, kind="pi") + points(rc, kind="rc")
+    for index, point in enumerate(listed):
+        point.label = f"p{index + 1:03d}"
+    return listed
+
+
+def one_point(spec, label, edge="rise"):
+    return Point("aldric__inv_2", "A-Y", edge, "tt_025C_1v80", 41e-12, parse_load(spec),
+                 label=label)
+
+
+def record(point, node, figure, ratio):
     """A figure laid out as verify.compare lays it out."""
     direct = 100e-12
-    laid_out = verify.figure_record(point, figure, direct * (1 + 0.05 * ratio), direct,
+    laid_out = verify.figure_record(point, node, figure, direct * (1 + 0.05 * ratio), direct,
                                     "calculator")
     laid_out["ratio"] = ratio          # exact, so a ratio of 1.0 sits on the bound
     return laid_out
 
 
 def records(ratios, listed_points=None):
-    listed = [(p, f) for p in (listed_points or points()) for f in ("delay", "slew")]
-    return [record(p, f, r) for (p, f), r in zip(listed, ratios)]
+    """Figures in point, node and figure order; one ratio for all of them or one each."""
+    listed = [(p, node, figure) for p in (listed_points or points()) for node in p.nodes
+              for figure in ("delay", "slew")]
+    if isinstance(ratios, float):
+        ratios = [ratios] * len(listed)
+    return [record(*figure, ratio) for figure, ratio in zip(listed, ratios)]
 
 
 FIGURES = 2 * verify.MIN_JUDGED
+LUMPED = ("c",)
 
 
 @pytest.mark.parametrize("order", [(0, 1), (1, 0)])
@@ -75,7 +100,8 @@ def test_worst_empty():
 
 
 def test_gate_passes():
-    (result,) = verify.gate(records([0.2, 0.9, 1.0] + [0.1] * (FIGURES - 3)), points())
+    (result,) = verify.gate(records([0.2, 0.9, 1.0] + [0.1] * (FIGURES - 3)), points(),
+                            kinds=LUMPED)
     assert result["passed"] is True
     assert result["worst"]["ratio"] == 1.0
     assert (result["figures"], result["listed"]) == (FIGURES, FIGURES)
@@ -85,13 +111,13 @@ def test_gate_passes():
 def test_gate_fails_on_ratio(position):
     ratios = [0.3] * FIGURES
     ratios[position] = 1.01
-    (result,) = verify.gate(records(ratios), points())
+    (result,) = verify.gate(records(ratios), points(), kinds=LUMPED)
     assert result["passed"] is False
     assert result["worst"]["point"] == f"p{position // 2 + 1:03d}"
 
 
 def test_gate_missing_figure():
-    (result,) = verify.gate(records([0.2] * (FIGURES - 1)), points())
+    (result,) = verify.gate(records([0.2] * (FIGURES - 1)), points(), kinds=LUMPED)
     assert result["passed"] is False
     assert result["reason"] == f"{FIGURES - 1} of {FIGURES} figures"
 
@@ -99,7 +125,7 @@ def test_gate_missing_figure():
 def test_gate_non_finite_figure():
     spoiled = records([0.2] * FIGURES)
     spoiled[2]["model"] = math.nan
-    (result,) = verify.gate(spoiled, points())
+    (result,) = verify.gate(spoiled, points(), kinds=LUMPED)
     assert result["passed"] is False
     assert result["reason"] == f"{FIGURES - 1} of {FIGURES} figures"
 
@@ -108,17 +134,18 @@ def test_gate_non_finite_figure():
                                            (verify.MIN_JUDGED, True)])
 def test_gate_judged_point_count(count, passed):
     listed = points(count)
-    (result,) = verify.gate(records([0.1] * (2 * count), listed), listed)
+    (result,) = verify.gate(records([0.1] * (2 * count), listed), listed, kinds=LUMPED)
     assert result["passed"] is passed
     assert result["points"] == count
     if not passed:
-        assert result["reason"] == f"{count} judged points, at least {verify.MIN_JUDGED} needed"
+        assert result["reason"] == (f"lumped {count} judged points, at least "
+                                    f"{verify.MIN_JUDGED} needed of each kind")
 
 
 def test_gate_left_out_points_do_not_count():
     listed = points(verify.MIN_JUDGED + 1)
     left = {("aldric__inv_2", "A-Y", "fall", "tt_025C_1v80")}
-    (result,) = verify.gate(records([0.1] * len(listed) * 2, listed), listed, left)
+    (result,) = verify.gate(records([0.1] * len(listed) * 2, listed), listed, left, LUMPED)
     assert result["passed"] is False
     assert result["points"] == (verify.MIN_JUDGED + 2) // 2
 
@@ -126,11 +153,54 @@ def test_gate_left_out_points_do_not_count():
 def test_gate_all_left_out_fails():
     listed = points() + points(corner="ss_125C_1v60")
     left = {("aldric__inv_2", "A-Y", edge, "ss_125C_1v60") for edge in ("rise", "fall")}
-    results = verify.gate(records([0.1] * len(listed) * 2, listed), listed, left)
+    results = verify.gate(records([0.1] * len(listed) * 2, listed), listed, left, LUMPED)
     assert [(r["corner"], r["passed"]) for r in results] == \
         [("ss_125C_1v60", False), ("tt_025C_1v80", True)]
     assert results[0]["figures"] == 0
-    assert results[0]["reason"] == f"0 judged points, at least {verify.MIN_JUDGED} needed"
+    assert results[0]["reason"] == (f"lumped 0 judged points, at least {verify.MIN_JUDGED} "
+                                    "needed of each kind")
+
+
+@pytest.mark.parametrize("pi, passed", [(verify.MIN_JUDGED - 1, False),
+                                        (verify.MIN_JUDGED, True)])
+def test_gate_per_load_kind(pi, passed):
+    listed = mixed(pi=pi)
+    (result,) = verify.gate(records(0.1, listed), listed)
+    assert result["passed"] is passed
+    assert result["kinds"] == {"c": verify.MIN_JUDGED, "pi": pi, "rc": verify.MIN_JUDGED}
+    if not passed:
+        assert result["reason"] == (f"pi {pi} judged points, at least {verify.MIN_JUDGED} "
+                                    "needed of each kind")
+
+
+def test_gate_counts_far_end_figures():
+    listed = mixed()
+    (result,) = verify.gate(records(0.1, listed), listed)
+    assert result["listed"] == (2 + 4 + 4) * verify.MIN_JUDGED
+    assert result["figures"] == result["listed"]
+
+
+def test_gate_missing_far_figure():
+    listed = mixed()
+    first_pi = next(p.label for p in listed if p.load.kind == "pi")
+    kept = [r for r in records(0.1, listed)
+            if (r["point"], r["node"], r["figure"]) != (first_pi, "far", "delay")]
+    (result,) = verify.gate(kept, listed)
+    figures = (2 + 4 + 4) * verify.MIN_JUDGED
+    assert result["passed"] is False
+    assert result["reason"] == f"{figures - 1} of {figures} figures"
+
+
+def test_gate_ignores_other_kinds():
+    listed = mixed(pi=1, rc=1)
+    spoiled = records(0.1, listed)
+    for item in spoiled:
+        if item["load_kind"] != "c":
+            item["ratio"] = 5.0
+    (result,) = verify.gate(spoiled, listed, kinds=LUMPED)
+    assert result["passed"] is True
+    assert result["kinds"] == {"c": verify.MIN_JUDGED}
+    assert (result["figures"], result["listed"]) == (FIGURES, FIGURES)
 
 
 # ==========================================================================
@@ -143,20 +213,13 @@ def test_gate_all_left_out_fails():
     (-20e-12, -21e-12, -5.0, -1e-12),
     (0.0, 1.5e-12, math.nan, 1.5e-12),
 ])
-def test_compare_zero_and_negative_direct(direct, ours, percent, error):
+def test_compare_zero_and_negative_direct(monkeypatch, direct, ours, percent, error):
     point = points(1)[0]
-    point.direct = {"delay": direct, "slew": 50e-12}
+    point.direct = {("pin", "delay"): direct, ("pin", "slew"): 50e-12}
     model = {"vdd": 1.8}
-
-    class Fixed:
-        delay, slew = ours, 50e-12
-
-    original = verify.calculator.lumped_delay
-    verify.calculator.lumped_delay = lambda *arguments: Fixed
-    try:
-        delay, slew = verify.compare([point], {(point.cell, point.corner): model})
-    finally:
-        verify.calculator.lumped_delay = original
+    fixed = SimpleNamespace(pin=SimpleNamespace(delay=ours, slew=50e-12), far=None)
+    monkeypatch.setattr(verify.calculator, "load_delay", lambda *arguments: fixed)
+    delay, slew = verify.compare([point], {(point.cell, point.corner): model})
     assert delay["error"] == pytest.approx(error, abs=1e-18)
     if math.isnan(percent):
         assert math.isnan(delay["error_pct"])
@@ -187,8 +250,8 @@ def lookup_tables(edges=("rise", "fall"), cell_rise=None):
 
 
 def measured(point):
-    point.direct = {"delay": point.slew + 2e-12 * point.load / 1e-15,
-                    "slew": 2 * (point.slew + 2e-12 * point.load / 1e-15)}
+    delay = point.slew + 2e-12 * point.load.total_capacitance / 1e-15
+    point.direct = {("pin", "delay"): delay, ("pin", "slew"): 2 * delay}
     return point
 
 
@@ -197,7 +260,7 @@ def test_liberty_lookup_exact():
     lookups = verify.liberty_compare(listed, lookup_tables())
     assert len(lookups) == FIGURES
     assert all(item["ratio"] < 1e-6 and item["source"] == "liberty" for item in lookups)
-    (result,) = verify.gate(lookups, listed)
+    (result,) = verify.gate(lookups, listed, kinds=LUMPED)
     assert result["passed"] is True
 
 
@@ -205,14 +268,14 @@ def test_liberty_lookup_off_grid_in_both_axes_and_last_interval():
     # Corners all differ; 550 ps and 55 fF lie in the last interval of both axes
     table = np.array([[1.0, 2.0, 4.0], [3.0, 5.0, 8.0], [6.0, 9.0, 13.0]]) * 1e-12
     point = measured(points(1)[0])
-    point.slew, point.load = 550e-12, 55e-15
-    point.direct = {"delay": 0.25 * (5 + 8 + 9 + 13) * 1e-12, "slew": 1e-9}
+    point.slew, point.load = 550e-12, parse_load("c:55f")
+    point.direct = {("pin", "delay"): 0.25 * (5 + 8 + 9 + 13) * 1e-12, ("pin", "slew"): 1e-9}
     tables = lookup_tables()
     held = tables["tt_025C_1v80"][("aldric__inv_2", "A", "Y")]
     held["cell_rise"] = (SLEWS, LOADS, table)
     held["rise_transition"] = (SLEWS, LOADS, np.full((3, 3), 1e-9))
     delay, slew = verify.liberty_compare([point], tables)
-    assert delay["model"] == pytest.approx(point.direct["delay"], rel=1e-9)
+    assert delay["model"] == pytest.approx(point.direct[("pin", "delay")], rel=1e-9)
     assert slew["model"] == pytest.approx(1e-9)
 
 
@@ -221,7 +284,7 @@ def test_liberty_lookup_bound(scale, passed):
     listed = [measured(p) for p in points()]
     skewed = (SLEWS[:, None] + 2e-12 * LOADS[None, :] / 1e-15) * scale
     (result,) = verify.gate(verify.liberty_compare(listed, lookup_tables(cell_rise=skewed)),
-                            listed)
+                            listed, kinds=LUMPED)
     assert result["passed"] is passed
     assert result["worst"]["figure"] == "delay" and result["worst"]["edge"] == "rise"
 
@@ -231,7 +294,7 @@ def test_liberty_lookup_skips_left_out_edge():
     left = {("aldric__inv_2", "A-Y", "fall", "tt_025C_1v80")}
     lookups = verify.liberty_compare(listed, lookup_tables(edges=("rise",)), left)
     assert {item["edge"] for item in lookups} == {"rise"}
-    (result,) = verify.gate(lookups, listed, left)
+    (result,) = verify.gate(lookups, listed, left, LUMPED)
     assert result["passed"] is False and result["points"] == verify.MIN_JUDGED // 2
 
 
@@ -262,10 +325,30 @@ def test_unseen_points():
     for point in loaded:
         assert low < point.slew < high, point.label
         assert all(abs(point.slew - s) > 1e-6 * s for s in CAPTURE_SLEWS), point.label
-        assert point.load > 0, point.label
+        assert point.load.total_capacitance > 0, point.label
     for name in {p.corner for p in loaded}:
         assert sum(p.corner == name for p in loaded) >= 8, name
     assert [p.label for p in loaded] == [f"p{i + 1:03d}" for i in range(len(loaded))]
+
+    # judged points of every kind
+    left = {(e.cell, e.arc, e.edge, e.corner) for e in pending.left_edges()}
+    judged = Counter((p.arc_class, p.corner, p.load.kind) for p in loaded
+                     if verify.edge_key(p) not in left)
+    for arc_class, corner in {(p.arc_class, p.corner) for p in loaded}:
+        for kind in ("c", "pi", "rc"):
+            key = (arc_class, corner, kind)
+            assert judged[key] >= verify.MIN_JUDGED, key
+
+    # pi and RC ranges
+    for point in loaded:
+        load = point.load
+        if load.kind == "c":
+            continue
+        if load.kind == "rc":
+            assert 2 <= load.segments <= 20, point.label
+        assert 10 <= load.resistance <= 5e3, point.label
+        # Round before comparing, because 300f parses to a shade above 300e-15.
+        assert 1 <= round(load.total_capacitance * 1e15, 9) <= 300, point.label
 
 
 ENTRY = """[[point]]
@@ -274,7 +357,7 @@ arc     = "A-Y"
 edge    = "rise"
 corner  = "tt_025C_1v80"
 slew_ps = 41
-load_ff = 7.3
+load    = "c:7.3f"
 """
 
 
@@ -284,6 +367,9 @@ load_ff = 7.3
     (ENTRY.replace("edge    = \"rise\"", "edge    = \"up\""), "point 2 has edge 'up'"),
     (ENTRY.replace("[[point]]", "[[point]"), "points.toml"),
     (ENTRY.replace("= 41", "= = 41"), "points.toml"),
+    (ENTRY.replace('"c:7.3f"', '"pi:1f,-3,2f"'),
+     "point 2 is malformed: load 'pi:1f,-3,2f': R '-3' is not a resistance"),
+    (ENTRY.replace('load    = "c:7.3f"\n', ""), "point 2 is malformed: 'load'"),
 ])
 def test_points_malformed(tmp_path, text, message):
     path = tmp_path / "points.toml"
@@ -305,13 +391,180 @@ def test_points_absent(tmp_path):
 
 
 # ==========================================================================
+# Summaries
+# ==========================================================================
+
+@pytest.mark.parametrize("values, median", [
+    ([1.0, 2.0, 4.0], 2.0),
+    ([1.0, 2.0, 4.0, 8.0], 3.0),
+    ([1.0, math.nan, 2.0, 4.0], 2.0),
+    ([-6.0, 1.0, 3.0], 3.0),
+    ([-8.0, 1.0, 2.0, 4.0], 3.0),
+])
+@pytest.mark.parametrize("order", [1, -1])
+def test_median_error(values, median, order):
+    assert verify.median_error([{"error_pct": value} for value in values[::order]]) == median
+
+
+@pytest.mark.parametrize("values", [[], [math.nan, math.nan]])
+def test_median_error_nothing_to_take(values):
+    with pytest.raises(VerifyError, match="no figures for a median"):
+        verify.median_error([{"error_pct": value} for value in values])
+
+
+@pytest.mark.parametrize("order", [1, -1])
+def test_extremes_by_total_capacitance(order):
+    # Pin capacitance alone would make the ladder the lightest load.
+    listed = [one_point("c:20f", "p001"), one_point("pi:15f,1k,10f", "p002"),
+              one_point("rc:4,1k,20f,10f", "p003")]
+    found = verify.extremes(listed[::order])
+    light, heavy = found[("tt_025C_1v80", "aldric__inv_2")]
+    assert (light.label, heavy.label) == ("p001", "p003")
+    assert len(found) == 1
+
+
+@pytest.mark.parametrize("value, position", [
+    (-0.1, 0), (0.0, 1), (4.9, 1), (5.0, 2), (9.9, 2), (10.0, 3), (12.0, 3),
+])
+def test_histogram_bin(value, position):
+    counts = verify.histogram([value], (0, 5, 10))
+    assert counts == [int(index == position) for index in range(4)]
+
+
+def test_histogram_counts():
+    values = [-7.0, -0.5, 0.0, 0.5, 2.0, 6.0, 30.0]
+    counts = verify.histogram(values)
+    assert len(counts) == len(verify.HISTOGRAM_EDGES) + 1
+    assert sum(counts) == len(values)
+
+    # below -6, [-1, 0), [0, 1), [2, 3) and +6 up
+    assert (counts[0], counts[6], counts[7], counts[9], counts[-1]) == (1, 1, 2, 1, 2)
+
+
+@pytest.mark.parametrize("value", [math.nan, math.inf, -math.inf])
+def test_histogram_not_finite(value):
+    with pytest.raises(VerifyError, match="not finite"):
+        verify.histogram([1.0, value])
+
+
+def test_histogram_text():
+    text = verify.histogram_text("title", {"delay": [1.0, 2.0, 7.0], "slew": [-1.0]},
+                                 (0, 5, 10))
+    bins = [line for line in text.splitlines() if " | " in line]
+    assert len(bins) == 2 * 4
+    assert "delay error, 3 figures" in text and "slew error, 1 figures" in text
+    assert bins[1].split() == ["+0", "to", "+5", "%", "|", "##", "2"]
+
+
+@pytest.mark.parametrize("order", [1, -1])
+def test_summary_worst_per_group(order):
+    listed = [one_point("c:20f", "p001"), one_point("c:30f", "p002", edge="fall"),
+              one_point("pi:2f,1k,30f", "p003")]
+    found = records([0.3, 0.2, 0.6, 0.1, 0.4, 0.1, 0.9, 0.2], listed)
+    rows = verify.summary(found[::order], set())
+    assert [(r["load_kind"], r["figure"], r["figures"], r["worst"]["point"],
+             r["worst"]["node"], r["worst"]["ratio"]) for r in rows] == [
+        ("c", "delay", 2, "p002", "pin", 0.6),
+        ("c", "slew", 2, "p001", "pin", 0.2),
+        ("pi", "delay", 2, "p003", "far", 0.9),
+        ("pi", "slew", 2, "p003", "far", 0.2),
+    ]
+
+
+def test_summary_leaves_out_edges():
+    listed = [one_point("c:20f", "p001"), one_point("c:30f", "p002", edge="fall")]
+    excluded = {("aldric__inv_2", "A-Y", "fall", "tt_025C_1v80")}
+    rows = verify.summary(records([0.3, 0.2, 0.6, 0.1], listed), excluded)
+    assert [(r["figure"], r["figures"], r["worst"]["point"]) for r in rows] == \
+        [("delay", 1, "p001"), ("slew", 1, "p001")]
+
+
+RUN = {"commit": "0123456789ab", "command": "aldric verify", "corners": ["tt_025C_1v80"],
+       "seed": 1}
+MODELS = {("aldric__inv_2", "tt_025C_1v80"): {"arcs": {"A-Y": {"rfix": 1234.0}}}}
+
+
+def test_separability_report():
+    listed = [one_point("c:20f", "p001"), one_point("pi:2f,1k,30f", "p002")]
+    text = verify.separability_report(listed, records(0.1, listed), MODELS, RUN)
+    rows = [line for line in text.splitlines() if line.startswith("| tt_025C_1v80 ")]
+    assert [row.split(" | ")[2:4] for row in rows] == [["lightest", "p001"],
+                                                       ["heaviest", "p002"]]
+    assert all(" | 1234 | " in row for row in rows)
+    assert rows[0].endswith(" | none | yes |")
+
+
+def test_separability_report_without_figures():
+    listed = [one_point("c:20f", "p001"), one_point("pi:2f,1k,30f", "p002")]
+    with pytest.raises(VerifyError, match="no figures for point p001"):
+        verify.separability_report(listed, records(0.1, listed[1:]), MODELS, RUN)
+
+
+def test_separability_report_without_pin_slew():
+    listed = [one_point("c:20f", "p001"), one_point("pi:2f,1k,30f", "p002")]
+    kept = [r for r in records(0.1, listed) if (r["point"], r["figure"]) != ("p001", "slew")]
+    with pytest.raises(VerifyError, match="no figures for point p001"):
+        verify.separability_report(listed, kept, MODELS, RUN)
+
+
+# ==========================================================================
+# Direct runs
+# ==========================================================================
+
+def direct_line(label, far="far_delay=6e-11 far_slew=5e-11", final=1.8):
+    return f"point {label} delay=5e-11 slew=4e-11 {far} final={final} stop=4e-10"
+
+
+def test_parse_direct():
+    wire, lumped = one_point("pi:2f,1k,30f", "p001"), one_point("c:20f", "p002")
+    log = "\n".join(["Circuit: * ALDRIC direct runs", direct_line("p001"), direct_line("p002")])
+    verify.parse_direct(log, [wire, lumped], 1.8)
+    assert wire.direct == {("pin", "delay"): 5e-11, ("pin", "slew"): 4e-11,
+                           ("far", "delay"): 6e-11, ("far", "slew"): 5e-11}
+    assert lumped.direct == {("pin", "delay"): 5e-11, ("pin", "slew"): 4e-11}
+
+
+@pytest.mark.parametrize("line, message", [
+    (direct_line("p001", far="far_delay=abc far_slew=5e-11"), "unparsed direct-run line"),
+    (direct_line("p001", far="far_delay=6e-11"), "unparsed direct-run line"),
+    (direct_line("p002"), "gave no figure for point p001"),
+    (direct_line("p001", final=1.78), "did not settle \\(final 1.7800 V\\)"),
+    (direct_line("p001", final="nan"), "did not settle"),
+])
+def test_parse_direct_refused(line, message):
+    with pytest.raises(VerifyError, match=message):
+        verify.parse_direct(line, [one_point("pi:2f,1k,30f", "p001")], 1.8)
+
+
+@pytest.mark.parametrize("spec, params", [
+    ("c:7.3f", dict(cnear=7.3e-15, nseg=0, rseg=1.0, cseg=0.0, crecv=0.0)),
+    ("pi:5f,1k,20f", dict(cnear=5e-15, nseg=1, rseg=1000.0, cseg=20e-15, crecv=0.0)),
+    ("rc:20,1k,200f,5f", dict(cnear=0.0, nseg=20, rseg=50.0, cseg=10e-15, crecv=5e-15)),
+])
+def test_load_params(spec, params):
+    # abs=0, as the default 1e-12 would pass any capacitance in farads
+    assert verify.load_params(parse_load(spec)) == pytest.approx(params, rel=1e-9, abs=0)
+
+
+def test_direct_deck_ladder():
+    listed = [one_point("c:7.3f", "p001"), one_point("rc:20,1k,200f,5f", "p002", edge="fall")]
+    lines = verify.direct_deck(listed).splitlines()
+    segments = [line for line in lines if line.startswith("R")]
+    assert len(segments) == 20
+    assert segments[0].startswith("R1_d0 out_d0 w1_d0 ")
+    assert segments[-1].startswith("R20_d0 w19_d0 far_d0 ")
+    assert [line for line in lines if line.startswith("alterparam nseg_")] == \
+        ["alterparam nseg_d0 = 0", "alterparam nseg_d0 = 20"]
+
+
+# ==========================================================================
 # Session timing of the benchmark
 # ==========================================================================
 
 def session_log(points, elapsed_line):
     lines = ["Circuit: * ALDRIC direct runs"]
-    lines += [f"point {p.label} delay=5e-11 slew=4e-11 final={1.8 if p.edge == 'rise' else 0} "
-              "stop=4e-10" for p in points]
+    lines += [f"point {p.label} delay=5e-11 slew=4e-11 far_delay=6e-11 far_slew=5e-11 "
+              f"final={1.8 if p.edge == 'rise' else 0} stop=4e-10" for p in points]
     return "\n".join(lines + [elapsed_line, "ngspice-45 done"])
 
 

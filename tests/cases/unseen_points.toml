@@ -1,8 +1,11 @@
 # ==========================================================================
-# unseen_points.toml  unseen lumped-load points, single-stage inverting
+# unseen_points.toml  unseen points into C, pi and RC loads
 # ==========================================================================
-# Every slew lies between two capture slews and every load off the Liberty
-# load grid, so no point repeats a captured or tabulated condition.
+# Every slew lies between two capture slews and every lumped load off the
+# Liberty load grid, so no point repeats a captured or tabulated condition.
+# Loads use the specification of 'aldric delay --load'. Per corner, eight pi
+# loads and eight RC ladders lie on edges that the library holds, and two of
+# each more on the edges it leaves out.
 
 [[point]]
 cell    = "aldric__inv_2"
@@ -10,7 +13,7 @@ arc     = "A-Y"
 edge    = "rise"
 corner  = "tt_025C_1v80"
 slew_ps = 41
-load_ff = 7.3
+load    = "c:7.3f"
 
 [[point]]
 cell    = "aldric__inv_2"
@@ -18,7 +21,7 @@ arc     = "A-Y"
 edge    = "fall"
 corner  = "tt_025C_1v80"
 slew_ps = 170
-load_ff = 0.8
+load    = "c:0.8f"
 
 [[point]]
 cell    = "aldric__inv_2"
@@ -26,7 +29,7 @@ arc     = "A-Y"
 edge    = "rise"
 corner  = "tt_025C_1v80"
 slew_ps = 370
-load_ff = 63.1
+load    = "c:63.1f"
 
 [[point]]
 cell    = "aldric__inv_2"
@@ -34,7 +37,7 @@ arc     = "A-Y"
 edge    = "fall"
 corner  = "tt_025C_1v80"
 slew_ps = 16
-load_ff = 23.7
+load    = "c:23.7f"
 
 [[point]]
 cell    = "aldric__inv_8"
@@ -42,7 +45,7 @@ arc     = "A-Y"
 edge    = "rise"
 corner  = "tt_025C_1v80"
 slew_ps = 85
-load_ff = 151.7
+load    = "c:151.7f"
 
 [[point]]
 cell    = "aldric__inv_8"
@@ -50,7 +53,7 @@ arc     = "A-Y"
 edge    = "fall"
 corner  = "tt_025C_1v80"
 slew_ps = 5
-load_ff = 3.9
+load    = "c:3.9f"
 
 [[point]]
 cell    = "aldric__inv_8"
@@ -58,7 +61,7 @@ arc     = "A-Y"
 edge    = "rise"
 corner  = "tt_025C_1v80"
 slew_ps = 1100
-load_ff = 41.3
+load    = "c:41.3f"
 
 [[point]]
 cell    = "aldric__inv_8"
@@ -66,7 +69,7 @@ arc     = "A-Y"
 edge    = "fall"
 corner  = "tt_025C_1v80"
 slew_ps = 230
-load_ff = 288.0
+load    = "c:288.0f"
 
 [[point]]
 cell    = "aldric__inv_2"
@@ -74,7 +77,7 @@ arc     = "A-Y"
 edge    = "fall"
 corner  = "tt_025C_1v80"
 slew_ps = 2600
-load_ff = 12.6
+load    = "c:12.6f"
 
 [[point]]
 cell    = "aldric__inv_8"
@@ -82,7 +85,7 @@ arc     = "A-Y"
 edge    = "rise"
 corner  = "tt_025C_1v80"
 slew_ps = 14
-load_ff = 0.6
+load    = "c:0.6f"
 
 [[point]]
 cell    = "aldric__inv_2"
@@ -90,7 +93,7 @@ arc     = "A-Y"
 edge    = "fall"
 corner  = "ss_125C_1v60"
 slew_ps = 41
-load_ff = 7.3
+load    = "c:7.3f"
 
 [[point]]
 cell    = "aldric__inv_2"
@@ -98,7 +101,7 @@ arc     = "A-Y"
 edge    = "rise"
 corner  = "ss_125C_1v60"
 slew_ps = 170
-load_ff = 0.8
+load    = "c:0.8f"
 
 [[point]]
 cell    = "aldric__inv_2"
@@ -106,7 +109,7 @@ arc     = "A-Y"
 edge    = "fall"
 corner  = "ss_125C_1v60"
 slew_ps = 370
-load_ff = 63.1
+load    = "c:63.1f"
 
 [[point]]
 cell    = "aldric__inv_2"
@@ -114,7 +117,7 @@ arc     = "A-Y"
 edge    = "rise"
 corner  = "ss_125C_1v60"
 slew_ps = 16
-load_ff = 23.7
+load    = "c:23.7f"
 
 [[point]]
 cell    = "aldric__inv_8"
@@ -122,7 +125,7 @@ arc     = "A-Y"
 edge    = "fall"
 corner  = "ss_125C_1v60"
 slew_ps = 85
-load_ff = 151.7
+load    = "c:151.7f"
 
 [[point]]
 cell    = "aldric__inv_8"
@@ -130,7 +133,7 @@ arc     = "A-Y"
 edge    = "rise"
 corner  = "ss_125C_1v60"
 slew_ps = 5
-load_ff = 3.9
+load    = "c:3.9f"
 
 [[point]]
 cell    = "aldric__inv_8"
@@ -138,7 +141,7 @@ arc     = "A-Y"
 edge    = "fall"
 corner  = "ss_125C_1v60"
 slew_ps = 1100
-load_ff = 41.3
+load    = "c:41.3f"
 
 [[point]]
 cell    = "aldric__inv_8"
@@ -146,7 +149,7 @@ arc     = "A-Y"
 edge    = "rise"
 corner  = "ss_125C_1v60"
 slew_ps = 230
-load_ff = 288.0
+load    = "c:288.0f"
 
 [[point]]
 cell    = "aldric__inv_2"
@@ -154,7 +157,7 @@ arc     = "A-Y"
 edge    = "rise"
 corner  = "ss_125C_1v60"
 slew_ps = 2600
-load_ff = 12.6
+load    = "c:12.6f"
 
 [[point]]
 cell    = "aldric__inv_8"
@@ -162,7 +165,7 @@ arc     = "A-Y"
 edge    = "fall"
 corner  = "ss_125C_1v60"
 slew_ps = 14
-load_ff = 0.6
+load    = "c:0.6f"
 
 # Slow input into light loads, one point per cell, edge and corner
 
@@ -172,7 +175,7 @@ arc     = "A-Y"
 edge    = "rise"
 corner  = "tt_025C_1v80"
 slew_ps = 800
-load_ff = 2.2
+load    = "c:2.2f"
 
 [[point]]
 cell    = "aldric__inv_2"
@@ -180,7 +183,7 @@ arc     = "A-Y"
 edge    = "fall"
 corner  = "tt_025C_1v80"
 slew_ps = 1200
-load_ff = 4.7
+load    = "c:4.7f"
 
 [[point]]
 cell    = "aldric__inv_8"
@@ -188,7 +191,7 @@ arc     = "A-Y"
 edge    = "rise"
 corner  = "tt_025C_1v80"
 slew_ps = 1200
-load_ff = 9.1
+load    = "c:9.1f"
 
 [[point]]
 cell    = "aldric__inv_8"
@@ -196,7 +199,7 @@ arc     = "A-Y"
 edge    = "fall"
 corner  = "tt_025C_1v80"
 slew_ps = 800
-load_ff = 9.1
+load    = "c:9.1f"
 
 [[point]]
 cell    = "aldric__inv_2"
@@ -204,7 +207,7 @@ arc     = "A-Y"
 edge    = "rise"
 corner  = "ss_125C_1v60"
 slew_ps = 800
-load_ff = 2.2
+load    = "c:2.2f"
 
 [[point]]
 cell    = "aldric__inv_2"
@@ -212,7 +215,7 @@ arc     = "A-Y"
 edge    = "fall"
 corner  = "ss_125C_1v60"
 slew_ps = 1200
-load_ff = 4.7
+load    = "c:4.7f"
 
 [[point]]
 cell    = "aldric__inv_8"
@@ -220,7 +223,7 @@ arc     = "A-Y"
 edge    = "rise"
 corner  = "ss_125C_1v60"
 slew_ps = 1200
-load_ff = 9.1
+load    = "c:9.1f"
 
 [[point]]
 cell    = "aldric__inv_8"
@@ -228,7 +231,7 @@ arc     = "A-Y"
 edge    = "fall"
 corner  = "ss_125C_1v60"
 slew_ps = 800
-load_ff = 9.1
+load    = "c:9.1f"
 
 [[point]]
 cell    = "aldric__inv_2"
@@ -236,7 +239,7 @@ arc     = "A-Y"
 edge    = "rise"
 corner  = "tt_025C_1v80"
 slew_ps = 110
-load_ff = 31
+load    = "c:31f"
 
 [[point]]
 cell    = "aldric__inv_8"
@@ -244,7 +247,7 @@ arc     = "A-Y"
 edge    = "rise"
 corner  = "tt_025C_1v80"
 slew_ps = 600
-load_ff = 2.9
+load    = "c:2.9f"
 
 [[point]]
 cell    = "aldric__inv_2"
@@ -252,7 +255,7 @@ arc     = "A-Y"
 edge    = "fall"
 corner  = "ss_125C_1v60"
 slew_ps = 27
-load_ff = 95
+load    = "c:95f"
 
 [[point]]
 cell    = "aldric__inv_8"
@@ -260,4 +263,324 @@ arc     = "A-Y"
 edge    = "fall"
 corner  = "ss_125C_1v60"
 slew_ps = 520
-load_ff = 1.6
+load    = "c:1.6f"
+
+[[point]]
+cell    = "aldric__inv_2"
+arc     = "A-Y"
+edge    = "rise"
+corner  = "tt_025C_1v80"
+slew_ps = 7
+load    = "pi:0.5f,10,0.8f"
+
+[[point]]
+cell    = "aldric__inv_2"
+arc     = "A-Y"
+edge    = "rise"
+corner  = "tt_025C_1v80"
+slew_ps = 65
+load    = "pi:4f,250,18f"
+
+[[point]]
+cell    = "aldric__inv_2"
+arc     = "A-Y"
+edge    = "rise"
+corner  = "tt_025C_1v80"
+slew_ps = 330
+load    = "pi:12f,1.2k,60f"
+
+[[point]]
+cell    = "aldric__inv_2"
+arc     = "A-Y"
+edge    = "rise"
+corner  = "tt_025C_1v80"
+slew_ps = 1300
+load    = "pi:1f,3.3k,4f"
+
+[[point]]
+cell    = "aldric__inv_8"
+arc     = "A-Y"
+edge    = "rise"
+corner  = "tt_025C_1v80"
+slew_ps = 3
+load    = "pi:20f,47,180f"
+
+[[point]]
+cell    = "aldric__inv_8"
+arc     = "A-Y"
+edge    = "rise"
+corner  = "tt_025C_1v80"
+slew_ps = 28
+load    = "pi:2f,5k,30f"
+
+[[point]]
+cell    = "aldric__inv_8"
+arc     = "A-Y"
+edge    = "rise"
+corner  = "tt_025C_1v80"
+slew_ps = 150
+load    = "pi:60f,560,240f"
+
+[[point]]
+cell    = "aldric__inv_8"
+arc     = "A-Y"
+edge    = "rise"
+corner  = "tt_025C_1v80"
+slew_ps = 800
+load    = "pi:1.5f,120,2.5f"
+
+[[point]]
+cell    = "aldric__inv_2"
+arc     = "A-Y"
+edge    = "rise"
+corner  = "tt_025C_1v80"
+slew_ps = 12
+load    = "rc:2,10,1f"
+
+[[point]]
+cell    = "aldric__inv_2"
+arc     = "A-Y"
+edge    = "rise"
+corner  = "tt_025C_1v80"
+slew_ps = 45
+load    = "rc:5,820,40f,2f"
+
+[[point]]
+cell    = "aldric__inv_2"
+arc     = "A-Y"
+edge    = "rise"
+corner  = "tt_025C_1v80"
+slew_ps = 240
+load    = "rc:12,2.7k,120f,5f"
+
+[[point]]
+cell    = "aldric__inv_2"
+arc     = "A-Y"
+edge    = "rise"
+corner  = "tt_025C_1v80"
+slew_ps = 2000
+load    = "rc:20,5k,9f,1f"
+
+[[point]]
+cell    = "aldric__inv_8"
+arc     = "A-Y"
+edge    = "rise"
+corner  = "tt_025C_1v80"
+slew_ps = 4
+load    = "rc:20,1k,200f,5f"
+
+[[point]]
+cell    = "aldric__inv_8"
+arc     = "A-Y"
+edge    = "rise"
+corner  = "tt_025C_1v80"
+slew_ps = 60
+load    = "rc:8,150,300f"
+
+[[point]]
+cell    = "aldric__inv_8"
+arc     = "A-Y"
+edge    = "rise"
+corner  = "tt_025C_1v80"
+slew_ps = 500
+load    = "rc:3,4.7k,15f,3f"
+
+[[point]]
+cell    = "aldric__inv_8"
+arc     = "A-Y"
+edge    = "rise"
+corner  = "tt_025C_1v80"
+slew_ps = 1100
+load    = "rc:16,390,75f,10f"
+
+[[point]]
+cell    = "aldric__inv_2"
+arc     = "A-Y"
+edge    = "fall"
+corner  = "tt_025C_1v80"
+slew_ps = 900
+load    = "pi:2f,680,6f"
+
+[[point]]
+cell    = "aldric__inv_8"
+arc     = "A-Y"
+edge    = "fall"
+corner  = "tt_025C_1v80"
+slew_ps = 40
+load    = "pi:10f,2.2k,90f"
+
+[[point]]
+cell    = "aldric__inv_2"
+arc     = "A-Y"
+edge    = "fall"
+corner  = "tt_025C_1v80"
+slew_ps = 95
+load    = "rc:10,1.5k,50f,4f"
+
+[[point]]
+cell    = "aldric__inv_8"
+arc     = "A-Y"
+edge    = "fall"
+corner  = "tt_025C_1v80"
+slew_ps = 1700
+load    = "rc:6,330,12f,2f"
+
+[[point]]
+cell    = "aldric__inv_2"
+arc     = "A-Y"
+edge    = "fall"
+corner  = "ss_125C_1v60"
+slew_ps = 7
+load    = "pi:0.5f,10,0.8f"
+
+[[point]]
+cell    = "aldric__inv_2"
+arc     = "A-Y"
+edge    = "fall"
+corner  = "ss_125C_1v60"
+slew_ps = 65
+load    = "pi:4f,250,18f"
+
+[[point]]
+cell    = "aldric__inv_2"
+arc     = "A-Y"
+edge    = "fall"
+corner  = "ss_125C_1v60"
+slew_ps = 330
+load    = "pi:12f,1.2k,60f"
+
+[[point]]
+cell    = "aldric__inv_2"
+arc     = "A-Y"
+edge    = "fall"
+corner  = "ss_125C_1v60"
+slew_ps = 1300
+load    = "pi:1f,3.3k,4f"
+
+[[point]]
+cell    = "aldric__inv_8"
+arc     = "A-Y"
+edge    = "fall"
+corner  = "ss_125C_1v60"
+slew_ps = 3
+load    = "pi:20f,47,180f"
+
+[[point]]
+cell    = "aldric__inv_8"
+arc     = "A-Y"
+edge    = "fall"
+corner  = "ss_125C_1v60"
+slew_ps = 28
+load    = "pi:2f,5k,30f"
+
+[[point]]
+cell    = "aldric__inv_8"
+arc     = "A-Y"
+edge    = "fall"
+corner  = "ss_125C_1v60"
+slew_ps = 150
+load    = "pi:60f,560,240f"
+
+[[point]]
+cell    = "aldric__inv_8"
+arc     = "A-Y"
+edge    = "fall"
+corner  = "ss_125C_1v60"
+slew_ps = 800
+load    = "pi:1.5f,120,2.5f"
+
+[[point]]
+cell    = "aldric__inv_2"
+arc     = "A-Y"
+edge    = "fall"
+corner  = "ss_125C_1v60"
+slew_ps = 12
+load    = "rc:2,10,1f"
+
+[[point]]
+cell    = "aldric__inv_2"
+arc     = "A-Y"
+edge    = "fall"
+corner  = "ss_125C_1v60"
+slew_ps = 45
+load    = "rc:5,820,40f,2f"
+
+[[point]]
+cell    = "aldric__inv_2"
+arc     = "A-Y"
+edge    = "fall"
+corner  = "ss_125C_1v60"
+slew_ps = 240
+load    = "rc:12,2.7k,120f,5f"
+
+[[point]]
+cell    = "aldric__inv_2"
+arc     = "A-Y"
+edge    = "fall"
+corner  = "ss_125C_1v60"
+slew_ps = 2000
+load    = "rc:20,5k,9f,1f"
+
+[[point]]
+cell    = "aldric__inv_8"
+arc     = "A-Y"
+edge    = "fall"
+corner  = "ss_125C_1v60"
+slew_ps = 4
+load    = "rc:20,1k,200f,5f"
+
+[[point]]
+cell    = "aldric__inv_8"
+arc     = "A-Y"
+edge    = "fall"
+corner  = "ss_125C_1v60"
+slew_ps = 60
+load    = "rc:8,150,300f"
+
+[[point]]
+cell    = "aldric__inv_8"
+arc     = "A-Y"
+edge    = "fall"
+corner  = "ss_125C_1v60"
+slew_ps = 500
+load    = "rc:3,4.7k,15f,3f"
+
+[[point]]
+cell    = "aldric__inv_8"
+arc     = "A-Y"
+edge    = "fall"
+corner  = "ss_125C_1v60"
+slew_ps = 1100
+load    = "rc:16,390,75f,10f"
+
+[[point]]
+cell    = "aldric__inv_2"
+arc     = "A-Y"
+edge    = "rise"
+corner  = "ss_125C_1v60"
+slew_ps = 900
+load    = "pi:2f,680,6f"
+
+[[point]]
+cell    = "aldric__inv_8"
+arc     = "A-Y"
+edge    = "rise"
+corner  = "ss_125C_1v60"
+slew_ps = 40
+load    = "pi:10f,2.2k,90f"
+
+[[point]]
+cell    = "aldric__inv_2"
+arc     = "A-Y"
+edge    = "rise"
+corner  = "ss_125C_1v60"
+slew_ps = 95
+load    = "rc:10,1.5k,50f,4f"
+
+[[point]]
+cell    = "aldric__inv_8"
+arc     = "A-Y"
+edge    = "rise"
+corner  = "ss_125C_1v60"
+slew_ps = 1700
+load    = "rc:6,330,12f,2f"
