@@ -55,7 +55,7 @@ The thirteen findings against the first plan are listed below.
      - aldric__ebufn_4 disable into 50 fF at ss_125C_1v60. The floating output never crosses 50 %, R_fix from the off curve would be about 0.8 Gohm, and a class with no figure passes as the worst of none.
      - high
      - Disable delay is taken at a 10 % move with R_fix to the opposite rail, enable starts from the other rail, and TE_B arcs take their I-V curves from the driven states. A class with fewer figures than listed points fails (ALDRIC architecture, sections 3.1, 5.1 and 6.1).
-     - ``tests/test_verify.py`` ``test_gate_missing_figure``, ``test_gate_judged_point_count`` and ``test_gate_all_left_out_fails`` cover the gate part. The enable and disable classes are not built (``plan:cell:aldric__ebufn_4``, ``plan:arc_class:tri-state``).
+     - ``tests/test_verify.py`` ``test_gate_missing_figure``, ``test_gate_judged_point_count`` and ``test_gate_all_left_out_fails`` cover the gate part, which also fails a class and corner with fewer than 8 judged points of any load kind (``test_gate_per_load_kind``) or a missing far-end figure (``test_gate_missing_far_figure``). The enable and disable classes are not built (``plan:cell:aldric__ebufn_4``, ``plan:arc_class:tri-state``).
    * - 7
      - Equal fixture voltages at 1500 ps. Conditioning was judged only where a waveform moves over 1 % of VDD per ps, which no slow edge does, so the singular pair reached the solver.
      - high
@@ -90,7 +90,7 @@ The thirteen findings against the first plan are listed below.
      - The accuracy budget left the model nothing. Table interpolation took 2 % of the 5 % sign-off bound, OpenSTA's effective capacitance on a 5 kohm net driven by about 2.3 kohm had no allowance, and neither had separability.
      - medium
      - Interpolation residue is at most 1 % or 0.5 ps, and the model's design target is 3 % under the 5 % gate. Separability and OpenSTA's error are measured before the fixture rule and the delay calculator are frozen (ALDRIC architecture, sections 6.1, 6.4 and 7).
-     - The residue rule has the grid tests of finding 3, and the unseen-points stage looks the written tables up bilinearly at every point whose edge the library holds, under the same bound. The separability report and the report_dcalc comparison are not built (``plan:report:separability``, ``plan:check:report_dcalc``).
+     - The residue rule has the grid tests of finding 3, and the unseen-points stage looks the written tables up bilinearly at every lumped point whose edge the library holds, under the same bound. reports/separability.md gives the calculator's error at the lightest and the heaviest unseen load of each cell and corner with the R_fix used (run commit 48c9de67c811, 'aldric verify --report reports/unseen_points.md --summary reports/error_summary.md --separability reports/separability.md'). The fixture rule waits for the drive view (``plan:view:drive``), and the report_dcalc comparison is not built (``plan:check:report_dcalc``).
 
 3. Findings against the drive-view change
 -----------------------------------------

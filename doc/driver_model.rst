@@ -52,7 +52,25 @@ fallbacks           single-waveform fallbacks with the worst condition number
 excursions          coefficients outside -0.05 to 1.05, which are kept unclipped
 ==================  ==============================================================
 
-5. Known limit
+5. Calculator
+-------------
+
+The calculator integrates the driver into a linear RC network with the trapezoidal rule. The pin node holds C_comp and the near capacitance of the load, and the wire nodes follow the load specification below, which the command line and tests/cases/unseen_points.toml share.
+
+=========================  ==================================================================
+Specification              Network
+=========================  ==================================================================
+c:C (or C alone)           one capacitor at the pin
+pi:C_NEAR,R,C_FAR          C_NEAR at the pin, R in series, C_FAR at the far node
+rc:N,R,C[,C_RECEIVER]      N segments of R / N in series, each with C / N at its far node,
+                           and C_RECEIVER at the last node
+=========================  ==================================================================
+
+Capacitances carry a unit (f, p, n, u or m), and resistances are in ohms with an optional k or meg. A whole load lies above 0 and at most 100 pF, R above 0 and at most 1 Mohm, and a ladder has 1 to 200 segments. A step is linear in the wire nodes, so they are eliminated through the inverse of C / h + G / 2, which is kept per step size, and Newton iteration runs on the pin voltage alone. A batch of loads of one arc, edge and slew shares one time grid, and the step is the smallest that any load asks for. Delay and slew are measured at the pin and at the far end. A lumped load on its own takes the scalar integrator that writes the Liberty tables.
+
+Each direct ngspice run of a class and corner shares one deck. Every cell in the deck drives a capacitor at its pin, a ladder as long as the longest in the point list, and a receiver capacitor at the far node. The load of each point is set by alterparam, with a reset only where the load changes. Ladder segments beyond the point's count carry 1 milliohm and no capacitance, so the far node sits at the last used segment.
+
+6. Known limit
 --------------
 
-At input slews of 800 ps and more into loads of a few femtofarads the output follows the inverter's DC transfer curve during the input ramp. The two static I-V curves then do not describe the partly switched devices, and the model misses the 5 % or 2 ps bound (run commit ddec48f76d7d, reports/unseen_points.md). The four edges that miss are left out of the written library and stand in signoff/pending. The fixture rule is not final until the separability report at the lightest and heaviest unseen loads is made, which also stands in signoff/pending.
+At input slews of 800 ps and more into loads of a few femtofarads the output follows the inverter's DC transfer curve during the input ramp. The two static I-V curves then do not describe the partly switched devices, and the model misses the 5 % or 2 ps bound (run commit 48c9de67c811, 'aldric verify --report reports/unseen_points.md --summary reports/error_summary.md --separability reports/separability.md', reports/unseen_points.md). The four edges that miss are left out of the written library and stand in signoff/pending. The separability report (reports/separability.md) gives the error at the lightest and the heaviest unseen load of each cell and corner with the fixture resistance used. The fixture rule is taken as final only together with the drive view, which stands in signoff/pending.
