@@ -255,6 +255,15 @@ class Waveform:
         return t0 + 0.5 * (low + high) * h
 
 
+def local_error(h: float, previous, slope, slope_next) -> float:
+    """Trapezoidal local error, h^3 / 12 times the third derivative taken from three slopes."""
+    if previous is None:
+        return 0.0
+    h_previous, slope_previous = previous
+    third = 2 * ((slope_next - slope) / h - (slope - slope_previous) / h_previous) / (h + h_previous)
+    return float(np.max(h**3 / 12 * np.abs(third)))
+
+
 def integrate_lumped(ku: Curve, kd: Curve, iv: IV, capacitance: float, vdd: float,
                      rising: bool) -> Waveform:
     """Trapezoidal rule with Newton on the pin node and local error step control."""
@@ -305,12 +314,7 @@ def integrate_lumped(ku: Curve, kd: Curve, iv: IV, capacitance: float, vdd: floa
             continue
         f_next, _ = force(t_next, v_next)
         slope_next = f_next / capacitance
-        error = 0.0
-        if previous is not None:
-            h_previous, slope_previous = previous
-            third = 2 * ((slope_next - slopes[-1]) / h - (slopes[-1] - slope_previous) / h_previous) \
-                / (h + h_previous)
-            error = h**3 / 12 * abs(third)
+        error = local_error(h, previous, slopes[-1], slope_next)
         if error > LTE_LIMIT:
             halvings += 1
             if halvings > MAX_HALVINGS:
@@ -488,12 +492,7 @@ def integrate_networks(ku: Curve, kd: Curve, iv: IV, networks: list[Network], vd
         f_next, _ = force(t_next, v_pin)
         v_next = base + 0.5 * f_next[:, None] * column
         slope_next = slopes_of(v_next, f_next)
-        error = 0.0
-        if previous is not None:
-            h_previous, slope_previous = previous
-            third = 2 * ((slope_next - slope) / h - (slope - slope_previous) / h_previous) \
-                / (h + h_previous)
-            error = float(np.max(h**3 / 12 * np.abs(third)))
+        error = local_error(h, previous, slope, slope_next)
         if error > LTE_LIMIT:
             halvings += 1
             if halvings > MAX_HALVINGS:
