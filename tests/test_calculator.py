@@ -295,3 +295,29 @@ def test_ladder_without_pin_capacitance_refused():
     with pytest.raises(CalculatorError, match="leaves a node without capacitance"):
         calculator.load_delays(linear_driver_model("rise"), "A-Y", "rise", SLEW,
                                [parse_load("rc:20,1k,200f")])
+
+
+# ==========================================================================
+# I-V lookup at many pin voltages
+# ==========================================================================
+
+def test_iv_arrays_off_grid_and_last_interval():
+    iv = calculator.IV(-0.5, 0.25, np.array([1.0, 3.0, 4.0, 8.0, 9.5]),
+                       np.array([-2.0, -1.5, -7.0, -8.0, -12.0]))
+    volts = np.array([-0.5, -0.4, 0.1, 0.3, 0.45, 0.5])
+
+    up, d_up, down, d_down = calculator.iv_arrays(iv, volts)
+
+    assert up == pytest.approx([1.0, 1.8, 5.6, 8.3, 9.2, 9.5])
+    assert down == pytest.approx([-2.0, -1.8, -7.4, -8.8, -11.2, -12.0])
+    assert d_up == pytest.approx([8.0, 8.0, 16.0, 6.0, 6.0, 6.0])
+    assert d_down == pytest.approx([2.0, 2.0, -4.0, -16.0, -16.0, -16.0])
+    for v, a, b, c, e in zip(volts, up, d_up, down, d_down):
+        assert iv.currents(v) == pytest.approx((a, b, c, e))
+
+
+@pytest.mark.parametrize("v", [-0.51, 0.51, math.nan])
+def test_iv_arrays_refused(v):
+    iv = calculator.IV(-0.5, 0.25, np.arange(5.0), -np.arange(5.0))
+    with pytest.raises(CalculatorError, match="outside the I-V range"):
+        calculator.iv_arrays(iv, np.array([0.0, v]))

@@ -109,6 +109,22 @@ meas tran far trig v(a) val=0.9 fall=1 targ v(w3) val=0.9 rise=1
     assert ("far", "delay") not in lumped.direct
 
 
+# Slowdown against the reference corner
+def test_slowdown_second_simulation(tmp_path):
+    from aldric import calculator
+    load = parse_load("rc:20,1k,200f,5f")
+    corners = ("ss_125C_1v60", "tt_025C_1v80")
+    points = [verify.Point("aldric__inv_2", "A-Y", "rise", corner, 60e-12, load,
+                           label=f"p{index:03d}") for index, corner in enumerate(corners, 1)]
+    verify.run_direct(points, tmp_path)
+    ours = [calculator.load_delay(_model("aldric__inv_2", corner), "A-Y", "rise", 60e-12, load)
+            for corner in corners]
+
+    direct = points[0].direct[("far", "delay")] / points[1].direct[("far", "delay")]
+    assert ours[0].far.delay / ours[1].far.delay == pytest.approx(direct, rel=0.02)
+    assert direct > 1.1
+
+
 # Verilog specify delays
 @pytest.mark.parametrize("name", ["aldric__inv_2", "aldric__inv_8"])
 def test_verilog_delay_is_its_written_table_entry(name):

@@ -598,3 +598,18 @@ def test_session_point_time_refused(monkeypatch, tmp_path, line, message):
 def test_session_point_time_needs_two_points(tmp_path):
     with pytest.raises(VerifyError, match="two or more points"):
         verify.session_point_time(points(1), tmp_path)
+
+
+def test_write_histograms(tmp_path):
+    listed = points() + points(corner="ss_125C_1v60")
+    written = verify.write_histograms(records(0.1, listed), set(), tmp_path, RUN)
+
+    names = sorted(path.name for path in written)
+    assert names == sorted(f"histogram_single-stage_inverting_{corner}.{suffix}"
+                           for corner in ("ss_125C_1v60", "tt_025C_1v80")
+                           for suffix in ("png", "txt"))
+    for path in written:
+        if path.suffix == ".png":
+            assert path.read_bytes()[:8] == b"\x89PNG\r\n\x1a\n"
+        else:
+            assert f"delay error, {verify.MIN_JUDGED} figures" in path.read_text()
