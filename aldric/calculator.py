@@ -1,5 +1,5 @@
 # ==========================================================================
-# calculator.py  driver model integrated into C, pi and RC loads
+# calculator.py  driver views integrated into C, pi and RC loads
 # ==========================================================================
 
 import math
@@ -8,8 +8,10 @@ from dataclasses import dataclass
 import numpy as np
 
 from .capture import ramp_time
+from .cells import cell as find_cell
 from .loads import Load
 from .model import LEVELS, LEVEL_SAMPLES, NO_SWING, SLEW_RANGE, ModelError
+from .tables import Grid2D, TableError
 
 # Integration settings
 LTE_LIMIT      = 1e-4        # V, local error that halves the step
@@ -22,6 +24,8 @@ STEPS_PER_SPAN = 40          # largest step while the coefficients move
 DELAY_LEVEL    = 0.5
 SLEW_LEVELS    = (0.2, 0.8)
 ECSM_LEVELS    = tuple(round(0.1 * k, 1) for k in range(1, 10))
+VIEWS          = ("drive", "ibis")
+DEFAULT_VIEW   = "drive"
 
 
 class CalculatorError(ValueError):
@@ -158,23 +162,24 @@ def check_slew(slew: float) -> None:
                               f"{low * 1e12:g} ps to {high * 1e12:g} ps")
 
 
-def driver_curves(edge_model: dict, slew: float) -> tuple[Curve, Curve]:
+def driver_curves(edge_model: dict, slew: float, names=("ku", "kd")) -> tuple[Curve, ...]:
+    """Stored curves at a capture slew, or rebuilt between the two around it."""
     check_slew(slew)
     curves = edge_model["curves"]
     slews = [c["slew"] for c in curves]
     for stored in curves:
         if abs(stored["slew"] - slew) <= 1e-9 * slew:
-            return _curve(stored, "ku"), _curve(stored, "kd")
+            return tuple(_curve(stored, name) for name in names)
     upper = next(i for i, s in enumerate(slews) if s > slew)
     below, above = curves[upper - 1], curves[upper]
     weight = (slew - below["slew"]) / (above["slew"] - below["slew"])
     ramps = ramp_time(below["slew"]), ramp_time(above["slew"])
     return tuple(interpolate_curve(_curve(below, name), _curve(above, name), *ramps, weight)
-                 for name in ("ku", "kd"))
+                 for name in names)
 
 
 # ==========================================================================
-# Integration into a lumped load
+# Driver views
 # ==========================================================================
 
 @dataclass
@@ -209,21 +214,10 @@ class IV:
 
 def static_voltage(iv: IV, ku: float, kd: float, vdd: float) -> float:
     """Pin voltage where the driver supplies no current."""
-    low, high = -0.5 * vdd, 1.5 * vdd
     def current(v):
         up, _, down, _ = iv.currents(v)
         return ku * up + kd * down
-    f_low, f_high = current(low), current(high)
-    if f_low * f_high > 0:
-        raise CalculatorError("the driver has no static operating point between the rails")
-    for _ in range(80):
-        middle = 0.5 * (low + high)
-        f_middle = current(middle)
-        if f_low * f_middle <= 0:
-            high = middle
-        else:
-            low, f_low = middle, f_middle
-    return 0.5 * (low + high)
+    return _bisect_static(current, vdd)
 
 
 @dataclass
@@ -255,124 +249,6 @@ class Waveform:
         return t0 + 0.5 * (low + high) * h
 
 
-def local_error(h: float, previous, slope, slope_next) -> float:
-    """Trapezoidal local error, h^3 / 12 times the third derivative taken from three slopes."""
-    if previous is None:
-        return 0.0
-    h_previous, slope_previous = previous
-    third = 2 * ((slope_next - slope) / h - (slope - slope_previous) / h_previous) / (h + h_previous)
-    return float(np.max(h**3 / 12 * np.abs(third)))
-
-
-def integrate_lumped(ku: Curve, kd: Curve, iv: IV, capacitance: float, vdd: float,
-                     rising: bool) -> Waveform:
-    """Trapezoidal rule with Newton on the pin node and local error step control."""
-    if not capacitance > 0:
-        raise CalculatorError("total pin capacitance must be positive")
-    t = min(ku.t0, kd.t0)
-    t_moving = max(ku.end, kd.end)
-    v = static_voltage(iv, ku.values[0], kd.values[0], vdd)
-    v_end = static_voltage(iv, ku.values[-1], kd.values[-1], vdd)
-    target = v_end - 0.05 * (v_end - v)
-    h_span = (t_moving - t) / STEPS_PER_SPAN
-    h = min(ku.dt, kd.dt)
-
-    def force(time, volts):
-        up, d_up, down, d_down = iv.currents(volts)
-        k_up, k_down = ku.at(time), kd.at(time)
-        return k_up * up + k_down * down, k_up * d_up + k_down * d_down
-
-    f, _ = force(t, v)
-    times, volts, slopes = [t], [v], [f / capacitance]
-    previous = None
-    steps = halvings = 0
-    while True:
-        if t >= t_moving and ((v >= target) if rising else (v <= target)):
-            break
-        steps += 1
-        if steps > MAX_STEPS:
-            raise CalculatorError(f"no settled output after {MAX_STEPS} steps")
-        if t >= t_moving:
-            h_cap = float("inf")
-        else:
-            h_cap = h_span
-        h = min(h, h_cap)
-        t_next = t + h
-        v_next = v + h * f / capacitance
-        for _ in range(NEWTON_LIMIT):
-            f_next, df_next = force(t_next, v_next)
-            residual = capacitance * (v_next - v) / h - 0.5 * (f + f_next)
-            correction = residual / (capacitance / h - 0.5 * df_next)
-            v_next -= correction
-            if abs(correction) < NEWTON_TOL:
-                break
-        else:
-            halvings += 1
-            if halvings > MAX_HALVINGS:
-                raise CalculatorError(f"Newton did not converge at t = {t_next:.4g} s")
-            h /= 2
-            continue
-        f_next, _ = force(t_next, v_next)
-        slope_next = f_next / capacitance
-        error = local_error(h, previous, slopes[-1], slope_next)
-        if error > LTE_LIMIT:
-            halvings += 1
-            if halvings > MAX_HALVINGS:
-                raise CalculatorError(f"step control failed at t = {t_next:.4g} s")
-            h /= 2
-            continue
-        halvings = 0
-        previous = (h, slopes[-1])
-        t, v, f = t_next, v_next, f_next
-        times.append(t)
-        volts.append(v)
-        slopes.append(slope_next)
-        if error < LTE_GROW:
-            h *= 2
-    return Waveform(np.array(times), np.array(volts), np.array(slopes))
-
-
-# ==========================================================================
-# Delay and slew
-# ==========================================================================
-
-@dataclass
-class Result:
-    delay: float
-    slew: float
-    waveform: Waveform
-    ecsm: list
-
-
-def measure(wave: Waveform, vdd: float, rising: bool) -> Result:
-    t50 = wave.crossing(DELAY_LEVEL * vdd, rising)
-    low, high = (wave.crossing(level * vdd, rising) for level in SLEW_LEVELS)
-    slew = high - low if rising else low - high
-    levels = ECSM_LEVELS if rising else tuple(reversed(ECSM_LEVELS))
-    ecsm = [wave.crossing(level * vdd, rising) for level in levels]
-    return Result(delay=t50, slew=slew, waveform=wave, ecsm=ecsm)
-
-
-def lumped_delay(model: dict, arc: str, edge: str, slew: float, load: float) -> Result:
-    """Delay from the input's 50 % crossing and 20 % to 80 % slew into a lumped load."""
-    if arc not in model["arcs"]:
-        raise CalculatorError(f"model of {model['cell']} has no arc '{arc}'")
-    if edge not in ("rise", "fall"):
-        raise CalculatorError(f"edge must be rise or fall, not '{edge}'")
-    if not (math.isfinite(load) and load >= 0):
-        raise CalculatorError(f"load {load!r} F is not a non-negative capacitance")
-    arc_model = model["arcs"][arc]
-    ku, kd = driver_curves(arc_model["edges"][edge], slew)
-    iv = IV.from_model(arc_model)
-    total = load + (model["ccomp"]["value"] if model["ccomp"]["rule"] == "once" else 0.0)
-    wave = integrate_lumped(ku, kd, iv, total, model["vdd"], edge == "rise")
-    return measure(wave, model["vdd"], edge == "rise")
-
-
-# ==========================================================================
-# Integration into RC networks, one vector system per batch
-# ==========================================================================
-
 def iv_arrays(iv: IV, volts: np.ndarray) -> tuple[np.ndarray, ...]:
     """Pullup and pulldown currents and their slopes at many pin voltages."""
     position = (volts - iv.v0) / iv.dv
@@ -389,6 +265,168 @@ def iv_arrays(iv: IV, volts: np.ndarray) -> tuple[np.ndarray, ...]:
     return (up0 + fraction * (up1 - up0), (up1 - up0) / iv.dv,
             down0 + fraction * (down1 - down0), (down1 - down0) / iv.dv)
 
+
+def _bisect_static(current, vdd: float) -> float:
+    """Pin voltage where the driver supplies no current."""
+    low, high = -0.5 * vdd, 1.5 * vdd
+    f_low, f_high = current(low), current(high)
+    if f_low * f_high > 0:
+        raise CalculatorError("the driver has no static operating point between the rails")
+    for _ in range(80):
+        middle = 0.5 * (low + high)
+        f_middle = current(middle)
+        if f_low * f_middle <= 0:
+            high = middle
+        else:
+            low, f_low = middle, f_middle
+    return 0.5 * (low + high)
+
+
+class IbisDriver:
+    """Ku(t) Ipu(V) + Kd(t) Ipd(V) with C_comp at the pin."""
+
+    def __init__(self, model: dict, arc: str, edge: str, slew: float):
+        arc_model = model["arcs"][arc]
+        self.ku, self.kd = driver_curves(arc_model["edges"][edge], slew)
+        self.iv = IV.from_model(arc_model)
+        self.capacitance = model["ccomp"]["value"] if model["ccomp"]["rule"] == "once" else 0.0
+        self.t_start = min(self.ku.t0, self.kd.t0)
+        self.t_moving = max(self.ku.end, self.kd.end)
+        self.dt = min(self.ku.dt, self.kd.dt)
+        vdd = model["vdd"]
+        self.v_start = static_voltage(self.iv, self.ku.values[0], self.kd.values[0], vdd)
+        self.v_end = static_voltage(self.iv, self.ku.values[-1], self.kd.values[-1], vdd)
+
+    def current(self, t: float, volts: np.ndarray):
+        up, d_up, down, d_down = iv_arrays(self.iv, volts)
+        k_up, k_down = self.ku.at(t), self.kd.at(t)
+        return k_up * up + k_down * down, k_up * d_up + k_down * d_down
+
+    def extra_capacitance(self, t: float, volts: np.ndarray):
+        return None
+
+
+class DriveView:
+    """Ipu(g_pu(t), V) + Ipd(g_pd(t), V) + C_m(g, V) dg/dt with C_out(g, V) at the pin.
+
+    g is the input ramp of a single-stage cell. C_comp is the constant part
+    of the pin capacitance, and the rest of C_out enters as a current.
+    """
+
+    def __init__(self, model: dict, arc: str, edge: str, slew: float):
+        arc_model = model["arcs"][arc]
+        try:
+            self.pullup = Grid2D.from_model(arc_model["drive"], "pullup", "drive family")
+            self.pulldown = Grid2D.from_model(arc_model["drive"], "pulldown", "drive family")
+            self.c_out = Grid2D.from_model(arc_model["capacitance"], "c_out", "C_out table",
+                                           clamp=True)
+            self.c_m = Grid2D.from_model(arc_model["capacitance"], "c_m", "C_m table", clamp=True)
+        except TableError as exc:
+            raise CalculatorError(f"model of {model['cell']}: {exc}") from exc
+        self.gpu, self.gpd = driver_curves(arc_model["edges"][edge], slew, ("gpu", "gpd"))
+        before, after = find_cell(model["cell"]).arc(arc).input_level(edge)
+        vdd = model["vdd"]
+        self.g_before, self.g_after = before * vdd, after * vdd
+        self.ramp = ramp_time(slew)
+        self.once = model["ccomp"]["rule"] == "once"
+        self._cached_time, self._cached = None, None
+        self.capacitance = model["ccomp"]["value"] if self.once else 0.0
+        self.t_start = min(self.gpu.t0, self.gpd.t0)
+        self.t_moving = max(self.gpu.end, self.gpd.end)
+        self.dt = min(self.gpu.dt, self.gpd.dt)
+        self.v_start = self._static(self.gpu.values[0], self.gpd.values[0], vdd)
+        self.v_end = self._static(self.gpu.values[-1], self.gpd.values[-1], vdd)
+
+    def _static(self, g_up: float, g_down: float, vdd: float) -> float:
+        """Pin voltage where the driver supplies no current, exact on the piecewise-linear rows."""
+        total = self._row(self.pullup, g_up) + self._row(self.pulldown, g_down)
+        volts = self.pullup.v0 + self.pullup.dv * np.arange(len(total))
+        inside = (volts >= -0.5 * vdd) & (volts <= 1.5 * vdd)
+        volts, total = volts[inside], total[inside]
+        change = np.nonzero(np.sign(total[:-1]) * np.sign(total[1:]) <= 0)[0]
+        if not len(change):
+            raise CalculatorError("the driver has no static operating point between the rails")
+        index = change[0]
+        low, high = total[index], total[index + 1]
+        fraction = 0.0 if high == low else low / (low - high)
+        return float(volts[index] + fraction * (volts[index + 1] - volts[index]))
+
+    @staticmethod
+    def _row(table: Grid2D, g: float) -> np.ndarray:
+        """The table at one gate voltage, interpolated between its two rows."""
+        position = (g - table.g0) / table.dg
+        last = table.values.shape[0] - 1
+        if table.clamp:
+            position = min(max(position, 0.0), last)
+        elif not -1e-9 <= position <= last + 1e-9:
+            raise CalculatorError(f"gate voltage {g:.4f} V is outside the {table.name} "
+                                  f"({table.g0:g} V to {table.g_max:g} V)")
+        index = min(max(int(position), 0), last - 1)
+        fraction = position - index
+        return (1 - fraction) * table.values[index] + fraction * table.values[index + 1]
+
+    @staticmethod
+    def _at(table: Grid2D, row: np.ndarray, volts: np.ndarray):
+        position = (volts - table.v0) / table.dv
+        last = len(row) - 1
+        if table.clamp:
+            position = np.minimum(np.maximum(position, 0.0), last)
+        elif not (position.min() >= -1e-9 and position.max() <= last + 1e-9):
+            outside = ~((position >= -1e-9) & (position <= last + 1e-9))
+            v = float(volts[np.argmax(outside)])
+            raise CalculatorError(f"pin voltage {v:.4f} V is outside the {table.name} "
+                                  f"({table.v0:g} V to {table.v_max:g} V)")
+        index = np.minimum(np.maximum(position.astype(int), 0), last - 1)
+        fraction = position - index
+        low, high = row[index], row[index + 1]
+        return low + fraction * (high - low), (high - low) / table.dv
+
+    def _rows_at(self, t: float):
+        if self._cached_time != t:
+            g, slope = self.gate(t)
+            self._cached = (self._row(self.pullup, self.gpu.at(t)),
+                            self._row(self.pulldown, self.gpd.at(t)),
+                            self._row(self.c_m, g), self._row(self.c_out, g), slope)
+            self._cached_time = t
+        return self._cached
+
+    def gate(self, t: float) -> tuple[float, float]:
+        fraction = (t + self.ramp / 2) / self.ramp
+        if fraction <= 0:
+            return self.g_before, 0.0
+        if fraction >= 1:
+            return self.g_after, 0.0
+        swing = self.g_after - self.g_before
+        return self.g_before + fraction * swing, swing / self.ramp
+
+    def current(self, t: float, volts: np.ndarray):
+        up_row, down_row, coupling_row, _, slope = self._rows_at(t)
+        up, d_up = self._at(self.pullup, up_row, volts)
+        down, d_down = self._at(self.pulldown, down_row, volts)
+        if slope == 0.0:
+            return up + down, d_up + d_down
+        coupling, d_coupling = self._at(self.c_m, coupling_row, volts)
+        return up + down + coupling * slope, d_up + d_down + d_coupling * slope
+
+    def extra_capacitance(self, t: float, volts: np.ndarray):
+        if not self.once:
+            return None
+        return self._at(self.c_out, self._rows_at(t)[3], volts)[0] - self.capacitance
+
+
+def make_driver(model: dict, arc: str, edge: str, slew: float, view: str = DEFAULT_VIEW):
+    if arc not in model["arcs"]:
+        raise CalculatorError(f"model of {model['cell']} has no arc '{arc}'")
+    if edge not in ("rise", "fall"):
+        raise CalculatorError(f"edge must be rise or fall, not '{edge}'")
+    if view not in VIEWS:
+        raise CalculatorError(f"view must be {' or '.join(VIEWS)}, not '{view}'")
+    return (DriveView if view == "drive" else IbisDriver)(model, arc, edge, slew)
+
+
+# ==========================================================================
+# Integration into RC networks, one vector system per batch
+# ==========================================================================
 
 @dataclass
 class Network:
@@ -407,14 +445,25 @@ class Network:
         return cls(caps, load.conductances(), load.nodes - 1)
 
 
-def integrate_networks(ku: Curve, kd: Curve, iv: IV, networks: list[Network], vdd: float,
+def local_error(h: float, previous, slope, slope_next) -> float:
+    """Trapezoidal local error, h^3 / 12 times the third derivative taken from three slopes."""
+    if previous is None:
+        return 0.0
+    h_previous, slope_previous = previous
+    third = 2 * ((slope_next - slope) / h - (slope - slope_previous) / h_previous) / (h + h_previous)
+    return float(np.max(h**3 / 12 * np.abs(third)))
+
+
+def integrate_networks(driver, networks: list[Network], vdd: float,
                        rising: bool) -> list[tuple[Waveform, Waveform]]:
     """Trapezoidal rule on every node of every load on one common time grid.
 
     Each step is linear in the wire nodes, so they are eliminated through the
     inverse of C / h + G / 2 (kept per step size) and Newton runs on the pin
-    voltages alone. The step is the smallest that every load asks for.
-    Returns the pin and far-end waveform of each load.
+    voltages alone. A pin capacitance that varies with time and voltage enters
+    as the trapezoidal companion current of its part above the constant one.
+    The step is the smallest that every load asks for. Returns the pin and
+    far-end waveform of each load.
     """
     if not networks:
         raise CalculatorError("no loads to integrate")
@@ -430,19 +479,20 @@ def integrate_networks(ku: Curve, kd: Curve, iv: IV, networks: list[Network], vd
     rows = np.arange(batch)
     far = np.array([n.far for n in networks])
 
-    t = min(ku.t0, kd.t0)
-    t_moving = max(ku.end, kd.end)
-    v_start = static_voltage(iv, ku.values[0], kd.values[0], vdd)
-    v_end = static_voltage(iv, ku.values[-1], kd.values[-1], vdd)
+    t, t_moving = driver.t_start, driver.t_moving
+    v_start, v_end = driver.v_start, driver.v_end
     target = v_end - 0.05 * (v_end - v_start)
     h_span = (t_moving - t) / STEPS_PER_SPAN
-    h = min(ku.dt, kd.dt)
+    h = driver.dt
     inverses = {}
 
-    def force(time, volts):
-        up, d_up, down, d_down = iv_arrays(iv, volts)
-        k_up, k_down = ku.at(time), kd.at(time)
-        return k_up * up + k_down * down, k_up * d_up + k_down * d_down
+    def force(time, volts, h, v_before, slope_before):
+        current, d_current = driver.current(time, volts)
+        extra = driver.extra_capacitance(time, volts)
+        if extra is not None:
+            current = current - extra * (2 * (volts - v_before) / h - slope_before)
+            d_current = d_current - 2 * extra / h
+        return current, d_current
 
     def slopes_of(volts, pin_current):
         flow = -np.einsum("bij,bj->bi", conductance, volts)
@@ -450,7 +500,7 @@ def integrate_networks(ku: Curve, kd: Curve, iv: IV, networks: list[Network], vd
         return flow / caps
 
     v = np.full((batch, size), v_start)
-    f, _ = force(t, v[:, 0])
+    f, _ = driver.current(t, v[:, 0])
     slope = slopes_of(v, f)
     times, pins, fars, pin_slopes, far_slopes = [t], [v[:, 0].copy()], [v[rows, far]], \
         [slope[:, 0].copy()], [slope[rows, far]]
@@ -477,7 +527,7 @@ def integrate_networks(ku: Curve, kd: Curve, iv: IV, networks: list[Network], vd
         column = inverse[:, :, 0]
         v_pin = v[:, 0] + h * slope[:, 0]
         for _ in range(NEWTON_LIMIT):
-            f_next, df_next = force(t_next, v_pin)
+            f_next, df_next = force(t_next, v_pin, h, v[:, 0], slope[:, 0])
             residual = v_pin - base[:, 0] - 0.5 * column[:, 0] * f_next
             correction = residual / (1 - 0.5 * column[:, 0] * df_next)
             v_pin = v_pin - correction
@@ -489,7 +539,7 @@ def integrate_networks(ku: Curve, kd: Curve, iv: IV, networks: list[Network], vd
                 raise CalculatorError(f"Newton did not converge at t = {t_next:.4g} s")
             h /= 2
             continue
-        f_next, _ = force(t_next, v_pin)
+        f_next, _ = force(t_next, v_pin, h, v[:, 0], slope[:, 0])
         v_next = base + 0.5 * f_next[:, None] * column
         slope_next = slopes_of(v_next, f_next)
         error = local_error(h, previous, slope, slope_next)
@@ -522,41 +572,54 @@ def integrate_networks(ku: Curve, kd: Curve, iv: IV, networks: list[Network], vd
 # ==========================================================================
 
 @dataclass
+class Result:
+    delay: float
+    slew: float
+    waveform: Waveform
+    ecsm: list
+
+
+def measure(wave: Waveform, vdd: float, rising: bool) -> Result:
+    t50 = wave.crossing(DELAY_LEVEL * vdd, rising)
+    low, high = (wave.crossing(level * vdd, rising) for level in SLEW_LEVELS)
+    slew = high - low if rising else low - high
+    levels = ECSM_LEVELS if rising else tuple(reversed(ECSM_LEVELS))
+    ecsm = [wave.crossing(level * vdd, rising) for level in levels]
+    return Result(delay=t50, slew=slew, waveform=wave, ecsm=ecsm)
+
+
+@dataclass
 class LoadResult:
     load: Load
     pin: Result
     far: Result | None
 
 
-def _arc_setup(model: dict, arc: str, edge: str, slew: float):
-    if arc not in model["arcs"]:
-        raise CalculatorError(f"model of {model['cell']} has no arc '{arc}'")
-    if edge not in ("rise", "fall"):
-        raise CalculatorError(f"edge must be rise or fall, not '{edge}'")
-    arc_model = model["arcs"][arc]
-    ku, kd = driver_curves(arc_model["edges"][edge], slew)
-    pin_capacitance = model["ccomp"]["value"] if model["ccomp"]["rule"] == "once" else 0.0
-    return ku, kd, IV.from_model(arc_model), pin_capacitance
-
-
-def load_delays(model: dict, arc: str, edge: str, slew: float,
-                loads: list[Load]) -> list[LoadResult]:
-    """Delay and slew at the pin and the far end of a batch of loads, in one call."""
-    ku, kd, iv, pin_capacitance = _arc_setup(model, arc, edge, slew)
+def load_delays(model: dict, arc: str, edge: str, slew: float, loads: list[Load],
+                view: str = DEFAULT_VIEW) -> list[LoadResult]:
+    """Delay and slew at the pin and the far end of a batch of loads, in one vector system."""
+    driver = make_driver(model, arc, edge, slew, view)
     if not all(isinstance(load, Load) for load in loads):
         raise CalculatorError("every load must be a parsed load specification")
-    networks = [Network.from_load(load, pin_capacitance) for load in loads]
+    networks = [Network.from_load(load, driver.capacitance) for load in loads]
     rising, vdd = edge == "rise", model["vdd"]
     results = []
-    for load, (pin, far) in zip(loads, integrate_networks(ku, kd, iv, networks, vdd, rising)):
+    for load, (pin, far) in zip(loads, integrate_networks(driver, networks, vdd, rising)):
         results.append(LoadResult(load, measure(pin, vdd, rising),
                                   measure(far, vdd, rising) if load.has_far_end else None))
     return results
 
 
-def load_delay(model: dict, arc: str, edge: str, slew: float, load: Load) -> LoadResult:
-    """One load. A lumped load takes the scalar path that the Liberty tables use."""
-    if load.kind == "c":
-        return LoadResult(load, lumped_delay(model, arc, edge, slew, load.c_near), None)
-    (result,) = load_delays(model, arc, edge, slew, [load])
+def load_delay(model: dict, arc: str, edge: str, slew: float, load: Load,
+               view: str = DEFAULT_VIEW) -> LoadResult:
+    (result,) = load_delays(model, arc, edge, slew, [load], view)
     return result
+
+
+def lumped_delay(model: dict, arc: str, edge: str, slew: float, load: float,
+                 view: str = DEFAULT_VIEW) -> Result:
+    """Delay from the input's 50 % crossing and 20 % to 80 % slew into a lumped load."""
+    if not (math.isfinite(load) and load >= 0):
+        raise CalculatorError(f"load {load!r} F is not a non-negative capacitance")
+    lumped = Load("c", c_near=load)
+    return load_delay(model, arc, edge, slew, lumped, view).pin

@@ -32,6 +32,13 @@ RAMP_STEP       = 1e-12
 PINCAP_SLEW     = 53e-12
 FIXTURES        = {"gnd": "VGND", "pwr": "VPWR"}
 EDGES           = ("rise", "fall")
+DRIVE_MARGIN    = 0.5          # V, gate sweep beyond the rails
+DRIVE_STEP      = 0.05         # V, gate step of the drive sweep
+AC_MARGIN       = 0.2          # V, bias grid beyond the rails
+AC_STEP         = 0.1          # V, bias grid step
+AC_VOLTS        = 1e-3
+AC_FREQUENCIES  = (1e7, 1e8, 1e9)
+AC_TABLE_INDEX  = 1            # 100 MHz
 
 
 class CaptureError(RuntimeError):
@@ -165,6 +172,17 @@ def session_deck(job: Job, arc) -> tuple[str, dict]:
             tstep=f"{max_step(PINCAP_SLEW):.6g}"))
         plan["pincap"][edge] = dict(name=name, stop=stop)
 
+    # Drive sweep, gate by pin, with the supply currents kept apart
+    gates = bias_values(-DRIVE_MARGIN, vdd + DRIVE_MARGIN, DRIVE_STEP)
+    name = f"drive_{tag}"
+    blocks.append(template("drive.ctl") % dict(
+        label=name, vstart=f"{-vdd:g}", vstop=f"{2 * vdd:g}", vstep=f"{IV_STEP:g}", gate="vin",
+        gnode="in", gstart=f"{gates[0]:g}", gstop=f"{gates[-1]:g}", gstep=f"{DRIVE_STEP:g}"))
+    plan["drive"] = dict(name=name, gates=gates)
+
+    # Small-signal capacitance
+    blocks += ac_blocks(tag, "vin", vdd, {"high": high_in, "low": low_in}, plan)
+
     nodes = _nodes(cell, arc)
     deck = template("capture.sp") % dict(
         cell=cell.name, corner=corner.name, models=device_models(), process=corner.process,
@@ -172,6 +190,36 @@ def session_deck(job: Job, arc) -> tuple[str, dict]:
         side=_side_sources(cell, arc, vdd), ports=" ".join(nodes[p] for p in cell.ports),
         blocks="\n".join(blocks))
     return deck, plan
+
+
+def bias_values(start: float, stop: float, step: float) -> np.ndarray:
+    count = int(round((stop - start) / step)) + 1
+    return np.round(start + step * np.arange(count), 9)
+
+
+def ac_blocks(tag: str, gate: str, vdd: float, static: dict, plan: dict) -> list[str]:
+    """AC runs with the source on the pin, then on the gate, at every bias point.
+
+    The pin source gives C_out on the gate-by-pin grid and at 0.1 VDD steps in the
+    static states, and the gate source gives C_m on the same grid.
+    """
+    grid = bias_values(-AC_MARGIN, vdd + AC_MARGIN, AC_STEP)
+    steps = bias_values(0.0, vdd, 0.1 * vdd)
+    blocks, points = [], {}
+    for source, pin_ac, gate_ac in (("pin", AC_VOLTS, 0.0), ("gate", 0.0, AC_VOLTS)):
+        blocks.append(template("ac_source.ctl") % dict(
+            label=f"{tag}_{source}", pin_ac=f"{pin_ac:g}", gate=gate, gate_ac=f"{gate_ac:g}"))
+        bias = [(f"{source}_{i}_{j}", g, v) for i, g in enumerate(grid) for j, v in enumerate(grid)]
+        if source == "pin":
+            bias += [(f"{state}_{k}", level, v) for state, level in static.items()
+                     for k, v in enumerate(steps)]
+        for name, g, v in bias:
+            label = f"{tag}_{name}"
+            blocks.append(template("ac.ctl") % dict(label=label, gate=gate, g=f"{g:.9g}",
+                                                    v=f"{v:.9g}"))
+            points[label] = (source, g, v)
+    plan["ac"] = dict(grid=grid, steps=steps, points=points, tag=tag)
+    return blocks
 
 
 # ==========================================================================
@@ -197,6 +245,27 @@ def parse_settle(log: str) -> dict:
                 raise CaptureError(f"unparsed settling line: {line.strip()}") from exc
             found[name] = dict(stop=stop, doublings=int(doublings), final=final, dc=dc,
                                flat_mv=flat, steady_mv=steady)
+    return found
+
+
+_AC = re.compile(r"^ac (\S+) (\S+) (\S+) (\S+)\s*$")
+
+
+def parse_ac(log: str) -> dict:
+    """Imaginary part of the pin current at each AC frequency, by label."""
+    found = {}
+    for line in log.splitlines():
+        if line.startswith("ac "):
+            match = _AC.match(line.strip())
+            if not match:
+                raise CaptureError(f"unparsed AC line: {line.strip()}")
+            try:
+                values = [float(x) for x in match.groups()[1:]]
+            except ValueError as exc:
+                raise CaptureError(f"unparsed AC line: {line.strip()}") from exc
+            if not all(np.isfinite(values)):
+                raise CaptureError(f"non-finite AC current: {line.strip()}")
+            found[match.group(1)] = values
     return found
 
 
@@ -267,6 +336,62 @@ def _ramp_capacitance(run_dir: Path, spec: dict, vdd: float) -> dict:
     return {"volts": grid.tolist(), "farads": cap.tolist(), "mean": float(np.mean(cap))}
 
 
+def _drive_family(run_dir: Path, spec: dict, vdd: float, gate_node: str = "in") -> dict:
+    """Pin current split by supply on the gate-by-pin grid, as current out of the pin."""
+    where = f"{run_dir}/{spec['name']}.raw"
+    vectors = read_raw(run_dir / f"{spec['name']}.raw")
+    axis = next((k for k in vectors if "sweep" in k), None)
+    if axis is None:
+        raise SimulationError(f"{where}: no sweep vector")
+    check_span(vectors, axis, -vdd, 2 * vdd, where)
+    gates, pins = spec["gates"], bias_values(-vdd, 2 * vdd, IV_STEP)
+    shape = (len(gates), len(pins))
+    needed = [axis, f"v({gate_node})", "i(vfix)", "i(vpwr)", "i(vpb)", "i(vgnd)", "i(vnb)"]
+    for name in needed:
+        if name not in vectors:
+            raise SimulationError(f"{where}: no '{name}' vector")
+        if vectors[name].size != shape[0] * shape[1]:
+            raise SimulationError(f"{where}: '{name}' has {vectors[name].size} points, the "
+                                  f"sweep asks for {shape[0]} gate by {shape[1]} pin values")
+    sweep = vectors[axis].reshape(shape)
+    gate = vectors[f"v({gate_node})"].reshape(shape)
+    if np.max(np.abs(sweep - pins)) > 1e-6 or np.max(np.abs(gate - gates[:, None])) > 1e-6:
+        raise SimulationError(f"{where}: the sweep does not lie on the requested grid")
+
+    # Supply currents are into each source's positive node, so their negatives leave the pin
+    pullup = -(vectors["i(vpwr)"] + vectors["i(vpb)"]).reshape(shape)
+    pulldown = -(vectors["i(vgnd)"] + vectors["i(vnb)"]).reshape(shape)
+    pin = vectors["i(vfix)"].reshape(shape)
+    residue = np.max(np.abs(pullup + pulldown - pin))
+    if residue > 1e-6 * np.max(np.abs(pin)) + 1e-12:
+        raise CaptureError(f"{where}: the supply currents differ from the pin current by "
+                           f"{residue:.3g} A, so the split misses a current")
+    return {"gates": gates, "volts": pins, "pullup": pullup, "pulldown": pulldown}
+
+
+def _ac_tables(log: str, spec: dict, vdd: float) -> dict:
+    """C_out and C_m on the bias grid at 100 MHz, and C_out in the static states."""
+    found = parse_ac(log)
+    omega = 2 * np.pi * np.array(AC_FREQUENCIES)
+
+    def capacitance(label, sign):
+        if label not in found:
+            raise CaptureError(f"the session printed no AC result for {label}")
+        return sign * np.array(found[label]) / (omega * AC_VOLTS)
+
+    tag, grid = spec["tag"], spec["grid"]
+    tables = {}
+    for source, name, sign in (("pin", "c_out", -1.0), ("gate", "c_m", 1.0)):
+        tables[name] = np.array([[capacitance(f"{tag}_{source}_{i}_{j}", sign)
+                                  for j in range(len(grid))] for i in range(len(grid))])
+    static = {}
+    for state in ("high", "low"):
+        rows = np.array([capacitance(f"{tag}_{state}_{k}", -1.0)
+                         for k in range(len(spec["steps"]))])
+        static[state] = {"volts": spec["steps"], "farads": rows}
+    return {"grid": grid, "c_out": tables["c_out"], "c_m": tables["c_m"], "static": static}
+
+
 def _pincap(run_dir: Path, spec: dict, vdd: float) -> float:
     vectors = read_raw(run_dir / f"{spec['name']}.raw")
     check_span(vectors, "time", 0.0, spec["stop"], f"{run_dir}/{spec['name']}.raw")
@@ -320,8 +445,10 @@ def capture_arc(job: Job, arc) -> dict:
 
     ramps = {state: _ramp_capacitance(run_dir, spec, vdd) for state, spec in plan["ramp"].items()}
     pincap = {edge: _pincap(run_dir, spec, vdd) for edge, spec in plan["pincap"].items()}
+    drive = _drive_family(run_dir, plan["drive"], vdd)
+    ac = _ac_tables(log, plan["ac"], vdd)
     return {"volts": volts, "pullup": pullup, "pulldown": pulldown, "rfix": rfix,
-            "waveforms": waveforms, "ramps": ramps, "pincap": pincap}
+            "waveforms": waveforms, "ramps": ramps, "pincap": pincap, "drive": drive, "ac": ac}
 
 
 def input_t50(slew: float) -> float:

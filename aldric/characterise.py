@@ -12,6 +12,8 @@ from pathlib import Path
 import numpy as np
 
 from . import calculator, liberty
+from .calculator import DEFAULT_VIEW
+from .loads import Load
 from .capture import LIBERTY_SLEWS, CaptureError, Job, capture_arc
 from .cells import ROOT, cell as find_cell
 from .corners import corner as find_corner
@@ -75,53 +77,76 @@ def capture_all(cells: list[str], corners: list[str], run: dict, workers: int | 
                                 + "\n  ".join(failures))
 
 
+def analysis_count(cells: list[str], corners: list[str]) -> dict:
+    """ngspice analyses that the capture sessions plan, by kind."""
+    from .capture import session_deck
+    counts = {"I-V": 0, "V-t": 0, "ramp": 0, "pin charge": 0, "drive": 0, "AC": 0}
+    for corner_name in corners:
+        for cell_name in cells:
+            cell = find_cell(cell_name)
+            for arc in cell.arcs:
+                _, plan = session_deck(Job(cell, find_corner(corner_name), BUILD), arc)
+                counts["I-V"] += len(plan["iv"])
+                counts["V-t"] += len(plan["vt"])
+                counts["ramp"] += len(plan["ramp"])
+                counts["pin charge"] += len(plan["pincap"])
+                counts["drive"] += 1
+                counts["AC"] += len(plan["ac"]["points"])
+    return counts
+
+
 # ==========================================================================
 # Liberty tables
 # ==========================================================================
 
-def table_evaluator(model: dict, arc: str, edges=("rise", "fall")):
+def table_evaluator(model: dict, arc: str, edges=("rise", "fall"), view: str = DEFAULT_VIEW):
+    """Tables at every slew and load, each slew and edge one batch of lumped loads."""
     def evaluate(slews, loads):
         tables = {kind: np.zeros((len(slews), len(loads)))
                   for edge in edges for kind in (f"cell_{edge}", f"{edge}_transition")}
+        batch = [Load("c", c_near=float(load)) for load in loads]
         for i, slew in enumerate(slews):
-            for j, load in enumerate(loads):
-                for edge in edges:
-                    result = calculator.lumped_delay(model, arc, edge, float(slew), float(load))
-                    tables[f"cell_{edge}"][i, j] = result.delay
-                    tables[f"{edge}_transition"][i, j] = result.slew
+            for edge in edges:
+                results = calculator.load_delays(model, arc, edge, float(slew), batch, view)
+                tables[f"cell_{edge}"][i] = [r.pin.delay for r in results]
+                tables[f"{edge}_transition"][i] = [r.pin.slew for r in results]
         return tables
     return evaluate
 
 
-def load_for_transition(model: dict, arc: str, edge: str, target: float) -> float:
+def load_for_transition(model: dict, arc: str, edge: str, target: float,
+                        view: str = DEFAULT_VIEW) -> float:
     """Load at which the output transition reaches target at the largest Liberty slew."""
     slew = LIBERTY_SLEWS[-1]
     low, high = 1e-15, 1e-15
-    while calculator.lumped_delay(model, arc, edge, slew, high).slew < target:
+    while calculator.lumped_delay(model, arc, edge, slew, high, view).slew < target:
         low, high = high, high * 2
         if high > 1e-10:
             raise CharacteriseError(f"{model['cell']} {arc} {edge}: transition stays under "
                                     f"{target * 1e9:g} ns beyond 100 pF")
     for _ in range(30):
         middle = math.sqrt(low * high)
-        if calculator.lumped_delay(model, arc, edge, slew, middle).slew < target:
+        if calculator.lumped_delay(model, arc, edge, slew, middle, view).slew < target:
             low = middle
         else:
             high = middle
     return low
 
 
-def max_capacitance(models_by_corner: dict, cell_name: str) -> tuple[float, str]:
+def max_capacitance(models_by_corner: dict, cell_name: str,
+                    view: str = DEFAULT_VIEW) -> tuple[float, str]:
     """Smallest load that reaches the transition limit, over corners and edges."""
     found = []
     for corner_name, model in models_by_corner.items():
         for arc in model["arcs"]:
             for edge in ("rise", "fall"):
-                found.append((load_for_transition(model, arc, edge, MAX_TRANSITION), corner_name))
+                found.append((load_for_transition(model, arc, edge, MAX_TRANSITION, view),
+                              corner_name))
     return min(found)
 
 
-def cell_entry(model: dict, cell_name: str, cmax: float, residues: list, left: set) -> dict:
+def cell_entry(model: dict, cell_name: str, cmax: float, residues: list, left: set,
+               view: str = DEFAULT_VIEW) -> dict:
     """Liberty entry of one cell, with only the edges that the library holds."""
     cell = find_cell(cell_name)
     arcs = []
@@ -130,7 +155,7 @@ def cell_entry(model: dict, cell_name: str, cmax: float, residues: list, left: s
                      if LeftEdge(cell_name, arc.name, edge, model["corner"]) not in left)
         if not kept:
             continue
-        grid = liberty.refine_load_axis(table_evaluator(model, arc.name, kept),
+        grid = liberty.refine_load_axis(table_evaluator(model, arc.name, kept, view),
                                         np.array(LIBERTY_SLEWS), FIRST_LOAD, cmax)
         residues.append({"cell": cell_name, "arc": arc.name, "corner": model["corner"],
                          "edges": list(kept), "points": len(grid.loads),
@@ -149,17 +174,41 @@ def cell_entry(model: dict, cell_name: str, cmax: float, residues: list, left: s
             "arcs": arcs}
 
 
-def write_library(library: str, corners: list[str], run: dict, cells: list[str]) -> dict:
-    models = {k: {c: load_model(model_path(BUILD, c, k), find_cell(c), find_corner(k))
-                  for c in cells} for k in corners}
-    limits = {c: max_capacitance({k: models[k][c] for k in corners}, c) for c in cells}
-    residues, written = [], {}
+def _load(cell_name: str, corner_name: str) -> dict:
+    return load_model(model_path(BUILD, cell_name, corner_name), find_cell(cell_name),
+                      find_corner(corner_name))
+
+
+def limit_job(cell_name: str, corners: list[str], view: str) -> tuple[float, str]:
+    return max_capacitance({k: _load(cell_name, k) for k in corners}, cell_name, view)
+
+
+def entry_job(cell_name: str, corner_name: str, cmax: float, left: set, view: str):
+    residues = []
+    entry = cell_entry(_load(cell_name, corner_name), cell_name, cmax, residues, left, view)
+    return entry, residues
+
+
+def write_library(library: str, corners: list[str], run: dict, cells: list[str],
+                  view: str = DEFAULT_VIEW, workers: int | None = None) -> dict:
+    """Liberty of every corner, the cells and corners evaluated side by side."""
     left = left_edges()
+    workers = workers or len(os.sched_getaffinity(0))
+    with ProcessPoolExecutor(max_workers=workers) as pool:
+        limits = dict(zip(cells, pool.map(limit_job, cells, [corners] * len(cells),
+                                          [view] * len(cells))))
+        jobs = {(c, k): pool.submit(entry_job, c, k, limits[c][0], left, view)
+                for k in corners for c in cells}
+        done = {key: job.result() for key, job in jobs.items()}
+    residues, written = [], {}
     for corner_name in corners:
         corner = find_corner(corner_name)
         header = liberty.read_kit_header(corner)
-        entries = [cell_entry(models[corner_name][c], c, limits[c][0], residues, left)
-                   for c in cells]
+        entries = []
+        for cell_name in cells:
+            entry, found = done[(cell_name, corner_name)]
+            entries.append(entry)
+            residues += found
         folder = BUILD / "lib" / library
         folder.mkdir(parents=True, exist_ok=True)
         path = folder / f"{corner_name}.lib"

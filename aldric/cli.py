@@ -82,7 +82,8 @@ def cmd_characterise(args) -> int:
     characterise.capture_all(cells, corners, run, args.workers, progress)
     if progress:
         progress.close()
-    result = characterise.write_library(args.library, corners, run, cells)
+    result = characterise.write_library(args.library, corners, run, cells, args.view,
+                                        args.workers)
     if REFERENCE_CORNER in result["written"]:
         from .verilog import write_models
         order = [REFERENCE_CORNER] + [c for c in corners if c != REFERENCE_CORNER]
@@ -102,7 +103,11 @@ def cmd_characterise(args) -> int:
     if args.report:
         write_text(args.report, summary)
     fallbacks = sum(len(m["fallbacks"]) for m in models)
+    drive_fallbacks = sum(len(m["drive_fallbacks"]) for m in models)
     print(f"run: {run_text(run)}")
+    print(f"ngspice: {len(cells) * len(corners)} sessions, "
+          + ", ".join(f"{count} {kind}" for kind, count in
+                      characterise.analysis_count(cells, corners).items()) + " analyses planned")
     for corner_name, entry in result["written"].items():
         print(f"liberty: {entry['path'].relative_to(characterise.ROOT)}")
     for residue in result["residues"]:
@@ -111,7 +116,8 @@ def cmd_characterise(args) -> int:
               f"{'/'.join(residue['edges'])} {residue['points']} loads, worst residue "
               f"{residue['residue'] * 1e12:.3f} ps ({residue['ratio']:.2f} of the grid rule)"
               f"{state}")
-    print(f"fallbacks to a single waveform: {fallbacks}")
+    print(f"fallbacks to a single waveform: {fallbacks} in the IBIS view, "
+          f"{drive_fallbacks} in the drive view")
     print(f"characterise: {time.time() - started:.1f} s")
     return 0
 
@@ -169,19 +175,20 @@ def _slowdown(figures: dict, reference: dict) -> str:
 def cmd_delay(args) -> int:
     cell, corner, slew, load = _point_args(args)
     model = load_model(model_path(characterise.BUILD, cell.name, corner.name), cell, corner)
-    result = _figures(calculator.load_delay(model, args.arc, args.edge, slew, load))
+    result = _figures(calculator.load_delay(model, args.arc, args.edge, slew, load, args.view))
     reference = None
     if corner.name != REFERENCE_CORNER:
         base = find_corner(REFERENCE_CORNER)
         base_model = load_model(model_path(characterise.BUILD, cell.name, base.name), cell, base)
-        reference = _figures(calculator.load_delay(base_model, args.arc, args.edge, slew, load))
+        reference = _figures(calculator.load_delay(base_model, args.arc, args.edge, slew, load,
+                                                   args.view))
     for name in [corner.name] + ([REFERENCE_CORNER] if reference else []):
         row = left_row(cell.name, args.arc, args.edge, name)
         if row:
             print(f"this edge is left out of the written library at {name}:")
             print(f"  {row}")
     print(f"{cell.name} {args.arc} {args.edge} at {corner.name}, input slew "
-          f"{slew * 1e12:g} ps, load {load.spec()}")
+          f"{slew * 1e12:g} ps, load {load.spec()}, {args.view} view")
     for node, (delay, slew_out) in result.items():
         print(f"  aldric   {node:<8} delay {delay * 1e12:9.3f} ps   slew {slew_out * 1e12:9.3f} ps")
     if reference:
@@ -218,15 +225,23 @@ def cmd_verify(args) -> int:
     tables = {name: liberty.read_tables(characterise.BUILD / "lib" / args.library / f"{name}.lib")
               for name in corners}
     verify.run_direct(points, characterise.BUILD / "runs" / "unseen")
+    sessions = len({(p.arc_class, p.corner) for p in points})
+    print(f"ngspice: {sessions} sessions, {len(points)} direct transient runs")
     records = verify.compare(points, models)
+    ibis = verify.compare(points, models, "ibis", "ibis")
     left = {(e.cell, e.arc, e.edge, e.corner) for e in left_edges()}
     results = verify.gate(records, points, left)
-    lookups = verify.liberty_compare(points, tables, left)
-    lookup_results = verify.gate(lookups, points, left, verify.LOOKUP_KINDS)
+    ibis_results = verify.gate(ibis, points, left)
+    outside = {p.label for p in verify.beyond_tables(points, tables, left)}
+    inside = [p for p in points if p.label not in outside]
+    lookups = verify.liberty_compare(inside, tables, left)
+    beyond = verify.liberty_compare([p for p in points if p.label in outside], tables, left)
+    lookup_results = verify.gate(lookups, inside, left, verify.LOOKUP_KINDS)
     status = verify.left_status(records, left)
     reports = characterise.BUILD / "reports"
     outputs = (
-        (verify.report(records, results, run, status, lookups, lookup_results),
+        (verify.report(records, results, run, status, lookups, lookup_results, ibis,
+                       ibis_results, beyond),
          "unseen_points.md", args.report),
         (verify.summary_report(records, run, status), "error_summary.md", args.summary),
         (verify.separability_report(points, records, models, run, left), "separability.md",
@@ -259,6 +274,24 @@ def cmd_verify(args) -> int:
     return 1 if failed or stale else 0
 
 
+def cmd_audit(args) -> int:
+    from . import audit
+    return audit.main(args.report or None)
+
+
+def cmd_ccomp(args) -> int:
+    from . import ccomp
+    corners = [c.strip() for c in args.corners.split(",") if c.strip()]
+    cells = [c.strip() for c in args.cells.split(",") if c.strip()] if args.cells \
+        else LIBRARIES[args.library]
+    if not corners:
+        raise UsageError(f"--corners '{args.corners}' names no corner")
+    models = [load_model(model_path(characterise.BUILD, c, k), find_cell(c), find_corner(k))
+              for k in corners for c in cells]
+    print(ccomp.report(models))
+    return 0
+
+
 def cmd_capture(args) -> int:
     cell, corner = find_cell(args.cell), find_corner(args.corner)
     arc = cell.arc(args.arc)
@@ -268,57 +301,57 @@ def cmd_capture(args) -> int:
     return 0
 
 
-def _bench_point(cell, corner, arc, edge, slew, load) -> dict:
-    """Calculator and ngspice times of one point, all from this one run."""
-    path = model_path(characterise.BUILD, cell.name, corner.name)
+def _calculator_times(model_path_, cell, corner, arc, edge, slew, loads, view) -> tuple:
+    """Model load and first batch, then the mean time per load of repeated batches."""
     started = time.perf_counter()
-    model = load_model(path, cell, corner)
-    calculator.load_delay(model, arc, edge, slew, load)
+    model = load_model(model_path_, cell, corner)
+    calculator.load_delays(model, arc, edge, slew, loads, view)
     cold = time.perf_counter() - started
+    repeats = max(1, BENCH_REPEATS // len(loads))
     started = time.perf_counter()
-    for _ in range(BENCH_REPEATS):
-        calculator.load_delay(model, arc, edge, slew, load)
-    warm = (time.perf_counter() - started) / BENCH_REPEATS
+    for _ in range(repeats):
+        calculator.load_delays(model, arc, edge, slew, loads, view)
+    return cold, (time.perf_counter() - started) / (repeats * len(loads))
 
+
+def _ngspice_times(cell, corner, arc, edge, slew, load) -> tuple:
+    """One-off run and one more point in a loaded session, from ngspice's own clock."""
     folder = characterise.BUILD / "runs" / f"bench_{load.kind}"
     points = [verify.Point(cell.name, arc, edge, corner.name, slew, load, label=f"p{index:03d}")
               for index in range(1, BENCH_SWEEP + 1)]
     started = time.perf_counter()
     verify.run_direct(points[:1], folder / "one")
     one_off = time.perf_counter() - started
-    marginal = verify.session_point_time(points, folder / "session")
-    return dict(model=model, cold=cold, warm=warm, one_off=one_off, marginal=marginal)
+    return one_off, verify.session_point_time(points, folder / "session")
 
 
 def cmd_bench(args) -> int:
     cell, corner, slew, load = _point_args(args)
+    path = model_path(characterise.BUILD, cell.name, corner.name)
     ladder = parse_load(BENCH_LADDER)
-    print(f"benchmark {cell.name} {args.arc} {args.edge} {corner.name} slew {slew * 1e12:g} ps")
-    timed = {}
-    for item in (load, ladder):
-        timed[item] = figures = _bench_point(cell, corner, args.arc, args.edge, slew, item)
-        print(f"  load {item.spec()}")
-        print(f"    calculator, one evaluation, model loaded  {figures['warm'] * 1e3:10.3f} ms "
-              f"(mean of {BENCH_REPEATS})")
-        print(f"    calculator, model load and one evaluation {figures['cold'] * 1e3:10.3f} ms")
-        print(f"    ngspice, one more point in a session      {figures['marginal'] * 1e3:10.1f} ms "
-              f"(ngspice's clock over points 2 to {BENCH_SWEEP})")
-        print(f"    ngspice, one-off run                      {figures['one_off'] * 1e3:10.1f} ms")
-        print(f"    ratio against one more ngspice point      "
-              f"{figures['marginal'] / figures['warm']:10.0f}x (target 1000x)")
-        print(f"    ratio of one-off runs                     "
-              f"{figures['one_off'] / figures['cold']:10.0f}x")
-
-    # Batch of lumped loads in one vector system
-    base = timed[load]
     batch = [loads.Load("c", c_near=value) for value in np.geomspace(1e-15, 200e-15, BENCH_BATCH)]
-    started = time.perf_counter()
-    calculator.load_delays(base["model"], args.arc, args.edge, slew, batch)
-    per_load = (time.perf_counter() - started) / BENCH_BATCH
-    print(f"  batch of {BENCH_BATCH} lumped loads, 1 fF to 200 fF, one vector system")
-    print(f"    calculator, per load                      {per_load * 1e3:10.3f} ms")
-    print(f"    ratio against one more ngspice point      "
-          f"{base['marginal'] / per_load:10.0f}x (target 1000x, ngspice point of {load.spec()})")
+    print(f"benchmark {cell.name} {args.arc} {args.edge} {corner.name} slew {slew * 1e12:g} ps")
+    for item in (load, ladder):
+        one_off, marginal = _ngspice_times(cell, corner, args.arc, args.edge, slew, item)
+        print(f"  load {item.spec()}")
+        print(f"    ngspice, one more point in a session      {marginal * 1e3:10.1f} ms "
+              f"(ngspice's clock over points 2 to {BENCH_SWEEP})")
+        print(f"    ngspice, one-off run                      {one_off * 1e3:10.1f} ms")
+        for view in calculator.VIEWS:
+            cold, warm = _calculator_times(path, cell, corner, args.arc, args.edge, slew, [item],
+                                           view)
+            print(f"    {view:<5} view, one evaluation, model loaded {warm * 1e3:10.3f} ms, "
+                  f"ratio {marginal / warm:6.0f}x against one more ngspice point")
+            print(f"    {view:<5} view, model load and evaluation    {cold * 1e3:10.3f} ms, "
+                  f"ratio {one_off / cold:6.0f}x against a one-off run")
+        if item is load:
+            for view in calculator.VIEWS:
+                _, per_load = _calculator_times(path, cell, corner, args.arc, args.edge, slew,
+                                                batch, view)
+                print(f"    {view:<5} view, batch of {BENCH_BATCH} lumped loads (1 fF to "
+                      f"200 fF), per load {per_load * 1e3:8.3f} ms, ratio "
+                      f"{marginal / per_load:6.0f}x against one more ngspice point "
+                      "(target 1000x)")
     return 0
 
 
@@ -346,10 +379,13 @@ def parser() -> argparse.ArgumentParser:
     p.add_argument("--workers", type=int, default=None)
     p.add_argument("--quiet", action="store_true")
     p.add_argument("--report", default="", help="also write the summary to this file")
+    p.add_argument("--view", default=calculator.DEFAULT_VIEW, choices=calculator.VIEWS,
+                   help="driver view that writes the Liberty tables")
     p.set_defaults(run=cmd_characterise)
 
     p = verbs.add_parser("delay", help="one delay into an unseen load")
     _point_options(p)
+    p.add_argument("--view", default=calculator.DEFAULT_VIEW, choices=calculator.VIEWS)
     p.add_argument("--check", action="store_true", help="also run ngspice directly")
     p.set_defaults(run=cmd_delay)
 
@@ -361,6 +397,16 @@ def parser() -> argparse.ArgumentParser:
     p.add_argument("--separability", default="",
                    help="also write the separability report to this file")
     p.set_defaults(run=cmd_verify)
+
+    p = verbs.add_parser("audit", help="written tables against direct ngspice runs")
+    p.add_argument("--report", default="", help="also write the report to this file")
+    p.set_defaults(run=cmd_audit)
+
+    p = verbs.add_parser("ccomp", help="die capacitance by ramp and by AC")
+    p.add_argument("--library", default="aldric")
+    p.add_argument("--corners", default=",".join(BUILT_CORNERS))
+    p.add_argument("--cells", default="")
+    p.set_defaults(run=cmd_ccomp)
 
     p = verbs.add_parser("capture", help="capture one arc at one corner")
     p.add_argument("--cell", required=True)
@@ -381,7 +427,7 @@ def main(argv=None) -> int:
         return args.run(args)
     except (UsageError, CellError, CornerError, ModelError, calculator.CalculatorError,
             verify.VerifyError, LibertyError, characterise.CharacteriseError,
-            CaptureError, SimulationError, PendingError, VerilogError) as exc:
+            CaptureError, SimulationError, PendingError, VerilogError, ValueError) as exc:
         print(f"aldric: error: {exc}", file=sys.stderr)
         return 2
 

@@ -11,11 +11,12 @@ from pathlib import Path
 
 import numpy as np
 
-from .capture import CAPTURE_SLEWS, INPUT_DELAY, FIXTURES, max_step, ramp_time
+from .capture import (AC_FREQUENCIES, AC_TABLE_INDEX, CAPTURE_SLEWS, INPUT_DELAY, FIXTURES,
+                      max_step, ramp_time)
 from .cells import ROOT, Cell
 from .corners import Corner, device_models
 
-SCHEMA_VERSION    = 1
+SCHEMA_VERSION    = 2
 CONDITION_LIMIT   = 1e3
 COEFFICIENT_RANGE = (-0.05, 1.05)
 NO_SWING          = 0.01
@@ -24,6 +25,11 @@ LEVELS            = (0.02, 0.05) + tuple(round(0.1 + 0.05 * k, 2) for k in range
 LEVEL_SAMPLES     = 16
 SLEW_RANGE        = (CAPTURE_SLEWS[0], CAPTURE_SLEWS[-1])
 CCOMP_RULE        = "once"
+OFF_FRACTION      = 1e-3       # of VDD / (2 R_fix), below which a device is off
+NEWTON_LIMIT      = 40
+NEWTON_TOL        = 1e-7       # V
+AC_AGREEMENT      = 0.10       # AC at 100 MHz against the ramp value
+SPREAD_LIMIT      = 0.05       # AC at 10 MHz and 1 GHz against 100 MHz
 
 log = logging.getLogger("aldric.model")
 
@@ -136,6 +142,131 @@ def solve_coefficients(volts, pullup, pulldown, waves: dict, edge: str, vdd: flo
     return {"ku": ku, "kd": kd, "fallback": False, "worst_condition": worst}
 
 
+# ==========================================================================
+# Drive levels
+# ==========================================================================
+
+def _family(arc_model: dict):
+    from .tables import Grid2D
+    drive, caps = arc_model["drive"], arc_model["capacitance"]
+    return (Grid2D.from_model(drive, "pullup", "drive family"),
+            Grid2D.from_model(drive, "pulldown", "drive family"),
+            Grid2D.from_model(caps, "c_out", "C_out table", clamp=True),
+            Grid2D.from_model(caps, "c_m", "C_m table", clamp=True))
+
+
+def solve_levels(arc_model: dict, waves: dict, gate: np.ndarray, edge: str, vdd: float,
+                 label: str = "") -> dict:
+    """Solve Ipu(g_pu, V) + Ipd(g_pd, V) + C_m dg/dt = C_out dV/dt + (V - V_fix) / R_fix.
+
+    g in the coupling and capacitance terms is the recorded gate waveform,
+    never the solved levels. A device whose current stays below OFF_FRACTION
+    of VDD / (2 R_fix) in both rows at a point is off there: it keeps its
+    level and the other device is fitted to both rows.
+    """
+    up, down, c_out, c_m = _family(arc_model)
+    rfix = arc_model["rfix"]
+    time = waves["gnd"][0]
+    threshold = OFF_FRACTION * vdd / (2 * rfix)
+    volts = np.stack([waves["gnd"][1], waves["pwr"][1]])          # [row, point]
+    vfix = np.array([[0.0], [vdd]])
+    gate_slope = np.gradient(gate, time)
+    rhs = ((c_out.lookup(gate, volts)[0] * np.gradient(volts, time, axis=1)
+            - c_m.lookup(gate, volts)[0] * gate_slope + (volts - vfix) / rfix))
+    low, high = up.g0, up.g_max
+    levels = np.stack([gate, gate]).astype(float)                   # [device, point]
+
+    def residual(levels):
+        i_up, d_up, _ = up.lookup(levels[0], volts)
+        i_down, d_down, _ = down.lookup(levels[1], volts)
+        return i_up + i_down - rhs, d_up, d_down, i_up, i_down
+
+    def newton(levels):
+        for _ in range(NEWTON_LIMIT):
+            error, d_up, d_down, i_up, i_down = residual(levels)
+            on_up = np.max(np.abs(i_up), axis=0) >= threshold
+            on_down = np.max(np.abs(i_down), axis=0) >= threshold
+            step = np.zeros_like(levels)
+            both = on_up & on_down
+            a, b, c, d = d_up[0], d_down[0], d_up[1], d_down[1]
+            det = a * d - b * c
+            solvable = both & (np.abs(det) > 0)
+            safe = np.where(solvable, det, 1.0)
+            step[0, solvable] = ((d * error[0] - b * error[1]) / safe)[solvable]
+            step[1, solvable] = ((a * error[1] - c * error[0]) / safe)[solvable]
+            for device, slopes, alone in ((0, d_up, on_up & ~on_down),
+                                          (1, d_down, on_down & ~on_up)):
+                norm = np.sum(slopes**2, axis=0)
+                fit = alone & (norm > 0)
+                step[device, fit] = (np.sum(slopes * error, axis=0)
+                                     / np.where(norm > 0, norm, 1))[fit]
+            levels = np.clip(levels - step, low, high)
+            if np.max(np.abs(step)) < NEWTON_TOL:
+                break
+        return levels
+
+    levels = newton(levels)
+
+    # Turn-on from a zero slope: bisection on the device's own row
+    error, d_up, d_down, i_up, i_down = residual(levels)
+    own = 0 if edge == "rise" else 1
+    row = 0 if edge == "rise" else 1
+    stuck = np.abs(error[row]) > threshold
+    if np.any(stuck):
+        family = up if own == 0 else down
+        other = (down.lookup(levels[1], volts[row])[0] if own == 0
+                 else up.lookup(levels[0], volts[row])[0])
+        target = rhs[row] - other
+        lower, upper = np.full(stuck.sum(), low), np.full(stuck.sum(), high)
+        sign = np.sign(family.lookup(np.full(stuck.sum(), high), volts[row][stuck])[0]
+                       - family.lookup(np.full(stuck.sum(), low), volts[row][stuck])[0])
+        for _ in range(60):
+            middle = 0.5 * (lower + upper)
+            above = sign * (family.lookup(middle, volts[row][stuck])[0] - target[stuck]) > 0
+            upper = np.where(above, middle, upper)
+            lower = np.where(above, lower, middle)
+        levels[own, stuck] = 0.5 * (lower + upper)
+
+        # Newton again from the bisected level, so that the partner follows it
+        levels = newton(levels)
+        error, d_up, d_down, i_up, i_down = residual(levels)
+
+    # Conditioning over the devices that conduct
+    on_up = np.max(np.abs(i_up), axis=0) >= threshold
+    on_down = np.max(np.abs(i_down), axis=0) >= threshold
+    both = on_up & on_down
+    matrices = np.stack([np.stack([d_up[0], d_down[0]], axis=1),
+                         np.stack([d_up[1], d_down[1]], axis=1)], axis=1)
+    condition = np.ones(len(time))
+    if np.any(both):
+        condition[both] = column_scaled_condition(matrices[both])
+    worst = float(np.max(condition))
+    fallback = worst > CONDITION_LIMIT
+    if fallback:
+        # The single waveform in which the switching device's current spans the wider range
+        currents = i_up if own == 0 else i_down
+        row = int(np.argmax(np.ptp(currents, axis=1)))
+        family = up if own == 0 else down
+        levels = np.stack([gate, gate]).astype(float)
+        other = (down.lookup(levels[1], volts[row])[0] if own == 0
+                 else up.lookup(levels[0], volts[row])[0])
+        target = rhs[row] - other
+        lower, upper = np.full(len(time), low), np.full(len(time), high)
+        sign = np.sign(family.lookup(upper, volts[row])[0] - family.lookup(lower, volts[row])[0])
+        for _ in range(60):
+            middle = 0.5 * (lower + upper)
+            above = sign * (family.lookup(middle, volts[row])[0] - target) > 0
+            upper = np.where(above, middle, upper)
+            lower = np.where(above, lower, middle)
+        levels[own] = 0.5 * (lower + upper)
+        log.warning("drive view fallback to single waveform: %s, worst condition number %.3g",
+                    label, worst)
+    residue = float(np.max(np.abs(residual(levels)[0])))
+    return {"gpu": levels[0], "gpd": levels[1], "fallback": fallback, "worst_condition": worst,
+            "off": {"pullup": int(np.sum(~on_up)), "pulldown": int(np.sum(~on_down))},
+            "residue": residue}
+
+
 def common_grid(gnd: dict, pwr: dict, slew: float) -> np.ndarray:
     stop = max(gnd["time"][-1], pwr["time"][-1])
     step = max(max_step(slew), stop / GRID_POINTS)
@@ -159,11 +290,51 @@ def _round(values, digits=7) -> list:
     return [float(f"{x:.{digits}g}") for x in np.asarray(values)]
 
 
+def _rows(values, digits=7) -> list:
+    return [_round(row, digits) for row in np.asarray(values)]
+
+
+def drive_tables(captured: dict) -> tuple[dict, dict]:
+    """Drive family and the 100 MHz capacitance tables as stored in the model."""
+    drive, ac = captured["drive"], captured["ac"]
+    gates, pins, grid = drive["gates"], drive["volts"], ac["grid"]
+    family = {"g0": float(gates[0]), "dg": float(gates[1] - gates[0]), "ng": len(gates),
+              "v0": float(pins[0]), "dv": float(pins[1] - pins[0]), "nv": len(pins),
+              "pullup": _rows(drive["pullup"]), "pulldown": _rows(drive["pulldown"])}
+    spread = {name: float(np.max(np.abs(ac[name][:, :, [0, 2]]
+                                        / ac[name][:, :, [AC_TABLE_INDEX]] - 1)))
+              for name in ("c_out", "c_m")}
+    capacitance = {"g0": float(grid[0]), "dg": float(grid[1] - grid[0]), "n": len(grid),
+                   "v0": float(grid[0]), "dv": float(grid[1] - grid[0]),
+                   "frequency": AC_FREQUENCIES[AC_TABLE_INDEX],
+                   "c_out": _rows(ac["c_out"][:, :, AC_TABLE_INDEX]),
+                   "c_m": _rows(ac["c_m"][:, :, AC_TABLE_INDEX]), "spread": spread,
+                   "spot": spot_spreads(ac)}
+    return family, capacitance
+
+
+def spot_spreads(ac: dict) -> list[dict]:
+    """Spread of 10 MHz and 1 GHz against 100 MHz at five bias points of the grid."""
+    grid = ac["grid"]
+    last, middle = len(grid) - 1, (len(grid) - 1) // 2
+    found = []
+    for i, j in ((0, 0), (0, last), (last, 0), (last, last), (middle, middle)):
+        for name in ("c_out", "c_m"):
+            values = ac[name][i, j]
+            base = values[AC_TABLE_INDEX]
+            worst = float(np.max(np.abs(values / base - 1))) if base else float("inf")
+            found.append({"table": name, "g": float(grid[i]), "v": float(grid[j]),
+                          "spread": worst})
+    return found
+
+
 def build_arc(cell: Cell, corner: Corner, arc, captured: dict, ccomp: float,
-              fallbacks: list, excursions: list) -> dict:
+              fallbacks: list, excursions: list, drive_fallbacks: list) -> dict:
     volts, pullup, pulldown = captured["volts"], captured["pullup"], captured["pulldown"]
     vdd, rfix = corner.vdd, captured["rfix"]
     slews = sorted({slew for (_, slew, _) in captured["waveforms"]})
+    family, capacitance = drive_tables(captured)
+    arc_model = {"rfix": rfix, "drive": dict(family), "capacitance": dict(capacitance)}
     edges = {}
     for edge in ("rise", "fall"):
         curves = []
@@ -185,27 +356,37 @@ def build_arc(cell: Cell, corner: Corner, arc, captured: dict, ccomp: float,
                     excursions.append({"cell": cell.name, "arc": arc.name, "edge": edge,
                                        "slew": slew, "corner": corner.name, "coefficient": name,
                                        "min": low, "max": high})
+            gate = np.interp(grid, gnd["time"], gnd["vin"])
+            levels = solve_levels(arc_model, waves, gate, edge, vdd, where)
+            if levels["fallback"]:
+                drive_fallbacks.append({"cell": cell.name, "arc": arc.name, "edge": edge,
+                                        "slew": slew, "corner": corner.name,
+                                        "worst_condition": levels["worst_condition"]})
             t50 = INPUT_DELAY + ramp_time(slew) / 2
             curves.append({"slew": slew, "t0": float(grid[0] - t50),
                            "dt": float(grid[1] - grid[0]), "n": len(grid),
                            "ku": _round(solved["ku"]), "kd": _round(solved["kd"]),
                            "fallback": solved["fallback"],
-                           "worst_condition": float(min(solved["worst_condition"], 1e300))})
+                           "worst_condition": float(min(solved["worst_condition"], 1e300)),
+                           "gpu": _round(levels["gpu"]), "gpd": _round(levels["gpd"]),
+                           "gate": _round(gate), "drive_fallback": levels["fallback"],
+                           "drive_condition": float(min(levels["worst_condition"], 1e300)),
+                           "off": levels["off"], "drive_residue": levels["residue"]})
         edges[edge] = {"slews": slews, "curves": curves}
     return {"related_pin": arc.related_pin, "pin": arc.pin, "timing_sense": arc.timing_sense,
             "arc_class": arc.arc_class, "side": dict(arc.side), "rfix": rfix,
             "iv": {"v0": float(volts[0]), "dv": float(volts[1] - volts[0]), "n": len(volts),
                    "pullup": _round(pullup), "pulldown": _round(pulldown)},
-            "edges": edges}
+            "drive": family, "capacitance": capacitance, "edges": edges}
 
 
 def build_model(cell: Cell, corner: Corner, captures: dict, run: dict, view="schematic") -> dict:
     first = next(iter(captures.values()))
     ccomp = ccomp_value(first["ramps"])
-    fallbacks, excursions, arcs = [], [], {}
+    fallbacks, excursions, drive_fallbacks, arcs = [], [], [], {}
     for arc in cell.arcs:
         arcs[arc.name] = build_arc(cell, corner, arc, captures[arc.name], ccomp,
-                                   fallbacks, excursions)
+                                   fallbacks, excursions, drive_fallbacks)
     pins = {}
     for arc in cell.arcs:
         pins[arc.related_pin] = dict(captures[arc.name]["pincap"])
@@ -215,10 +396,24 @@ def build_model(cell: Cell, corner: Corner, captures: dict, run: dict, view="sch
         "view": view, "hashes": current_hashes(cell, corner), "run": run,
         "capture_slews": list(CAPTURE_SLEWS),
         "ccomp": {"rule": CCOMP_RULE, "method": "ramp", "value": ccomp,
-                  "curves": first["ramps"]},
+                  "curves": first["ramps"], "ac": ac_curves(first["ac"], ccomp, corner.vdd)},
         "input_capacitance": pins, "arcs": arcs,
-        "fallbacks": fallbacks, "excursions": excursions,
+        "fallbacks": fallbacks, "drive_fallbacks": drive_fallbacks, "excursions": excursions,
     }
+
+
+def ac_curves(ac: dict, ccomp: float, vdd: float) -> dict:
+    """AC die capacitance in the static states at each frequency, against the ramp value."""
+    curves = {}
+    for state, stored in ac["static"].items():
+        curves[state] = {"volts": _round(stored["volts"]),
+                         **{f"{frequency:g}": _round(stored["farads"][:, index])
+                            for index, frequency in enumerate(AC_FREQUENCIES)}}
+    mean = float(np.mean([np.mean(ac["static"][state]["farads"][:, AC_TABLE_INDEX])
+                          for state in ("high", "low")]))
+    difference = mean / ccomp - 1
+    return {"frequencies": list(AC_FREQUENCIES), "curves": curves, "mean": mean,
+            "difference": difference, "agrees": bool(abs(difference) <= AC_AGREEMENT)}
 
 
 # ==========================================================================
@@ -226,7 +421,7 @@ def build_model(cell: Cell, corner: Corner, captures: dict, run: dict, view="sch
 # ==========================================================================
 
 REQUIRED = ("schema", "cell", "corner", "vdd", "view", "hashes", "run", "ccomp",
-            "input_capacitance", "arcs", "fallbacks")
+            "input_capacitance", "arcs", "fallbacks", "drive_fallbacks")
 
 
 def model_path(build: Path, cell: str, corner: str) -> Path:

@@ -62,14 +62,15 @@ def run_deck(deck: str, run_dir: Path, name: str) -> str:
 def read_raw(path: Path) -> dict:
     if not path.exists():
         raise SimulationError(f"{path}: raw file missing")
+    # spicelib raises bare Exceptions, and reads the data only when a wave is asked for
     try:
         raw = RawRead(str(path), verbose=False)
-    except Exception as exc:                       # spicelib raises bare Exceptions
+        vectors = {}
+        for name in raw.get_trace_names():
+            data = np.real(np.asarray(raw.get_trace(name).get_wave(0), dtype=complex))
+            vectors[name.lower()] = data
+    except Exception as exc:
         raise SimulationError(f"{path}: raw file unreadable: {exc}") from exc
-    vectors = {}
-    for name in raw.get_trace_names():
-        data = np.real(np.asarray(raw.get_trace(name).get_wave(0), dtype=complex))
-        vectors[name.lower()] = data
     return vectors
 
 

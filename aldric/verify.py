@@ -112,10 +112,10 @@ def direct_deck(points: list[Point]) -> str:
             index=index, dut=dut, near=wire[index - 1], far=wire[index])
             for index in range(1, length + 1)]
         instances.append(template("direct_dut.sp") % dict(
-            dut=dut, cell=name, vstatic="0", ports=" ".join(nodes[p] for p in cell.ports))
-            + "".join(segments))
+            dut=dut, cell=name, vstatic="0", delay=f"{INPUT_DELAY:.6g}",
+            ports=" ".join(nodes[p] for p in cell.ports)) + "".join(segments))
     blocks = []
-    loaded = {}
+    state = {dut: {} for dut in duts.values()}
     for point in points:
         cell = find_cell(point.cell)
         arc = cell.arc(point.arc)
@@ -124,16 +124,25 @@ def direct_deck(points: list[Point]) -> str:
         ramp = ramp_time(point.slew)
         dut = duts[point.cell]
 
-        # The wire is reloaded only when it changes, because reset re-reads the circuit.
-        params = dict(dut=dut, nseg=load_params(point.load)["nseg"], **{
-            k: f"{v:.6g}" for k, v in load_params(point.load).items() if k != "nseg"})
-        reload = "" if loaded.get(dut) == params else template("direct_load.ctl") % params
-        loaded[dut] = params
+        # Load and input ramp are parameters, and the other cells are parked
+        # with a flat input. A reset re-reads the circuit, so it is issued only
+        # when a parameter changes.
+        wanted = {(dut, k): f"{v:.6g}" for k, v in load_params(point.load).items()}
+        wanted.update({(dut, "v0"): f"{before * vdd:g}", (dut, "v1"): f"{after * vdd:g}",
+                       (dut, "ramp"): f"{ramp:.6g}"})
+        for other in duts.values():
+            if other != dut and (other, "v0") in state[other]:
+                wanted[(other, "v1")] = state[other][(other, "v0")]
+        changed = {key: value for key, value in wanted.items()
+                   if state[key[0]].get(key) != value}
+        reload = "".join(template("direct_param.ctl") % dict(name=f"{k}_{d}", value=v)
+                         for (d, k), v in changed.items())
+        reload += "reset\n" if changed else ""
+        for key, value in changed.items():
+            state[key[0]][key] = value
         wire_tau = point.load.resistance * (point.load.c_wire + point.load.c_receiver)
         blocks.append(template("direct.ctl") % dict(
             label=point.label, dut=dut, reload=reload,
-            v0=f"{before * vdd:g}", v1=f"{after * vdd:g}", delay=f"{INPUT_DELAY:.6g}",
-            ramp=f"{ramp:.6g}",
             stop=f"{INPUT_DELAY + 1.5 * ramp + 200e-12 + SETTLE_TAU * wire_tau:.6g}",
             tstep=f"{max_step(point.slew):.6g}", vend=f"{vdd if rising else 0:g}",
             settle=f"{SETTLE_FRACTION * vdd:g}", doublings=MAX_DOUBLINGS + 4,
@@ -264,11 +273,13 @@ def figure_record(point: Point, node: str, figure: str, ours: float, direct: flo
             "ratio": error_ratio(ours, direct)}
 
 
-def compare(points: list[Point], models: dict) -> list[dict]:
+def compare(points: list[Point], models: dict, view: str = calculator.DEFAULT_VIEW,
+            source: str = "calculator") -> list[dict]:
     records = []
     for point in points:
         model = models[(point.cell, point.corner)]
-        result = calculator.load_delay(model, point.arc, point.edge, point.slew, point.load)
+        result = calculator.load_delay(model, point.arc, point.edge, point.slew, point.load,
+                                       view)
         point.model = {("pin", "delay"): result.pin.delay, ("pin", "slew"): result.pin.slew}
         if result.far is not None:
             point.model.update({("far", "delay"): result.far.delay,
@@ -277,7 +288,7 @@ def compare(points: list[Point], models: dict) -> list[dict]:
             for figure in ("delay", "slew"):
                 key = (node, figure)
                 records.append(figure_record(point, node, figure, point.model[key],
-                                             point.direct[key], "calculator"))
+                                             point.direct[key], source))
     return records
 
 
@@ -310,6 +321,30 @@ def liberty_compare(points: list[Point], tables: dict, left: set = frozenset()) 
             records.append(figure_record(point, "pin", figure, ours, point.direct[("pin", figure)],
                                          "liberty"))
     return records
+
+
+def beyond_tables(points: list[Point], tables: dict, left: set = frozenset()) -> list[Point]:
+    """Lumped points of held edges whose slew or load lies outside the written table.
+
+    The tables end at default_max_transition and max_capacitance, so a lookup
+    there is an extrapolation that the library itself declares out of range.
+    """
+    found = []
+    for point in points:
+        if point.load.kind not in LOOKUP_KINDS or edge_key(point) in left:
+            continue
+        if point.corner not in tables:
+            raise VerifyError(f"no written library for corner {point.corner}")
+        arc = find_cell(point.cell).arc(point.arc)
+        held = tables[point.corner].get((point.cell, arc.related_pin, arc.pin), {})
+        name = f"cell_{point.edge}"
+        if name not in held:
+            continue
+        index_1, index_2, _ = held[name]
+        load = point.load.total_capacitance
+        if not (index_1[0] <= point.slew <= index_1[-1] and index_2[0] <= load <= index_2[-1]):
+            found.append(point)
+    return found
 
 
 def edge_key(item) -> tuple:
@@ -517,7 +552,8 @@ def _worst_rows(records: list[dict], results: list[dict], excluded: set) -> list
 
 
 def report(records: list[dict], results: list[dict], run: dict, left: list = (),
-           lookups: list[dict] = (), lookup_results: list[dict] = ()) -> str:
+           lookups: list[dict] = (), lookup_results: list[dict] = (), ibis: list[dict] = (),
+           ibis_results: list[dict] = (), beyond: list[dict] = ()) -> str:
     from .runid import run_text
     excluded = {entry["key"] for entry in left}
     heading = ["| Arc class | Corner | Judged points | Figures | Worst delay error | "
@@ -528,12 +564,28 @@ def report(records: list[dict], results: list[dict], run: dict, left: list = (),
              "figure of each arc class and corner, over the edges in the written library, with "
              f"at least {MIN_JUDGED} judged points of each load kind per class and corner. Delay "
              "and slew are compared at the pin and, for pi loads and RC ladders, at the far end. "
-             "The calculator's worst errors against ngspice are listed below.", "", *heading,
+             "The calculator's worst errors against ngspice in the drive view, which writes the "
+             "library, are listed below.", "", *heading,
              *_worst_rows(records, results, excluded)]
+    if ibis_results:
+        lines += ["", "The IBIS view at the same points and edges is a score beside it and "
+                  "gates nothing.", "", *heading, *_worst_rows(ibis, ibis_results, excluded)]
     if lookup_results:
         lines += ["", "The written Liberty tables are looked up bilinearly, as OpenSTA looks "
-                  "them up, at every lumped point whose edge the library holds, and held to the "
-                  "same bound.", "", *heading, *_worst_rows(lookups, lookup_results, excluded)]
+                  "them up, at every lumped point whose edge the library holds and whose slew "
+                  "and load lie inside the table, and held to the same bound.", "", *heading,
+                  *_worst_rows(lookups, lookup_results, excluded)]
+    if beyond:
+        lines += ["", "The points below lie outside the written tables, whose index_1 runs "
+                  "from 10 ps to the default_max_transition of 1.5 ns and whose index_2 ends at "
+                  "max_capacitance, so a lookup there extrapolates. They are left out of the "
+                  "lookup gate and stand in signoff/pending.", "",
+                  "| Point | Cell | Edge | Corner | Slew (ps) | Load | Figure | Error |",
+                  "|---|---|---|---|---|---|---|---|"]
+        for item in beyond:
+            lines.append(f"| {item['point']} | {item['cell']} | {item['edge']} | "
+                         f"{item['corner']} | {item['slew'] * 1e12:g} | {item['load']} | "
+                         f"{item['figure']} | {_figure(item)} |")
     if left:
         lines += ["", "The edges below are left out of the written library because a point "
                   "misses the bound. Their worst errors are these.", "",
@@ -544,9 +596,10 @@ def report(records: list[dict], results: list[dict], run: dict, left: list = (),
                       if "worst" in entry else entry["reason"])
             lines.append(f"| {cell} | {arc} | {edge} | {corner} | {entry['points']} | {figure} |")
     table = {(item["point"], item["node"], item["figure"]): item for item in lookups}
-    lines += ["", "Every point is listed below with ngspice, the calculator and, where the "
-              "library holds the edge of a lumped point, the Liberty lookup, in ps. A far-end "
-              "row follows the pin row of each pi load and RC ladder.", "",
+    scores = {(item["point"], item["node"], item["figure"]): item for item in ibis}
+    lines += ["", "Every point is listed below with ngspice, the drive view, the IBIS view and, "
+              "where the library holds the edge of a lumped point, the Liberty lookup, in ps. A "
+              "far-end row follows the pin row of each pi load and RC ladder.", "",
               "| Point | Cell | Edge | Corner | Slew (ps) | Load | Node | Delay | Slew |",
               "|---|---|---|---|---|---|---|---|---|"]
     by_point = {}
@@ -555,6 +608,8 @@ def report(records: list[dict], results: list[dict], run: dict, left: list = (),
 
     def figures(item):
         text = f"{item['direct'] * 1e12:.2f} / {item['model'] * 1e12:.2f}"
+        score = scores.get((item["point"], item["node"], item["figure"]))
+        text += f" / {score['model'] * 1e12:.2f}" if score else ""
         looked_up = table.get((item["point"], item["node"], item["figure"]))
         return text + (f" / {looked_up['model'] * 1e12:.2f}" if looked_up else "")
 

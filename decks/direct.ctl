@@ -1,7 +1,5 @@
 * ---- point %(label)s
-%(reload)salter vin_%(dut)s dc = %(v0)s
-alter @vin_%(dut)s[pulse] = [ %(v0)s %(v1)s %(delay)s %(ramp)s %(ramp)s 1 2 ]
-set stop = %(stop)s
+%(reload)sset stop = %(stop)s
 set doublings = 0
 while 1
   destroy all

@@ -141,14 +141,25 @@ SLEW = 53e-12
 
 
 def linear_driver_model(edge, ccomp=0.0):
-    """Resistive pullup and pulldown, switched in one step at the input 50 %."""
+    """Resistive pullup and pulldown, switched in one step at the input 50 %, in both views.
+
+    The drive family holds the pullup resistor below a gate of VDD / 2 and the
+    pulldown resistor above it, and both drive levels step across the whole
+    gate range, so the drive view reduces to the same switched resistor.
+    """
     volts = -VDD + 0.01 * np.arange(round(3 * VDD / 0.01) + 1)
     dt, t0 = 0.01e-12, -10e-12
     times = t0 + dt * np.arange(2001)
     on = (times > -0.5 * dt).astype(float)
     ku, kd = (on, 1 - on) if edge == "rise" else (1 - on, on)
+    level = VDD * kd
     curve = {"slew": SLEW, "t0": t0, "dt": dt, "n": len(times), "ku": ku.tolist(),
-             "kd": kd.tolist(), "fallback": False, "worst_condition": 1.0}
+             "kd": kd.tolist(), "fallback": False, "worst_condition": 1.0,
+             "gpu": level.tolist(), "gpd": level.tolist()}
+    gates = -0.5 + 0.05 * np.arange(57)
+    pullup = np.where(gates[:, None] < VDD / 2 - 1e-9, (VDD - volts) / RESISTANCE, 0.0)
+    pulldown = np.where(gates[:, None] > VDD / 2 + 1e-9, -volts / RESISTANCE, 0.0)
+    bias = -0.2 + 0.1 * np.arange(23)
     return {
         "cell": "aldric__inv_2", "corner": "tt_025C_1v80", "vdd": VDD,
         "ccomp": {"rule": "once", "method": "ramp", "value": ccomp},
@@ -157,22 +168,30 @@ def linear_driver_model(edge, ccomp=0.0):
             "iv": {"v0": float(volts[0]), "dv": 0.01, "n": len(volts),
                    "pullup": ((VDD - volts) / RESISTANCE).tolist(),
                    "pulldown": (-volts / RESISTANCE).tolist()},
+            "drive": {"g0": -0.5, "dg": 0.05, "v0": float(volts[0]), "dv": 0.01,
+                      "pullup": pullup.tolist(), "pulldown": pulldown.tolist()},
+            "capacitance": {"g0": -0.2, "dg": 0.1, "v0": -0.2, "dv": 0.1,
+                            "c_out": np.full((23, 23), ccomp).tolist(),
+                            "c_m": np.zeros((23, 23)).tolist()},
             "edges": {edge: {"slews": [SLEW], "curves": [curve]}}}},
     }
 
 
+@pytest.mark.parametrize("view", calculator.VIEWS)
 @pytest.mark.parametrize("edge", ["rise", "fall"])
-def test_linear_driver(edge):
-    result = calculator.lumped_delay(linear_driver_model(edge), "A-Y", edge, SLEW, LOAD)
+def test_linear_driver(edge, view):
+    result = calculator.lumped_delay(linear_driver_model(edge), "A-Y", edge, SLEW, LOAD, view)
 
     tau = RESISTANCE * LOAD
     assert result.delay == pytest.approx(tau * math.log(2), rel=0.01)
     assert result.slew == pytest.approx(tau * math.log(4), rel=0.01)
 
 
-def test_linear_driver_ccomp_added_once():
+@pytest.mark.parametrize("view", calculator.VIEWS)
+def test_linear_driver_ccomp_added_once(view):
     ccomp = 5e-15
-    result = calculator.lumped_delay(linear_driver_model("rise", ccomp), "A-Y", "rise", SLEW, LOAD)
+    result = calculator.lumped_delay(linear_driver_model("rise", ccomp), "A-Y", "rise", SLEW, LOAD,
+                                     view)
 
     assert result.delay == pytest.approx(RESISTANCE * (LOAD + ccomp) * math.log(2), rel=0.01)
 
@@ -213,12 +232,13 @@ def exact_crossings(caps, conductance, rising, levels):
             for level in levels}
 
 
+@pytest.mark.parametrize("view", calculator.VIEWS)
 @pytest.mark.parametrize("edge", ["rise", "fall"])
-def test_linear_driver_pi_exact(edge):
+def test_linear_driver_pi_exact(edge, view):
     load = parse_load("pi:5f,1k,20f")
     model = linear_driver_model(edge, PIN_CCOMP)
 
-    (result,) = calculator.load_delays(model, "A-Y", edge, SLEW, [load])
+    (result,) = calculator.load_delays(model, "A-Y", edge, SLEW, [load], view)
 
     caps = load.capacitances() + np.array([PIN_CCOMP, 0.0])
     exact = exact_crossings(caps, load.conductances(), edge == "rise", (0.2, 0.5, 0.8))
@@ -229,10 +249,11 @@ def test_linear_driver_pi_exact(edge):
     assert result.far.delay > 1.8 * result.pin.delay
 
 
-def test_linear_driver_ladder_against_ngspice(tmp_path):
+@pytest.mark.parametrize("view", calculator.VIEWS)
+def test_linear_driver_ladder_against_ngspice(tmp_path, view):
     load = parse_load("rc:20,1k,200f,5f")
     model = linear_driver_model("rise", PIN_CCOMP)
-    (result,) = calculator.load_delays(model, "A-Y", "rise", SLEW, [load])
+    (result,) = calculator.load_delays(model, "A-Y", "rise", SLEW, [load], view)
 
     step = 10e-12
     lines = ["* linear driver into a 20-segment ladder",
@@ -257,14 +278,15 @@ def test_linear_driver_ladder_against_ngspice(tmp_path):
     assert result.far.delay > 1.3 * result.pin.delay
 
 
-def test_batch_matches_single_loads():
+@pytest.mark.parametrize("view", calculator.VIEWS)
+def test_batch_matches_single_loads(view):
     model = linear_driver_model("fall", PIN_CCOMP)
     loads = [parse_load(spec) for spec in ("c:20f", "pi:5f,1k,20f", "rc:20,1k,200f,5f")]
 
-    batch = calculator.load_delays(model, "A-Y", "fall", SLEW, loads)
+    batch = calculator.load_delays(model, "A-Y", "fall", SLEW, loads, view)
 
     for load, together in zip(loads, batch):
-        alone = calculator.load_delay(model, "A-Y", "fall", SLEW, load)
+        alone = calculator.load_delay(model, "A-Y", "fall", SLEW, load, view)
         assert together.pin.delay == pytest.approx(alone.pin.delay, rel=0.002)
         assert together.pin.slew == pytest.approx(alone.pin.slew, rel=0.002)
         assert (together.far is None) is (load.kind == "c") is (alone.far is None)
@@ -272,14 +294,21 @@ def test_batch_matches_single_loads():
             assert together.far.delay == pytest.approx(alone.far.delay, rel=0.002)
 
 
-def test_lumped_load_through_network_matches_scalar_path():
+def test_views_agree_on_a_linear_driver():
     model = linear_driver_model("rise", PIN_CCOMP)
+    load = parse_load("pi:5f,1k,20f")
 
-    (network,) = calculator.load_delays(model, "A-Y", "rise", SLEW, [parse_load("c:20f")])
-    scalar = calculator.lumped_delay(model, "A-Y", "rise", SLEW, LOAD)
+    drive, ibis = (calculator.load_delay(model, "A-Y", "rise", SLEW, load, view)
+                   for view in ("drive", "ibis"))
 
-    assert network.pin.delay == pytest.approx(scalar.delay, rel=1e-4)
-    assert network.pin.slew == pytest.approx(scalar.slew, rel=1e-4)
+    assert drive.far.delay == pytest.approx(ibis.far.delay, rel=1e-3)
+    assert drive.pin.slew == pytest.approx(ibis.pin.slew, rel=1e-3)
+
+
+def test_unknown_view_refused():
+    with pytest.raises(CalculatorError, match="view must be drive or ibis, not 'nokit'"):
+        calculator.load_delay(linear_driver_model("rise", PIN_CCOMP), "A-Y", "rise", SLEW,
+                              parse_load("c:20f"), "nokit")
 
 
 @pytest.mark.parametrize("loads, message", [

@@ -11,7 +11,7 @@ from aldric import capture
 from aldric.capture import CaptureError
 from aldric.cells import cell
 from aldric.corners import corner
-from aldric.spice import SimulationError, check_span, run_deck, scan_log
+from aldric.spice import SimulationError, check_span, read_raw, run_deck, scan_log
 
 SLEW = 23e-12
 
@@ -289,3 +289,16 @@ def test_span_refused(spoil, message):
     with pytest.raises(SimulationError, match=message) as caught:
         check_span(data, "time", 0.0, 1e-9, "run.raw")
     assert str(caught.value).startswith("run.raw: ")
+
+
+@pytest.mark.parametrize("cut", [0.5, 0.9])
+def test_raw_file_cut_short(tmp_path, cut):
+    deck = ("* divider\nV1 a 0 1\nR1 a b 1k\nR2 b 0 1k\n.control\nset filetype=binary\n"
+            "dc v1 0 1 0.01\nwrite divider.raw v(b)\nquit\n.endc\n.end\n")
+    run_deck(deck, tmp_path, "divider")
+    path = tmp_path / "divider.raw"
+    assert len(read_raw(path)["v(b)"]) == 101
+    data = path.read_bytes()
+    path.write_bytes(data[:int(len(data) * cut)])
+    with pytest.raises(SimulationError, match="raw file unreadable"):
+        read_raw(path)

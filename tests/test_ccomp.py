@@ -1,7 +1,8 @@
 # ==========================================================================
-# test_ccomp.py  die capacitance ramp and fixture resistance checks
+# test_ccomp.py  die capacitance, AC method, report and fixture checks
 # ==========================================================================
 
+import math
 import re
 import subprocess
 import sys
@@ -12,8 +13,9 @@ import pytest
 
 sys.path.insert(0, str(Path(__file__).resolve().parents[1]))
 
-from aldric import capture
-from aldric.capture import CaptureError, Job
+from aldric import capture, ccomp
+from aldric.capture import AC_FREQUENCIES, CaptureError, Job
+from aldric.ccomp import CcompError
 from aldric.cells import cell
 from aldric.corners import corner, device_models
 from aldric.spice import run_deck
@@ -22,11 +24,27 @@ CELL = cell("aldric__inv_2")
 ARC = CELL.arc("A-Y")
 CORNER = corner("tt_025C_1v80")
 LOAD = 10e-15
+GATE_TO_PIN = 3e-15
 
 CAPACITOR = """\
 * plain load capacitor
 .subckt load_10f A VGND VNB VPB VPWR Y
 C1 Y 0 10f
+.ends
+"""
+
+# Capacitor netlists in place of the cell, with the cell's port order
+PIN_TO_GROUND = """\
+* plain capacitor from pin to ground
+.subckt cap_pin A VGND VNB VPB VPWR Y
+C1 Y 0 10f
+.ends
+"""
+
+PIN_TO_GATE = """\
+* plain capacitor from gate to pin
+.subckt cap_gate A VGND VNB VPB VPWR Y
+C1 A Y 3f
 .ends
 """
 
@@ -62,6 +80,38 @@ def ramp_block(deck, name):
     return block.group(0).rstrip("\n")
 
 
+def ac_section(deck):
+    start = deck.index("* ---- AC source")
+    return deck[start:deck.index("\nquit", start)]
+
+
+def capacitor_deck(tmp_path, name, netlist_text, blocks):
+    """Session deck around a capacitor subckt, with the model library line dropped."""
+    netlist = tmp_path / f"{name}.spice"
+    netlist.write_text(netlist_text)
+    deck = capture.template("capture.sp") % dict(
+        cell=name, corner=CORNER.name, models=device_models(), process=CORNER.process,
+        netlist=netlist, temp=f"{CORNER.temp:g}", vdd=f"{CORNER.vdd:g}", side="",
+        ports="in vgnd vnb vpb vpwr out", blocks=blocks)
+    return "\n".join(line for line in deck.splitlines() if not line.startswith(".lib"))
+
+
+def run_ac(tmp_path, name, netlist_text):
+    session, plan = capture.session_deck(Job(CELL, CORNER, tmp_path), ARC)
+    deck = capacitor_deck(tmp_path, name, netlist_text, ac_section(session))
+    assert ".lib" not in deck and "VIN in 0 DC 0 AC 0" in deck and "ac dec 1 1e7 1e9" in deck
+    log = run_deck(deck, tmp_path, f"ac_{name}")
+    spec = plan["ac"]
+    assert len(capture.parse_ac(log)) == len(spec["points"])
+    return capture._ac_tables(log, spec, CORNER.vdd)
+
+
+def pin_source_values(tables):
+    """C_out at every pin-source point: the bias grid and both static states."""
+    static = [tables["static"][state]["farads"] for state in ("high", "low")]
+    return np.concatenate([tables["c_out"].reshape(-1, len(AC_FREQUENCIES))] + static)
+
+
 # ==========================================================================
 # Die capacitance ramp
 # ==========================================================================
@@ -90,6 +140,177 @@ def test_ramp_plain_capacitor(tmp_path):
     assert ramp["volts"][0] == 0.0 and ramp["volts"][-1] == pytest.approx(vdd)
     assert ramp["mean"] == pytest.approx(LOAD, rel=0.02)
     assert np.all(np.abs(farads / LOAD - 1) < 0.05), farads.min()
+
+
+# ==========================================================================
+# AC method on plain capacitors
+# ==========================================================================
+
+def test_ac_pin_to_ground(tmp_path):
+    tables = run_ac(tmp_path, "cap_pin", PIN_TO_GROUND)
+    grid = len(tables["grid"])
+    assert tables["c_out"].shape == tables["c_m"].shape == (grid, grid, len(AC_FREQUENCIES))
+
+    c_out = pin_source_values(tables)
+    assert np.all(np.abs(c_out / LOAD - 1) < 0.01), (c_out.min(), c_out.max())
+    assert np.all(np.abs(tables["c_m"]) < 0.01e-15), np.abs(tables["c_m"]).max()
+
+
+def test_ac_gate_to_pin(tmp_path):
+    tables = run_ac(tmp_path, "cap_gate", PIN_TO_GATE)
+
+    c_m = tables["c_m"]
+    assert np.all(np.abs(c_m / GATE_TO_PIN - 1) < 0.01), (c_m.min(), c_m.max())
+
+    # The held gate is an AC ground, so the pin sees the same capacitor
+    c_out = pin_source_values(tables)
+    assert np.all(np.abs(c_out / GATE_TO_PIN - 1) < 0.01), (c_out.min(), c_out.max())
+
+
+# ==========================================================================
+# Report
+# ==========================================================================
+
+REPORT_VDD = 1.8
+AC_STEPS = [round(0.18 * k, 2) for k in range(11)]
+RAMP_VOLTS = [round(0.01 * k, 2) for k in range(181)]
+
+
+def hand_model(cell_name="aldric__inv_2", corner_name="tt_025C_1v80", difference=0.02,
+               spread=1e-3):
+    """Model fields read by the report, with straight-line curves in both states."""
+    value = 2e-15
+    ramp = {"high": lambda v: 2e-15 + 0.5e-15 * v, "low": lambda v: 3e-15 - 0.5e-15 * v}
+    curves, ac_curves = {}, {}
+    for state, line in ramp.items():
+        curves[state] = {"volts": RAMP_VOLTS, "farads": [line(v) for v in RAMP_VOLTS],
+                         "mean": line(REPORT_VDD / 2)}
+        ac_curves[state] = {"volts": AC_STEPS, **{
+            f"{frequency:g}": [line(v) * scale for v in AC_STEPS]
+            for frequency, scale in zip(AC_FREQUENCIES, (1.02, 1.0, 0.96))}}
+    spots = [{"table": table, "g": g, "v": v, "spread": 1e-5}
+             for g, v in ((-0.2, -0.2), (-0.2, 2.0), (2.0, -0.2), (2.0, 2.0), (0.9, 0.9))
+             for table in ("c_out", "c_m")]
+    spots[3]["spread"] = spread
+    return {
+        "cell": cell_name, "corner": corner_name, "vdd": REPORT_VDD,
+        "ccomp": {"rule": "once", "method": "ramp", "value": value, "curves": curves,
+                  "ac": {"frequencies": list(AC_FREQUENCIES), "curves": ac_curves,
+                         "mean": value * (1 + difference), "difference": difference,
+                         "agrees": abs(difference) <= 0.10}},
+        "arcs": {"A-Y": {"pin": "Y", "capacitance": {"spot": spots}}}}
+
+
+def row(text, volts):
+    found = [line.split() for line in text.splitlines() if line.split()[:1] == [volts]]
+    assert len(found) == 1, text
+    return found[0][1:]
+
+
+def test_report_rows():
+    text = ccomp.report([hand_model()])
+
+    assert text.splitlines()[0].split() == ["aldric__inv_2", "pin", "Y", "tt_025C_1v80",
+                                            "(VDD", "1.8", "V)"]
+    assert "C_comp 2.000 fF, ramp method, rule once" in text
+    assert "AC mean at 100 MHz 2.040 fF, +2.00 % from the ramp value (limit 10 %)" in text
+    assert row(text, "0.00") == ["2.000", "2.040", "2.000", "1.920",
+                                 "3.000", "3.060", "3.000", "2.880"]
+    assert row(text, "0.90") == ["2.450", "2.499", "2.450", "2.352",
+                                 "2.550", "2.601", "2.550", "2.448"]
+    assert row(text, "1.80") == ["2.900", "2.958", "2.900", "2.784",
+                                 "2.100", "2.142", "2.100", "2.016"]
+    assert "finding" not in text
+    assert ccomp.findings([hand_model()]) == []
+
+
+def test_report_reads_decimal_frequency_keys():
+    model = hand_model()
+    for curve in model["ccomp"]["ac"]["curves"].values():
+        for frequency in AC_FREQUENCIES:
+            curve[str(int(frequency))] = curve.pop(f"{frequency:g}")
+    assert ccomp.report([model]) == ccomp.report([hand_model()])
+
+
+@pytest.mark.parametrize("difference, found", [(0.101, True), (0.099, False),
+                                               (-0.101, True), (-0.099, False)])
+def test_report_ac_difference_limit(difference, found):
+    text = ccomp.report([hand_model(difference=difference)])
+    line = next(line for line in text.splitlines() if line.strip().startswith("AC mean"))
+    assert f"{difference * 100:+.2f} %" in line
+    assert ("finding" in line) is found
+    assert ("finding" in text) is found
+    assert len(ccomp.findings([hand_model(difference=difference)])) == int(found)
+
+
+@pytest.mark.parametrize("spread, found", [(0.051, True), (0.049, False)])
+def test_report_spread_limit(spread, found):
+    text = ccomp.report([hand_model(spread=spread)])
+    flagged = [line for line in text.splitlines() if "finding" in line]
+    if found:
+        assert len(flagged) == 1 and flagged[0].split()[:6] == ["A-Y", "C_m", "-0.20", "2.00",
+                                                                "5.100", "finding"]
+    else:
+        assert flagged == []
+    assert len(ccomp.findings([hand_model(spread=spread)])) == int(found)
+
+
+def test_report_without_ac():
+    model = hand_model()
+    del model["ccomp"]["ac"]
+    with pytest.raises(CcompError, match="aldric__inv_2 at tt_025C_1v80.*no field 'ac'") as caught:
+        ccomp.report([hand_model(corner_name="ss_125C_1v60"), model])
+    assert isinstance(caught.value, ValueError)
+    assert isinstance(caught.value.__cause__, KeyError)
+    with pytest.raises(CcompError, match="no field 'ac'"):
+        ccomp.findings([model])
+
+
+@pytest.mark.parametrize("damage, message", [
+    (lambda m: m["ccomp"]["ac"]["curves"]["low"].pop("1e+09"), "no single curve at 1 GHz"),
+    (lambda m: m["ccomp"]["ac"]["curves"]["high"]["1e+08"].pop(), "10 values on 11 volts"),
+    (lambda m: m["ccomp"]["ac"]["curves"]["high"]["1e+07"].__setitem__(2, "x"), "not numbers"),
+    (lambda m: m["ccomp"]["ac"].__setitem__("agrees", False), "agreement flag False"),
+    (lambda m: m["ccomp"]["ac"].__setitem__("difference", 0.2), "stored AC difference"),
+    (lambda m: m["ccomp"].__setitem__("value", 0.0), "C_comp is 0 F"),
+    (lambda m: m["arcs"]["A-Y"]["capacitance"]["spot"][0].__setitem__("spread", math.nan),
+     "C_out spread is not a number"),
+    (lambda m: m["arcs"]["A-Y"]["capacitance"]["spot"].clear(), "no spot spreads"),
+    (lambda m: m["ccomp"]["curves"]["high"].__setitem__("volts", RAMP_VOLTS[:100]),
+     "100 volts"),
+    (lambda m: m["ccomp"]["curves"]["high"].__setitem__("volts", RAMP_VOLTS[:100])
+     or m["ccomp"]["curves"]["high"].__setitem__("farads", RAMP_VOLTS[:100]),
+     "run past the ramp curve"),
+    (lambda m: m["arcs"].clear(), "holds no arc"),
+    (lambda m: m["ccomp"].pop("curves"), "no field 'curves'"),
+])
+def test_report_damaged_model(damage, message):
+    model = hand_model()
+    damage(model)
+    with pytest.raises(CcompError, match=message):
+        ccomp.report([model])
+
+
+def test_report_refuses_no_model_and_duplicates():
+    with pytest.raises(CcompError, match="no model"):
+        ccomp.report([])
+    with pytest.raises(CcompError, match="given twice"):
+        ccomp.findings([hand_model(), hand_model(difference=0.2)])
+
+
+def test_findings_in_both_orders():
+    first = hand_model(difference=0.12)
+    second = hand_model(cell_name="aldric__inv_8", difference=-0.15, spread=0.08)
+    forward = ccomp.findings([first, second])
+    backward = ccomp.findings([second, first])
+
+    assert len(forward) == 3
+    assert set(forward) == set(backward) and forward == backward
+    assert sum("aldric__inv_2 pin Y tt_025C_1v80" in line for line in forward) == 1
+    assert sum("aldric__inv_8 pin Y tt_025C_1v80" in line for line in forward) == 2
+    assert any("+12.00 %" in line for line in forward)
+    assert any("-15.00 %" in line for line in forward)
+    assert any("C_m spread 8.000 %" in line for line in forward)
 
 
 # ==========================================================================

@@ -145,7 +145,7 @@ def synthetic_model():
         "capture_slews": [53e-12],
         "ccomp": {"rule": "once", "method": "ramp", "value": 2e-15, "curves": {}},
         "input_capacitance": {"A": {"rise": 4e-15, "fall": 4e-15}},
-        "arcs": {}, "fallbacks": [], "excursions": [],
+        "arcs": {}, "fallbacks": [], "drive_fallbacks": [], "excursions": [],
     }
 
 
@@ -189,9 +189,10 @@ def test_model_missing_field(model_file, field):
         model.load_model(model_file, CELL, CORNER)
 
 
-def test_model_other_schema(model_file):
-    edit(model_file, lambda data: data.update(schema=model.SCHEMA_VERSION + 1))
-    with pytest.raises(ModelError, match="schema version 2"):
+@pytest.mark.parametrize("version", [1, 3])
+def test_model_other_schema(model_file, version):
+    edit(model_file, lambda data: data.update(schema=version))
+    with pytest.raises(ModelError, match=f"schema version {version}, this program reads 2"):
         model.load_model(model_file, CELL, CORNER)
 
 
@@ -209,7 +210,7 @@ def test_model_other_target(model_file, change, message):
 @pytest.mark.parametrize("content", [
     b"",
     b"model of aldric__inv_2\n",
-    b'{"schema": 1, "cell": "aldric__inv_2", "corner": ',
+    b'{"schema": 2, "cell": "aldric__inv_2", "corner": ',
     b"3\n",
     b"\xff\xfe\x00\x81 binary",
 ])

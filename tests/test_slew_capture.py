@@ -64,6 +64,6 @@ def test_max_capacitance_least_in_both_orders(monkeypatch, order):
     loads = {"tt": 3e-13, "ss": 2e-13}
     models = {name: {"cell": "x", "corner": name, "arcs": {"A-Y": {}}} for name in order}
     monkeypatch.setattr(characterise, "load_for_transition",
-                        lambda model, arc, edge, target: loads[model["corner"]]
+                        lambda model, arc, edge, target, view: loads[model["corner"]]
                         + (1e-15 if edge == "rise" else 0.0))
     assert characterise.max_capacitance(models, "x") == (2e-13, "ss")

@@ -613,3 +613,37 @@ def test_write_histograms(tmp_path):
             assert path.read_bytes()[:8] == b"\x89PNG\r\n\x1a\n"
         else:
             assert f"delay error, {verify.MIN_JUDGED} figures" in path.read_text()
+
+
+# ==========================================================================
+# Points outside the written tables
+# ==========================================================================
+
+@pytest.mark.parametrize("slew_ps, load, outside", [
+    (10, "c:1f", False),
+    (1000, "c:100f", False),
+    (9.99, "c:5f", True),
+    (1000.1, "c:5f", True),
+    (500, "c:0.99f", True),
+    (500, "c:100.1f", True),
+    (1000.1, "pi:1f,1k,2f", False),
+])
+def test_beyond_tables(slew_ps, load, outside):
+    point = Point("aldric__inv_2", "A-Y", "rise", "tt_025C_1v80", slew_ps * 1e-12,
+                  parse_load(load), label="p001")
+    found = verify.beyond_tables([point], lookup_tables())
+    assert [p.label for p in found] == (["p001"] if outside else [])
+
+
+def test_beyond_tables_leaves_out_left_edge():
+    point = Point("aldric__inv_2", "A-Y", "fall", "tt_025C_1v80", 2e-9, parse_load("c:5f"),
+                  label="p001")
+    left = {("aldric__inv_2", "A-Y", "fall", "tt_025C_1v80")}
+    assert verify.beyond_tables([point], lookup_tables(edges=("rise",)), left) == []
+
+
+def test_beyond_tables_without_library():
+    point = Point("aldric__inv_2", "A-Y", "rise", "ss_125C_1v60", 2e-9, parse_load("c:5f"),
+                  label="p001")
+    with pytest.raises(VerifyError, match="no written library for corner ss_125C_1v60"):
+        verify.beyond_tables([point], lookup_tables())

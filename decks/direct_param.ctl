@@ -1,0 +1,1 @@
+alterparam %(name)s = %(value)s
