@@ -10,7 +10,7 @@ ALDRIC design review findings
 
 The tables below hold the findings of the design review against the ALDRIC architecture. Each row gives the failing case, its severity, the fix that the plan adopted and the test or run that covers the fix in this repository. A test is named by its file and function. A part that is not built yet is named by its row in ``signoff/pending``. The figures in the failing cases are those that the review worked out, not results of this project's runs.
 
-The current build holds the IBIS view only, with the cells aldric__inv_2 and aldric__inv_8 at the corners tt_025C_1v80 and ss_125C_1v60. The runs named in the tables are stages of ``.ci/run``, which prints the wall time of each stage. The unseen-points stage runs ``aldric verify`` on ``tests/cases/unseen_points.toml``, and the signoff stage runs the sign-off command on ``signoff/aldric.toml`` with its planted faults.
+The current build holds the drive view, which writes the library, and the IBIS view beside it, with the cells aldric__inv_2 and aldric__inv_8 at the corners tt_025C_1v80 and ss_125C_1v60. The runs named in the tables are stages of ``.ci/run``, which prints the wall time of each stage. The unseen-points stage runs ``aldric verify`` on ``tests/cases/unseen_points.toml``, the table-audit stage runs ``aldric audit`` on the written tables and ``tests/cases/table_audit.toml``, and the signoff stage runs the sign-off command on ``signoff/aldric.toml`` with its planted faults.
 
 2. Findings against the first plan
 ----------------------------------
@@ -90,12 +90,12 @@ The thirteen findings against the first plan are listed below.
      - The accuracy budget left the model nothing. Table interpolation took 2 % of the 5 % sign-off bound, OpenSTA's effective capacitance on a 5 kohm net driven by about 2.3 kohm had no allowance, and neither had separability.
      - medium
      - Interpolation residue is at most 1 % or 0.5 ps, and the model's design target is 3 % under the 5 % gate. Separability and OpenSTA's error are measured before the fixture rule and the delay calculator are frozen (ALDRIC architecture, sections 6.1, 6.4 and 7).
-     - The residue rule has the grid tests of finding 3, and the unseen-points stage looks the written tables up bilinearly at every lumped point whose edge the library holds, under the same bound. reports/separability.md gives the calculator's error at the lightest and the heaviest unseen load of each cell and corner with the R_fix used (run commit 48c9de67c811, 'aldric verify --report reports/unseen_points.md --summary reports/error_summary.md --separability reports/separability.md'). The fixture rule waits for the drive view (``plan:view:drive``), and the report_dcalc comparison is not built (``plan:check:report_dcalc``).
+     - The residue rule has the grid tests of finding 3, and the unseen-points stage looks the written tables up bilinearly at every lumped point whose edge the library holds, under the same bound. reports/separability.md gives the calculator's error at the lightest and the heaviest unseen load of each cell and corner with the R_fix used. In the drive view it stays within 0.95 % at both ends of every cell and corner (run commit ab8075924841, 'aldric verify --report reports/unseen_points.md --summary reports/error_summary.md --separability reports/separability.md'), so the fixture rule of VDD / 2 over the weaker current is kept. The report_dcalc comparison is not built (``plan:check:report_dcalc``).
 
 3. Findings against the drive-view change
 -----------------------------------------
 
-The drive view is not built and stands in ``signoff/pending`` as ``plan:view:drive``. The IBIS-view misses that it is meant to remove stand as the four ``left:arc:`` rows, and each row below names the pending rows of the cells and classes that its part needs.
+The drive view and the table audit are built for the single-stage inverting class, and every edge of aldric__inv_2 and aldric__inv_8 is back in the library. The multi-stage and three-state parts that the findings below need are not built, and each row names the pending rows of its cells and classes.
 
 The five findings against the drive-view change are listed below.
 
@@ -112,7 +112,7 @@ The five findings against the drive-view change are listed below.
      - aldric__buf_16 A to X fall at tt_025C_1v80. With dg/dt of the coupling term taken from the solved levels, an error in g grows by gm dt / C_m (about 1.3 per 0.5 ps step), and the level leaves the family within tens of picoseconds.
      - high
      - Both fixture captures record the output-stage gate net, which supplies dg/dt and makes each point an algebraic solve (ALDRIC architecture, section 4.2).
-     - Not built (``plan:view:drive``). aldric__buf_16 and its class stand under ``plan:cell:aldric__buf_16`` and ``plan:arc_class:multi-stage_buffer``.
+     - The solve takes g from the recorded gate waveform and never from the solved levels (``aldric/model.py`` ``solve_levels``). ``tests/test_drive.py`` ``test_inverter_levels_follow_input`` holds the 20 mV rule on aldric__inv_2. The output-stage gate net of a multi-stage cell is not recorded yet, because aldric__buf_16 and its class are not built (``plan:cell:aldric__buf_16``, ``plan:arc_class:multi-stage_buffer``).
    * - 15
      - sky130_fd_sc_hd__ebufn_2 at index_2 = 3.2537 fF. The sign-off decks load the whole index while the entry is computed at 0.5 fF external, and the command's help reads as refusing a 'tool:' row over a missed delay in kind models.
      - high
@@ -122,17 +122,17 @@ The five findings against the drive-view change are listed below.
      - CI on two cores. internal_power and three_state_disable taken from one transient per entry on the 12 by 12 timing axes add 6,200 to 10,700 uncounted runs, and the AC grids had no bound.
      - high
      - Power and disable tables get four by four templates in the cell's capture run, the AC grid spans -0.2 V to VDD + 0.2 V at 100 mV, and each stage prints its run count and is timed on two cores by the landing that adds it (ALDRIC architecture, sections 3.3, 7 and 13).
-     - ``.ci/run`` prints each stage's wall time. The power, disable and AC-grid runs are not built (``plan:liberty:internal_power``, ``plan:arc_class:tri-state``, ``plan:ccomp:ac_method``), and their run counts and two-core times come with the landings that add them.
+     - ``.ci/run`` prints each stage's wall time, and ``aldric characterise`` prints the ngspice analyses that its sessions plan (1,080 AC runs and one drive sweep per arc at 1.80 V). The AC grid spans -0.2 V to VDD + 0.2 V at 100 mV (``aldric/capture.py`` ``ac_blocks``). The power and disable templates are not built (``plan:liberty:internal_power``, ``plan:arc_class:tri-state``).
    * - 17
      - aldric__inv_2 at 1500 ps with equal fixture voltages. A device-off rule at 1e-3 of the fixture conductance logs a fallback on every edge, misses a singular pair while both devices conduct, and holds g_pd flat while V(A) moves 0.3 V.
      - medium
      - Conditioning uses the column-scaled condition number over the conducting devices (limit 1e3), and an off device is recorded as a state, not as a fallback. The 20 mV test applies only where the device carries 1 % of VDD / (2 R_fix) (ALDRIC architecture, section 4.2).
-     - The IBIS-view part has ``tests/test_model.py`` ``test_equal_fixture_voltages`` and ``test_condition_limit``. The drive-view cases and the 20 mV test are not built (``plan:view:drive``).
+     - The IBIS-view part has ``tests/test_model.py`` ``test_equal_fixture_voltages`` and ``test_condition_limit``. The drive view has ``tests/test_drive.py`` ``test_equal_fixture_voltages_fall_back`` (10 ps and 1500 ps), ``test_condition_limit``, ``test_off_device_counted_without_fallback``, ``test_off_limit`` and ``test_inverter_levels_follow_input`` (the 20 mV test).
    * - 18
      - aldric__buf_16 gate sweep with A = 0. The pre-driver's current into the forcing source is counted in Ipu, about 0.45 mA at full drive where the real pullup carries nothing.
      - medium
      - The probe copy gives each stage that drives a forced net its own supply sources (ALDRIC architecture, section 3.1).
-     - Not built. The 1 % full-drive test needs the drive sweep and aldric__buf_16 (``plan:cell:aldric__buf_16``).
+     - ``aldric/probe.py`` writes the probe copy, and ``tests/test_probe.py`` holds it on the two-stage netlist ``tests/cases/two_stage_buffer.spice``: the family at full drive equals the output stage's I-V curves within 1 % for both parts, and ``test_shared_supply_counts_pre_driver`` shows the pre-driver current that a shared supply would count. aldric__buf_16 itself is not built (``plan:cell:aldric__buf_16``).
 
 4. Findings on the three-state index and internal power
 -------------------------------------------------------

@@ -4,7 +4,15 @@ ALDRIC driver model
 1. Design
 ---------
 
-A cell output is modelled by its pullup and pulldown I-V curves, two switching coefficients Ku(t) and Kd(t), and one die capacitance C_comp. Both curves are current out of the cell at the output pin, so the driver supplies Ku Ipu(V) + Kd Ipd(V), and a static high output solves to Ku = 1, Kd = 0. The coefficients are solved from a pair of V-t waveforms captured with a fixture resistor R_fix to VGND and to VPWR, with no fixture capacitor.
+A cell output is modelled in two views of the same captures. Both are solved from a pair of V-t waveforms captured with a fixture resistor R_fix to VGND and to VPWR, with no fixture capacitor, and every current is taken out of the cell at the output pin.
+
+The drive view writes the Liberty tables and answers ``aldric delay``. It holds the pin current as a family over the gate voltage g of the output stage and the pin voltage V, split into the part delivered by VPWR and VPB (Ipu) and the part delivered by VGND and VNB (Ipd), and solves at every time point the gate levels g_pu(t) and g_pd(t) of the two devices from
+
+    Ipu(g_pu, V) + Ipd(g_pd, V) + C_m(g, V) dg/dt = C_out(g, V) dV/dt + (V - V_fix) / R_fix
+
+for both fixtures. g in the coupling term C_m dg/dt and in the pin capacitance C_out is the recorded input waveform and never the solved levels. Both capacitances come from AC tables on the bias grid, so a partly switched output stage under a slow input is described as it is.
+
+The IBIS view (``--view ibis``) scales the full-drive I-V curves by two switching coefficients Ku(t) and Kd(t) and uses one die capacitance C_comp, so the driver supplies Ku Ipu(V) + Kd Ipd(V), and a static high output solves to Ku = 1, Kd = 0. It is what an IBIS file carries, and its error is reported beside the drive view's as a score.
 
 2. Capture settings
 -------------------
@@ -24,20 +32,34 @@ Settling               last 10 % of the window within 1 mV, final value within 5
 I-V sweep              -VDD to 2 VDD in 10 mV steps
 ngspice                one thread, started with -n so that no .spiceinit is read
 C_comp                 ramp method at 1 V/ns, mean over 0 to VDD, rule "once"
+Drive sweep            gate -0.5 V to VDD + 0.5 V in 50 mV steps by pin -VDD to
+                       2 VDD in 10 mV steps, supply currents kept apart
+AC tables              1 mV at 10 MHz, 100 MHz and 1 GHz, gate by pin from -0.2 V to
+                       VDD + 0.2 V in 100 mV steps, source on the pin (C_out) and on
+                       the gate (C_m), tables at 100 MHz
+AC die capacitance     pin source at 0.1 VDD steps in the static states, mean at
+                       100 MHz within 10 % of the ramp value or reported
 Input capacitance      charge over one swing at a 53 ps input slew
 =====================  ===========================================================
 
 The Liberty index_1 axis holds 12 capture slews instead of the kit's seven, so that bilinear interpolation between neighbouring slews stays inside the bound at the unseen points. Every Liberty slew is a capture slew, so no table entry carries slew interpolation.
 
-3. Slew interpolation
+3. Drive solve
+--------------
+
+Each point is a 2 x 2 system in g_pu and g_pd, solved by Newton iteration from the input waveform. A device whose current stays below 1e-3 of VDD / (2 R_fix) in both rows at a point is off there. It keeps its level, is counted as a state of the edge, and the other device is fitted to both rows. A switching device whose row still leaves a current above that limit after Newton (a turn-on from a zero slope) is found by bisection on its own row, and Newton then runs again. Conditioning is judged by the column-scaled condition number over the devices that conduct, with the limit 1e3. An edge above it falls back to the single waveform in which the switching device's current spans the wider range, and every fallback is logged and counted.
+
+The C_out and C_m tables hold their edge values beyond the bias grid, because a fast input into a light load throws the pin further past the rail than the grid's 0.2 V. The family itself refuses a gate or pin voltage outside its sweep.
+
+4. Slew interpolation
 ---------------------
 
-Between two capture slews, the times at which a coefficient reaches 2 %, 5 %, 10 % to 90 % in steps of 5 %, 95 % and 98 % of its swing are interpolated linearly in slew. Between those times the curve keeps its shape as a fraction of each interval, and the two curves are blended in proportion to their local time stretch. A plain blend of values would count the Miller kick, whose height goes as 1 / slew, at the wrong height. The stretch-weighted blend keeps its area, and tests/test_slew_capture.py holds the interpolated model within 1 % of a direct capture at 150 ps.
+Between two capture slews, the times at which a coefficient or a drive level reaches 2 %, 5 %, 10 % to 90 % in steps of 5 %, 95 % and 98 % of its swing are interpolated linearly in slew. Between those times the curve keeps its shape as a fraction of each interval, and the two curves are blended in proportion to their local time stretch. A plain blend of values would count the Miller kick, whose height goes as 1 / slew, at the wrong height. The stretch-weighted blend keeps its area, and tests/test_slew_capture.py holds the interpolated model within 1 % of a direct capture at 150 ps.
 
-4. Model file
+5. Model file
 -------------
 
-One JSON file per cell and corner is written under build/models/CORNER/. Its schema version is 1. A file of another version, with a missing field, or whose hashes differ from the current netlist, device model section or deck templates is refused.
+One JSON file per cell and corner is written under build/models/CORNER/. Its schema version is 2. A file of another version, with a missing field, or whose hashes differ from the current netlist, device model section or deck templates is refused.
 
 ==================  ==============================================================
 Field               Contents
@@ -46,16 +68,21 @@ schema, run         schema version and run identifier
 view, hashes        netlist view (schematic) and SHA-256 of netlist, models, decks
 ccomp               rule, method, value and the ramp curves of both states
 input_capacitance   rise and fall capacitance of each input
-arcs                per arc: R_fix, I-V curves, and per edge the coefficient curves
-                    of every capture slew on a uniform grid
-fallbacks           single-waveform fallbacks with the worst condition number
+arcs                per arc: R_fix, I-V curves, drive family, C_out and C_m tables
+                    with their frequency spread, and per edge the coefficient and
+                    drive-level curves and the input waveform of every capture slew
+                    on a uniform grid
+ccomp               also the AC curves of both states at the three frequencies
+fallbacks           single-waveform fallbacks of the IBIS view, with the worst
+                    condition number
+drive_fallbacks     single-waveform fallbacks of the drive view, likewise
 excursions          coefficients outside -0.05 to 1.05, which are kept unclipped
 ==================  ==============================================================
 
-5. Calculator
+6. Calculator
 -------------
 
-The calculator integrates the driver into a linear RC network with the trapezoidal rule. The pin node holds C_comp and the near capacitance of the load, and the wire nodes follow the load specification below, which the command line and tests/cases/unseen_points.toml share.
+The calculator integrates either view into a linear RC network with the trapezoidal rule, through one driver interface (the pin current and its slope in V at a time and voltage, and the pin capacitance). The pin node holds C_comp and the near capacitance of the load, the drive view adds C_out - C_comp as the trapezoidal companion current of a capacitor, and the wire nodes follow the load specification below, which the command line and tests/cases/unseen_points.toml share.
 
 =========================  ==================================================================
 Specification              Network
@@ -66,11 +93,11 @@ rc:N,R,C[,C_RECEIVER]      N segments of R / N in series, each with C / N at its
                            and C_RECEIVER at the last node
 =========================  ==================================================================
 
-Capacitances carry a unit (f, p, n, u or m), and resistances are in ohms with an optional k or meg. A whole load lies above 0 and at most 100 pF, R above 0 and at most 1 Mohm, and a ladder has 1 to 200 segments. A step is linear in the wire nodes, so they are eliminated through the inverse of C / h + G / 2, which is kept per step size, and Newton iteration runs on the pin voltage alone. A batch of loads of one arc, edge and slew shares one time grid, and the step is the smallest that any load asks for. Delay and slew are measured at the pin and at the far end. A lumped load on its own takes the scalar integrator that writes the Liberty tables.
+Capacitances carry a unit (f, p, n, u or m), and resistances are in ohms with an optional k or meg. A whole load lies above 0 and at most 100 pF, R above 0 and at most 1 Mohm, and a ladder has 1 to 200 segments. A step is linear in the wire nodes, so they are eliminated through the inverse of C / h + G / 2, which is kept per step size, and Newton iteration runs on the pin voltage alone. A batch of loads of one arc, edge and slew shares one time grid, and the step is the smallest that any load asks for. Delay and slew are measured at the pin and at the far end. The Liberty tables are written the same way, one batch of loads per slew and edge.
 
 Each direct ngspice run of a class and corner shares one deck. Every cell in the deck drives a capacitor at its pin, a ladder as long as the longest in the point list, and a receiver capacitor at the far node. The load of each point is set by alterparam, with a reset only where the load changes. Ladder segments beyond the point's count carry 1 milliohm and no capacitance, so the far node sits at the last used segment.
 
-6. Known limit
---------------
+7. Known limits
+---------------
 
-At input slews of 800 ps and more into loads of a few femtofarads the output follows the inverter's DC transfer curve during the input ramp. The two static I-V curves then do not describe the partly switched devices, and the model misses the 5 % or 2 ps bound (run commit 48c9de67c811, 'aldric verify --report reports/unseen_points.md --summary reports/error_summary.md --separability reports/separability.md', reports/unseen_points.md). The four edges that miss are left out of the written library and stand in signoff/pending. The separability report (reports/separability.md) gives the error at the lightest and the heaviest unseen load of each cell and corner with the fixture resistance used. The fixture rule is taken as final only together with the drive view, which stands in signoff/pending.
+The IBIS view misses the 5 % or 2 ps bound at input slews of 800 ps and more into loads of a few femtofarads, where the output follows the inverter's DC transfer curve during the input ramp and no pair of scale factors on the full-drive curves describes the partly switched devices. The drive view meets the bound there (run commit ab8075924841, 'aldric verify --report reports/unseen_points.md --summary reports/error_summary.md --separability reports/separability.md', reports/unseen_points.md), so every edge is in the library. The written tables end at the default_max_transition of 1.5 ns and begin at 10 ps, so a lookup outside that range extrapolates. The unseen points at 5 ps and 2600 ps are held to the bound through the calculator and are listed in signoff/pending for their extrapolated lookup. At a 10 ps slew the solved levels of a synthetic inverter miss its gate ramp by up to 10 mV next to the ramp corners, because the slopes come from the 0.2 ps common grid, and that case stands in signoff/pending as a listed miss.

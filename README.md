@@ -1,6 +1,6 @@
 # ALDRIC
 
-ALDRIC is a waveform-based delay calculator for cell drivers. A driver is modelled as IBIS models an output buffer: a pullup and a pulldown I-V curve, two switching coefficients Ku(t) and Kd(t) solved from voltage-time waveforms captured with a fixture resistor to VGND and to VPWR, and one die capacitance C_comp. The calculator integrates that model into a lumped, pi or RC ladder load and returns the waveform at the pin and at the far end, from which delay and slew follow. Liberty NLDM tables are written from the same model. Every number comes from the project's own ngspice 45 runs on the sky130 devices (sky130_fd_pr, combined model library).
+ALDRIC is a waveform-based delay calculator for cell drivers. A driver is modelled from voltage-time waveforms captured with a fixture resistor to VGND and to VPWR, in two views. The drive view, which writes the library, holds the output stage's pin current as a family over its gate voltage and the pin voltage, solves the drive level of each device at every time point, and takes the pin capacitance and the gate-to-pin coupling from AC tables, so it also describes a partly switched output stage under a slow input. The IBIS view models the driver as IBIS models an output buffer, with a pullup and a pulldown I-V curve, two switching coefficients Ku(t) and Kd(t) and one die capacitance C_comp. The calculator integrates either view into a lumped, pi or RC ladder load and returns the waveform at the pin and at the far end, from which delay and slew follow. Liberty NLDM tables are written from the same model. Every number comes from the project's own ngspice 45 runs on the sky130 devices (sky130_fd_pr, combined model library).
 
 ## 1. Set-up
 
@@ -9,7 +9,7 @@ A fresh machine of the project's kind (Debian with ngspice 45, OpenSTA, Yosys, t
 | Command | What it does |
 |---|---|
 | `make main` | Installs the Python environment (build/venv), characterises aldric__inv_2 and aldric__inv_8 at tt_025C_1v80 and ss_125C_1v60, writes build/lib/aldric/CORNER.lib and the Verilog views, and prints the delay and slew of aldric__inv_2 (A to Y, falling output, 60 ps input slew, 17 fF) at ss_125C_1v60 beside a direct ngspice run of the same point. It ends with the rising output of aldric__inv_2 at a 60 ps input slew into a 20-segment ladder of 1 kohm and 200 fF with a 5 fF receiver (rc:20,1k,200f,5f) at ss_125C_1v60, at the pin and the far end, with its slowdown against tt_025C_1v80 and the direct ngspice figures. |
-| `make test` | Installs everything it uses, characterises both cells at both corners, runs the unit tests, the unseen-point gate on lumped, pi and RC ladder loads with the Liberty lookup, and the benchmark, and runs `signoff run signoff/aldric.toml`. Each stage prints its wall time. CI runs the install script and then this command through .ci/run. |
+| `make test` | Installs everything it uses, characterises both cells at both corners, runs the unit tests, the unseen-point gate on lumped, pi and RC ladder loads with the Liberty lookup, the table audit and the benchmark, and runs `signoff run signoff/aldric.toml`. Each stage prints its wall time. CI runs the install script and then this command through .ci/run. |
 
 The project needs the sign-off command `signoff`, which is part of the machine image and not of this repository. Its last line is the verdict, and only SIGNOFF PASS is signed off. SIGNOFF OPEN means that everything that failed stands in signoff/pending.
 
@@ -19,11 +19,15 @@ The package runs as `build/venv/bin/python -m aldric VERB`.
 
 | Verb | Purpose |
 |---|---|
-| characterise --library L --corners C [--report F] | capture, model, Liberty and Verilog views, and the characterisation summary |
-| delay --cell C --arc A --edge E --slew S --load SPEC --corner K [--check] | delay and slew at the pin and the far end, the slowdown against tt_025C_1v80 at another corner, and with --check the direct ngspice figures and the error |
-| verify [--report F] [--summary F] [--separability F] | the unseen points of tests/cases/unseen_points.toml against direct ngspice runs, the calculator and the written Liberty each held to the gate, with error histograms per arc class and corner under build/reports |
+| characterise --library L --corners C [--view V] [--report F] | capture, model, Liberty and Verilog views, and the characterisation summary |
+| delay --cell C --arc A --edge E --slew S --load SPEC --corner K [--view V] [--check] | delay and slew at the pin and the far end, the slowdown against tt_025C_1v80 at another corner, and with --check the direct ngspice figures and the error |
+| verify [--report F] [--summary F] [--separability F] | the unseen points of tests/cases/unseen_points.toml against direct ngspice runs, the drive view and the written Liberty each held to the gate, the IBIS view beside them, with error histograms per arc class and corner under build/reports |
+| audit [--report F] | the written tables against direct ngspice runs, at every entry of 122 ps or more into at most five times C_comp (never fewer than the first three loads) and at the entries of tests/cases/table_audit.toml |
+| ccomp [--corners C] [--cells C] | die capacitance of every output pin by the ramp and by AC at 10 MHz, 100 MHz and 1 GHz, the chosen value, and the spread of the AC tables |
 | capture --cell C --corner K | capture one cell at one corner and judge its settling |
-| bench | calculator time per evaluation into a lumped load and a 20-segment ladder, and per load in a batch of 100, against one more point in a loaded ngspice session and against a one-off run |
+| bench | calculator time of both views per evaluation into a lumped load and a 20-segment ladder, and per load in a batch of 100, against one more point in a loaded ngspice session and against a one-off run |
+
+A view V is drive (the default) or ibis.
 
 A load specification is one of the forms below.
 
@@ -33,33 +37,33 @@ A load specification is one of the forms below.
 | pi:C_NEAR,R,C_FAR | pi load (pi:5f,1k,20f) |
 | rc:N,R,C[,C_RECEIVER] | N equal segments of R / N and C / N, with an optional receiver capacitance at the far end (rc:20,1k,200f,5f) |
 
-Capacitances need a unit, and resistances are in ohms with an optional k or meg. A whole load lies above 0 and at most 100 pF, R above 0 and at most 1 Mohm, and a ladder has 1 to 200 segments. `aldric delay` on an edge that the written library leaves out still answers, and prints that edge's row of signoff/pending, with its measured error, above the figures. Bad input (an unknown cell or corner, an empty corner list, a slew outside 2 ps to 4 ns, a malformed load, a negative or missing value, a segment count of zero, a PDK_ROOT without the sky130 device models) stops with a message and exit status 2, and writes nothing. Reports are written to a temporary file and renamed when complete.
+Capacitances need a unit, and resistances are in ohms with an optional k or meg. A whole load lies above 0 and at most 100 pF, R above 0 and at most 1 Mohm, and a ladder has 1 to 200 segments. `aldric delay` on an edge that the written library leaves out still answers, and prints that edge's row of signoff/pending, with its measured error, above the figures (no edge is left out at present). Bad input (an unknown cell or corner, an empty corner list, a slew outside 2 ps to 4 ns, a malformed load, a negative or missing value, a segment count of zero, a PDK_ROOT without the sky130 device models) stops with a message and exit status 2, and writes nothing. Reports are written to a temporary file and renamed when complete.
 
 ## 3. Method
 
-Capture runs one ngspice session per cell and corner, with one thread, in its own folder under build/runs. Every ngspice process is started with -n, so no .spiceinit in HOME or in the run folder is read. The session sweeps the output from -VDD to 2 VDD in 10 mV steps in both static states, computes R_fix as VDD / 2 over the smaller current at VDD / 2, and captures the V-t pair at 14 input slews: 2 ps, the 12 index_1 values of the Liberty tables, and 4 ns. Each waveform is extended by doubling until the last 10 % of its window moves less than 1 mV and its final value lies within 5 mV of the DC solution of the fixture. The two criteria are reported separately, and a waveform that fails either is a capture error. Every analysis is followed by a log scan and a check that each vector spans the requested stop. C_comp comes from a 1 V/ns ramp of the pin up and down in both static states, and the input capacitance from the charge over one input swing.
+Capture runs one ngspice session per cell and corner, with one thread, in its own folder under build/runs. Every ngspice process is started with -n, so no .spiceinit in HOME or in the run folder is read. The session sweeps the output from -VDD to 2 VDD in 10 mV steps in both static states, computes R_fix as VDD / 2 over the smaller current at VDD / 2, and captures the V-t pair at 14 input slews: 2 ps, the 12 index_1 values of the Liberty tables, and 4 ns. Each waveform is extended by doubling until the last 10 % of its window moves less than 1 mV and its final value lies within 5 mV of the DC solution of the fixture. The two criteria are reported separately, and a waveform that fails either is a capture error. Every analysis is followed by a log scan and a check that each vector spans the requested stop. The same session sweeps the input (the gate of a single-stage cell) from -0.5 V to VDD + 0.5 V in 50 mV steps against the pin, with the supply currents kept apart, and runs 1 mV AC sources on the pin and on the gate at every point of a gate-by-pin grid from -0.2 V to VDD + 0.2 V in 100 mV steps. C_comp comes from a 1 V/ns ramp of the pin up and down in both static states, checked against the AC curve, and the input capacitance from the charge over one input swing.
 
-The coefficients are solved at every point of a common time grid. A pair whose column-scaled condition number exceeds 1e3 anywhere falls back to the single waveform whose switching device drives against its fixture. Between capture slews, the times at which each coefficient reaches 2 %, 5 %, 10 % to 90 % and 95 %, 98 % of its swing are interpolated linearly in slew. The shape between those times is blended in proportion to each curve's local time stretch, so a Miller kick whose height goes as 1 / slew keeps its area.
+The drive levels and the IBIS coefficients are solved at every point of a common time grid. A pair whose column-scaled condition number exceeds 1e3 anywhere falls back to a single waveform, and every fallback is logged and counted. Between capture slews, the times at which each drive level or coefficient reaches 2 %, 5 %, 10 % to 90 % and 95 %, 98 % of its swing are interpolated linearly in slew. The shape between those times is blended in proportion to each curve's local time stretch, so a Miller kick whose height goes as 1 / slew keeps its area.
 
-The calculator drives the load network with Ku Ipu(V) + Kd Ipd(V) at the pin, which carries C_comp, and integrates every node with the trapezoidal rule, Newton iteration on the pin node and a step that halves where the local error exceeds 0.1 mV. A batch of loads of one arc, edge and slew is integrated as one vector system on a common time grid. Delay runs from the input's 50 % crossing to the node's 50 % crossing, and slew from 20 % to 80 % of VDD, at the pin and at the far end. The direct ngspice runs of one arc class and corner share one deck, in which alterparam sets each point's load.
+The calculator drives the load network with Ipu(g_pu(t), V) + Ipd(g_pd(t), V) + C_m dg/dt at a pin that carries C_out (or, in the IBIS view, Ku Ipu(V) + Kd Ipd(V) with C_comp), and integrates every node with the trapezoidal rule, Newton iteration on the pin node and a step that halves where the local error exceeds 0.1 mV. A batch of loads of one arc, edge and slew is integrated as one vector system on a common time grid, which is how the Liberty tables are written. Delay runs from the input's 50 % crossing to the node's 50 % crossing, and slew from 20 % to 80 % of VDD, at the pin and at the far end. The direct ngspice runs of one arc class and corner share one deck, in which alterparam sets each point's load and input ramp.
 
 ## 4. Status
 
-The table below gives the unseen-point results of run commit 48c9de67c811 ('aldric verify --report reports/unseen_points.md --summary reports/error_summary.md --separability reports/separability.md'), from reports/unseen_points.md. Each class and corner judges 9 lumped, 8 pi and 8 RC ladder points of edges that the library holds, at the pin and, for pi loads and ladders, at the far end.
+The table below gives the results of run commit ab8075924841 ('aldric verify --report reports/unseen_points.md --summary reports/error_summary.md --separability reports/separability.md' and 'aldric audit --report reports/table_audit.md'). Each class and corner judges 16 lumped, 10 pi and 10 RC ladder points, at the pin and, for pi loads and ladders, at the far end. Every edge of both cells is in the library.
 
-| Item | Result |
-|---|---|
-| Calculator, tt_025C_1v80 | worst delay error +3.84 %, worst slew error +4.38 % |
-| Calculator, ss_125C_1v60 | worst delay error -3.29 %, worst slew error +4.45 % |
-| Liberty lookup, tt_025C_1v80 | worst delay error +3.38 %, worst slew error +3.29 % |
-| Liberty lookup, ss_125C_1v60 | worst delay error -3.30 %, worst slew error +2.91 % |
-| Edges left out | aldric__inv_2 and aldric__inv_8 falling output at tt_025C_1v80, rising output at ss_125C_1v60 |
+| Item | tt_025C_1v80 | ss_125C_1v60 |
+|---|---|---|
+| Drive view, worst delay error | +0.40 % (p002) | -1.14 % (-0.32 ps, p016) |
+| Drive view, worst slew error | +0.95 % (p010) | -0.39 % (p032) |
+| IBIS view beside it, worst delay and slew error | -7.02 ps (p052), -6.10 % (p009) | +3.38 % (p012), +7.63 % (p027) |
+| Liberty lookup, worst delay and slew error | -1.33 ps (p024), +1.55 % (p008) | -1.74 % (p026), -1.12 % (p027) |
+| Table audit, worst entry | +0.51 % delay (aldric__inv_2, 122 ps into 0.5 fF) | +0.67 % delay (aldric__inv_8, 1500 ps into 0.5 fF) |
 
-reports/error_summary.md gives the worst and median error per load kind and corner, and reports/separability.md the error at the lightest and the heaviest unseen load of each cell and corner with the fixture resistance used. `aldric verify` also writes a text and a PNG histogram of the signed errors per arc class and corner under build/reports.
+reports/error_summary.md gives the worst and median error per load kind and corner, reports/separability.md the error at the lightest and the heaviest unseen load of each cell and corner with the fixture resistance used, and reports/table_audit.md the audit of 956 written entries. `aldric verify` also writes a text and a PNG histogram of the signed errors per arc class and corner under build/reports.
 
-The benchmark of the same commit ('aldric bench') took 5.03 ms per lumped evaluation against 23.3 ms for one more point in a loaded ngspice session, and 27.4 ms into a 20-segment ladder against 288 ms. A batch of 100 lumped loads in one vector system took 2.19 ms per load. The ratios of 5, 11 and 11 are far from the target of 1000, which stands in signoff/pending.
+The benchmark of the same commit ('aldric bench') took 1.28 ms per load in a batch of 100 lumped loads in the drive view, against 12.5 ms for one more point in a loaded ngspice session, a ratio of 10, far from the target of 1000, which stands in signoff/pending.
 
-An input slew of 800 ps or more into a load of a few femtofarads is where the two-waveform model misses. The output then follows the inverter's DC transfer curve during the input ramp, and the pair of static I-V curves does not describe a partly switched device. Those edges stay out of the written library, each with its measured error in signoff/pending, until the method meets the bound there. Everything else that is planned and not built stands in the same list.
+Four lumped unseen points lie outside the written tables (5 ps and 2600 ps input slews), so their lookup extrapolates. They are left out of the lookup gate and stand in signoff/pending with their lookup error. Everything else that is planned and not built stands in the same list.
 
 ## 5. Repository
 
