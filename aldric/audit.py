@@ -335,7 +335,8 @@ def position(record: dict) -> str:
 
 
 def describe(record: dict) -> str:
-    return f"{record['cell']} {record['table']} at {record['corner']}, {position(record)}"
+    return (f"{record['cell']} {record['arc']} {record['table']} at {record['corner']}, "
+            f"{position(record)}")
 
 
 def error_text(record: dict) -> str:
@@ -360,24 +361,25 @@ def report(records: list[dict], result: dict, run: dict, skipped: list[Listed] =
              f"{MIN_COLUMNS} loads), and the entries listed in tests/cases/table_audit.toml, is "
              f"run directly in ngspice and held to the larger of {verify.BOUND_PCT:g} % and "
              f"{verify.BOUND_PS:g} ps.", "",
-             "| Cell | Corner | Table | Entries | Worst error | At | Result |",
-             "|---|---|---|---|---|---|---|"]
+             "| Cell | Arc | Corner | Table | Entries | Worst error | At | Result |",
+             "|---|---|---|---|---|---|---|---|"]
     groups = defaultdict(list)
     for record in records:
-        groups[(record["cell"], record["corner"], record["table"])].append(record)
+        groups[(record["cell"], record["arc"], record["corner"], record["table"])].append(record)
     corner_order = {name: index for index, name in enumerate(CORNERS)}
-    for key in sorted(groups, key=lambda k: (corner_order.get(k[1], 99), k[1], k[0],
-                                             TABLE_NAMES.index(k[2]))):
+    for key in sorted(groups, key=lambda k: (corner_order.get(k[2], 99), k[2], k[0], k[1],
+                                             TABLE_NAMES.index(k[3]))):
         group = groups[key]
         bad = [r for r in group if not _finite(r)]
+        head = " | ".join(key)
         if bad:
-            lines.append(f"| {key[0]} | {key[1]} | {key[2]} | {len(group)} | "
-                         f"{len(bad)} without a direct figure | {position(bad[0])} | FAIL |")
+            lines.append(f"| {head} | {len(group)} | {len(bad)} without a direct figure | "
+                         f"{position(bad[0])} | FAIL |")
             continue
         top = verify.worst(group)
         verdict = "pass" if top["ratio"] <= 1.0 else "FAIL"
-        lines.append(f"| {key[0]} | {key[1]} | {key[2]} | {len(group)} | {error_text(top)} | "
-                     f"{position(top)} | {verdict} |")
+        lines.append(f"| {head} | {len(group)} | {error_text(top)} | {position(top)} | "
+                     f"{verdict} |")
     if skipped:
         edges = sorted({f"{s.cell} {s.edge} at {s.corner}" for s in skipped})
         lines += ["", f"{len(skipped)} listed entries are not run, because signoff/pending "

@@ -324,7 +324,11 @@ class DriveView:
         except TableError as exc:
             raise CalculatorError(f"model of {model['cell']}: {exc}") from exc
         self.gpu, self.gpd = driver_curves(arc_model["edges"][edge], slew, ("gpu", "gpd"))
-        before, after = find_cell(model["cell"]).arc(arc).input_level(edge)
+        cell = find_cell(model["cell"])
+        self.recorded = None
+        if cell.gate_net:
+            (self.recorded,) = driver_curves(arc_model["edges"][edge], slew, ("gate",))
+        before, after = cell.arc(arc).input_level(edge)
         vdd = model["vdd"]
         self.g_before, self.g_after = before * vdd, after * vdd
         self.ramp = ramp_time(slew)
@@ -391,6 +395,17 @@ class DriveView:
         return self._cached
 
     def gate(self, t: float) -> tuple[float, float]:
+        """Gate voltage of the output stage and its slope: the recorded gate net of a
+        multi-stage cell, or the input ramp of a single-stage one."""
+        if self.recorded is not None:
+            curve = self.recorded
+            position = (t - curve.t0) / curve.dt
+            last = len(curve.values) - 1
+            if position <= 0 or position >= last:
+                return curve.at(t), 0.0
+            index = int(position)
+            slope = (curve.values[index + 1] - curve.values[index]) / curve.dt
+            return curve.at(t), float(slope)
         fraction = (t + self.ramp / 2) / self.ramp
         if fraction <= 0:
             return self.g_before, 0.0

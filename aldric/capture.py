@@ -9,6 +9,7 @@ from pathlib import Path
 import numpy as np
 
 from .cells import ROOT, SUPPLY_PINS, Cell
+from .probe import probe_netlist
 from .corners import Corner, device_models
 from .spice import SimulationError, check_span, read_raw, run_deck
 
@@ -172,22 +173,36 @@ def session_deck(job: Job, arc) -> tuple[str, dict]:
             tstep=f"{max_step(PINCAP_SLEW):.6g}"))
         plan["pincap"][edge] = dict(name=name, stop=stop)
 
-    # Drive sweep, gate by pin, with the supply currents kept apart
+    # Drive sweep, gate by pin, with the supply currents kept apart. The gate
+    # of a multi-stage cell is its output-stage gate net, forced in a probe copy.
+    nodes = _nodes(cell, arc)
+    ports, netlist, probe, record = cell.ports, cell.schematic, "", ""
+    gate, gate_node, static = "vin", "in", {"high": high_in, "low": low_in}
+    if cell.gate_net:
+        text, ports = probe_netlist(cell.schematic.read_text(), cell.name, cell.gate_net)
+        netlist = job.run_dir.resolve() / f"{cell.name}__probe.spice"
+        plan["probe"] = (netlist, text)
+        nodes[ports[len(cell.ports)]] = "gate"
+        nodes.update({f"PROBE_{pin}": f"probe_{pin.lower()}" for pin in SUPPLY_PINS})
+        probe, record = template("probe_sources.sp") % dict(vdd=f"{vdd:g}"), "v(gate)"
+        gate, gate_node, static = "vgate", "gate", {"high": 0.0, "low": vdd}
+        blocks.append(template("gate_force.ctl"))
     gates = bias_values(-DRIVE_MARGIN, vdd + DRIVE_MARGIN, DRIVE_STEP)
     name = f"drive_{tag}"
     blocks.append(template("drive.ctl") % dict(
-        label=name, vstart=f"{-vdd:g}", vstop=f"{2 * vdd:g}", vstep=f"{IV_STEP:g}", gate="vin",
-        gnode="in", gstart=f"{gates[0]:g}", gstop=f"{gates[-1]:g}", gstep=f"{DRIVE_STEP:g}"))
-    plan["drive"] = dict(name=name, gates=gates)
+        label=name, vstart=f"{-vdd:g}", vstop=f"{2 * vdd:g}", vstep=f"{IV_STEP:g}", gate=gate,
+        gnode=gate_node, gstart=f"{gates[0]:g}", gstop=f"{gates[-1]:g}",
+        gstep=f"{DRIVE_STEP:g}"))
+    plan["drive"] = dict(name=name, gates=gates, gate_node=gate_node)
 
     # Small-signal capacitance
-    blocks += ac_blocks(tag, "vin", vdd, {"high": high_in, "low": low_in}, plan)
+    blocks += ac_blocks(tag, gate, vdd, static, plan)
 
-    nodes = _nodes(cell, arc)
     deck = template("capture.sp") % dict(
-        cell=cell.name, corner=corner.name, models=device_models(), process=corner.process,
-        netlist=cell.schematic, temp=f"{corner.temp:g}", vdd=f"{vdd:g}",
-        side=_side_sources(cell, arc, vdd), ports=" ".join(nodes[p] for p in cell.ports),
+        cell=cell.name if not cell.gate_net else f"{cell.name}__probe", corner=corner.name,
+        models=device_models(), process=corner.process, netlist=netlist,
+        temp=f"{corner.temp:g}", vdd=f"{vdd:g}", side=_side_sources(cell, arc, vdd),
+        ports=" ".join(nodes[p] for p in ports), probe=probe, record=record,
         blocks="\n".join(blocks))
     return deck, plan
 
@@ -355,7 +370,9 @@ def _drive_family(run_dir: Path, spec: dict, vdd: float, gate_node: str = "in") 
                                   f"sweep asks for {shape[0]} gate by {shape[1]} pin values")
     sweep = vectors[axis].reshape(shape)
     gate = vectors[f"v({gate_node})"].reshape(shape)
-    if np.max(np.abs(sweep - pins)) > 1e-6 or np.max(np.abs(gate - gates[:, None])) > 1e-6:
+    # A pre-driver that fights the forcing source through 1 mohm moves the gate by
+    # microvolts, so the gate is held to 0.1 mV.
+    if np.max(np.abs(sweep - pins)) > 1e-6 or np.max(np.abs(gate - gates[:, None])) > 1e-4:
         raise SimulationError(f"{where}: the sweep does not lie on the requested grid")
 
     # Supply currents are into each source's positive node, so their negatives leave the pin
@@ -399,16 +416,25 @@ def _pincap(run_dir: Path, spec: dict, vdd: float) -> float:
     return float(abs(charge) / vdd)
 
 
-def _waveform(run_dir: Path, name: str, settle: dict) -> dict:
+def _waveform(run_dir: Path, name: str, settle: dict, gate: bool = False) -> dict:
     vectors = read_raw(run_dir / f"{name}.raw")
     check_span(vectors, "time", 0.0, settle["stop"], f"{run_dir}/{name}.raw")
-    return {"time": vectors["time"], "v": vectors["v(out)"], "vin": vectors["v(in)"]}
+    wave = {"time": vectors["time"], "v": vectors["v(out)"], "vin": vectors["v(in)"]}
+    if gate:
+        if "v(gate)" not in vectors:
+            raise SimulationError(f"{run_dir}/{name}.raw: no record of the gate net")
+        wave["gate"] = vectors["v(gate)"]
+    return wave
 
 
 def capture_arc(job: Job, arc) -> dict:
     cell, corner, vdd = job.cell, job.corner, job.corner.vdd
     deck, plan = session_deck(job, arc)
     run_dir = job.run_dir
+    if "probe" in plan:
+        path, text = plan["probe"]
+        path.parent.mkdir(parents=True, exist_ok=True)
+        path.write_text(text)
     log = run_deck(deck, run_dir.resolve(), f"capture_{arc.related_pin}{arc.pin}".lower())
     where = f"{cell.name} {arc.name} {corner.name}"
 
@@ -437,7 +463,8 @@ def capture_arc(job: Job, arc) -> dict:
         except CaptureError as exc:
             errors.append(str(exc))
             continue
-        waveforms[(edge, slew, fixture)] = _waveform(run_dir, name, settles[name])
+        waveforms[(edge, slew, fixture)] = _waveform(run_dir, name, settles[name],
+                                                     bool(cell.gate_net))
         waveforms[(edge, slew, fixture)]["settle"] = settles[name]
     if errors:
         raise CaptureError(f"{len(errors)} of {len(plan['vt'])} waveforms failed to settle:\n  "
@@ -445,7 +472,7 @@ def capture_arc(job: Job, arc) -> dict:
 
     ramps = {state: _ramp_capacitance(run_dir, spec, vdd) for state, spec in plan["ramp"].items()}
     pincap = {edge: _pincap(run_dir, spec, vdd) for edge, spec in plan["pincap"].items()}
-    drive = _drive_family(run_dir, plan["drive"], vdd)
+    drive = _drive_family(run_dir, plan["drive"], vdd, plan["drive"]["gate_node"])
     ac = _ac_tables(log, plan["ac"], vdd)
     return {"volts": volts, "pullup": pullup, "pulldown": pulldown, "rfix": rfix,
             "waveforms": waveforms, "ramps": ramps, "pincap": pincap, "drive": drive, "ac": ac}

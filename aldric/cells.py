@@ -42,6 +42,7 @@ class Cell:
     arcs: tuple
     area: float                                # um2, planned unithd sites x 2.72 um
     ports: tuple = ("A", "VGND", "VNB", "VPB", "VPWR", "Y")
+    gate_net: str = ""                         # output-stage gate of a multi-stage cell
 
     @property
     def schematic(self) -> Path:
@@ -65,13 +66,32 @@ def _inverter(name: str, sites: int) -> Cell:
                 area=round(sites * 0.46 * 2.72, 4))
 
 
+def _nand2(name: str, sites: int) -> Cell:
+    stack = "two-input stack"
+    return Cell(name=name, function="!(A&B)", inputs=("A", "B"), output="Y",
+                arcs=(Arc("A", "Y", "negative_unate", {"B": 1}, stack),
+                      Arc("B", "Y", "negative_unate", {"A": 1}, stack)),
+                area=round(sites * 0.46 * 2.72, 4),
+                ports=("A", "B", "VGND", "VNB", "VPB", "VPWR", "Y"))
+
+
+def _buffer(name: str, sites: int) -> Cell:
+    return Cell(name=name, function="A", inputs=("A",), output="X",
+                arcs=(Arc("A", "X", "positive_unate", arc_class="multi-stage buffer"),),
+                area=round(sites * 0.46 * 2.72, 4),
+                ports=("A", "VGND", "VNB", "VPB", "VPWR", "X"), gate_net="net_gate")
+
+
 # Own cells
 CELLS = {
     "aldric__inv_2": _inverter("aldric__inv_2", 3),
     "aldric__inv_8": _inverter("aldric__inv_8", 9),
+    "aldric__nand2_4": _nand2("aldric__nand2_4", 8),
+    "aldric__buf_16": _buffer("aldric__buf_16", 19),
 }
 
-LIBRARIES = {"aldric": ["aldric__inv_2", "aldric__inv_8"]}
+# aldric__buf_16 is captured and modelled but not written to the library yet
+LIBRARIES = {"aldric": ["aldric__inv_2", "aldric__inv_8", "aldric__nand2_4"]}
 
 
 def cell(name: str) -> Cell:

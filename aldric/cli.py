@@ -222,8 +222,9 @@ def cmd_verify(args) -> int:
         if key not in models:
             models[key] = load_model(model_path(characterise.BUILD, *key),
                                      find_cell(key[0]), find_corner(key[1]))
+    lookup = args.library != "none"
     tables = {name: liberty.read_tables(characterise.BUILD / "lib" / args.library / f"{name}.lib")
-              for name in corners}
+              for name in corners} if lookup else {}
     verify.run_direct(points, characterise.BUILD / "runs" / "unseen")
     sessions = len({(p.arc_class, p.corner) for p in points})
     print(f"ngspice: {sessions} sessions, {len(points)} direct transient runs")
@@ -232,12 +233,19 @@ def cmd_verify(args) -> int:
     left = {(e.cell, e.arc, e.edge, e.corner) for e in left_edges()}
     results = verify.gate(records, points, left)
     ibis_results = verify.gate(ibis, points, left)
-    outside = {p.label for p in verify.beyond_tables(points, tables, left)}
-    inside = [p for p in points if p.label not in outside]
-    lookups = verify.liberty_compare(inside, tables, left)
-    beyond = verify.liberty_compare([p for p in points if p.label in outside], tables, left)
-    lookup_results = verify.gate(lookups, inside, left, verify.LOOKUP_KINDS)
-    status = verify.left_status(records, left)
+    lookups, beyond, lookup_results = [], [], []
+    if lookup:
+        outside = {p.label for p in verify.beyond_tables(points, tables, left)}
+        inside = [p for p in points if p.label not in outside]
+        lookups = verify.liberty_compare(inside, tables, left)
+        beyond = verify.liberty_compare([p for p in points if p.label in outside], tables, left)
+        lookup_results = verify.gate(lookups, inside, left, verify.LOOKUP_KINDS)
+
+    # Edges left out of cells or at corners that the point list does not visit
+    # are the audit's to measure
+    cells = {p.cell for p in points}
+    status = verify.left_status(records, {key for key in left
+                                          if key[0] in cells and key[3] in corners})
     reports = characterise.BUILD / "reports"
     outputs = (
         (verify.report(records, results, run, status, lookups, lookup_results, ibis,
@@ -262,7 +270,12 @@ def cmd_verify(args) -> int:
         why = entry.get("reason") or "every unseen point now passes; remove the row"
         print(f"pending row left:arc:{cell}/{arc}/{edge}/{corner}: {why}")
     failed = False
-    for title, judged in (("unseen-point gate", results), ("Liberty lookup gate", lookup_results)):
+    if not lookup:
+        print("Liberty lookup gate not run: --library none names no written library")
+    for title, judged in (("unseen-point gate", results),
+                          ("Liberty lookup gate", lookup_results if lookup else None)):
+        if judged is None:
+            continue
         missed = [r for r in judged if not r["passed"]]
         if missed:
             failed = True
@@ -277,6 +290,11 @@ def cmd_verify(args) -> int:
 def cmd_audit(args) -> int:
     from . import audit
     return audit.main(args.report or None)
+
+
+def cmd_map(args) -> int:
+    from . import mapping
+    return mapping.main()
 
 
 def cmd_ccomp(args) -> int:
@@ -391,7 +409,8 @@ def parser() -> argparse.ArgumentParser:
 
     p = verbs.add_parser("verify", help="unseen points against direct ngspice runs")
     p.add_argument("--points", default=str(verify.POINTS_FILE))
-    p.add_argument("--library", default="aldric")
+    p.add_argument("--library", default="aldric",
+                   help="written library to look up, or none for cells not written yet")
     p.add_argument("--report", default="", help="also write the point report to this file")
     p.add_argument("--summary", default="", help="also write the error summary to this file")
     p.add_argument("--separability", default="",
@@ -401,6 +420,9 @@ def parser() -> argparse.ArgumentParser:
     p = verbs.add_parser("audit", help="written tables against direct ngspice runs")
     p.add_argument("--report", default="", help="also write the report to this file")
     p.set_defaults(run=cmd_audit)
+
+    p = verbs.add_parser("map", help="map a 4-bit adder to every written library with Yosys")
+    p.set_defaults(run=cmd_map)
 
     p = verbs.add_parser("ccomp", help="die capacitance by ramp and by AC")
     p.add_argument("--library", default="aldric")

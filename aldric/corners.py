@@ -34,7 +34,7 @@ CORNERS = {
     "ss_125C_1v60": Corner("ss_125C_1v60", "ss", 125.0, 1.60, "ss_100C_1v60"),
 }
 
-BUILT_CORNERS = ["tt_025C_1v80", "ss_125C_1v60"]
+BUILT_CORNERS = ["tt_025C_1v80", "ss_100C_1v60", "ss_n40C_1v60", "ss_125C_1v60"]
 REFERENCE_CORNER = "tt_025C_1v80"
 
 

@@ -160,7 +160,8 @@ def solve_levels(arc_model: dict, waves: dict, gate: np.ndarray, edge: str, vdd:
     """Solve Ipu(g_pu, V) + Ipd(g_pd, V) + C_m dg/dt = C_out dV/dt + (V - V_fix) / R_fix.
 
     g in the coupling and capacitance terms is the recorded gate waveform,
-    never the solved levels. A device whose current stays below OFF_FRACTION
+    never the solved levels: the input of a single-stage cell, or one record
+    of the output-stage gate net per fixture row. A device whose current stays below OFF_FRACTION
     of VDD / (2 R_fix) in both rows at a point is off there: it keeps its
     level and the other device is fitted to both rows.
     """
@@ -170,9 +171,12 @@ def solve_levels(arc_model: dict, waves: dict, gate: np.ndarray, edge: str, vdd:
     threshold = OFF_FRACTION * vdd / (2 * rfix)
     volts = np.stack([waves["gnd"][1], waves["pwr"][1]])          # [row, point]
     vfix = np.array([[0.0], [vdd]])
-    gate_slope = np.gradient(gate, time)
-    rhs = ((c_out.lookup(gate, volts)[0] * np.gradient(volts, time, axis=1)
-            - c_m.lookup(gate, volts)[0] * gate_slope + (volts - vfix) / rfix))
+    # One gate record per row, or the input waveform for both rows
+    gates = np.broadcast_to(np.atleast_2d(np.asarray(gate, dtype=float)), volts.shape)
+    gate = gates.mean(axis=0)
+    gate_slope = np.gradient(gates, time, axis=1)
+    rhs = ((c_out.lookup(gates, volts)[0] * np.gradient(volts, time, axis=1)
+            - c_m.lookup(gates, volts)[0] * gate_slope + (volts - vfix) / rfix))
     low, high = up.g0, up.g_max
     levels = np.stack([gate, gate]).astype(float)                   # [device, point]
 
@@ -356,8 +360,13 @@ def build_arc(cell: Cell, corner: Corner, arc, captured: dict, ccomp: float,
                     excursions.append({"cell": cell.name, "arc": arc.name, "edge": edge,
                                        "slew": slew, "corner": corner.name, "coefficient": name,
                                        "min": low, "max": high})
-            gate = np.interp(grid, gnd["time"], gnd["vin"])
-            levels = solve_levels(arc_model, waves, gate, edge, vdd, where)
+            if "gate" in gnd:
+                rows = np.stack([np.interp(grid, wave["time"], wave["gate"])
+                                 for wave in (gnd, pwr)])
+            else:
+                rows = np.interp(grid, gnd["time"], gnd["vin"])
+            levels = solve_levels(arc_model, waves, rows, edge, vdd, where)
+            gate = np.atleast_2d(rows).mean(axis=0)
             if levels["fallback"]:
                 drive_fallbacks.append({"cell": cell.name, "arc": arc.name, "edge": edge,
                                         "slew": slew, "corner": corner.name,

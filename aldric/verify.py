@@ -96,24 +96,29 @@ def load_params(load: Load) -> dict:
 def direct_deck(points: list[Point]) -> str:
     corner = find_corner(points[0].corner)
     vdd = corner.vdd
-    cells = sorted({p.cell for p in points})
-    duts = {name: f"d{index}" for index, name in enumerate(cells)}
-    instances, includes = [], []
-    for name in cells:
+    arcs = sorted({(p.cell, p.arc) for p in points})
+    duts = {key: f"d{index}" for index, key in enumerate(arcs)}
+    instances = []
+    includes = [f'.include "{find_cell(name).schematic}"' for name in sorted({c for c, _ in arcs})]
+    for (name, arc_name), dut in duts.items():
         cell = find_cell(name)
-        includes.append(f'.include "{cell.schematic}"')
-        dut = duts[name]
+        arc = cell.arc(arc_name)
         nodes = {pin: pin.lower() for pin in SUPPLY_PINS}
-        nodes[cell.inputs[0]] = f"in_{dut}"
+        nodes[arc.related_pin] = f"in_{dut}"
         nodes[cell.output] = f"out_{dut}"
-        length = max([1] + [p.load.segments for p in points if p.cell == name])
+        sides = []
+        for pin in cell.inputs:
+            if pin != arc.related_pin:
+                nodes[pin] = f"side_{pin.lower()}_{dut}"
+                sides.append(f"VSIDE_{pin}_{dut} {nodes[pin]} 0 {arc.side[pin] * vdd:g}\n")
+        length = max([1] + [p.load.segments for p in points if (p.cell, p.arc) == (name, arc_name)])
         wire = [f"out_{dut}"] + [f"w{index}_{dut}" for index in range(1, length)] + [f"far_{dut}"]
         segments = [template("direct_segment.sp") % dict(
             index=index, dut=dut, near=wire[index - 1], far=wire[index])
             for index in range(1, length + 1)]
         instances.append(template("direct_dut.sp") % dict(
             dut=dut, cell=name, vstatic="0", delay=f"{INPUT_DELAY:.6g}",
-            ports=" ".join(nodes[p] for p in cell.ports)) + "".join(segments))
+            ports=" ".join(nodes[p] for p in cell.ports)) + "".join(sides) + "".join(segments))
     blocks = []
     state = {dut: {} for dut in duts.values()}
     for point in points:
@@ -122,7 +127,7 @@ def direct_deck(points: list[Point]) -> str:
         before, after = arc.input_level(point.edge)
         rising = point.edge == "rise"
         ramp = ramp_time(point.slew)
-        dut = duts[point.cell]
+        dut = duts[(point.cell, point.arc)]
 
         # Load and input ramp are parameters, and the other cells are parked
         # with a flat input. A reset re-reads the circuit, so it is issued only

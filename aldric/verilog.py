@@ -7,7 +7,7 @@ from pathlib import Path
 
 from .output import write_text
 
-GATES = {"!A": "not"}
+GATES = {"!A": "not", "!(A&B)": "nand", "A": "buf"}
 
 
 class VerilogError(ValueError):

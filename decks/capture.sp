@@ -19,7 +19,7 @@ VIN in 0 DC 0 AC 0 PULSE(0 0 0 1p 1p 1 2)
 
 * Cell under test
 XDUT %(ports)s %(cell)s
-
+%(probe)s
 * Fixture and output drive
 * RFIX is made 1 mohm for the I-V sweeps and the ramp, so that VFIX sets the pin.
 RFIX out fix 1e12
@@ -28,6 +28,7 @@ VFIX fix 0 DC 0 AC 0 PWL(0 0 1 0)
 .control
 set num_threads=1
 set filetype=binary
+set record = "%(record)s"
 %(blocks)s
 quit
 .endc

@@ -35,5 +35,5 @@ while 1
   let longer = 2 * $stop
   set stop = "$&longer"
 end
-write %(label)s.raw v(out) v(in)
+write %(label)s.raw v(out) v(in) $record
 echo "settle %(label)s stop=$stop doublings=$doublings final=$&final dc=$dc flat_mv=$&flat steady_mv=$&steady"

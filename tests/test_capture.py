@@ -116,6 +116,7 @@ VFIX fix 0 DC 0 PWL(0 0 1 0)
 .control
 set num_threads=1
 set filetype=binary
+set record = "%(record)s"
 %(blocks)s
 quit
 .endc

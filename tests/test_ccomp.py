@@ -92,7 +92,7 @@ def capacitor_deck(tmp_path, name, netlist_text, blocks):
     deck = capture.template("capture.sp") % dict(
         cell=name, corner=CORNER.name, models=device_models(), process=CORNER.process,
         netlist=netlist, temp=f"{CORNER.temp:g}", vdd=f"{CORNER.vdd:g}", side="",
-        ports="in vgnd vnb vpb vpwr out", blocks=blocks)
+        ports="in vgnd vnb vpb vpwr out", probe="", record="", blocks=blocks)
     return "\n".join(line for line in deck.splitlines() if not line.startswith(".lib"))
 
 
@@ -129,7 +129,8 @@ def test_ramp_plain_capacitor(tmp_path):
     deck = capture.template("capture.sp") % dict(
         cell="load_10f", corner=CORNER.name, models=device_models(), process=CORNER.process,
         netlist=netlist, temp=f"{CORNER.temp:g}", vdd=f"{vdd:g}", side="",
-        ports="in vgnd vnb vpb vpwr out", blocks=ramp_block(session, spec["name"]))
+        ports="in vgnd vnb vpb vpwr out", probe="", record="",
+        blocks=ramp_block(session, spec["name"]))
     deck = "\n".join(line for line in deck.splitlines() if not line.startswith(".lib"))
     assert "RFIX out fix" in deck and "VFIX fix 0" in deck
 

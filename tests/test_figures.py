@@ -139,3 +139,25 @@ def test_verilog_delay_is_its_written_table_entry(name):
         holder = next(c for c in order if f"cell_{edge}" in written[c][(name, "A", "Y")])
         index_1, index_2, values = written[holder][(name, "A", "Y")][f"cell_{edge}"]
         assert delay == pytest.approx(values[i, j] * 1e9, abs=0.0006), (edge, holder)
+
+
+# Per-arc families of the two-input stack
+@pytest.mark.parametrize("corner_name", ["tt_025C_1v80", "ss_125C_1v60"])
+def test_nand_arcs_have_their_own_families(corner_name):
+    import numpy as np
+    model = _model("aldric__nand2_4", corner_name)
+    families = {arc: model["arcs"][arc]["drive"] for arc in ("A-Y", "B-Y")}
+    half = model["vdd"] / 2
+
+    def at(family, name):
+        i = round((half - family["g0"]) / family["dg"])
+        j = round((half - family["v0"]) / family["dv"])
+        return np.array(family[name])[i, j]
+
+    top, bottom = (at(families[arc], "pulldown") for arc in ("A-Y", "B-Y"))
+    # A switches the nfet next to Y, whose source sits on the stack node, so at a
+    # partial gate it conducts less than B's nfet next to VGND.
+    assert top < 0 and bottom < 0
+    assert abs(bottom) > 1.1 * abs(top)
+    pullup = {arc: np.array(model["arcs"][arc]["iv"]["pullup"]) for arc in ("A-Y", "B-Y")}
+    assert pullup["A-Y"].shape == pullup["B-Y"].shape

@@ -647,3 +647,38 @@ def test_beyond_tables_without_library():
                   label="p001")
     with pytest.raises(VerifyError, match="no written library for corner ss_125C_1v60"):
         verify.beyond_tables([point], lookup_tables())
+
+
+# ==========================================================================
+# Worst picks over several arc classes
+# ==========================================================================
+
+def class_points(cell, arc):
+    return [Point(cell, arc, ("rise", "fall")[index % 2], "tt_025C_1v80", (41 + index) * 1e-12,
+                  parse_load(f"c:{7.3 + index:g}f"), label=f"{cell[-6:]}{index:03d}")
+            for index in range(verify.MIN_JUDGED)]
+
+
+@pytest.mark.parametrize("order", [(0, 1), (1, 0)])
+def test_gate_worst_per_class_either_order(order):
+    inverter = class_points("aldric__inv_2", "A-Y")
+    stack = class_points("aldric__nand2_4", "B-Y")
+    figures = [records([0.2] * 15 + [0.7], inverter), records([0.9] + [0.1] * 15, stack)]
+    listed = [inverter, stack]
+    results = verify.gate(figures[order[0]] + figures[order[1]],
+                          listed[order[0]] + listed[order[1]], kinds=("c",))
+    worst = {r["arc_class"]: r["worst"]["ratio"] for r in results}
+    assert worst == {"single-stage inverting": 0.7, "two-input stack": 0.9}
+    assert all(r["passed"] for r in results)
+
+
+def test_buffer_points():
+    loaded = verify.load_points(verify.ROOT / "tests/cases/unseen_points_buffer.toml")
+    low, high = CAPTURE_SLEWS[0], CAPTURE_SLEWS[-1]
+    assert {p.cell for p in loaded} == {"aldric__buf_16"}
+    for point in loaded:
+        assert low < point.slew < high, point.label
+        assert all(abs(point.slew - s) > 1e-6 * s for s in CAPTURE_SLEWS), point.label
+    for corner in ("tt_025C_1v80", "ss_125C_1v60"):
+        for kind in ("c", "pi", "rc"):
+            assert sum(p.corner == corner and p.load.kind == kind for p in loaded) >= 8

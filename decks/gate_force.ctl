@@ -1,0 +1,2 @@
+* ---- output-stage gate net forced
+alter rgate = 1e-3
