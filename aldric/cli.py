@@ -247,13 +247,14 @@ def cmd_verify(args) -> int:
     status = verify.left_status(records, {key for key in left
                                           if key[0] in cells and key[3] in corners})
     reports = characterise.BUILD / "reports"
+    command = "python -m " + run["command"]
     outputs = (
         (verify.report(records, results, run, status, lookups, lookup_results, ibis,
-                       ibis_results, beyond),
+                       ibis_results, beyond, command),
          "unseen_points.md", args.report),
-        (verify.summary_report(records, run, status), "error_summary.md", args.summary),
-        (verify.separability_report(points, records, models, run, left), "separability.md",
-         args.separability))
+        (verify.summary_report(records, run, status, command), "error_summary.md", args.summary),
+        (verify.separability_report(points, records, models, run, left, command),
+         "separability.md", args.separability))
     for text, name, copy in outputs:
         write_text(reports / name, text)
         if copy:
