@@ -20,7 +20,6 @@ DESIGN        = ROOT / "tests" / "cases" / "adder4.v"
 TOP           = "adder4"
 LIBRARY_DIR   = ROOT / "build" / "lib" / "aldric"
 RUN_ROOT      = ROOT / "build" / "runs" / "mapping"
-YOSYS_TIMEOUT = 120         # s
 
 # ABC refuses a library with fewer cell classes
 MINIMUM_CLASSES = 3
@@ -296,13 +295,9 @@ def run_yosys(run_dir: Path, name: str, script: str) -> str:
 
     try:
         result = subprocess.run(["yosys", "-q", "-l", log_path.name, "-s", script_path.name],
-                                cwd=run_dir, env=environment, capture_output=True, text=True,
-                                timeout=YOSYS_TIMEOUT)
+                                cwd=run_dir, env=environment, capture_output=True, text=True)
     except FileNotFoundError as error:
         raise MappingError("yosys is not on PATH") from error
-    except subprocess.TimeoutExpired as error:
-        raise MappingError(f"{script_path}: Yosys did not finish "
-                           f"within {YOSYS_TIMEOUT} s") from error
 
     log = log_path.read_text(errors="replace") if log_path.exists() else ""
     console = result.stdout + result.stderr

@@ -39,6 +39,9 @@ AC tables              1 mV at 10 MHz, 100 MHz and 1 GHz, gate by pin from -0.2 
                        the gate (C_m), tables at 100 MHz
 AC die capacitance     pin source at 0.1 VDD steps in the static states, mean at
                        100 MHz within 10 % of the ramp value or reported
+Multi-stage gate       output-stage gate net a port of a probe copy, open through
+                       1 Tohm for I-V and V-t (recorded in every waveform), forced
+                       through 1 milliohm for the drive sweep and AC runs
 Input capacitance      charge over one swing at a 53 ps input slew
 =====================  ===========================================================
 
@@ -101,3 +104,5 @@ Each direct ngspice run of a class and corner shares one deck. Every cell in the
 ---------------
 
 The IBIS view misses the 5 % or 2 ps bound at input slews of 800 ps and more into loads of a few femtofarads, where the output follows the inverter's DC transfer curve during the input ramp and no pair of scale factors on the full-drive curves describes the partly switched devices. The drive view meets the bound there (run commit ab8075924841, 'aldric verify --report reports/unseen_points.md --summary reports/error_summary.md --separability reports/separability.md', reports/unseen_points.md), so every edge is in the library. The written tables end at the default_max_transition of 1.5 ns and begin at 10 ps, so a lookup outside that range extrapolates. The unseen points at 5 ps and 2600 ps are held to the bound through the calculator and are listed in signoff/pending for their extrapolated lookup. At a 10 ps slew the solved levels of a synthetic inverter miss its gate ramp by up to 10 mV next to the ramp corners, because the slopes come from the 0.2 ps common grid, and that case stands in signoff/pending as a listed miss.
+
+The drive view takes the gate of the output stage as given: the input of a single-stage cell, and the gate net recorded in the fixture captures of a multi-stage cell. The recorded gate net does not follow the load, so aldric__buf_16 misses the bound at slow inputs into light loads (reports/unseen_points_buffer.md) and is not written to the library until the gate net has its own node in the calculator. The rising output of aldric__nand2_4 from B comes out up to 6 % slow in its transition at the ss corners, so that edge is left out there. The cause is not settled. The node between the two series nfets is a candidate, because the family holds it at its DC level.

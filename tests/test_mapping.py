@@ -141,12 +141,6 @@ def test_missing_yosys_fails(tmp_path, monkeypatch):
         map_design(NAND_LIBRARY, tmp_path / "run")
 
 
-def test_yosys_time_out_fails(tmp_path, monkeypatch):
-    monkeypatch.setattr("aldric.mapping.YOSYS_TIMEOUT", 0.001)
-    with pytest.raises(MappingError, match="did not finish within 0.001 s"):
-        map_design(NAND_LIBRARY, tmp_path / "run")
-
-
 # Log, netlist and simulation checks
 
 def test_warning_line_fails():

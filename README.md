@@ -8,8 +8,8 @@ A fresh machine of the project's kind (Debian with ngspice 45, OpenSTA, Yosys, t
 
 | Command | What it does |
 |---|---|
-| `make main` | Installs the Python environment (build/venv), characterises aldric__inv_2 and aldric__inv_8 at tt_025C_1v80 and ss_125C_1v60, writes build/lib/aldric/CORNER.lib and the Verilog views, and prints the delay and slew of aldric__inv_2 (A to Y, falling output, 60 ps input slew, 17 fF) at ss_125C_1v60 beside a direct ngspice run of the same point. It ends with the rising output of aldric__inv_2 at a 60 ps input slew into a 20-segment ladder of 1 kohm and 200 fF with a 5 fF receiver (rc:20,1k,200f,5f) at ss_125C_1v60, at the pin and the far end, with its slowdown against tt_025C_1v80 and the direct ngspice figures. |
-| `make test` | Installs everything it uses, characterises both cells at both corners, runs the unit tests, the unseen-point gate on lumped, pi and RC ladder loads with the Liberty lookup, the table audit and the benchmark, and runs `signoff run signoff/aldric.toml`. Each stage prints its wall time. CI runs the install script and then this command through .ci/run. |
+| `make main` | Installs the Python environment (build/venv), characterises aldric__inv_2, aldric__inv_8 and aldric__nand2_4 at tt_025C_1v80, ss_100C_1v60, ss_n40C_1v60 and ss_125C_1v60, writes build/lib/aldric/CORNER.lib and the Verilog views, and prints the delay and slew of aldric__inv_2 (A to Y, falling output, 60 ps input slew, 17 fF) at ss_125C_1v60 beside a direct ngspice run of the same point. It ends with the rising output of aldric__inv_2 at a 60 ps input slew into a 20-segment ladder of 1 kohm and 200 fF with a 5 fF receiver (rc:20,1k,200f,5f) at ss_125C_1v60, at the pin and the far end, with its slowdown against tt_025C_1v80 and the direct ngspice figures. |
+| `make test` | Installs everything it uses, characterises the library at its four corners, runs the unit tests, the unseen-point gate on lumped, pi and RC ladder loads with the Liberty lookup, the table audit and the benchmark, and runs `signoff run signoff/aldric.toml`. Each stage prints its wall time. CI runs the install script and then this command through .ci/run. |
 
 The project needs the sign-off command `signoff`, which is part of the machine image and not of this repository. Its last line is the verdict, and only SIGNOFF PASS is signed off. SIGNOFF OPEN means that everything that failed stands in signoff/pending.
 
@@ -21,13 +21,14 @@ The package runs as `build/venv/bin/python -m aldric VERB`.
 |---|---|
 | characterise --library L --corners C [--view V] [--report F] | capture, model, Liberty and Verilog views, and the characterisation summary |
 | delay --cell C --arc A --edge E --slew S --load SPEC --corner K [--view V] [--check] | delay and slew at the pin and the far end, the slowdown against tt_025C_1v80 at another corner, and with --check the direct ngspice figures and the error |
-| verify [--report F] [--summary F] [--separability F] | the unseen points of tests/cases/unseen_points.toml against direct ngspice runs, the drive view and the written Liberty each held to the gate, the IBIS view beside them, with error histograms per arc class and corner under build/reports |
+| verify [--points F] [--library L] [--report F] [--summary F] [--separability F] | the unseen points of tests/cases/unseen_points.toml against direct ngspice runs, the drive view and the written Liberty each held to the gate, the IBIS view beside them, with error histograms per arc class and corner under build/reports |
 | audit [--report F] | the written tables against direct ngspice runs, at every entry of 122 ps or more into at most five times C_comp (never fewer than the first three loads) and at the entries of tests/cases/table_audit.toml |
+| map | a 4-bit ripple adder (tests/cases/adder4.v) synthesised and mapped with ABC to every written library, its cell counts, and its sums checked in Yosys on all 512 input vectors |
 | ccomp [--corners C] [--cells C] | die capacitance of every output pin by the ramp and by AC at 10 MHz, 100 MHz and 1 GHz, the chosen value, and the spread of the AC tables |
 | capture --cell C --corner K | capture one cell at one corner and judge its settling |
 | bench | calculator time of both views per evaluation into a lumped load and a 20-segment ladder, and per load in a batch of 100, against one more point in a loaded ngspice session and against a one-off run |
 
-A view V is drive (the default) or ibis.
+A view V is drive (the default) or ibis. `verify --points tests/cases/unseen_points_buffer.toml --library none` measures aldric__buf_16, which is captured and modelled but not written to the library yet. `build/venv/bin/python scripts/buf_sizing.py` reruns the first-stage sizing study of aldric__buf_16 (doc/buf_16_sizing.rst).
 
 A load specification is one of the forms below.
 
@@ -41,7 +42,7 @@ Capacitances need a unit, and resistances are in ohms with an optional k or meg.
 
 ## 3. Method
 
-Capture runs one ngspice session per cell and corner, with one thread, in its own folder under build/runs. Every ngspice process is started with -n, so no .spiceinit in HOME or in the run folder is read. The session sweeps the output from -VDD to 2 VDD in 10 mV steps in both static states, computes R_fix as VDD / 2 over the smaller current at VDD / 2, and captures the V-t pair at 14 input slews: 2 ps, the 12 index_1 values of the Liberty tables, and 4 ns. Each waveform is extended by doubling until the last 10 % of its window moves less than 1 mV and its final value lies within 5 mV of the DC solution of the fixture. The two criteria are reported separately, and a waveform that fails either is a capture error. Every analysis is followed by a log scan and a check that each vector spans the requested stop. The same session sweeps the input (the gate of a single-stage cell) from -0.5 V to VDD + 0.5 V in 50 mV steps against the pin, with the supply currents kept apart, and runs 1 mV AC sources on the pin and on the gate at every point of a gate-by-pin grid from -0.2 V to VDD + 0.2 V in 100 mV steps. C_comp comes from a 1 V/ns ramp of the pin up and down in both static states, checked against the AC curve, and the input capacitance from the charge over one input swing.
+Capture runs one ngspice session per cell and corner, with one thread, in its own folder under build/runs. Every ngspice process is started with -n, so no .spiceinit in HOME or in the run folder is read. The session sweeps the output from -VDD to 2 VDD in 10 mV steps in both static states, computes R_fix as VDD / 2 over the smaller current at VDD / 2, and captures the V-t pair at 14 input slews: 2 ps, the 12 index_1 values of the Liberty tables, and 4 ns. Each waveform is extended by doubling until the last 10 % of its window moves less than 1 mV and its final value lies within 5 mV of the DC solution of the fixture. The two criteria are reported separately, and a waveform that fails either is a capture error. Every analysis is followed by a log scan and a check that each vector spans the requested stop. The same session sweeps the gate of the output stage from -0.5 V to VDD + 0.5 V in 50 mV steps against the pin, with the supply currents kept apart, and runs 1 mV AC sources on the pin and on the gate at every point of a gate-by-pin grid from -0.2 V to VDD + 0.2 V in 100 mV steps. The gate of a single-stage cell is its switching input, with every side input at its non-controlling level. A multi-stage cell is captured from a probe copy of its netlist, in which the output-stage gate net is a port, held open through 1 Tohm for the I-V and V-t captures and recorded in every waveform, and forced through 1 milliohm for the drive sweep and the AC runs, while the stage that drives it has supply sources of its own. C_comp comes from a 1 V/ns ramp of the pin up and down in both static states, checked against the AC curve, and the input capacitance from the charge over one input swing.
 
 The drive levels and the IBIS coefficients are solved at every point of a common time grid. A pair whose column-scaled condition number exceeds 1e3 anywhere falls back to a single waveform, and every fallback is logged and counted. Between capture slews, the times at which each drive level or coefficient reaches 2 %, 5 %, 10 % to 90 % and 95 %, 98 % of its swing are interpolated linearly in slew. The shape between those times is blended in proportion to each curve's local time stretch, so a Miller kick whose height goes as 1 / slew keeps its area.
 
@@ -49,21 +50,22 @@ The calculator drives the load network with Ipu(g_pu(t), V) + Ipd(g_pd(t), V) + 
 
 ## 4. Status
 
-The table below gives the results of run commit ab8075924841 ('aldric verify --report reports/unseen_points.md --summary reports/error_summary.md --separability reports/separability.md' and 'aldric audit --report reports/table_audit.md'). Each class and corner judges 16 lumped, 10 pi and 10 RC ladder points, at the pin and, for pi loads and ladders, at the far end. Every edge of both cells is in the library.
+The library holds aldric__inv_2 and aldric__inv_8 (single-stage inverting class) and aldric__nand2_4 (two-input stack class) at tt_025C_1v80, ss_100C_1v60, ss_n40C_1v60 and ss_125C_1v60. The table below gives the results of run commit a2fd38a75eac ('aldric verify --report reports/unseen_points.md --summary reports/error_summary.md --separability reports/separability.md' and 'aldric audit --report reports/table_audit.md'), at the pin and, for pi loads and ladders, at the far end.
 
 | Item | tt_025C_1v80 | ss_125C_1v60 |
 |---|---|---|
-| Drive view, worst delay error | +0.40 % (p002) | -1.14 % (-0.32 ps, p016) |
-| Drive view, worst slew error | +0.95 % (p010) | -0.39 % (p032) |
-| IBIS view beside it, worst delay and slew error | -7.02 ps (p052), -6.10 % (p009) | +3.38 % (p012), +7.63 % (p027) |
-| Liberty lookup, worst delay and slew error | -1.33 ps (p024), +1.55 % (p008) | -1.74 % (p026), -1.12 % (p027) |
-| Table audit, worst entry | +0.51 % delay (aldric__inv_2, 122 ps into 0.5 fF) | +0.67 % delay (aldric__inv_8, 1500 ps into 0.5 fF) |
+| Inverting class, drive view, worst delay and slew error | +0.40 % (p002), +0.95 % (p010) | -1.14 % (p016), -0.39 % (p032) |
+| Two-input stack, drive view, worst delay and slew error | +3.81 % (+1.97 ps, p086), +2.86 % (p080) | +1.31 % (p134), +1.15 % (p098) |
+| Liberty lookup, worst delay error of each class | -4.04 % (-1.15 ps, p024), -1.29 % (p075) | -1.67 % (p026), -0.75 % (p101) |
+| Table audit, worst entry over all four corners | +4.87 % (+2.43 ps), aldric__nand2_4 B to Y rise_transition at tt_025C_1v80, 185 ps into 0.5 fF | |
 
-reports/error_summary.md gives the worst and median error per load kind and corner, reports/separability.md the error at the lightest and the heaviest unseen load of each cell and corner with the fixture resistance used, and reports/table_audit.md the audit of 956 written entries. `aldric verify` also writes a text and a PNG histogram of the signed errors per arc class and corner under build/reports.
+The rising output of aldric__nand2_4 from B is left out of the library at the three ss corners, where it misses the bound by up to +6.15 %, and stands in signoff/pending. reports/error_summary.md gives the worst and median error per class, load kind and corner, reports/separability.md the error at the lightest and the heaviest unseen load of each cell and corner with the fixture resistance used, reports/table_audit.md the audit of 3,660 written entries, and reports/unseen_points_buffer.md the measurement of aldric__buf_16. `aldric verify` also writes a text and a PNG histogram of the signed errors per arc class and corner under build/reports.
 
-The benchmark of the same commit ('aldric bench') took 1.28 ms per load in a batch of 100 lumped loads in the drive view, against 12.5 ms for one more point in a loaded ngspice session, a ratio of 10, far from the target of 1000, which stands in signoff/pending.
+aldric__buf_16 is captured and modelled, but its drive view, which takes the output-stage gate from the fixture captures, misses the bound at slow inputs into light loads (-7.82 % delay and -17.83 % slew at tt_025C_1v80), so it is not written to the library. Without a third cell class ABC refuses the library, so the Yosys mapping waits for it. Both stand in signoff/pending.
 
-Four lumped unseen points lie outside the written tables (5 ps and 2600 ps input slews), so their lookup extrapolates. They are left out of the lookup gate and stand in signoff/pending with their lookup error. Everything else that is planned and not built stands in the same list.
+The benchmark of the same commit ('aldric bench') took 1.31 ms per load in a batch of 100 lumped loads in the drive view, against 12.9 ms for one more point in a loaded ngspice session, a ratio of 10, far from the target of 1000, which stands in signoff/pending.
+
+Six lumped unseen points lie outside the written tables (5 ps and 2600 ps input slews), so their lookup extrapolates. They are left out of the lookup gate and stand in signoff/pending with their lookup error. Everything else that is planned and not built stands in the same list.
 
 ## 5. Repository
 
@@ -72,6 +74,7 @@ Four lumped unseen points lie outside the written tables (5 ps and 2600 ps input
 | aldric/ | the Python package |
 | decks/ | SPICE deck templates |
 | cells/ | schematics and Verilog models of the own cells |
+| scripts/ | the install and test scripts and the aldric__buf_16 sizing study |
 | signoff/ | the sign-off configuration, the locked kit limits and the pending list |
 | tests/ | unit tests, tests/cases (inputs the project writes), tests/faults (planted bugs) |
 | reports/ | short result tables, each naming the run that made it |
