@@ -25,6 +25,7 @@ DELAY_LEVEL    = 0.5
 SLEW_LEVELS    = (0.2, 0.8)
 ECSM_LEVELS    = tuple(round(0.1 * k, 1) for k in range(1, 10))
 VIEWS          = ("drive", "ibis")
+GATE_LEAD      = 20e-12      # flat input before the ramp of a gate-node driver
 DEFAULT_VIEW   = "drive"
 
 
@@ -429,6 +430,94 @@ class DriveView:
         return self._at(self.c_out, self._rows_at(t)[3], volts)[0] - self.capacitance
 
 
+class GateNodeView:
+    """Drive view of a multi-stage cell whose output-stage gate net is a node of its own.
+
+    The first stage delivers I1(A, g) + C_ag dA/dt into the gate net, which
+    carries C_gg and the coupling C_gd dV/dt from the pin, and the output stage
+    delivers Ipu(g, V) + Ipd(g, V) + C_m dg/dt at a pin of C_out. C_gd and C_m
+    are measured apart because the device charges are not reciprocal.
+    """
+    internal = True
+
+    def __init__(self, model: dict, arc: str, edge: str, slew: float):
+        check_slew(slew)
+        arc_model = model["arcs"][arc]
+        caps = arc_model["capacitance"]
+        try:
+            self.pullup = Grid2D.from_model(arc_model["drive"], "pullup", "drive family")
+            self.pulldown = Grid2D.from_model(arc_model["drive"], "pulldown", "drive family")
+            self.stage1 = Grid2D.from_model(arc_model["stage1"], "current", "first-stage family")
+            self.c_out = Grid2D.from_model(caps, "c_out", "C_out table", clamp=True)
+            self.c_m = Grid2D.from_model(caps, "c_m", "C_m table", clamp=True)
+            self.c_gg = Grid2D.from_model(caps, "c_gg", "C_gg table", clamp=True)
+            self.c_gd = Grid2D.from_model(caps, "c_gd", "C_gd table", clamp=True)
+            self.c_ag = Grid2D.from_model(caps["input"], "c_ag", "C_ag table", clamp=True)
+        except (TableError, KeyError) as exc:
+            raise CalculatorError(f"model of {model['cell']} has no gate-node data: {exc}") from exc
+        before, after = find_cell(model["cell"]).arc(arc).input_level(edge)
+        vdd = model["vdd"]
+        self.a_before, self.a_after = before * vdd, after * vdd
+        self.ramp = ramp_time(slew)
+        self.once = model["ccomp"]["rule"] == "once"
+        self.capacitance = model["ccomp"]["value"] if self.once else 0.0
+        self.t_start = -self.ramp / 2 - GATE_LEAD
+        self.t_moving = self.ramp / 2
+        self.dt = min(self.ramp / 200, 0.5e-12)
+        self.g_start, self.v_start = self._static(self.a_before, vdd)
+        self.g_end, self.v_end = self._static(self.a_after, vdd)
+
+    @staticmethod
+    def _zero(axis: np.ndarray, values: np.ndarray, low: float, high: float) -> float:
+        inside = (axis >= low) & (axis <= high)
+        axis, values = axis[inside], values[inside]
+        change = np.nonzero(np.sign(values[:-1]) * np.sign(values[1:]) <= 0)[0]
+        if not len(change):
+            raise CalculatorError("the driver has no static operating point between the rails")
+        index = change[0]
+        a, b = values[index], values[index + 1]
+        fraction = 0.0 if a == b else a / (a - b)
+        return float(axis[index] + fraction * (axis[index + 1] - axis[index]))
+
+    def _static(self, a: float, vdd: float) -> tuple[float, float]:
+        gates = self.stage1.v0 + self.stage1.dv * np.arange(self.stage1.values.shape[1])
+        g = self._zero(gates, DriveView._row(self.stage1, a), -0.5 * vdd, 1.5 * vdd)
+        volts = self.pullup.v0 + self.pullup.dv * np.arange(self.pullup.values.shape[1])
+        total = DriveView._row(self.pullup, g) + DriveView._row(self.pulldown, g)
+        return g, self._zero(volts, total, -0.5 * vdd, 1.5 * vdd)
+
+    def input(self, t: float) -> tuple[float, float]:
+        fraction = (t + self.ramp / 2) / self.ramp
+        if fraction <= 0:
+            return self.a_before, 0.0
+        if fraction >= 1:
+            return self.a_after, 0.0
+        swing = self.a_after - self.a_before
+        return self.a_before + fraction * swing, swing / self.ramp
+
+    def pin_terms(self, g: np.ndarray, v: np.ndarray):
+        """Output-stage current and its slopes in g and V, and the pin capacitances."""
+        try:
+            up, up_g, up_v = self.pullup.lookup(g, v)
+            down, down_g, down_v = self.pulldown.lookup(g, v)
+        except TableError as exc:
+            raise CalculatorError(str(exc)) from exc
+        extra = self.c_out.lookup(g, v)[0] - self.capacitance if self.once else 0.0 * g
+        return up + down, up_g + down_g, up_v + down_v, extra, self.c_m.lookup(g, v)[0]
+
+    def gate_terms(self, t: float, g: np.ndarray, v: np.ndarray):
+        """First-stage current into the gate net and its slope in g, and the gate capacitances."""
+        a, slope = self.input(t)
+        inputs = np.full(g.shape, a)
+        try:
+            current, _, current_g = self.stage1.lookup(inputs, g)
+        except TableError as exc:
+            raise CalculatorError(str(exc)) from exc
+        if slope:
+            current = current + self.c_ag.lookup(inputs, g)[0] * slope
+        return current, current_g, self.c_gg.lookup(g, v)[0], self.c_gd.lookup(g, v)[0]
+
+
 def make_driver(model: dict, arc: str, edge: str, slew: float, view: str = DEFAULT_VIEW):
     if arc not in model["arcs"]:
         raise CalculatorError(f"model of {model['cell']} has no arc '{arc}'")
@@ -436,6 +525,8 @@ def make_driver(model: dict, arc: str, edge: str, slew: float, view: str = DEFAU
         raise CalculatorError(f"edge must be rise or fall, not '{edge}'")
     if view not in VIEWS:
         raise CalculatorError(f"view must be {' or '.join(VIEWS)}, not '{view}'")
+    if view == "drive" and find_cell(model["cell"]).gate_net:
+        return GateNodeView(model, arc, edge, slew)
     return (DriveView if view == "drive" else IbisDriver)(model, arc, edge, slew)
 
 
@@ -482,6 +573,8 @@ def integrate_networks(driver, networks: list[Network], vdd: float,
     """
     if not networks:
         raise CalculatorError("no loads to integrate")
+    if getattr(driver, "internal", False):
+        return integrate_gate_node(driver, networks, vdd, rising)
     batch, size = len(networks), max(len(n.caps) for n in networks)
     caps = np.ones((batch, size))
     conductance = np.zeros((batch, size, size))
@@ -567,6 +660,128 @@ def integrate_networks(driver, networks: list[Network], vdd: float,
         halvings = 0
         previous = (h, slope)
         t, v, f, slope = t_next, v_next, f_next, slope_next
+        times.append(t)
+        pins.append(v[:, 0].copy())
+        fars.append(v[rows, far])
+        pin_slopes.append(slope[:, 0].copy())
+        far_slopes.append(slope[rows, far])
+        if error < LTE_GROW:
+            h *= 2
+
+    time_axis = np.array(times)
+    pins, fars = np.array(pins), np.array(fars)
+    pin_slopes, far_slopes = np.array(pin_slopes), np.array(far_slopes)
+    return [(Waveform(time_axis, pins[:, row], pin_slopes[:, row]),
+             Waveform(time_axis, fars[:, row], far_slopes[:, row])) for row in range(batch)]
+
+
+def _stack(networks: list[Network]):
+    batch, size = len(networks), max(len(n.caps) for n in networks)
+    caps = np.ones((batch, size))
+    conductance = np.zeros((batch, size, size))
+    real = np.zeros((batch, size), dtype=bool)
+    for row, network in enumerate(networks):
+        count = len(network.caps)
+        caps[row, :count] = network.caps
+        conductance[row, :count, :count] = network.conductance
+        real[row, :count] = True
+    return caps, conductance, real, np.array([n.far for n in networks])
+
+
+def integrate_gate_node(driver, networks: list[Network], vdd: float,
+                        rising: bool) -> list[tuple[Waveform, Waveform]]:
+    """Trapezoidal rule with the output-stage gate net as a second nonlinear node.
+
+    Newton runs on the gate net and the pin of every load together, with the
+    wire nodes eliminated as in integrate_networks. The capacitances enter as
+    trapezoidal companions, and their slopes are left out of the Jacobian.
+    """
+    caps, conductance, real, far = _stack(networks)
+    batch, size = caps.shape
+    rows = np.arange(batch)
+    t, t_moving = driver.t_start, driver.t_moving
+    v_start, v_end = driver.v_start, driver.v_end
+    target = v_end - 0.05 * (v_end - v_start)
+    h_span = (t_moving - t) / STEPS_PER_SPAN
+    h = driver.dt
+    inverses = {}
+
+    def slopes_of(volts, pin_current):
+        flow = -np.einsum("bij,bj->bi", conductance, volts)
+        flow[:, 0] += pin_current
+        return flow / caps
+
+    v = np.full((batch, size), v_start)
+    g = np.full(batch, driver.g_start)
+    gate_slope = np.zeros(batch)
+    f = driver.pin_terms(g, v[:, 0])[0]
+    slope = slopes_of(v, f)
+    times, pins, fars, pin_slopes, far_slopes = [t], [v[:, 0].copy()], [v[rows, far]], \
+        [slope[:, 0].copy()], [slope[rows, far]]
+    previous = None
+    steps = halvings = 0
+    while True:
+        settled = (v >= target) if rising else (v <= target)
+        if t >= t_moving and np.all(settled | ~real):
+            break
+        steps += 1
+        if steps > MAX_STEPS:
+            raise CalculatorError(f"no settled output after {MAX_STEPS} steps")
+        if t < t_moving:
+            h = min(h, h_span)
+        t_next = t + h
+        if h not in inverses:
+            system = conductance / 2
+            system[:, np.arange(size), np.arange(size)] += caps / h
+            inverses[h] = np.linalg.inv(system)
+        inverse = inverses[h]
+        known = caps / h * v - 0.5 * np.einsum("bij,bj->bi", conductance, v)
+        known[:, 0] += 0.5 * f
+        base = np.einsum("bij,bj->bi", inverse, known)
+        column = inverse[:, :, 0]
+        g_next, v_pin = g + h * gate_slope, v[:, 0] + h * slope[:, 0]
+        for _ in range(NEWTON_LIMIT):
+            s_gate = 2 * (g_next - g) / h - gate_slope
+            s_pin = 2 * (v_pin - v[:, 0]) / h - slope[:, 0]
+            current, current_g, current_v, extra, coupling = driver.pin_terms(g_next, v_pin)
+            f_next = current + coupling * s_gate - extra * s_pin
+            into, into_g, c_gg, c_gd = driver.gate_terms(t_next, g_next, v_pin)
+            r_pin = v_pin - base[:, 0] - 0.5 * column[:, 0] * f_next
+            r_gate = c_gg * s_gate - c_gd * s_pin - into
+            a = 1 - 0.5 * column[:, 0] * (current_v - 2 * extra / h)
+            b = -0.5 * column[:, 0] * (current_g + 2 * coupling / h)
+            c = -2 * c_gd / h
+            d = 2 * c_gg / h - into_g
+            det = a * d - b * c
+            step_pin = (d * r_pin - b * r_gate) / det
+            step_gate = (a * r_gate - c * r_pin) / det
+            v_pin, g_next = v_pin - step_pin, g_next - step_gate
+            if max(np.max(np.abs(step_pin)), np.max(np.abs(step_gate))) < NEWTON_TOL:
+                break
+        else:
+            halvings += 1
+            if halvings > MAX_HALVINGS:
+                raise CalculatorError(f"Newton did not converge at t = {t_next:.4g} s")
+            h /= 2
+            continue
+        s_gate = 2 * (g_next - g) / h - gate_slope
+        s_pin = 2 * (v_pin - v[:, 0]) / h - slope[:, 0]
+        current, _, _, extra, coupling = driver.pin_terms(g_next, v_pin)
+        f_next = current + coupling * s_gate - extra * s_pin
+        v_next = base + 0.5 * f_next[:, None] * column
+        slope_next = slopes_of(v_next, f_next)
+        both = np.concatenate([slope, gate_slope[:, None]], axis=1)
+        both_next = np.concatenate([slope_next, s_gate[:, None]], axis=1)
+        error = local_error(h, previous, both, both_next)
+        if error > LTE_LIMIT:
+            halvings += 1
+            if halvings > MAX_HALVINGS:
+                raise CalculatorError(f"step control failed at t = {t_next:.4g} s")
+            h /= 2
+            continue
+        halvings = 0
+        previous = (h, both)
+        t, v, f, slope, g, gate_slope = t_next, v_next, f_next, slope_next, g_next, s_gate
         times.append(t)
         pins.append(v[:, 0].copy())
         fars.append(v[rows, far])

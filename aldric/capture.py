@@ -195,8 +195,17 @@ def session_deck(job: Job, arc) -> tuple[str, dict]:
         gstep=f"{DRIVE_STEP:g}"))
     plan["drive"] = dict(name=name, gates=gates, gate_node=gate_node)
 
+    # First stage of a multi-stage cell, gate net by input
+    if cell.gate_net:
+        inputs = bias_values(-DRIVE_MARGIN, vdd + DRIVE_MARGIN, DRIVE_STEP)
+        name = f"stage1_{tag}"
+        blocks.append(template("stage1.ctl") % dict(
+            label=name, gstart=f"{-vdd:g}", gstop=f"{2 * vdd:g}", gstep=f"{IV_STEP:g}",
+            astart=f"{inputs[0]:g}", astop=f"{inputs[-1]:g}", astep=f"{DRIVE_STEP:g}"))
+        plan["stage1"] = dict(name=name, inputs=inputs)
+
     # Small-signal capacitance
-    blocks += ac_blocks(tag, gate, vdd, static, plan)
+    blocks += ac_blocks(tag, gate, vdd, static, plan, bool(cell.gate_net))
 
     deck = template("capture.sp") % dict(
         cell=cell.name if not cell.gate_net else f"{cell.name}__probe", corner=corner.name,
@@ -212,15 +221,19 @@ def bias_values(start: float, stop: float, step: float) -> np.ndarray:
     return np.round(start + step * np.arange(count), 9)
 
 
-def ac_blocks(tag: str, gate: str, vdd: float, static: dict, plan: dict) -> list[str]:
+def ac_blocks(tag: str, gate: str, vdd: float, static: dict, plan: dict,
+              gate_node: bool = False) -> list[str]:
     """AC runs with the source on the pin, then on the gate, at every bias point.
 
     The pin source gives C_out on the gate-by-pin grid and at 0.1 VDD steps in the
-    static states, and the gate source gives C_m on the same grid.
+    static states, and the gate source gives C_m on the same grid. For a forced
+    gate net the gate current is read too (C_gd from the pin source, C_gg from
+    the gate source), and a source on the input gives C_ag on an input-by-gate grid.
     """
     grid = bias_values(-AC_MARGIN, vdd + AC_MARGIN, AC_STEP)
     steps = bias_values(0.0, vdd, 0.1 * vdd)
     blocks, points = [], {}
+    block = "ac_gate.ctl" if gate_node else "ac.ctl"
     for source, pin_ac, gate_ac in (("pin", AC_VOLTS, 0.0), ("gate", 0.0, AC_VOLTS)):
         blocks.append(template("ac_source.ctl") % dict(
             label=f"{tag}_{source}", pin_ac=f"{pin_ac:g}", gate=gate, gate_ac=f"{gate_ac:g}"))
@@ -230,10 +243,19 @@ def ac_blocks(tag: str, gate: str, vdd: float, static: dict, plan: dict) -> list
                      for k, v in enumerate(steps)]
         for name, g, v in bias:
             label = f"{tag}_{name}"
-            blocks.append(template("ac.ctl") % dict(label=label, gate=gate, g=f"{g:.9g}",
-                                                    v=f"{v:.9g}"))
+            blocks.append(template(block) % dict(label=label, gate=gate, g=f"{g:.9g}",
+                                                 v=f"{v:.9g}"))
             points[label] = (source, g, v)
-    plan["ac"] = dict(grid=grid, steps=steps, points=points, tag=tag)
+    if gate_node:
+        blocks.append(template("ac_input_source.ctl") % dict(
+            label=f"{tag}_input", volts=f"{AC_VOLTS:g}", v=f"{vdd / 2:.9g}"))
+        for i, a in enumerate(grid):
+            for j, g in enumerate(grid):
+                label = f"{tag}_input_{i}_{j}"
+                blocks.append(template("ac_input.ctl") % dict(label=label, a=f"{a:.9g}",
+                                                              g=f"{g:.9g}"))
+                points[label] = ("input", a, g)
+    plan["ac"] = dict(grid=grid, steps=steps, points=points, tag=tag, gate_node=gate_node)
     return blocks
 
 
@@ -264,14 +286,16 @@ def parse_settle(log: str) -> dict:
 
 
 _AC = re.compile(r"^ac (\S+) (\S+) (\S+) (\S+)\s*$")
+_ACG = re.compile(r"^acg (\S+) (\S+) (\S+) (\S+)\s*$")
 
 
-def parse_ac(log: str) -> dict:
-    """Imaginary part of the pin current at each AC frequency, by label."""
+def parse_ac(log: str, pattern=_AC, prefix: str = "ac ") -> dict:
+    """Imaginary part of the pin current (or, with acg lines, of the gate-source
+    current) at each AC frequency, by label."""
     found = {}
     for line in log.splitlines():
-        if line.startswith("ac "):
-            match = _AC.match(line.strip())
+        if line.startswith(prefix):
+            match = pattern.match(line.strip())
             if not match:
                 raise CaptureError(f"unparsed AC line: {line.strip()}")
             try:
@@ -406,7 +430,47 @@ def _ac_tables(log: str, spec: dict, vdd: float) -> dict:
         rows = np.array([capacitance(f"{tag}_{state}_{k}", -1.0)
                          for k in range(len(spec["steps"]))])
         static[state] = {"volts": spec["steps"], "farads": rows}
-    return {"grid": grid, "c_out": tables["c_out"], "c_m": tables["c_m"], "static": static}
+    result = {"grid": grid, "c_out": tables["c_out"], "c_m": tables["c_m"], "static": static}
+    if spec.get("gate_node"):
+        # The gate-source current enters the circuit as -i(vgate), so the gate
+        # net's own capacitance takes the minus sign and the couplings the plus.
+        gate_found = parse_ac(log, _ACG, "acg ")
+        for source, name, sign in (("pin", "c_gd", 1.0), ("gate", "c_gg", -1.0),
+                                   ("input", "c_ag", 1.0)):
+            rows = []
+            for i in range(len(grid)):
+                row = []
+                for j in range(len(grid)):
+                    label = f"{tag}_{source}_{i}_{j}"
+                    if label not in gate_found:
+                        raise CaptureError(f"the session printed no gate current for {label}")
+                    row.append(sign * np.array(gate_found[label]) / (omega * AC_VOLTS))
+                rows.append(row)
+            result[name] = np.array(rows)
+    return result
+
+
+def _stage1_family(run_dir: Path, spec: dict, vdd: float) -> dict:
+    """Current that the first stage delivers into the forced gate net, input by gate."""
+    where = f"{run_dir}/{spec['name']}.raw"
+    vectors = read_raw(run_dir / f"{spec['name']}.raw")
+    axis = next((k for k in vectors if "sweep" in k), None)
+    if axis is None:
+        raise SimulationError(f"{where}: no sweep vector")
+    check_span(vectors, axis, -vdd, 2 * vdd, where)
+    inputs, gates = spec["inputs"], bias_values(-vdd, 2 * vdd, IV_STEP)
+    shape = (len(inputs), len(gates))
+    names = [axis, "v(in)", "i(vprobe_vpwr)", "i(vprobe_vpb)", "i(vprobe_vgnd)", "i(vprobe_vnb)"]
+    for name in names:
+        if name not in vectors or vectors[name].size != shape[0] * shape[1]:
+            raise SimulationError(f"{where}: '{name}' is missing or not {shape[0]} input by "
+                                  f"{shape[1]} gate values")
+    if np.max(np.abs(vectors[axis].reshape(shape) - gates)) > 1e-6 or \
+            np.max(np.abs(vectors["v(in)"].reshape(shape) - inputs[:, None])) > 1e-6:
+        raise SimulationError(f"{where}: the sweep does not lie on the requested grid")
+    current = -(vectors["i(vprobe_vpwr)"] + vectors["i(vprobe_vpb)"]
+                + vectors["i(vprobe_vgnd)"] + vectors["i(vprobe_vnb)"]).reshape(shape)
+    return {"inputs": inputs, "gates": gates, "current": current}
 
 
 def _pincap(run_dir: Path, spec: dict, vdd: float) -> float:
@@ -474,8 +538,12 @@ def capture_arc(job: Job, arc) -> dict:
     pincap = {edge: _pincap(run_dir, spec, vdd) for edge, spec in plan["pincap"].items()}
     drive = _drive_family(run_dir, plan["drive"], vdd, plan["drive"]["gate_node"])
     ac = _ac_tables(log, plan["ac"], vdd)
-    return {"volts": volts, "pullup": pullup, "pulldown": pulldown, "rfix": rfix,
-            "waveforms": waveforms, "ramps": ramps, "pincap": pincap, "drive": drive, "ac": ac}
+    captured = {"volts": volts, "pullup": pullup, "pulldown": pulldown, "rfix": rfix,
+                "waveforms": waveforms, "ramps": ramps, "pincap": pincap, "drive": drive,
+                "ac": ac}
+    if "stage1" in plan:
+        captured["stage1"] = _stage1_family(run_dir, plan["stage1"], vdd)
+    return captured
 
 
 def input_t50(slew: float) -> float:

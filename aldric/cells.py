@@ -90,8 +90,7 @@ CELLS = {
     "aldric__buf_16": _buffer("aldric__buf_16", 19),
 }
 
-# aldric__buf_16 is captured and modelled but not written to the library yet
-LIBRARIES = {"aldric": ["aldric__inv_2", "aldric__inv_8", "aldric__nand2_4"]}
+LIBRARIES = {"aldric": ["aldric__inv_2", "aldric__inv_8", "aldric__nand2_4", "aldric__buf_16"]}
 
 
 def cell(name: str) -> Cell:

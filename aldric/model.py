@@ -314,7 +314,22 @@ def drive_tables(captured: dict) -> tuple[dict, dict]:
                    "c_out": _rows(ac["c_out"][:, :, AC_TABLE_INDEX]),
                    "c_m": _rows(ac["c_m"][:, :, AC_TABLE_INDEX]), "spread": spread,
                    "spot": spot_spreads(ac)}
+    if "c_gg" in ac:
+        capacitance["c_gg"] = _rows(ac["c_gg"][:, :, AC_TABLE_INDEX])
+        capacitance["c_gd"] = _rows(ac["c_gd"][:, :, AC_TABLE_INDEX])
+        capacitance["input"] = {"g0": float(grid[0]), "dg": float(grid[1] - grid[0]),
+                                "v0": float(grid[0]), "dv": float(grid[1] - grid[0]),
+                                "c_ag": _rows(ac["c_ag"][:, :, AC_TABLE_INDEX])}
     return family, capacitance
+
+
+def stage1_table(captured: dict) -> dict:
+    """First-stage current into the gate net, rows by input and columns by gate net."""
+    stage1 = captured["stage1"]
+    inputs, gates = stage1["inputs"], stage1["gates"]
+    return {"g0": float(inputs[0]), "dg": float(inputs[1] - inputs[0]),
+            "v0": float(gates[0]), "dv": float(gates[1] - gates[0]),
+            "current": _rows(stage1["current"])}
 
 
 def spot_spreads(ac: dict) -> list[dict]:
@@ -386,7 +401,8 @@ def build_arc(cell: Cell, corner: Corner, arc, captured: dict, ccomp: float,
             "arc_class": arc.arc_class, "side": dict(arc.side), "rfix": rfix,
             "iv": {"v0": float(volts[0]), "dv": float(volts[1] - volts[0]), "n": len(volts),
                    "pullup": _round(pullup), "pulldown": _round(pulldown)},
-            "drive": family, "capacitance": capacitance, "edges": edges}
+            "drive": family, "capacitance": capacitance, "edges": edges,
+            **({"stage1": stage1_table(captured)} if "stage1" in captured else {})}
 
 
 def build_model(cell: Cell, corner: Corner, captures: dict, run: dict, view="schematic") -> dict:

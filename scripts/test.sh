@@ -28,6 +28,7 @@ stage characterise $python -m aldric characterise --quiet || exit 1
 stage unit-tests $python -m pytest -q tests || status=1
 stage unseen-points $python -m aldric verify || status=1
 stage table-audit $python -m aldric audit || status=1
+stage mapping $python -m aldric map || status=1
 stage benchmark $python -m aldric bench || status=1
 stage signoff signoff run signoff/aldric.toml || status=1
 exit $status

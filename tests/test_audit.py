@@ -134,11 +134,12 @@ def test_malformed_entry_fails(tmp_path, second, message):
 def test_listed_file_holds_the_planned_entries():
     items = audit.load_entries()
     inverters = [(c, "A-Y") for c in ("aldric__inv_2", "aldric__inv_8")]
-    nand = [("aldric__nand2_4", arc) for arc in ("A-Y", "B-Y")]
+    nand = [("aldric__nand2_4", arc) for arc in ("A-Y", "B-Y")] + [("aldric__buf_16", "A-X")]
     corners = ("tt_025C_1v80", "ss_100C_1v60", "ss_n40C_1v60", "ss_125C_1v60")
-    assert len(items) == (2 + 2) * 4 * 4 * 16 + 4 * 12 + 2
+    assert len(items) == (2 + 2 + 1) * 4 * 4 * 16 + 4 * 12 + 2
     heavy = [i for i in items if i.load_index < 0]
-    assert {(i.cell, i.arc or "A-Y", i.corner, i.table) for i in heavy} == {
+    assert {(i.cell, i.arc or ("A-X" if i.cell == "aldric__buf_16" else "A-Y"), i.corner,
+             i.table) for i in heavy} == {
         (c, a, k, t) for c, a in inverters + nand for k in corners for t in liberty.TABLE_NAMES}
     assert {round(i.slew / PS) for i in heavy} == {10, 23, 35, 53, 80, 122, 282, 990}
     light = [(i.cell, i.table, i.corner, round(i.slew / PS), i.load_index)

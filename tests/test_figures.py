@@ -161,3 +161,23 @@ def test_nand_arcs_have_their_own_families(corner_name):
     assert abs(bottom) > 1.1 * abs(top)
     pullup = {arc: np.array(model["arcs"][arc]["iv"]["pullup"]) for arc in ("A-Y", "B-Y")}
     assert pullup["A-Y"].shape == pullup["B-Y"].shape
+
+
+# Gate-node drive view of the multi-stage buffer
+@pytest.mark.parametrize("edge, levels", [("rise", (1.8, 0.0, 0.0, 1.8)),
+                                          ("fall", (0.0, 1.8, 1.8, 0.0))])
+def test_buffer_gate_node_static_levels(edge, levels):
+    from aldric import calculator
+    model = _model("aldric__buf_16", "tt_025C_1v80")
+    driver = calculator.make_driver(model, "A-X", edge, 53e-12)
+    assert isinstance(driver, calculator.GateNodeView)
+    found = (driver.g_start, driver.g_end, driver.v_start, driver.v_end)
+    assert found == pytest.approx(levels, abs=0.01)
+
+
+def test_buffer_without_gate_node_data_refused():
+    from aldric import calculator
+    model = _model("aldric__buf_16", "tt_025C_1v80")
+    del model["arcs"]["A-X"]["stage1"]
+    with pytest.raises(calculator.CalculatorError, match="no gate-node data"):
+        calculator.make_driver(model, "A-X", "rise", 53e-12)

@@ -73,13 +73,13 @@ def test_one_input_library_fails_before_abc(tmp_path):
     assert not (tmp_path / "run" / "map.log").exists()
 
 
-def test_written_library_fails_before_abc(tmp_path):
+def test_written_library_maps_and_adds(tmp_path):
     before = WRITTEN.read_bytes()
-    assert {cell.name for cell in read_cells(WRITTEN)} == \
-        {"aldric__inv_2", "aldric__inv_8", "aldric__nand2_4"}
-    with pytest.raises(MappingError, match=r"tt_025C_1v80\.lib: the library has 2 cell classes"):
-        map_design(WRITTEN, tmp_path)
-    assert not (tmp_path / "map.log").exists()
+    names = {"aldric__inv_2", "aldric__inv_8", "aldric__nand2_4", "aldric__buf_16"}
+    assert {cell.name for cell in read_cells(WRITTEN)} == names
+    counts = map_design(WRITTEN, tmp_path)
+    assert set(counts) <= names and counts.get("aldric__nand2_4", 0) > 0
+    assert check_vectors((tmp_path / "simulate.log").read_text(), "simulate.log") == 512
     assert WRITTEN.read_bytes() == before
 
 

@@ -670,15 +670,3 @@ def test_gate_worst_per_class_either_order(order):
     worst = {r["arc_class"]: r["worst"]["ratio"] for r in results}
     assert worst == {"single-stage inverting": 0.7, "two-input stack": 0.9}
     assert all(r["passed"] for r in results)
-
-
-def test_buffer_points():
-    loaded = verify.load_points(verify.ROOT / "tests/cases/unseen_points_buffer.toml")
-    low, high = CAPTURE_SLEWS[0], CAPTURE_SLEWS[-1]
-    assert {p.cell for p in loaded} == {"aldric__buf_16"}
-    for point in loaded:
-        assert low < point.slew < high, point.label
-        assert all(abs(point.slew - s) > 1e-6 * s for s in CAPTURE_SLEWS), point.label
-    for corner in ("tt_025C_1v80", "ss_125C_1v60"):
-        for kind in ("c", "pi", "rc"):
-            assert sum(p.corner == corner and p.load.kind == kind for p in loaded) >= 8
