@@ -10,7 +10,7 @@ ALDRIC design review findings
 
 The tables below hold the findings of the design review against the ALDRIC architecture. Each row gives the failing case, its severity, the fix that the plan adopted and the test or run that covers the fix in this repository. A test is named by its file and function. A part that is not built yet is named by its row in ``signoff/pending``. The figures in the failing cases are those that the review worked out, not results of this project's runs.
 
-The current build holds the drive view, which writes the library, and the IBIS view beside it, with the cells aldric__inv_2, aldric__inv_8 and aldric__nand2_4 at the corners tt_025C_1v80, ss_100C_1v60, ss_n40C_1v60 and ss_125C_1v60. aldric__buf_16 is captured and modelled but not written to the library. The runs named in the tables are stages of ``.ci/run``, which prints the wall time of each stage. The unseen-points stage runs ``aldric verify`` on ``tests/cases/unseen_points.toml``, the table-audit stage runs ``aldric audit`` on the written tables and ``tests/cases/table_audit.toml``, and the signoff stage runs the sign-off command on ``signoff/aldric.toml`` with its planted faults.
+The current build holds the drive view, which writes the library, and the IBIS view beside it, with the cells aldric__inv_2, aldric__inv_8 and aldric__nand2_4 at the corners tt_025C_1v80, ss_100C_1v60, ss_n40C_1v60 and ss_125C_1v60. aldric__buf_16 is written with a drive view whose output-stage gate net is a node of its own. The runs named in the tables are stages of ``.ci/run``, which prints the wall time of each stage. The unseen-points stage runs ``aldric verify`` on ``tests/cases/unseen_points.toml``, the table-audit stage runs ``aldric audit`` on the written tables and ``tests/cases/table_audit.toml``, and the signoff stage runs the sign-off command on ``signoff/aldric.toml`` with its planted faults.
 
 2. Findings against the first plan
 ----------------------------------
@@ -30,7 +30,7 @@ The thirteen findings against the first plan are listed below.
      - aldric__inv_2 rise at tt_025C_1v80 with a 224 ps input slew, between capture slews of 120 and 420 ps. Level times interpolated in log(slew) rebuild a 270 ps edge, and the delay comes out about 12 % slow.
      - high
      - Level times are interpolated linearly in slew, and every index_1 value is a capture slew (ALDRIC architecture, sections 3.2 and 4.4).
-     - ``tests/test_slew_capture.py`` ``test_interpolated_slew_matches_capture`` holds a direct 150 ps capture against the model interpolated between 122 and 185 ps within 1 %, and ``tests/test_calculator.py`` ``test_level_times_scale_with_slew`` holds the level times. The unseen-points stage judges the single-stage inverting and two-input stack classes, and the other classes stand under ``plan:arc_class:multi-stage_buffer`` and ``plan:arc_class:tri-state``.
+     - ``tests/test_slew_capture.py`` ``test_interpolated_slew_matches_capture`` holds a direct 150 ps capture against the model interpolated between 122 and 185 ps within 1 %, and ``tests/test_calculator.py`` ``test_level_times_scale_with_slew`` holds the level times. The unseen-points stage judges the single-stage inverting, two-input stack and multi-stage buffer classes, and the three-state classes stand under ``plan:arc_class:tri-state``.
    * - 2
      - aldric__ebufn_4 driving 4.4 fF. OpenSTA adds the off-state pin capacitance to the lookup index (ebufn_2 with a 1 fF set_load is looked up at 3.75 fF), so tables indexed by external load count the die capacitance twice.
      - high
@@ -112,7 +112,7 @@ The five findings against the drive-view change are listed below.
      - aldric__buf_16 A to X fall at tt_025C_1v80. With dg/dt of the coupling term taken from the solved levels, an error in g grows by gm dt / C_m (about 1.3 per 0.5 ps step), and the level leaves the family within tens of picoseconds.
      - high
      - Both fixture captures record the output-stage gate net, which supplies dg/dt and makes each point an algebraic solve (ALDRIC architecture, section 4.2).
-     - The solve takes g from the recorded gate waveform and never from the solved levels (``aldric/model.py`` ``solve_levels``), and a multi-stage capture records the output-stage gate net in both fixture waveforms, each row using its own record. ``tests/test_drive.py`` ``test_inverter_levels_follow_input`` holds the 20 mV rule on aldric__inv_2. aldric__buf_16 is captured this way, but its drive view misses the bound at slow inputs into light loads, so the cell and its class stand under ``plan:cell:aldric__buf_16`` and ``plan:arc_class:multi-stage_buffer``, and the 20 mV test is not held on it.
+     - The solve takes g from the recorded gate waveform and never from the solved levels (``aldric/model.py`` ``solve_levels``), and a multi-stage capture records the output-stage gate net in both fixture waveforms, each row using its own record. The calculator goes further for a multi-stage cell and makes the gate net a node of its own, charged by the first stage (``aldric/calculator.py`` ``GateNodeView``), because a recorded gate net does not follow the load. The unseen points of the multi-stage class at tt_025C_1v80 and ss_125C_1v60 cover it. ``tests/test_drive.py`` ``test_inverter_levels_follow_input`` holds the 20 mV rule on aldric__inv_2, and the rule is not held on aldric__buf_16, whose solved levels the calculator does not use.
    * - 15
      - sky130_fd_sc_hd__ebufn_2 at index_2 = 3.2537 fF. The sign-off decks load the whole index while the entry is computed at 0.5 fF external, and the command's help reads as refusing a 'tool:' row over a missed delay in kind models.
      - high

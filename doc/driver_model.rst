@@ -41,7 +41,10 @@ AC die capacitance     pin source at 0.1 VDD steps in the static states, mean at
                        100 MHz within 10 % of the ramp value or reported
 Multi-stage gate       output-stage gate net a port of a probe copy, open through
                        1 Tohm for I-V and V-t (recorded in every waveform), forced
-                       through 1 milliohm for the drive sweep and AC runs
+                       through 1 milliohm for the drive sweep and AC runs, and
+                       swept against the input in 10 mV steps for the first stage;
+                       gate currents of the pin, gate and input AC sources give
+                       C_gd, C_gg and C_ag
 Input capacitance      charge over one swing at a 53 ps input slew
 =====================  ===========================================================
 
@@ -51,6 +54,12 @@ The Liberty index_1 axis holds 12 capture slews instead of the kit's seven, so t
 --------------
 
 Each point is a 2 x 2 system in g_pu and g_pd, solved by Newton iteration from the input waveform. A device whose current stays below 1e-3 of VDD / (2 R_fix) in both rows at a point is off there. It keeps its level, is counted as a state of the edge, and the other device is fitted to both rows. A switching device whose row still leaves a current above that limit after Newton (a turn-on from a zero slope) is found by bisection on its own row, and Newton then runs again. Conditioning is judged by the column-scaled condition number over the devices that conduct, with the limit 1e3. An edge above it falls back to the single waveform in which the switching device's current spans the wider range, and every fallback is logged and counted.
+
+A multi-stage cell is driven differently in the calculator, because the gate net of its output stage follows the load through the output stage's gate-drain capacitance, so a record from the fixture captures does not hold into other loads. The gate net is a second node, charged by the first stage's current I1(A, g), taken from a sweep of the input A against the forced gate net, and by the input coupling C_ag(A, g) dA/dt:
+
+    C_gg(g, V) dg/dt - C_gd(g, V) dV/dt = I1(A, g) + C_ag(A, g) dA/dt
+
+The pin takes Ipu(g, V) + Ipd(g, V) + C_m(g, V) dg/dt at C_out(g, V). C_gd (the gate current of a pin source) and C_m (the pin current of a gate source) are measured apart, because the device charges are not reciprocal. Both nodes are solved by one Newton iteration per step with the wire nodes eliminated.
 
 The C_out and C_m tables hold their edge values beyond the bias grid, because a fast input into a light load throws the pin further past the rail than the grid's 0.2 V. The family itself refuses a gate or pin voltage outside its sweep.
 
@@ -105,4 +114,4 @@ Each direct ngspice run of a class and corner shares one deck. Every cell in the
 
 The IBIS view misses the 5 % or 2 ps bound at input slews of 800 ps and more into loads of a few femtofarads, where the output follows the inverter's DC transfer curve during the input ramp and no pair of scale factors on the full-drive curves describes the partly switched devices. The drive view meets the bound there (run commit ab8075924841, 'aldric verify --report reports/unseen_points.md --summary reports/error_summary.md --separability reports/separability.md', reports/unseen_points.md), so every edge is in the library. The written tables end at the default_max_transition of 1.5 ns and begin at 10 ps, so a lookup outside that range extrapolates. The unseen points at 5 ps and 2600 ps are held to the bound through the calculator and are listed in signoff/pending for their extrapolated lookup. At a 10 ps slew the solved levels of a synthetic inverter miss its gate ramp by up to 10 mV next to the ramp corners, because the slopes come from the 0.2 ps common grid, and that case stands in signoff/pending as a listed miss.
 
-The drive view takes the gate of the output stage as given: the input of a single-stage cell, and the gate net recorded in the fixture captures of a multi-stage cell. The recorded gate net does not follow the load, so aldric__buf_16 misses the bound at slow inputs into light loads (reports/unseen_points_buffer.md) and is not written to the library until the gate net has its own node in the calculator. The rising output of aldric__nand2_4 from B comes out up to 6 % slow in its transition at the ss corners, so that edge is left out there. The cause is not settled. The node between the two series nfets is a candidate, because the family holds it at its DC level.
+The solved levels of a multi-stage cell are kept in the model but not used by the calculator, and the 20 mV rule of the levels is held only on the inverters. The AC die capacitance of aldric__buf_16 lies 24 % to 31 % below its ramp value, because the ramp runs with the first stage driving the gate net while the AC tables hold it forced, and that finding stands in signoff/pending. The rising output of aldric__nand2_4 from B comes out up to 6 % slow in its transition at the ss corners, so that edge is left out there. The cause is not settled. The node between the two series nfets is a candidate, because the family holds it at its DC level.

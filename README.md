@@ -8,8 +8,8 @@ A fresh machine of the project's kind (Debian with ngspice 45, OpenSTA, Yosys, t
 
 | Command | What it does |
 |---|---|
-| `make main` | Installs the Python environment (build/venv), characterises aldric__inv_2, aldric__inv_8 and aldric__nand2_4 at tt_025C_1v80, ss_100C_1v60, ss_n40C_1v60 and ss_125C_1v60, writes build/lib/aldric/CORNER.lib and the Verilog views, and prints the delay and slew of aldric__inv_2 (A to Y, falling output, 60 ps input slew, 17 fF) at ss_125C_1v60 beside a direct ngspice run of the same point. It ends with the rising output of aldric__inv_2 at a 60 ps input slew into a 20-segment ladder of 1 kohm and 200 fF with a 5 fF receiver (rc:20,1k,200f,5f) at ss_125C_1v60, at the pin and the far end, with its slowdown against tt_025C_1v80 and the direct ngspice figures. |
-| `make test` | Installs everything it uses, characterises the library at its four corners, runs the unit tests, the unseen-point gate on lumped, pi and RC ladder loads with the Liberty lookup, the table audit and the benchmark, and runs `signoff run signoff/aldric.toml`. Each stage prints its wall time. CI runs the install script and then this command through .ci/run. |
+| `make main` | Installs the Python environment (build/venv), characterises aldric__inv_2, aldric__inv_8, aldric__nand2_4 and aldric__buf_16 at tt_025C_1v80, ss_100C_1v60, ss_n40C_1v60 and ss_125C_1v60, writes build/lib/aldric/CORNER.lib and the Verilog views, and prints the delay and slew of aldric__inv_2 (A to Y, falling output, 60 ps input slew, 17 fF) at ss_125C_1v60 beside a direct ngspice run of the same point. It ends with the rising output of aldric__inv_2 at a 60 ps input slew into a 20-segment ladder of 1 kohm and 200 fF with a 5 fF receiver (rc:20,1k,200f,5f) at ss_125C_1v60, at the pin and the far end, with its slowdown against tt_025C_1v80 and the direct ngspice figures. |
+| `make test` | Installs everything it uses, characterises the library at its four corners, runs the unit tests, the unseen-point gate on lumped, pi and RC ladder loads with the Liberty lookup, the table audit, the Yosys mapping and the benchmark, and runs `signoff run signoff/aldric.toml`. Each stage prints its wall time. CI runs the install script and then this command through .ci/run. |
 
 The project needs the sign-off command `signoff`, which is part of the machine image and not of this repository. Its last line is the verdict, and only SIGNOFF PASS is signed off. SIGNOFF OPEN means that everything that failed stands in signoff/pending.
 
@@ -28,7 +28,7 @@ The package runs as `build/venv/bin/python -m aldric VERB`.
 | capture --cell C --corner K | capture one cell at one corner and judge its settling |
 | bench | calculator time of both views per evaluation into a lumped load and a 20-segment ladder, and per load in a batch of 100, against one more point in a loaded ngspice session and against a one-off run |
 
-A view V is drive (the default) or ibis. `verify --points tests/cases/unseen_points_buffer.toml --library none` measures aldric__buf_16, which is captured and modelled but not written to the library yet. `build/venv/bin/python scripts/buf_sizing.py` reruns the first-stage sizing study of aldric__buf_16 (doc/buf_16_sizing.rst).
+A view V is drive (the default) or ibis. `verify --library none` runs the unseen points without the Liberty lookup, for cells not written to a library. `build/venv/bin/python scripts/buf_sizing.py` reruns the first-stage sizing study of aldric__buf_16 (doc/buf_16_sizing.rst).
 
 A load specification is one of the forms below.
 
@@ -50,22 +50,21 @@ The calculator drives the load network with Ipu(g_pu(t), V) + Ipd(g_pd(t), V) + 
 
 ## 4. Status
 
-The library holds aldric__inv_2 and aldric__inv_8 (single-stage inverting class) and aldric__nand2_4 (two-input stack class) at tt_025C_1v80, ss_100C_1v60, ss_n40C_1v60 and ss_125C_1v60. The table below gives the results of run commit a2fd38a75eac ('aldric verify --report reports/unseen_points.md --summary reports/error_summary.md --separability reports/separability.md' and 'aldric audit --report reports/table_audit.md'), at the pin and, for pi loads and ladders, at the far end.
+The library holds aldric__inv_2 and aldric__inv_8 (single-stage inverting class), aldric__nand2_4 (two-input stack class) and aldric__buf_16 (multi-stage buffer class) at tt_025C_1v80, ss_100C_1v60, ss_n40C_1v60 and ss_125C_1v60. The table below gives the results of run commit be0a04160231 ('aldric verify --report reports/unseen_points.md --summary reports/error_summary.md --separability reports/separability.md' and 'aldric audit --report reports/table_audit.md'), at the pin and, for pi loads and ladders, at the far end.
 
 | Item | tt_025C_1v80 | ss_125C_1v60 |
 |---|---|---|
-| Inverting class, drive view, worst delay and slew error | +0.40 % (p002), +0.95 % (p010) | -1.14 % (p016), -0.39 % (p032) |
-| Two-input stack, drive view, worst delay and slew error | +3.81 % (+1.97 ps, p086), +2.86 % (p080) | +1.31 % (p134), +1.15 % (p098) |
-| Liberty lookup, worst delay error of each class | -4.04 % (-1.15 ps, p024), -1.29 % (p075) | -1.67 % (p026), -0.75 % (p101) |
+| Inverting class, worst delay and slew error | +0.40 % (p002), +0.95 % (p010) | -1.14 % (p016), -0.39 % (p032) |
+| Two-input stack, worst delay and slew error | +3.81 % (+1.97 ps, p086), +2.86 % (p080) | +1.31 % (p134), +1.15 % (p098) |
+| Multi-stage buffer, worst delay and slew error | +1.95 % (p155), -2.00 % (p159) | +1.91 % (p181), -2.06 % (p183) |
+| Liberty lookup, worst delay error of the inverting class | -4.04 % (-1.15 ps, p024) | -1.67 % (p026) |
 | Table audit, worst entry over all four corners | +4.87 % (+2.43 ps), aldric__nand2_4 B to Y rise_transition at tt_025C_1v80, 185 ps into 0.5 fF | |
 
-The rising output of aldric__nand2_4 from B is left out of the library at the three ss corners, where it misses the bound by up to +6.15 %, and stands in signoff/pending. reports/error_summary.md gives the worst and median error per class, load kind and corner, reports/separability.md the error at the lightest and the heaviest unseen load of each cell and corner with the fixture resistance used, reports/table_audit.md the audit of 3,660 written entries, and reports/unseen_points_buffer.md the measurement of aldric__buf_16. `aldric verify` also writes a text and a PNG histogram of the signed errors per arc class and corner under build/reports.
+The figures are those of the drive view, which writes the library. The IBIS view beside it misses the bound in every class (reports/unseen_points.md). The rising output of aldric__nand2_4 from B is left out of the library at the three ss corners, where it misses the bound by up to +6.15 %, and stands in signoff/pending. reports/error_summary.md gives the worst and median error per class, load kind and corner, reports/separability.md the error at the lightest and the heaviest unseen load of each cell and corner with the fixture resistance used, and reports/table_audit.md the audit of 4,772 written entries. `aldric verify` also writes a text and a PNG histogram of the signed errors per arc class and corner under build/reports. `aldric map` maps the 4-bit adder to every written library with 20 aldric__inv_2 and 28 aldric__nand2_4, and its sums agree on all 512 input vectors.
 
-aldric__buf_16 is captured and modelled, but its drive view, which takes the output-stage gate from the fixture captures, misses the bound at slow inputs into light loads (-7.82 % delay and -17.83 % slew at tt_025C_1v80), so it is not written to the library. Without a third cell class ABC refuses the library, so the Yosys mapping waits for it. Both stand in signoff/pending.
+The benchmark of the same commit ('aldric bench') took 1.39 ms per load in a batch of 100 lumped loads in the drive view, against 14.2 ms for one more point in a loaded ngspice session, a ratio of 10, far from the target of 1000, which stands in signoff/pending.
 
-The benchmark of the same commit ('aldric bench') took 1.31 ms per load in a batch of 100 lumped loads in the drive view, against 12.9 ms for one more point in a loaded ngspice session, a ratio of 10, far from the target of 1000, which stands in signoff/pending.
-
-Six lumped unseen points lie outside the written tables (5 ps and 2600 ps input slews), so their lookup extrapolates. They are left out of the lookup gate and stand in signoff/pending with their lookup error. Everything else that is planned and not built stands in the same list.
+Ten unseen points lie outside the written tables (5 ps and 2600 ps input slews, and 1288 fF beyond the max_capacitance of aldric__buf_16), so their lookup extrapolates. They are left out of the lookup gate and stand in signoff/pending with their lookup error. Everything else that is planned and not built stands in the same list.
 
 ## 5. Repository
 
