@@ -575,17 +575,9 @@ def integrate_networks(driver, networks: list[Network], vdd: float,
         raise CalculatorError("no loads to integrate")
     if getattr(driver, "internal", False):
         return integrate_gate_node(driver, networks, vdd, rising)
-    batch, size = len(networks), max(len(n.caps) for n in networks)
-    caps = np.ones((batch, size))
-    conductance = np.zeros((batch, size, size))
-    real = np.zeros((batch, size), dtype=bool)
-    for row, network in enumerate(networks):
-        count = len(network.caps)
-        caps[row, :count] = network.caps
-        conductance[row, :count, :count] = network.conductance
-        real[row, :count] = True
+    caps, conductance, real, far = _stack(networks)
+    batch, size = caps.shape
     rows = np.arange(batch)
-    far = np.array([n.far for n in networks])
 
     t, t_moving = driver.t_start, driver.t_moving
     v_start, v_end = driver.v_start, driver.v_end
@@ -603,9 +595,7 @@ def integrate_networks(driver, networks: list[Network], vdd: float,
         return current, d_current
 
     def slopes_of(volts, pin_current):
-        flow = -np.einsum("bij,bj->bi", conductance, volts)
-        flow[:, 0] += pin_current
-        return flow / caps
+        return _node_slopes(conductance, caps, volts, pin_current)
 
     v = np.full((batch, size), v_start)
     f, _ = driver.current(t, v[:, 0])
@@ -668,11 +658,24 @@ def integrate_networks(driver, networks: list[Network], vdd: float,
         if error < LTE_GROW:
             h *= 2
 
+    return _waveforms(times, pins, fars, pin_slopes, far_slopes)
+
+
+def _waveforms(times, pins, fars, pin_slopes, far_slopes) -> list[tuple[Waveform, Waveform]]:
+    """Pin and far-end waveform of every load from the recorded steps."""
     time_axis = np.array(times)
     pins, fars = np.array(pins), np.array(fars)
     pin_slopes, far_slopes = np.array(pin_slopes), np.array(far_slopes)
     return [(Waveform(time_axis, pins[:, row], pin_slopes[:, row]),
-             Waveform(time_axis, fars[:, row], far_slopes[:, row])) for row in range(batch)]
+             Waveform(time_axis, fars[:, row], far_slopes[:, row]))
+            for row in range(pins.shape[1])]
+
+
+def _node_slopes(conductance, caps, volts, pin_current):
+    """dV/dt of every node from the wire currents and the driver current at the pin."""
+    flow = -np.einsum("bij,bj->bi", conductance, volts)
+    flow[:, 0] += pin_current
+    return flow / caps
 
 
 def _stack(networks: list[Network]):
@@ -707,9 +710,7 @@ def integrate_gate_node(driver, networks: list[Network], vdd: float,
     inverses = {}
 
     def slopes_of(volts, pin_current):
-        flow = -np.einsum("bij,bj->bi", conductance, volts)
-        flow[:, 0] += pin_current
-        return flow / caps
+        return _node_slopes(conductance, caps, volts, pin_current)
 
     v = np.full((batch, size), v_start)
     g = np.full(batch, driver.g_start)
@@ -790,11 +791,7 @@ def integrate_gate_node(driver, networks: list[Network], vdd: float,
         if error < LTE_GROW:
             h *= 2
 
-    time_axis = np.array(times)
-    pins, fars = np.array(pins), np.array(fars)
-    pin_slopes, far_slopes = np.array(pin_slopes), np.array(far_slopes)
-    return [(Waveform(time_axis, pins[:, row], pin_slopes[:, row]),
-             Waveform(time_axis, fars[:, row], far_slopes[:, row])) for row in range(batch)]
+    return _waveforms(times, pins, fars, pin_slopes, far_slopes)
 
 
 # ==========================================================================
