@@ -375,23 +375,31 @@ def _ramp_capacitance(run_dir: Path, spec: dict, vdd: float) -> dict:
     return {"volts": grid.tolist(), "farads": cap.tolist(), "mean": float(np.mean(cap))}
 
 
-def _drive_family(run_dir: Path, spec: dict, vdd: float, gate_node: str = "in") -> dict:
-    """Pin current split by supply on the gate-by-pin grid, as current out of the pin."""
+def _nested_sweep(run_dir: Path, spec: dict, vdd: float, outer: np.ndarray,
+                  names: list[str]) -> tuple[dict, str, str]:
+    """Raw vectors of a DC sweep of the pin or gate net (inner) against another source."""
     where = f"{run_dir}/{spec['name']}.raw"
     vectors = read_raw(run_dir / f"{spec['name']}.raw")
     axis = next((k for k in vectors if "sweep" in k), None)
     if axis is None:
         raise SimulationError(f"{where}: no sweep vector")
     check_span(vectors, axis, -vdd, 2 * vdd, where)
-    gates, pins = spec["gates"], bias_values(-vdd, 2 * vdd, IV_STEP)
-    shape = (len(gates), len(pins))
-    needed = [axis, f"v({gate_node})", "i(vfix)", "i(vpwr)", "i(vpb)", "i(vgnd)", "i(vnb)"]
-    for name in needed:
+    size = len(outer) * len(bias_values(-vdd, 2 * vdd, IV_STEP))
+    for name in [axis] + names:
         if name not in vectors:
             raise SimulationError(f"{where}: no '{name}' vector")
-        if vectors[name].size != shape[0] * shape[1]:
+        if vectors[name].size != size:
             raise SimulationError(f"{where}: '{name}' has {vectors[name].size} points, the "
-                                  f"sweep asks for {shape[0]} gate by {shape[1]} pin values")
+                                  f"sweep asks for {size}")
+    return vectors, axis, where
+
+
+def _drive_family(run_dir: Path, spec: dict, vdd: float, gate_node: str = "in") -> dict:
+    """Pin current split by supply on the gate-by-pin grid, as current out of the pin."""
+    gates, pins = spec["gates"], bias_values(-vdd, 2 * vdd, IV_STEP)
+    shape = (len(gates), len(pins))
+    vectors, axis, where = _nested_sweep(run_dir, spec, vdd, gates, [
+        f"v({gate_node})", "i(vfix)", "i(vpwr)", "i(vpb)", "i(vgnd)", "i(vnb)"])
     sweep = vectors[axis].reshape(shape)
     gate = vectors[f"v({gate_node})"].reshape(shape)
     # A pre-driver that fights the forcing source through 1 mohm moves the gate by
@@ -452,19 +460,10 @@ def _ac_tables(log: str, spec: dict, vdd: float) -> dict:
 
 def _stage1_family(run_dir: Path, spec: dict, vdd: float) -> dict:
     """Current that the first stage delivers into the forced gate net, input by gate."""
-    where = f"{run_dir}/{spec['name']}.raw"
-    vectors = read_raw(run_dir / f"{spec['name']}.raw")
-    axis = next((k for k in vectors if "sweep" in k), None)
-    if axis is None:
-        raise SimulationError(f"{where}: no sweep vector")
-    check_span(vectors, axis, -vdd, 2 * vdd, where)
     inputs, gates = spec["inputs"], bias_values(-vdd, 2 * vdd, IV_STEP)
     shape = (len(inputs), len(gates))
-    names = [axis, "v(in)", "i(vprobe_vpwr)", "i(vprobe_vpb)", "i(vprobe_vgnd)", "i(vprobe_vnb)"]
-    for name in names:
-        if name not in vectors or vectors[name].size != shape[0] * shape[1]:
-            raise SimulationError(f"{where}: '{name}' is missing or not {shape[0]} input by "
-                                  f"{shape[1]} gate values")
+    vectors, axis, where = _nested_sweep(run_dir, spec, vdd, inputs, [
+        "v(in)", "i(vprobe_vpwr)", "i(vprobe_vpb)", "i(vprobe_vgnd)", "i(vprobe_vnb)"])
     if np.max(np.abs(vectors[axis].reshape(shape) - gates)) > 1e-6 or \
             np.max(np.abs(vectors["v(in)"].reshape(shape) - inputs[:, None])) > 1e-6:
         raise SimulationError(f"{where}: the sweep does not lie on the requested grid")

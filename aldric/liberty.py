@@ -665,6 +665,21 @@ def _fixed(value, decimals):
 # Written tables
 # ==========================================================================
 
+def parse_file(path, encoding="utf-8"):
+    """A Liberty file read and parsed, with every failure as a LibertyError."""
+    path = Path(path)
+    try:
+        text = path.read_text(encoding=encoding)
+    except FileNotFoundError as error:
+        raise LibertyError(f"{path}: Liberty file not found") from error
+    except (OSError, UnicodeDecodeError) as error:
+        raise LibertyError(f"{path}: Liberty file cannot be read ({error})") from error
+    try:
+        return parse_liberty(text)
+    except Exception as error:
+        raise LibertyError(f"{path}: does not parse ({error})") from error
+
+
 def read_tables(path):
     """Delay and transition tables of a written library, in seconds and farads.
 
@@ -672,16 +687,7 @@ def read_tables(path):
     (index_1, index_2, values).
     """
     path = Path(path)
-    try:
-        text = path.read_text(encoding="ascii")
-    except FileNotFoundError as error:
-        raise LibertyError(f"{path}: Liberty file not found") from error
-    except (OSError, UnicodeDecodeError) as error:
-        raise LibertyError(f"{path}: Liberty file cannot be read ({error})") from error
-    try:
-        library = parse_liberty(text)
-    except Exception as error:
-        raise LibertyError(f"{path}: does not parse ({error})") from error
+    library = parse_file(path, "ascii")
 
     # Units the lookup assumes
     if _plain(library["time_unit"]).strip('"') != UNITS["time_unit"]:

@@ -12,9 +12,8 @@ import sys
 from dataclasses import dataclass
 from pathlib import Path
 
-from liberty.parser import parse_liberty
-
 from .cells import ROOT
+from .liberty import LibertyError, parse_file
 
 DESIGN        = ROOT / "tests" / "cases" / "adder4.v"
 TOP           = "adder4"
@@ -53,15 +52,9 @@ class LibraryCell:
 def read_cells(path: Path) -> list[LibraryCell]:
     path = Path(path)
     try:
-        text = path.read_text(encoding="utf-8")
-    except FileNotFoundError as error:
-        raise MappingError(f"{path}: Liberty file not found") from error
-    except (OSError, UnicodeDecodeError) as error:
-        raise MappingError(f"{path}: Liberty file cannot be read ({error})") from error
-    try:
-        library = parse_liberty(text)
-    except Exception as error:
-        raise MappingError(f"{path}: does not parse ({error})") from error
+        library = parse_file(path)
+    except LibertyError as error:
+        raise MappingError(str(error)) from error
 
     cells = []
     for group in library.get_groups("cell"):
