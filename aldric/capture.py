@@ -16,12 +16,14 @@ from .spice import SimulationError, check_span, read_raw, run_deck
 DECKS = ROOT / "decks"
 
 # Capture settings
-LIBERTY_SLEWS   = (10e-12, 23e-12, 35e-12, 53e-12, 80e-12, 122e-12, 185e-12, 282e-12,
-                   430e-12, 651e-12, 990e-12, 1500e-12)
-CAPTURE_SLEWS   = (2e-12,) + LIBERTY_SLEWS + (4e-9,)
+CAPTURE_SLEWS   = (2e-12, 10e-12, 23e-12, 35e-12, 53e-12, 80e-12, 122e-12, 185e-12,
+                   282e-12, 430e-12, 651e-12, 990e-12, 1500e-12, 4e-9)
+LIBERTY_SLEWS   = CAPTURE_SLEWS   # index_1 holds every capture slew
 SLEW_FRACTION   = 0.6          # 20 % to 80 % of a straight ramp
 INPUT_DELAY     = 20e-12       # flat input before the ramp starts
-MAX_STEP        = 0.5e-12
+FINE_STEP       = 0.5e-12      # s, reference step of the step rule
+FINE_DIVISOR    = 50           # reference step of a fast ramp, slew / 50
+STEP_DIVISOR    = 150          # step rule, slew / 150 where it exceeds the reference
 SETTLE_WINDOW   = 0.9          # flatness looks at the last 10 % of the window
 FLAT_MV         = 1.0
 STEADY_MV       = 5.0
@@ -63,8 +65,13 @@ def ramp_time(slew: float) -> float:
     return slew / SLEW_FRACTION
 
 
-def max_step(slew: float) -> float:
-    return min(MAX_STEP, slew / 50.0)
+def fine_step(slew: float) -> float:
+    return min(FINE_STEP, slew / FINE_DIVISOR)
+
+
+def max_step(slew: float, divisor: float = STEP_DIVISOR) -> float:
+    """Largest time step of a capture or direct run at an input slew."""
+    return max(fine_step(slew), slew / divisor)
 
 
 def slew_tag(slew: float) -> str:

@@ -25,7 +25,7 @@ from .spice import SimulationError
 BUILD            = ROOT / "build"
 FIRST_LOAD       = 0.5e-15
 MAX_TRANSITION   = 1.5e-9
-VERILOG_ENTRY    = (3, 3)          # index_1 and index_2 positions of the specify delay
+VERILOG_ENTRY    = (4, 3)          # index_1 and index_2 positions of the specify delay
 
 log = logging.getLogger("aldric.characterise")
 
@@ -116,8 +116,8 @@ def table_evaluator(model: dict, arc: str, edges=("rise", "fall"), view: str = D
 
 def load_for_transition(model: dict, arc: str, edge: str, target: float,
                         view: str = DEFAULT_VIEW) -> float:
-    """Load at which the output transition reaches target at the largest Liberty slew."""
-    slew = LIBERTY_SLEWS[-1]
+    """Load at which the output transition reaches target with an input at the same limit."""
+    slew = MAX_TRANSITION
     low, high = 1e-15, 1e-15
     while calculator.lumped_delay(model, arc, edge, slew, high, view).slew < target:
         low, high = high, high * 2

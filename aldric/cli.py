@@ -223,8 +223,10 @@ def cmd_verify(args) -> int:
             models[key] = load_model(model_path(characterise.BUILD, *key),
                                      find_cell(key[0]), find_corner(key[1]))
     lookup = args.library != "none"
-    tables = {name: liberty.read_tables(characterise.BUILD / "lib" / args.library / f"{name}.lib")
-              for name in corners} if lookup else {}
+    libraries = {name: characterise.BUILD / "lib" / args.library / f"{name}.lib"
+                 for name in corners} if lookup else {}
+    tables = {name: liberty.read_tables(path) for name, path in libraries.items()}
+    limits = {name: liberty.read_max_capacitance(path) for name, path in libraries.items()}
     verify.run_direct(points, characterise.BUILD / "runs" / "unseen")
     sessions = len({(p.arc_class, p.corner) for p in points})
     print(f"ngspice: {sessions} sessions, {len(points)} direct transient runs")
@@ -235,7 +237,7 @@ def cmd_verify(args) -> int:
     ibis_results = verify.gate(ibis, points, left)
     lookups, beyond, lookup_results = [], [], []
     if lookup:
-        outside = {p.label for p in verify.beyond_tables(points, tables, left)}
+        outside = {p.label for p in verify.beyond_max_capacitance(points, tables, limits, left)}
         inside = [p for p in points if p.label not in outside]
         lookups = verify.liberty_compare(inside, tables, left)
         beyond = verify.liberty_compare([p for p in points if p.label in outside], tables, left)

@@ -715,6 +715,33 @@ def read_tables(path):
     return found
 
 
+def read_max_capacitance(path):
+    """max_capacitance of every output pin of a written library, in farads.
+
+    Keys are (cell, pin). An output pin without the attribute is an error,
+    because the lookup gate leaves out exactly the loads beyond it.
+    """
+    path = Path(path)
+    library = parse_file(path, "ascii")
+    found = {}
+    for cell in library.get_groups("cell"):
+        cell_name = _plain(cell.args[0]).strip('"')
+        for pin in cell.get_groups("pin"):
+            pin_name = _plain(pin.args[0]).strip('"')
+            if _plain(pin["direction"]).strip('"') != "output":
+                continue
+            where = f"{path}: {cell_name} pin {pin_name}"
+            if pin["max_capacitance"] is None:
+                raise LibertyError(f"{where} has no max_capacitance")
+            value = _number(pin["max_capacitance"], "max_capacitance", where)
+            if not value > 0:
+                raise LibertyError(f"{where}: max_capacitance {value:g} is not above zero")
+            found[(cell_name, pin_name)] = value * FARAD_PER_LOAD_UNIT
+    if not found:
+        raise LibertyError(f"{path}: no output pin")
+    return found
+
+
 def _timing_tables(timing, where):
     tables = {}
     for name in TABLE_NAMES:

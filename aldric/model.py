@@ -12,7 +12,7 @@ from pathlib import Path
 import numpy as np
 
 from .capture import (AC_FREQUENCIES, AC_TABLE_INDEX, CAPTURE_SLEWS, INPUT_DELAY, FIXTURES,
-                      max_step, ramp_time)
+                      fine_step, ramp_time)
 from .cells import ROOT, Cell
 from .corners import Corner, device_models
 
@@ -273,7 +273,7 @@ def solve_levels(arc_model: dict, waves: dict, gate: np.ndarray, edge: str, vdd:
 
 def common_grid(gnd: dict, pwr: dict, slew: float) -> np.ndarray:
     stop = max(gnd["time"][-1], pwr["time"][-1])
-    step = max(max_step(slew), stop / GRID_POINTS)
+    step = max(fine_step(slew), stop / GRID_POINTS)
     count = int(np.ceil(stop / step)) + 1
     return np.linspace(0.0, stop, count)
 

@@ -12,20 +12,22 @@ from dataclasses import dataclass, field
 from pathlib import Path
 
 from . import calculator, liberty
-from .capture import INPUT_DELAY, MAX_DOUBLINGS, max_step, ramp_time, template
+from .capture import INPUT_DELAY, max_step, ramp_time, template
 from .cells import ROOT, SUPPLY_PINS, cell as find_cell
 from .corners import corner as find_corner, device_models
 from .loads import KINDS, KIND_NAMES, Load, LoadError, parse_load
 from .spice import run_deck
 
-POINTS_FILE = ROOT / "tests/cases/unseen_points.toml"
-BOUND_PCT       = 5.0
-BOUND_PS        = 2.0
-SETTLE_FRACTION = 0.01
-MIN_JUDGED      = 8            # points per arc class, corner and load kind
-GATE_KINDS      = KINDS        # load kinds the unseen-point gate requires
-LOOKUP_KINDS    = ("c",)       # load kinds the Liberty lookup covers
-SETTLE_TAU      = 5            # initial stop, in time constants of the wire
+POINTS_FILE      = ROOT / "tests/cases/unseen_points.toml"
+BOUND_PCT        = 5.0
+BOUND_PS         = 2.0
+SETTLE_FRACTION  = 0.01
+MIN_JUDGED       = 8            # points per arc class, corner and load kind
+GATE_KINDS       = KINDS        # load kinds the unseen-point gate requires
+LOOKUP_KINDS     = ("c",)       # load kinds the Liberty lookup covers
+SETTLE_TAU       = 5            # initial stop, in time constants of the wire
+DIRECT_DOUBLINGS = 16           # of the stop, 320 ps to 21 us for a lumped load
+WINDOW_POINTS    = 20000        # the step is at least the stop over this count
 
 
 class VerifyError(RuntimeError):
@@ -43,6 +45,7 @@ class Point:
     label: str = ""
     direct: dict = field(default_factory=dict)
     model: dict = field(default_factory=dict)
+    steps: int = 0
 
     @property
     def arc_class(self) -> str:
@@ -82,7 +85,7 @@ def load_points(path: Path = POINTS_FILE) -> list[Point]:
 # ==========================================================================
 
 _POINT = re.compile(r"^point (\S+) delay=(\S+) slew=(\S+) far_delay=(\S+) far_slew=(\S+) "
-                    r"final=(\S+) stop=(\S+)\s*$")
+                    r"final=(\S+) stop=(\S+) steps=(\S+)\s*$")
 
 
 def load_params(load: Load) -> dict:
@@ -93,7 +96,7 @@ def load_params(load: Load) -> dict:
                 cseg=load.c_wire / load.segments, crecv=load.c_receiver)
 
 
-def direct_deck(points: list[Point]) -> str:
+def direct_deck(points: list[Point], step=max_step, window_points: int = WINDOW_POINTS) -> str:
     corner = find_corner(points[0].corner)
     vdd = corner.vdd
     arcs = sorted({(p.cell, p.arc) for p in points})
@@ -149,8 +152,9 @@ def direct_deck(points: list[Point]) -> str:
         blocks.append(template("direct.ctl") % dict(
             label=point.label, dut=dut, reload=reload,
             stop=f"{INPUT_DELAY + 1.5 * ramp + 200e-12 + SETTLE_TAU * wire_tau:.6g}",
-            tstep=f"{max_step(point.slew):.6g}", vend=f"{vdd if rising else 0:g}",
-            settle=f"{SETTLE_FRACTION * vdd:g}", doublings=MAX_DOUBLINGS + 4,
+            tstep=f"{step(point.slew):.6g}", vend=f"{vdd if rising else 0:g}",
+            window_points=f"{window_points:d}", settle=f"{SETTLE_FRACTION * vdd:g}",
+            doublings=DIRECT_DOUBLINGS,
             vhalf=f"{vdd / 2:g}", vlow=f"{0.2 * vdd:g}", vhigh=f"{0.8 * vdd:g}",
             in_sense="rise" if after > before else "fall",
             out_sense="rise" if rising else "fall"))
@@ -174,17 +178,19 @@ def parse_direct(log: str, points: list[Point], vdd: float) -> None:
     for point in points:
         if point.label not in found:
             raise VerifyError(f"direct run gave no figure for point {point.label}")
-        delay, slew, far_delay, far_slew, final, _ = found[point.label]
+        delay, slew, far_delay, far_slew, final, _, steps = found[point.label]
         target = vdd if point.edge == "rise" else 0.0
         if not abs(final - target) < SETTLE_FRACTION * vdd:
             raise VerifyError(f"direct run of point {point.label} did not settle "
                               f"(final {final:.4f} V)")
         point.direct = {("pin", "delay"): delay, ("pin", "slew"): slew}
+        point.steps = int(steps)
         if point.load.has_far_end:
             point.direct.update({("far", "delay"): far_delay, ("far", "slew"): far_slew})
 
 
-def run_direct(points: list[Point], run_dir: Path, workers: int | None = None) -> None:
+def run_direct(points: list[Point], run_dir: Path, workers: int | None = None,
+               step=max_step, window_points: int = WINDOW_POINTS) -> None:
     """One deck and one ngspice session per arc class and corner, sessions side by side."""
     groups = defaultdict(list)
     for point in points:
@@ -193,7 +199,7 @@ def run_direct(points: list[Point], run_dir: Path, workers: int | None = None) -
     def run(key):
         arc_class, corner_name = key
         folder = run_dir / f"{arc_class.replace(' ', '_')}_{corner_name}"
-        log = run_deck(direct_deck(groups[key]), folder, "direct")
+        log = run_deck(direct_deck(groups[key], step, window_points), folder, "direct")
         parse_direct(log, groups[key], find_corner(corner_name).vdd)
 
     with ThreadPoolExecutor(max_workers=workers or os.cpu_count() or 1) as pool:
@@ -328,26 +334,30 @@ def liberty_compare(points: list[Point], tables: dict, left: set = frozenset()) 
     return records
 
 
-def beyond_tables(points: list[Point], tables: dict, left: set = frozenset()) -> list[Point]:
-    """Lumped points of held edges whose slew or load lies outside the written table.
+def beyond_max_capacitance(points: list[Point], tables: dict, limits: dict,
+                           left: set = frozenset()) -> list[Point]:
+    """Lumped points of held edges whose load exceeds the output's max_capacitance.
 
-    The tables end at default_max_transition and max_capacitance, so a lookup
-    there is an extrapolation that the library itself declares out of range.
+    OpenSTA reports such a load as a max_capacitance violation and still times
+    the path by extrapolation, so these lookups are reported and not judged.
+    limits maps a corner to read_max_capacitance of its library. Every other
+    point is judged, whatever its slew, because index_1 spans the capture range.
     """
     found = []
     for point in points:
         if point.load.kind not in LOOKUP_KINDS or edge_key(point) in left:
             continue
-        if point.corner not in tables:
+        if point.corner not in tables or point.corner not in limits:
             raise VerifyError(f"no written library for corner {point.corner}")
         arc = find_cell(point.cell).arc(point.arc)
         held = tables[point.corner].get((point.cell, arc.related_pin, arc.pin), {})
-        name = f"cell_{point.edge}"
-        if name not in held:
+        if f"cell_{point.edge}" not in held:
             continue
-        index_1, index_2, _ = held[name]
-        load = point.load.total_capacitance
-        if not (index_1[0] <= point.slew <= index_1[-1] and index_2[0] <= load <= index_2[-1]):
+        limit = limits[point.corner].get((point.cell, arc.pin))
+        if limit is None:
+            raise VerifyError(f"the written library at {point.corner} gives {point.cell} "
+                              f"pin {arc.pin} no max_capacitance")
+        if point.load.total_capacitance > limit:
             found.append(point)
     return found
 
@@ -582,10 +592,10 @@ def report(records: list[dict], results: list[dict], run: dict, left: list = (),
                   "and load lie inside the table, and held to the same bound.", "", *heading,
                   *_worst_rows(lookups, lookup_results, excluded)]
     if beyond:
-        lines += ["", "The points below lie outside the written tables, whose index_1 runs "
-                  "from 10 ps to the default_max_transition of 1.5 ns and whose index_2 ends at "
-                  "max_capacitance, so a lookup there extrapolates. They are left out of the "
-                  "lookup gate and stand in signoff/pending.", "",
+        lines += ["", "The points below load a cell beyond its max_capacitance, which OpenSTA "
+                  "reports as a violation while it still times the path by extrapolating the "
+                  "table. Their lookup error is listed here and is not judged by the lookup "
+                  "gate. The calculator is judged at these points as everywhere.", "",
                   "| Point | Cell | Edge | Corner | Slew (ps) | Load | Figure | Error |",
                   "|---|---|---|---|---|---|---|---|"]
         for item in beyond:

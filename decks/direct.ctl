@@ -3,7 +3,11 @@
 set doublings = 0
 while 1
   destroy all
-  tran %(tstep)s $stop 0 %(tstep)s
+  let tmax = $stop / %(window_points)s
+  if tmax lt %(tstep)s
+    let tmax = %(tstep)s
+  end
+  tran $&tmax $stop 0 $&tmax
   let last = length(time) - 1
   let final = v(far_%(dut)s)[last]
   if abs(final - %(vend)s) lt %(settle)s
@@ -25,4 +29,5 @@ meas tran far_delay trig v(in_%(dut)s) val=%(vhalf)s %(in_sense)s=1 targ v(far_%
 meas tran far_tlow when v(far_%(dut)s)=%(vlow)s %(out_sense)s=1
 meas tran far_thigh when v(far_%(dut)s)=%(vhigh)s %(out_sense)s=1
 let far_slew = abs(far_thigh - far_tlow)
-echo "point %(label)s delay=$&delay slew=$&slew far_delay=$&far_delay far_slew=$&far_slew final=$&final stop=$stop"
+let steps = length(time)
+echo "point %(label)s delay=$&delay slew=$&slew far_delay=$&far_delay far_slew=$&far_slew final=$&final stop=$stop steps=$&steps"

@@ -192,7 +192,7 @@ def one_entry():
 
 
 LINE = ("point e0001 delay={delay} slew=1.2e-10 far_delay=1e-10 far_slew=1.2e-10 "
-        "final=1.8 stop=3e-09\n")
+        "final=1.8 stop=3e-09 steps=6020\n")
 
 
 @pytest.mark.parametrize("log, problem", [

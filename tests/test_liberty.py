@@ -555,6 +555,32 @@ def test_read_tables_missing(tmp_path):
         liberty.read_tables(tmp_path / "absent.lib")
 
 
+def test_read_max_capacitance(tmp_path):
+    path = write_sample(tmp_path / "aldric.lib")
+    limits = liberty.read_max_capacitance(path)
+    assert limits == {("aldric__inv_2", "Y"): pytest.approx(1.2e-13, rel=1e-9),
+                      ("aldric__nand2_1", "Y"): pytest.approx(7.5e-14, rel=1e-9)}
+
+
+@pytest.mark.parametrize("old, new, message", [
+    ("max_capacitance    : 0.12000000;", "max_capacitance : 0.00000000;", "is not above zero"),
+    ("max_capacitance    : 0.12000000;", "max_capacitance : abc;", "max_capacitance"),
+    ("max_capacitance    : 0.12000000;", "", "has no max_capacitance"),
+])
+def test_read_max_capacitance_garbled(tmp_path, old, new, message):
+    path = write_sample(tmp_path / "aldric.lib")
+    text = path.read_text()
+    assert old in text
+    path.write_text(text.replace(old, new, 1))
+    with pytest.raises(LibertyError, match=message):
+        liberty.read_max_capacitance(path)
+
+
+def test_read_max_capacitance_missing(tmp_path):
+    with pytest.raises(LibertyError, match="not found"):
+        liberty.read_max_capacitance(tmp_path / "absent.lib")
+
+
 @pytest.mark.parametrize("slew, load", [
     (0.2e-9, 5e-15),          # inside, off the grid in both axes
     (0.9e-9, 75e-15),         # last interval of both axes

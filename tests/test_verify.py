@@ -512,7 +512,7 @@ def test_separability_report_without_pin_slew():
 # ==========================================================================
 
 def direct_line(label, far="far_delay=6e-11 far_slew=5e-11", final=1.8):
-    return f"point {label} delay=5e-11 slew=4e-11 {far} final={final} stop=4e-10"
+    return f"point {label} delay=5e-11 slew=4e-11 {far} final={final} stop=4e-10 steps=812"
 
 
 def test_parse_direct():
@@ -522,6 +522,7 @@ def test_parse_direct():
     assert wire.direct == {("pin", "delay"): 5e-11, ("pin", "slew"): 4e-11,
                            ("far", "delay"): 6e-11, ("far", "slew"): 5e-11}
     assert lumped.direct == {("pin", "delay"): 5e-11, ("pin", "slew"): 4e-11}
+    assert wire.steps == lumped.steps == 812
 
 
 @pytest.mark.parametrize("line, message", [
@@ -530,6 +531,8 @@ def test_parse_direct():
     (direct_line("p002"), "gave no figure for point p001"),
     (direct_line("p001", final=1.78), "did not settle \\(final 1.7800 V\\)"),
     (direct_line("p001", final="nan"), "did not settle"),
+    (direct_line("p001").replace("steps=812", "steps=many"), "unparsed direct-run line"),
+    (direct_line("p001").replace(" steps=812", ""), "unparsed direct-run line"),
 ])
 def test_parse_direct_refused(line, message):
     with pytest.raises(VerifyError, match=message):
@@ -557,6 +560,24 @@ def test_direct_deck_ladder():
         ["alterparam nseg_d0 = 0", "alterparam nseg_d0 = 20"]
 
 
+def test_direct_deck_step_rule():
+    listed = [one_point("c:7.3f", "p001")]
+    deck = verify.direct_deck(listed, step=lambda slew: 1.25e-12, window_points=300)
+    assert "let tmax = $stop / 300\n  if tmax lt 1.25e-12\n    let tmax = 1.25e-12\n" in deck
+    assert "tran $&tmax $stop 0 $&tmax" in deck
+    assert f"if $doublings ge {verify.DIRECT_DOUBLINGS}" in deck
+
+
+@pytest.mark.ngspice
+def test_direct_run_at_load_limit(tmp_path):
+    # The heaviest lumped load that a load specification accepts must settle
+    point = Point("aldric__inv_2", "A-Y", "rise", "tt_025C_1v80", 60e-12, parse_load("c:100p"),
+                  label="p001")
+    verify.run_direct([point], tmp_path, workers=1)
+    assert 1e-7 < point.direct[("pin", "delay")] < 5e-6
+    assert point.steps < 3 * verify.WINDOW_POINTS
+
+
 # ==========================================================================
 # Session timing of the benchmark
 # ==========================================================================
@@ -564,7 +585,7 @@ def test_direct_deck_ladder():
 def session_log(points, elapsed_line):
     lines = ["Circuit: * ALDRIC direct runs"]
     lines += [f"point {p.label} delay=5e-11 slew=4e-11 far_delay=6e-11 far_slew=5e-11 "
-              f"final={1.8 if p.edge == 'rise' else 0} stop=4e-10" for p in points]
+              f"final={1.8 if p.edge == 'rise' else 0} stop=4e-10 steps=812" for p in points]
     return "\n".join(lines + [elapsed_line, "ngspice-45 done"])
 
 
@@ -616,37 +637,47 @@ def test_write_histograms(tmp_path):
 
 
 # ==========================================================================
-# Points outside the written tables
+# Points beyond max_capacitance
 # ==========================================================================
+
+LIMITS = {"tt_025C_1v80": {("aldric__inv_2", "Y"): 100e-15}}
+
 
 @pytest.mark.parametrize("slew_ps, load, outside", [
     (10, "c:1f", False),
     (1000, "c:100f", False),
-    (9.99, "c:5f", True),
-    (1000.1, "c:5f", True),
-    (500, "c:0.99f", True),
-    (500, "c:100.1f", True),
-    (1000.1, "pi:1f,1k,2f", False),
+    (2, "c:5f", False),
+    (4000, "c:5f", False),
+    (500, "c:0.4f", False),
+    (500, "c:100.01f", True),
+    (2600, "c:288f", True),
+    (1000, "pi:1f,1k,200f", False),
 ])
-def test_beyond_tables(slew_ps, load, outside):
+def test_beyond_max_capacitance(slew_ps, load, outside):
     point = Point("aldric__inv_2", "A-Y", "rise", "tt_025C_1v80", slew_ps * 1e-12,
                   parse_load(load), label="p001")
-    found = verify.beyond_tables([point], lookup_tables())
+    found = verify.beyond_max_capacitance([point], lookup_tables(), LIMITS)
     assert [p.label for p in found] == (["p001"] if outside else [])
 
 
-def test_beyond_tables_leaves_out_left_edge():
-    point = Point("aldric__inv_2", "A-Y", "fall", "tt_025C_1v80", 2e-9, parse_load("c:5f"),
+def test_beyond_max_capacitance_leaves_out_left_edge():
+    point = Point("aldric__inv_2", "A-Y", "fall", "tt_025C_1v80", 2e-9, parse_load("c:500f"),
                   label="p001")
     left = {("aldric__inv_2", "A-Y", "fall", "tt_025C_1v80")}
-    assert verify.beyond_tables([point], lookup_tables(edges=("rise",)), left) == []
+    assert verify.beyond_max_capacitance([point], lookup_tables(edges=("rise",)), LIMITS,
+                                         left) == []
 
 
-def test_beyond_tables_without_library():
-    point = Point("aldric__inv_2", "A-Y", "rise", "ss_125C_1v60", 2e-9, parse_load("c:5f"),
+@pytest.mark.parametrize("limits, message", [
+    ({}, "no written library for corner tt_025C_1v80"),
+    ({"tt_025C_1v80": {("aldric__inv_2", "A"): 1e-13}}, "gives aldric__inv_2 pin Y no "
+                                                          "max_capacitance"),
+])
+def test_beyond_max_capacitance_refused(limits, message):
+    point = Point("aldric__inv_2", "A-Y", "rise", "tt_025C_1v80", 2e-9, parse_load("c:5f"),
                   label="p001")
-    with pytest.raises(VerifyError, match="no written library for corner ss_125C_1v60"):
-        verify.beyond_tables([point], lookup_tables())
+    with pytest.raises(VerifyError, match=message):
+        verify.beyond_max_capacitance([point], lookup_tables(), limits)
 
 
 # ==========================================================================
