@@ -14,6 +14,7 @@ from pathlib import Path
 from . import liberty, verify
 from .cells import ROOT, CellError, cell as find_cell
 from .corners import BUILT_CORNERS, CORNERS, CornerError, corner as find_corner
+from .errors import AldricError
 from .liberty import LibertyError, TABLE_NAMES
 from .loads import Load
 from .model import ModelError, load_model, model_path
@@ -35,7 +36,7 @@ ENTRY_KEYS    = ("cell", "table", "corner", "slew_ps", "load_index")
 OPTIONAL_KEYS = ("arc",)
 
 
-class AuditError(RuntimeError):
+class AuditError(AldricError):
     pass
 
 

@@ -9,6 +9,7 @@ import numpy as np
 
 from .capture import ramp_time
 from .cells import cell as find_cell
+from .errors import AldricError
 from .loads import Load
 from .model import LEVELS, LEVEL_SAMPLES, NO_SWING, SLEW_RANGE, ModelError
 from .tables import Grid2D, TableError
@@ -29,7 +30,7 @@ GATE_LEAD      = 20e-12      # flat input before the ramp of a gate-node driver
 DEFAULT_VIEW   = "drive"
 
 
-class CalculatorError(ValueError):
+class CalculatorError(AldricError):
     pass
 
 

@@ -9,6 +9,7 @@ from pathlib import Path
 import numpy as np
 
 from .cells import ROOT, SUPPLY_PINS, Cell
+from .errors import AldricError
 from .probe import probe_netlist
 from .corners import Corner, device_models
 from .spice import SimulationError, check_span, read_raw, run_deck
@@ -42,7 +43,7 @@ AC_FREQUENCIES  = (1e7, 1e8, 1e9)
 AC_TABLE_INDEX  = 1            # 100 MHz
 
 
-class CaptureError(RuntimeError):
+class CaptureError(AldricError):
     pass
 
 

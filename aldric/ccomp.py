@@ -7,6 +7,7 @@ import math
 import numpy as np
 
 from .capture import AC_TABLE_INDEX
+from .errors import AldricError
 from .model import AC_AGREEMENT, SPREAD_LIMIT
 
 FEMTO            = 1e15
@@ -18,7 +19,7 @@ SPOT_HEADING     = ("arc", "table", "gate (V)", "pin (V)", "spread (%)")
 SPOT_WIDTHS      = (6, 6, 8, 8, 10)
 
 
-class CcompError(ValueError):
+class CcompError(AldricError):
     pass
 
 

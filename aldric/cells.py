@@ -5,11 +5,13 @@
 from dataclasses import dataclass, field
 from pathlib import Path
 
+from .errors import AldricError
+
 ROOT = Path(__file__).resolve().parent.parent
 SUPPLY_PINS = ("VPWR", "VGND", "VPB", "VNB")
 
 
-class CellError(ValueError):
+class CellError(AldricError):
     pass
 
 

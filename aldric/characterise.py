@@ -13,14 +13,14 @@ import numpy as np
 
 from . import calculator, liberty
 from .calculator import DEFAULT_VIEW
+from .errors import AldricError
 from .loads import Load
-from .capture import LIBERTY_SLEWS, CaptureError, Job, capture_arc
+from .capture import LIBERTY_SLEWS, Job, capture_arc
 from .cells import ROOT, cell as find_cell
 from .corners import corner as find_corner
 from .pending import LeftEdge, left_edges
 from .model import build_model, load_model, model_path, write_model
 from .runid import run_text
-from .spice import SimulationError
 
 BUILD            = ROOT / "build"
 FIRST_LOAD       = 0.5e-15
@@ -30,7 +30,7 @@ VERILOG_ENTRY    = (3, 3)          # index_1 and index_2 positions of the specif
 log = logging.getLogger("aldric.characterise")
 
 
-class CharacteriseError(RuntimeError):
+class CharacteriseError(AldricError):
     pass
 
 
@@ -67,7 +67,7 @@ def capture_all(cells: list[str], corners: list[str], run: dict, workers: int | 
             cell_name, corner_name = futures[future]
             try:
                 future.result()
-            except (CaptureError, SimulationError, ValueError) as exc:
+            except AldricError as exc:
                 failures.append(f"{cell_name} at {corner_name}: {exc}")
                 model_path(BUILD, cell_name, corner_name).unlink(missing_ok=True)
             if progress:

@@ -8,43 +8,39 @@ import logging
 import math
 import re
 import sys
+import tempfile
 import time
 from pathlib import Path
 
 import numpy as np
 
 from . import calculator, characterise, liberty, loads, verify
-from .capture import CaptureError, Job, capture_arc
-from .cells import LIBRARIES, CellError, cell as find_cell
-from .corners import (BUILT_CORNERS, REFERENCE_CORNER, CornerError, corner as find_corner,
-                      device_models)
-from .liberty import LibertyError
+from .capture import Job, capture_arc
+from .cells import CELLS, LIBRARIES, cell as find_cell
+from .corners import BUILT_CORNERS, REFERENCE_CORNER, corner as find_corner, device_models
+from .errors import AldricError, UsageError
 from .loads import Load, LoadError
-from .model import ModelError, load_model, model_path
+from .model import load_model, model_path
 from .output import write_text
-from .pending import PendingError, left_edges, rows as pending_rows
+from .pending import left_edges, rows as pending_rows
 from .runid import run_id, run_text
-from .spice import SimulationError
-from .verilog import VerilogError
+from .spice import ngspice
 
 DEFAULT_POINT = dict(cell="aldric__inv_2", arc="A-Y", edge="fall", slew="60p", load="17f",
                      corner="ss_125C_1v60")
 SUFFIX = {"f": 1e-15, "p": 1e-12, "n": 1e-9, "u": 1e-6, "m": 1e-3, "": 1.0}
-_QUANTITY = re.compile(r"^([0-9]*\.?[0-9]+(?:e[-+]?[0-9]+)?)([fpnum]?)(?:s|f|F)?$", re.IGNORECASE)
+_QUANTITY = re.compile(r"^([0-9]*\.?[0-9]+(?:e[-+]?[0-9]+)?)([fpnum]?)s?$", re.IGNORECASE)
 BENCH_REPEATS = 50
 BENCH_SWEEP = 11            # points of the warm ngspice session, the first untimed
 BENCH_BATCH = 100
 BENCH_LADDER = "rc:20,1k,200f,5f"
 
 
-class UsageError(ValueError):
-    pass
-
-
 def quantity(text: str, what: str) -> float:
     match = _QUANTITY.match(text.strip())
     if not match:
-        raise UsageError(f"{what} '{text}' is not a number with an optional f, p, n, u or m suffix")
+        raise UsageError(f"{what} '{text}' is not a time in seconds with an optional f, p, n, u "
+                         "or m (60p, 60ps, 0.06n)")
     return float(match.group(1)) * SUFFIX[match.group(2).lower()]
 
 
@@ -56,23 +52,79 @@ def parse_load(spec: str) -> Load:
 
 
 # ==========================================================================
+# Checks before any work
+# ==========================================================================
+
+def name_list(text: str, option: str, known) -> list[str]:
+    """Names of a comma-separated option, each known and given once."""
+    names = [name.strip() for name in text.split(",") if name.strip()]
+    what = option.removeprefix("--").rstrip("s")
+    if not names:
+        raise UsageError(f"{option} '{text}' names no {what} (known: {', '.join(known)})")
+    for name in names:
+        if names.count(name) > 1:
+            raise UsageError(f"{option} names {what} '{name}' {names.count(name)} times")
+    return names
+
+
+def writable(folder: Path, what: str) -> None:
+    """The folder, or the nearest one above it that exists, must take a new file."""
+    existing = folder.absolute()
+    while not existing.exists() and existing != existing.parent:
+        existing = existing.parent
+    if not existing.is_dir():
+        raise UsageError(f"{what} cannot be written: {existing} is not a folder")
+    # An unnamed temporary file leaves no entry behind where the kernel offers
+    # one, so a refused command still writes nothing.
+    try:
+        with tempfile.TemporaryFile(dir=existing, prefix=".aldric-probe-"):
+            pass
+    except OSError as exc:
+        raise UsageError(f"{what} cannot be written: {existing}: "
+                         f"{exc.strerror or exc}") from exc
+
+
+def report_path(text: str, option: str) -> Path | None:
+    if not text:
+        return None
+    if not text.isascii():
+        raise UsageError(f"{option} '{text}' is not an ASCII file name")
+    path = Path(text)
+    if path.is_dir():
+        raise UsageError(f"{option} {text} is a folder, not a file")
+    writable(path.parent, f"{option} {text}")
+    return path
+
+
+def cell_corner_lists(args) -> tuple[list[str], list[str]]:
+    if args.library not in LIBRARIES:
+        raise UsageError(f"unknown library '{args.library}' (known: {', '.join(LIBRARIES)})")
+    corners = name_list(args.corners, "--corners", BUILT_CORNERS)
+    for name in corners:
+        find_corner(name)
+    cells = name_list(args.cells, "--cells", CELLS) if args.cells else LIBRARIES[args.library]
+    for name in cells:
+        find_cell(name)
+    return cells, corners
+
+
+def runs_ngspice() -> None:
+    """Device models, the one ngspice and a writable build folder, in that order."""
+    device_models()
+    ngspice()
+    writable(characterise.BUILD, f"build folder {characterise.BUILD}")
+
+
+# ==========================================================================
 # Commands
 # ==========================================================================
 
 def cmd_characterise(args) -> int:
-    if args.library not in LIBRARIES:
-        raise UsageError(f"unknown library '{args.library}' (known: {', '.join(LIBRARIES)})")
-    corners = [c.strip() for c in args.corners.split(",") if c.strip()]
-    if not corners:
-        raise UsageError(f"--corners '{args.corners}' names no corner "
-                         f"(known: {', '.join(BUILT_CORNERS)})")
-    for name in corners:
-        find_corner(name)
-    cells = [c.strip() for c in args.cells.split(",") if c.strip()] if args.cells \
-        else LIBRARIES[args.library]
-    for name in cells:
-        find_cell(name)
-    device_models()
+    cells, corners = cell_corner_lists(args)
+    if args.workers is not None and args.workers < 1:
+        raise UsageError(f"--workers {args.workers} must be at least 1")
+    report = report_path(args.report, "--report")
+    runs_ngspice()
     run = run_id(corners)
     started = time.time()
     progress = None
@@ -100,8 +152,8 @@ def cmd_characterise(args) -> int:
         "excursions": [e for m in models for e in m["excursions"]]}, indent=1))
     summary = characterise.summary(run, models, result)
     write_text(reports / "characterisation.md", summary)
-    if args.report:
-        write_text(args.report, summary)
+    if report:
+        write_text(report, summary)
     fallbacks = sum(len(m["fallbacks"]) for m in models)
     drive_fallbacks = sum(len(m["drive_fallbacks"]) for m in models)
     print(f"run: {run_text(run)}")
@@ -174,6 +226,8 @@ def _slowdown(figures: dict, reference: dict) -> str:
 
 def cmd_delay(args) -> int:
     cell, corner, slew, load = _point_args(args)
+    if args.check:
+        runs_ngspice()
     model = load_model(model_path(characterise.BUILD, cell.name, corner.name), cell, corner)
     result = _figures(calculator.load_delay(model, args.arc, args.edge, slew, load, args.view))
     reference = None
@@ -214,6 +268,9 @@ def cmd_delay(args) -> int:
 
 def cmd_verify(args) -> int:
     points = verify.load_points(Path(args.points))
+    copies = {option: report_path(getattr(args, option), f"--{option}")
+              for option in ("report", "summary", "separability")}
+    runs_ngspice()
     corners = sorted({p.corner for p in points})
     run = run_id(corners)
     models = {}
@@ -251,10 +308,11 @@ def cmd_verify(args) -> int:
     outputs = (
         (verify.report(records, results, run, status, lookups, lookup_results, ibis,
                        ibis_results, beyond, command),
-         "unseen_points.md", args.report),
-        (verify.summary_report(records, run, status, command), "error_summary.md", args.summary),
+         "unseen_points.md", copies["report"]),
+        (verify.summary_report(records, run, status, command), "error_summary.md",
+         copies["summary"]),
         (verify.separability_report(points, records, models, run, left, command),
-         "separability.md", args.separability))
+         "separability.md", copies["separability"]))
     for text, name, copy in outputs:
         write_text(reports / name, text)
         if copy:
@@ -290,21 +348,20 @@ def cmd_verify(args) -> int:
 
 def cmd_audit(args) -> int:
     from . import audit
-    return audit.main(args.report or None)
+    report = report_path(args.report, "--report")
+    runs_ngspice()
+    return audit.main(report)
 
 
 def cmd_map(args) -> int:
     from . import mapping
+    writable(characterise.BUILD, f"build folder {characterise.BUILD}")
     return mapping.main()
 
 
 def cmd_ccomp(args) -> int:
     from . import ccomp
-    corners = [c.strip() for c in args.corners.split(",") if c.strip()]
-    cells = [c.strip() for c in args.cells.split(",") if c.strip()] if args.cells \
-        else LIBRARIES[args.library]
-    if not corners:
-        raise UsageError(f"--corners '{args.corners}' names no corner")
+    cells, corners = cell_corner_lists(args)
     models = [load_model(model_path(characterise.BUILD, c, k), find_cell(c), find_corner(k))
               for k in corners for c in cells]
     print(ccomp.report(models))
@@ -314,6 +371,7 @@ def cmd_ccomp(args) -> int:
 def cmd_capture(args) -> int:
     cell, corner = find_cell(args.cell), find_corner(args.corner)
     arc = cell.arc(args.arc)
+    runs_ngspice()
     folder = characterise.BUILD / "runs" / "capture_check" / corner.name / cell.name
     capture_arc(Job(cell, corner, folder), arc)
     print(f"capture of {cell.name} {arc.name} at {corner.name} settled")
@@ -346,6 +404,7 @@ def _ngspice_times(cell, corner, arc, edge, slew, load) -> tuple:
 
 def cmd_bench(args) -> int:
     cell, corner, slew, load = _point_args(args)
+    runs_ngspice()
     path = model_path(characterise.BUILD, cell.name, corner.name)
     ladder = parse_load(BENCH_LADDER)
     batch = [loads.Load("c", c_near=value) for value in np.geomspace(1e-15, 200e-15, BENCH_BATCH)]
@@ -448,9 +507,7 @@ def main(argv=None) -> int:
     args = parser().parse_args(argv)
     try:
         return args.run(args)
-    except (UsageError, CellError, CornerError, ModelError, calculator.CalculatorError,
-            verify.VerifyError, LibertyError, characterise.CharacteriseError,
-            CaptureError, SimulationError, PendingError, VerilogError, ValueError) as exc:
+    except AldricError as exc:
         print(f"aldric: error: {exc}", file=sys.stderr)
         return 2
 

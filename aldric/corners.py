@@ -6,8 +6,10 @@ import os
 from dataclasses import dataclass
 from pathlib import Path
 
+from .errors import AldricError
 
-class CornerError(ValueError):
+
+class CornerError(AldricError):
     pass
 
 

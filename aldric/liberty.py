@@ -11,10 +11,11 @@ import numpy as np
 from liberty.parser import parse_liberty
 
 from aldric.corners import kit_liberty
+from aldric.errors import AldricError
 from aldric.output import write_text
 
 
-class LibertyError(ValueError):
+class LibertyError(AldricError):
     pass
 
 

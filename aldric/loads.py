@@ -7,21 +7,30 @@ from dataclasses import dataclass
 
 import numpy as np
 
+from .errors import AldricError
+
 CAPACITANCE_UNITS = {"f": 1e-15, "p": 1e-12, "n": 1e-9, "u": 1e-6, "m": 1e-3}
 RESISTANCE_UNITS  = {"": 1.0, "k": 1e3, "meg": 1e6}
 MAX_CAPACITANCE   = 100e-12      # F, whole load
 MAX_RESISTANCE    = 1e6          # ohm, whole wire
+MIN_SEGMENT       = 1e-3         # ohm, R / N of one segment
 MAX_SEGMENTS      = 200
 KINDS             = ("c", "pi", "rc")
 KIND_NAMES        = {"c": "lumped", "pi": "pi", "rc": "RC ladder"}
 FORMS = ("c:C (or C alone), pi:C_NEAR,R,C_FAR, or rc:N,R,C[,C_RECEIVER], "
          "as in 17f, pi:5f,1k,20f or rc:20,1k,200f,5f")
 
-_CAPACITANCE = re.compile(r"^([0-9]*\.?[0-9]+(?:e[-+]?[0-9]+)?)(?:([fpnum])F?|F)$")
+CAPACITANCE_FORMS = ("17f, 17fF, 17PF or 0.017p, with f, p, n, u or m in either case and an "
+                     "optional F, and 1.7e-14F, where F alone is the farad")
+
+# A lone F is the farad, as in SI, so that 1e-13F keeps its meaning; every
+# other letter is a scale in either case, as in SPICE.
+_CAPACITANCE = re.compile(r"^([0-9]*\.?[0-9]+(?:e[-+]?[0-9]+)?)(F|[fpnum][fF]?)$",
+                          re.IGNORECASE)
 _RESISTANCE = re.compile(r"^([0-9]*\.?[0-9]+(?:e[-+]?[0-9]+)?)(k|meg)?(?:ohm)?$", re.IGNORECASE)
 
 
-class LoadError(ValueError):
+class LoadError(AldricError):
     pass
 
 
@@ -94,9 +103,11 @@ class Load:
 def capacitance(text: str, spec: str, what: str) -> float:
     match = _CAPACITANCE.match(text.strip())
     if not match:
-        raise LoadError(f"load '{spec}': {what} '{text}' is not a capacitance with a unit "
-                        "(f, p, n, u or m, optionally followed by F, as in 17f or 0.017pF)")
-    return float(match.group(1)) * CAPACITANCE_UNITS.get(match.group(2) or "", 1.0)
+        raise LoadError(f"load '{spec}': {what} '{text}' is not a capacitance with a unit"
+                        f"; the forms are {CAPACITANCE_FORMS}")
+    suffix = match.group(2)
+    scale = 1.0 if suffix == "F" else CAPACITANCE_UNITS[suffix[0].lower()]
+    return float(match.group(1)) * scale
 
 
 def resistance(text: str, spec: str, what: str) -> float:
@@ -152,7 +163,12 @@ def parse_load(spec: str) -> Load:
     if load.segments and not 0 < load.resistance <= MAX_RESISTANCE:
         raise LoadError(f"load '{spec}': R must lie above 0 and at most "
                         f"{MAX_RESISTANCE / 1e6:g} Mohm")
-    if not load.total_capacitance <= MAX_CAPACITANCE:
+    # Segments far below a milliohm make the wire too stiff for the calculator's
+    # step control, and a ladder that short is a lumped load in all but name.
+    if load.segments and load.resistance / load.segments < MIN_SEGMENT * (1 - 1e-9):
+        raise LoadError(f"load '{spec}': R / N is {load.resistance / load.segments:.3g} ohm, "
+                        f"each segment must be at least {MIN_SEGMENT * 1e3:g} mohm")
+    if not load.total_capacitance <= MAX_CAPACITANCE * (1 + 1e-9):
         raise LoadError(f"load '{spec}': the whole load must be at most "
                         f"{MAX_CAPACITANCE * 1e12:g} pF")
     return load

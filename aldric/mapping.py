@@ -13,6 +13,7 @@ from dataclasses import dataclass
 from pathlib import Path
 
 from .cells import ROOT
+from .errors import AldricError
 from .liberty import LibertyError, parse_file
 
 DESIGN        = ROOT / "tests" / "cases" / "adder4.v"
@@ -34,7 +35,7 @@ VECTORS = tuple(itertools.product(range(16), range(16), range(2)))
 QUOTED_LINES = 8
 
 
-class MappingError(RuntimeError):
+class MappingError(AldricError):
     pass
 
 

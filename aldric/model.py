@@ -5,7 +5,7 @@
 import hashlib
 import json
 import logging
-import os
+import math
 import re
 from pathlib import Path
 
@@ -15,6 +15,8 @@ from .capture import (AC_FREQUENCIES, AC_TABLE_INDEX, CAPTURE_SLEWS, INPUT_DELAY
                       max_step, ramp_time)
 from .cells import ROOT, Cell
 from .corners import Corner, device_models
+from .errors import AldricError, OutputError
+from .output import write_text
 
 SCHEMA_VERSION    = 2
 CONDITION_LIMIT   = 1e3
@@ -34,7 +36,7 @@ SPREAD_LIMIT      = 0.05       # AC at 10 MHz and 1 GHz against 100 MHz
 log = logging.getLogger("aldric.model")
 
 
-class ModelError(ValueError):
+class ModelError(AldricError):
     pass
 
 
@@ -454,18 +456,145 @@ def model_path(build: Path, cell: str, corner: str) -> Path:
 
 
 def write_model(model: dict, path: Path) -> None:
-    path.parent.mkdir(parents=True, exist_ok=True)
-    temporary = path.with_suffix(".json.tmp")
-    temporary.write_text(json.dumps(model))
-    os.replace(temporary, path)
+    try:
+        write_text(path, json.dumps(model))
+    except OutputError as exc:
+        raise ModelError(f"model of {model.get('cell')} at {model.get('corner')}: {exc}") from exc
+
+
+# ==========================================================================
+# Model structure
+# ==========================================================================
+
+TYPE_NAMES = {dict: "table", list: "list", str: "string"}
+
+
+def _part(stored: dict, key: str, where: str, kind=dict):
+    if not isinstance(stored, dict) or key not in stored:
+        raise ModelError(f"{where} has no '{key}'")
+    if not isinstance(stored[key], kind):
+        raise ModelError(f"{where} '{key}' is not a {TYPE_NAMES[kind]}")
+    return stored[key]
+
+
+def _number(stored: dict, key: str, where: str, positive: bool = False) -> float:
+    value = stored.get(key) if isinstance(stored, dict) else None
+    if isinstance(value, bool) or not isinstance(value, (int, float)) or not math.isfinite(value):
+        raise ModelError(f"{where} '{key}' is {value!r}, not a finite number")
+    if positive and not value > 0:
+        raise ModelError(f"{where} '{key}' is {value!r}, not above 0")
+    return float(value)
+
+
+def _count(stored: dict, key: str, where: str) -> int:
+    value = stored.get(key)
+    if isinstance(value, bool) or not isinstance(value, int) or value < 2:
+        raise ModelError(f"{where} '{key}' is {value!r}, not a count of at least 2")
+    return value
+
+
+def _values(stored: dict, key: str, where: str, shape: tuple) -> None:
+    """Finite numbers of the given shape, where None leaves an axis free but at least 2."""
+    values = _part(stored, key, where, list)
+    try:
+        array = np.asarray(values, dtype=float)
+    except (TypeError, ValueError) as exc:
+        raise ModelError(f"{where} '{key}' is not a regular array of numbers") from exc
+    found = array.shape
+    if len(found) != len(shape) or any(
+            size < 2 if wanted is None else size != wanted
+            for size, wanted in zip(found, shape)):
+        stated = " by ".join("any" if wanted is None else str(wanted) for wanted in shape)
+        raise ModelError(f"{where} '{key}' holds {' by '.join(map(str, found))} values, "
+                         f"its stated size is {stated}")
+    if not np.all(np.isfinite(array)):
+        raise ModelError(f"{where} '{key}' holds values that are not finite")
+
+
+def _grid(stored: dict, where: str, keys=("g0", "dg", "v0", "dv")) -> None:
+    for key in keys:
+        _number(stored, key, where, positive=key.startswith("d"))
+
+
+def check_structure(model: dict, cell: Cell, where: str) -> None:
+    """Every arc and edge the cell has, every array at its stated length."""
+    _number(model, "vdd", where, positive=True)
+    ccomp = _part(model, "ccomp", where)
+    _number(ccomp, "value", f"{where} ccomp")
+    _part(ccomp, "rule", f"{where} ccomp", str)
+    arcs = _part(model, "arcs", where)
+    for arc in cell.arcs:
+        if arc.name not in arcs:
+            raise ModelError(f"{where} has no arc '{arc.name}' of {cell.name}")
+        stored = _part(arcs, arc.name, where)
+        place = f"{where} arc {arc.name}"
+        _number(stored, "rfix", place, positive=True)
+
+        # I-V curves
+        iv = _part(stored, "iv", place)
+        size = _count(iv, "n", f"{place} iv")
+        _grid(iv, f"{place} iv", ("v0", "dv"))
+        for key in ("pullup", "pulldown"):
+            _values(iv, key, f"{place} iv", (size,))
+
+        # Drive family
+        drive = _part(stored, "drive", place)
+        shape = (_count(drive, "ng", f"{place} drive"), _count(drive, "nv", f"{place} drive"))
+        _grid(drive, f"{place} drive")
+        for key in ("pullup", "pulldown"):
+            _values(drive, key, f"{place} drive", shape)
+
+        # Capacitance tables
+        caps = _part(stored, "capacitance", place)
+        size = _count(caps, "n", f"{place} capacitance")
+        _grid(caps, f"{place} capacitance")
+        names = ("c_out", "c_m") + (("c_gg", "c_gd") if cell.gate_net else ())
+        for key in names:
+            _values(caps, key, f"{place} capacitance", (size, size))
+        if cell.gate_net:
+            coupling = _part(caps, "input", f"{place} capacitance")
+            _grid(coupling, f"{place} capacitance input")
+            _values(coupling, "c_ag", f"{place} capacitance input", (size, size))
+            stage1 = _part(stored, "stage1", place)
+            _grid(stage1, f"{place} stage1")
+            _values(stage1, "current", f"{place} stage1", (None, None))
+
+        # Curves per capture slew
+        edges = _part(stored, "edges", place)
+        for edge in ("rise", "fall"):
+            if edge not in edges:
+                raise ModelError(f"{place} has no edge '{edge}'")
+            edge_model = _part(edges, edge, place)
+            span = f"{place} edge {edge}"
+            slews = _part(edge_model, "slews", span, list)
+            curves = _part(edge_model, "curves", span, list)
+            if len(curves) != len(slews) or len(slews) < 2:
+                raise ModelError(f"{span} has {len(curves)} curves for {len(slews)} slews")
+            previous = 0.0
+            for index, curve in enumerate(curves):
+                label = f"{span} curve {index + 1}"
+                slew = _number(curve, "slew", label, positive=True)
+                if slew != slews[index] or slew <= previous:
+                    raise ModelError(f"{label} slew {slew!r} is not slew {index + 1} of "
+                                     "a rising slew list")
+                previous = slew
+                _number(curve, "t0", label)
+                _number(curve, "dt", label, positive=True)
+                size = _count(curve, "n", label)
+                for key in ("ku", "kd", "gpu", "gpd", "gate"):
+                    _values(curve, key, label, (size,))
 
 
 def load_model(path: Path, cell: Cell, corner: Corner, view="schematic") -> dict:
     if not path.exists():
         raise ModelError(f"no model for {cell.name} at {corner.name} ({path}); "
                          "run aldric characterise first")
+    if not path.is_file():
+        raise ModelError(f"{path}: not a model file: not a regular file")
     try:
         model = json.loads(path.read_text())
+    except OSError as exc:
+        raise ModelError(f"{path}: cannot be read ({exc.strerror or exc})") from exc
     except (json.JSONDecodeError, UnicodeDecodeError) as exc:
         raise ModelError(f"{path}: not a model file: {exc}") from exc
     if not isinstance(model, dict):
@@ -480,9 +609,10 @@ def load_model(path: Path, cell: Cell, corner: Corner, view="schematic") -> dict
         raise ModelError(f"{path}: holds {model['cell']} at {model['corner']}")
     if model["view"] != view:
         raise ModelError(f"{path}: built from the {model['view']} view, {view} asked for")
-    current = current_hashes(cell, corner)
-    for key, value in current.items():
-        if model["hashes"].get(key) != value:
+    hashes = _part(model, "hashes", str(path))
+    for key, value in current_hashes(cell, corner).items():
+        if hashes.get(key) != value:
             raise ModelError(f"{path}: {key} hash differs from the current {cell.name} "
                              f"{'netlist' if key == 'netlist' else key}, so the model is stale")
+    check_structure(model, cell, str(path))
     return model

@@ -6,11 +6,12 @@ from dataclasses import dataclass
 from pathlib import Path
 
 from .cells import ROOT
+from .errors import AldricError
 
 PENDING = ROOT / "signoff" / "pending"
 
 
-class PendingError(ValueError):
+class PendingError(AldricError):
     pass
 
 

@@ -6,11 +6,12 @@ import re
 from dataclasses import dataclass
 
 from .cells import SUPPLY_PINS
+from .errors import AldricError
 
 PROBE_SUPPLIES = {name: f"PROBE_{name}" for name in SUPPLY_PINS}
 
 
-class ProbeError(ValueError):
+class ProbeError(AldricError):
     pass
 
 

@@ -2,16 +2,61 @@
 # spice.py  ngspice batch runs, log scan and raw vectors
 # ==========================================================================
 
+import functools
 import re
+import shutil
+import subprocess
 from pathlib import Path
 
 import numpy as np
 from spicelib.raw.raw_read import RawRead
 from spicelib.simulators.ngspice_simulator import NGspiceSimulator
 
+from .errors import AldricError
 
-class SimulationError(RuntimeError):
+
+class SimulationError(AldricError):
     pass
+
+
+# The one ngspice
+# spicelib would take /usr/local/bin/ngspice ahead of PATH, so the runner is
+# held to the executable that PATH names, the one install.sh checked.
+NGSPICE_VERSION = 45
+NGSPICE = shutil.which("ngspice")
+
+_VERSION = re.compile(r"\bngspice-(\d+)\b")
+
+
+class _Ngspice(NGspiceSimulator):
+    spice_exe = []
+
+
+@functools.cache
+def _version(executable: str) -> int:
+    try:
+        done = subprocess.run([executable, "--version"], capture_output=True, text=True,
+                              errors="replace")
+    except OSError as exc:
+        raise SimulationError(f"ngspice at {executable} cannot be run ({exc})") from exc
+    match = _VERSION.search(done.stdout + done.stderr)
+    if done.returncode != 0 or not match:
+        raise SimulationError(f"ngspice at {executable} gives no version (exit status "
+                              f"{done.returncode})")
+    return int(match.group(1))
+
+
+def ngspice() -> str:
+    """The checked executable, its version read once per process."""
+    if NGSPICE is None:
+        raise SimulationError(f"ngspice is not on PATH; ngspice-{NGSPICE_VERSION} is needed")
+    version = _version(NGSPICE)
+    if version != NGSPICE_VERSION:
+        raise SimulationError(f"ngspice at {NGSPICE} is version {version}; "
+                              f"ngspice-{NGSPICE_VERSION} is needed")
+    if _Ngspice.spice_exe != [NGSPICE]:
+        _Ngspice.create_from(NGSPICE)
+    return NGSPICE
 
 
 # Log scan
@@ -34,13 +79,14 @@ def scan_log(text: str, where: str) -> None:
 
 def run_deck(deck: str, run_dir: Path, name: str) -> str:
     """Write a deck into its run folder, run ngspice once and return its log."""
+    ngspice()
     run_dir.mkdir(parents=True, exist_ok=True)
     path = run_dir / f"{name}.sp"
     path.write_text(deck)
-    NGspiceSimulator.set_compatibility_mode(None)
+    _Ngspice.set_compatibility_mode(None)
     # No start-up file: a .spiceinit in HOME or the run folder can change
     # options such as temp, so results would depend on where ngspice runs.
-    status = NGspiceSimulator.run(path.resolve(), cmd_line_switches=["-n"], cwd=run_dir,
+    status = _Ngspice.run(path.resolve(), cmd_line_switches=["-n"], cwd=run_dir,
                                   exe_log=True)
     log_path = path.with_suffix(".log")
     text = log_path.read_text(errors="replace") if log_path.exists() else ""

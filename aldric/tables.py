@@ -6,10 +6,12 @@ from dataclasses import dataclass
 
 import numpy as np
 
+from .errors import AldricError
+
 EDGE_SLACK = 1e-9        # in grid steps, for values that sit on an end point
 
 
-class TableError(ValueError):
+class TableError(AldricError):
     pass
 
 

@@ -15,7 +15,8 @@ from . import calculator, liberty
 from .capture import INPUT_DELAY, MAX_DOUBLINGS, max_step, ramp_time, template
 from .cells import ROOT, SUPPLY_PINS, cell as find_cell
 from .corners import corner as find_corner, device_models
-from .loads import KINDS, KIND_NAMES, Load, LoadError, parse_load
+from .errors import AldricError
+from .loads import KINDS, KIND_NAMES, Load, parse_load
 from .spice import run_deck
 
 POINTS_FILE = ROOT / "tests/cases/unseen_points.toml"
@@ -28,7 +29,7 @@ LOOKUP_KINDS    = ("c",)       # load kinds the Liberty lookup covers
 SETTLE_TAU      = 5            # initial stop, in time constants of the wire
 
 
-class VerifyError(RuntimeError):
+class VerifyError(AldricError):
     pass
 
 
@@ -53,27 +54,56 @@ class Point:
         return ("pin", "far") if self.load.has_far_end else ("pin",)
 
 
+POINT_KEYS = ("cell", "arc", "edge", "corner", "slew_ps", "load")
+
+
 def load_points(path: Path = POINTS_FILE) -> list[Point]:
     try:
         data = tomllib.loads(path.read_text())
-    except (OSError, tomllib.TOMLDecodeError) as exc:
+    except (OSError, UnicodeDecodeError, tomllib.TOMLDecodeError) as exc:
         raise VerifyError(f"{path}: {exc}") from exc
-    points = []
-    for index, entry in enumerate(data.get("point", [])):
-        try:
-            point = Point(cell=entry["cell"], arc=entry["arc"], edge=entry["edge"],
-                          corner=entry["corner"], slew=float(entry["slew_ps"]) * 1e-12,
-                          load=parse_load(str(entry["load"])))
-        except (KeyError, TypeError, ValueError) as exc:
-            raise VerifyError(f"{path}: point {index + 1} is malformed: {exc}") from exc
-        find_cell(point.cell).arc(point.arc)
-        find_corner(point.corner)
-        if point.edge not in ("rise", "fall"):
-            raise VerifyError(f"{path}: point {index + 1} has edge '{point.edge}'")
-        point.label = f"p{index + 1:03d}"
-        points.append(point)
-    if not points:
+    entries = data.get("point", [])
+    if not isinstance(entries, list):
+        raise VerifyError(f"{path}: 'point' is {entries!r}, not a list of [[point]] tables")
+    if not entries:
         raise VerifyError(f"{path}: no [[point]] entries")
+    points, seen = [], {}
+    for index, entry in enumerate(entries):
+        where = f"{path}: point {index + 1}"
+        if not isinstance(entry, dict):
+            raise VerifyError(f"{where} is {entry!r}, not a [[point]] table")
+        missing = [repr(key) for key in POINT_KEYS if key not in entry]
+        if missing:
+            raise VerifyError(f"{where} is malformed: {', '.join(missing)} missing")
+        unknown = [repr(key) for key in entry if key not in POINT_KEYS]
+        if unknown:
+            raise VerifyError(f"{where} is malformed: unknown {', '.join(unknown)}")
+        for key in POINT_KEYS:
+            value = entry[key]
+            if key == "slew_ps" and (isinstance(value, bool)
+                                     or not isinstance(value, (int, float))):
+                raise VerifyError(f"{where} is malformed: 'slew_ps' is {value!r}, not a number")
+            if key != "slew_ps" and not isinstance(value, str):
+                raise VerifyError(f"{where} is malformed: {key!r} is {value!r}, not a string")
+        if entry["edge"] not in ("rise", "fall"):
+            raise VerifyError(f"{where} has edge '{entry['edge']}'")
+        slew = float(entry["slew_ps"])
+        try:
+            find_cell(entry["cell"]).arc(entry["arc"])
+            find_corner(entry["corner"])
+            calculator.check_slew(slew * 1e-12)
+            load = parse_load(entry["load"])
+        except AldricError as exc:
+            raise VerifyError(f"{where} is malformed: {exc}") from exc
+        point = Point(cell=entry["cell"], arc=entry["arc"], edge=entry["edge"],
+                      corner=entry["corner"], slew=slew * 1e-12, load=load,
+                      label=f"p{index + 1:03d}")
+        key = (point.cell, point.arc, point.edge, point.corner, slew, load)
+        if key in seen:
+            raise VerifyError(f"{path}: points {seen[key]} and {point.label} are the same "
+                              "point (cell, arc, edge, corner, slew and load)")
+        seen[key] = point.label
+        points.append(point)
     return points
 
 

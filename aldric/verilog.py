@@ -5,12 +5,13 @@
 import re
 from pathlib import Path
 
+from .errors import AldricError
 from .output import write_text
 
 GATES = {"!A": "not", "!(A&B)": "nand", "A": "buf"}
 
 
-class VerilogError(ValueError):
+class VerilogError(AldricError):
     pass
 
 

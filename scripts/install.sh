@@ -27,6 +27,15 @@ if [ ! -f "${PDK_ROOT:-/opt/pdk}/sky130A/libs.tech/combined/sky130.lib.spice" ];
     exit 1
 fi
 
+# ngspice version, of the executable that PATH names and aldric runs
+ngspice_version=$(ngspice --version 2>&1 \
+                  | sed -n 's/.*ngspice-\([0-9][0-9]*\).*/\1/p' | head -n 1) || true
+if [ "$ngspice_version" != 45 ]; then
+    echo "install: ngspice at $(command -v ngspice) is version ${ngspice_version:-unknown};" \
+         "ngspice-45 is needed" >&2
+    exit 1
+fi
+
 # Python environment
 python=""
 for candidate in python3.11 python3; do

@@ -14,6 +14,7 @@ from aldric.audit import AuditError, Entry
 from aldric.capture import ramp_time
 from aldric.cells import ROOT, cell as find_cell
 from aldric.corners import corner as find_corner, device_models
+from aldric.spice import ngspice
 
 PS, FF = 1e-12, 1e-15
 CELL = "aldric__inv_2"
@@ -279,7 +280,7 @@ def test_one_entry_against_an_independent_deck(tmp_path):
     deck.write_text(INDEPENDENT.format(models=device_models(), netlist=find_cell(CELL).schematic,
                                        vdd=vdd, end=50e-12 + ramp, load=load, half=vdd / 2,
                                        stop=50e-12 + ramp + 1e-9))
-    done = subprocess.run(["ngspice", "-n", "-b", str(deck)], cwd=tmp_path, capture_output=True,
+    done = subprocess.run([ngspice(), "-n", "-b", str(deck)], cwd=tmp_path, capture_output=True,
                           text=True, timeout=300)
     assert done.returncode == 0, done.stdout + done.stderr
     found = dict(re.findall(r"^(tin|tout)\s*=\s*(\S+)", done.stdout, re.MULTILINE))

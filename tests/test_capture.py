@@ -11,7 +11,7 @@ from aldric import capture
 from aldric.capture import CaptureError
 from aldric.cells import cell
 from aldric.corners import corner
-from aldric.spice import SimulationError, check_span, read_raw, run_deck, scan_log
+from aldric.spice import SimulationError, check_span, ngspice, read_raw, run_deck, scan_log
 
 SLEW = 23e-12
 
@@ -259,7 +259,7 @@ def test_spiceinit_not_read(tmp_path, monkeypatch, place):
 def test_spiceinit_would_change_result(tmp_path):
     (tmp_path / ".spiceinit").write_text("option temp=125\n")
     (tmp_path / "divider.sp").write_text(DIVIDER)
-    plain = subprocess.run(["ngspice", "-b", "divider.sp"], cwd=tmp_path, capture_output=True,
+    plain = subprocess.run([ngspice(), "-b", "divider.sp"], cwd=tmp_path, capture_output=True,
                            text=True, timeout=60)
     assert "v(b) = 3.355705e-01" in plain.stdout
 

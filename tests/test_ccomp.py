@@ -16,9 +16,10 @@ sys.path.insert(0, str(Path(__file__).resolve().parents[1]))
 from aldric import capture, ccomp
 from aldric.capture import AC_FREQUENCIES, CaptureError, Job
 from aldric.ccomp import CcompError
+from aldric.errors import AldricError
 from aldric.cells import cell
 from aldric.corners import corner, device_models
-from aldric.spice import run_deck
+from aldric.spice import ngspice, run_deck
 
 CELL = cell("aldric__inv_2")
 ARC = CELL.arc("A-Y")
@@ -261,7 +262,7 @@ def test_report_without_ac():
     del model["ccomp"]["ac"]
     with pytest.raises(CcompError, match="aldric__inv_2 at tt_025C_1v80.*no field 'ac'") as caught:
         ccomp.report([hand_model(corner_name="ss_125C_1v60"), model])
-    assert isinstance(caught.value, ValueError)
+    assert isinstance(caught.value, AldricError)
     assert isinstance(caught.value.__cause__, KeyError)
     with pytest.raises(CcompError, match="no field 'ac'"):
         ccomp.findings([model])
@@ -324,7 +325,7 @@ def half_supply_currents(tmp_path):
     deck.write_text(HALF_SUPPLY.format(models=device_models(), process=CORNER.process,
                                        netlist=CELL.schematic, temp=CORNER.temp, vdd=vdd,
                                        half=vdd / 2))
-    run = subprocess.run(["ngspice", "-n", "-b", str(deck)], cwd=tmp_path, capture_output=True,
+    run = subprocess.run([ngspice(), "-n", "-b", str(deck)], cwd=tmp_path, capture_output=True,
                          text=True, timeout=120)
     assert run.returncode == 0, run.stdout + run.stderr
     currents = [float(x) for x in re.findall(r"^i\(vy\) = (\S+)", run.stdout, re.MULTILINE)]

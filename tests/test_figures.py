@@ -14,6 +14,7 @@ from aldric.capture import INPUT_DELAY, PINCAP_SLEW, ramp_time
 from aldric.cells import cell as find_cell
 from aldric.corners import corner as find_corner, device_models
 from aldric.loads import Load, parse_load
+from aldric.spice import ngspice
 from aldric.verilog import specify_delays
 
 ROOT = Path(__file__).resolve().parents[1]
@@ -44,7 +45,7 @@ meas tran charge integ i(vdrive) from=0 to={stop:.6g}
 .end
 """
     (tmp_path / "pin.sp").write_text(deck)
-    run = subprocess.run(["ngspice", "-n", "-b", "pin.sp"], cwd=tmp_path, capture_output=True,
+    run = subprocess.run([ngspice(), "-n", "-b", "pin.sp"], cwd=tmp_path, capture_output=True,
                          text=True, check=True)
     match = re.search(r"^charge\s*=\s*(\S+)", run.stdout, re.MULTILINE)
     assert match, run.stdout[-2000:]
@@ -99,7 +100,7 @@ meas tran far trig v(a) val=0.9 fall=1 targ v(w3) val=0.9 rise=1
 .end
 """
     (tmp_path / "ladder.sp").write_text(deck)
-    run = subprocess.run(["ngspice", "-n", "-b", "ladder.sp"], cwd=tmp_path, capture_output=True,
+    run = subprocess.run([ngspice(), "-n", "-b", "ladder.sp"], cwd=tmp_path, capture_output=True,
                          text=True, check=True)
     found = dict(re.findall(r"^(near|far)\s*=\s*(\S+)", run.stdout, re.MULTILINE))
     assert set(found) == {"near", "far"}, run.stdout[-2000:]

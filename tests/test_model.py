@@ -5,6 +5,8 @@
 import json
 import logging
 import math
+import re
+from pathlib import Path
 
 import numpy as np
 import pytest
@@ -14,6 +16,8 @@ from aldric import model
 from aldric.cells import cell
 from aldric.corners import corner
 from aldric.model import ModelError
+
+ROOT_BUILD = Path(__file__).resolve().parent.parent / "build"
 
 VDD = 1.8
 ISAT = 1e-3
@@ -135,6 +139,23 @@ CELL = cell("aldric__inv_2")
 CORNER = corner("tt_025C_1v80")
 
 
+def synthetic_arc():
+    """The smallest arc that the model structure check accepts."""
+    grid = {"g0": 0.0, "dg": 1.8, "v0": 0.0, "dv": 1.8}
+    table = [[0.0, 1e-4], [1e-4, 2e-4]]
+
+    def curve(slew):
+        return {"slew": slew, "t0": -1e-11, "dt": 1e-12, "n": 2,
+                **{key: [0.0, 1.0] for key in ("ku", "kd", "gpu", "gpd", "gate")}}
+
+    return {"rfix": RFIX,
+            "iv": {"v0": 0.0, "dv": 1.8, "n": 2, "pullup": [1e-3, 0.0], "pulldown": [0.0, -1e-3]},
+            "drive": {**grid, "ng": 2, "nv": 2, "pullup": table, "pulldown": table},
+            "capacitance": {**grid, "n": 2, "c_out": table, "c_m": table},
+            "edges": {edge: {"slews": [53e-12, 80e-12], "curves": [curve(53e-12), curve(80e-12)]}
+                      for edge in ("rise", "fall")}}
+
+
 def synthetic_model():
     return {
         "schema": model.SCHEMA_VERSION, "cell": CELL.name, "corner": CORNER.name,
@@ -145,7 +166,8 @@ def synthetic_model():
         "capture_slews": [53e-12],
         "ccomp": {"rule": "once", "method": "ramp", "value": 2e-15, "curves": {}},
         "input_capacitance": {"A": {"rise": 4e-15, "fall": 4e-15}},
-        "arcs": {}, "fallbacks": [], "drive_fallbacks": [], "excursions": [],
+        "arcs": {"A-Y": synthetic_arc()}, "fallbacks": [], "drive_fallbacks": [],
+        "excursions": [],
     }
 
 
@@ -223,3 +245,113 @@ def test_model_unreadable(model_file, content):
 def test_model_absent(tmp_path):
     with pytest.raises(ModelError, match="no model for aldric__inv_2 at tt_025C_1v80"):
         model.load_model(tmp_path / "absent.json", CELL, CORNER)
+
+
+# ==========================================================================
+# Model structure
+# ==========================================================================
+
+def _arc(data):
+    return data["arcs"]["A-Y"]
+
+
+def _curve(data, edge="rise", index=1):
+    return _arc(data)["edges"][edge]["curves"][index]
+
+
+@pytest.mark.parametrize("change, message", [
+    (lambda data: data.update(arcs={}), "has no arc 'A-Y' of aldric__inv_2"),
+    (lambda data: data.update(arcs=[]), "'arcs' is not a table"),
+    (lambda data: _arc(data)["edges"].pop("fall"), "arc A-Y has no edge 'fall'"),
+    (lambda data: _arc(data)["edges"].pop("rise"), "arc A-Y has no edge 'rise'"),
+    (lambda data: _arc(data).pop("iv"), "arc A-Y has no 'iv'"),
+    (lambda data: _arc(data)["iv"].update(pullup=[1e-3]),
+     "arc A-Y iv 'pullup' holds 1 values, its stated size is 2"),
+    (lambda data: _arc(data)["iv"].update(n=3),
+     "arc A-Y iv 'pullup' holds 2 values, its stated size is 3"),
+    (lambda data: _arc(data)["iv"].update(n=1), "arc A-Y iv 'n' is 1, not a count of at least 2"),
+    (lambda data: _arc(data)["iv"].update(n=2.0), "arc A-Y iv 'n' is 2.0, not a count"),
+    (lambda data: _arc(data)["drive"]["pulldown"][1].pop(),
+     "arc A-Y drive 'pulldown' is not a regular array of numbers"),
+    (lambda data: _arc(data)["drive"]["pullup"].pop(),
+     "arc A-Y drive 'pullup' holds 1 by 2 values, its stated size is 2 by 2"),
+    (lambda data: _arc(data)["drive"].update(nv=3),
+     "arc A-Y drive 'pullup' holds 2 by 2 values, its stated size is 2 by 3"),
+    (lambda data: _arc(data)["drive"].update(dg=0.0), "arc A-Y drive 'dg' is 0.0, not above 0"),
+    (lambda data: _arc(data)["capacitance"]["c_m"][0].append(0.0),
+     "arc A-Y capacitance 'c_m' is not a regular array"),
+    (lambda data: _arc(data)["capacitance"].update(c_out=[0.0, 1.0]),
+     "arc A-Y capacitance 'c_out' holds 2 values, its stated size is 2 by 2"),
+    (lambda data: _arc(data)["edges"]["rise"]["curves"].pop(),
+     "arc A-Y edge rise has 1 curves for 2 slews"),
+    (lambda data: _arc(data)["edges"]["fall"].update(slews=[53e-12]),
+     "arc A-Y edge fall has 2 curves for 1 slews"),
+    (lambda data: _arc(data)["edges"]["fall"].update(slews=[80e-12, 53e-12]),
+     "arc A-Y edge fall curve 1 slew 5.3e-11 is not slew 1 of a rising slew list"),
+    (lambda data: _curve(data).update(slew=53e-12),
+     "arc A-Y edge rise curve 2 slew 5.3e-11 is not slew 2 of a rising slew list"),
+    (lambda data: _curve(data).update(ku=[0.0]),
+     "arc A-Y edge rise curve 2 'ku' holds 1 values, its stated size is 2"),
+    (lambda data: _curve(data, "fall", 0).update(kd=[0.0, 0.5, 1.0]),
+     "arc A-Y edge fall curve 1 'kd' holds 3 values, its stated size is 2"),
+    (lambda data: _curve(data).update(gpu=[0.0]), "curve 2 'gpu' holds 1 values"),
+    (lambda data: _curve(data).update(gpd=[0.0]), "curve 2 'gpd' holds 1 values"),
+    (lambda data: _curve(data).pop("gate"), "arc A-Y edge rise curve 2 has no 'gate'"),
+    (lambda data: _curve(data).update(gate=[0.0, "high"]),
+     "curve 2 'gate' is not a regular array of numbers"),
+    (lambda data: _curve(data).update(gate=[0.0, None]), "curve 2 'gate' holds values that are "
+                                                         "not finite"),
+    (lambda data: _curve(data).update(dt=0), "curve 2 'dt' is 0, not above 0"),
+    (lambda data: _curve(data).update(t0="-1e-11"), "curve 2 't0' is '-1e-11', not a finite"),
+    (lambda data: data["ccomp"].update(value=None), "ccomp 'value' is None, not a finite number"),
+    (lambda data: data.update(vdd=True), "'vdd' is True, not a finite number"),
+    (lambda data: data.update(hashes=None), "'hashes' is not a table"),
+])
+def test_model_structure_refused(model_file, change, message):
+    edit(model_file, change)
+    with pytest.raises(ModelError, match=re.escape(message)):
+        model.load_model(model_file, CELL, CORNER)
+
+
+def test_model_gate_node_tables_required(tmp_path):
+    buffer = cell("aldric__buf_16")
+    data = synthetic_model()
+    data["cell"] = buffer.name
+    data["arcs"] = {"A-X": synthetic_arc()}
+    with pytest.raises(ModelError, match="arc A-X capacitance has no 'c_gg'"):
+        model.check_structure(data, buffer, "buf")
+
+    table = [[0.0, 1e-15], [1e-15, 2e-15]]
+    grid = {"g0": 0.0, "dg": 1.8, "v0": 0.0, "dv": 1.8}
+    capacitance = data["arcs"]["A-X"]["capacitance"]
+    capacitance.update(c_gg=table, c_gd=table)
+    with pytest.raises(ModelError, match="arc A-X capacitance has no 'input'"):
+        model.check_structure(data, buffer, "buf")
+
+    capacitance["input"] = {**grid, "c_ag": table}
+    with pytest.raises(ModelError, match="arc A-X has no 'stage1'"):
+        model.check_structure(data, buffer, "buf")
+
+    data["arcs"]["A-X"]["stage1"] = {**grid, "current": [[0.0, 1e-4, 2e-4]]}
+    with pytest.raises(ModelError, match="stage1 'current' holds 1 by 3 values, its stated "
+                                         "size is any by any"):
+        model.check_structure(data, buffer, "buf")
+
+    data["arcs"]["A-X"]["stage1"]["current"].append([1e-4, 2e-4, 3e-4])
+    model.check_structure(data, buffer, "buf")
+
+
+def test_model_served_models_pass():
+    paths = sorted((ROOT_BUILD / "models").glob("*/*.json"))
+    assert paths, "no built models under build/models"
+    for path in paths:
+        data = json.loads(path.read_text())
+        model.check_structure(data, cell(data["cell"]), str(path))
+
+
+def test_model_write_replaces_whole(tmp_path):
+    path = model.model_path(tmp_path, CELL.name, CORNER.name)
+    model.write_model(synthetic_model(), path)
+    model.write_model(dict(synthetic_model(), excursions=["second"]), path)
+    assert json.loads(path.read_text())["excursions"] == ["second"]
+    assert [p.name for p in path.parent.iterdir()] == [path.name]

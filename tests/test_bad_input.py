@@ -1,0 +1,585 @@
+# ==========================================================================
+# test_bad_input.py  refused commands, run checks and the one ngspice
+# ==========================================================================
+
+import errno
+import importlib
+import inspect
+import json
+import os
+import pkgutil
+import re
+import shutil
+import subprocess
+import sys
+import tempfile
+from pathlib import Path
+
+import pytest
+
+import aldric
+from aldric import calculator, characterise, cli, model, output, spice, verify
+from aldric.errors import AldricError
+from aldric.loads import LoadError, MIN_SEGMENT, parse_load
+from aldric.verify import VerifyError
+
+ROOT = Path(__file__).resolve().parent.parent
+SERVED = ROOT / "build" / "models" / "tt_025C_1v80" / "aldric__inv_2.json"
+POINT = """[[point]]
+cell    = "aldric__nand2_4"
+arc     = "B-Y"
+edge    = "rise"
+corner  = "ss_100C_1v60"
+slew_ps = 41
+load    = "c:7.3f"
+"""
+
+
+# ==========================================================================
+# Scratch build and command runs
+# ==========================================================================
+
+@pytest.fixture
+def tree(tmp_path, monkeypatch):
+    """A scratch build folder with one served model, and the working folder beside it."""
+    build = tmp_path / "build"
+    served = model.model_path(build, "aldric__inv_2", "tt_025C_1v80")
+    served.parent.mkdir(parents=True)
+    shutil.copy(SERVED, served)
+    (build / "reports").mkdir()
+    (build / "reports" / "unseen_points.md").write_text("placeholder\n")
+    (tmp_path / "points.toml").write_text(POINT)
+    monkeypatch.setattr(characterise, "BUILD", build)
+    monkeypatch.chdir(tmp_path)
+    return tmp_path
+
+
+@pytest.fixture
+def guarded(tree, monkeypatch):
+    """The scratch tree, where any capture or ngspice run fails the test."""
+    def started(*arguments, **options):
+        raise AssertionError("work started before the input was refused")
+
+    for owner, name in ((characterise, "capture_all"), (verify, "run_direct"),
+                        (cli, "capture_arc"), (cli, "_ngspice_times")):
+        monkeypatch.setattr(owner, name, started)
+    monkeypatch.setattr("aldric.audit.main", started)
+    monkeypatch.setattr("aldric.mapping.main", started)
+    return tree
+
+
+def snapshot(root):
+    return {str(p.relative_to(root)): (p.stat().st_mtime_ns, p.stat().st_size)
+            for p in root.rglob("*")}
+
+
+def run(capsys, *arguments):
+    status = cli.main(list(arguments))
+    out, err = capsys.readouterr()
+    return status, out, err
+
+
+def refused(capsys, root, arguments, message):
+    before = snapshot(root)
+
+    status, out, err = run(capsys, *arguments)
+
+    assert status == 2, err
+    assert f"aldric: error: {message}" in err
+    assert out == ""
+    assert snapshot(root) == before
+
+
+def fake_ngspice(folder: Path, text: str, status: int = 0) -> Path:
+    """A script that answers --version with the given text."""
+    folder.mkdir(parents=True, exist_ok=True)
+    path = folder / "ngspice"
+    path.write_text(f"#!/bin/sh\nprintf '%s\\n' '{text}'\nexit {status}\n")
+    path.chmod(0o755)
+    return path
+
+
+# ==========================================================================
+# Own errors
+# ==========================================================================
+
+def test_own_errors_share_one_base():
+    found = []
+    for module in pkgutil.iter_modules(aldric.__path__):
+        if module.name == "__main__":
+            continue
+        loaded = importlib.import_module(f"aldric.{module.name}")
+        for _, value in inspect.getmembers(loaded, inspect.isclass):
+            if issubclass(value, Exception) and value.__module__ == loaded.__name__:
+                found.append(value)
+    assert len(found) >= 18
+    for error in found:
+        assert issubclass(error, AldricError), error
+        assert not issubclass(error, (ValueError, RuntimeError)), error
+
+
+def test_planted_value_error_is_not_bad_input(tree, capsys, monkeypatch):
+    def planted(*arguments, **options):
+        raise ValueError("planted inside the calculator")
+
+    monkeypatch.setattr(calculator, "load_delay", planted)
+
+    with pytest.raises(ValueError, match="planted inside the calculator"):
+        cli.main(["delay", "--corner", "tt_025C_1v80"])
+    assert "aldric: error" not in capsys.readouterr().err
+
+
+# ==========================================================================
+# Arguments refused before any capture
+# ==========================================================================
+
+@pytest.mark.parametrize("arguments, message", [
+    (["characterise", "--cells", ","], "--cells ',' names no cell"),
+    (["characterise", "--cells", " , ,"], "--cells ' , ,' names no cell"),
+    (["ccomp", "--cells", ","], "--cells ',' names no cell"),
+    (["characterise", "--cells", "aldric__inv_2,aldric__inv_2"],
+     "--cells names cell 'aldric__inv_2' 2 times"),
+    (["characterise", "--cells", "aldric__inv_2, aldric__inv_8 ,aldric__inv_2"],
+     "--cells names cell 'aldric__inv_2' 2 times"),
+    (["ccomp", "--cells", "aldric__inv_2,aldric__inv_2"],
+     "--cells names cell 'aldric__inv_2' 2 times"),
+    (["characterise", "--corners", "tt_025C_1v80,tt_025C_1v80"],
+     "--corners names corner 'tt_025C_1v80' 2 times"),
+    (["ccomp", "--corners", ",,"], "--corners ',,' names no corner"),
+    (["characterise", "--workers", "0"], "--workers 0 must be at least 1"),
+    (["delay", "--slew", "60pF"], "slew '60pF' is not a time in seconds"),
+    (["bench", "--slew", "60f F"], "slew '60f F' is not a time in seconds"),
+    (["characterise", "--report", "r\u00e9sum\u00e9.md"], "--report 'r\u00e9sum\u00e9.md' is not an ASCII"),
+    (["characterise", "--report", "build"], "--report build is a folder, not a file"),
+    (["characterise", "--report", "points.toml/summary.md"],
+     "--report points.toml/summary.md cannot be written: "),
+    (["characterise", "--report", "points.toml/new/summary.md"],
+     "--report points.toml/new/summary.md cannot be written: "),
+    (["audit", "--report", "build/reports"], "--report build/reports is a folder"),
+    (["verify", "--points", "points.toml", "--report", "\u00fcber.md"],
+     "--report '\u00fcber.md' is not an ASCII file name"),
+    (["verify", "--points", "points.toml", "--summary", "build"],
+     "--summary build is a folder, not a file"),
+    (["verify", "--points", "points.toml", "--separability", "."],
+     "--separability . is a folder, not a file"),
+])
+def test_refused_before_capture(guarded, capsys, arguments, message):
+    refused(capsys, guarded, arguments, message)
+
+
+def test_duplicate_cell_refused_before_models_are_rewritten(guarded, capsys):
+    served = model.model_path(guarded / "build", "aldric__inv_2", "tt_025C_1v80")
+    before = served.read_bytes()
+
+    status, _, err = run(capsys, "characterise", "--corners", "tt_025C_1v80",
+                         "--cells", "aldric__inv_2,aldric__inv_8,aldric__inv_2", "--quiet")
+
+    assert status == 2 and "names cell 'aldric__inv_2' 2 times" in err
+    assert served.read_bytes() == before
+
+
+# ==========================================================================
+# Run checks: ngspice, build folder, full disk
+# ==========================================================================
+
+NGSPICE_COMMANDS = [
+    ["characterise", "--quiet", "--corners", "tt_025C_1v80", "--cells", "aldric__inv_2"],
+    ["delay", "--corner", "tt_025C_1v80", "--check"],
+    ["verify", "--points", "points.toml"],
+    ["audit"],
+    ["capture", "--cell", "aldric__inv_2", "--corner", "tt_025C_1v80"],
+    ["bench", "--corner", "tt_025C_1v80"],
+]
+
+
+@pytest.mark.parametrize("arguments", NGSPICE_COMMANDS, ids=lambda a: a[0])
+def test_ngspice_absent(guarded, capsys, monkeypatch, arguments):
+    monkeypatch.setattr(spice, "NGSPICE", None)
+
+    refused(capsys, guarded, arguments, "ngspice is not on PATH; ngspice-45 is needed")
+
+
+@pytest.mark.parametrize("arguments", NGSPICE_COMMANDS, ids=lambda a: a[0])
+def test_ngspice_other_version(guarded, capsys, monkeypatch, arguments):
+    fake = fake_ngspice(guarded / "bin", "** ngspice-44 : Circuit level simulation program")
+    monkeypatch.setattr(spice, "NGSPICE", str(fake))
+
+    refused(capsys, guarded, arguments, f"ngspice at {fake} is version 44; ngspice-45 is needed")
+
+
+@pytest.mark.parametrize("text, status, message", [
+    ("** ngspice-44 : Circuit level simulation program", 0, "is version 44;"),
+    ("** ngspice-46 : Circuit level simulation program", 0, "is version 46;"),
+    ("** ngspice-45 : Circuit level simulation program", 1, "gives no version (exit status 1)"),
+    ("** ngspice : Circuit level simulation program", 0, "gives no version (exit status 0)"),
+    ("** ngspice-450 : Circuit level simulation program", 0, "is version 450;"),
+])
+def test_ngspice_version_refused(tmp_path, monkeypatch, text, status, message):
+    monkeypatch.setattr(spice, "NGSPICE", str(fake_ngspice(tmp_path, text, status)))
+
+    with pytest.raises(spice.SimulationError, match=re.escape(message)):
+        spice.ngspice()
+
+
+def test_ngspice_unrunnable(tmp_path, monkeypatch):
+    path = tmp_path / "ngspice"
+    path.write_text("not a program\n")
+    path.chmod(0o644)
+    monkeypatch.setattr(spice, "NGSPICE", str(path))
+
+    with pytest.raises(spice.SimulationError, match="cannot be run"):
+        spice.ngspice()
+
+
+def test_ngspice_on_path_refused(tmp_path):
+    """The whole program in its own process, with a version 44 first on PATH."""
+    for folder in ("aldric", "decks", "cells", "signoff"):
+        shutil.copytree(ROOT / folder, tmp_path / folder,
+                        ignore=shutil.ignore_patterns("__pycache__", "*.egg-info"))
+    fake = fake_ngspice(tmp_path / "bin", "** ngspice-44 : Circuit level simulation program")
+    environment = dict(os.environ, PATH=f"{fake.parent}:{os.environ['PATH']}",
+                       PYTHONDONTWRITEBYTECODE="1")
+    environment.pop("PYTHONPATH", None)
+    before = snapshot(tmp_path)
+
+    done = subprocess.run([sys.executable, "-m", "aldric", "capture", "--cell", "aldric__inv_2",
+                           "--corner", "tt_025C_1v80"], cwd=tmp_path, env=environment,
+                          capture_output=True, text=True)
+
+    assert done.returncode == 2, done.stderr
+    assert f"aldric: error: ngspice at {fake} is version 44" in done.stderr
+    assert "Traceback" not in done.stderr
+    assert snapshot(tmp_path) == before
+
+
+def test_run_deck_uses_the_checked_ngspice(tmp_path, monkeypatch):
+    """spicelib runs exactly NGSPICE, not its own first choice, and reads the version once."""
+    calls = tmp_path / "calls"
+    fake = tmp_path / "bin" / "ngspice"
+    fake.parent.mkdir()
+    fake.write_text(
+        "#!/bin/sh\n"
+        f"echo \"$*\" >> {calls}\n"
+        "if [ \"$1\" = --version ]; then echo '** ngspice-45 : fake'; exit 0; fi\n"
+        "while [ $# -gt 1 ]; do [ \"$1\" = -o ] && log=$2; shift; done\n"
+        "printf 'Circuit: fake\\n' > \"$log\"\n")
+    fake.chmod(0o755)
+    monkeypatch.setattr(spice, "NGSPICE", str(fake))
+
+    spice.ngspice()
+    log = spice.run_deck("* fake\n.end\n", tmp_path / "run", "fake")
+
+    assert "Circuit: fake" in log
+    lines = calls.read_text().splitlines()
+    assert lines[0] == "--version"
+    assert len(lines) == 2 and lines[1].startswith("-n ")
+
+
+def test_ngspice_of_this_machine():
+    assert spice.NGSPICE == shutil.which("ngspice")
+    assert spice.ngspice() == spice.NGSPICE
+
+
+@pytest.fixture
+def read_only(guarded):
+    """The scratch build folder made read-only, for root as well (immutable)."""
+    build = guarded / "build"
+    root = os.geteuid() == 0
+    if root:
+        subprocess.run(["chattr", "+i", str(build)], check=True)
+    else:
+        build.chmod(0o555)
+    try:
+        with pytest.raises(OSError):
+            with tempfile.TemporaryFile(dir=build):
+                pass
+        yield guarded
+    finally:
+        if root:
+            subprocess.run(["chattr", "-i", str(build)], check=True)
+        else:
+            build.chmod(0o755)
+
+
+@pytest.mark.parametrize("arguments", NGSPICE_COMMANDS + [["map"]], ids=lambda a: a[0])
+def test_read_only_build(read_only, capsys, arguments):
+    build = read_only / "build"
+    refused(capsys, read_only, arguments,
+            f"build folder {build} cannot be written: {build}: Operation not permitted")
+
+
+def test_probe_leaves_nothing(tree):
+    before = snapshot(tree)
+
+    cli.writable(tree / "build" / "runs" / "new", "runs")
+    cli.report_path("summary.md", "--report")
+
+    assert snapshot(tree) == before
+
+
+def test_delay_without_check_reads_a_read_only_build(read_only, capsys):
+    status, out, err = run(capsys, "delay", "--corner", "tt_025C_1v80")
+
+    assert status == 0, err
+    assert "aldric   pin" in out
+
+
+def full_disk(*arguments):
+    raise OSError(errno.ENOSPC, os.strerror(errno.ENOSPC))
+
+
+def test_full_disk_model_write(tmp_path, monkeypatch):
+    path = model.model_path(tmp_path, "aldric__inv_2", "tt_025C_1v80")
+    path.parent.mkdir(parents=True)
+    shutil.copy(SERVED, path)
+    before = path.read_bytes()
+    monkeypatch.setattr(output.os, "fsync", full_disk)
+
+    with pytest.raises(model.ModelError, match="No space left on device"):
+        model.write_model({"cell": "aldric__inv_2", "corner": "tt_025C_1v80"}, path)
+
+    assert sorted(p.name for p in path.parent.iterdir()) == [path.name]
+    assert path.read_bytes() == before
+
+
+def _fake_capture(monkeypatch):
+    monkeypatch.setattr(characterise, "capture_arc", lambda job, arc: {})
+    monkeypatch.setattr(characterise, "build_model",
+                        lambda cell, corner, captures, run: {"cell": cell.name,
+                                                             "corner": corner.name})
+    monkeypatch.setattr(output.os, "fsync", full_disk)
+
+
+def test_full_disk_during_characterise(tree, capsys, monkeypatch):
+    _fake_capture(monkeypatch)
+
+    status, out, err = run(capsys, "characterise", "--quiet", "--workers", "1",
+                           "--corners", "tt_025C_1v80", "--cells", "aldric__inv_2")
+
+    assert status == 2, err
+    assert "aldric: error: characterisation failed" in err
+    assert "No space left on device" in err
+    assert "Traceback" not in err
+    assert not list((tree / "build").rglob("*.tmp"))
+    assert not (tree / "build" / "reports" / "characterisation.md").exists()
+
+
+@pytest.mark.xfail(strict=True, reason="a failed characterisation deletes the models of the "
+                                       "jobs it voided, the earlier model among them")
+def test_full_disk_during_characterise_keeps_model(tree, capsys, monkeypatch):
+    served = model.model_path(tree / "build", "aldric__inv_2", "tt_025C_1v80")
+    before = served.read_bytes()
+    _fake_capture(monkeypatch)
+
+    status, _, _ = run(capsys, "characterise", "--quiet", "--workers", "1",
+                       "--corners", "tt_025C_1v80", "--cells", "aldric__inv_2")
+
+    assert status == 2
+    assert served.exists() and served.read_bytes() == before
+
+
+def test_full_disk_report(tree, capsys, monkeypatch):
+    monkeypatch.setattr(output.os, "fsync", full_disk)
+
+    with pytest.raises(AldricError, match="cannot write .*summary.md: No space left on device"):
+        output.write_text(tree / "summary.md", "text")
+    assert sorted(p.name for p in tree.iterdir()) == ["build", "points.toml"]
+
+
+# ==========================================================================
+# Model files
+# ==========================================================================
+
+def served_model(tree) -> tuple[Path, dict]:
+    path = model.model_path(tree / "build", "aldric__inv_2", "tt_025C_1v80")
+    return path, json.loads(path.read_text())
+
+
+def test_model_path_is_a_folder(tree, capsys):
+    path, _ = served_model(tree)
+    path.unlink()
+    path.mkdir()
+
+    refused(capsys, tree, ["delay", "--corner", "tt_025C_1v80"],
+            f"{path}: not a model file: not a regular file")
+
+
+def test_model_lacks_an_edge(tree, capsys):
+    path, data = served_model(tree)
+    del data["arcs"]["A-Y"]["edges"]["fall"]
+    path.write_text(json.dumps(data))
+
+    refused(capsys, tree, ["delay", "--corner", "tt_025C_1v80", "--edge", "rise"],
+            f"{path} arc A-Y has no edge 'fall'")
+
+
+def test_model_lacks_an_arc(tree, capsys):
+    path, data = served_model(tree)
+    data["arcs"]["B-Y"] = data["arcs"].pop("A-Y")
+    path.write_text(json.dumps(data))
+
+    refused(capsys, tree, ["delay", "--corner", "tt_025C_1v80"],
+            f"{path} has no arc 'A-Y' of aldric__inv_2")
+
+
+@pytest.mark.parametrize("edge", ["rise", "fall"])
+@pytest.mark.parametrize("key", ["ku", "gpu"])
+def test_model_curve_shorter_than_stated(tree, capsys, edge, key):
+    path, data = served_model(tree)
+    curve = data["arcs"]["A-Y"]["edges"][edge]["curves"][4]
+    curve[key] = curve[key][:40]
+    path.write_text(json.dumps(data))
+
+    refused(capsys, tree, ["delay", "--corner", "tt_025C_1v80", "--edge", edge],
+            f"{path} arc A-Y edge {edge} curve 5 '{key}' holds 40 values, its stated size is "
+            f"{curve['n']}")
+
+
+# ==========================================================================
+# Points files
+# ==========================================================================
+
+@pytest.mark.parametrize("text, message", [
+    ("point = 5\n", "'point' is 5, not a list of [[point]] tables"),
+    ("point = [1, 2]\n", "point 1 is 1, not a [[point]] table"),
+    ("point = []\n", "no [[point]] entries"),
+    (POINT + "slew    = 40\n", "point 1 is malformed: unknown 'slew'"),
+    (POINT.replace('load    = "c:7.3f"', "load    = 7.3"),
+     "point 1 is malformed: 'load' is 7.3, not a string"),
+    (POINT.replace("slew_ps = 41", "slew_ps = true"),
+     "point 1 is malformed: 'slew_ps' is True, not a number"),
+    (POINT.replace("slew_ps = 41", "slew_ps = nan"), "point 1 is malformed: input slew nan"),
+    (POINT.replace("slew_ps = 41", "slew_ps = 1.99"),
+     "point 1 is malformed: input slew 1.99 ps is outside the capture range"),
+    (POINT.replace("aldric__nand2_4", "nokit__nand2_1"),
+     "point 1 is malformed: unknown cell 'nokit__nand2_1'"),
+    (POINT.replace('"B-Y"', '"C-Y"'), "point 1 is malformed: cell aldric__nand2_4 has no arc 'C-Y'"),
+    (POINT + "\n" + POINT, "points p001 and p002 are the same point"),
+    (POINT + "\n" + POINT.replace('"c:7.3f"', '"7.3fF"').replace("= 41", "= 41.0"),
+     "points p001 and p002 are the same point"),
+    (POINT + "\n" + POINT.replace("rise", "fall") + "\n" + POINT,
+     "points p001 and p003 are the same point"),
+])
+def test_points_refused(tmp_path, text, message):
+    path = tmp_path / "points.toml"
+    path.write_text(text)
+
+    with pytest.raises(VerifyError, match=re.escape(message)):
+        verify.load_points(path)
+
+
+@pytest.mark.parametrize("change", [
+    ("rise", "fall"), ("41", "42"), ("c:7.3f", "c:7.4f"), ("ss_100C_1v60", "ss_125C_1v60"),
+    ('"B-Y"', '"A-Y"'),
+])
+def test_points_that_differ_in_one_field(tmp_path, change):
+    path = tmp_path / "points.toml"
+    path.write_text(POINT + "\n" + POINT.replace(*change))
+
+    points = verify.load_points(path)
+
+    assert [p.label for p in points] == ["p001", "p002"]
+
+
+def test_points_file_of_eight_copies(guarded, capsys):
+    copies = "\n".join([POINT, POINT.replace("rise", "fall"),
+                        POINT.replace("c:7.3f", "c:9f")] * 8)
+    (guarded / "points.toml").write_text(copies)
+
+    refused(capsys, guarded, ["verify", "--points", "points.toml"],
+            "points.toml: points p001 and p004 are the same point")
+
+
+# ==========================================================================
+# Loads
+# ==========================================================================
+
+@pytest.mark.parametrize("spec", ["17f", "17Ff", "17ff", "17fF", "17FF", "0.017p", "0.017P",
+                                  "0.017pF", "0.017PF", "0.017pf", "0.017Pf", "1.7e-5n",
+                                  "1.7e-5N", "1.7e-14F"])
+def test_capacitance_spellings(spec):
+    assert parse_load(spec).c_near == pytest.approx(17e-15, rel=1e-12)
+
+
+@pytest.mark.parametrize("spec", ["100p", "0.1n", "0.1N", "1e-10F", "rc:2,1k,99.9p,0.1p"])
+def test_whole_load_at_its_limit(spec):
+    assert parse_load(spec).total_capacitance == pytest.approx(100e-12, rel=1e-9)
+
+
+@pytest.mark.parametrize("spec", ["100.001p", "0.100001n", "rc:2,1k,99.9p,0.101p"])
+def test_whole_load_past_its_limit(spec):
+    with pytest.raises(LoadError, match="the whole load must be at most 100 pF"):
+        parse_load(spec)
+
+
+@pytest.mark.parametrize("spec, message", [
+    ("17pFF", "C '17pFF' is not a capacitance with a unit; the forms are 17f, 17fF, 17PF or "
+              "0.017p"),
+    ("17 pF", "C '17 pF' is not a capacitance with a unit"),
+    ("17x", "C '17x' is not a capacitance with a unit"),
+    ("17F", "the whole load must be at most 100 pF"),
+])
+def test_capacitance_spellings_refused(spec, message):
+    with pytest.raises(LoadError, match=re.escape(message)):
+        parse_load(spec)
+
+
+@pytest.mark.parametrize("text", ["60p", "60ps", "60PS", "0.06n", "0.06nS", "60e-12", "6e-11s"])
+def test_slew_spellings(text):
+    assert cli.quantity(text, "slew") == pytest.approx(60e-12, rel=1e-12)
+
+
+@pytest.mark.parametrize("spec, segment", [
+    ("pi:5f,0.001,20f", 1e-3),
+    ("rc:200,0.2,200f", 1e-3),
+    ("rc:20,0.02,200f,5f", 1e-3),
+])
+def test_least_segment_resistance_accepted(spec, segment):
+    load = parse_load(spec)
+    assert load.resistance / load.segments == pytest.approx(segment, rel=1e-9)
+    assert MIN_SEGMENT == 1e-3
+
+
+@pytest.mark.parametrize("spec", ["pi:5f,0.000999,20f", "rc:200,0.1998,200f",
+                                  "rc:20,0.01998,200f,5f", "rc:20,1e-300,200f"])
+def test_least_segment_resistance_refused(spec):
+    with pytest.raises(LoadError, match="each segment must be at least 1 mohm"):
+        parse_load(spec)
+
+
+@pytest.mark.parametrize("spec", ["pi:5f,0.001,200f", "rc:20,0.02,200f,5f"])
+def test_delay_at_least_segment_resistance(spec):
+    """At the least resistance the wire adds next to nothing to a lumped load."""
+    data = json.loads(SERVED.read_text())
+    load = parse_load(spec)
+    lumped = parse_load(f"{load.total_capacitance * 1e15:.6g}f")
+
+    wire = calculator.load_delay(data, "A-Y", "rise", 60e-12, load)
+    alone = calculator.load_delay(json.loads(SERVED.read_text()), "A-Y", "rise", 60e-12, lumped)
+
+    assert wire.pin.delay == pytest.approx(alone.pin.delay, rel=1e-3)
+    assert wire.far.delay == pytest.approx(alone.pin.delay, rel=1e-3)
+
+
+def test_ladder_of_negligible_resistance_refused(guarded, capsys):
+    refused(capsys, guarded, ["delay", "--load", "rc:20,1e-300,200f"],
+            "load 'rc:20,1e-300,200f': R / N is 5e-302 ohm, each segment must be at least "
+            "1 mohm")
+
+
+# ==========================================================================
+# Install script
+# ==========================================================================
+
+def test_install_refuses_other_ngspice(tmp_path):
+    (tmp_path / "scripts").mkdir()
+    shutil.copy(ROOT / "scripts" / "install.sh", tmp_path / "scripts" / "install.sh")
+    fake = fake_ngspice(tmp_path / "bin", "** ngspice-44 : Circuit level simulation program")
+    environment = dict(os.environ, PATH=f"{fake.parent}:{os.environ['PATH']}")
+
+    done = subprocess.run(["bash", str(tmp_path / "scripts" / "install.sh")], env=environment,
+                          capture_output=True, text=True)
+
+    assert done.returncode == 1
+    assert f"install: ngspice at {fake} is version 44; ngspice-45 is needed" in done.stderr
+    assert sorted(p.name for p in tmp_path.iterdir()) == ["bin", "scripts"]
