@@ -7,6 +7,7 @@ from dataclasses import dataclass
 
 from .capture import fine_step, max_step
 from .cells import cell as find_cell
+from .errors import AldricError
 from .loads import Load
 from .verify import Point, run_direct
 
@@ -17,7 +18,7 @@ FINE_WINDOW   = 10 ** 12     # window points that leave the reference step alone
 EDGES         = ("rise", "fall")
 
 
-class StepRuleError(RuntimeError):
+class StepRuleError(AldricError):
     pass
 
 
