@@ -4,6 +4,7 @@
 
 import math
 import os
+import shutil
 import time
 import tomllib
 from collections import defaultdict
@@ -18,6 +19,7 @@ from .liberty import LibertyError, TABLE_NAMES
 from .loads import Load
 from .model import ModelError, load_model, model_path
 from .output import write_text
+from .outputs import OutputError, check_set, own_folder
 from .pending import PendingError, left_edges
 from .runid import run_id, run_text
 from .spice import SimulationError, run_deck
@@ -255,6 +257,7 @@ def run(entries: list[Entry], run_dir: Path, workers: int | None = None) -> None
         entry.label = f"e{number:04d}"
         entry.direct, entry.problem = {}, ""
         groups[(entry.cell, entry.corner)].append(entry)
+    root = own_folder(run_dir)
 
     def one(key):
         cell_name, corner_name = key
@@ -263,7 +266,7 @@ def run(entries: list[Entry], run_dir: Path, workers: int | None = None) -> None
                                Load("c", c_near=e.load), label=e.label) for e in group]
         problem = ""
         try:
-            log = run_deck(verify.direct_deck(points), Path(run_dir) / f"{cell_name}_{corner_name}",
+            log = run_deck(verify.direct_deck(points), root / f"{cell_name}_{corner_name}",
                            "direct")
             verify.parse_direct(log, points, find_corner(corner_name).vdd)
         except (verify.VerifyError, SimulationError) as exc:
@@ -276,6 +279,8 @@ def run(entries: list[Entry], run_dir: Path, workers: int | None = None) -> None
     with ThreadPoolExecutor(max_workers=workers or os.cpu_count() or 1) as pool:
         for done in [pool.submit(one, key) for key in sorted(groups)]:
             done.result()
+    if not any(entry.problem for entry in entries):
+        shutil.rmtree(root)
 
 
 # ==========================================================================
@@ -407,9 +412,10 @@ def built_corners(build: Path = BUILD, library: str = LIBRARY) -> list[str]:
 def audit(build: Path = BUILD, entries_file: Path = ENTRIES_FILE,
           workers: int | None = None) -> tuple[list[dict], dict, list[Listed]]:
     listed = load_entries(entries_file)
-    corners = built_corners(build)
+    source = check_set(build)
+    corners = built_corners(source)
     if not corners:
-        raise AuditError(f"no written library under {build / 'lib' / LIBRARY}")
+        raise AuditError(f"no written library under {source / 'lib' / LIBRARY}")
     orphans = sorted({f"entry {item.number} ({item.corner})" for item in listed
                       if item.corner not in corners}, key=lambda t: int(t.split()[1]))
     if orphans:
@@ -418,14 +424,14 @@ def audit(build: Path = BUILD, entries_file: Path = ENTRIES_FILE,
     left = _left_keys(None)
     entries, skipped = [], []
     for name in corners:
-        tables = liberty.read_tables(build / "lib" / LIBRARY / f"{name}.lib")
+        tables = liberty.read_tables(source / "lib" / LIBRARY / f"{name}.lib")
         ccomp = {}
         for cell_name in sorted({key[0] for key in tables}):
             try:
                 cell = find_cell(cell_name)
             except CellError as exc:
                 raise AuditError(f"library at {name}: {exc}") from exc
-            model = load_model(model_path(build, cell_name, name), cell, find_corner(name))
+            model = load_model(model_path(source, cell_name, name), cell, find_corner(name))
             ccomp[cell_name] = float(model["ccomp"]["value"])
         chosen, left_out = select(name, tables, ccomp, listed, left)
         entries += chosen
@@ -439,14 +445,14 @@ def main(report_path=None) -> int:
     command = "aldric audit" + (f" --report {report_path}" if report_path else "")
     start = time.monotonic()
     try:
-        records, result, skipped = audit()
+        records, result, skipped = audit(BUILD)
         run = run_id(sorted({r["corner"] for r in records}), command=command)
         text = report(records, result, run, skipped, time.monotonic() - start)
         write_text(BUILD / "reports" / "table_audit.md", text)
         if report_path:
             write_text(report_path, text)
     except (AuditError, LibertyError, ModelError, PendingError, CellError, CornerError,
-            verify.VerifyError, SimulationError) as exc:
+            OutputError, verify.VerifyError, SimulationError) as exc:
         print(f"table audit FAILED: {exc}")
         return 1
     print(text, end="")

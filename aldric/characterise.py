@@ -2,23 +2,29 @@
 # characterise.py  capture jobs, models, Liberty and Verilog views
 # ==========================================================================
 
+import ctypes
+import json
 import logging
 import math
 import os
 import shutil
+import signal
+import threading
 from concurrent.futures import ProcessPoolExecutor, as_completed
+from contextlib import contextmanager
 from pathlib import Path
 
 import numpy as np
 
-from . import calculator, liberty
+from . import calculator, liberty, outputs
 from .calculator import DEFAULT_VIEW
 from .loads import Load
 from .capture import LIBERTY_SLEWS, CaptureError, Job, capture_arc
-from .cells import ROOT, cell as find_cell
-from .corners import corner as find_corner
+from .cells import LIBRARIES, ROOT, cell as find_cell
+from .corners import BUILT_CORNERS, LIMIT_CORNERS, REFERENCE_CORNER, corner as find_corner
 from .pending import LeftEdge, left_edges
 from .model import build_model, load_model, model_path, write_model
+from .output import write_text
 from .runid import run_text
 from .spice import SimulationError
 
@@ -26,6 +32,7 @@ BUILD            = ROOT / "build"
 FIRST_LOAD       = 0.5e-15
 MAX_TRANSITION   = 1.5e-9
 VERILOG_ENTRY    = (3, 3)          # index_1 and index_2 positions of the specify delay
+PR_SET_PDEATHSIG = 1
 
 log = logging.getLogger("aldric.characterise")
 
@@ -34,42 +41,131 @@ class CharacteriseError(RuntimeError):
     pass
 
 
+class Interrupted(CharacteriseError):
+    pass
+
+
+# ==========================================================================
+# Worker processes
+# ==========================================================================
+
+_parent = None
+
+
+def _stop_worker(signum=None, frame=None) -> None:
+    # The worker leads its own process group, which holds every ngspice it started
+    os.killpg(os.getpgrp(), signal.SIGKILL)
+
+
+def set_death_signal(signum: int) -> bool:
+    """Ask the kernel to send signum when the parent dies, where prctl exists."""
+    try:
+        libc = ctypes.CDLL(None, use_errno=True)
+        return libc.prctl(PR_SET_PDEATHSIG, int(signum), 0, 0, 0) == 0
+    except (OSError, AttributeError):
+        return False
+
+
+def worker_start(parent: int) -> None:
+    global _parent
+    _parent = parent
+    os.setsid()
+    signal.signal(signal.SIGTERM, _stop_worker)
+    signal.signal(signal.SIGINT, signal.SIG_IGN)
+    set_death_signal(signal.SIGTERM)
+    stop_if_orphaned("nothing")
+
+
+def stop_if_orphaned(what: str) -> None:
+    """A worker whose parent has gone stops before it writes anything."""
+    if _parent is not None and os.getppid() != _parent:
+        log.error("parent process %d has gone, %s written", _parent, what)
+        _stop_worker()
+
+
+def stop_pool(pool: ProcessPoolExecutor) -> None:
+    """Kill every worker and its process group, then release the pool."""
+    # The executor keeps its worker processes in a private map
+    for process in list((getattr(pool, "_processes", None) or {}).values()):
+        for kill in (os.kill, os.killpg):
+            try:
+                kill(process.pid, signal.SIGKILL)
+            except (ProcessLookupError, PermissionError):
+                pass
+    pool.shutdown(wait=True, cancel_futures=True)
+
+
+@contextmanager
+def job_pool(workers: int):
+    pool = ProcessPoolExecutor(max_workers=workers, initializer=worker_start,
+                               initargs=(os.getpid(),))
+    try:
+        yield pool
+    except BaseException:
+        stop_pool(pool)
+        raise
+    pool.shutdown(wait=True)
+
+
+class SignalStop:
+    """SIGINT and SIGTERM stop the run once, by raising Interrupted in the main thread."""
+
+    def __init__(self):
+        self.received = None
+        self.armed = True
+        self.previous = {}
+
+    def __call__(self, signum, frame):
+        if self.received is None:
+            self.received = signal.Signals(signum).name
+        if self.armed:
+            self.armed = False
+            raise Interrupted(f"characterisation stopped by {self.received}")
+
+    def __enter__(self):
+        if threading.current_thread() is threading.main_thread():
+            for signum in (signal.SIGINT, signal.SIGTERM):
+                self.previous[signum] = signal.signal(signum, self)
+        return self
+
+    def __exit__(self, *exc):
+        self.armed = False
+        for signum, handler in self.previous.items():
+            signal.signal(signum, handler)
+        return False
+
+
 # ==========================================================================
 # Capture jobs
 # ==========================================================================
 
-def run_folder(cell_name: str, corner_name: str) -> Path:
-    return BUILD / "runs" / corner_name / cell_name
-
-
-def capture_job(cell_name: str, corner_name: str, run: dict) -> str:
+def capture_job(cell_name: str, corner_name: str, run: dict, target: Path, runs: Path) -> str:
     """One cell at one corner: capture every arc, build and write its model."""
     cell, corner = find_cell(cell_name), find_corner(corner_name)
-    folder = run_folder(cell_name, corner_name)
-    if folder.exists():
-        shutil.rmtree(folder)
-    job = Job(cell, corner, folder)
+    job = Job(cell, corner, Path(runs) / corner_name / cell_name)
     captures = {arc.name: capture_arc(job, arc) for arc in cell.arcs}
     model = build_model(cell, corner, captures, run)
-    path = model_path(BUILD, cell_name, corner_name)
+    path = model_path(Path(target), cell_name, corner_name)
+    stop_if_orphaned(f"no model of {cell_name} at {corner_name}")
     write_model(model, path)
     return str(path)
 
 
-def capture_all(cells: list[str], corners: list[str], run: dict, workers: int | None = None,
-                progress=None) -> None:
+def capture_all(cells: list[str], corners: list[str], run: dict, target: Path, runs: Path,
+                workers: int | None = None, progress=None) -> None:
+    """Models of every cell and corner into target, each job in its own folder under runs."""
     jobs = [(c, k) for k in corners for c in cells]
     workers = workers or min(len(jobs), len(os.sched_getaffinity(0)))
     failures = []
-    with ProcessPoolExecutor(max_workers=workers) as pool:
-        futures = {pool.submit(capture_job, c, k, run): (c, k) for c, k in jobs}
+    with job_pool(workers) as pool:
+        futures = {pool.submit(capture_job, c, k, run, target, runs): (c, k) for c, k in jobs}
         for future in as_completed(futures):
             cell_name, corner_name = futures[future]
             try:
                 future.result()
             except (CaptureError, SimulationError, ValueError) as exc:
                 failures.append(f"{cell_name} at {corner_name}: {exc}")
-                model_path(BUILD, cell_name, corner_name).unlink(missing_ok=True)
+                model_path(Path(target), cell_name, corner_name).unlink(missing_ok=True)
             if progress:
                 progress.update(1)
     if failures:
@@ -174,30 +270,38 @@ def cell_entry(model: dict, cell_name: str, cmax: float, residues: list, left: s
             "arcs": arcs}
 
 
-def _load(cell_name: str, corner_name: str) -> dict:
-    return load_model(model_path(BUILD, cell_name, corner_name), find_cell(cell_name),
+def _load(source: Path, cell_name: str, corner_name: str) -> dict:
+    return load_model(model_path(source, cell_name, corner_name), find_cell(cell_name),
                       find_corner(corner_name))
 
 
-def limit_job(cell_name: str, corners: list[str], view: str) -> tuple[float, str]:
-    return max_capacitance({k: _load(cell_name, k) for k in corners}, cell_name, view)
+def limit_job(cell_name: str, source: Path, view: str) -> tuple[float, str]:
+    return max_capacitance({k: _load(source, cell_name, k) for k in LIMIT_CORNERS}, cell_name,
+                           view)
 
 
-def entry_job(cell_name: str, corner_name: str, cmax: float, left: set, view: str):
+def entry_job(cell_name: str, corner_name: str, cmax: float, left: set, view: str,
+              source: Path):
     residues = []
-    entry = cell_entry(_load(cell_name, corner_name), cell_name, cmax, residues, left, view)
+    entry = cell_entry(_load(source, cell_name, corner_name), cell_name, cmax, residues, left,
+                       view)
     return entry, residues
 
 
-def write_library(library: str, corners: list[str], run: dict, cells: list[str],
+def write_library(library: str, corners: list[str], run: dict, cells: list[str], source: Path,
                   view: str = DEFAULT_VIEW, workers: int | None = None) -> dict:
-    """Liberty of every corner, the cells and corners evaluated side by side."""
+    """Liberty of every corner from the models in source, cells and corners side by side.
+
+    max_capacitance is taken from the models of every limit corner, which
+    source must hold whether or not the run writes their Liberty.
+    """
+    source = Path(source)
     left = left_edges()
     workers = workers or len(os.sched_getaffinity(0))
-    with ProcessPoolExecutor(max_workers=workers) as pool:
-        limits = dict(zip(cells, pool.map(limit_job, cells, [corners] * len(cells),
+    with job_pool(workers) as pool:
+        limits = dict(zip(cells, pool.map(limit_job, cells, [source] * len(cells),
                                           [view] * len(cells))))
-        jobs = {(c, k): pool.submit(entry_job, c, k, limits[c][0], left, view)
+        jobs = {(c, k): pool.submit(entry_job, c, k, limits[c][0], left, view, source)
                 for k in corners for c in cells}
         done = {key: job.result() for key, job in jobs.items()}
     residues, written = [], {}
@@ -209,7 +313,7 @@ def write_library(library: str, corners: list[str], run: dict, cells: list[str],
             entry, found = done[(cell_name, corner_name)]
             entries.append(entry)
             residues += found
-        folder = BUILD / "lib" / library
+        folder = source / "lib" / library
         folder.mkdir(parents=True, exist_ok=True)
         path = folder / f"{corner_name}.lib"
         liberty.write_liberty(path, f"{library}_{corner_name}", corner, header, entries,
@@ -254,3 +358,92 @@ def summary(run: dict, models: list[dict], result: dict) -> str:
                      f"{residue['residue'] * 1e12:.3f} ({residue['table']}) | "
                      f"{residue['ratio']:.2f} |")
     return "\n".join(lines) + "\n"
+
+
+# ==========================================================================
+# One characterisation run
+# ==========================================================================
+
+def whole_library(library: str, cells: list[str], corners: list[str]) -> bool:
+    """Refuse an empty or repeated name; True when the run covers the whole library."""
+    for what, names in (("cell", cells), ("corner", corners)):
+        if not names:
+            raise CharacteriseError(f"the run names no {what}")
+        twice = sorted({name for name in names if names.count(name) > 1})
+        if twice:
+            raise CharacteriseError(f"the run names {what} {', '.join(twice)} twice")
+    return set(cells) == set(LIBRARIES[library]) and set(corners) == set(BUILT_CORNERS)
+
+
+def write_reports(folder: Path, run: dict, models: list[dict], result: dict) -> str:
+    reports = Path(folder) / "reports"
+    write_text(reports / "characterise.json", json.dumps({
+        "run": run, "residues": result["residues"],
+        "max_capacitance": {c: {"farads": v[0], "corner": v[1]}
+                            for c, v in result["max_capacitance"].items()},
+        "fallbacks": [f for m in models for f in m["fallbacks"]],
+        "excursions": [e for m in models for e in m["excursions"]]}, indent=1))
+    text = summary(run, models, result)
+    write_text(reports / "characterisation.md", text)
+    return text
+
+
+def run_library(library: str, cells: list[str], corners: list[str], run: dict,
+                view: str = DEFAULT_VIEW, workers: int | None = None, progress=None,
+                build: Path | None = None) -> dict:
+    """Capture, models, Liberty, Verilog and reports of one run, installed whole or not at all.
+
+    A run of the whole library installs its set as build/current. Any other
+    run keeps its set under build/partial. A failed or interrupted run
+    removes its staging folder and leaves build/current as it was.
+    """
+    whole = whole_library(library, cells, corners)
+    limit_only = [k for k in LIMIT_CORNERS if k not in corners]
+    build = Path(build or BUILD)
+    staged = runs = None
+    with SignalStop() as stop:
+        try:
+            staged = outputs.staging_folder(build)
+            runs = outputs.own_folder(build / "runs" / "characterise")
+            capture_all(cells, list(corners) + limit_only, run, staged, runs, workers, progress)
+            result = write_library(library, corners, run, cells, staged, view, workers)
+            if REFERENCE_CORNER in result["written"]:
+                from .verilog import write_models
+                order = [REFERENCE_CORNER] + [c for c in corners if c != REFERENCE_CORNER]
+                write_models({c: result["written"][c]["cells"] for c in order},
+                             staged / "verilog", VERILOG_ENTRY)
+            models = [json.loads(model_path(staged, c, k).read_text())
+                      for k in corners for c in cells]
+            text = write_reports(staged, run, models, result)
+            note = None
+            if not whole:
+                note = outputs.partial_note(f"{', '.join(cells)} at {', '.join(corners)}")
+                write_text(staged / "README.txt", f"{note}\nRun {run_text(run)}.\n")
+            outputs.write_manifest(staged, run)
+
+            # A signal from here on is held until the set is in place
+            stop.armed = False
+            if whole:
+                folder = outputs.install(build, staged)
+            else:
+                folder = outputs.keep_partial(build, staged)
+        except Interrupted as exc:
+            if staged is not None:
+                shutil.rmtree(staged, ignore_errors=True)
+            if runs is not None:
+                shutil.rmtree(runs, ignore_errors=True)
+            raise Interrupted(f"{exc}; nothing was installed and its staging folder was "
+                              "removed") from None
+        except BaseException:
+            if staged is not None:
+                shutil.rmtree(staged, ignore_errors=True)
+            raise
+    shutil.rmtree(runs, ignore_errors=True)
+    if stop.received:
+        raise CharacteriseError(f"{stop.received} arrived while the set of run "
+                                f"{run_text(run)} was installed; the whole set is in place")
+    for entry in result["written"].values():
+        entry["path"] = (build / "lib" / library / entry["path"].name if whole
+                         else folder / "lib" / library / entry["path"].name)
+    return {**result, "whole": whole, "folder": folder, "note": note, "models": models,
+            "limit_only": limit_only, "summary": text}

@@ -3,10 +3,11 @@
 # ==========================================================================
 
 import argparse
-import json
 import logging
 import math
+import os
 import re
+import shutil
 import sys
 import time
 from pathlib import Path
@@ -16,12 +17,13 @@ import numpy as np
 from . import calculator, characterise, liberty, loads, verify
 from .capture import CaptureError, Job, capture_arc
 from .cells import LIBRARIES, CellError, cell as find_cell
-from .corners import (BUILT_CORNERS, REFERENCE_CORNER, CornerError, corner as find_corner,
-                      device_models)
+from .corners import (BUILT_CORNERS, LIMIT_CORNERS, REFERENCE_CORNER, CornerError,
+                      corner as find_corner, device_models)
 from .liberty import LibertyError
 from .loads import Load, LoadError
 from .model import ModelError, load_model, model_path
 from .output import write_text
+from .outputs import check_set, own_folder
 from .pending import PendingError, left_edges, rows as pending_rows
 from .runid import run_id, run_text
 from .spice import SimulationError
@@ -70,46 +72,41 @@ def cmd_characterise(args) -> int:
         find_corner(name)
     cells = [c.strip() for c in args.cells.split(",") if c.strip()] if args.cells \
         else LIBRARIES[args.library]
+    if not cells:
+        raise UsageError(f"--cells '{args.cells}' names no cell")
     for name in cells:
         find_cell(name)
+
+    # Refused before any capture
+    characterise.whole_library(args.library, cells, corners)
     device_models()
     run = run_id(corners)
     started = time.time()
+    captured = corners + [k for k in LIMIT_CORNERS if k not in corners]
     progress = None
     if not args.quiet:
         from tqdm import tqdm
-        progress = tqdm(total=len(cells) * len(corners), desc="capture", unit="job")
-    characterise.capture_all(cells, corners, run, args.workers, progress)
-    if progress:
-        progress.close()
-    result = characterise.write_library(args.library, corners, run, cells, args.view,
-                                        args.workers)
-    if REFERENCE_CORNER in result["written"]:
-        from .verilog import write_models
-        order = [REFERENCE_CORNER] + [c for c in corners if c != REFERENCE_CORNER]
-        write_models({c: result["written"][c]["cells"] for c in order},
-                     characterise.BUILD / "verilog", characterise.VERILOG_ENTRY)
-    models = [json.loads(model_path(characterise.BUILD, c, k).read_text())
-              for k in corners for c in cells]
-    reports = characterise.BUILD / "reports"
-    write_text(reports / "characterise.json", json.dumps({
-        "run": run, "residues": result["residues"],
-        "max_capacitance": {c: {"farads": v[0], "corner": v[1]}
-                            for c, v in result["max_capacitance"].items()},
-        "fallbacks": [f for m in models for f in m["fallbacks"]],
-        "excursions": [e for m in models for e in m["excursions"]]}, indent=1))
-    summary = characterise.summary(run, models, result)
-    write_text(reports / "characterisation.md", summary)
+        progress = tqdm(total=len(cells) * len(captured), desc="capture", unit="job")
+    try:
+        result = characterise.run_library(args.library, cells, corners, run, args.view,
+                                          args.workers, progress)
+    finally:
+        if progress:
+            progress.close()
     if args.report:
-        write_text(args.report, summary)
+        write_text(args.report, result["summary"])
+    models = result["models"]
     fallbacks = sum(len(m["fallbacks"]) for m in models)
     drive_fallbacks = sum(len(m["drive_fallbacks"]) for m in models)
     print(f"run: {run_text(run)}")
-    print(f"ngspice: {len(cells) * len(corners)} sessions, "
+    print(f"ngspice: {len(cells) * len(captured)} sessions, "
           + ", ".join(f"{count} {kind}" for kind, count in
-                      characterise.analysis_count(cells, corners).items()) + " analyses planned")
+                      characterise.analysis_count(cells, captured).items()) + " analyses planned")
+    if result["limit_only"]:
+        print(f"limit: {', '.join(result['limit_only'])} captured for max_capacitance only, "
+              "no Liberty written for them")
     for corner_name, entry in result["written"].items():
-        print(f"liberty: {entry['path'].relative_to(characterise.ROOT)}")
+        print(f"liberty: {os.path.relpath(entry['path'], characterise.ROOT)}")
     for residue in result["residues"]:
         state = "" if residue["converged"] else "  (point cap reached)"
         print(f"grid: {residue['cell']} {residue['arc']} {residue['corner']} "
@@ -118,6 +115,12 @@ def cmd_characterise(args) -> int:
               f"{state}")
     print(f"fallbacks to a single waveform: {fallbacks} in the IBIS view, "
           f"{drive_fallbacks} in the drive view")
+    if result["whole"]:
+        print(f"installed: {os.path.relpath(result['folder'], characterise.ROOT)} as "
+              "build/current")
+    else:
+        print(f"partial: {result['note']} Its set is "
+              f"{os.path.relpath(result['folder'], characterise.ROOT)}.")
     print(f"characterise: {time.time() - started:.1f} s")
     return 0
 
@@ -174,12 +177,13 @@ def _slowdown(figures: dict, reference: dict) -> str:
 
 def cmd_delay(args) -> int:
     cell, corner, slew, load = _point_args(args)
-    model = load_model(model_path(characterise.BUILD, cell.name, corner.name), cell, corner)
+    source = check_set(characterise.BUILD)
+    model = load_model(model_path(source, cell.name, corner.name), cell, corner)
     result = _figures(calculator.load_delay(model, args.arc, args.edge, slew, load, args.view))
     reference = None
     if corner.name != REFERENCE_CORNER:
         base = find_corner(REFERENCE_CORNER)
-        base_model = load_model(model_path(characterise.BUILD, cell.name, base.name), cell, base)
+        base_model = load_model(model_path(source, cell.name, base.name), cell, base)
         reference = _figures(calculator.load_delay(base_model, args.arc, args.edge, slew, load,
                                                    args.view))
     for name in [corner.name] + ([REFERENCE_CORNER] if reference else []):
@@ -216,14 +220,15 @@ def cmd_verify(args) -> int:
     points = verify.load_points(Path(args.points))
     corners = sorted({p.corner for p in points})
     run = run_id(corners)
+    source = check_set(characterise.BUILD)
     models = {}
     for point in points:
         key = (point.cell, point.corner)
         if key not in models:
-            models[key] = load_model(model_path(characterise.BUILD, *key),
+            models[key] = load_model(model_path(source, *key),
                                      find_cell(key[0]), find_corner(key[1]))
     lookup = args.library != "none"
-    tables = {name: liberty.read_tables(characterise.BUILD / "lib" / args.library / f"{name}.lib")
+    tables = {name: liberty.read_tables(source / "lib" / args.library / f"{name}.lib")
               for name in corners} if lookup else {}
     verify.run_direct(points, characterise.BUILD / "runs" / "unseen")
     sessions = len({(p.arc_class, p.corner) for p in points})
@@ -314,8 +319,9 @@ def cmd_ccomp(args) -> int:
 def cmd_capture(args) -> int:
     cell, corner = find_cell(args.cell), find_corner(args.corner)
     arc = cell.arc(args.arc)
-    folder = characterise.BUILD / "runs" / "capture_check" / corner.name / cell.name
+    folder = own_folder(characterise.BUILD / "runs" / "capture_check")
     capture_arc(Job(cell, corner, folder), arc)
+    shutil.rmtree(folder)
     print(f"capture of {cell.name} {arc.name} at {corner.name} settled")
     return 0
 

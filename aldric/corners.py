@@ -37,6 +37,9 @@ CORNERS = {
 BUILT_CORNERS = ["tt_025C_1v80", "ss_100C_1v60", "ss_n40C_1v60", "ss_125C_1v60"]
 REFERENCE_CORNER = "tt_025C_1v80"
 
+# max_capacitance is taken over these corners whichever corners a run writes
+LIMIT_CORNERS = tuple(BUILT_CORNERS)
+
 
 def corner(name: str) -> Corner:
     if name not in CORNERS:

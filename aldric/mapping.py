@@ -14,11 +14,13 @@ from pathlib import Path
 
 from .cells import ROOT
 from .liberty import LibertyError, parse_file
+from .outputs import OutputError, check_set, own_folder
 
 DESIGN        = ROOT / "tests" / "cases" / "adder4.v"
 TOP           = "adder4"
-LIBRARY_DIR   = ROOT / "build" / "lib" / "aldric"
-RUN_ROOT      = ROOT / "build" / "runs" / "mapping"
+BUILD         = ROOT / "build"
+LIBRARY       = "aldric"
+RUN_ROOT      = BUILD / "runs" / "mapping"
 
 # ABC refuses a library with fewer cell classes
 MINIMUM_CLASSES = 3
@@ -502,12 +504,19 @@ def map_design(liberty: Path, run_dir: Path) -> dict:
     return dict(sorted(counts.items()))
 
 
-def main(library_dir: Path = LIBRARY_DIR, run_root: Path = RUN_ROOT) -> int:
-    library_dir, run_root = Path(library_dir), Path(run_root)
+def main(library_dir: Path | None = None, run_root: Path = RUN_ROOT) -> int:
+    if library_dir is None:
+        try:
+            library_dir = check_set(BUILD) / "lib" / LIBRARY
+        except OutputError as error:
+            print(f"mapping FAILED: {error}")
+            return 1
+    library_dir = Path(library_dir)
     libraries = sorted(library_dir.glob("*.lib"))
     if not libraries:
         print(f"mapping FAILED: no Liberty file in {library_dir}")
         return 1
+    run_root = own_folder(run_root)
 
     failed = []
     for library in libraries:
@@ -524,6 +533,7 @@ def main(library_dir: Path = LIBRARY_DIR, run_root: Path = RUN_ROOT) -> int:
     if failed:
         print(f"mapping FAILED: {', '.join(failed)}")
         return 1
+    shutil.rmtree(run_root)
     print("mapping passed")
     return 0
 

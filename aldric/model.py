@@ -5,7 +5,6 @@
 import hashlib
 import json
 import logging
-import os
 import re
 from pathlib import Path
 
@@ -15,6 +14,7 @@ from .capture import (AC_FREQUENCIES, AC_TABLE_INDEX, CAPTURE_SLEWS, INPUT_DELAY
                       max_step, ramp_time)
 from .cells import ROOT, Cell
 from .corners import Corner, device_models
+from .output import write_text
 
 SCHEMA_VERSION    = 2
 CONDITION_LIMIT   = 1e3
@@ -454,10 +454,7 @@ def model_path(build: Path, cell: str, corner: str) -> Path:
 
 
 def write_model(model: dict, path: Path) -> None:
-    path.parent.mkdir(parents=True, exist_ok=True)
-    temporary = path.with_suffix(".json.tmp")
-    temporary.write_text(json.dumps(model))
-    os.replace(temporary, path)
+    write_text(path, json.dumps(model))
 
 
 def load_model(path: Path, cell: Cell, corner: Corner, view="schematic") -> dict:

@@ -5,6 +5,8 @@
 import math
 import os
 import re
+import shutil
+import tempfile
 import tomllib
 from collections import defaultdict
 from concurrent.futures import ThreadPoolExecutor
@@ -16,6 +18,7 @@ from .capture import INPUT_DELAY, MAX_DOUBLINGS, max_step, ramp_time, template
 from .cells import ROOT, SUPPLY_PINS, cell as find_cell
 from .corners import corner as find_corner, device_models
 from .loads import KINDS, KIND_NAMES, Load, LoadError, parse_load
+from .outputs import own_folder
 from .spice import run_deck
 
 POINTS_FILE = ROOT / "tests/cases/unseen_points.toml"
@@ -190,15 +193,18 @@ def run_direct(points: list[Point], run_dir: Path, workers: int | None = None) -
     for point in points:
         groups[(point.arc_class, point.corner)].append(point)
 
+    root = own_folder(run_dir)
+
     def run(key):
         arc_class, corner_name = key
-        folder = run_dir / f"{arc_class.replace(' ', '_')}_{corner_name}"
+        folder = root / f"{arc_class.replace(' ', '_')}_{corner_name}"
         log = run_deck(direct_deck(groups[key]), folder, "direct")
         parse_direct(log, groups[key], find_corner(corner_name).vdd)
 
     with ThreadPoolExecutor(max_workers=workers or os.cpu_count() or 1) as pool:
         for done in [pool.submit(run, key) for key in sorted(groups)]:
             done.result()
+    shutil.rmtree(root)
 
 
 _ELAPSED = re.compile(r"^elapsed time since last call \(seconds\) = (\S+)\s*$", re.MULTILINE)
@@ -218,17 +224,19 @@ def session_point_time(points: list[Point], run_dir: Path) -> float:
         raise VerifyError("the direct deck does not have the layout the session timing expects")
     deck = deck.replace(second, "rusage cputime\n" + second).replace(
         "\nquit\n", "\nrusage cputime\nquit\n")
-    log = run_deck(deck, run_dir, "session")
+    root = own_folder(run_dir)
+    log = run_deck(deck, root, "session")
     parse_direct(log, points, find_corner(points[0].corner).vdd)
     found = _ELAPSED.findall(log)
     if not found:
-        raise VerifyError(f"{run_dir}: ngspice printed no elapsed time")
+        raise VerifyError(f"{root}: ngspice printed no elapsed time")
     try:
         elapsed = float(found[-1])
     except ValueError as exc:
-        raise VerifyError(f"{run_dir}: unparsed elapsed time '{found[-1]}'") from exc
+        raise VerifyError(f"{root}: unparsed elapsed time '{found[-1]}'") from exc
     if not elapsed > 0:
-        raise VerifyError(f"{run_dir}: ngspice gave {elapsed} s for {len(points) - 1} points")
+        raise VerifyError(f"{root}: ngspice gave {elapsed} s for {len(points) - 1} points")
+    shutil.rmtree(root)
     return elapsed / (len(points) - 1)
 
 
@@ -493,10 +501,16 @@ def histogram_png(path: Path, title: str, series: dict, edges=HISTOGRAM_EDGES) -
     figure.suptitle(title, fontsize=9)
     figure.tight_layout()
     path.parent.mkdir(parents=True, exist_ok=True)
-    temporary = path.with_name(path.name + ".tmp.png")
-    figure.savefig(temporary, dpi=100)
-    pyplot.close(figure)
-    temporary.replace(path)
+    handle, temporary = tempfile.mkstemp(prefix=f".{path.name}.", suffix=".tmp.png",
+                                         dir=path.parent)
+    os.close(handle)
+    try:
+        figure.savefig(temporary, dpi=100, format="png")
+        os.chmod(temporary, 0o644)
+        os.replace(temporary, path)
+    finally:
+        pyplot.close(figure)
+        Path(temporary).unlink(missing_ok=True)
 
 
 def write_histograms(records: list[dict], excluded: set, folder: Path, run: dict) -> list[Path]:

@@ -12,7 +12,7 @@ from pathlib import Path
 
 import pytest
 
-from aldric import cli
+from aldric import cli, outputs
 from aldric.cli import UsageError
 from aldric.pending import rows
 
@@ -138,14 +138,18 @@ def test_refused_without_device_models(copy_root, tmp_path, arguments):
 
 @pytest.fixture
 def served_root(tmp_path):
-    """A scratch tree with the built tt_025C_1v80 model of aldric__inv_2."""
+    """A scratch tree whose installed set holds the built models of aldric__inv_2."""
     root = tmp_path / "aldric"
     for folder in ("aldric", "decks", "cells", "signoff"):
         shutil.copytree(ROOT / folder, root / folder,
                         ignore=shutil.ignore_patterns("__pycache__", "*.egg-info"))
-    name = "models/tt_025C_1v80/aldric__inv_2.json"
-    (root / "build" / name).parent.mkdir(parents=True)
-    shutil.copy(ROOT / "build" / name, root / "build" / name)
+    staged = outputs.staging_folder(root / "build")
+    for corner in ("tt_025C_1v80", "ss_125C_1v60"):
+        name = f"models/{corner}/aldric__inv_2.json"
+        (staged / name).parent.mkdir(parents=True)
+        shutil.copy(ROOT / "build" / name, staged / name)
+    outputs.write_manifest(staged, json.loads((staged / name).read_text())["run"])
+    outputs.install(root / "build", staged)
     (root / "signoff" / "pending").write_text(
         "left:arc:aldric__inv_2/A-Y/fall/tt_025C_1v80   left out, worst unseen error -9.9 %\n")
     return root
@@ -179,9 +183,6 @@ def test_default_point_is_held():
 def test_delay_into_ladder_with_slowdown(served_root):
     from aldric import calculator
     from aldric.loads import parse_load
-    name = "models/ss_125C_1v60/aldric__inv_2.json"
-    (served_root / "build" / name).parent.mkdir(parents=True)
-    shutil.copy(ROOT / "build" / name, served_root / "build" / name)
 
     run = aldric(served_root, "delay", "--edge", "rise", "--load", "rc:20,1k,200f,5f",
                  "--corner", "ss_125C_1v60")
