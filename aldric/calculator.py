@@ -11,22 +11,24 @@ from .capture import ramp_time
 from .cells import cell as find_cell
 from .loads import Load
 from .model import LEVELS, LEVEL_SAMPLES, NO_SWING, SLEW_RANGE, ModelError
-from .tables import Grid2D, TableError
+from .solve import bisect, first_zero
+from .tables import Grid2D, TableError, linear, locate, segment
 
 # Integration settings
-LTE_LIMIT      = 1e-4        # V, local error that halves the step
-LTE_GROW       = 1e-5        # V, local error below which the step doubles
-NEWTON_LIMIT   = 30
-NEWTON_TOL     = 1e-7        # V
-MAX_STEPS      = 200000
-MAX_HALVINGS   = 40
-STEPS_PER_SPAN = 40          # largest step while the coefficients move
-DELAY_LEVEL    = 0.5
-SLEW_LEVELS    = (0.2, 0.8)
-ECSM_LEVELS    = tuple(round(0.1 * k, 1) for k in range(1, 10))
-VIEWS          = ("drive", "ibis")
-GATE_LEAD      = 20e-12      # flat input before the ramp of a gate-node driver
-DEFAULT_VIEW   = "drive"
+LTE_LIMIT         = 1e-4           # V, local error that halves the step
+LTE_GROW          = 1e-5           # V, local error below which the step doubles
+NEWTON_LIMIT      = 30
+NEWTON_TOL        = 1e-7           # V
+MAX_STEPS         = 200000
+MAX_HALVINGS      = 40
+STEPS_PER_SPAN    = 40             # largest step while the coefficients move
+DELAY_LEVEL       = 0.5
+SLEW_LEVELS       = (0.2, 0.8)
+STATIC_HALVINGS   = 80
+CROSSING_HALVINGS = 45
+VIEWS             = ("drive", "ibis")
+GATE_LEAD         = 20e-12         # flat input before the ramp of a gate-node driver
+DEFAULT_VIEW      = "drive"
 
 
 class CalculatorError(ValueError):
@@ -44,15 +46,14 @@ class Curve:
     values: np.ndarray
 
     def at(self, t: float) -> float:
+        """Value at t, held at the end values outside the curve."""
         position = (t - self.t0) / self.dt
+        count = len(self.values)
         if position <= 0:
             return float(self.values[0])
-        last = len(self.values) - 1
-        if position >= last:
-            return float(self.values[last])
-        index = int(position)
-        fraction = position - index
-        return float(self.values[index] + fraction * (self.values[index + 1] - self.values[index]))
+        if position >= count - 1:
+            return float(self.values[-1])
+        return float(linear(self.values, *segment(position, count), self.dt)[0])
 
     @property
     def end(self) -> float:
@@ -199,18 +200,17 @@ class IV:
     def v_max(self) -> float:
         return self.v0 + self.dv * (len(self.pullup) - 1)
 
-    def currents(self, v: float) -> tuple[float, float, float, float]:
-        position = (v - self.v0) / self.dv
-        last = len(self.pullup) - 1
-        if not 0.0 <= position <= last:
-            raise CalculatorError(f"pin voltage {v:.4f} V is outside the I-V range "
-                                  f"{self.v0:g} V to {self.v_max:g} V")
-        index = min(int(position), last - 1)
-        fraction = position - index
-        up0, up1 = self.pullup[index], self.pullup[index + 1]
-        down0, down1 = self.pulldown[index], self.pulldown[index + 1]
-        return (up0 + fraction * (up1 - up0), (up1 - up0) / self.dv,
-                down0 + fraction * (down1 - down0), (down1 - down0) / self.dv)
+    def currents(self, volts):
+        """Pullup and pulldown currents and their slopes at one or many pin voltages."""
+        count = len(self.pullup)
+        try:
+            position = locate(volts, self.v0, self.dv, count, "pin voltage", "I-V range",
+                              slack=0.0)
+        except TableError as exc:
+            raise CalculatorError(str(exc)) from exc
+        index, fraction = segment(position, count)
+        return (*linear(self.pullup, index, fraction, self.dv),
+                *linear(self.pulldown, index, fraction, self.dv))
 
 
 def static_voltage(iv: IV, ku: float, kd: float, vdd: float) -> float:
@@ -218,7 +218,32 @@ def static_voltage(iv: IV, ku: float, kd: float, vdd: float) -> float:
     def current(v):
         up, _, down, _ = iv.currents(v)
         return ku * up + kd * down
-    return _bisect_static(current, vdd)
+
+    low, high = -0.5 * vdd, 1.5 * vdd
+    f_low = current(low)
+    if f_low * current(high) > 0:
+        raise CalculatorError("the driver has no static operating point between the rails")
+    sign = np.sign(f_low)
+    return float(bisect(lambda v: sign * current(v) <= 0, low, high, STATIC_HALVINGS))
+
+
+def operating_point(axis: np.ndarray, total: np.ndarray, vdd: float) -> float:
+    """Zero of a tabulated driver current between the rails, exact on its segments."""
+    found = first_zero(axis, total, -0.5 * vdd, 1.5 * vdd)
+    if found is None:
+        raise CalculatorError("the driver has no static operating point between the rails")
+    return found
+
+
+def input_ramp(t: float, ramp: float, before: float, after: float) -> tuple[float, float]:
+    """Input voltage of the edge and its slope."""
+    fraction = (t + ramp / 2) / ramp
+    if fraction <= 0:
+        return before, 0.0
+    if fraction >= 1:
+        return after, 0.0
+    swing = after - before
+    return before + fraction * swing, swing / ramp
 
 
 @dataclass
@@ -238,49 +263,13 @@ class Waveform:
         v0, v1 = v[index - 1], v[index]
         h = t1 - t0
         m0, m1 = self.slope[index - 1] * h, self.slope[index] * h
-        low, high = 0.0, 1.0
-        for _ in range(45):
-            s = 0.5 * (low + high)
+
+        def past(s):
             value = ((2 * s**3 - 3 * s**2 + 1) * v0 + (s**3 - 2 * s**2 + s) * m0
                      + (-2 * s**3 + 3 * s**2) * v1 + (s**3 - s**2) * m1)
-            if (value >= level) == rising:
-                high = s
-            else:
-                low = s
-        return t0 + 0.5 * (low + high) * h
+            return (value >= level) == rising
 
-
-def iv_arrays(iv: IV, volts: np.ndarray) -> tuple[np.ndarray, ...]:
-    """Pullup and pulldown currents and their slopes at many pin voltages."""
-    position = (volts - iv.v0) / iv.dv
-    last = len(iv.pullup) - 1
-    outside = (position < 0) | (position > last) | ~np.isfinite(position)
-    if np.any(outside):
-        v = float(volts[np.argmax(outside)])
-        raise CalculatorError(f"pin voltage {v:.4f} V is outside the I-V range "
-                              f"{iv.v0:g} V to {iv.v_max:g} V")
-    index = np.minimum(position.astype(int), last - 1)
-    fraction = position - index
-    up0, up1 = iv.pullup[index], iv.pullup[index + 1]
-    down0, down1 = iv.pulldown[index], iv.pulldown[index + 1]
-    return (up0 + fraction * (up1 - up0), (up1 - up0) / iv.dv,
-            down0 + fraction * (down1 - down0), (down1 - down0) / iv.dv)
-
-
-def _bisect_static(current, vdd: float) -> float:
-    """Pin voltage where the driver supplies no current."""
-    low, high = -0.5 * vdd, 1.5 * vdd
-    f_low, f_high = current(low), current(high)
-    if f_low * f_high > 0:
-        raise CalculatorError("the driver has no static operating point between the rails")
-    for _ in range(80):
-        middle = 0.5 * (low + high)
-        f_middle = current(middle)
-        if f_low * f_middle <= 0:
-            high = middle
-        else:
-            low, f_low = middle, f_middle
-    return 0.5 * (low + high)
+        return float(t0 + bisect(past, 0.0, 1.0, CROSSING_HALVINGS) * h)
 
 
 class IbisDriver:
@@ -298,8 +287,11 @@ class IbisDriver:
         self.v_start = static_voltage(self.iv, self.ku.values[0], self.kd.values[0], vdd)
         self.v_end = static_voltage(self.iv, self.ku.values[-1], self.kd.values[-1], vdd)
 
+    def stepper(self, batch: int) -> "PinStep":
+        return PinStep(self)
+
     def current(self, t: float, volts: np.ndarray):
-        up, d_up, down, d_down = iv_arrays(self.iv, volts)
+        up, d_up, down, d_down = self.iv.currents(volts)
         k_up, k_down = self.ku.at(t), self.kd.at(t)
         return k_up * up + k_down * down, k_up * d_up + k_down * d_down
 
@@ -325,11 +317,7 @@ class DriveView:
         except TableError as exc:
             raise CalculatorError(f"model of {model['cell']}: {exc}") from exc
         self.gpu, self.gpd = driver_curves(arc_model["edges"][edge], slew, ("gpu", "gpd"))
-        cell = find_cell(model["cell"])
-        self.recorded = None
-        if cell.gate_net:
-            (self.recorded,) = driver_curves(arc_model["edges"][edge], slew, ("gate",))
-        before, after = cell.arc(arc).input_level(edge)
+        before, after = find_cell(model["cell"]).arc(arc).input_level(edge)
         vdd = model["vdd"]
         self.g_before, self.g_after = before * vdd, after * vdd
         self.ramp = ramp_time(slew)
@@ -342,92 +330,43 @@ class DriveView:
         self.v_start = self._static(self.gpu.values[0], self.gpd.values[0], vdd)
         self.v_end = self._static(self.gpu.values[-1], self.gpd.values[-1], vdd)
 
+    def stepper(self, batch: int) -> "PinStep":
+        return PinStep(self)
+
     def _static(self, g_up: float, g_down: float, vdd: float) -> float:
-        """Pin voltage where the driver supplies no current, exact on the piecewise-linear rows."""
-        total = self._row(self.pullup, g_up) + self._row(self.pulldown, g_down)
-        volts = self.pullup.v0 + self.pullup.dv * np.arange(len(total))
-        inside = (volts >= -0.5 * vdd) & (volts <= 1.5 * vdd)
-        volts, total = volts[inside], total[inside]
-        change = np.nonzero(np.sign(total[:-1]) * np.sign(total[1:]) <= 0)[0]
-        if not len(change):
-            raise CalculatorError("the driver has no static operating point between the rails")
-        index = change[0]
-        low, high = total[index], total[index + 1]
-        fraction = 0.0 if high == low else low / (low - high)
-        return float(volts[index] + fraction * (volts[index + 1] - volts[index]))
-
-    @staticmethod
-    def _row(table: Grid2D, g: float) -> np.ndarray:
-        """The table at one gate voltage, interpolated between its two rows."""
-        position = (g - table.g0) / table.dg
-        last = table.values.shape[0] - 1
-        if table.clamp:
-            position = min(max(position, 0.0), last)
-        elif not -1e-9 <= position <= last + 1e-9:
-            raise CalculatorError(f"gate voltage {g:.4f} V is outside the {table.name} "
-                                  f"({table.g0:g} V to {table.g_max:g} V)")
-        index = min(max(int(position), 0), last - 1)
-        fraction = position - index
-        return (1 - fraction) * table.values[index] + fraction * table.values[index + 1]
-
-    @staticmethod
-    def _at(table: Grid2D, row: np.ndarray, volts: np.ndarray):
-        position = (volts - table.v0) / table.dv
-        last = len(row) - 1
-        if table.clamp:
-            position = np.minimum(np.maximum(position, 0.0), last)
-        elif not (position.min() >= -1e-9 and position.max() <= last + 1e-9):
-            outside = ~((position >= -1e-9) & (position <= last + 1e-9))
-            v = float(volts[np.argmax(outside)])
-            raise CalculatorError(f"pin voltage {v:.4f} V is outside the {table.name} "
-                                  f"({table.v0:g} V to {table.v_max:g} V)")
-        index = np.minimum(np.maximum(position.astype(int), 0), last - 1)
-        fraction = position - index
-        low, high = row[index], row[index + 1]
-        return low + fraction * (high - low), (high - low) / table.dv
+        try:
+            total = self.pullup.row(g_up) + self.pulldown.row(g_down)
+        except TableError as exc:
+            raise CalculatorError(str(exc)) from exc
+        return operating_point(self.pullup.pins, total, vdd)
 
     def _rows_at(self, t: float):
         if self._cached_time != t:
-            g, slope = self.gate(t)
-            self._cached = (self._row(self.pullup, self.gpu.at(t)),
-                            self._row(self.pulldown, self.gpd.at(t)),
-                            self._row(self.c_m, g), self._row(self.c_out, g), slope)
+            g, slope = input_ramp(t, self.ramp, self.g_before, self.g_after)
+            self._cached = (self.pullup.row(self.gpu.at(t)), self.pulldown.row(self.gpd.at(t)),
+                            self.c_m.row(g), self.c_out.row(g), slope)
             self._cached_time = t
         return self._cached
 
-    def gate(self, t: float) -> tuple[float, float]:
-        """Gate voltage of the output stage and its slope: the recorded gate net of a
-        multi-stage cell, or the input ramp of a single-stage one."""
-        if self.recorded is not None:
-            curve = self.recorded
-            position = (t - curve.t0) / curve.dt
-            last = len(curve.values) - 1
-            if position <= 0 or position >= last:
-                return curve.at(t), 0.0
-            index = int(position)
-            slope = (curve.values[index + 1] - curve.values[index]) / curve.dt
-            return curve.at(t), float(slope)
-        fraction = (t + self.ramp / 2) / self.ramp
-        if fraction <= 0:
-            return self.g_before, 0.0
-        if fraction >= 1:
-            return self.g_after, 0.0
-        swing = self.g_after - self.g_before
-        return self.g_before + fraction * swing, swing / self.ramp
-
     def current(self, t: float, volts: np.ndarray):
-        up_row, down_row, coupling_row, _, slope = self._rows_at(t)
-        up, d_up = self._at(self.pullup, up_row, volts)
-        down, d_down = self._at(self.pulldown, down_row, volts)
-        if slope == 0.0:
-            return up + down, d_up + d_down
-        coupling, d_coupling = self._at(self.c_m, coupling_row, volts)
+        try:
+            up_row, down_row, coupling_row, _, slope = self._rows_at(t)
+            up, d_up = self.pullup.along(up_row, volts)
+            down, d_down = self.pulldown.along(down_row, volts)
+            if slope == 0.0:
+                return up + down, d_up + d_down
+            coupling, d_coupling = self.c_m.along(coupling_row, volts)
+        except TableError as exc:
+            raise CalculatorError(str(exc)) from exc
         return up + down + coupling * slope, d_up + d_down + d_coupling * slope
 
     def extra_capacitance(self, t: float, volts: np.ndarray):
         if not self.once:
             return None
-        return self._at(self.c_out, self._rows_at(t)[3], volts)[0] - self.capacitance
+        try:
+            return self.c_out.along(self._rows_at(t)[3], volts)[0] - self.capacitance
+        except TableError as exc:
+            raise CalculatorError(str(exc)) from exc
 
 
 class GateNodeView:
@@ -438,7 +377,6 @@ class GateNodeView:
     delivers Ipu(g, V) + Ipd(g, V) + C_m dg/dt at a pin of C_out. C_gd and C_m
     are measured apart because the device charges are not reciprocal.
     """
-    internal = True
 
     def __init__(self, model: dict, arc: str, edge: str, slew: float):
         check_slew(slew)
@@ -467,33 +405,16 @@ class GateNodeView:
         self.g_start, self.v_start = self._static(self.a_before, vdd)
         self.g_end, self.v_end = self._static(self.a_after, vdd)
 
-    @staticmethod
-    def _zero(axis: np.ndarray, values: np.ndarray, low: float, high: float) -> float:
-        inside = (axis >= low) & (axis <= high)
-        axis, values = axis[inside], values[inside]
-        change = np.nonzero(np.sign(values[:-1]) * np.sign(values[1:]) <= 0)[0]
-        if not len(change):
-            raise CalculatorError("the driver has no static operating point between the rails")
-        index = change[0]
-        a, b = values[index], values[index + 1]
-        fraction = 0.0 if a == b else a / (a - b)
-        return float(axis[index] + fraction * (axis[index + 1] - axis[index]))
+    def stepper(self, batch: int) -> "GateStep":
+        return GateStep(self, batch)
 
     def _static(self, a: float, vdd: float) -> tuple[float, float]:
-        gates = self.stage1.v0 + self.stage1.dv * np.arange(self.stage1.values.shape[1])
-        g = self._zero(gates, DriveView._row(self.stage1, a), -0.5 * vdd, 1.5 * vdd)
-        volts = self.pullup.v0 + self.pullup.dv * np.arange(self.pullup.values.shape[1])
-        total = DriveView._row(self.pullup, g) + DriveView._row(self.pulldown, g)
-        return g, self._zero(volts, total, -0.5 * vdd, 1.5 * vdd)
-
-    def input(self, t: float) -> tuple[float, float]:
-        fraction = (t + self.ramp / 2) / self.ramp
-        if fraction <= 0:
-            return self.a_before, 0.0
-        if fraction >= 1:
-            return self.a_after, 0.0
-        swing = self.a_after - self.a_before
-        return self.a_before + fraction * swing, swing / self.ramp
+        try:
+            g = operating_point(self.stage1.pins, self.stage1.row(a), vdd)
+            total = self.pullup.row(g) + self.pulldown.row(g)
+        except TableError as exc:
+            raise CalculatorError(str(exc)) from exc
+        return g, operating_point(self.pullup.pins, total, vdd)
 
     def pin_terms(self, g: np.ndarray, v: np.ndarray):
         """Output-stage current and its slopes in g and V, and the pin capacitances."""
@@ -507,7 +428,7 @@ class GateNodeView:
 
     def gate_terms(self, t: float, g: np.ndarray, v: np.ndarray):
         """First-stage current into the gate net and its slope in g, and the gate capacitances."""
-        a, slope = self.input(t)
+        a, slope = input_ramp(t, self.ramp, self.a_before, self.a_after)
         inputs = np.full(g.shape, a)
         try:
             current, _, current_g = self.stage1.lookup(inputs, g)
@@ -528,6 +449,107 @@ def make_driver(model: dict, arc: str, edge: str, slew: float, view: str = DEFAU
     if view == "drive" and find_cell(model["cell"]).gate_net:
         return GateNodeView(model, arc, edge, slew)
     return (DriveView if view == "drive" else IbisDriver)(model, arc, edge, slew)
+
+
+# ==========================================================================
+# Newton steps of the views
+# ==========================================================================
+
+class PinStep:
+    """Newton on the pin voltages alone, for a view given as a current at a time.
+
+    A pin capacitance that varies with time and voltage enters as the
+    trapezoidal companion current of its part above the constant one.
+    """
+
+    def __init__(self, driver):
+        self.driver = driver
+
+    def start(self, t: float, volts: np.ndarray) -> np.ndarray:
+        return self.driver.current(t, volts)[0]
+
+    def _force(self, t, volts, h, v_before, slope_before):
+        current, d_current = self.driver.current(t, volts)
+        extra = self.driver.extra_capacitance(t, volts)
+        if extra is not None:
+            current = current - extra * (2 * (volts - v_before) / h - slope_before)
+            d_current = d_current - 2 * extra / h
+        return current, d_current
+
+    def solve(self, t, h, v_pin, slope_pin, base, column):
+        """Pin current at the end of the step, or None where Newton does not converge."""
+        guess = v_pin + h * slope_pin
+        for _ in range(NEWTON_LIMIT):
+            f_next, df_next = self._force(t, guess, h, v_pin, slope_pin)
+            residual = guess - base - 0.5 * column * f_next
+            correction = residual / (1 - 0.5 * column * df_next)
+            guess = guess - correction
+            if np.max(np.abs(correction)) < NEWTON_TOL:
+                break
+        else:
+            return None
+        return self._force(t, guess, h, v_pin, slope_pin)[0]
+
+    def slopes(self, slope, slope_next):
+        return slope, slope_next
+
+    def accept(self):
+        pass
+
+
+class GateStep:
+    """Newton on the gate net and the pin of every load together.
+
+    The capacitances enter as trapezoidal companions, and their slopes are
+    left out of the Jacobian.
+    """
+
+    def __init__(self, driver, batch: int):
+        self.driver = driver
+        self.g = np.full(batch, driver.g_start)
+        self.gate_slope = np.zeros(batch)
+        self.pending = None
+
+    def start(self, t: float, volts: np.ndarray) -> np.ndarray:
+        return self.driver.pin_terms(self.g, volts)[0]
+
+    def solve(self, t, h, v_pin, slope_pin, base, column):
+        """Pin current at the end of the step, or None where Newton does not converge."""
+        driver = self.driver
+        g_next, guess = self.g + h * self.gate_slope, v_pin + h * slope_pin
+        for _ in range(NEWTON_LIMIT):
+            s_gate = 2 * (g_next - self.g) / h - self.gate_slope
+            s_pin = 2 * (guess - v_pin) / h - slope_pin
+            current, current_g, current_v, extra, coupling = driver.pin_terms(g_next, guess)
+            f_next = current + coupling * s_gate - extra * s_pin
+            into, into_g, c_gg, c_gd = driver.gate_terms(t, g_next, guess)
+            r_pin = guess - base - 0.5 * column * f_next
+            r_gate = c_gg * s_gate - c_gd * s_pin - into
+            a = 1 - 0.5 * column * (current_v - 2 * extra / h)
+            b = -0.5 * column * (current_g + 2 * coupling / h)
+            c = -2 * c_gd / h
+            d = 2 * c_gg / h - into_g
+            det = a * d - b * c
+            step_pin = (d * r_pin - b * r_gate) / det
+            step_gate = (a * r_gate - c * r_pin) / det
+            guess, g_next = guess - step_pin, g_next - step_gate
+            if max(np.max(np.abs(step_pin)), np.max(np.abs(step_gate))) < NEWTON_TOL:
+                break
+        else:
+            return None
+        s_gate = 2 * (g_next - self.g) / h - self.gate_slope
+        s_pin = 2 * (guess - v_pin) / h - slope_pin
+        current, _, _, extra, coupling = driver.pin_terms(g_next, guess)
+        self.pending = (g_next, s_gate)
+        return current + coupling * s_gate - extra * s_pin
+
+    def slopes(self, slope, slope_next):
+        """Node slopes with the gate net's appended, before and after the step."""
+        return (np.concatenate([slope, self.gate_slope[:, None]], axis=1),
+                np.concatenate([slope_next, self.pending[1][:, None]], axis=1))
+
+    def accept(self):
+        self.g, self.gate_slope = self.pending
 
 
 # ==========================================================================
@@ -565,19 +587,17 @@ def integrate_networks(driver, networks: list[Network], vdd: float,
     """Trapezoidal rule on every node of every load on one common time grid.
 
     Each step is linear in the wire nodes, so they are eliminated through the
-    inverse of C / h + G / 2 (kept per step size) and Newton runs on the pin
-    voltages alone. A pin capacitance that varies with time and voltage enters
-    as the trapezoidal companion current of its part above the constant one.
-    The step is the smallest that every load asks for. Returns the pin and
-    far-end waveform of each load.
+    inverse of C / h + G / 2 (kept per step size) and the view's Newton step
+    runs on the pin voltages and its own nodes alone. The step is the
+    smallest that every load asks for. Returns the pin and far-end waveform
+    of each load.
     """
     if not networks:
         raise CalculatorError("no loads to integrate")
-    if getattr(driver, "internal", False):
-        return integrate_gate_node(driver, networks, vdd, rising)
     caps, conductance, real, far = _stack(networks)
     batch, size = caps.shape
     rows = np.arange(batch)
+    stepper = driver.stepper(batch)
 
     t, t_moving = driver.t_start, driver.t_moving
     v_start, v_end = driver.v_start, driver.v_end
@@ -586,19 +606,11 @@ def integrate_networks(driver, networks: list[Network], vdd: float,
     h = driver.dt
     inverses = {}
 
-    def force(time, volts, h, v_before, slope_before):
-        current, d_current = driver.current(time, volts)
-        extra = driver.extra_capacitance(time, volts)
-        if extra is not None:
-            current = current - extra * (2 * (volts - v_before) / h - slope_before)
-            d_current = d_current - 2 * extra / h
-        return current, d_current
-
     def slopes_of(volts, pin_current):
         return _node_slopes(conductance, caps, volts, pin_current)
 
     v = np.full((batch, size), v_start)
-    f, _ = driver.current(t, v[:, 0])
+    f = stepper.start(t, v[:, 0])
     slope = slopes_of(v, f)
     times, pins, fars, pin_slopes, far_slopes = [t], [v[:, 0].copy()], [v[rows, far]], \
         [slope[:, 0].copy()], [slope[rows, far]]
@@ -623,24 +635,17 @@ def integrate_networks(driver, networks: list[Network], vdd: float,
         known[:, 0] += 0.5 * f
         base = np.einsum("bij,bj->bi", inverse, known)
         column = inverse[:, :, 0]
-        v_pin = v[:, 0] + h * slope[:, 0]
-        for _ in range(NEWTON_LIMIT):
-            f_next, df_next = force(t_next, v_pin, h, v[:, 0], slope[:, 0])
-            residual = v_pin - base[:, 0] - 0.5 * column[:, 0] * f_next
-            correction = residual / (1 - 0.5 * column[:, 0] * df_next)
-            v_pin = v_pin - correction
-            if np.max(np.abs(correction)) < NEWTON_TOL:
-                break
-        else:
+        f_next = stepper.solve(t_next, h, v[:, 0], slope[:, 0], base[:, 0], column[:, 0])
+        if f_next is None:
             halvings += 1
             if halvings > MAX_HALVINGS:
                 raise CalculatorError(f"Newton did not converge at t = {t_next:.4g} s")
             h /= 2
             continue
-        f_next, _ = force(t_next, v_pin, h, v[:, 0], slope[:, 0])
         v_next = base + 0.5 * f_next[:, None] * column
         slope_next = slopes_of(v_next, f_next)
-        error = local_error(h, previous, slope, slope_next)
+        both, both_next = stepper.slopes(slope, slope_next)
+        error = local_error(h, previous, both, both_next)
         if error > LTE_LIMIT:
             halvings += 1
             if halvings > MAX_HALVINGS:
@@ -648,7 +653,8 @@ def integrate_networks(driver, networks: list[Network], vdd: float,
             h /= 2
             continue
         halvings = 0
-        previous = (h, slope)
+        previous = (h, both)
+        stepper.accept()
         t, v, f, slope = t_next, v_next, f_next, slope_next
         times.append(t)
         pins.append(v[:, 0].copy())
@@ -691,109 +697,6 @@ def _stack(networks: list[Network]):
     return caps, conductance, real, np.array([n.far for n in networks])
 
 
-def integrate_gate_node(driver, networks: list[Network], vdd: float,
-                        rising: bool) -> list[tuple[Waveform, Waveform]]:
-    """Trapezoidal rule with the output-stage gate net as a second nonlinear node.
-
-    Newton runs on the gate net and the pin of every load together, with the
-    wire nodes eliminated as in integrate_networks. The capacitances enter as
-    trapezoidal companions, and their slopes are left out of the Jacobian.
-    """
-    caps, conductance, real, far = _stack(networks)
-    batch, size = caps.shape
-    rows = np.arange(batch)
-    t, t_moving = driver.t_start, driver.t_moving
-    v_start, v_end = driver.v_start, driver.v_end
-    target = v_end - 0.05 * (v_end - v_start)
-    h_span = (t_moving - t) / STEPS_PER_SPAN
-    h = driver.dt
-    inverses = {}
-
-    def slopes_of(volts, pin_current):
-        return _node_slopes(conductance, caps, volts, pin_current)
-
-    v = np.full((batch, size), v_start)
-    g = np.full(batch, driver.g_start)
-    gate_slope = np.zeros(batch)
-    f = driver.pin_terms(g, v[:, 0])[0]
-    slope = slopes_of(v, f)
-    times, pins, fars, pin_slopes, far_slopes = [t], [v[:, 0].copy()], [v[rows, far]], \
-        [slope[:, 0].copy()], [slope[rows, far]]
-    previous = None
-    steps = halvings = 0
-    while True:
-        settled = (v >= target) if rising else (v <= target)
-        if t >= t_moving and np.all(settled | ~real):
-            break
-        steps += 1
-        if steps > MAX_STEPS:
-            raise CalculatorError(f"no settled output after {MAX_STEPS} steps")
-        if t < t_moving:
-            h = min(h, h_span)
-        t_next = t + h
-        if h not in inverses:
-            system = conductance / 2
-            system[:, np.arange(size), np.arange(size)] += caps / h
-            inverses[h] = np.linalg.inv(system)
-        inverse = inverses[h]
-        known = caps / h * v - 0.5 * np.einsum("bij,bj->bi", conductance, v)
-        known[:, 0] += 0.5 * f
-        base = np.einsum("bij,bj->bi", inverse, known)
-        column = inverse[:, :, 0]
-        g_next, v_pin = g + h * gate_slope, v[:, 0] + h * slope[:, 0]
-        for _ in range(NEWTON_LIMIT):
-            s_gate = 2 * (g_next - g) / h - gate_slope
-            s_pin = 2 * (v_pin - v[:, 0]) / h - slope[:, 0]
-            current, current_g, current_v, extra, coupling = driver.pin_terms(g_next, v_pin)
-            f_next = current + coupling * s_gate - extra * s_pin
-            into, into_g, c_gg, c_gd = driver.gate_terms(t_next, g_next, v_pin)
-            r_pin = v_pin - base[:, 0] - 0.5 * column[:, 0] * f_next
-            r_gate = c_gg * s_gate - c_gd * s_pin - into
-            a = 1 - 0.5 * column[:, 0] * (current_v - 2 * extra / h)
-            b = -0.5 * column[:, 0] * (current_g + 2 * coupling / h)
-            c = -2 * c_gd / h
-            d = 2 * c_gg / h - into_g
-            det = a * d - b * c
-            step_pin = (d * r_pin - b * r_gate) / det
-            step_gate = (a * r_gate - c * r_pin) / det
-            v_pin, g_next = v_pin - step_pin, g_next - step_gate
-            if max(np.max(np.abs(step_pin)), np.max(np.abs(step_gate))) < NEWTON_TOL:
-                break
-        else:
-            halvings += 1
-            if halvings > MAX_HALVINGS:
-                raise CalculatorError(f"Newton did not converge at t = {t_next:.4g} s")
-            h /= 2
-            continue
-        s_gate = 2 * (g_next - g) / h - gate_slope
-        s_pin = 2 * (v_pin - v[:, 0]) / h - slope[:, 0]
-        current, _, _, extra, coupling = driver.pin_terms(g_next, v_pin)
-        f_next = current + coupling * s_gate - extra * s_pin
-        v_next = base + 0.5 * f_next[:, None] * column
-        slope_next = slopes_of(v_next, f_next)
-        both = np.concatenate([slope, gate_slope[:, None]], axis=1)
-        both_next = np.concatenate([slope_next, s_gate[:, None]], axis=1)
-        error = local_error(h, previous, both, both_next)
-        if error > LTE_LIMIT:
-            halvings += 1
-            if halvings > MAX_HALVINGS:
-                raise CalculatorError(f"step control failed at t = {t_next:.4g} s")
-            h /= 2
-            continue
-        halvings = 0
-        previous = (h, both)
-        t, v, f, slope, g, gate_slope = t_next, v_next, f_next, slope_next, g_next, s_gate
-        times.append(t)
-        pins.append(v[:, 0].copy())
-        fars.append(v[rows, far])
-        pin_slopes.append(slope[:, 0].copy())
-        far_slopes.append(slope[rows, far])
-        if error < LTE_GROW:
-            h *= 2
-
-    return _waveforms(times, pins, fars, pin_slopes, far_slopes)
-
-
 # ==========================================================================
 # Delay and slew into any load
 # ==========================================================================
@@ -803,16 +706,13 @@ class Result:
     delay: float
     slew: float
     waveform: Waveform
-    ecsm: list
 
 
 def measure(wave: Waveform, vdd: float, rising: bool) -> Result:
     t50 = wave.crossing(DELAY_LEVEL * vdd, rising)
     low, high = (wave.crossing(level * vdd, rising) for level in SLEW_LEVELS)
     slew = high - low if rising else low - high
-    levels = ECSM_LEVELS if rising else tuple(reversed(ECSM_LEVELS))
-    ecsm = [wave.crossing(level * vdd, rising) for level in levels]
-    return Result(delay=t50, slew=slew, waveform=wave, ecsm=ecsm)
+    return Result(delay=t50, slew=slew, waveform=wave)
 
 
 @dataclass

@@ -52,7 +52,6 @@ class Job:
     corner: Corner
     run_dir: Path
     slews: tuple = CAPTURE_SLEWS
-    fixture_scale: float = 1.0
 
 
 def template(name: str) -> str:
@@ -131,7 +130,7 @@ def session_deck(job: Job, arc) -> tuple[str, dict]:
         plan["iv"][state] = name
     blocks.append(template("rfix.ctl") % dict(arc=tag, pullup=plan["iv"]["pullup"],
                                               pulldown=plan["iv"]["pulldown"],
-                                              vhalf=f"{job.fixture_scale * vdd / 2:.9g}"))
+                                              vhalf=f"{vdd / 2:.9g}"))
 
     # V-t waveforms
     for edge in EDGES:
@@ -338,14 +337,14 @@ def judge_settling(settle: dict, where: str) -> None:
 # Capture of one cell at one corner
 # ==========================================================================
 
-def rfix_from_iv(pullup: np.ndarray, pulldown: np.ndarray, volts: np.ndarray, vdd: float,
-                 scale: float = 1.0) -> float:
+def rfix_from_iv(pullup: np.ndarray, pulldown: np.ndarray, volts: np.ndarray,
+                 vdd: float) -> float:
     up = abs(np.interp(vdd / 2, volts, pullup))
     down = abs(np.interp(vdd / 2, volts, pulldown))
     weaker = min(up, down)
     if not weaker > 0:
         raise CaptureError("no current at VDD / 2, so the fixture resistance is undefined")
-    return float(round(scale * vdd / 2 / weaker))
+    return float(round(vdd / 2 / weaker))
 
 
 def _iv(run_dir: Path, name: str, vdd: float) -> tuple[np.ndarray, np.ndarray]:
@@ -505,7 +504,7 @@ def capture_arc(job: Job, arc) -> dict:
     volts, pullup = _iv(run_dir, plan["iv"]["pullup"], vdd)
     volts_down, pulldown = _iv(run_dir, plan["iv"]["pulldown"], vdd)
     pulldown = np.interp(volts, volts_down, pulldown)
-    rfix = rfix_from_iv(pullup, pulldown, volts, vdd, job.fixture_scale)
+    rfix = rfix_from_iv(pullup, pulldown, volts, vdd)
     session = parse_rfix(log).get(f"{arc.related_pin}{arc.pin}".lower())
     if session is None:
         raise CaptureError(f"{where}: the session printed no fixture resistance")

@@ -10,8 +10,10 @@ from pathlib import Path
 import numpy as np
 from liberty.parser import parse_liberty
 
+from aldric import tables
 from aldric.corners import kit_liberty
 from aldric.output import write_text
+from aldric.tables import TableError
 
 
 class LibertyError(ValueError):
@@ -213,51 +215,17 @@ def bilinear(index_1, index_2, values, x, y):
 
 
 def bilinear_grid(index_1, index_2, values, xs, ys):
-    # Follows the OpenSTA two-axis lookup. A point outside the table is
-    # extrapolated linearly from the edge interval, and an axis with one
-    # point is held constant.
-    index_1 = _axis(index_1, "index_1")
-    index_2 = _axis(index_2, "index_2")
-    values = np.asarray(values, dtype=float)
-    if values.shape != (len(index_1), len(index_2)):
-        raise LibertyError(f"table shape {values.shape} does not match indices "
-                           f"({len(index_1)}, {len(index_2)})")
-    xs = np.atleast_1d(np.asarray(xs, dtype=float))
-    ys = np.atleast_1d(np.asarray(ys, dtype=float))
-    if not (np.all(np.isfinite(xs)) and np.all(np.isfinite(ys))):
-        raise LibertyError("lookup point is not finite")
-
-    lower_1, upper_1, fraction_1 = _axis_weights(index_1, xs)
-    lower_2, upper_2, fraction_2 = _axis_weights(index_2, ys)
-    f1 = fraction_1[:, None]
-    f2 = fraction_2[None, :]
-    return ((1 - f1) * (1 - f2) * values[np.ix_(lower_1, lower_2)]
-            + f1 * (1 - f2) * values[np.ix_(upper_1, lower_2)]
-            + f1 * f2 * values[np.ix_(upper_1, upper_2)]
-            + (1 - f1) * f2 * values[np.ix_(lower_1, upper_2)])
-
-
-def _axis_weights(index, points):
-    if len(index) == 1:
-        zero = np.zeros(len(points), dtype=int)
-        return zero, zero, np.zeros(len(points))
-    lower = np.clip(np.searchsorted(index, points, side="right") - 1, 0, len(index) - 2)
-    upper = lower + 1
-    return lower, upper, (points - index[lower]) / (index[upper] - index[lower])
+    try:
+        return tables.bilinear_grid(index_1, index_2, values, xs, ys)
+    except TableError as error:
+        raise LibertyError(str(error)) from error
 
 
 def _axis(index, name, minimum=1):
     try:
-        index = np.asarray(index, dtype=float)
-    except (TypeError, ValueError) as error:
-        raise LibertyError(f"{name} is not numeric") from error
-    if index.ndim != 1 or len(index) < minimum:
-        raise LibertyError(f"{name} must be a list of at least {minimum} values")
-    if not np.all(np.isfinite(index)):
-        raise LibertyError(f"{name} holds a value that is not finite")
-    if np.any(np.diff(index) <= 0.0):
-        raise LibertyError(f"{name} is not strictly increasing")
-    return index
+        return tables.axis(index, name, minimum)
+    except TableError as error:
+        raise LibertyError(str(error)) from error
 
 
 # ==========================================================================

@@ -1,5 +1,5 @@
 # ==========================================================================
-# tables.py  bilinear tables on uniform gate and pin grids
+# tables.py  table lookup on uniform and Liberty axes
 # ==========================================================================
 
 from dataclasses import dataclass
@@ -11,6 +11,50 @@ EDGE_SLACK = 1e-9        # in grid steps, for values that sit on an end point
 
 class TableError(ValueError):
     pass
+
+
+# ==========================================================================
+# Uniform axes
+# ==========================================================================
+
+def locate(x, start, step, count, what, name, clamp=False, slack=EDGE_SLACK, snap=False):
+    """Position of x on a uniform axis, in steps from its start.
+
+    A clamped table holds its end values beyond the axis. Otherwise a point
+    further out than the slack is refused, and snap moves a point within the
+    slack onto the end point instead of extrapolating the last interval.
+    NaN is refused either way.
+    """
+    position = (x - start) / step
+    last = count - 1
+    vector = isinstance(position, np.ndarray)
+    low, high = (position.min(), position.max()) if vector else (position, position)
+    if low != low or not (clamp or -slack <= low and high <= last + slack):
+        inside = (position >= -slack) & (position <= last + slack)
+        refused = np.isnan(position) if clamp else np.logical_not(inside)
+        bad = float(np.asarray(x, dtype=float).flat[int(np.argmax(refused))])
+        raise TableError(f"{what} {bad:.4f} V is outside the {name} "
+                         f"({start:g} V to {start + step * last:g} V)")
+    if not (clamp or snap):
+        return position
+    if vector:
+        return np.minimum(np.maximum(position, 0.0), last)
+    return min(max(position, 0.0), last)
+
+
+def segment(position, count):
+    """Interval that holds each position, and the fraction of the way into it."""
+    if isinstance(position, np.ndarray):
+        index = np.minimum(np.maximum(position.astype(int), 0), count - 2)
+    else:
+        index = min(max(int(position), 0), count - 2)
+    return index, position - index
+
+
+def linear(values, index, fraction, step):
+    """Value and slope of piecewise-linear values inside their interval."""
+    low, high = values[index], values[index + 1]
+    return low + fraction * (high - low), (high - low) / step
 
 
 @dataclass
@@ -46,25 +90,33 @@ class Grid2D:
     def v_max(self) -> float:
         return self.v0 + self.dv * (self.values.shape[1] - 1)
 
-    def _position(self, x, start, step, count, what, low, high):
-        position = (np.asarray(x, dtype=float) - start) / step
-        if self.clamp:
-            return np.clip(np.nan_to_num(position, nan=-1.0), 0.0, count - 1)
-        outside = ~((position >= -EDGE_SLACK) & (position <= count - 1 + EDGE_SLACK))
-        if np.any(outside):
-            bad = float(np.asarray(x, dtype=float).flat[int(np.argmax(outside))])
-            raise TableError(f"{what} {bad:.4f} V is outside the {self.name} "
-                             f"({low:g} V to {high:g} V)")
-        return np.clip(position, 0.0, count - 1)
+    @property
+    def pins(self) -> np.ndarray:
+        return self.v0 + self.dv * np.arange(self.values.shape[1])
+
+    def _gate_position(self, g, snap):
+        return locate(g, self.g0, self.dg, self.values.shape[0], "gate voltage", self.name,
+                      self.clamp, snap=snap)
+
+    def _pin_position(self, v, snap):
+        return locate(v, self.v0, self.dv, self.values.shape[1], "pin voltage", self.name,
+                      self.clamp, snap=snap)
+
+    def row(self, g: float) -> np.ndarray:
+        """The table at one gate voltage, interpolated between its two rows."""
+        index, fraction = segment(self._gate_position(g, False), self.values.shape[0])
+        return (1 - fraction) * self.values[index] + fraction * self.values[index + 1]
+
+    def along(self, row: np.ndarray, v: np.ndarray):
+        """Value and slope in v of one row of the table at many pin voltages."""
+        index, fraction = segment(self._pin_position(v, False), len(row))
+        return linear(row, index, fraction, self.dv)
 
     def lookup(self, g, v):
         """Value and its slopes in g and in v, by bilinear interpolation."""
         rows, columns = self.values.shape
-        pg = self._position(g, self.g0, self.dg, rows, "gate voltage", self.g0, self.g_max)
-        pv = self._position(v, self.v0, self.dv, columns, "pin voltage", self.v0, self.v_max)
-        i = np.minimum(pg.astype(int), rows - 2)
-        j = np.minimum(pv.astype(int), columns - 2)
-        fg, fv = pg - i, pv - j
+        i, fg = segment(self._gate_position(np.asarray(g, dtype=float), True), rows)
+        j, fv = segment(self._pin_position(np.asarray(v, dtype=float), True), columns)
         v00, v10 = self.values[i, j], self.values[i + 1, j]
         v01, v11 = self.values[i, j + 1], self.values[i + 1, j + 1]
         value = (1 - fg) * (1 - fv) * v00 + fg * (1 - fv) * v10 + (1 - fg) * fv * v01 \
@@ -72,3 +124,56 @@ class Grid2D:
         slope_g = ((1 - fv) * (v10 - v00) + fv * (v11 - v01)) / self.dg
         slope_v = ((1 - fg) * (v01 - v00) + fg * (v11 - v10)) / self.dv
         return value, slope_g, slope_v
+
+
+# ==========================================================================
+# Liberty axes
+# ==========================================================================
+
+def axis(index, name, minimum=1) -> np.ndarray:
+    """A table index as a strictly increasing array of finite values."""
+    try:
+        index = np.asarray(index, dtype=float)
+    except (TypeError, ValueError) as error:
+        raise TableError(f"{name} is not numeric") from error
+    if index.ndim != 1 or len(index) < minimum:
+        raise TableError(f"{name} must be a list of at least {minimum} values")
+    if not np.all(np.isfinite(index)):
+        raise TableError(f"{name} holds a value that is not finite")
+    if np.any(np.diff(index) <= 0.0):
+        raise TableError(f"{name} is not strictly increasing")
+    return index
+
+
+def bilinear_grid(index_1, index_2, values, xs, ys) -> np.ndarray:
+    # Follows the OpenSTA two-axis lookup, corners summed in its order. A
+    # point outside the table is extrapolated linearly from the edge
+    # interval, and an axis with one point is held constant.
+    index_1 = axis(index_1, "index_1")
+    index_2 = axis(index_2, "index_2")
+    values = np.asarray(values, dtype=float)
+    if values.shape != (len(index_1), len(index_2)):
+        raise TableError(f"table shape {values.shape} does not match indices "
+                         f"({len(index_1)}, {len(index_2)})")
+    xs = np.atleast_1d(np.asarray(xs, dtype=float))
+    ys = np.atleast_1d(np.asarray(ys, dtype=float))
+    if not (np.all(np.isfinite(xs)) and np.all(np.isfinite(ys))):
+        raise TableError("lookup point is not finite")
+
+    lower_1, upper_1, fraction_1 = _axis_weights(index_1, xs)
+    lower_2, upper_2, fraction_2 = _axis_weights(index_2, ys)
+    f1 = fraction_1[:, None]
+    f2 = fraction_2[None, :]
+    return ((1 - f1) * (1 - f2) * values[np.ix_(lower_1, lower_2)]
+            + f1 * (1 - f2) * values[np.ix_(upper_1, lower_2)]
+            + f1 * f2 * values[np.ix_(upper_1, upper_2)]
+            + (1 - f1) * f2 * values[np.ix_(lower_1, upper_2)])
+
+
+def _axis_weights(index, points):
+    if len(index) == 1:
+        zero = np.zeros(len(points), dtype=int)
+        return zero, zero, np.zeros(len(points))
+    lower = np.clip(np.searchsorted(index, points, side="right") - 1, 0, len(index) - 2)
+    upper = lower + 1
+    return lower, upper, (points - index[lower]) / (index[upper] - index[lower])

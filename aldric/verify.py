@@ -16,6 +16,7 @@ from .capture import INPUT_DELAY, MAX_DOUBLINGS, max_step, ramp_time, template
 from .cells import ROOT, SUPPLY_PINS, cell as find_cell
 from .corners import corner as find_corner, device_models
 from .loads import KINDS, KIND_NAMES, Load, LoadError, parse_load
+from .output import write_file, write_text
 from .spice import run_deck
 
 POINTS_FILE = ROOT / "tests/cases/unseen_points.toml"
@@ -492,16 +493,15 @@ def histogram_png(path: Path, title: str, series: dict, edges=HISTOGRAM_EDGES) -
         axis.set_ylabel("figures")
     figure.suptitle(title, fontsize=9)
     figure.tight_layout()
-    path.parent.mkdir(parents=True, exist_ok=True)
-    temporary = path.with_name(path.name + ".tmp.png")
-    figure.savefig(temporary, dpi=100)
-    pyplot.close(figure)
-    temporary.replace(path)
+    try:
+        write_file(path, lambda stream: figure.savefig(stream, format="png", dpi=100),
+                   binary=True)
+    finally:
+        pyplot.close(figure)
 
 
 def write_histograms(records: list[dict], excluded: set, folder: Path, run: dict) -> list[Path]:
     """One text and one PNG histogram of signed errors per arc class and corner."""
-    from .output import write_text
     from .runid import run_text
     groups = defaultdict(list)
     for item in records:

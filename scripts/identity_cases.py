@@ -19,34 +19,31 @@ from pathlib import Path
 
 import numpy as np
 
-ROOT = Path(__file__).resolve().parent.parent
-if str(ROOT) not in sys.path:
-    sys.path.insert(0, str(ROOT))
+from aldric import calculator, characterise, liberty
+from aldric.capture import Job, capture_arc
+from aldric.cells import ROOT, cell as find_cell
+from aldric.corners import corner as find_corner
+from aldric.loads import parse_load
+from aldric.model import build_model, load_model, model_path
+from aldric.output import write_bytes, write_text
+from aldric.runid import run_id
 
-from aldric import calculator, characterise, liberty                      # noqa: E402
-from aldric.capture import Job, capture_arc                               # noqa: E402
-from aldric.cells import cell as find_cell                                # noqa: E402
-from aldric.corners import corner as find_corner                          # noqa: E402
-from aldric.loads import parse_load                                       # noqa: E402
-from aldric.model import build_model, load_model, model_path              # noqa: E402
-from aldric.runid import run_id                                           # noqa: E402
-
-FOLDER        = ROOT / "build" / "identity"
-BEFORE        = FOLDER / "before.json"
-ARCS          = (("aldric__inv_2", "A-Y"), ("aldric__nand2_4", "A-Y"),
-                 ("aldric__nand2_4", "B-Y"), ("aldric__buf_16", "A-X"))
-CORNERS       = ("tt_025C_1v80", "ss_125C_1v60")
-SLEWS         = (7e-12, 60e-12, 700e-12, 2600e-12)
-LOADS         = ("c:0.7f", "c:17f", "pi:5f,1k,20f", "rc:20,1k,200f,5f")
-SAMPLES       = 5              # waveform points, evenly spaced in index
-GRID_CELL     = ("aldric__inv_2", "tt_025C_1v80")
-GRID_CMAX     = 100e-15
-LOOKUPS       = ((5e-12, 0.2e-15), (60e-12, 17e-15), (700e-12, 64e-15), (3e-9, 150e-15))
-CAPTURE_CELLS = ("aldric__inv_2", "aldric__nand2_4", "aldric__buf_16")
+FOLDER         = ROOT / "build" / "identity"
+BEFORE         = FOLDER / "before.json"
+ARCS           = (("aldric__inv_2", "A-Y"), ("aldric__nand2_4", "A-Y"),
+                  ("aldric__nand2_4", "B-Y"), ("aldric__buf_16", "A-X"))
+CORNERS        = ("tt_025C_1v80", "ss_125C_1v60")
+SLEWS          = (7e-12, 60e-12, 700e-12, 2600e-12)
+LOADS          = ("c:0.7f", "c:17f", "pi:5f,1k,20f", "rc:20,1k,200f,5f")
+SAMPLES        = 5             # waveform points, evenly spaced in index
+GRID_CELL      = ("aldric__inv_2", "tt_025C_1v80")
+GRID_CMAX      = 100e-15
+LOOKUPS        = ((5e-12, 0.2e-15), (60e-12, 17e-15), (700e-12, 64e-15), (3e-9, 150e-15))
+CAPTURE_CELLS  = ("aldric__inv_2", "aldric__nand2_4", "aldric__buf_16")
 CAPTURE_CORNER = "tt_025C_1v80"
-MODEL_RUN     = {"commit": "identity", "command": "scripts/identity_cases.py",
-                 "corners": [CAPTURE_CORNER], "seed": 1}
-WORKERS       = 2
+MODEL_RUN      = {"commit": "identity", "command": "scripts/identity_cases.py",
+                  "corners": [CAPTURE_CORNER], "seed": 1}
+WORKERS        = 2
 
 
 class IdentityError(RuntimeError):
@@ -139,11 +136,7 @@ def capture_cell(cell_name: str) -> str:
     cell, corner = find_cell(cell_name), find_corner(CAPTURE_CORNER)
     job = Job(cell, corner, FOLDER / "runs" / cell_name)
     captures = {arc.name: capture_arc(job, arc) for arc in cell.arcs}
-    path = capture_file(cell_name)
-    temporary = path.with_name(path.name + ".tmp")
-    temporary.write_bytes(pickle.dumps(captures))
-    temporary.replace(path)
-    return str(path)
+    return str(write_bytes(capture_file(cell_name), pickle.dumps(captures)))
 
 
 def ensure_captures(allow: bool) -> None:
@@ -230,8 +223,7 @@ def main(argv=None) -> int:
         return 1
     ensure_captures(args.capture)
     text = render(run_id(CORNERS, "scripts/identity_cases.py"), results())
-    args.output.parent.mkdir(parents=True, exist_ok=True)
-    args.output.write_text(text)
+    write_text(args.output, text)
     if not args.compare:
         print(f"identity cases written to {args.output}")
         return 0

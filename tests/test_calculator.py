@@ -207,6 +207,15 @@ def test_lumped_delay_refused(arc, edge, load, message):
         calculator.lumped_delay(linear_driver_model("rise"), arc, edge, SLEW, load)
 
 
+@pytest.mark.parametrize("level", [-0.5 - 1e-3, 2.3 + 1e-3])
+def test_drive_view_level_beyond_family_refused(level):
+    model = linear_driver_model("rise")
+    curve = model["arcs"]["A-Y"]["edges"]["rise"]["curves"][0]
+    curve["gpu"] = [level] * curve["n"]
+    with pytest.raises(CalculatorError, match="gate voltage .* outside the drive family"):
+        calculator.lumped_delay(model, "A-Y", "rise", SLEW, LOAD, "drive")
+
+
 # ==========================================================================
 # Linear driver into pi and RC loads
 # ==========================================================================
@@ -330,12 +339,12 @@ def test_ladder_without_pin_capacitance_refused():
 # I-V lookup at many pin voltages
 # ==========================================================================
 
-def test_iv_arrays_off_grid_and_last_interval():
+def test_iv_currents_off_grid_and_last_interval():
     iv = calculator.IV(-0.5, 0.25, np.array([1.0, 3.0, 4.0, 8.0, 9.5]),
                        np.array([-2.0, -1.5, -7.0, -8.0, -12.0]))
     volts = np.array([-0.5, -0.4, 0.1, 0.3, 0.45, 0.5])
 
-    up, d_up, down, d_down = calculator.iv_arrays(iv, volts)
+    up, d_up, down, d_down = iv.currents(volts)
 
     assert up == pytest.approx([1.0, 1.8, 5.6, 8.3, 9.2, 9.5])
     assert down == pytest.approx([-2.0, -1.8, -7.4, -8.8, -11.2, -12.0])
@@ -346,7 +355,7 @@ def test_iv_arrays_off_grid_and_last_interval():
 
 
 @pytest.mark.parametrize("v", [-0.51, 0.51, math.nan])
-def test_iv_arrays_refused(v):
+def test_iv_currents_refused(v):
     iv = calculator.IV(-0.5, 0.25, np.arange(5.0), -np.arange(5.0))
     with pytest.raises(CalculatorError, match="outside the I-V range"):
-        calculator.iv_arrays(iv, np.array([0.0, v]))
+        iv.currents(np.array([0.0, v]))

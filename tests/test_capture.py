@@ -72,7 +72,6 @@ def test_rfix_from_iv():
     pullup = (1.8 - volts) / 1000
     pulldown = -volts / 2000
     assert capture.rfix_from_iv(pullup, pulldown, volts, 1.8) == 2000.0
-    assert capture.rfix_from_iv(pullup, pulldown, volts, 1.8, scale=0.5) == 1000.0
     with pytest.raises(CaptureError, match="no current at VDD / 2"):
         capture.rfix_from_iv(pullup, np.zeros_like(volts), volts, 1.8)
 

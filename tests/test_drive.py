@@ -10,8 +10,7 @@ import numpy as np
 import pytest
 from scipy.optimize import brentq
 
-from aldric import model
-from aldric.calculator import CalculatorError, DriveView
+from aldric import model, solve
 from aldric.capture import INPUT_DELAY, Job, capture_arc, output_high_input, ramp_time, rfix_from_iv
 from aldric.cells import cell
 from aldric.corners import corner
@@ -27,7 +26,7 @@ def own_row(edge):
 
 
 def off_current(rfix):
-    return model.OFF_FRACTION * VDD / (2 * rfix)
+    return solve.OFF_FRACTION * VDD / (2 * rfix)
 
 
 def carrying(table, level, volts, rfix):
@@ -87,14 +86,14 @@ def test_lookup_off_grid_and_last_interval(key, name, clamp):
 
 
 @pytest.mark.parametrize("key, name, clamp", TABLES, ids=["family", "capacitance"])
-def test_drive_view_rows_off_grid_and_last_interval(key, name, clamp):
+def test_rows_off_grid_and_last_interval(key, name, clamp):
     table = hand_table(key, name, clamp)
 
     for g, row in HAND_ROWS:
-        assert DriveView._row(table, g) == pytest.approx(row)
+        assert table.row(g) == pytest.approx(row)
 
     for g, v, value, _, slope_v in HAND_POINTS:
-        got, slope = DriveView._at(table, DriveView._row(table, g), np.array([v]))
+        got, slope = table.along(table.row(g), np.array([v]))
         assert got[0] == pytest.approx(value)
         assert slope[0] == pytest.approx(slope_v)
 
@@ -117,17 +116,17 @@ def test_lookup_outside_refused(g, v, axis):
 
 
 @pytest.mark.parametrize("g", [0.5 + 1e-6, -0.5 - 1e-6, math.nan])
-def test_drive_view_row_outside_refused(g):
+def test_row_outside_refused(g):
     table = hand_table("pullup", "drive family", False)
-    with pytest.raises(CalculatorError, match="gate voltage .* outside the drive family"):
-        DriveView._row(table, g)
+    with pytest.raises(TableError, match="gate voltage .* outside the drive family"):
+        table.row(g)
 
 
 @pytest.mark.parametrize("v", [0.75 + 1e-6, -1e-6, math.nan])
-def test_drive_view_pin_outside_refused(v):
+def test_row_pin_outside_refused(v):
     table = hand_table("pullup", "drive family", False)
-    with pytest.raises(CalculatorError, match="pin voltage .* outside the drive family"):
-        DriveView._at(table, DriveView._row(table, 0.0), np.array([0.25, v]))
+    with pytest.raises(TableError, match="pin voltage .* outside the drive family"):
+        table.along(table.row(0.0), np.array([0.25, v]))
 
 
 def test_clamped_table_holds_edge_values():
@@ -136,9 +135,9 @@ def test_clamped_table_holds_edge_values():
     value, _, _ = table.lookup(np.array([-1.0, 5.0, 0.3, 0.3]), np.array([2.0, -3.0, 0.9, -0.4]))
 
     assert value == pytest.approx([8.0, 6.0, 10.4, 4.4])
-    assert DriveView._row(table, -1.0) == pytest.approx(HAND[0])
-    assert DriveView._row(table, 5.0) == pytest.approx(HAND[2])
-    held, _ = DriveView._at(table, DriveView._row(table, 0.3), np.array([-3.0, 9.0]))
+    assert table.row(-1.0) == pytest.approx(HAND[0])
+    assert table.row(5.0) == pytest.approx(HAND[2])
+    held, _ = table.along(table.row(0.3), np.array([-3.0, 9.0]))
     assert held == pytest.approx([4.4, 10.4])
 
 
@@ -282,8 +281,8 @@ def test_static_state_full_drive_levels(caplog, gate, edge, driving):
     volts = np.stack([waves["gnd"][1], waves["pwr"][1]])
     threshold = off_current(RFIX)
 
-    with caplog.at_level(logging.WARNING, logger="aldric.model"):
-        solved = model.solve_levels(synthetic_arc(0.0), waves, held, edge, VDD, "static")
+    with caplog.at_level(logging.WARNING, logger="aldric.solve"):
+        solved = solve.solve_levels(synthetic_arc(0.0), waves, held, edge, VDD, "static")
 
     conducts = {}
     for device, table, key in (("pullup", up, "gpu"), ("pulldown", down, "gpd")):
@@ -310,7 +309,7 @@ FAST_CORNER = pytest.mark.xfail(strict=True, reason=(
 def test_synthetic_edge_solves_to_gate_ramp(edge, coupling, slew):
     arc, waves, gate = synthetic_edge(edge, slew, coupling)
 
-    solved = model.solve_levels(arc, waves, gate, edge, VDD, f"synthetic {edge}")
+    solved = solve.solve_levels(arc, waves, gate, edge, VDD, f"synthetic {edge}")
 
     error = level_error(solved, gate, waves)
     assert solved["fallback"] is False
@@ -325,12 +324,12 @@ def test_equal_fixture_voltages_fall_back(caplog, edge, slew):
     time, volts = waves[own_row(edge)]
     where = f"synthetic inverter edge {edge} slew {slew * 1e12:g} ps"
 
-    with caplog.at_level(logging.WARNING, logger="aldric.model"):
-        solved = model.solve_levels(arc, {"gnd": (time, volts), "pwr": (time, volts.copy())},
+    with caplog.at_level(logging.WARNING, logger="aldric.solve"):
+        solved = solve.solve_levels(arc, {"gnd": (time, volts), "pwr": (time, volts.copy())},
                                     gate, edge, VDD, where)
 
     assert solved["fallback"] is True
-    assert solved["worst_condition"] > model.CONDITION_LIMIT
+    assert solved["worst_condition"] > solve.CONDITION_LIMIT
     assert np.all(np.isfinite(solved["gpu"])) and np.all(np.isfinite(solved["gpd"]))
     assert np.array_equal(solved["gpd" if edge == "rise" else "gpu"], gate)
     assert any(where in r.getMessage() for r in drive_warnings(caplog))
@@ -345,8 +344,8 @@ def test_equal_fixture_voltages_fall_back(caplog, edge, slew):
 def test_off_device_counted_without_fallback(caplog, gate, edge, far):
     waves, held = static_state(gate)
 
-    with caplog.at_level(logging.WARNING, logger="aldric.model"):
-        solved = model.solve_levels(synthetic_arc(0.0), waves, held, edge, VDD, "static")
+    with caplog.at_level(logging.WARNING, logger="aldric.solve"):
+        solved = solve.solve_levels(synthetic_arc(0.0), waves, held, edge, VDD, "static")
 
     near = "pullup" if far == "pulldown" else "pulldown"
     assert solved["off"][far] == len(held)
@@ -360,8 +359,8 @@ def test_off_device_counted_without_fallback(caplog, gate, edge, far):
 def test_edge_with_off_stretches_does_not_fall_back(caplog, edge):
     arc, waves, gate = synthetic_edge(edge, 1500e-12, 0.0)
 
-    with caplog.at_level(logging.WARNING, logger="aldric.model"):
-        solved = model.solve_levels(arc, waves, gate, edge, VDD, f"synthetic {edge}")
+    with caplog.at_level(logging.WARNING, logger="aldric.solve"):
+        solved = solve.solve_levels(arc, waves, gate, edge, VDD, f"synthetic {edge}")
 
     assert solved["off"]["pullup"] > 0 and solved["off"]["pulldown"] > 0
     assert solved["fallback"] is False
@@ -378,7 +377,7 @@ def test_turn_on_from_zero_slope(edge):
     arc, waves, gate = synthetic_edge(edge, slew, 0.0)
     lagging = gate_ramp(edge, slew, waves["gnd"][0], lag=LAG * ramp_time(slew))
 
-    solved = model.solve_levels(arc, waves, lagging, edge, VDD, f"lagging {edge}")
+    solved = solve.solve_levels(arc, waves, lagging, edge, VDD, f"lagging {edge}")
 
     switching = "pullup" if edge == "rise" else "pulldown"
     assert level_error(solved, gate, waves)[switching] <= 5e-3
@@ -389,17 +388,17 @@ def test_turn_on_from_zero_slope(edge):
 # ==========================================================================
 
 @pytest.mark.parametrize("g", [GATES[-1] + 0.001, GATES[0] - 0.001])
-def test_drive_view_refuses_gate_beyond_family(g):
+def test_row_refuses_gate_beyond_family(g):
     up, _ = synthetic_family()
-    with pytest.raises(CalculatorError, match="gate voltage .* outside the drive family"):
-        DriveView._row(up, g)
+    with pytest.raises(TableError, match="gate voltage .* outside the drive family"):
+        up.row(g)
 
 
 @pytest.mark.parametrize("v", [PINS[-1] + 0.001, PINS[0] - 0.001])
-def test_drive_view_refuses_pin_beyond_family(v):
+def test_row_refuses_pin_beyond_family(v):
     _, down = synthetic_family()
-    with pytest.raises(CalculatorError, match="pin voltage .* outside the drive family"):
-        DriveView._at(down, DriveView._row(down, 0.9), np.array([0.9, v]))
+    with pytest.raises(TableError, match="pin voltage .* outside the drive family"):
+        down.along(down.row(0.9), np.array([0.9, v]))
 
 
 # ==========================================================================
@@ -463,12 +462,12 @@ def row_residuals(arc, waves, solved):
 def test_condition_limit(caplog, target):
     arc, waves, gate = linear_case([(0.5, 1.0, unit_column_matrix(target), 20)])
 
-    with caplog.at_level(logging.WARNING, logger="aldric.model"):
-        solved = model.solve_levels(arc, waves, gate, "rise", VDD, "limit")
+    with caplog.at_level(logging.WARNING, logger="aldric.solve"):
+        solved = solve.solve_levels(arc, waves, gate, "rise", VDD, "limit")
 
     assert solved["worst_condition"] == pytest.approx(target, rel=1e-3)
-    assert solved["fallback"] is (target > model.CONDITION_LIMIT)
-    assert bool(drive_warnings(caplog)) is (target > model.CONDITION_LIMIT)
+    assert solved["fallback"] is (target > solve.CONDITION_LIMIT)
+    assert bool(drive_warnings(caplog)) is (target > solve.CONDITION_LIMIT)
     if not solved["fallback"]:
         assert solved["gpu"] == pytest.approx(0.5, abs=1e-6)
         assert solved["gpd"] == pytest.approx(0.5, abs=1e-6)
@@ -480,7 +479,7 @@ def test_worst_condition_in_either_order(order):
     arc, waves, gate = linear_case([(0.5, 1.0, unit_column_matrix(first), 20),
                                     (0.25, 1.25, unit_column_matrix(second), 20)])
 
-    solved = model.solve_levels(arc, waves, gate, "rise", VDD, "order")
+    solved = solve.solve_levels(arc, waves, gate, "rise", VDD, "order")
 
     assert solved["worst_condition"] == pytest.approx(1.01e3, rel=1e-3)
     assert solved["fallback"] is True
@@ -496,13 +495,13 @@ def test_fallback_takes_row_of_wider_span(moving):
         segments = [(0.25, 1.0, parallel, 20), (0.25, 1.25, parallel, 20)]
     arc, waves, gate = linear_case(segments, solution=(0.95, 0.9), gate=0.0)
 
-    solved = model.solve_levels(arc, waves, gate, "rise", VDD, "span")
+    solved = solve.solve_levels(arc, waves, gate, "rise", VDD, "span")
 
     residual = row_residuals(arc, waves, solved)
     still = "pwr" if moving == "gnd" else "gnd"
     threshold = off_current(LINEAR_RFIX)
     assert solved["fallback"] is True
-    assert solved["worst_condition"] > model.CONDITION_LIMIT
+    assert solved["worst_condition"] > solve.CONDITION_LIMIT
     assert np.array_equal(solved["gpd"], gate)
     assert np.max(residual[moving]) < 1e-3 * threshold
     assert np.min(residual[still]) > threshold
@@ -514,7 +513,7 @@ def test_off_limit(fraction):
     current = -fraction * off_current(LINEAR_RFIX)
     arc, waves, gate = linear_case([(0.5, 1.0, flat, 20)], pulldown_current=current)
 
-    solved = model.solve_levels(arc, waves, gate, "rise", VDD, "off limit")
+    solved = solve.solve_levels(arc, waves, gate, "rise", VDD, "off limit")
 
     off = fraction < 1.0
     assert solved["off"]["pulldown"] == (len(gate) if off else 0)
@@ -568,7 +567,7 @@ def test_inverter_levels_follow_input(inverter, edge):
     waves = {"gnd": (grid, model.resample(gnd, grid)), "pwr": (grid, model.resample(pwr, grid))}
     gate = np.interp(grid, gnd["time"], gnd["vin"])
 
-    solved = model.solve_levels(arc_model, waves, gate, edge, VDD, f"aldric__inv_2 {edge}")
+    solved = solve.solve_levels(arc_model, waves, gate, edge, VDD, f"aldric__inv_2 {edge}")
 
     up = Grid2D.from_model(family, "pullup", "drive family")
     down = Grid2D.from_model(family, "pulldown", "drive family")

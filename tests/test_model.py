@@ -10,7 +10,7 @@ import numpy as np
 import pytest
 from scipy.optimize import brentq
 
-from aldric import model
+from aldric import model, solve
 from aldric.cells import cell
 from aldric.corners import corner
 from aldric.model import ModelError
@@ -51,7 +51,7 @@ def unit_column_matrix(condition):
 @pytest.mark.parametrize("ku, kd", [(1.0, 0.0), (0.0, 1.0)])
 @pytest.mark.parametrize("edge", ["rise", "fall"])
 def test_static_states(ku, kd, edge):
-    solved = model.solve_coefficients(VOLTS, PULLUP, PULLDOWN, flat_waves(ku, kd), edge, VDD,
+    solved = solve.solve_coefficients(VOLTS, PULLUP, PULLDOWN, flat_waves(ku, kd), edge, VDD,
                                       RFIX, CCOMP, "static")
 
     assert solved["fallback"] is False
@@ -67,13 +67,13 @@ def test_equal_fixture_voltages(caplog, edge, duration):
     volts = VDD * share if edge == "rise" else VDD * (1 - share)
     where = f"cell aldric__inv_2 arc A-Y edge {edge} slew {duration * 1e12:g} ps"
 
-    with caplog.at_level(logging.WARNING, logger="aldric.model"):
-        solved = model.solve_coefficients(VOLTS, PULLUP, PULLDOWN,
+    with caplog.at_level(logging.WARNING, logger="aldric.solve"):
+        solved = solve.solve_coefficients(VOLTS, PULLUP, PULLDOWN,
                                           {"gnd": (time, volts), "pwr": (time, volts.copy())},
                                           edge, VDD, RFIX, CCOMP, where)
 
     assert solved["fallback"] is True
-    assert solved["worst_condition"] > model.CONDITION_LIMIT
+    assert solved["worst_condition"] > solve.CONDITION_LIMIT
     assert np.all(np.isfinite(solved["ku"])) and np.all(np.isfinite(solved["kd"]))
     assert np.allclose(solved["ku"] + solved["kd"], 1.0)
     warnings = [r for r in caplog.records if r.levelno == logging.WARNING]
@@ -85,7 +85,7 @@ def test_equal_fixture_voltages(caplog, edge, duration):
 # ==========================================================================
 
 def test_condition_identity():
-    assert model.column_scaled_condition(np.eye(2)[None])[0] == pytest.approx(1.0, rel=1e-12)
+    assert solve.column_scaled_condition(np.eye(2)[None])[0] == pytest.approx(1.0, rel=1e-12)
 
 
 def test_condition_column_scaling():
@@ -93,7 +93,7 @@ def test_condition_column_scaling():
     scaled = general * np.array([1.0, 1e6])
     identity = np.diag([1.0, 1e6])
 
-    condition = model.column_scaled_condition(np.stack([general, scaled, identity]))
+    condition = solve.column_scaled_condition(np.stack([general, scaled, identity]))
 
     assert condition[1] == pytest.approx(condition[0], rel=1e-9)
     assert condition[2] == pytest.approx(1.0, rel=1e-12)
@@ -106,13 +106,13 @@ def test_condition_column_scaling():
     [[1e-3, -0.5e-3], [-2e-3, 1e-3]],
 ], ids=["zero column", "rank one", "rank one symmetric", "rank one currents"])
 def test_condition_singular(matrix):
-    assert model.column_scaled_condition(np.array([matrix]))[0] == math.inf
+    assert solve.column_scaled_condition(np.array([matrix]))[0] == math.inf
 
 
 @pytest.mark.parametrize("target", [0.99e3, 1.01e3])
 def test_condition_limit(target):
     matrix = unit_column_matrix(target)
-    assert model.column_scaled_condition(matrix[None])[0] == pytest.approx(target, rel=1e-6)
+    assert solve.column_scaled_condition(matrix[None])[0] == pytest.approx(target, rel=1e-6)
 
     # I-V curves placing the rows
     v_gnd, v_pwr = 0.5, 1.0
@@ -120,11 +120,11 @@ def test_condition_limit(target):
     pulldown = np.interp(VOLTS, [v_gnd, v_pwr], -1e-3 * matrix[:, 1])
     waves = {"gnd": (TIME, np.full_like(TIME, v_gnd)), "pwr": (TIME, np.full_like(TIME, v_pwr))}
 
-    solved = model.solve_coefficients(VOLTS, pullup, pulldown, waves, "rise", VDD, RFIX, CCOMP,
+    solved = solve.solve_coefficients(VOLTS, pullup, pulldown, waves, "rise", VDD, RFIX, CCOMP,
                                       "limit")
 
     assert solved["worst_condition"] == pytest.approx(target, rel=1e-3)
-    assert solved["fallback"] is (target > model.CONDITION_LIMIT)
+    assert solved["fallback"] is (target > solve.CONDITION_LIMIT)
 
 
 # ==========================================================================
