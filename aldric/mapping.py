@@ -12,6 +12,10 @@ import sys
 from dataclasses import dataclass
 from pathlib import Path
 
+import sympy
+from lark.exceptions import UnexpectedCharacters, UnexpectedToken
+from liberty.boolean_functions import parse_boolean_function
+
 from .cells import ROOT
 from .liberty import LibertyError, parse_file
 
@@ -93,102 +97,36 @@ def _plain(value) -> str:
 # Liberty functions
 # ==========================================================================
 
-_NAME   = re.compile(r"[A-Za-z_][A-Za-z0-9_]*")
-_LEXEME = re.compile(r"[A-Za-z_][A-Za-z0-9_]*|\S")
-_BINARY = {"|": ("or", 1), "+": ("or", 1), "&": ("and", 2), "*": ("and", 2), "^": ("xor", 3)}
+_NAME = re.compile(r"[A-Za-z_][A-Za-z0-9_]*")
+_OPERAND_START = "CNAME"
 
 
 def truth_table(function: str, inputs, where: str) -> tuple:
     """Output of the function for every input combination, the first input most significant."""
-    tokens = _tokens(function, where)
-    tree, position = _expression(tokens, 0, 0, function, where)
-    if position != len(tokens):
-        raise MappingError(f"{where}: function '{function}' has '{tokens[position]}' left over")
-    for name in _pins(tree):
+    if not function.strip():
+        raise MappingError(f"{where}: function is empty")
+    try:
+        expression = parse_boolean_function(function)
+    except UnexpectedCharacters as error:
+        raise MappingError(f"{where}: function '{function}' holds '{error.char}'") from error
+    except UnexpectedToken as error:
+        raise MappingError(f"{where}: function '{function}' {_misplaced(error)}") from error
+    for name in _NAME.findall(function):
         if name not in inputs:
             raise MappingError(f"{where}: function '{function}' names {name}, which is not an input")
-    return tuple(_evaluate(tree, dict(zip(inputs, bits)))
+    symbols = [sympy.Symbol(name) for name in inputs]
+    return tuple(bool(expression.xreplace({symbol: sympy.true if bit else sympy.false
+                                           for symbol, bit in zip(symbols, bits)}))
                  for bits in itertools.product((False, True), repeat=len(inputs)))
 
 
-def _tokens(function, where):
-    tokens = []
-    for lexeme in _LEXEME.findall(function):
-        if not (_NAME.fullmatch(lexeme) or lexeme in ("0", "1") or lexeme in "!'&*|+^()"):
-            raise MappingError(f"{where}: function '{function}' holds '{lexeme}'")
-        # A space between two operands is an AND in Liberty
-        if tokens and _ends_operand(tokens[-1]) and _starts_operand(lexeme):
-            tokens.append("&")
-        tokens.append(lexeme)
-    if not tokens:
-        raise MappingError(f"{where}: function is empty")
-    return tokens
-
-
-def _ends_operand(token):
-    return bool(_NAME.fullmatch(token)) or token in ("0", "1", ")", "'")
-
-
-def _starts_operand(token):
-    return bool(_NAME.fullmatch(token)) or token in ("0", "1", "(", "!")
-
-
-def _expression(tokens, position, floor, function, where):
-    tree, position = _operand(tokens, position, function, where)
-    while position < len(tokens):
-        token = tokens[position]
-        if token == "'":
-            tree, position = ("not", tree), position + 1
-            continue
-        if token not in _BINARY or _BINARY[token][1] < floor:
-            break
-        kind, priority = _BINARY[token]
-        right, position = _expression(tokens, position + 1, priority + 1, function, where)
-        tree = (kind, tree, right)
-    return tree, position
-
-
-def _operand(tokens, position, function, where):
-    if position >= len(tokens):
-        raise MappingError(f"{where}: function '{function}' ends early")
-    token = tokens[position]
-    if token == "!":
-        inner, position = _operand(tokens, position + 1, function, where)
-        return ("not", inner), position
-    if token == "(":
-        inner, position = _expression(tokens, position + 1, 0, function, where)
-        if position >= len(tokens) or tokens[position] != ")":
-            raise MappingError(f"{where}: function '{function}' has an unclosed parenthesis")
-        return inner, position + 1
-    if token in ("0", "1"):
-        return ("constant", token == "1"), position + 1
-    if _NAME.fullmatch(token):
-        return ("pin", token), position + 1
-    raise MappingError(f"{where}: function '{function}' has '{token}' where an operand belongs")
-
-
-def _pins(tree):
-    if tree[0] == "pin":
-        return {tree[1]}
-    if tree[0] == "constant":
-        return set()
-    return set().union(*(_pins(child) for child in tree[1:]))
-
-
-def _evaluate(tree, values):
-    kind = tree[0]
-    if kind == "pin":
-        return values[tree[1]]
-    if kind == "constant":
-        return tree[1]
-    if kind == "not":
-        return not _evaluate(tree[1], values)
-    left, right = _evaluate(tree[1], values), _evaluate(tree[2], values)
-    if kind == "and":
-        return left and right
-    if kind == "or":
-        return left or right
-    return left != right
+def _misplaced(error: UnexpectedToken) -> str:
+    """What the parser met where it expected something else, in the check's words."""
+    if error.token.type == "$END":
+        return "has an unclosed parenthesis" if "RPAR" in error.expected else "ends early"
+    if _OPERAND_START in error.expected:
+        return f"has '{error.token}' where an operand belongs"
+    return f"has '{error.token}' left over"
 
 
 # ==========================================================================

@@ -135,6 +135,29 @@ def test_function_forms_agree():
         truth_table("!(A&C)", ("A", "B"), "pin")
 
 
+def test_precedence_and_constants():
+    inputs = ("A", "B", "C")
+    assert truth_table("A^B&C", inputs, "xor") == truth_table("(A^B)&C", inputs, "xor")
+    assert truth_table("A B' + 0", inputs, "and") == truth_table("A&!B", inputs, "and")
+    assert truth_table("1", inputs, "one") == (True,) * 8
+    with pytest.raises(MappingError, match="names X, which is not an input"):
+        truth_table("A & X & 0", inputs, "constant")
+
+
+@pytest.mark.parametrize("function, message", [
+    ("", "function is empty"),
+    ("  ", "function is empty"),
+    ("A $ B", r"function 'A \$ B' holds '\$'"),
+    ("A &", "function 'A &' ends early"),
+    ("A B)", r"function 'A B\)' has '\)' left over"),
+    ("A && B", "function 'A && B' has '&' where an operand belongs"),
+    ("((A)", r"function '\(\(A\)' has an unclosed parenthesis"),
+])
+def test_garbled_function_refused(function, message):
+    with pytest.raises(MappingError, match=f"garbled: {message}"):
+        truth_table(function, ("A", "B"), "garbled")
+
+
 def test_missing_yosys_fails(tmp_path, monkeypatch):
     monkeypatch.setenv("PATH", str(tmp_path))
     with pytest.raises(MappingError, match="yosys is not on PATH"):
