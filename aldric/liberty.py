@@ -8,7 +8,6 @@ from dataclasses import dataclass
 from pathlib import Path
 
 import numpy as np
-from liberty.parser import parse_liberty
 
 from aldric import tables
 from aldric.corners import kit_liberty
@@ -167,9 +166,16 @@ def _parse_header(source):
         raise LibertyError(f"{source}: no cell group found, so the header end is unknown")
 
     try:
-        return parse_liberty("".join(lines) + "}\n")
+        return _parse_liberty("".join(lines) + "}\n")
     except Exception as error:
         raise LibertyError(f"{source}: header does not parse ({error})") from error
+
+
+def _parse_liberty(text):
+    # Imported on first use, because liberty-parser loads sympy, which adds
+    # most of a second to every start of the command line
+    from liberty.parser import parse_liberty
+    return parse_liberty(text)
 
 
 def _attribute(group, key, source):
@@ -643,7 +649,7 @@ def parse_file(path, encoding="utf-8"):
     except (OSError, UnicodeDecodeError) as error:
         raise LibertyError(f"{path}: Liberty file cannot be read ({error})") from error
     try:
-        return parse_liberty(text)
+        return _parse_liberty(text)
     except Exception as error:
         raise LibertyError(f"{path}: does not parse ({error})") from error
 

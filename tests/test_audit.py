@@ -260,6 +260,8 @@ CL y 0 {load:.6g}
 """
 
 
+@pytest.mark.ngspice
+@pytest.mark.build
 def test_one_entry_against_an_independent_deck(tmp_path):
     tables = liberty.read_tables(ROOT / "build/lib/aldric" / f"{CORNER}.lib")
     index_1, index_2, values = tables[KEY]["cell_rise"]

@@ -185,6 +185,7 @@ def first_stage_delays(run_dir, first: dict, capacitance: float) -> dict:
     return {edge: measured(log, f"delay_{edge}") for edge in ("rise", "fall")}
 
 
+@pytest.mark.ngspice
 def test_first_stage_delay_hand_check(captured, tmp_path):
     first, output = stages(CELL.schematic.read_text())
 

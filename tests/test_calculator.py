@@ -259,6 +259,7 @@ def test_linear_driver_pi_exact(edge, view):
 
 
 @pytest.mark.parametrize("view", calculator.VIEWS)
+@pytest.mark.ngspice
 def test_linear_driver_ladder_against_ngspice(tmp_path, view):
     load = parse_load("rc:20,1k,200f,5f")
     model = linear_driver_model("rise", PIN_CCOMP)

@@ -135,6 +135,7 @@ def standin(monkeypatch, tmp_path):
     return make
 
 
+@pytest.mark.ngspice
 def test_standin_steady_state_failure(standin):
     job, arc = standin(0.05)
     deck, plan = capture.session_deck(job, arc)
@@ -155,6 +156,7 @@ def test_standin_steady_state_failure(standin):
         assert f"after {capture.MAX_DOUBLINGS} doublings" in str(caught.value)
 
 
+@pytest.mark.ngspice
 def test_standin_capture_refused(standin):
     job, arc = standin(0.05)
     with pytest.raises(CaptureError, match="steady-state criterion") as caught:
@@ -163,6 +165,7 @@ def test_standin_capture_refused(standin):
     assert "aldric__inv_2 arc A-Y" in str(caught.value)
 
 
+@pytest.mark.ngspice
 def test_standin_capture_settles(standin):
     job, arc = standin(0.0)
 
@@ -210,16 +213,19 @@ quit
 """
 
 
+@pytest.mark.ngspice
 def test_run_deck_clean(tmp_path):
     log = run_deck(tiny_deck("C1 b 0 1p"), tmp_path, "tiny")
     assert "v(b) = 1.0" in log
 
 
+@pytest.mark.ngspice
 def test_run_deck_unknown_model(tmp_path):
     with pytest.raises(SimulationError, match="tiny.sp: ngspice exited with status 1: .*Error on line"):
         run_deck(tiny_deck("D1 b 0 dmissing"), tmp_path, "tiny")
 
 
+@pytest.mark.ngspice
 def test_run_deck_unknown_model_named(tmp_path):
     with pytest.raises(SimulationError, match="dmissing"):
         run_deck(tiny_deck("D1 b 0 dmissing"), tmp_path, "tiny")
@@ -242,6 +248,7 @@ quit
 
 
 @pytest.mark.parametrize("place", ["run folder", "home"])
+@pytest.mark.ngspice
 def test_spiceinit_not_read(tmp_path, monkeypatch, place):
     home = tmp_path / "home"
     run = tmp_path / "run"
@@ -255,6 +262,7 @@ def test_spiceinit_not_read(tmp_path, monkeypatch, place):
     assert "v(b) = 5.000000e-01" in log
 
 
+@pytest.mark.ngspice
 def test_spiceinit_would_change_result(tmp_path):
     (tmp_path / ".spiceinit").write_text("option temp=125\n")
     (tmp_path / "divider.sp").write_text(DIVIDER)
@@ -292,6 +300,7 @@ def test_span_refused(spoil, message):
 
 
 @pytest.mark.parametrize("cut", [0.5, 0.9])
+@pytest.mark.ngspice
 def test_raw_file_cut_short(tmp_path, cut):
     deck = ("* divider\nV1 a 0 1\nR1 a b 1k\nR2 b 0 1k\n.control\nset filetype=binary\n"
             "dc v1 0 1 0.01\nwrite divider.raw v(b)\nquit\n.endc\n.end\n")

@@ -116,6 +116,7 @@ def pin_source_values(tables):
 # Die capacitance ramp
 # ==========================================================================
 
+@pytest.mark.ngspice
 def test_ramp_plain_capacitor(tmp_path):
     vdd = CORNER.vdd
     assert vdd == 1.8
@@ -147,6 +148,7 @@ def test_ramp_plain_capacitor(tmp_path):
 # AC method on plain capacitors
 # ==========================================================================
 
+@pytest.mark.ngspice
 def test_ac_pin_to_ground(tmp_path):
     tables = run_ac(tmp_path, "cap_pin", PIN_TO_GROUND)
     grid = len(tables["grid"])
@@ -157,6 +159,7 @@ def test_ac_pin_to_ground(tmp_path):
     assert np.all(np.abs(tables["c_m"]) < 0.01e-15), np.abs(tables["c_m"]).max()
 
 
+@pytest.mark.ngspice
 def test_ac_gate_to_pin(tmp_path):
     tables = run_ac(tmp_path, "cap_gate", PIN_TO_GATE)
 
@@ -332,6 +335,7 @@ def half_supply_currents(tmp_path):
     return currents
 
 
+@pytest.mark.ngspice
 def test_rfix_matches_half_supply_currents(tmp_path):
     vdd = CORNER.vdd
     pullup, pulldown = half_supply_currents(tmp_path)

@@ -152,6 +152,7 @@ def served_root(tmp_path):
 
 
 @pytest.mark.parametrize("edge, left", [("fall", True), ("rise", False)])
+@pytest.mark.build
 def test_delay_names_left_out_edge(served_root, edge, left):
     run = aldric(served_root, "delay", "--corner", "tt_025C_1v80", "--edge", edge)
 
@@ -176,6 +177,7 @@ def test_default_point_is_held():
 # Delay into an RC ladder
 # ==========================================================================
 
+@pytest.mark.build
 def test_delay_into_ladder_with_slowdown(served_root):
     from aldric import calculator
     from aldric.loads import parse_load

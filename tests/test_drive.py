@@ -541,6 +541,7 @@ def inverter(tmp_path_factory):
 
 
 @pytest.mark.parametrize("curve", ["pullup", "pulldown"])
+@pytest.mark.ngspice
 def test_family_at_full_drive_matches_iv(inverter, curve):
     arc, captured = inverter
     drive = captured["drive"]
@@ -556,6 +557,7 @@ def test_family_at_full_drive_matches_iv(inverter, curve):
 
 
 @pytest.mark.parametrize("edge", ["rise", "fall"])
+@pytest.mark.ngspice
 def test_inverter_levels_follow_input(inverter, edge):
     _, captured = inverter
     rfix = captured["rfix"]

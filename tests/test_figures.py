@@ -25,6 +25,8 @@ def _model(cell, corner):
 
 
 # Input capacitance
+@pytest.mark.ngspice
+@pytest.mark.build
 def test_input_capacitance_second_simulation(tmp_path):
     cell, corner = find_cell("aldric__inv_2"), find_corner("tt_025C_1v80")
     ramp = ramp_time(PINCAP_SLEW)
@@ -54,6 +56,7 @@ meas tran charge integ i(vdrive) from=0 to={stop:.6g}
 
 
 # max_capacitance
+@pytest.mark.build
 def test_max_capacitance_reaches_transition_limit(tmp_path):
     report = json.loads((BUILD / "reports" / "characterise.json").read_text())
     limit = report["max_capacitance"]["aldric__inv_2"]
@@ -66,6 +69,7 @@ def test_max_capacitance_reaches_transition_limit(tmp_path):
 
 
 # Far end of the direct runs
+@pytest.mark.ngspice
 def test_direct_ladder_second_simulation(tmp_path):
     cell, corner = find_cell("aldric__inv_2"), find_corner("tt_025C_1v80")
     slew = 53e-12
@@ -110,6 +114,8 @@ meas tran far trig v(a) val=0.9 fall=1 targ v(w3) val=0.9 rise=1
 
 
 # Slowdown against the reference corner
+@pytest.mark.ngspice
+@pytest.mark.build
 def test_slowdown_second_simulation(tmp_path):
     from aldric import calculator
     load = parse_load("rc:20,1k,200f,5f")
@@ -127,6 +133,7 @@ def test_slowdown_second_simulation(tmp_path):
 
 # Verilog specify delays
 @pytest.mark.parametrize("name", ["aldric__inv_2", "aldric__inv_8"])
+@pytest.mark.build
 def test_verilog_delay_is_its_written_table_entry(name):
     from aldric.characterise import VERILOG_ENTRY
     from aldric.corners import BUILT_CORNERS, REFERENCE_CORNER
@@ -143,6 +150,7 @@ def test_verilog_delay_is_its_written_table_entry(name):
 
 # Per-arc families of the two-input stack
 @pytest.mark.parametrize("corner_name", ["tt_025C_1v80", "ss_125C_1v60"])
+@pytest.mark.build
 def test_nand_arcs_have_their_own_families(corner_name):
     import numpy as np
     model = _model("aldric__nand2_4", corner_name)
@@ -166,6 +174,7 @@ def test_nand_arcs_have_their_own_families(corner_name):
 # Gate-node drive view of the multi-stage buffer
 @pytest.mark.parametrize("edge, levels", [("rise", (1.8, 0.0, 0.0, 1.8)),
                                           ("fall", (0.0, 1.8, 1.8, 0.0))])
+@pytest.mark.build
 def test_buffer_gate_node_static_levels(edge, levels):
     from aldric import calculator
     model = _model("aldric__buf_16", "tt_025C_1v80")
@@ -175,6 +184,7 @@ def test_buffer_gate_node_static_levels(edge, levels):
     assert found == pytest.approx(levels, abs=0.01)
 
 
+@pytest.mark.build
 def test_buffer_without_gate_node_data_refused():
     from aldric import calculator
     model = _model("aldric__buf_16", "tt_025C_1v80")

@@ -73,6 +73,7 @@ def test_one_input_library_fails_before_abc(tmp_path):
     assert not (tmp_path / "run" / "map.log").exists()
 
 
+@pytest.mark.build
 def test_written_library_maps_and_adds(tmp_path):
     before = WRITTEN.read_bytes()
     names = {"aldric__inv_2", "aldric__inv_8", "aldric__nand2_4", "aldric__buf_16"}

@@ -256,6 +256,7 @@ def worst(measured: np.ndarray, reference: np.ndarray) -> float:
     return float(np.max(np.abs(measured - reference)) / np.max(np.abs(reference)))
 
 
+@pytest.mark.ngspice
 def test_split_sums_to_pin_current(family):
     pin = family["pin"]
     residue = np.max(np.abs(family["pullup"] + family["pulldown"] - pin))
@@ -263,6 +264,7 @@ def test_split_sums_to_pin_current(family):
 
 
 @pytest.mark.parametrize("gate, state", [(0.0, "high"), (VDD, "low")])
+@pytest.mark.ngspice
 def test_full_drive_matches_output_stage(family, curves, gate, state):
     row = gate_row(gate)
     total = family["pullup"][row] + family["pulldown"][row]
@@ -271,11 +273,13 @@ def test_full_drive_matches_output_stage(family, curves, gate, state):
 
 @pytest.mark.parametrize("part, gate, state", [("pullup", 0.0, "high"),
                                                ("pulldown", VDD, "low")])
+@pytest.mark.ngspice
 def test_parts_between_rails(family, curves, part, gate, state):
     measured = family[part][gate_row(gate)][RAILS]
     assert worst(measured, curves[state][RAILS]) <= LIMIT
 
 
+@pytest.mark.ngspice
 def test_shared_supply_counts_pre_driver(shared_family, curves):
     # The pre-driver pulls net1 toward VPWR against VGATE, so its current lands in Ipu
     pullup = shared_family["pullup"][gate_row(0.0)][RAILS]

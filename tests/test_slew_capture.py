@@ -27,6 +27,7 @@ def captured_model(tmp_path_factory):
 
 @pytest.mark.parametrize("edge", ["rise", "fall"])
 @pytest.mark.parametrize("load", [2e-15, 30e-15])
+@pytest.mark.ngspice
 def test_interpolated_slew_matches_capture(captured_model, edge, load):
     direct = calculator.lumped_delay(captured_model, "A-Y", edge, BETWEEN, load)
     without = copy.deepcopy(captured_model)
