@@ -14,6 +14,7 @@ import time
 from contextlib import contextmanager
 from pathlib import Path
 
+from .errors import AldricError
 from .output import write_text
 from .runid import run_text
 
@@ -27,7 +28,7 @@ _RUN_LINE = re.compile(r"^\s*/\* ALDRIC run (.*) \*/\s*$")
 _HEADER_LINES = 8
 
 
-class OutputError(ValueError):
+class SetError(AldricError):
     pass
 
 
@@ -84,16 +85,16 @@ def read_manifest(folder: Path) -> dict:
     try:
         manifest = json.loads(path.read_text())
     except FileNotFoundError as exc:
-        raise OutputError(f"{path}: the output set has no manifest") from exc
+        raise SetError(f"{path}: the output set has no manifest") from exc
     except (OSError, UnicodeDecodeError, json.JSONDecodeError) as exc:
-        raise OutputError(f"{path}: not a manifest: {exc}") from exc
+        raise SetError(f"{path}: not a manifest: {exc}") from exc
     if not isinstance(manifest, dict) or not isinstance(manifest.get("run"), dict) \
             or not isinstance(manifest.get("files"), dict) or not manifest["files"]:
-        raise OutputError(f"{path}: not a manifest: it must hold a run and its files")
+        raise SetError(f"{path}: not a manifest: it must hold a run and its files")
     try:
         manifest["run_text"] = run_text(manifest["run"])
     except (KeyError, TypeError) as exc:
-        raise OutputError(f"{path}: the run identifier lacks {exc}") from exc
+        raise SetError(f"{path}: the run identifier lacks {exc}") from exc
     return manifest
 
 
@@ -187,12 +188,12 @@ def liberty_run(path: Path) -> str:
         with open(path, encoding="ascii") as stream:
             head = [stream.readline() for _ in range(_HEADER_LINES)]
     except (OSError, UnicodeDecodeError) as exc:
-        raise OutputError(f"{path}: Liberty file cannot be read ({exc})") from exc
+        raise SetError(f"{path}: Liberty file cannot be read ({exc})") from exc
     for line in head:
         match = _RUN_LINE.match(line)
         if match:
             return match.group(1)
-    raise OutputError(f"{path}: the Liberty header names no run")
+    raise SetError(f"{path}: the Liberty header names no run")
 
 
 def model_run(path: Path) -> str:
@@ -200,9 +201,9 @@ def model_run(path: Path) -> str:
         model = json.loads(Path(path).read_text())
         return run_text(model["run"])
     except (OSError, UnicodeDecodeError, json.JSONDecodeError) as exc:
-        raise OutputError(f"{path}: not a model file: {exc}") from exc
+        raise SetError(f"{path}: not a model file: {exc}") from exc
     except (KeyError, TypeError) as exc:
-        raise OutputError(f"{path}: the model names no run") from exc
+        raise SetError(f"{path}: the model names no run") from exc
 
 
 def check_folder(folder: Path) -> dict:
@@ -224,14 +225,14 @@ def check_folder(folder: Path) -> dict:
         written = liberty_run(path)
         for model, found in models.items():
             if model.parent.name == path.stem and found != written:
-                raise OutputError(f"{path} was written by run {written}, but its model "
+                raise SetError(f"{path} was written by run {written}, but its model "
                                   f"{model} by run {found}; refused")
         if written != expected:
-            raise OutputError(f"{path} was written by run {written}, but the manifest names "
+            raise SetError(f"{path} was written by run {written}, but the manifest names "
                               f"run {expected}; refused")
     for model, found in models.items():
         if found != expected:
-            raise OutputError(f"{model} was written by run {found}, but the manifest names "
+            raise SetError(f"{model} was written by run {found}, but the manifest names "
                               f"run {expected}; refused")
 
     # Every file against the manifest
@@ -239,14 +240,14 @@ def check_folder(folder: Path) -> dict:
     present = set_files(folder)
     extra = [name for name in present if name not in listed]
     if extra:
-        raise OutputError(f"{folder / extra[0]} is not in the manifest of run {expected}; "
+        raise SetError(f"{folder / extra[0]} is not in the manifest of run {expected}; "
                           "refused")
     for name, digest in listed.items():
         path = folder / name
         if not path.is_file():
-            raise OutputError(f"{path} is named in the manifest of run {expected} but missing")
+            raise SetError(f"{path} is named in the manifest of run {expected} but missing")
         if file_hash(path) != digest:
-            raise OutputError(f"{path} differs from the manifest of run {expected}; refused")
+            raise SetError(f"{path} differs from the manifest of run {expected}; refused")
     return manifest
 
 
@@ -254,15 +255,15 @@ def check_set(build: Path) -> Path:
     """The folder of the installed set, once it has passed check_folder."""
     link = Path(build) / "current"
     if not link.is_symlink():
-        raise OutputError(f"{link}: no output set is installed; run aldric characterise")
+        raise SetError(f"{link}: no output set is installed; run aldric characterise")
     try:
         folder = link.resolve(strict=True)
     except (OSError, RuntimeError) as exc:
-        raise OutputError(f"{link}: the installed output set is missing ({exc})") from exc
+        raise SetError(f"{link}: the installed output set is missing ({exc})") from exc
     for name in LINKED:
         path = Path(build) / name
         if not path.is_symlink() or os.readlink(path) != str(Path("current") / name):
-            raise OutputError(f"{path} does not lead to the installed set of build/current; "
+            raise SetError(f"{path} does not lead to the installed set of build/current; "
                               "refused")
     check_folder(folder)
     return folder

@@ -19,6 +19,7 @@ from .cells import ROOT, SUPPLY_PINS, cell as find_cell
 from .corners import corner as find_corner, device_models
 from .errors import AldricError
 from .loads import KINDS, KIND_NAMES, Load, parse_load
+from .output import write_file, write_text
 from .outputs import own_folder
 from .spice import run_deck
 
@@ -540,22 +541,15 @@ def histogram_png(path: Path, title: str, series: dict, edges=HISTOGRAM_EDGES) -
         axis.set_ylabel("figures")
     figure.suptitle(title, fontsize=9)
     figure.tight_layout()
-    path.parent.mkdir(parents=True, exist_ok=True)
-    handle, temporary = tempfile.mkstemp(prefix=f".{path.name}.", suffix=".tmp.png",
-                                         dir=path.parent)
-    os.close(handle)
     try:
-        figure.savefig(temporary, dpi=100, format="png")
-        os.chmod(temporary, 0o644)
-        os.replace(temporary, path)
+        write_file(path, lambda stream: figure.savefig(stream, format="png", dpi=100),
+                   binary=True)
     finally:
         pyplot.close(figure)
-        Path(temporary).unlink(missing_ok=True)
 
 
 def write_histograms(records: list[dict], excluded: set, folder: Path, run: dict) -> list[Path]:
     """One text and one PNG histogram of signed errors per arc class and corner."""
-    from .output import write_text
     from .runid import run_text
     groups = defaultdict(list)
     for item in records:

@@ -21,7 +21,7 @@ from aldric.cells import LIBRARIES, cell as find_cell
 from aldric.corners import BUILT_CORNERS, LIMIT_CORNERS
 from aldric.loads import Load
 from aldric.model import model_path, write_model
-from aldric.outputs import OutputError
+from aldric.outputs import SetError
 
 CELLS   = LIBRARIES["aldric"]
 RUN     = {"commit": "0123456789ab", "command": "aldric characterise", "corners": BUILT_CORNERS,
@@ -173,7 +173,7 @@ def test_install_refuses_a_set_without_manifest(installed):
     staged = outputs.staging_folder(installed)
     (staged / "models").mkdir()
 
-    with pytest.raises(OutputError, match="has no manifest"):
+    with pytest.raises(SetError, match="has no manifest"):
         outputs.install(installed, staged)
 
     assert tree(installed / "sets") == before
@@ -189,7 +189,7 @@ def test_install_refuses_a_mixed_set(installed):
     library.write_text((installed / "lib/aldric/tt_025C_1v80.lib").read_text())
     outputs.write_manifest(staged, OTHER)
 
-    with pytest.raises(OutputError, match=f"written by run commit {RUN['commit']}.* but the "
+    with pytest.raises(SetError, match=f"written by run commit {RUN['commit']}.* but the "
                                           f"manifest names run commit {OTHER['commit']}"):
         outputs.install(installed, staged)
 
@@ -211,7 +211,7 @@ def test_run_line_within_the_header(tmp_path, line, found):
     if found:
         assert outputs.liberty_run(path) == "commit abc, seed 1"
     else:
-        with pytest.raises(OutputError, match="the Liberty header names no run"):
+        with pytest.raises(SetError, match="the Liberty header names no run"):
             outputs.liberty_run(path)
 
 def edit(path, old, new):
@@ -232,7 +232,7 @@ def test_liberty_and_model_of_two_runs_refused(installed, edited, corner, libert
                                          f'"commit": "{OTHER["commit"]}"')
     edit(folder / edited, old, new)
 
-    with pytest.raises(OutputError) as caught:
+    with pytest.raises(SetError) as caught:
         outputs.check_set(installed)
 
     message = str(caught.value)
@@ -246,7 +246,7 @@ def test_whole_set_of_another_run_refused(installed):
     manifest["run"] = OTHER
     (folder / outputs.MANIFEST).write_text(json.dumps(manifest))
 
-    with pytest.raises(OutputError, match=f"written by run commit {RUN['commit']}.*manifest "
+    with pytest.raises(SetError, match=f"written by run commit {RUN['commit']}.*manifest "
                                           f"names run commit {OTHER['commit']}"):
         outputs.check_set(installed)
 
@@ -255,7 +255,7 @@ def test_edited_verilog_refused(installed):
     folder = outputs.check_set(installed)
     edit(folder / "verilog/aldric__inv_8.v", "endmodule", "endmodule ")
 
-    with pytest.raises(OutputError, match=r"aldric__inv_8\.v differs from the manifest of run "
+    with pytest.raises(SetError, match=r"aldric__inv_8\.v differs from the manifest of run "
                                           f"commit {RUN['commit']}"):
         outputs.check_set(installed)
 
@@ -277,12 +277,12 @@ def test_edited_verilog_refused(installed):
 def test_damaged_set_refused(installed, damage, message):
     damage(outputs.check_set(installed))
 
-    with pytest.raises(OutputError, match=message):
+    with pytest.raises(SetError, match=message):
         outputs.check_set(installed)
 
 
 def test_build_without_set_refused(tmp_path):
-    with pytest.raises(OutputError, match="no output set is installed"):
+    with pytest.raises(SetError, match="no output set is installed"):
         outputs.check_set(tmp_path)
 
 
@@ -290,7 +290,7 @@ def test_folder_beside_the_set_refused(installed):
     (installed / "lib").unlink()
     (installed / "lib/aldric").mkdir(parents=True)
 
-    with pytest.raises(OutputError, match="build/lib does not lead to the installed set"):
+    with pytest.raises(SetError, match="build/lib does not lead to the installed set"):
         outputs.check_set(installed)
 
 
@@ -298,7 +298,7 @@ def test_missing_set_refused(installed):
     folder = outputs.check_set(installed)
     os.rename(folder, folder.with_name("gone"))
 
-    with pytest.raises(OutputError, match="the installed output set is missing"):
+    with pytest.raises(SetError, match="the installed output set is missing"):
         outputs.check_set(installed)
 
 
