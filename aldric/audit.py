@@ -20,7 +20,7 @@ from .liberty import LibertyError, TABLE_NAMES
 from .loads import Load
 from .model import ModelError, load_model, model_path
 from .output import write_text
-from .outputs import OutputError, check_set, own_folder
+from .outputs import SetError, check_set, own_folder
 from .pending import PendingError, left_edges
 from .runid import run_id, run_text
 from .spice import SimulationError, run_deck
@@ -453,7 +453,7 @@ def main(report_path=None) -> int:
         if report_path:
             write_text(report_path, text)
     except (AuditError, LibertyError, ModelError, PendingError, CellError, CornerError,
-            OutputError, verify.VerifyError, SimulationError) as exc:
+            SetError, verify.VerifyError, SimulationError) as exc:
         print(f"table audit FAILED: {exc}")
         return 1
     print(text, end="")

@@ -19,7 +19,7 @@ from liberty.boolean_functions import parse_boolean_function
 from .cells import ROOT
 from .errors import AldricError
 from .liberty import LibertyError, parse_file
-from .outputs import OutputError, check_set, own_folder
+from .outputs import SetError, check_set, own_folder
 
 DESIGN        = ROOT / "tests" / "cases" / "adder4.v"
 TOP           = "adder4"
@@ -447,7 +447,7 @@ def main(library_dir: Path | None = None, run_root: Path = RUN_ROOT) -> int:
     if library_dir is None:
         try:
             library_dir = check_set(BUILD) / "lib" / LIBRARY
-        except OutputError as error:
+        except SetError as error:
             print(f"mapping FAILED: {error}")
             return 1
     library_dir = Path(library_dir)

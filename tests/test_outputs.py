@@ -29,7 +29,7 @@ RUN     = {"commit": "0123456789ab", "command": "aldric characterise", "corners"
 OTHER   = dict(RUN, commit="ba9876543210")
 LIMITS  = {"tt_025C_1v80": 281.3e-15, "ss_100C_1v60": 171.0e-15,
            "ss_n40C_1v60": 190.0e-15, "ss_125C_1v60": 155.7e-15}
-SLEWS   = [0.01e-9, 0.08e-9, 0.35e-9, 1.5e-9]
+SLEWS   = [0.002e-9, 0.01e-9, 0.08e-9, 0.35e-9, 1.5e-9, 4e-9]
 LOADS   = [0.5e-15, 2e-15, 8e-15, 30e-15, 120e-15]
 POLLS   = 600
 POLL    = 0.05           # s between polls of a child's progress
