@@ -247,7 +247,7 @@ def select(corner: str, tables: dict, ccomp: dict, listed: list[Listed],
 # ==========================================================================
 
 def run(entries: list[Entry], run_dir: Path, workers: int | None = None) -> None:
-    """One ngspice deck per cell and corner, decks side by side.
+    """One ngspice deck per cell, arc and corner, decks side by side.
 
     Fills entry.direct. A deck that fails or a figure that is missing leaves
     the entry without that figure and names the reason in entry.problem, so
@@ -257,18 +257,18 @@ def run(entries: list[Entry], run_dir: Path, workers: int | None = None) -> None
     for number, entry in enumerate(entries, 1):
         entry.label = f"e{number:04d}"
         entry.direct, entry.problem = {}, ""
-        groups[(entry.cell, entry.corner)].append(entry)
+        groups[(entry.cell, entry.arc, entry.corner)].append(entry)
     root = own_folder(run_dir)
 
     def one(key):
-        cell_name, corner_name = key
+        cell_name, arc_name, corner_name = key
         group = groups[key]
         points = [verify.Point(e.cell, e.arc, e.edge, e.corner, e.slew,
                                Load("c", c_near=e.load), label=e.label) for e in group]
         problem = ""
         try:
-            log = run_deck(verify.direct_deck(points), root / f"{cell_name}_{corner_name}",
-                           "direct")
+            log = run_deck(verify.direct_deck(points),
+                           root / f"{cell_name}_{arc_name}_{corner_name}", "direct")
             verify.parse_direct(log, points, find_corner(corner_name).vdd)
         except (verify.VerifyError, SimulationError) as exc:
             problem = str(exc)
@@ -277,7 +277,7 @@ def run(entries: list[Entry], run_dir: Path, workers: int | None = None) -> None
             if not entry.direct:
                 entry.problem = problem or "direct run gave no figure"
 
-    with ThreadPoolExecutor(max_workers=workers or os.cpu_count() or 1) as pool:
+    with ThreadPoolExecutor(max_workers=workers or len(os.sched_getaffinity(0))) as pool:
         for done in [pool.submit(one, key) for key in sorted(groups)]:
             done.result()
     if not any(entry.problem for entry in entries):
@@ -391,8 +391,10 @@ def report(records: list[dict], result: dict, run: dict, skipped: list[Listed] =
         lines += ["", f"{len(skipped)} listed entries are not run, because signoff/pending "
                   f"leaves their edges out of the library: {', '.join(edges)}."]
     runs = len({r["label"] for r in records})
+    sessions = len({(r["cell"], r["arc"], r["corner"]) for r in records})
     timing = f" in {seconds:.0f} s" if seconds is not None else ""
-    lines += ["", f"{len(records)} entries from {runs} direct runs{timing}. "
+    lines += ["", f"{len(records)} entries from {runs} direct runs in {sessions} ngspice "
+              f"sessions{timing}. "
               + (f"The audit passed; the worst entry is {describe(result['worst'])}, "
                  f"{error_text(result['worst'])}." if result["passed"]
                  else f"The audit FAILED: {result['reason']}.")]

@@ -24,7 +24,7 @@ SLEW_FRACTION   = 0.6          # 20 % to 80 % of a straight ramp
 INPUT_DELAY     = 20e-12       # flat input before the ramp starts
 FINE_STEP       = 0.5e-12      # s, reference step of the step rule
 FINE_DIVISOR    = 50           # reference step of a fast ramp, slew / 50
-STEP_DIVISOR    = 150          # step rule, slew / 150 where it exceeds the reference
+STEP_DIVISOR    = 500          # step rule, slew / 500 where it exceeds the reference
 SETTLE_WINDOW   = 0.9          # flatness looks at the last 10 % of the window
 FLAT_MV         = 1.0
 STEADY_MV       = 5.0
@@ -65,12 +65,18 @@ def ramp_time(slew: float) -> float:
     return slew / SLEW_FRACTION
 
 
-def fine_step(slew: float) -> float:
+def fine_step(slew: float, multi_stage: bool = False) -> float:
     return min(FINE_STEP, slew / FINE_DIVISOR)
 
 
-def max_step(slew: float, divisor: float = STEP_DIVISOR) -> float:
-    """Largest time step of a capture or direct run at an input slew."""
+def max_step(slew: float, multi_stage: bool = False, divisor: float = STEP_DIVISOR) -> float:
+    """Largest time step of a capture or direct run at an input slew.
+
+    The output stage of a multi-stage cell switches at its own rate however
+    slow its input is, so such a cell keeps the reference step.
+    """
+    if multi_stage:
+        return fine_step(slew)
     return max(fine_step(slew), slew / divisor)
 
 
@@ -124,6 +130,7 @@ def session_deck(job: Job, arc) -> tuple[str, dict]:
     """One deck for one arc of one cell at one corner, with every capture block."""
     cell, corner = job.cell, job.corner
     vdd = corner.vdd
+    multi = bool(cell.gate_net)
     tag = f"{arc.related_pin}{arc.pin}".lower()
     blocks, plan = [], {"iv": {}, "vt": {}, "ramp": {}, "pincap": {}}
 
@@ -150,7 +157,7 @@ def session_deck(job: Job, arc) -> tuple[str, dict]:
                 blocks.append(template("vt.ctl") % dict(
                     label=name, arc=tag, vfix=f"{vfix:g}", v0=f"{v0:g}", v1=f"{v1:g}",
                     delay=f"{INPUT_DELAY:.6g}", ramp=f"{ramp_time(slew):.6g}",
-                    stop=f"{vt_stop(slew):.6g}", tstep=f"{max_step(slew):.6g}",
+                    stop=f"{vt_stop(slew):.6g}", tstep=f"{max_step(slew, multi):.6g}",
                     window=f"{SETTLE_WINDOW:g}", flat_mv=f"{FLAT_MV:g}",
                     steady_mv=f"{STEADY_MV:g}", doublings=MAX_DOUBLINGS))
                 plan["vt"][(edge, slew, fixture)] = name
@@ -177,7 +184,7 @@ def session_deck(job: Job, arc) -> tuple[str, dict]:
         blocks.append(template("pincap.ctl") % dict(
             label=name, v0=f"{v0:g}", v1=f"{v1:g}", delay=f"{INPUT_DELAY:.6g}",
             ramp=f"{ramp_time(PINCAP_SLEW):.6g}", stop=f"{stop:.6g}",
-            tstep=f"{max_step(PINCAP_SLEW):.6g}"))
+            tstep=f"{max_step(PINCAP_SLEW, multi):.6g}"))
         plan["pincap"][edge] = dict(name=name, stop=stop)
 
     # Drive sweep, gate by pin, with the supply currents kept apart. The gate

@@ -150,7 +150,8 @@ def cmd_characterise(args) -> int:
     fallbacks = sum(len(m["fallbacks"]) for m in models)
     drive_fallbacks = sum(len(m["drive_fallbacks"]) for m in models)
     print(f"run: {run_text(run)}")
-    print(f"ngspice: {len(cells) * len(captured)} sessions, "
+    sessions = sum(len(find_cell(name).arcs) for name in cells) * len(captured)
+    print(f"ngspice: {sessions} sessions, "
           + ", ".join(f"{count} {kind}" for kind, count in
                       characterise.analysis_count(cells, captured).items()) + " analyses planned")
     if result["limit_only"]:
@@ -289,7 +290,7 @@ def cmd_verify(args) -> int:
     tables = {name: liberty.read_tables(path) for name, path in libraries.items()}
     limits = {name: liberty.read_max_capacitance(path) for name, path in libraries.items()}
     verify.run_direct(points, characterise.BUILD / "runs" / "unseen")
-    sessions = len({(p.arc_class, p.corner) for p in points})
+    sessions = len({(p.cell, p.arc, p.corner) for p in points})
     print(f"ngspice: {sessions} sessions, {len(points)} direct transient runs")
     records = verify.compare(points, models)
     ibis = verify.compare(points, models, "ibis", "ibis")

@@ -112,6 +112,6 @@ def run(sampled: list[Sampled], run_dir, workers: int | None = None,
     """The sample at the reference step and under the step rule, compared."""
     fine, ruled = points(sampled), points(sampled)
     run_direct(fine, run_dir / "fine", workers, fine_step, FINE_WINDOW)
-    rule = max_step if divisor is None else (lambda slew: max_step(slew, divisor))
+    rule = max_step if divisor is None else (lambda slew, multi: max_step(slew, multi, divisor))
     run_direct(ruled, run_dir / "ruled", workers, rule)
     return compare(fine, ruled)

@@ -186,7 +186,7 @@ def direct_deck(points: list[Point], step=max_step, window_points: int = WINDOW_
         blocks.append(template("direct.ctl") % dict(
             label=point.label, dut=dut, reload=reload,
             stop=f"{INPUT_DELAY + 1.5 * ramp + 200e-12 + SETTLE_TAU * wire_tau:.6g}",
-            tstep=f"{step(point.slew):.6g}", vend=f"{vdd if rising else 0:g}",
+            tstep=f"{step(point.slew, bool(cell.gate_net)):.6g}", vend=f"{vdd if rising else 0:g}",
             window_points=f"{window_points:d}", settle=f"{SETTLE_FRACTION * vdd:g}",
             doublings=DIRECT_DOUBLINGS,
             vhalf=f"{vdd / 2:g}", vlow=f"{0.2 * vdd:g}", vhigh=f"{0.8 * vdd:g}",
@@ -225,20 +225,20 @@ def parse_direct(log: str, points: list[Point], vdd: float) -> None:
 
 def run_direct(points: list[Point], run_dir: Path, workers: int | None = None,
                step=max_step, window_points: int = WINDOW_POINTS) -> None:
-    """One deck and one ngspice session per arc class and corner, sessions side by side."""
+    """One deck and one ngspice session per cell, arc and corner, sessions side by side."""
     groups = defaultdict(list)
     for point in points:
-        groups[(point.arc_class, point.corner)].append(point)
+        groups[(point.cell, point.arc, point.corner)].append(point)
 
     root = own_folder(run_dir)
 
     def run(key):
-        arc_class, corner_name = key
-        folder = root / f"{arc_class.replace(' ', '_')}_{corner_name}"
+        cell_name, arc_name, corner_name = key
+        folder = root / f"{cell_name}_{arc_name}_{corner_name}"
         log = run_deck(direct_deck(groups[key], step, window_points), folder, "direct")
         parse_direct(log, groups[key], find_corner(corner_name).vdd)
 
-    with ThreadPoolExecutor(max_workers=workers or os.cpu_count() or 1) as pool:
+    with ThreadPoolExecutor(max_workers=workers or len(os.sched_getaffinity(0))) as pool:
         for done in [pool.submit(run, key) for key in sorted(groups)]:
             done.result()
     shutil.rmtree(root)

@@ -24,22 +24,25 @@ LOADS = np.array([0.5, 3, 40]) * FF
 # Step rule
 # ==========================================================================
 
-@pytest.mark.parametrize("slew_ps, step_ps", [
-    (2, 2 / 50),                     # fast ramps keep the reference step
-    (25, 0.5),
-    (75, 0.5),                       # where slew / 150 meets the reference
-    (75.3, 75.3 / STEP_DIVISOR),
-    (1500, 1500 / STEP_DIVISOR),
-    (4000, 4000 / STEP_DIVISOR),
+@pytest.mark.parametrize("slew_ps, multi_stage, step_ps", [
+    (2, False, 2 / 50),              # fast ramps keep the reference step
+    (25, False, 0.5),
+    (250, False, 0.5),               # where slew / 500 meets the reference
+    (250.5, False, 250.5 / 500),
+    (1500, False, 3.0),
+    (4000, False, 8.0),
+    (2, True, 2 / 50),
+    (4000, True, 0.5),               # a multi-stage cell keeps the reference step
 ])
-def test_max_step(slew_ps, step_ps):
-    assert STEP_DIVISOR == 150
-    assert max_step(slew_ps * PS) == pytest.approx(step_ps * PS, rel=1e-12)
+def test_max_step(slew_ps, multi_stage, step_ps):
+    assert STEP_DIVISOR == 500
+    assert max_step(slew_ps * PS, multi_stage) == pytest.approx(step_ps * PS, rel=1e-12)
 
 
 def test_max_step_never_below_reference():
     for slew in CAPTURE_SLEWS:
-        assert max_step(slew) >= fine_step(slew)
+        for multi_stage in (False, True):
+            assert max_step(slew, multi_stage) >= fine_step(slew)
         assert fine_step(slew) <= FINE_STEP
 
 

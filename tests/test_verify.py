@@ -562,7 +562,7 @@ def test_direct_deck_ladder():
 
 def test_direct_deck_step_rule():
     listed = [one_point("c:7.3f", "p001")]
-    deck = verify.direct_deck(listed, step=lambda slew: 1.25e-12, window_points=300)
+    deck = verify.direct_deck(listed, step=lambda slew, multi_stage: 1.25e-12, window_points=300)
     assert "let tmax = $stop / 300\n  if tmax lt 1.25e-12\n    let tmax = 1.25e-12\n" in deck
     assert "tran $&tmax $stop 0 $&tmax" in deck
     assert f"if $doublings ge {verify.DIRECT_DOUBLINGS}" in deck
