@@ -341,6 +341,7 @@ def test_model_gate_node_tables_required(tmp_path):
     model.check_structure(data, buffer, "buf")
 
 
+@pytest.mark.build
 def test_model_served_models_pass():
     paths = sorted((ROOT_BUILD / "models").glob("*/*.json"))
     assert paths, "no built models under build/models"

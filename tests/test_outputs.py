@@ -447,7 +447,7 @@ def test_partial_run_is_printed_as_such(tmp_path):
 
 @pytest.mark.parametrize("cells, message", [
     (" , ", "--cells ' , ' names no cell"),
-    ("aldric__inv_2,aldric__inv_2", "the run names cell aldric__inv_2 twice"),
+    ("aldric__inv_2,aldric__inv_2", "--cells names cell 'aldric__inv_2' 2 times"),
 ])
 def test_command_refuses_cells(tmp_path, cells, message):
     log = tmp_path / "log"
