@@ -278,7 +278,7 @@ def run(entries: list[Entry], run_dir: Path, workers: int | None = None) -> None
                 entry.problem = problem or "direct run gave no figure"
 
     with ThreadPoolExecutor(max_workers=workers or len(os.sched_getaffinity(0))) as pool:
-        for done in [pool.submit(one, key) for key in sorted(groups)]:
+        for done in [pool.submit(one, key) for key in verify.session_order(groups)]:
             done.result()
     if not any(entry.problem for entry in entries):
         shutil.rmtree(root)

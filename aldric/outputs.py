@@ -197,6 +197,8 @@ def liberty_run(path: Path) -> str:
 
 
 def model_run(path: Path) -> str:
+    if not Path(path).is_file():
+        raise SetError(f"{path}: not a model file: not a regular file")
     try:
         model = json.loads(Path(path).read_text())
         return run_text(model["run"])

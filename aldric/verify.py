@@ -185,7 +185,7 @@ def direct_deck(points: list[Point], step=max_step, window_points: int = WINDOW_
         wire_tau = point.load.resistance * (point.load.c_wire + point.load.c_receiver)
         blocks.append(template("direct.ctl") % dict(
             label=point.label, dut=dut, reload=reload,
-            stop=f"{INPUT_DELAY + 1.5 * ramp + 200e-12 + SETTLE_TAU * wire_tau:.6g}",
+            stop=f"{INPUT_DELAY + ramp + 200e-12 + SETTLE_TAU * wire_tau:.6g}",
             tstep=f"{step(point.slew, bool(cell.gate_net)):.6g}", vend=f"{vdd if rising else 0:g}",
             window_points=f"{window_points:d}", settle=f"{SETTLE_FRACTION * vdd:g}",
             doublings=DIRECT_DOUBLINGS,
@@ -223,6 +223,14 @@ def parse_direct(log: str, points: list[Point], vdd: float) -> None:
             point.direct.update({("far", "delay"): far_delay, ("far", "slew"): far_slew})
 
 
+def session_order(groups: dict) -> list:
+    """Session keys, the one of most expected time points first, so no long one runs last."""
+    def points(group):
+        return sum((INPUT_DELAY + ramp_time(p.slew) + 200e-12)
+                   / max_step(p.slew, bool(find_cell(p.cell).gate_net)) for p in group)
+    return sorted(groups, key=lambda key: (-points(groups[key]), key))
+
+
 def run_direct(points: list[Point], run_dir: Path, workers: int | None = None,
                step=max_step, window_points: int = WINDOW_POINTS) -> None:
     """One deck and one ngspice session per cell, arc and corner, sessions side by side."""
@@ -239,7 +247,7 @@ def run_direct(points: list[Point], run_dir: Path, workers: int | None = None,
         parse_direct(log, groups[key], find_corner(corner_name).vdd)
 
     with ThreadPoolExecutor(max_workers=workers or len(os.sched_getaffinity(0))) as pool:
-        for done in [pool.submit(run, key) for key in sorted(groups)]:
+        for done in [pool.submit(run, key) for key in session_order(groups)]:
             done.result()
     shutil.rmtree(root)
 

@@ -7,7 +7,7 @@ cd "$(dirname "$0")/.."
 
 # System packages
 missing=()
-for command in make rsync; do
+for command in make rsync patch; do
     command -v "$command" >/dev/null 2>&1 || missing+=("$command")
 done
 if [ ${#missing[@]} -gt 0 ]; then

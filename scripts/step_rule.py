@@ -92,7 +92,7 @@ def main() -> int:
               f"{seconds:.0f} | | | |", flush=True)
         for divisor in divisors:
             ruled = audit_points(corner)
-            seconds = run_rule(ruled, lambda slew: max_step(slew, divisor),
+            seconds = run_rule(ruled, lambda slew, multi: max_step(slew, multi, divisor),
                                folder / f"slew_{divisor:g}", args.workers)
             records = steprule.compare(fine, ruled)
             cells = []

@@ -449,9 +449,6 @@ def test_full_disk_report(tree, capsys, monkeypatch):
 # Model files
 # ==========================================================================
 
-@pytest.mark.xfail(strict=True, reason="the set check refuses a folder at the model path first, "
-                                       "with the text of the OSError, so the model reader's own "
-                                       "message is never reached")
 def test_model_path_is_a_folder(tree, capsys):
     path = model.model_path((tree / "build" / "current").resolve(), "aldric__inv_2",
                             "tt_025C_1v80")

@@ -61,8 +61,8 @@ def mixed(pi=verify.MIN_JUDGED, rc=verify.MIN_JUDGED):
     return listed
 
 
-def one_point(spec, label, edge="rise"):
-    return Point("aldric__inv_2", "A-Y", edge, "tt_025C_1v80", 41e-12, parse_load(spec),
+def one_point(spec, label, edge="rise", slew=41e-12):
+    return Point("aldric__inv_2", "A-Y", edge, "tt_025C_1v80", slew, parse_load(spec),
                  label=label)
 
 
@@ -701,3 +701,30 @@ def test_gate_worst_per_class_either_order(order):
     worst = {r["arc_class"]: r["worst"]["ratio"] for r in results}
     assert worst == {"single-stage inverting": 0.7, "two-input stack": 0.9}
     assert all(r["passed"] for r in results)
+
+
+# ==========================================================================
+# Order of the direct sessions
+# ==========================================================================
+
+@pytest.mark.parametrize("first, second", [
+    ([1500], [10, 10, 10]),          # one slow ramp outweighs three fast ones
+    ([10, 10, 10], [1500]),
+])
+def test_session_order_longest_first(first, second):
+    def group(slews, label):
+        return [one_point("c:5f", f"{label}{index}", slew=slew * 1e-12)
+                for index, slew in enumerate(slews)]
+    groups = {("aldric__inv_2", "A-Y", "a"): group(first, "a"),
+              ("aldric__inv_2", "A-Y", "b"): group(second, "b")}
+    slow = "a" if first == [1500] else "b"
+    assert verify.session_order(groups)[0][2] == slow
+
+
+def test_session_order_multi_stage_weighs_more():
+    groups = {("aldric__inv_2", "A-Y", "a"): [one_point("c:5f", "a1", slew=1.5e-9)],
+              ("aldric__buf_16", "A-X", "b"): [Point("aldric__buf_16", "A-X", "rise",
+                                                     "tt_025C_1v80", 1.5e-9,
+                                                     parse_load("c:5f"), label="b1")]}
+    assert [key[0] for key in verify.session_order(groups)] == ["aldric__buf_16",
+                                                                 "aldric__inv_2"]

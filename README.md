@@ -19,7 +19,7 @@ The package runs as `build/venv/bin/python -m aldric VERB`.
 
 | Verb | Purpose |
 |---|---|
-| characterise --library L --corners C [--view V] [--report F] | capture, model, Liberty and Verilog views, and the characterisation summary |
+| characterise --library L --corners C [--cells C] [--view V] [--workers N] [--report F] | capture, model, Liberty and Verilog views, and the characterisation summary, installed together as one set |
 | delay --cell C --arc A --edge E --slew S --load SPEC --corner K [--view V] [--check] | delay and slew at the pin and the far end, the slowdown against tt_025C_1v80 at another corner, and with --check the direct ngspice figures and the error |
 | verify [--points F] [--library L] [--report F] [--summary F] [--separability F] | the unseen points of tests/cases/unseen_points.toml against direct ngspice runs, the drive view and the written Liberty each held to the gate, the IBIS view beside them, with error histograms per arc class and corner under build/reports |
 | audit [--report F] | the written tables against direct ngspice runs, at every entry of 122 ps or more into at most five times C_comp (never fewer than the first three loads) and at the entries of tests/cases/table_audit.toml |
@@ -34,11 +34,26 @@ A load specification is one of the forms below.
 
 | Form | Load |
 |---|---|
-| C or c:C | lumped capacitance (17f, 17fF, 0.017p) |
+| C or c:C | lumped capacitance (17f, 17fF, 17PF, 0.017p) |
 | pi:C_NEAR,R,C_FAR | pi load (pi:5f,1k,20f) |
 | rc:N,R,C[,C_RECEIVER] | N equal segments of R / N and C / N, with an optional receiver capacitance at the far end (rc:20,1k,200f,5f) |
 
-Capacitances need a unit, and resistances are in ohms with an optional k or meg. A whole load lies above 0 and at most 100 pF, R above 0 and at most 1 Mohm, and a ladder has 1 to 200 segments. `aldric delay` on an edge that the written library leaves out still answers, and prints that edge's row of signoff/pending, with its measured error, above the figures (no edge is left out at present). Bad input (an unknown cell or corner, an empty corner list, a slew outside 2 ps to 4 ns, a malformed load, a negative or missing value, a segment count of zero, a PDK_ROOT without the sky130 device models) stops with a message and exit status 2, and writes nothing. Reports are written to a temporary file and renamed when complete.
+A capacitance takes a unit of f, p, n, u or m in either case, with an optional F (17f, 17fF, 17PF). An F alone is the farad (1.7e-14F). Resistances are in ohms with an optional k or meg. A whole load lies above 0 and at most 100 pF, R at most 1 Mohm with each segment (R / N) at least 1 mohm, and a ladder has 1 to 200 segments. The direct runs of `aldric delay --check` settle up to the 100 pF limit.
+
+A characterisation writes its models, its Liberty of every corner, its Verilog views and its summary as one set under build/sets, with a manifest that names the run and the sha256 of every file. The set is installed by one rename of the build/current link, and build/models, build/lib and build/verilog lead into it. A failed or interrupted run installs nothing and leaves the previous set in place. SIGINT or SIGTERM stops every worker and every ngspice process and exits with status 2. `delay`, `verify`, `audit` and `map` refuse a set whose Liberty, models or files disagree with its manifest. A run of fewer cells (`--cells`) or corners than the library holds is a partial run. Its set is written to build/partial with a note that says so, and the installed library is not touched. max_capacitance is taken over every corner of LIMIT_CORNERS (aldric/corners.py), so a partial run also captures the limit corners it leaves out, for the limit only. Every run has run folders of its own under build/runs, removed after success and kept after a failure.
+
+`aldric delay` on an edge that the written library leaves out still answers, and prints that edge's row of signoff/pending, with its measured error, above the figures. Bad input stops with a message on standard error and exit status 2, and writes nothing. Every case below is refused before any capture or ngspice run.
+
+| Input | Case refused |
+|---|---|
+| Cells and corners | an unknown name, a list that names none (`--cells ,`), a name given twice |
+| Slew and load | a slew outside 2 ps to 4 ns, a malformed load, a negative or missing value, a segment count of zero, a segment under 1 mohm |
+| Files | a report path that is a folder, not ASCII or not writable, a build folder that cannot be written, a model file that is a folder, lacks an arc or edge, or holds an array of another size than it states |
+| Points file | an entry that is not a table, a missing or unknown key, a slew outside the capture range, two entries of the same point |
+| Tools | no ngspice on PATH or one whose version is not 45, a PDK_ROOT without the sky130 device models |
+| Options | `--workers` below 1 |
+
+ngspice is the executable that PATH names, and `scripts/install.sh` and every command that runs ngspice require version 45.
 
 ## 3. Method
 
