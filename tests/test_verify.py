@@ -708,17 +708,18 @@ def test_gate_worst_per_class_either_order(order):
 # ==========================================================================
 
 @pytest.mark.parametrize("first, second", [
-    ([1500], [10, 10, 10]),          # one slow ramp outweighs three fast ones
+    ([1500], [10, 10, 10]),
     ([10, 10, 10], [1500]),
 ])
 def test_session_order_longest_first(first, second):
+    # Three 10 ps ramps at 0.2 ps hold about 3550 steps, one 1.5 ns ramp at 3 ps about 910
     def group(slews, label):
         return [one_point("c:5f", f"{label}{index}", slew=slew * 1e-12)
                 for index, slew in enumerate(slews)]
     groups = {("aldric__inv_2", "A-Y", "a"): group(first, "a"),
               ("aldric__inv_2", "A-Y", "b"): group(second, "b")}
-    slow = "a" if first == [1500] else "b"
-    assert verify.session_order(groups)[0][2] == slow
+    fast = "a" if first == [10, 10, 10] else "b"
+    assert verify.session_order(groups)[0][2] == fast
 
 
 def test_session_order_multi_stage_weighs_more():
