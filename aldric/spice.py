@@ -2,15 +2,16 @@
 # spice.py  ngspice batch runs, log scan and raw vectors
 # ==========================================================================
 
+import ctypes
 import functools
 import re
 import shutil
+import signal
 import subprocess
 from pathlib import Path
 
 import numpy as np
 from spicelib.raw.raw_read import RawRead
-from spicelib.simulators.ngspice_simulator import NGspiceSimulator
 
 from .errors import AldricError
 
@@ -20,16 +21,13 @@ class SimulationError(AldricError):
 
 
 # The one ngspice
-# spicelib would take /usr/local/bin/ngspice ahead of PATH, so the runner is
-# held to the executable that PATH names, the one install.sh checked.
-NGSPICE_VERSION = 45
-NGSPICE = shutil.which("ngspice")
+# spicelib would take /usr/local/bin/ngspice ahead of PATH, so ngspice is
+# started here, as the executable that PATH names and install.sh checked.
+NGSPICE_VERSION  = 45
+NGSPICE          = shutil.which("ngspice")
+PR_SET_PDEATHSIG = 1
 
 _VERSION = re.compile(r"\bngspice-(\d+)\b")
-
-
-class _Ngspice(NGspiceSimulator):
-    spice_exe = []
 
 
 @functools.cache
@@ -54,8 +52,6 @@ def ngspice() -> str:
     if version != NGSPICE_VERSION:
         raise SimulationError(f"ngspice at {NGSPICE} is version {version}; "
                               f"ngspice-{NGSPICE_VERSION} is needed")
-    if _Ngspice.spice_exe != [NGSPICE]:
-        _Ngspice.create_from(NGSPICE)
     return NGSPICE
 
 
@@ -77,17 +73,27 @@ def scan_log(text: str, where: str) -> None:
         raise SimulationError(f"{where}: ngspice reported: " + " | ".join(bad[:5]))
 
 
+def _die_with_parent() -> None:
+    # ngspice is killed when the thread that started it ends, so an
+    # interrupted verify or audit leaves no session running on its own
+    libc = ctypes.CDLL(None, use_errno=True)
+    libc.prctl(PR_SET_PDEATHSIG, signal.SIGKILL)
+
+
 def run_deck(deck: str, run_dir: Path, name: str) -> str:
     """Write a deck into its run folder, run ngspice once and return its log."""
     ngspice()
     run_dir.mkdir(parents=True, exist_ok=True)
     path = run_dir / f"{name}.sp"
     path.write_text(deck)
-    _Ngspice.set_compatibility_mode(None)
     # No start-up file: a .spiceinit in HOME or the run folder can change
     # options such as temp, so results would depend on where ngspice runs.
-    status = _Ngspice.run(path.resolve(), cmd_line_switches=["-n"], cwd=run_dir,
-                                  exe_log=True)
+    path = path.resolve()
+    command = [NGSPICE, "-n", "-b", "-o", str(path.with_suffix(".log")),
+               "-r", str(path.with_suffix(".raw")), str(path)]
+    with open(path.with_suffix(".exe.log"), "w") as console:
+        status = subprocess.run(command, cwd=run_dir, stdout=console, stderr=subprocess.STDOUT,
+                                stdin=subprocess.DEVNULL, preexec_fn=_die_with_parent).returncode
     log_path = path.with_suffix(".log")
     text = log_path.read_text(errors="replace") if log_path.exists() else ""
     exe = path.with_suffix(".exe.log")

@@ -3,6 +3,9 @@
 # ==========================================================================
 
 import subprocess
+import sys
+import time
+from pathlib import Path
 
 import numpy as np
 import pytest
@@ -12,6 +15,8 @@ from aldric.capture import CaptureError
 from aldric.cells import cell
 from aldric.corners import corner
 from aldric.spice import SimulationError, check_span, ngspice, read_raw, run_deck, scan_log
+
+ROOT = Path(__file__).resolve().parent.parent
 
 SLEW = 23e-12
 
@@ -311,3 +316,50 @@ def test_raw_file_cut_short(tmp_path, cut):
     path.write_bytes(data[:int(len(data) * cut)])
     with pytest.raises(SimulationError, match="raw file unreadable"):
         read_raw(path)
+
+
+LONG_DECK = """* long run
+R1 a b 1k
+C1 b 0 1p
+V1 a 0 pulse(0 1 0 1p 1p 1n 2n)
+.control
+tran 1p 20u
+quit
+.endc
+.end
+"""
+POLLS = 400
+
+
+def _ngspice_of(deck: Path) -> list[int]:
+    found = subprocess.run(["pgrep", "-f", str(deck)], capture_output=True, text=True)
+    return [int(pid) for pid in found.stdout.split()]
+
+
+@pytest.mark.ngspice
+def test_ngspice_dies_with_its_runner(tmp_path):
+    runner = tmp_path / "runner.py"
+    runner.write_text(
+        "import sys, threading\n"
+        f"sys.path.insert(0, {str(ROOT)!r})\n"
+        "from pathlib import Path\n"
+        "from aldric.spice import run_deck\n"
+        f"deck = {LONG_DECK!r}\n"
+        f"worker = threading.Thread(target=run_deck, args=(deck, Path({str(tmp_path)!r}), "
+        "'long'))\n"
+        "worker.start()\n"
+        "worker.join()\n")
+    child = subprocess.Popen([sys.executable, str(runner)])
+    deck = tmp_path / "long.sp"
+    for _ in range(POLLS):
+        if _ngspice_of(deck):
+            break
+        time.sleep(0.05)
+    assert _ngspice_of(deck), "ngspice never started"
+    child.kill()
+    child.wait()
+    for _ in range(POLLS):
+        if not _ngspice_of(deck):
+            break
+        time.sleep(0.05)
+    assert not _ngspice_of(deck), "ngspice outlived the process that started it"
