@@ -10,8 +10,8 @@ from pathlib import Path
 
 import numpy as np
 
-from .capture import (AC_FREQUENCIES, AC_TABLE_INDEX, CAPTURE_SLEWS, INPUT_DELAY, fine_step,
-                      ramp_time)
+from .capture import (AC_FREQUENCIES, AC_TABLE_INDEX, CAPTURE_SLEWS, FINE_DIVISOR, FINE_STEP,
+                      INPUT_DELAY, STEP_DIVISOR, fine_step, ramp_time)
 from .cells import ROOT, Cell
 from .corners import Corner, device_models
 from .errors import AldricError, OutputError
@@ -73,9 +73,15 @@ def deck_hash() -> str:
     return digest.hexdigest()
 
 
+def capture_hash() -> str:
+    """Capture slews and step rule, so a model captured under others is stale."""
+    settings = (CAPTURE_SLEWS, FINE_STEP, FINE_DIVISOR, STEP_DIVISOR)
+    return _sha(repr(settings).encode())
+
+
 def current_hashes(cell: Cell, corner: Corner) -> dict:
     return {"netlist": netlist_hash(cell), "device_models": device_model_hash(corner),
-            "decks": deck_hash()}
+            "decks": deck_hash(), "capture": capture_hash()}
 
 
 # ==========================================================================

@@ -75,7 +75,7 @@ The thirteen findings against the first plan are listed below.
      - After the own cells move to extracted netlists, a failed characterisation leaves the schematic model in place, and ``aldric delay`` serves it for the extracted cell.
      - high
      - Models record the netlist view and the hashes of netlist, device models and decks, and are refused on a mismatch. Voided jobs delete their models, and the switch lands whole (ALDRIC architecture, sections 4.5 and 13).
-     - ``tests/test_model.py`` ``test_model_stale_hash``, ``test_model_netlist_changed`` and ``test_model_other_target`` refuse a model of another hash or view. The deletion of voided models has no test of its own, and the switch stands under ``plan:layout:own_cells``.
+     - ``tests/test_model.py`` ``test_model_stale_hash``, ``test_model_netlist_changed`` and ``test_model_other_target`` refuse a model of another hash or view. A failed or interrupted characterisation installs nothing, so the previous set of models, Liberty and Verilog stays whole (``tests/test_outputs.py`` ``test_failed_run_leaves_the_set_in_place`` and ``test_signal_stops_every_worker_and_installs_nothing``). The switch to extracted netlists stands under ``plan:layout:own_cells``.
    * - 11
      - The kit median gate of 10 % had no measured baseline. The kit's own ebufn_2 and bufbuf_8 tables differ from ngspice by a median of 13.0 % (C-extracted) and 13.4 % (plain) over 24 sampled points at tt_025C_1v80.
      - high
@@ -112,7 +112,7 @@ The five findings against the drive-view change are listed below.
      - aldric__buf_16 A to X fall at tt_025C_1v80. With dg/dt of the coupling term taken from the solved levels, an error in g grows by gm dt / C_m (about 1.3 per 0.5 ps step), and the level leaves the family within tens of picoseconds.
      - high
      - Both fixture captures record the output-stage gate net, which supplies dg/dt and makes each point an algebraic solve (ALDRIC architecture, section 4.2).
-     - The solve takes g from the recorded gate waveform and never from the solved levels (``aldric/model.py`` ``solve_levels``), and a multi-stage capture records the output-stage gate net in both fixture waveforms, each row using its own record. The calculator goes further for a multi-stage cell and makes the gate net a node of its own, charged by the first stage (``aldric/calculator.py`` ``GateNodeView``), because a recorded gate net does not follow the load. The unseen points of the multi-stage class at tt_025C_1v80 and ss_125C_1v60 cover it. ``tests/test_drive.py`` ``test_inverter_levels_follow_input`` holds the 20 mV rule on aldric__inv_2, and the rule is not held on aldric__buf_16, whose solved levels the calculator does not use.
+     - The solve takes g from the recorded gate waveform and never from the solved levels (``aldric/solve.py`` ``solve_levels``), and a multi-stage capture records the output-stage gate net in both fixture waveforms, each row using its own record. The calculator goes further for a multi-stage cell and makes the gate net a node of its own, charged by the first stage (``aldric/calculator.py`` ``GateNodeView``), because a recorded gate net does not follow the load. The unseen points of the multi-stage class at tt_025C_1v80 and ss_125C_1v60 cover it. ``tests/test_drive.py`` ``test_inverter_levels_follow_input`` holds the 20 mV rule on aldric__inv_2, and the rule is not held on aldric__buf_16, whose solved levels the calculator does not use.
    * - 15
      - sky130_fd_sc_hd__ebufn_2 at index_2 = 3.2537 fF. The sign-off decks load the whole index while the entry is computed at 0.5 fF external, and the command's help reads as refusing a 'tool:' row over a missed delay in kind models.
      - high
@@ -158,3 +158,45 @@ The two findings on the three-state index and on internal power are listed below
      - high
      - Internal energy is the supply energy over the edge, less leakage over the same time and less 0.5 C VDD^2 of the total output capacitance (three-state pin capacitance included). Internal power and leakage each get a one-point independent check that catches a factor of 2 (ALDRIC architecture, section 7).
      - Not built, because no internal_power or leakage_power groups are written (``plan:liberty:internal_power``, ``plan:liberty:leakage_power``). The same one-point check exists for input capacitance in ``tests/test_figures.py`` ``test_input_capacitance_second_simulation``.
+
+
+5. Findings against the step rule, the output sets and the slew axis
+--------------------------------------------------------------------
+
+The repairs of the direct-run step, the output sets, the limit corners and the signal stop were reviewed by one reviewer who had the requirements and the plan, and who worked cases against the code and the logs of the step-rule study. Its five findings are listed below, with what covers each one here.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 30 7 29 30
+
+   * - No.
+     - Failing case
+     - Severity
+     - Fix
+     - Covered here by
+   * - 26
+     - The step rule changed the V-t line of the capture deck, and the planted truncated-waveform patch still removed the old line. The sign-off command plants a fault with ``patch -p1 --batch --forward`` and cannot run the fault's check when a hunk fails, so the faults item could not pass.
+     - high
+     - Regenerate the patch against the new line, and dry-run every patch in the unit tests so that a change to a patched line fails there first.
+     - ``tests/faults/truncated_waveform.patch`` was regenerated. ``tests/test_faults.py`` ``test_fault_applies`` dry-runs every patch under ``tests/faults``, and ``test_stale_fault_is_caught`` holds a stale hunk to a failure.
+   * - 27
+     - The kit library of three corners would count as a partial run against the four corners of the own library, and a second library installed as the set would remove ``build/lib/aldric``. The limit corners would also capture the kit cells at ss_125C_1v60, where the kit ships no table.
+     - high
+     - A set folder, a current link and a corner list per library.
+     - Not built, because no kit cell is characterised yet. It stands in ``signoff/pending`` as ``plan:outputs:set_per_library``.
+   * - 28
+     - A capture at 4 ns takes an 8 ps step under the rule, and the fine-step sample reruns only the direct runs, so a shift of a written entry caused by the capture step is checked only by the table audit at 5 % or 2 ps.
+     - medium
+     - Capture the sampled slews twice, at the reference step and under the rule, and hold the crossing times of both fixture waveforms to the same allowance.
+     - Not built. The table audit measures the written entries against direct runs at every sign-off corner. The missing capture sample stands in ``signoff/pending`` as ``plan:check:capture_step_sample``.
+   * - 29
+     - aldric__buf_16 keeps the reference step, and its direct runs took 871 s of the 2,041 s of the five reference sessions of the study, so the audit saves less than the probe of section 13 promised.
+     - medium
+     - Time ``.ci/run`` on two cores with the rule, end the first window of a direct run at the end of the input ramp, and run the longest sessions first.
+     - The first window of a direct run now ends 200 ps after the input ramp (``aldric/verify.py`` ``direct_deck``), and ``verify.session_order`` starts the session of most expected time points first (``tests/test_verify.py`` ``test_session_order_longest_first``). The two-core stage times are in the closing note of the landing.
+   * - 30
+     - The sample is taken from the written tables, so an edge that ``signoff/pending`` leaves out (aldric__nand2_4 B to Y rise at ss_125C_1v60) is not sampled, and a test that checks only the set of cells still passes.
+     - low
+     - Take the sampled cells, arcs and edges from the library's cell list, and place a left-out edge on the axes of the written edge of its arc.
+     - Not built. The left-out edge is measured by the unseen points and the table audit when it returns to the library.
+

@@ -23,10 +23,13 @@ The settings below are used for every cell and corner. They are held in aldric/c
 Quantity               Value
 =====================  ===========================================================
 Input stimulus         straight ramp, 20 % to 80 % slew, t = 0 at the 50 % crossing
-Capture slews          2 ps, the 12 Liberty index_1 values, 4 ns
-Liberty index_1        10, 23, 35, 53, 80, 122, 185, 282, 430, 651, 990, 1500 ps
+Capture slews          2, 10, 23, 35, 53, 80, 122, 185, 282, 430, 651, 990, 1500,
+                       2200, 3000 and 4000 ps
+Liberty index_1        every capture slew
 R_fix                  VDD / 2 over the smaller current at VDD / 2, rounded to 1 ohm
-Time step              at most 0.5 ps or slew / 50, whichever is smaller
+Time step              at most slew / 500 or the reference step (0.5 ps or slew / 50,
+                       whichever is smaller), whichever is larger, and the reference
+                       step alone for a multi-stage cell
 Settling               last 10 % of the window within 1 mV, final value within 5 mV
                        of the DC solution, up to 6 doublings of the window
 I-V sweep              -VDD to 2 VDD in 10 mV steps
@@ -48,7 +51,21 @@ Multi-stage gate       output-stage gate net a port of a probe copy, open throug
 Input capacitance      charge over one swing at a 53 ps input slew
 =====================  ===========================================================
 
-The Liberty index_1 axis holds 12 capture slews instead of the kit's seven, so that bilinear interpolation between neighbouring slews stays inside the bound at the unseen points. Every Liberty slew is a capture slew, so no table entry carries slew interpolation.
+The Liberty index_1 axis holds every capture slew, so every slew of an ordinary path lies inside the table and no table entry carries slew interpolation. default_max_transition stays 1.5 ns. The slews 2200 and 3000 ps are captured because bilinear interpolation between 1500 ps and 4 ns alone missed the calculator by up to 3.6 times the 5 % or 2 ps bound (aldric__nand2_4 A to Y fall at tt_025C_1v80 into 3 fF), and by -23 % at the unseen point p009 (aldric__inv_2 fall at 2600 ps into 12.6 fF, 67.7 ps looked up against 87.6 ps), in the library of run commit f8565b38febf ('aldric characterise --quiet'). With the two slews added, slew interpolation alone stays within 0.56 of the bound over aldric__inv_2, aldric__nand2_4 B to Y and aldric__inv_8 at 0.5 to 60 fF, by the calculator on the same models.
+
+The maximum time step of the captures and of the direct runs follows a rule fixed by measurement. The reference step is 0.5 ps, or slew / 50 for a faster ramp. The rule takes slew / 500 where that is larger, and keeps the reference step for a multi-stage cell, whose output stage switches at its own rate however slow the input. A direct run also takes a step of at least its window over 20000, so a window that doubles to settle a heavy load holds a bounded number of points. The study behind the rule (``scripts/step_rule.py``) ran the table-audit entries of tt_025C_1v80 and both ends of the capture range, 750 points, at the reference step and under candidate rules. Its results are given below against the allowance of 0.1 % or 0.02 ps, whichever is larger.
+
+========================  ===========  =====================================================
+Rule                      Time points  Worst figure against the reference, share of allowance
+========================  ===========  =====================================================
+reference                 4,733,738
+slew / 150, every cell    1,044,265    52.1 (aldric__buf_16 rise slew, 4 ns into 0.5 fF)
+slew / 300, every cell    1,360,505    10.0 (aldric__buf_16 rise slew, 4 ns into 0.5 fF)
+slew / 500, reference     2,251,926    0.67 (aldric__nand2_4 B to Y fall delay, 1500 ps
+step for aldric__buf_16                into 0.5 fF)
+========================  ===========  =====================================================
+
+The fine-step sample of ``tests/test_steprule.py`` holds the rule to the same allowance at every run, on the written tables of tt_025C_1v80 and ss_125C_1v60: every cell, arc and edge at the fastest and slowest slew into the lightest and heaviest load, and the entry nearest zero delay.
 
 3. Drive solve
 --------------
@@ -112,6 +129,6 @@ Each direct ngspice run of a class and corner shares one deck. Every cell in the
 7. Known limits
 ---------------
 
-The IBIS view misses the 5 % or 2 ps bound at input slews of 800 ps and more into loads of a few femtofarads, where the output follows the inverter's DC transfer curve during the input ramp and no pair of scale factors on the full-drive curves describes the partly switched devices. The drive view meets the bound there (run commit ab8075924841, 'aldric verify --report reports/unseen_points.md --summary reports/error_summary.md --separability reports/separability.md', reports/unseen_points.md), so every edge is in the library. The written tables end at the default_max_transition of 1.5 ns and begin at 10 ps, so a lookup outside that range extrapolates. The unseen points at 5 ps and 2600 ps are held to the bound through the calculator and are listed in signoff/pending for their extrapolated lookup. At a 10 ps slew the solved levels of a synthetic inverter miss its gate ramp by up to 10 mV next to the ramp corners, because the slopes come from the 0.2 ps common grid, and that case stands in signoff/pending as a listed miss.
+The IBIS view misses the 5 % or 2 ps bound at input slews of 800 ps and more into loads of a few femtofarads, where the output follows the inverter's DC transfer curve during the input ramp and no pair of scale factors on the full-drive curves describes the partly switched devices. The drive view meets the bound there (run commit ab8075924841, 'aldric verify --report reports/unseen_points.md --summary reports/error_summary.md --separability reports/separability.md', reports/unseen_points.md). At a 10 ps slew the solved levels of a synthetic inverter miss its gate ramp by up to 10 mV next to the ramp corners, because the slopes come from the 0.2 ps common grid, and that case stands in signoff/pending as a listed miss.
 
 The solved levels of a multi-stage cell are kept in the model but not used by the calculator, and the 20 mV rule of the levels is held only on the inverters. The AC die capacitance of aldric__buf_16 lies 24 % to 31 % below its ramp value, because the ramp runs with the first stage driving the gate net while the AC tables hold it forced, and that finding stands in signoff/pending. The rising output of aldric__nand2_4 from B comes out up to 6 % slow in its transition at the ss corners, so that edge is left out there. The cause is not settled. The node between the two series nfets is a candidate, because the family holds it at its DC level.

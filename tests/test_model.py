@@ -12,7 +12,7 @@ import numpy as np
 import pytest
 from scipy.optimize import brentq
 
-from aldric import model, solve
+from aldric import capture, model, solve
 from aldric.cells import cell
 from aldric.corners import corner
 from aldric.model import ModelError
@@ -190,10 +190,17 @@ def test_model_round_trip(model_file):
     assert not model_file.with_suffix(".json.tmp").exists()
 
 
-@pytest.mark.parametrize("key", ["netlist", "device_models", "decks"])
+@pytest.mark.parametrize("key", ["netlist", "device_models", "decks", "capture"])
 def test_model_stale_hash(model_file, key):
     edit(model_file, lambda data: data["hashes"].update({key: "0" * 64}))
     with pytest.raises(ModelError, match=f"{key} hash differs"):
+        model.load_model(model_file, CELL, CORNER)
+
+
+def test_model_of_other_capture_slews_is_stale(model_file, monkeypatch):
+    fourteen = tuple(s for s in capture.CAPTURE_SLEWS if s not in (2200e-12, 3000e-12))
+    monkeypatch.setattr(model, "CAPTURE_SLEWS", fourteen)
+    with pytest.raises(ModelError, match="capture hash differs.*stale"):
         model.load_model(model_file, CELL, CORNER)
 
 

@@ -6,7 +6,8 @@
 # Loads use the specification of 'aldric delay --load'. Per corner, the
 # single-stage inverting class has sixteen lumped loads, ten pi loads and ten
 # RC ladders, the two-input stack class twelve lumped loads and ten of the
-# others, and the multi-stage buffer ten lumped loads and eight of the others.
+# others, and the multi-stage buffer ten lumped loads and eight of the others,
+# with two more lumped loads per class at slews above 1500 ps.
 
 [[point]]
 cell    = "aldric__inv_2"
@@ -1525,3 +1526,106 @@ edge    = "rise"
 corner  = "ss_125C_1v60"
 slew_ps = 1100
 load    = "rc:16,390,75f,10f"
+
+# ==========================================================================
+# Slow inputs between the capture slews above 1500 ps
+# ==========================================================================
+# One point per cell and corner between 1500 and 2200 ps or between 3000 ps
+# and 4 ns, into loads near 3 and 13 fF, so that the Liberty lookup is judged
+# in the last intervals of index_1.
+
+[[point]]
+cell    = "aldric__inv_2"
+arc     = "A-Y"
+edge    = "fall"
+corner  = "tt_025C_1v80"
+slew_ps = 1850
+load    = "c:3.3f"
+
+[[point]]
+cell    = "aldric__inv_8"
+arc     = "A-Y"
+edge    = "rise"
+corner  = "tt_025C_1v80"
+slew_ps = 3500
+load    = "c:12.9f"
+
+[[point]]
+cell    = "aldric__nand2_4"
+arc     = "A-Y"
+edge    = "fall"
+corner  = "tt_025C_1v80"
+slew_ps = 3500
+load    = "c:12.9f"
+
+[[point]]
+cell    = "aldric__nand2_4"
+arc     = "B-Y"
+edge    = "fall"
+corner  = "tt_025C_1v80"
+slew_ps = 1850
+load    = "c:3.3f"
+
+[[point]]
+cell    = "aldric__buf_16"
+arc     = "A-X"
+edge    = "rise"
+corner  = "tt_025C_1v80"
+slew_ps = 1850
+load    = "c:3.3f"
+
+[[point]]
+cell    = "aldric__buf_16"
+arc     = "A-X"
+edge    = "fall"
+corner  = "tt_025C_1v80"
+slew_ps = 3500
+load    = "c:12.9f"
+
+[[point]]
+cell    = "aldric__inv_2"
+arc     = "A-Y"
+edge    = "fall"
+corner  = "ss_125C_1v60"
+slew_ps = 1850
+load    = "c:3.3f"
+
+[[point]]
+cell    = "aldric__inv_8"
+arc     = "A-Y"
+edge    = "rise"
+corner  = "ss_125C_1v60"
+slew_ps = 3500
+load    = "c:12.9f"
+
+[[point]]
+cell    = "aldric__nand2_4"
+arc     = "A-Y"
+edge    = "fall"
+corner  = "ss_125C_1v60"
+slew_ps = 3500
+load    = "c:12.9f"
+
+[[point]]
+cell    = "aldric__nand2_4"
+arc     = "B-Y"
+edge    = "fall"
+corner  = "ss_125C_1v60"
+slew_ps = 1850
+load    = "c:3.3f"
+
+[[point]]
+cell    = "aldric__buf_16"
+arc     = "A-X"
+edge    = "rise"
+corner  = "ss_125C_1v60"
+slew_ps = 1850
+load    = "c:3.3f"
+
+[[point]]
+cell    = "aldric__buf_16"
+arc     = "A-X"
+edge    = "fall"
+corner  = "ss_125C_1v60"
+slew_ps = 3500
+load    = "c:12.9f"
