@@ -198,5 +198,42 @@ The repairs of the direct-run step, the output sets, the limit corners and the s
      - The sample is taken from the written tables, so an edge that ``signoff/pending`` leaves out (aldric__nand2_4 B to Y rise at ss_125C_1v60) is not sampled, and a test that checks only the set of cells still passes.
      - low
      - Take the sampled cells, arcs and edges from the library's cell list, and place a left-out edge on the axes of the written edge of its arc.
-     - Not built. The left-out edge is measured by the unseen points and the table audit when it returns to the library.
+     - Not built. ``tests/test_steprule.py`` ``test_sample_holds_left_out_edge`` is a listed miss (``miss:steprule:left_out_edge_not_sampled``). The left-out edge is measured by the unseen points when it returns to the library.
+
+The slew axis was then reviewed by one more reviewer, who had the requirement of the axis, the plan and the measurement that led to the capture slews 2200 and 3000 ps (16 capture slews, all of them in index_1), and who ran the calculator on the installed models. With sixteen slews the reviewer found the worst lookup miss between 1500 ps and 4 ns at 0.60 of the bound, against 4.48 with fourteen. Its five findings are listed below.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 30 7 29 30
+
+   * - No.
+     - Failing case
+     - Severity
+     - Fix
+     - Covered here by
+   * - 31
+     - The only lumped unseen points above 1500 ps were p009 and p019 (aldric__inv_2 at 2600 ps into 12.6 fF), so the last intervals of index_1 were not judged for the other cells, including aldric__nand2_4 A to Y fall, whose delay into 12.6 fF crosses zero between 3000 ps and 4 ns.
+     - medium
+     - Add lumped unseen points per class at tt_025C_1v80 and ss_125C_1v60 near 1850 ps and 3500 ps, at loads near 3 and 12.6 fF.
+     - ``tests/cases/unseen_points.toml`` gains p189 to p200, one point per cell and corner at 1850 or 3500 ps into 3.3 or 12.9 fF, chosen before the sixteen-slew models were run. The Liberty lookup gate judges them.
+   * - 32
+     - The load-axis refinement measures its residue at slew and load centres. With sixteen slews a residue along the slew axis (1.21 ps on aldric__inv_2 cell_fall near 3500 ps and 12.6 fF, 2.4 times the grid rule) still drives every table to the 12-point cap, and the residue is printed but not judged against the 5 % or 2 ps bound.
+     - medium
+     - Judge the load rule at the index_1 rows by load centres, and the slew residue at slew centres by the index_2 columns against the bound.
+     - Not built. ``tests/test_liberty.py`` ``test_grid_slew_residue_leaves_load_axis_alone`` is a listed miss (``miss:liberty:slew_residue_not_gated``). The Liberty lookup gate judges the written tables at the unseen points.
+   * - 33
+     - The audit region grows from 3,341 to 4,041 direct runs and by about 38 % in time points with the two slews, and a capture of aldric__buf_16 at 3000 ps runs at the reference step.
+     - medium
+     - Time ``.ci/run`` on two cores in this landing.
+     - The two-core stage times are in the closing note of the landing.
+   * - 34
+     - A model captured at fourteen slews was served under the sixteen-slew code without a refusal, because neither the schema nor the hashes covered the capture slews.
+     - low
+     - Refuse a model whose capture settings differ from the current ones.
+     - The model hashes hold the capture slews and the step rule (``aldric/model.py`` ``capture_hash``), and ``tests/test_model.py`` ``test_model_of_other_capture_slews_is_stale`` refuses a model of the fourteen slews.
+   * - 35
+     - The plan still gives fourteen capture slews, and the slew interpolation test of section 4.4 checks only 150 ps, not the slow intervals where delays cross zero.
+     - low
+     - Update the plan to sixteen slews and add a case at 3500 ps held to 1 % or 0.5 ps.
+     - The plan is not the project's to edit and stands in ``signoff/pending`` as ``miss:plan:capture_slews_sixteen``. The 3500 ps case is not built, and the unseen points p191, p193, p197 and p199 judge the calculator at 3500 ps.
 

@@ -200,6 +200,22 @@ def smooth_calculator(slews, loads):
             "fall_transition": 11e-12 + 0.07 * s + 4.1e3 * c}
 
 
+def slew_curved_calculator(slews, loads):
+    """Linear in load and curved in slew, so load points cannot lower its residue."""
+    s, c = np.meshgrid(slews, loads, indexing="ij")
+    bend = 40e-12 * np.sin(np.pi * s / SLEWS[-1])
+    return {"cell_rise": 12e-12 + 3.1e3 * c + bend, "rise_transition": 18e-12 + 6.4e3 * c,
+            "cell_fall": 9e-12 + 2.2e3 * c + bend, "fall_transition": 11e-12 + 4.1e3 * c}
+
+
+@pytest.mark.xfail(strict=True, reason="a residue along the slew axis drives the load axis to "
+                                       "its cap (signoff/pending "
+                                       "miss:liberty:slew_residue_not_gated)")
+def test_grid_slew_residue_leaves_load_axis_alone():
+    grid = liberty.refine_load_axis(slew_curved_calculator, SLEWS, LOAD_MIN, LOAD_MAX)
+    assert len(grid.loads) == 7
+
+
 def test_grid_smooth_converges():
     grid = liberty.refine_load_axis(smooth_calculator, SLEWS, LOAD_MIN, LOAD_MAX)
 

@@ -84,6 +84,16 @@ def test_sample_nearest_zero_either_order(first, second, expected):
     assert (nearest.slew, nearest.load) == (SLEWS[expected[0]], LOADS[expected[1]])
 
 
+@pytest.mark.xfail(strict=True, reason="an edge that the written tables leave out is not "
+                                       "sampled (signoff/pending "
+                                       "miss:steprule:left_out_edge_not_sampled)")
+def test_sample_holds_left_out_edge():
+    held = tables()[("aldric__inv_2", "A", "Y")]
+    del held["cell_rise"]
+    found = steprule.sample({("aldric__inv_2", "A", "Y"): held}, CORNER)
+    assert {s.edge for s in found} == {"rise", "fall"}
+
+
 def test_sample_refused():
     with pytest.raises(StepRuleError, match="hold no delay table"):
         steprule.sample({("aldric__inv_2", "A", "Y"): {}}, CORNER)
