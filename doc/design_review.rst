@@ -235,5 +235,5 @@ The slew axis was then reviewed by one more reviewer, who had the requirement of
      - The plan still gives fourteen capture slews, and the slew interpolation test of section 4.4 checks only 150 ps, not the slow intervals where delays cross zero.
      - low
      - Update the plan to sixteen slews and add a case at 3500 ps held to 1 % or 0.5 ps.
-     - The plan is not the project's to edit and stands in ``signoff/pending`` as ``miss:plan:capture_slews_sixteen``. The 3500 ps case is not built, and the unseen points p191, p193, p197 and p199 judge the calculator at 3500 ps.
+     - The plan is not the project's to edit and stands in ``signoff/pending`` as ``miss:plan:capture_slews_sixteen``. The 3500 ps case is not built, and the unseen points p190, p191, p194, p196, p197 and p200 judge the calculator at 3500 ps.
 
