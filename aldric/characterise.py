@@ -16,7 +16,7 @@ from pathlib import Path
 
 import numpy as np
 
-from . import calculator, liberty, outputs
+from . import calculator, liberty, outputs, verify
 from .calculator import DEFAULT_VIEW
 from .errors import AldricError
 from .loads import Load
@@ -31,6 +31,7 @@ from .runid import run_text
 BUILD            = ROOT / "build"
 FIRST_LOAD       = 0.5e-15
 MAX_TRANSITION   = 1.5e-9
+LIMIT_HALVINGS   = 14              # of an octave, to 4e-5 of the load
 VERILOG_ENTRY    = (4, 3)          # index_1 and index_2 positions of the specify delay
 PR_SET_PDEATHSIG = 1
 
@@ -220,7 +221,7 @@ def load_for_transition(model: dict, arc: str, edge: str, target: float,
         if high > 1e-10:
             raise CharacteriseError(f"{model['cell']} {arc} {edge}: transition stays under "
                                     f"{target * 1e9:g} ns beyond 100 pF")
-    for _ in range(30):
+    for _ in range(LIMIT_HALVINGS):
         middle = math.sqrt(low * high)
         if calculator.lumped_delay(model, arc, edge, slew, middle, view).slew < target:
             low = middle
@@ -241,6 +242,23 @@ def max_capacitance(models_by_corner: dict, cell_name: str,
     return min(found)
 
 
+def bound_allowance(value):
+    """Allowance of the accuracy bound, the larger of 5 % and 2 ps."""
+    return np.maximum(verify.BOUND_PCT / 100 * np.abs(value), verify.BOUND_PS * 1e-12)
+
+
+def slew_residue_check(residues: list) -> None:
+    """Refuse a table whose interpolation between index_1 rows misses the bound."""
+    missed = [r for r in residues if not r["slew_ratio"] <= 1.0]
+    if missed:
+        raise CharacteriseError(
+            "slew interpolation of the written tables misses the 5 % or 2 ps bound: "
+            + "; ".join(f"{r['cell']} {r['arc']} {r['slew_table']} at {r['corner']}, "
+                        f"{r['slew_at'] * 1e12:g} ps into {r['slew_load'] * 1e15:.3g} fF, "
+                        f"{r['slew_residue'] * 1e12:.2f} ps ({r['slew_ratio']:.2f} of the bound)"
+                        for r in missed))
+
+
 def cell_entry(model: dict, cell_name: str, cmax: float, residues: list, left: set,
                view: str = DEFAULT_VIEW) -> dict:
     """Liberty entry of one cell, with only the edges that the library holds."""
@@ -252,12 +270,17 @@ def cell_entry(model: dict, cell_name: str, cmax: float, residues: list, left: s
         if not kept:
             continue
         grid = liberty.refine_load_axis(table_evaluator(model, arc.name, kept, view),
-                                        np.array(LIBERTY_SLEWS), FIRST_LOAD, cmax)
+                                        np.array(LIBERTY_SLEWS), FIRST_LOAD, cmax,
+                                        bound=bound_allowance)
+        slew = grid.slew_worst
         residues.append({"cell": cell_name, "arc": arc.name, "corner": model["corner"],
                          "edges": list(kept), "points": len(grid.loads),
                          "converged": grid.converged, "table": grid.worst.table,
                          "residue": grid.worst.residue, "value": grid.worst.value,
-                         "ratio": grid.worst.ratio})
+                         "ratio": grid.worst.ratio, "slew_table": slew.table,
+                         "slew_at": slew.slew, "slew_load": slew.load,
+                         "slew_residue": slew.residue, "slew_value": slew.value,
+                         "slew_ratio": slew.ratio})
         arcs.append({"related_pin": arc.related_pin, "pin": arc.pin,
                      "timing_sense": arc.timing_sense, "timing_type": "combinational",
                      "index_1": list(grid.slews), "index_2": list(grid.loads),
@@ -319,6 +342,7 @@ def write_library(library: str, corners: list[str], run: dict, cells: list[str],
         liberty.write_liberty(path, f"{library}_{corner_name}", corner, header, entries,
                               run_text(run))
         written[corner_name] = {"path": path, "cells": entries}
+    slew_residue_check(residues)
     return {"written": written, "residues": residues, "max_capacitance": limits}
 
 
@@ -343,20 +367,24 @@ def summary(run: dict, models: list[dict], result: dict) -> str:
                      f"{pin['rise'] * 1e15:.3f} / {pin['fall'] * 1e15:.3f} | "
                      f"{len(model['fallbacks'])} | {len(model['excursions'])} |")
     lines += ["", "The load axis of each written timing group is refined to at most 12 points "
-              "under the grid rule of 1 % or 0.5 ps. The cell centre whose residue (bilinear "
-              "interpolation against the calculator) is largest against that rule is given for "
-              "the tables that the library holds. The written tables themselves are held to "
-              "the 5 % or 2 ps bound by their lookup at the unseen points "
-              "(reports/unseen_points.md).", "",
+              "under the grid rule of 1 % or 0.5 ps, judged on every index_1 row halfway "
+              "between neighbouring loads. Halfway between neighbouring index_1 rows, at every "
+              "load, the table is held to the 5 % or 2 ps bound, because load points cannot "
+              "lower that residue and a characterisation that misses it fails. The largest of "
+              "each residue against its rule is given for the tables that the library holds, "
+              "as linear interpolation against the calculator.", "",
               "| Cell | Arc | Corner | Edges written | Loads | max_capacitance (fF) | "
-              "Worst residue (ps) | Share of the grid rule |",
-              "|---|---|---|---|---|---|---|---|"]
+              "Load residue (ps) | Share of the grid rule | Slew residue (ps) | "
+              "Share of the bound |",
+              "|---|---|---|---|---|---|---|---|---|---|"]
     for residue in result["residues"]:
         lines.append(f"| {residue['cell']} | {residue['arc']} | {residue['corner']} | "
                      f"{', '.join(residue['edges'])} | {residue['points']} | "
                      f"{result['max_capacitance'][residue['cell']][0] * 1e15:.1f} | "
                      f"{residue['residue'] * 1e12:.3f} ({residue['table']}) | "
-                     f"{residue['ratio']:.2f} |")
+                     f"{residue['ratio']:.2f} | {residue['slew_residue'] * 1e12:.3f} "
+                     f"({residue['slew_table']}, {residue['slew_at'] * 1e12:g} ps) | "
+                     f"{residue['slew_ratio']:.2f} |")
     return "\n".join(lines) + "\n"
 
 

@@ -164,7 +164,8 @@ def cmd_characterise(args) -> int:
         print(f"grid: {residue['cell']} {residue['arc']} {residue['corner']} "
               f"{'/'.join(residue['edges'])} {residue['points']} loads, worst residue "
               f"{residue['residue'] * 1e12:.3f} ps ({residue['ratio']:.2f} of the grid rule)"
-              f"{state}")
+              f"{state}, slew residue {residue['slew_residue'] * 1e12:.3f} ps "
+              f"({residue['slew_ratio']:.2f} of the bound)")
     print(f"fallbacks to a single waveform: {fallbacks} in the IBIS view, "
           f"{drive_fallbacks} in the drive view")
     if result["whole"]:

@@ -258,15 +258,24 @@ class LoadGrid:
     slews: np.ndarray
     loads: np.ndarray
     tables: dict
-    worst: Residue
+    worst: Residue                 # load axis, at the index_1 rows between the loads
     converged: bool
+    slew_worst: Residue | None = None    # slew axis, between the index_1 rows
 
 
 def allowance(value):
     return np.maximum(RELATIVE_TOLERANCE * np.abs(value), ABSOLUTE_FLOOR)
 
 
-def refine_load_axis(evaluate, slews, load_min, load_max, start_points=7, cap=12):
+def refine_load_axis(evaluate, slews, load_min, load_max, start_points=7, cap=12,
+                     bound=None):
+    """Load axis refined until linear interpolation in load meets the grid rule.
+
+    The load residue is taken at every index_1 row between neighbouring
+    loads, where load points can lower it. The residue between index_1 rows
+    depends on the slew axis alone, so it is measured once at the final loads
+    against bound(value), the allowance of the accuracy bound, when given.
+    """
     slews = _axis(slews, "slew axis", minimum=2)
     if not (math.isfinite(load_min) and math.isfinite(load_max)) or load_min <= 0.0:
         raise LibertyError(f"load range {load_min} to {load_max} must be finite and positive")
@@ -276,23 +285,22 @@ def refine_load_axis(evaluate, slews, load_min, load_max, start_points=7, cap=12
             or not 2 <= start_points <= cap:
         raise LibertyError(f"start_points {start_points} must lie between 2 and cap {cap}")
 
-    # Starting grid and centres
+    # Starting grid and load centres on the index_1 rows
     loads = np.geomspace(load_min, load_max, start_points)
-    slew_centres = _centres(slews)
     grid = _evaluate(evaluate, slews, loads, None)
     names = tuple(grid)
-    centres = _evaluate(evaluate, slew_centres, _centres(loads), names)
+    centres = _evaluate(evaluate, slews, _centres(loads), names)
 
     # Evaluate only the new load column and its two new centres. This
     # relies on each (slew, load) point being independent of the others.
     while True:
-        worst, interval, failing = _worst_centre(slews, loads, grid, centres)
+        worst, interval, failing = _worst_load_centre(slews, loads, grid, centres)
         if not failing or len(loads) >= cap:
             break
         low, high = loads[interval], loads[interval + 1]
         middle = 0.5 * (low + high)
         column = _evaluate(evaluate, slews, np.array([middle]), names)
-        halves = _evaluate(evaluate, slew_centres,
+        halves = _evaluate(evaluate, slews,
                            np.array([0.5 * (low + middle), 0.5 * (middle + high)]), names)
         for name in names:
             grid[name] = np.insert(grid[name], interval + 1, column[name][:, 0], axis=1)
@@ -300,7 +308,12 @@ def refine_load_axis(evaluate, slews, load_min, load_max, start_points=7, cap=12
                                             centres[name][:, interval + 1:]), axis=1)
         loads = np.insert(loads, interval + 1, middle)
 
-    return LoadGrid(slews=slews, loads=loads, tables=grid, worst=worst, converged=not failing)
+    slew_worst = None
+    if bound is not None:
+        between = _evaluate(evaluate, _centres(slews), loads, names)
+        slew_worst = _worst_slew_centre(slews, loads, grid, between, bound)
+    return LoadGrid(slews=slews, loads=loads, tables=grid, worst=worst, converged=not failing,
+                    slew_worst=slew_worst)
 
 
 def _centres(axis):
@@ -333,25 +346,42 @@ def _evaluate(evaluate, slews, loads, names):
     return tables
 
 
-def _worst_centre(slews, loads, grid, centres):
-    slew_centres = _centres(slews)
+def _worst_load_centre(slews, loads, grid, centres):
     load_centres = _centres(loads)
     worst = None
     failing = False
     for name in grid:
         value = centres[name]
-        residue = np.abs(value - bilinear_grid(slews, loads, grid[name],
-                                               slew_centres, load_centres))
+        table = grid[name]
+        weight = (load_centres - loads[:-1]) / (loads[1:] - loads[:-1])
+        residue = np.abs(value - (table[:, :-1] * (1 - weight) + table[:, 1:] * weight))
         limit = allowance(value)
         failing = failing or bool(np.any(residue > limit))
         ratio = residue / limit
         i, j = np.unravel_index(int(np.argmax(ratio)), ratio.shape)
         if worst is None or ratio[i, j] > worst[0].ratio:
-            worst = (Residue(table=name, slew=float(slew_centres[i]),
-                             load=float(load_centres[j]), value=float(value[i, j]),
-                             residue=float(residue[i, j]), allowance=float(limit[i, j])),
-                     int(j))
+            worst = (Residue(table=name, slew=float(slews[i]), load=float(load_centres[j]),
+                             value=float(value[i, j]), residue=float(residue[i, j]),
+                             allowance=float(limit[i, j])), int(j))
     return worst[0], worst[1], failing
+
+
+def _worst_slew_centre(slews, loads, grid, between, bound):
+    slew_centres = _centres(slews)
+    worst = None
+    for name in grid:
+        value = between[name]
+        table = grid[name]
+        weight = ((slew_centres - slews[:-1]) / (slews[1:] - slews[:-1]))[:, None]
+        residue = np.abs(value - (table[:-1] * (1 - weight) + table[1:] * weight))
+        limit = np.asarray(bound(value), dtype=float)
+        ratio = residue / limit
+        i, j = np.unravel_index(int(np.argmax(ratio)), ratio.shape)
+        if worst is None or ratio[i, j] > worst.ratio:
+            worst = Residue(table=name, slew=float(slew_centres[i]), load=float(loads[j]),
+                            value=float(value[i, j]), residue=float(residue[i, j]),
+                            allowance=float(limit[i, j]))
+    return worst
 
 
 # ==========================================================================

@@ -208,11 +208,39 @@ def slew_curved_calculator(slews, loads):
             "cell_fall": 9e-12 + 2.2e3 * c + bend, "fall_transition": 11e-12 + 4.1e3 * c}
 
 
-@pytest.mark.xfail(strict=True, reason="a residue along the slew axis drives the load axis to "
-                                       "its cap (signoff/pending "
-                                       "miss:liberty:slew_residue_not_gated)")
 def test_grid_slew_residue_leaves_load_axis_alone():
     grid = liberty.refine_load_axis(slew_curved_calculator, SLEWS, LOAD_MIN, LOAD_MAX)
+    assert len(grid.loads) == 7
+    assert grid.slew_worst is None
+
+
+def bound(value):
+    return np.maximum(0.05 * np.abs(value), 2e-12)
+
+
+def quadratic_in_slew(rise_gain, fall_gain):
+    # A value of k s^2 misses the chord between slews a and b by k (b - a)^2 / 4
+    def evaluate(slews, loads):
+        s, c = np.meshgrid(slews, loads, indexing="ij")
+        return {"cell_rise": 1e-12 + rise_gain * s ** 2 + 0 * c,
+                "cell_fall": 1e-12 + fall_gain * s ** 2 + 0 * c}
+    return evaluate
+
+
+@pytest.mark.parametrize("rise_gain, fall_gain, table", [
+    (3e-12 * 4 / 0.36e-18, 1.5e-12 * 4 / 0.36e-18, "cell_rise"),
+    (1.5e-12 * 4 / 0.36e-18, 3e-12 * 4 / 0.36e-18, "cell_fall"),
+])
+def test_grid_slew_residue_by_hand(rise_gain, fall_gain, table):
+    grid = liberty.refine_load_axis(quadratic_in_slew(rise_gain, fall_gain), SLEWS, LOAD_MIN,
+                                    LOAD_MAX, bound=bound)
+    worst = grid.slew_worst
+    assert worst.table == table
+    assert worst.slew == pytest.approx(0.7e-9)
+    assert worst.residue == pytest.approx(3e-12, rel=1e-6)
+    # 1 ps plus k (0.7 ns)^2 is 17.3 ps, so the 2 ps floor is the allowance
+    assert worst.allowance == pytest.approx(2e-12)
+    assert worst.ratio == pytest.approx(1.5, rel=1e-6)
     assert len(grid.loads) == 7
 
 
@@ -231,12 +259,12 @@ def test_grid_smooth_converges():
 
 def test_grid_zero_crossing_uses_floor():
     loads = start_loads()
-    slew_centre = 0.5 * (SLEWS[-2] + SLEWS[-1])
+    slew_row = SLEWS[-1]
     load_centre = 0.5 * (loads[-2] + loads[-1])
     width = loads[-1] - loads[-2]
     curvature = 4 * 0.3e-12 / width ** 2
     slope = 3e3
-    slew_gain = (slope * load_centre + curvature * load_centre ** 2) / slew_centre
+    slew_gain = (slope * load_centre + curvature * load_centre ** 2) / slew_row
 
     def evaluate(slews, points):
         s, c = np.meshgrid(slews, points, indexing="ij")
@@ -246,7 +274,7 @@ def test_grid_zero_crossing_uses_floor():
 
     assert grid.converged
     assert len(grid.loads) == 7
-    assert grid.worst.slew == pytest.approx(slew_centre)
+    assert grid.worst.slew == pytest.approx(slew_row)
     assert grid.worst.load == pytest.approx(load_centre)
     assert abs(grid.worst.value) < 1e-15
     assert grid.worst.residue == pytest.approx(0.3e-12, rel=1e-6)
@@ -633,3 +661,32 @@ def test_opensta_lookup_matches_bilinear(tmp_path, slew, load):
         expected = liberty.bilinear(INVERTER_SLEWS * 1e9, INVERTER_LOADS * 1e12, written,
                                     slew * 1e9, load * 1e12)
         assert value == pytest.approx(expected, abs=2e-6)
+
+
+def slew_row(ratio):
+    return {"cell": "aldric__inv_2", "arc": "A-Y", "corner": "tt_025C_1v80",
+            "slew_table": "cell_fall", "slew_at": 3.5e-9, "slew_load": 12.6e-15,
+            "slew_residue": ratio * 2e-12, "slew_ratio": ratio}
+
+
+@pytest.mark.parametrize("ratios, refused", [
+    ([0.6, 1.0], False),
+    ([1.0001, 0.6], True),
+    ([0.6, 1.0001], True),
+    ([0.6, float("nan")], True),
+])
+def test_slew_residue_check(ratios, refused):
+    from aldric.characterise import CharacteriseError, slew_residue_check
+    rows = [slew_row(ratio) for ratio in ratios]
+    if refused:
+        with pytest.raises(CharacteriseError, match="misses the 5 % or 2 ps bound"):
+            slew_residue_check(rows)
+    else:
+        slew_residue_check(rows)
+
+
+def test_bound_allowance():
+    from aldric.characterise import bound_allowance
+    assert bound_allowance(np.array([100e-12, 10e-12, -60e-12])) == \
+        pytest.approx([5e-12, 2e-12, 3e-12], rel=1e-12)
+
