@@ -9,7 +9,9 @@ A fresh machine of the project's kind (Debian with ngspice 45, OpenSTA, Yosys, t
 | Command | What it does |
 |---|---|
 | `make main` | Installs the Python environment (build/venv), characterises aldric__inv_2, aldric__inv_8, aldric__nand2_4 and aldric__buf_16 at tt_025C_1v80, ss_100C_1v60, ss_n40C_1v60 and ss_125C_1v60, writes build/lib/aldric/CORNER.lib and the Verilog views, and prints the delay and slew of aldric__inv_2 (A to Y, falling output, 60 ps input slew, 17 fF) at ss_125C_1v60 beside a direct ngspice run of the same point. It ends with the rising output of aldric__inv_2 at a 60 ps input slew into a 20-segment ladder of 1 kohm and 200 fF with a 5 fF receiver (rc:20,1k,200f,5f) at ss_125C_1v60, at the pin and the far end, with its slowdown against tt_025C_1v80 and the direct ngspice figures. |
-| `make test` | Installs everything it uses, characterises the library at its four corners, runs the unit tests, the unseen-point gate on lumped, pi and RC ladder loads with the Liberty lookup, the table audit, the Yosys mapping and the benchmark, and runs `signoff run signoff/aldric.toml`. Each stage prints its wall time. CI runs the install script and then this command through .ci/run. |
+| `make test` | Installs everything it uses, characterises the library at its four corners, runs the unit tests, the unseen-point gate on lumped, pi and RC ladder loads with the Liberty lookup, the table audit, the Yosys mapping and the benchmark, and runs `signoff run signoff/aldric.toml`. Each stage prints its wall time and its ngspice sessions and runs. CI runs the install script and then this command through .ci/run. |
+
+`build/venv/bin/python -m pytest -m "not ngspice and not build" tests` runs the unit tests that need neither ngspice nor a characterised library (about a minute on this machine). The markers `ngspice` and `build` name the others.
 
 The project needs the sign-off command `signoff`, which is part of the machine image and not of this repository. Its last line is the verdict, and only SIGNOFF PASS is signed off. SIGNOFF OPEN means that everything that failed stands in signoff/pending.
 
@@ -38,7 +40,7 @@ A load specification is one of the forms below.
 | pi:C_NEAR,R,C_FAR | pi load (pi:5f,1k,20f) |
 | rc:N,R,C[,C_RECEIVER] | N equal segments of R / N and C / N, with an optional receiver capacitance at the far end (rc:20,1k,200f,5f) |
 
-A capacitance takes a unit of f, p, n, u or m in either case, with an optional F (17f, 17fF, 17PF). An F alone is the farad (1.7e-14F). Resistances are in ohms with an optional k or meg. A whole load lies above 0 and at most 100 pF, R at most 1 Mohm with each segment (R / N) at least 1 mohm, and a ladder has 1 to 200 segments. The direct runs of `aldric delay --check` settle up to the 100 pF limit.
+A capacitance takes a unit of f, p, n, u or m in either case, with an optional F (17f, 17fF, 17PF). An F alone is the farad (1.7e-14F). Resistances are in ohms with an optional k or meg. A whole load lies above 0 and at most 100 pF, R at most 1 Mohm with each segment (R / N) at least 1 mohm, and a ladder has 1 to 200 segments. `aldric delay --check` runs aldric__inv_2 directly into the 100 pF limit within 16 doublings of its window (tests/test_verify.py test_direct_run_at_load_limit, at tt_025C_1v80).
 
 A characterisation writes its models, its Liberty of every corner, its Verilog views and its summary as one set under build/sets, with a manifest that names the run and the sha256 of every file. The set is installed by one rename of the build/current link, and build/models, build/lib and build/verilog lead into it. A failed or interrupted run installs nothing and leaves the previous set in place. SIGINT or SIGTERM stops every worker and every ngspice process and exits with status 2. `delay`, `verify`, `audit` and `map` refuse a set whose Liberty, models or files disagree with its manifest. A run of fewer cells (`--cells`) or corners than the library holds is a partial run. Its set is written to build/partial with a note that says so, and the installed library is not touched. max_capacitance is taken over every corner of LIMIT_CORNERS (aldric/corners.py), so a partial run also captures the limit corners it leaves out, for the limit only. Every run has run folders of its own under build/runs, removed after success and kept after a failure.
 
@@ -57,11 +59,11 @@ ngspice is the executable that PATH names, and `scripts/install.sh` and every co
 
 ## 3. Method
 
-Capture runs one ngspice session per cell and corner, with one thread, in its own folder under build/runs. Every ngspice process is started with -n, so no .spiceinit in HOME or in the run folder is read. The session sweeps the output from -VDD to 2 VDD in 10 mV steps in both static states, computes R_fix as VDD / 2 over the smaller current at VDD / 2, and captures the V-t pair at 14 input slews: 2 ps, the 12 index_1 values of the Liberty tables, and 4 ns. Each waveform is extended by doubling until the last 10 % of its window moves less than 1 mV and its final value lies within 5 mV of the DC solution of the fixture. The two criteria are reported separately, and a waveform that fails either is a capture error. Every analysis is followed by a log scan and a check that each vector spans the requested stop. The same session sweeps the gate of the output stage from -0.5 V to VDD + 0.5 V in 50 mV steps against the pin, with the supply currents kept apart, and runs 1 mV AC sources on the pin and on the gate at every point of a gate-by-pin grid from -0.2 V to VDD + 0.2 V in 100 mV steps. The gate of a single-stage cell is its switching input, with every side input at its non-controlling level. A multi-stage cell is captured from a probe copy of its netlist, in which the output-stage gate net is a port, held open through 1 Tohm for the I-V and V-t captures and recorded in every waveform, and forced through 1 milliohm for the drive sweep and the AC runs, while the stage that drives it has supply sources of its own. C_comp comes from a 1 V/ns ramp of the pin up and down in both static states, checked against the AC curve, and the input capacitance from the charge over one input swing.
+Capture runs one ngspice session per arc of each cell and corner, with one thread, in a folder of its own under build/runs. Every ngspice process is started with -n, so no .spiceinit in HOME or in the run folder is read. The session sweeps the output from -VDD to 2 VDD in 10 mV steps in both static states, computes R_fix as VDD / 2 over the smaller current at VDD / 2, and captures the V-t pair at 16 input slews from 2 ps to 4 ns, which are the index_1 values of the Liberty tables. The maximum time step is slew / 500 or the reference step (0.5 ps, or slew / 50 for a faster ramp), whichever is larger, and the reference step alone for a multi-stage cell (doc/driver_model.rst section 2). Each waveform is extended by doubling until the last 10 % of its window moves less than 1 mV and its final value lies within 5 mV of the DC solution of the fixture. The two criteria are reported separately, and a waveform that fails either is a capture error. Every analysis is followed by a log scan and a check that each vector spans the requested stop. The same session sweeps the gate of the output stage from -0.5 V to VDD + 0.5 V in 50 mV steps against the pin, with the supply currents kept apart, and runs 1 mV AC sources on the pin and on the gate at every point of a gate-by-pin grid from -0.2 V to VDD + 0.2 V in 100 mV steps. The gate of a single-stage cell is its switching input, with every side input at its non-controlling level. A multi-stage cell is captured from a probe copy of its netlist, in which the output-stage gate net is a port, held open through 1 Tohm for the I-V and V-t captures and recorded in every waveform, and forced through 1 milliohm for the drive sweep and the AC runs, while the stage that drives it has supply sources of its own. C_comp comes from a 1 V/ns ramp of the pin up and down in both static states, checked against the AC curve, and the input capacitance from the charge over one input swing.
 
 The drive levels and the IBIS coefficients are solved at every point of a common time grid. A pair whose column-scaled condition number exceeds 1e3 anywhere falls back to a single waveform, and every fallback is logged and counted. Between capture slews, the times at which each drive level or coefficient reaches 2 %, 5 %, 10 % to 90 % and 95 %, 98 % of its swing are interpolated linearly in slew. The shape between those times is blended in proportion to each curve's local time stretch, so a Miller kick whose height goes as 1 / slew keeps its area.
 
-The calculator drives the load network with Ipu(g_pu(t), V) + Ipd(g_pd(t), V) + C_m dg/dt at a pin that carries C_out (or, in the IBIS view, Ku Ipu(V) + Kd Ipd(V) with C_comp), and integrates every node with the trapezoidal rule, Newton iteration on the pin node and a step that halves where the local error exceeds 0.1 mV. A batch of loads of one arc, edge and slew is integrated as one vector system on a common time grid, which is how the Liberty tables are written. Delay runs from the input's 50 % crossing to the node's 50 % crossing, and slew from 20 % to 80 % of VDD, at the pin and at the far end. The direct ngspice runs of one arc class and corner share one deck, in which alterparam sets each point's load and input ramp.
+The calculator drives the load network with Ipu(g_pu(t), V) + Ipd(g_pd(t), V) + C_m dg/dt at a pin that carries C_out (or, in the IBIS view, Ku Ipu(V) + Kd Ipd(V) with C_comp), and integrates every node with the trapezoidal rule, Newton iteration on the pin node and a step that halves where the local error exceeds 0.1 mV. A batch of loads of one arc, edge and slew is integrated as one vector system on a common time grid, which is how the Liberty tables are written. Delay runs from the input's 50 % crossing to the node's 50 % crossing, and slew from 20 % to 80 % of VDD, at the pin and at the far end. The direct ngspice runs of one cell, arc and corner share one deck, in which alterparam sets each point's load and input ramp. They take the same step rule and a step of at least their window over 20000, and the window doubles until the output settles, up to 16 times.
 
 ## 4. Status
 
