@@ -32,7 +32,7 @@ GATE_KINDS       = KINDS        # load kinds the unseen-point gate requires
 LOOKUP_KINDS     = ("c",)       # load kinds the Liberty lookup covers
 SETTLE_TAU       = 5            # initial stop, in time constants of the wire
 DIRECT_DOUBLINGS = 16           # of the stop, 320 ps to 21 us for a lumped load
-WINDOW_POINTS    = 20000        # the step is at least the stop over this count
+WINDOW_POINTS    = 5000         # the step is at least the stop over this count
 
 
 class VerifyError(AldricError):

@@ -63,7 +63,7 @@ Capture runs one ngspice session per arc of each cell and corner, with one threa
 
 The drive levels and the IBIS coefficients are solved at every point of a common time grid. A pair whose column-scaled condition number exceeds 1e3 anywhere falls back to a single waveform, and every fallback is logged and counted. Between capture slews, the times at which each drive level or coefficient reaches 2 %, 5 %, 10 % to 90 % and 95 %, 98 % of its swing are interpolated linearly in slew. The shape between those times is blended in proportion to each curve's local time stretch, so a Miller kick whose height goes as 1 / slew keeps its area.
 
-The calculator drives the load network with Ipu(g_pu(t), V) + Ipd(g_pd(t), V) + C_m dg/dt at a pin that carries C_out (or, in the IBIS view, Ku Ipu(V) + Kd Ipd(V) with C_comp), and integrates every node with the trapezoidal rule, Newton iteration on the pin node and a step that halves where the local error exceeds 0.1 mV. A batch of loads of one arc, edge and slew is integrated as one vector system on a common time grid, which is how the Liberty tables are written. Delay runs from the input's 50 % crossing to the node's 50 % crossing, and slew from 20 % to 80 % of VDD, at the pin and at the far end. The direct ngspice runs of one cell, arc and corner share one deck, in which alterparam sets each point's load and input ramp. They take the same step rule and a step of at least their window over 20000, and the window doubles until the output settles, up to 16 times.
+The calculator drives the load network with Ipu(g_pu(t), V) + Ipd(g_pd(t), V) + C_m dg/dt at a pin that carries C_out (or, in the IBIS view, Ku Ipu(V) + Kd Ipd(V) with C_comp), and integrates every node with the trapezoidal rule, Newton iteration on the pin node and a step that halves where the local error exceeds 0.1 mV. A batch of loads of one arc, edge and slew is integrated as one vector system on a common time grid, which is how the Liberty tables are written. Delay runs from the input's 50 % crossing to the node's 50 % crossing, and slew from 20 % to 80 % of VDD, at the pin and at the far end. The direct ngspice runs of one cell, arc and corner share one deck, in which alterparam sets each point's load and input ramp. They take the same step rule and a step of at least their window over 5000, and the window doubles until the output settles, up to 16 times.
 
 ## 4. Status
 
