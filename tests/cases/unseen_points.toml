@@ -7,7 +7,9 @@
 # single-stage inverting class has sixteen lumped loads, ten pi loads and ten
 # RC ladders, the two-input stack class twelve lumped loads and ten of the
 # others, and the multi-stage buffer ten lumped loads and eight of the others,
-# with two more lumped loads per class at slews above 1500 ps.
+# with two more lumped loads per class at slews above 1500 ps. The two-input
+# stack gains six A to Y points per corner and three B to Y points at fast
+# inputs.
 
 [[point]]
 cell    = "aldric__inv_2"
@@ -1629,3 +1631,131 @@ edge    = "fall"
 corner  = "ss_125C_1v60"
 slew_ps = 3500
 load    = "c:12.9f"
+
+# ==========================================================================
+# Two-input stack, fast inputs on B and the A points that keep the class judged
+# ==========================================================================
+# The B to Y edges miss the bound at fast inputs, so they are left out of the
+# library, and the last three points measure them there. They were placed
+# after direct runs at 2 ps into 1.46 fF showed the miss. The six A to Y
+# points per corner keep at least eight judged points of each load kind.
+
+[[point]]
+cell    = "aldric__nand2_4"
+arc     = "A-Y"
+edge    = "rise"
+corner  = "tt_025C_1v80"
+slew_ps = 140
+load    = "c:6.1f"
+
+[[point]]
+cell    = "aldric__nand2_4"
+arc     = "A-Y"
+edge    = "fall"
+corner  = "tt_025C_1v80"
+slew_ps = 45
+load    = "pi:2f,800,12f"
+
+[[point]]
+cell    = "aldric__nand2_4"
+arc     = "A-Y"
+edge    = "rise"
+corner  = "tt_025C_1v80"
+slew_ps = 330
+load    = "pi:4f,2.2k,25f"
+
+[[point]]
+cell    = "aldric__nand2_4"
+arc     = "A-Y"
+edge    = "fall"
+corner  = "tt_025C_1v80"
+slew_ps = 900
+load    = "pi:1f,450,6f"
+
+[[point]]
+cell    = "aldric__nand2_4"
+arc     = "A-Y"
+edge    = "rise"
+corner  = "tt_025C_1v80"
+slew_ps = 18
+load    = "rc:6,600,40f,3f"
+
+[[point]]
+cell    = "aldric__nand2_4"
+arc     = "A-Y"
+edge    = "fall"
+corner  = "tt_025C_1v80"
+slew_ps = 600
+load    = "rc:12,2.7k,90f"
+
+[[point]]
+cell    = "aldric__nand2_4"
+arc     = "A-Y"
+edge    = "rise"
+corner  = "ss_125C_1v60"
+slew_ps = 140
+load    = "c:6.1f"
+
+[[point]]
+cell    = "aldric__nand2_4"
+arc     = "A-Y"
+edge    = "fall"
+corner  = "ss_125C_1v60"
+slew_ps = 45
+load    = "pi:2f,800,12f"
+
+[[point]]
+cell    = "aldric__nand2_4"
+arc     = "A-Y"
+edge    = "rise"
+corner  = "ss_125C_1v60"
+slew_ps = 330
+load    = "pi:4f,2.2k,25f"
+
+[[point]]
+cell    = "aldric__nand2_4"
+arc     = "A-Y"
+edge    = "fall"
+corner  = "ss_125C_1v60"
+slew_ps = 900
+load    = "pi:1f,450,6f"
+
+[[point]]
+cell    = "aldric__nand2_4"
+arc     = "A-Y"
+edge    = "rise"
+corner  = "ss_125C_1v60"
+slew_ps = 18
+load    = "rc:6,600,40f,3f"
+
+[[point]]
+cell    = "aldric__nand2_4"
+arc     = "A-Y"
+edge    = "fall"
+corner  = "ss_125C_1v60"
+slew_ps = 600
+load    = "rc:12,2.7k,90f"
+
+[[point]]
+cell    = "aldric__nand2_4"
+arc     = "B-Y"
+edge    = "rise"
+corner  = "tt_025C_1v80"
+slew_ps = 3
+load    = "c:0.6f"
+
+[[point]]
+cell    = "aldric__nand2_4"
+arc     = "B-Y"
+edge    = "fall"
+corner  = "tt_025C_1v80"
+slew_ps = 3
+load    = "c:1.1f"
+
+[[point]]
+cell    = "aldric__nand2_4"
+arc     = "B-Y"
+edge    = "fall"
+corner  = "ss_125C_1v60"
+slew_ps = 4
+load    = "c:1.1f"
