@@ -578,20 +578,27 @@ def test_read_tables_left_out_edge(tmp_path):
         {"cell_rise", "rise_transition"}
 
 
-@pytest.mark.parametrize("old, new, message", [
-    ('time_unit', 'time_unit_x', "time_unit"),
-    ('capacitive_load_unit (1, "pf")', 'capacitive_load_unit (1, "ff")', "capacitive_load_unit"),
-    ("fall_transition (", "fall_slope (", "cell_fall and fall_transition must come together"),
-    ('values ("', 'values ("x, ', "garbled|does not parse"),
-    ("library (", "library ((", "does not parse"),
+@pytest.mark.parametrize("reader, old, new, message", [
+    ("read_tables", 'time_unit', 'time_unit_x', "time_unit"),
+    ("read_tables", 'capacitive_load_unit (1, "pf")', 'capacitive_load_unit (1, "ff")',
+     "capacitive_load_unit"),
+    ("read_tables", "fall_transition (", "fall_slope (",
+     "cell_fall and fall_transition must come together"),
+    ("read_tables", 'values ("', 'values ("x, ', "garbled|does not parse"),
+    ("read_tables", "library (", "library ((", "does not parse"),
+    ("read_max_capacitance", "max_capacitance    : 0.12000000;",
+     "max_capacitance : 0.00000000;", "is not above zero"),
+    ("read_max_capacitance", "max_capacitance    : 0.12000000;", "max_capacitance : abc;",
+     "max_capacitance"),
+    ("read_max_capacitance", "max_capacitance    : 0.12000000;", "", "has no max_capacitance"),
 ])
-def test_read_tables_garbled(tmp_path, old, new, message):
+def test_written_library_garbled(tmp_path, reader, old, new, message):
     path = write_sample(tmp_path / "aldric.lib")
     text = path.read_text()
     assert old in text
     path.write_text(text.replace(old, new, 1))
     with pytest.raises(LibertyError, match=message):
-        liberty.read_tables(path)
+        getattr(liberty, reader)(path)
 
 
 def test_read_tables_missing(tmp_path):
@@ -604,20 +611,6 @@ def test_read_max_capacitance(tmp_path):
     limits = liberty.read_max_capacitance(path)
     assert limits == {("aldric__inv_2", "Y"): pytest.approx(1.2e-13, rel=1e-9),
                       ("aldric__nand2_1", "Y"): pytest.approx(7.5e-14, rel=1e-9)}
-
-
-@pytest.mark.parametrize("old, new, message", [
-    ("max_capacitance    : 0.12000000;", "max_capacitance : 0.00000000;", "is not above zero"),
-    ("max_capacitance    : 0.12000000;", "max_capacitance : abc;", "max_capacitance"),
-    ("max_capacitance    : 0.12000000;", "", "has no max_capacitance"),
-])
-def test_read_max_capacitance_garbled(tmp_path, old, new, message):
-    path = write_sample(tmp_path / "aldric.lib")
-    text = path.read_text()
-    assert old in text
-    path.write_text(text.replace(old, new, 1))
-    with pytest.raises(LibertyError, match=message):
-        liberty.read_max_capacitance(path)
 
 
 def test_read_max_capacitance_missing(tmp_path):
