@@ -280,7 +280,9 @@ def cell_entry(model: dict, cell_name: str, cmax: float, residues: list, left: s
                          "ratio": grid.worst.ratio, "slew_table": slew.table,
                          "slew_at": slew.slew, "slew_load": slew.load,
                          "slew_residue": slew.residue, "slew_value": slew.value,
-                         "slew_ratio": slew.ratio})
+                         "slew_ratio": slew.ratio,
+                         "load_bound_residue": grid.load_bound_worst.residue,
+                         "load_bound_ratio": grid.load_bound_worst.ratio})
         arcs.append({"related_pin": arc.related_pin, "pin": arc.pin,
                      "timing_sense": arc.timing_sense, "timing_type": "combinational",
                      "index_1": list(grid.slews), "index_2": list(grid.loads),
@@ -372,17 +374,20 @@ def summary(run: dict, models: list[dict], result: dict) -> str:
               "load, the table is held to the 5 % or 2 ps bound, because load points cannot "
               "lower that residue and a characterisation that misses it fails. The largest of "
               "each residue against its rule is given for the tables that the library holds, "
-              "as linear interpolation against the calculator.", "",
+              "as linear interpolation against the calculator, and the load residue is also "
+              "given against the 5 % or 2 ps bound.", "",
               "| Cell | Arc | Corner | Edges written | Loads | max_capacitance (fF) | "
-              "Load residue (ps) | Share of the grid rule | Slew residue (ps) | "
-              "Share of the bound |",
-              "|---|---|---|---|---|---|---|---|---|---|"]
+              "Load residue (ps) | Share of the grid rule | Load residue against the bound | "
+              "Slew residue (ps) | Share of the bound |",
+              "|---|---|---|---|---|---|---|---|---|---|---|"]
     for residue in result["residues"]:
         lines.append(f"| {residue['cell']} | {residue['arc']} | {residue['corner']} | "
                      f"{', '.join(residue['edges'])} | {residue['points']} | "
                      f"{result['max_capacitance'][residue['cell']][0] * 1e15:.1f} | "
                      f"{residue['residue'] * 1e12:.3f} ({residue['table']}) | "
-                     f"{residue['ratio']:.2f} | {residue['slew_residue'] * 1e12:.3f} "
+                     f"{residue['ratio']:.2f} | {residue['load_bound_ratio']:.2f} "
+                     f"({residue['load_bound_residue'] * 1e12:.3f} ps) | "
+                     f"{residue['slew_residue'] * 1e12:.3f} "
                      f"({residue['slew_table']}, {residue['slew_at'] * 1e12:g} ps) | "
                      f"{residue['slew_ratio']:.2f} |")
     return "\n".join(lines) + "\n"

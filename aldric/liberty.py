@@ -261,6 +261,7 @@ class LoadGrid:
     worst: Residue                 # load axis, at the index_1 rows between the loads
     converged: bool
     slew_worst: Residue | None = None    # slew axis, between the index_1 rows
+    load_bound_worst: Residue | None = None    # load axis against the accuracy bound
 
 
 def allowance(value):
@@ -308,12 +309,13 @@ def refine_load_axis(evaluate, slews, load_min, load_max, start_points=7, cap=12
                                             centres[name][:, interval + 1:]), axis=1)
         loads = np.insert(loads, interval + 1, middle)
 
-    slew_worst = None
+    slew_worst = load_bound_worst = None
     if bound is not None:
         between = _evaluate(evaluate, _centres(slews), loads, names)
         slew_worst = _worst_slew_centre(slews, loads, grid, between, bound)
+        load_bound_worst, _, _ = _worst_load_centre(slews, loads, grid, centres, bound)
     return LoadGrid(slews=slews, loads=loads, tables=grid, worst=worst, converged=not failing,
-                    slew_worst=slew_worst)
+                    slew_worst=slew_worst, load_bound_worst=load_bound_worst)
 
 
 def _centres(axis):
@@ -346,7 +348,7 @@ def _evaluate(evaluate, slews, loads, names):
     return tables
 
 
-def _worst_load_centre(slews, loads, grid, centres):
+def _worst_load_centre(slews, loads, grid, centres, bound=allowance):
     load_centres = _centres(loads)
     worst = None
     failing = False
@@ -355,7 +357,7 @@ def _worst_load_centre(slews, loads, grid, centres):
         table = grid[name]
         weight = (load_centres - loads[:-1]) / (loads[1:] - loads[:-1])
         residue = np.abs(value - (table[:, :-1] * (1 - weight) + table[:, 1:] * weight))
-        limit = allowance(value)
+        limit = np.asarray(bound(value), dtype=float)
         failing = failing or bool(np.any(residue > limit))
         ratio = residue / limit
         i, j = np.unravel_index(int(np.argmax(ratio)), ratio.shape)

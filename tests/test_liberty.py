@@ -683,3 +683,19 @@ def test_bound_allowance():
     assert bound_allowance(np.array([100e-12, 10e-12, -60e-12])) == \
         pytest.approx([5e-12, 2e-12, 3e-12], rel=1e-12)
 
+
+
+def test_load_residue_against_bound_by_hand():
+    # A value of k c^2 misses the chord between loads a and b by k (b - a)^2 / 4
+    gain = 4e13
+
+    def evaluate(slews, loads):
+        s, c = np.meshgrid(slews, loads, indexing="ij")
+        return {"cell_rise": 1e-12 + gain * c ** 2 + 0 * s}
+
+    grid = liberty.refine_load_axis(evaluate, SLEWS, LOAD_MIN, LOAD_MAX, cap=7, bound=bound)
+    width = np.diff(grid.loads)
+    centre = 0.5 * (grid.loads[:-1] + grid.loads[1:])
+    ratios = gain * width ** 2 / 4 / np.maximum(0.05 * (1e-12 + gain * centre ** 2), 2e-12)
+    assert grid.load_bound_worst.ratio == pytest.approx(ratios.max(), rel=1e-6)
+    assert grid.load_bound_worst.load == pytest.approx(centre[np.argmax(ratios)])
