@@ -298,6 +298,10 @@ def refine_load_axis(evaluate, slews, load_min, load_max, start_points=7, cap=12
         worst, interval, failing = _worst_load_centre(slews, loads, grid, centres)
         if not failing or len(loads) >= cap:
             break
+        if bound is not None:
+            # Split where a lookup comes nearest the accuracy bound, so that the
+            # point cap is spent on light loads before heavy ones
+            _, interval, _ = _worst_load_centre(slews, loads, grid, centres, bound)
         low, high = loads[interval], loads[interval + 1]
         middle = 0.5 * (low + high)
         column = _evaluate(evaluate, slews, np.array([middle]), names)

@@ -699,3 +699,26 @@ def test_load_residue_against_bound_by_hand():
     ratios = gain * width ** 2 / 4 / np.maximum(0.05 * (1e-12 + gain * centre ** 2), 2e-12)
     assert grid.load_bound_worst.ratio == pytest.approx(ratios.max(), rel=1e-6)
     assert grid.load_bound_worst.load == pytest.approx(centre[np.argmax(ratios)])
+
+
+def bumped(slews, loads):
+    """Linear in load between 1, 10 and 100 fF, plus a bump in each interval.
+
+    The bump is 1.5 ps at 5.5 fF on about 20 ps, and 35 ps at 55 fF on about
+    1 ns, so the grid rule ranks the heavy interval first (3.32 against 3.0)
+    and the accuracy bound the light one (0.75 against 0.66).
+    """
+    c = np.asarray(loads) / 1e-15
+    base = np.where(c <= 10, 20e-12 + 0.0 * c, 20e-12 + (c - 10) * 22.2e-12)
+    light = np.where(c <= 10, 1.5e-12 * (c - 1) * (10 - c) / 4.5 ** 2, 0.0)
+    heavy = np.where(c > 10, 35e-12 * (c - 10) * (100 - c) / 45 ** 2, 0.0)
+    row = base + light + heavy
+    return {"cell_rise": np.tile(row, (len(slews), 1))}
+
+
+@pytest.mark.parametrize("with_bound, split", [(False, 55.0), (True, 5.5)])
+def test_grid_split_by_bound(with_bound, split):
+    grid = liberty.refine_load_axis(bumped, SLEWS, 1e-15, 100e-15, start_points=3, cap=4,
+                                    bound=bound if with_bound else None)
+    added = [load for load in grid.loads / 1e-15 if round(load, 6) not in (1.0, 10.0, 100.0)]
+    assert added == [pytest.approx(split)]
