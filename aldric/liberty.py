@@ -291,26 +291,33 @@ def refine_load_axis(evaluate, slews, load_min, load_max, start_points=7, cap=12
     grid = _evaluate(evaluate, slews, loads, None)
     names = tuple(grid)
     centres = _evaluate(evaluate, slews, _centres(loads), names)
+    corners = _evaluate(evaluate, _centres(slews), _centres(loads), names) \
+        if bound is not None else None
 
-    # Evaluate only the new load column and its two new centres. This
-    # relies on each (slew, load) point being independent of the others.
+    # Evaluate only the new load column and its new centres. This relies on
+    # each (slew, load) point being independent of the others.
     while True:
         worst, interval, failing = _worst_load_centre(slews, loads, grid, centres)
         if not failing or len(loads) >= cap:
             break
         if bound is not None:
-            # Split where a lookup comes nearest the accuracy bound, so that the
-            # point cap is spent on light loads before heavy ones
-            _, interval, _ = _worst_load_centre(slews, loads, grid, centres, bound)
+            # Split where a lookup halfway in both axes comes nearest the
+            # accuracy bound, so the point cap is spent where lookups fail first
+            interval = _worst_cell_interval(slews, loads, grid, corners, bound)
         low, high = loads[interval], loads[interval + 1]
         middle = 0.5 * (low + high)
+        quarters = np.array([0.5 * (low + middle), 0.5 * (middle + high)])
         column = _evaluate(evaluate, slews, np.array([middle]), names)
-        halves = _evaluate(evaluate, slews,
-                           np.array([0.5 * (low + middle), 0.5 * (middle + high)]), names)
+        halves = _evaluate(evaluate, slews, quarters, names)
+        cells = _evaluate(evaluate, _centres(slews), quarters, names) \
+            if bound is not None else None
         for name in names:
             grid[name] = np.insert(grid[name], interval + 1, column[name][:, 0], axis=1)
             centres[name] = np.concatenate((centres[name][:, :interval], halves[name],
                                             centres[name][:, interval + 1:]), axis=1)
+            if cells is not None:
+                corners[name] = np.concatenate((corners[name][:, :interval], cells[name],
+                                                corners[name][:, interval + 1:]), axis=1)
         loads = np.insert(loads, interval + 1, middle)
 
     slew_worst = load_bound_worst = None
@@ -370,6 +377,19 @@ def _worst_load_centre(slews, loads, grid, centres, bound=allowance):
                              value=float(value[i, j]), residue=float(residue[i, j]),
                              allowance=float(limit[i, j])), int(j))
     return worst[0], worst[1], failing
+
+
+def _worst_cell_interval(slews, loads, grid, corners, bound):
+    """Load interval of the bilinear lookup, halfway in both axes, nearest the bound."""
+    best, interval = -1.0, 0
+    for name in grid:
+        value = corners[name]
+        estimate = bilinear_grid(slews, loads, grid[name], _centres(slews), _centres(loads))
+        ratio = np.abs(value - estimate) / np.asarray(bound(value), dtype=float)
+        j = int(np.unravel_index(int(np.argmax(ratio)), ratio.shape)[1])
+        if ratio.max() > best:
+            best, interval = float(ratio.max()), j
+    return interval
 
 
 def _worst_slew_centre(slews, loads, grid, between, bound):
