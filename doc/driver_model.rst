@@ -51,7 +51,7 @@ Multi-stage gate       output-stage gate net a port of a probe copy, open throug
 Input capacitance      charge over one swing at a 53 ps input slew
 =====================  ===========================================================
 
-The Liberty index_1 axis holds every capture slew, so every slew of an ordinary path lies inside the table and no table entry carries slew interpolation. default_max_transition stays 1.5 ns. The slews 2200 and 3000 ps are captured because linear interpolation in slew between 1500 ps and 4 ns alone misses the calculator by up to 4.48 times the 5 % or 2 ps bound (aldric__nand2_4 A to Y fall at tt_025C_1v80 into 12.6 fF), where the two added rows bring it to 0.55 or less over aldric__inv_2, aldric__nand2_4 and aldric__inv_8 at 0.5 to 60 fF (``scripts/slew_axis.py`` on the models of run commit 71792b438765, 'aldric characterise --quiet'). A characterisation now holds the residue between neighbouring index_1 rows, at every load of the table, to the same bound, and fails when a table misses it.
+The Liberty index_1 axis holds every capture slew, so every slew of an ordinary path lies inside the table and no table entry carries slew interpolation. default_max_transition stays 1.5 ns. The slews 2200 and 3000 ps are captured because linear interpolation in slew between 1500 ps and 4 ns alone misses the calculator by up to 4.48 times the 5 % or 2 ps bound (aldric__nand2_4 A to Y fall at tt_025C_1v80 into 12.6 fF), where the two added rows bring it to 0.55 or less over aldric__inv_2, aldric__nand2_4 and aldric__inv_8 at 0.5 to 60 fF (``scripts/slew_axis.py`` on the models of run commit 71792b438765, 'aldric characterise --quiet'). The load axis of a table starts at 7 points from 0.5 fF to max_capacitance and gains points, at most 12 in all, until linear interpolation in load meets 1 % or 0.5 ps on every index_1 row. Each new point goes into the interval where a bilinear lookup halfway between two index_1 rows and two loads comes nearest the 5 % or 2 ps bound, because the cap is reached in most tables once index_1 reaches 4 ns. The residue halfway between neighbouring index_1 rows, at every load of the table, is held to the same bound, and a characterisation fails when a table misses it.
 
 The maximum time step of the captures and of the direct runs follows a rule fixed by measurement. The reference step is 0.5 ps, or slew / 50 for a faster ramp. The rule takes slew / 500 where that is larger, and keeps the reference step for a multi-stage cell, whose output stage switches at its own rate however slow the input. A direct run also takes a step of at least its window over 5000, so a window that doubles to settle a heavy load holds a bounded number of points. The study behind the rule (``scripts/step_rule.py --corners tt_025C_1v80 --divisors 50,100,150,200,300``, on the library of run commit 73fea3d01baf) ran the table-audit entries of tt_025C_1v80 and both ends of the capture range, 750 points, at the reference step and under slew / N for every cell. The last two rows ran the same points under the rule as it stands, with windows of 20000 and 5000 points, and were compared with the same reference run. The results are given below against the allowance of 0.1 % or 0.02 ps, whichever is larger.
 
