@@ -67,21 +67,19 @@ The calculator drives the load network with Ipu(g_pu(t), V) + Ipd(g_pd(t), V) + 
 
 ## 4. Status
 
-The library holds aldric__inv_2 and aldric__inv_8 (single-stage inverting class), aldric__nand2_4 (two-input stack class) and aldric__buf_16 (multi-stage buffer class) at tt_025C_1v80, ss_100C_1v60, ss_n40C_1v60 and ss_125C_1v60. The table below gives the results of run commit be0a04160231 ('aldric verify --report reports/unseen_points.md --summary reports/error_summary.md --separability reports/separability.md' and 'aldric audit --report reports/table_audit.md'), at the pin and, for pi loads and ladders, at the far end.
+The library holds aldric__inv_2 and aldric__inv_8 (single-stage inverting class), aldric__nand2_4 (two-input stack class) and aldric__buf_16 (multi-stage buffer class) at tt_025C_1v80, ss_100C_1v60, ss_n40C_1v60 and ss_125C_1v60, with every capture slew from 2 ps to 4 ns in index_1. The table below gives the results of run commit 9e96c5b1ee9c ('aldric verify --report reports/unseen_points.md --summary reports/error_summary.md --separability reports/separability.md') on the library of run commit dd0fb9a7cbd7 ('aldric characterise --quiet'), at the pin and, for pi loads and ladders, at the far end.
 
 | Item | tt_025C_1v80 | ss_125C_1v60 |
 |---|---|---|
-| Inverting class, worst delay and slew error | +0.40 % (p002), +0.95 % (p010) | -1.14 % (p016), -0.39 % (p032) |
-| Two-input stack, worst delay and slew error | +3.81 % (+1.97 ps, p086), +2.86 % (p080) | +1.31 % (p134), +1.15 % (p098) |
+| Inverting class, worst delay and slew error | +0.40 % (p002), -0.29 % (p189) | -1.14 % (p016), -0.40 % (p032) |
+| Two-input stack, worst delay and slew error | -0.77 % (p081), +1.16 % (p089) | +0.52 % (p103), +1.19 % (p113) |
 | Multi-stage buffer, worst delay and slew error | +1.95 % (p155), -2.00 % (p159) | +1.91 % (p181), -2.06 % (p183) |
-| Liberty lookup, worst delay error of the inverting class | -4.04 % (-1.15 ps, p024) | -1.67 % (p026) |
-| Table audit, worst entry over all four corners | +4.87 % (+2.43 ps), aldric__nand2_4 B to Y rise_transition at tt_025C_1v80, 185 ps into 0.5 fF | |
+| Liberty lookup, worst figure of the inverting class | -7.66 % (-1.15 ps, p189) delay, +3.71 % (p008) slew | -1.67 % (p026) delay, -1.06 % (p019) slew |
+| Liberty lookup at 2600 ps into 12.6 fF | p009 delay -1.67 % (-1.46 ps), slew -0.32 % | p019 delay -0.97 %, slew -1.06 % |
 
-The figures are those of the drive view, which writes the library. The IBIS view beside it misses the bound in every class (reports/unseen_points.md). The rising output of aldric__nand2_4 from B is left out of the library at the three ss corners, where it misses the bound by up to +6.15 %, and stands in signoff/pending. reports/error_summary.md gives the worst and median error per class, load kind and corner, reports/separability.md the error at the lightest and the heaviest unseen load of each cell and corner with the fixture resistance used, and reports/table_audit.md the audit of 4,772 written entries. `aldric verify` also writes a text and a PNG histogram of the signed errors per arc class and corner under build/reports. `aldric map` maps the 4-bit adder to every written library with 20 aldric__inv_2 and 28 aldric__nand2_4, and its sums agree on all 512 input vectors.
+The figures are those of the drive view, which writes the library. The IBIS view beside it misses the bound in every class (reports/unseen_points.md). Every lumped unseen point lies inside the written tables, so the Liberty lookup gate judges all of them. The edges of aldric__nand2_4 from B are left out where they miss the bound, and each stands in signoff/pending with its measured error: the rising output at the three ss corners (up to +6.15 % on its transition, run commit a3737e0f6ae4) and, since index_1 starts at 2 ps, both outputs at tt_025C_1v80 and the falling output at the ss corners, whose fast-input entries miss by up to -20.3 % on delay. The unseen points p213 to p215 measure them (+7.72 % slew, +17.20 % and +22.28 % delay). reports/error_summary.md gives the worst and median error per class, load kind and corner, reports/separability.md the error at the lightest and the heaviest unseen load of each cell and corner with the fixture resistance used, reports/table_audit.md the audit of the written entries against direct runs, and reports/characterisation.md the load and slew residues of every table. `aldric verify` also writes a text and a PNG histogram of the signed errors per arc class and corner under build/reports. `aldric map` maps the 4-bit adder to every written library with 20 aldric__inv_2 and 28 aldric__nand2_4, and its sums agree on all 512 input vectors.
 
-The benchmark of the same commit ('aldric bench') took 1.39 ms per load in a batch of 100 lumped loads in the drive view, against 14.2 ms for one more point in a loaded ngspice session, a ratio of 10, far from the target of 1000, which stands in signoff/pending.
-
-Ten unseen points lie outside the written tables (5 ps and 2600 ps input slews, and 1288 fF beyond the max_capacitance of aldric__buf_16), so their lookup extrapolates. They are left out of the lookup gate and stand in signoff/pending with their lookup error. Everything else that is planned and not built stands in the same list.
+The benchmark of run commit be0a04160231 ('aldric bench') took 1.39 ms per load in a batch of 100 lumped loads in the drive view, against 14.2 ms for one more point in a loaded ngspice session, a ratio of 10, far from the target of 1000, which stands in signoff/pending. Everything else that is planned and not built stands in the same list.
 
 ## 5. Repository
 
@@ -90,7 +88,7 @@ Ten unseen points lie outside the written tables (5 ps and 2600 ps input slews, 
 | aldric/ | the Python package |
 | decks/ | SPICE deck templates |
 | cells/ | schematics and Verilog models of the own cells |
-| scripts/ | the install and test scripts and the aldric__buf_16 sizing study |
+| scripts/ | the install and test scripts, the aldric__buf_16 sizing study, the step-rule study and the slew-axis residue |
 | signoff/ | the sign-off configuration, the locked kit limits and the pending list |
 | tests/ | unit tests, tests/cases (inputs the project writes), tests/faults (planted bugs) |
 | reports/ | short result tables, each naming the run that made it |
