@@ -18,7 +18,8 @@ DECKS = ROOT / "decks"
 
 # Capture settings
 CAPTURE_SLEWS   = (2e-12, 10e-12, 23e-12, 35e-12, 53e-12, 80e-12, 122e-12, 185e-12,
-                   282e-12, 430e-12, 651e-12, 990e-12, 1500e-12, 2200e-12, 3000e-12, 4e-9)
+                   282e-12, 430e-12, 651e-12, 990e-12, 1500e-12, 2200e-12, 3000e-12, 3500e-12,
+                   4e-9)
 LIBERTY_SLEWS   = CAPTURE_SLEWS   # index_1 holds every capture slew
 SLEW_FRACTION   = 0.6          # 20 % to 80 % of a straight ramp
 INPUT_DELAY     = 20e-12       # flat input before the ramp starts

@@ -1549,7 +1549,7 @@ cell    = "aldric__inv_8"
 arc     = "A-Y"
 edge    = "rise"
 corner  = "tt_025C_1v80"
-slew_ps = 3500
+slew_ps = 3750
 load    = "c:12.9f"
 
 [[point]]
@@ -1557,7 +1557,7 @@ cell    = "aldric__nand2_4"
 arc     = "A-Y"
 edge    = "fall"
 corner  = "tt_025C_1v80"
-slew_ps = 3500
+slew_ps = 3750
 load    = "c:12.9f"
 
 [[point]]
@@ -1581,7 +1581,7 @@ cell    = "aldric__buf_16"
 arc     = "A-X"
 edge    = "fall"
 corner  = "tt_025C_1v80"
-slew_ps = 3500
+slew_ps = 3750
 load    = "c:12.9f"
 
 [[point]]
@@ -1597,7 +1597,7 @@ cell    = "aldric__inv_8"
 arc     = "A-Y"
 edge    = "rise"
 corner  = "ss_125C_1v60"
-slew_ps = 3500
+slew_ps = 3750
 load    = "c:12.9f"
 
 [[point]]
@@ -1605,7 +1605,7 @@ cell    = "aldric__nand2_4"
 arc     = "A-Y"
 edge    = "fall"
 corner  = "ss_125C_1v60"
-slew_ps = 3500
+slew_ps = 3750
 load    = "c:12.9f"
 
 [[point]]
@@ -1629,7 +1629,7 @@ cell    = "aldric__buf_16"
 arc     = "A-X"
 edge    = "fall"
 corner  = "ss_125C_1v60"
-slew_ps = 3500
+slew_ps = 3750
 load    = "c:12.9f"
 
 # ==========================================================================
