@@ -215,7 +215,7 @@ The slew axis was then reviewed by one more reviewer, who had the requirement of
      - The only lumped unseen points above 1500 ps were p009 and p019 (aldric__inv_2 at 2600 ps into 12.6 fF), so the last intervals of index_1 were not judged for the other cells, including aldric__nand2_4 A to Y fall, whose delay into 12.6 fF crosses zero between 3000 ps and 4 ns.
      - medium
      - Add lumped unseen points per class at tt_025C_1v80 and ss_125C_1v60 near 1850 ps and 3500 ps, at loads near 3 and 12.6 fF.
-     - ``tests/cases/unseen_points.toml`` gains p189 to p200, one point per cell and corner at 1850 or 3500 ps into 3.3 or 12.9 fF, chosen before the sixteen-slew models were run. The Liberty lookup gate judges them.
+     - ``tests/cases/unseen_points.toml`` gains p189 to p200, one point per cell and corner at 1850 or 3750 ps into 3.3 or 12.9 fF, chosen before the sixteen-slew models were run (the 3750 ps points were at 3500 ps until 3500 ps became a capture slew). The Liberty lookup gate judges them.
    * - 32
      - The load-axis refinement measures its residue at slew and load centres. With sixteen slews a residue along the slew axis (1.21 ps on aldric__inv_2 cell_fall near 3500 ps and 12.6 fF, 2.4 times the grid rule) still drives every table to the 12-point cap, and the residue is printed but not judged against the 5 % or 2 ps bound.
      - medium
@@ -235,5 +235,5 @@ The slew axis was then reviewed by one more reviewer, who had the requirement of
      - The plan still gives fourteen capture slews, and the slew interpolation test of section 4.4 checks only 150 ps, not the slow intervals where delays cross zero.
      - low
      - Update the plan to sixteen slews and add a case at 3500 ps held to 1 % or 0.5 ps.
-     - The plan is not the project's to edit and stands in ``signoff/pending`` as ``miss:plan:capture_slews_sixteen``. The 3500 ps case is not built, and the unseen points p190, p191, p194, p196, p197 and p200 judge the calculator at 3500 ps.
+     - The plan is not the project's to edit and stands in ``signoff/pending`` as ``miss:plan:capture_slews_seventeen``. The sign-off command's arcs check later found a lookup 2.03 ps off at 3500 ps, so 3500 ps became a capture slew as well (seventeen in all). The interpolation test case at 3500 ps is not built, and the unseen points p190, p191, p194, p196, p197 and p200 judge the calculator at 3750 ps.
 

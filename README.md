@@ -59,7 +59,7 @@ ngspice is the executable that PATH names, and `scripts/install.sh` and every co
 
 ## 3. Method
 
-Capture runs one ngspice session per arc of each cell and corner, with one thread, in a folder of its own under build/runs. Every ngspice process is started with -n, so no .spiceinit in HOME or in the run folder is read. The session sweeps the output from -VDD to 2 VDD in 10 mV steps in both static states, computes R_fix as VDD / 2 over the smaller current at VDD / 2, and captures the V-t pair at 16 input slews from 2 ps to 4 ns, which are the index_1 values of the Liberty tables. The maximum time step is slew / 500 or the reference step (0.5 ps, or slew / 50 for a faster ramp), whichever is larger, and the reference step alone for a multi-stage cell (doc/driver_model.rst section 2). Each waveform is extended by doubling until the last 10 % of its window moves less than 1 mV and its final value lies within 5 mV of the DC solution of the fixture. The two criteria are reported separately, and a waveform that fails either is a capture error. Every analysis is followed by a log scan and a check that each vector spans the requested stop. The same session sweeps the gate of the output stage from -0.5 V to VDD + 0.5 V in 50 mV steps against the pin, with the supply currents kept apart, and runs 1 mV AC sources on the pin and on the gate at every point of a gate-by-pin grid from -0.2 V to VDD + 0.2 V in 100 mV steps. The gate of a single-stage cell is its switching input, with every side input at its non-controlling level. A multi-stage cell is captured from a probe copy of its netlist, in which the output-stage gate net is a port, held open through 1 Tohm for the I-V and V-t captures and recorded in every waveform, and forced through 1 milliohm for the drive sweep and the AC runs, while the stage that drives it has supply sources of its own. C_comp comes from a 1 V/ns ramp of the pin up and down in both static states, checked against the AC curve, and the input capacitance from the charge over one input swing.
+Capture runs one ngspice session per arc of each cell and corner, with one thread, in a folder of its own under build/runs. Every ngspice process is started with -n, so no .spiceinit in HOME or in the run folder is read. The session sweeps the output from -VDD to 2 VDD in 10 mV steps in both static states, computes R_fix as VDD / 2 over the smaller current at VDD / 2, and captures the V-t pair at 17 input slews from 2 ps to 4 ns, which are the index_1 values of the Liberty tables. The maximum time step is slew / 500 or the reference step (0.5 ps, or slew / 50 for a faster ramp), whichever is larger, and the reference step alone for a multi-stage cell (doc/driver_model.rst section 2). Each waveform is extended by doubling until the last 10 % of its window moves less than 1 mV and its final value lies within 5 mV of the DC solution of the fixture. The two criteria are reported separately, and a waveform that fails either is a capture error. Every analysis is followed by a log scan and a check that each vector spans the requested stop. The same session sweeps the gate of the output stage from -0.5 V to VDD + 0.5 V in 50 mV steps against the pin, with the supply currents kept apart, and runs 1 mV AC sources on the pin and on the gate at every point of a gate-by-pin grid from -0.2 V to VDD + 0.2 V in 100 mV steps. The gate of a single-stage cell is its switching input, with every side input at its non-controlling level. A multi-stage cell is captured from a probe copy of its netlist, in which the output-stage gate net is a port, held open through 1 Tohm for the I-V and V-t captures and recorded in every waveform, and forced through 1 milliohm for the drive sweep and the AC runs, while the stage that drives it has supply sources of its own. C_comp comes from a 1 V/ns ramp of the pin up and down in both static states, checked against the AC curve, and the input capacitance from the charge over one input swing.
 
 The drive levels and the IBIS coefficients are solved at every point of a common time grid. A pair whose column-scaled condition number exceeds 1e3 anywhere falls back to a single waveform, and every fallback is logged and counted. Between capture slews, the times at which each drive level or coefficient reaches 2 %, 5 %, 10 % to 90 % and 95 %, 98 % of its swing are interpolated linearly in slew. The shape between those times is blended in proportion to each curve's local time stretch, so a Miller kick whose height goes as 1 / slew keeps its area.
 
