@@ -220,7 +220,7 @@ The slew axis was then reviewed by one more reviewer, who had the requirement of
      - The load-axis refinement measures its residue at slew and load centres. With sixteen slews a residue along the slew axis (1.21 ps on aldric__inv_2 cell_fall near 3500 ps and 12.6 fF, 2.4 times the grid rule) still drives every table to the 12-point cap, and the residue is printed but not judged against the 5 % or 2 ps bound.
      - medium
      - Judge the load rule at the index_1 rows by load centres, and the slew residue at slew centres by the index_2 columns against the bound.
-     - The load rule is judged on the index_1 rows halfway between loads, a load point is added in the interval where a bilinear lookup halfway in both axes comes nearest the 5 % or 2 ps bound, and the residue halfway between index_1 rows is measured at every load of the final axis and held to that bound, so a characterisation that misses it fails (``aldric/liberty.py`` ``refine_load_axis``, ``aldric/characterise.py`` ``slew_residue_check``). ``tests/test_liberty.py`` ``test_grid_slew_residue_leaves_load_axis_alone`` keeps a table curved only in slew at 7 loads, ``test_grid_slew_residue_by_hand`` holds the residue of a quadratic to its chord by hand in both table orders, ``test_grid_split_by_bound`` splits the interval that the bound ranks first where the grid rule ranks another, and ``test_slew_residue_check`` refuses a ratio just past 1 and a missing one. The characterisation summary gives both residues per table.
+     - The load rule is judged on the index_1 rows halfway between loads, a load point is added in the interval where a bilinear lookup halfway in both axes comes nearest the 5 % or 2 ps bound, and the residue halfway between index_1 rows is measured at every load of the final axis and held to that bound, so a characterisation that misses it fails (``aldric/liberty.py`` ``refine_load_axis``, ``aldric/characterise.py`` ``slew_residue_check``). ``tests/test_liberty.py`` ``test_grid_slew_residue_leaves_load_axis_alone`` keeps a table curved only in slew at 7 loads, ``test_grid_slew_residue_by_hand`` holds the residue of a quadratic to its analytic chord residue in both table orders, ``test_grid_split_by_bound`` splits the interval that the bound ranks first where the grid rule ranks another, and ``test_slew_residue_check`` refuses a ratio just past 1 and a missing one. The characterisation summary gives both residues per table.
    * - 33
      - The audit region grows from 3,341 to 4,041 direct runs and by about 38 % in time points with the two slews, and a capture of aldric__buf_16 at 3000 ps runs at the reference step.
      - medium
