@@ -67,14 +67,14 @@ The calculator drives the load network with Ipu(g_pu(t), V) + Ipd(g_pd(t), V) + 
 
 ## 4. Status
 
-The library holds aldric__inv_2 and aldric__inv_8 (single-stage inverting class), aldric__nand2_4 (two-input stack class) and aldric__buf_16 (multi-stage buffer class) at tt_025C_1v80, ss_100C_1v60, ss_n40C_1v60 and ss_125C_1v60, with every capture slew from 2 ps to 4 ns in index_1. The table below gives the results of run commit 9e96c5b1ee9c ('aldric verify --report reports/unseen_points.md --summary reports/error_summary.md --separability reports/separability.md') on the library of run commit dd0fb9a7cbd7 ('aldric characterise --quiet'), at the pin and, for pi loads and ladders, at the far end.
+The library holds aldric__inv_2 and aldric__inv_8 (single-stage inverting class), aldric__nand2_4 (two-input stack class) and aldric__buf_16 (multi-stage buffer class) at tt_025C_1v80, ss_100C_1v60, ss_n40C_1v60 and ss_125C_1v60, with every capture slew from 2 ps to 4 ns in index_1. The table below gives the results of run commit 1f9a2300a4b1 ('aldric verify --report reports/unseen_points.md --summary reports/error_summary.md --separability reports/separability.md') on the library of run commit 453df383b01c ('aldric characterise --quiet'), at the pin and, for pi loads and ladders, at the far end.
 
 | Item | tt_025C_1v80 | ss_125C_1v60 |
 |---|---|---|
 | Inverting class, worst delay and slew error | +0.40 % (p002), -0.29 % (p189) | -1.14 % (p016), -0.40 % (p032) |
 | Two-input stack, worst delay and slew error | -0.77 % (p081), +1.16 % (p089) | +0.52 % (p103), +1.19 % (p113) |
 | Multi-stage buffer, worst delay and slew error | +1.95 % (p155), -2.00 % (p159) | +1.91 % (p181), -2.06 % (p183) |
-| Liberty lookup, worst figure of the inverting class | -7.66 % (-1.15 ps, p189) delay, +3.71 % (p008) slew | -1.67 % (p026) delay, -1.06 % (p019) slew |
+| Liberty lookup, worst figure of the inverting class | -7.66 % (-1.15 ps, p189) delay, +2.04 % (p008) slew | -1.67 % (p026) delay, -1.06 % (p019) slew |
 | Liberty lookup at 2600 ps into 12.6 fF | p009 delay -1.67 % (-1.46 ps), slew -0.32 % | p019 delay -0.97 %, slew -1.06 % |
 
 The figures are those of the drive view, which writes the library. The IBIS view beside it misses the bound in every class (reports/unseen_points.md). Every lumped unseen point lies inside the written tables, so the Liberty lookup gate judges all of them. The edges of aldric__nand2_4 from B are left out where they miss the bound, and each stands in signoff/pending with its measured error: the rising output at the three ss corners (up to +6.15 % on its transition, run commit a3737e0f6ae4) and, since index_1 starts at 2 ps, both outputs at tt_025C_1v80 and the falling output at the ss corners, whose fast-input entries miss by up to -20.3 % on delay. The unseen points p213 to p215 measure them (+7.72 % slew, +17.20 % and +22.28 % delay). reports/error_summary.md gives the worst and median error per class, load kind and corner, reports/separability.md the error at the lightest and the heaviest unseen load of each cell and corner with the fixture resistance used, reports/table_audit.md the audit of the written entries against direct runs, and reports/characterisation.md the load and slew residues of every table. `aldric verify` also writes a text and a PNG histogram of the signed errors per arc class and corner under build/reports. `aldric map` maps the 4-bit adder to every written library with 20 aldric__inv_2 and 28 aldric__nand2_4, and its sums agree on all 512 input vectors.
