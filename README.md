@@ -77,7 +77,7 @@ The library holds aldric__inv_2 and aldric__inv_8 (single-stage inverting class)
 | Liberty lookup, worst figure of the inverting class | -7.66 % (-1.15 ps, p189) delay, +2.04 % (p008) slew | -1.67 % (p026) delay, -1.06 % (p019) slew |
 | Liberty lookup at 2600 ps into 12.6 fF | p009 delay -1.67 % (-1.46 ps), slew -0.32 % | p019 delay -0.97 %, slew -1.06 % |
 
-The figures are those of the drive view, which writes the library. The IBIS view beside it misses the bound in every class (reports/unseen_points.md). Every lumped unseen point lies inside the written tables, so the Liberty lookup gate judges all of them. The edges of aldric__nand2_4 from B are left out where they miss the bound, and each stands in signoff/pending with its measured error: the rising output at the three ss corners (up to +6.15 % on its transition, run commit a3737e0f6ae4) and, since index_1 starts at 2 ps, both outputs at tt_025C_1v80 and the falling output at the ss corners, whose fast-input entries miss by up to -20.3 % on delay. The unseen points p213 to p215 measure them (+7.72 % slew, +17.20 % and +22.28 % delay). reports/error_summary.md gives the worst and median error per class, load kind and corner, reports/separability.md the error at the lightest and the heaviest unseen load of each cell and corner with the fixture resistance used, reports/table_audit.md the audit of the written entries against direct runs, and reports/characterisation.md the load and slew residues of every table. `aldric verify` also writes a text and a PNG histogram of the signed errors per arc class and corner under build/reports. `aldric map` maps the 4-bit adder to every written library with 20 aldric__inv_2 and 28 aldric__nand2_4, and its sums agree on all 512 input vectors.
+The figures are those of the drive view, which writes the library. The IBIS view beside it misses the bound in every class (reports/unseen_points.md). Every lumped unseen point lies inside the written tables, so the Liberty lookup gate judges all of them. The edges of aldric__nand2_4 from B are left out where they miss the bound, and each stands in signoff/pending with its measured error: the rising output at the three ss corners (up to +6.15 % on its transition, run commit a3737e0f6ae4) and, since index_1 starts at 2 ps, both outputs at tt_025C_1v80 and the falling output at the ss corners, whose fast-input entries miss by up to -20.3 % on delay. The unseen points p213 to p215 measure them (+7.72 % slew, +17.20 % and +22.28 % delay). reports/error_summary.md gives the worst and median error per class, load kind and corner, reports/separability.md the error at the lightest and the heaviest unseen load of each cell and corner with the fixture resistance used, reports/table_audit.md the audit of the written entries against direct runs (run commit be0a04160231, the library of twelve slews; the table-audit stage of `make test` audits the current one), and reports/characterisation.md the load and slew residues of every table. `aldric verify` also writes a text and a PNG histogram of the signed errors per arc class and corner under build/reports. `aldric map` maps the 4-bit adder to every written library with 20 aldric__inv_2 and 28 aldric__nand2_4, and its sums agree on all 512 input vectors.
 
 The benchmark of run commit be0a04160231 ('aldric bench') took 1.39 ms per load in a batch of 100 lumped loads in the drive view, against 14.2 ms for one more point in a loaded ngspice session, a ratio of 10, far from the target of 1000, which stands in signoff/pending. Everything else that is planned and not built stands in the same list.
 
