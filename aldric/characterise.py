@@ -2,7 +2,6 @@
 # characterise.py  capture jobs, models, Liberty and Verilog views
 # ==========================================================================
 
-import ctypes
 import json
 import logging
 import math
@@ -27,13 +26,13 @@ from .pending import LeftEdge, left_edges
 from .model import build_model, load_model, model_path, write_model
 from .output import write_text
 from .runid import run_text
+from .spice import set_death_signal
 
 BUILD            = ROOT / "build"
 FIRST_LOAD       = 0.5e-15
 MAX_TRANSITION   = 1.5e-9
 LIMIT_HALVINGS   = 14              # of an octave, to 4e-5 of the load
 VERILOG_ENTRY    = (4, 3)          # index_1 and index_2 positions of the specify delay
-PR_SET_PDEATHSIG = 1
 
 log = logging.getLogger("aldric.characterise")
 
@@ -56,15 +55,6 @@ _parent = None
 def _stop_worker(signum=None, frame=None) -> None:
     # The worker leads its own process group, which holds every ngspice it started
     os.killpg(os.getpgrp(), signal.SIGKILL)
-
-
-def set_death_signal(signum: int) -> bool:
-    """Ask the kernel to send signum when the parent dies, where prctl exists."""
-    try:
-        libc = ctypes.CDLL(None, use_errno=True)
-        return libc.prctl(PR_SET_PDEATHSIG, int(signum), 0, 0, 0) == 0
-    except (OSError, AttributeError):
-        return False
 
 
 def worker_start(parent: int) -> None:

@@ -73,11 +73,19 @@ def scan_log(text: str, where: str) -> None:
         raise SimulationError(f"{where}: ngspice reported: " + " | ".join(bad[:5]))
 
 
+def set_death_signal(signum: int) -> bool:
+    """Ask the kernel to send signum when the parent dies, where prctl exists."""
+    try:
+        libc = ctypes.CDLL(None, use_errno=True)
+        return libc.prctl(PR_SET_PDEATHSIG, int(signum), 0, 0, 0) == 0
+    except (OSError, AttributeError):
+        return False
+
+
 def _die_with_parent() -> None:
     # ngspice is killed when the thread that started it ends, so an
     # interrupted verify or audit leaves no session running on its own
-    libc = ctypes.CDLL(None, use_errno=True)
-    libc.prctl(PR_SET_PDEATHSIG, signal.SIGKILL)
+    set_death_signal(signal.SIGKILL)
 
 
 def run_deck(deck: str, run_dir: Path, name: str) -> str:
