@@ -13,7 +13,10 @@ from aldric.cells import cell as find_cell
 from aldric.corners import corner as find_corner
 from aldric.model import build_model
 
-BETWEEN = 150e-12
+BETWEEN      = 150e-12
+SLOW_BETWEEN = 3750e-12        # inside the last capture interval, 3500 ps to 4 ns
+SLOW_PCT     = 1.0
+SLOW_PS      = 0.5             # whichever of the two is larger
 
 
 @pytest.fixture(scope="module")
@@ -37,6 +40,40 @@ def test_interpolated_slew_matches_capture(captured_model, edge, load):
     interpolated = calculator.lumped_delay(without, "A-Y", edge, BETWEEN, load)
     assert interpolated.delay == pytest.approx(direct.delay, rel=0.01)
     assert interpolated.slew == pytest.approx(direct.slew, rel=0.01)
+
+
+# Last capture interval, where the delay of aldric__nand2_4 A to Y fall into
+# 12.6 fF crosses zero, so the allowance takes its floor in picoseconds there
+@pytest.fixture(scope="module")
+def slow_model(tmp_path_factory):
+    cell, corner = find_cell("aldric__nand2_4"), find_corner("tt_025C_1v80")
+    job = Job(cell, corner, tmp_path_factory.mktemp("slow_capture"),
+              slews=(3500e-12, SLOW_BETWEEN, 4000e-12))
+    captures = {arc.name: capture_arc(job, arc) for arc in cell.arcs}
+    return build_model(cell, corner, captures, {"commit": "test"})
+
+
+def slow_allowance(value: float) -> float:
+    return max(SLOW_PCT / 100 * abs(value), SLOW_PS * 1e-12)
+
+
+@pytest.mark.parametrize("edge", ["rise", "fall"])
+@pytest.mark.parametrize("load", [1e-15, 12.6e-15])
+@pytest.mark.ngspice
+def test_interpolated_slow_slew_matches_capture(slow_model, edge, load):
+    direct = calculator.lumped_delay(slow_model, "A-Y", edge, SLOW_BETWEEN, load)
+    without = copy.deepcopy(slow_model)
+    curves = without["arcs"]["A-Y"]["edges"][edge]["curves"]
+    without["arcs"]["A-Y"]["edges"][edge]["curves"] = [c for c in curves
+                                                       if c["slew"] != SLOW_BETWEEN]
+    interpolated = calculator.lumped_delay(without, "A-Y", edge, SLOW_BETWEEN, load)
+    assert abs(interpolated.delay - direct.delay) <= slow_allowance(direct.delay)
+    assert abs(interpolated.slew - direct.slew) <= slow_allowance(direct.slew)
+
+
+def test_slow_allowance_floor_and_share():
+    assert slow_allowance(-20e-12) == pytest.approx(0.5e-12)
+    assert slow_allowance(80e-12) == pytest.approx(0.8e-12)
 
 
 # One-dimensional interpolation
