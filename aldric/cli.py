@@ -418,7 +418,8 @@ def cmd_bench(args) -> int:
     ladder = parse_load(BENCH_LADDER)
     batch = [loads.Load("c", c_near=value) for value in np.geomspace(1e-15, 200e-15, BENCH_BATCH)]
     print(f"benchmark {cell.name} {args.arc} {args.edge} {corner.name} slew {slew * 1e12:g} ps")
-    for item in (load, ladder):
+    measured = (load, ladder)
+    for item in measured:
         one_off, marginal = _ngspice_times(cell, corner, args.arc, args.edge, slew, item)
         print(f"  load {item.spec()}")
         print(f"    ngspice, one more point in a session      {marginal * 1e3:10.1f} ms "
@@ -439,6 +440,9 @@ def cmd_bench(args) -> int:
                       f"200 fF), per load {per_load * 1e3:8.3f} ms, ratio "
                       f"{marginal / per_load:6.0f}x against one more ngspice point "
                       "(target 1000x)")
+    # A one-off run and a warm session per load
+    print(f"ngspice: {2 * len(measured)} sessions, "
+          f"{len(measured) * (1 + BENCH_SWEEP)} direct transient runs")
     return 0
 
 

@@ -4,6 +4,7 @@
 
 import ctypes
 import functools
+import os
 import re
 import shutil
 import signal
@@ -26,6 +27,7 @@ class SimulationError(AldricError):
 NGSPICE_VERSION  = 45
 NGSPICE          = shutil.which("ngspice")
 PR_SET_PDEATHSIG = 1
+COUNT_VARIABLE   = "ALDRIC_NGSPICE_COUNT"     # file that gains a line per ngspice process
 
 _VERSION = re.compile(r"\bngspice-(\d+)\b")
 
@@ -88,6 +90,27 @@ def _die_with_parent() -> None:
     set_death_signal(signal.SIGKILL)
 
 
+def count_session(name: str) -> None:
+    """Add a line to the count file, if one is named, for each ngspice process started."""
+    counter = os.environ.get(COUNT_VARIABLE)
+    if not counter:
+        return
+    # One short write to a file opened for appending, so processes never interleave
+    descriptor = os.open(counter, os.O_WRONLY | os.O_APPEND | os.O_CREAT, 0o644)
+    try:
+        os.write(descriptor, f"{name}\n".encode())
+    finally:
+        os.close(descriptor)
+
+
+def counted_sessions(path: Path) -> int:
+    """Sessions in a count file; a file that was never written counts none."""
+    try:
+        return sum(1 for line in Path(path).read_text().splitlines() if line.strip())
+    except FileNotFoundError:
+        return 0
+
+
 def run_deck(deck: str, run_dir: Path, name: str) -> str:
     """Write a deck into its run folder, run ngspice once and return its log."""
     ngspice()
@@ -99,6 +122,7 @@ def run_deck(deck: str, run_dir: Path, name: str) -> str:
     path = path.resolve()
     command = [NGSPICE, "-n", "-b", "-o", str(path.with_suffix(".log")),
                "-r", str(path.with_suffix(".raw")), str(path)]
+    count_session(name)
     with open(path.with_suffix(".exe.log"), "w") as console:
         status = subprocess.run(command, cwd=run_dir, stdout=console, stderr=subprocess.STDOUT,
                                 stdin=subprocess.DEVNULL, preexec_fn=_die_with_parent).returncode

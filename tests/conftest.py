@@ -2,7 +2,9 @@
 # conftest.py  import path and ngspice run count of the tests
 # ==========================================================================
 
+import os
 import sys
+import tempfile
 from pathlib import Path
 
 ROOT = Path(__file__).resolve().parent.parent
@@ -15,7 +17,16 @@ if str(ROOT) not in sys.path:
 # Run count of the tests that run ngspice
 # ==========================================================================
 
-_NGSPICE = {"tests": 0, "seconds": 0.0}
+_NGSPICE = {"tests": 0, "seconds": 0.0, "count": None}
+
+
+def pytest_configure(config):
+    # Every ngspice process of the session, pool workers included, adds a line
+    from aldric.spice import COUNT_VARIABLE
+    handle, name = tempfile.mkstemp(prefix="ngspice_count_", suffix=".txt")
+    os.close(handle)
+    os.environ[COUNT_VARIABLE] = name
+    _NGSPICE["count"] = Path(name)
 
 
 def pytest_runtest_logreport(report):
@@ -25,5 +36,8 @@ def pytest_runtest_logreport(report):
 
 
 def pytest_terminal_summary(terminalreporter):
-    terminalreporter.write_line(f"ngspice: {_NGSPICE['tests']} tests ran ngspice, "
-                                f"{_NGSPICE['seconds']:.0f} s in their calls")
+    from aldric.spice import counted_sessions
+    sessions = counted_sessions(_NGSPICE["count"])
+    _NGSPICE["count"].unlink(missing_ok=True)
+    terminalreporter.write_line(f"ngspice: {sessions} sessions, {_NGSPICE['tests']} tests ran "
+                                f"ngspice, {_NGSPICE['seconds']:.0f} s in their calls")
