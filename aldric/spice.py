@@ -104,11 +104,12 @@ def count_session(name: str) -> None:
 
 
 def counted_sessions(path: Path) -> int:
-    """Sessions in a count file; a file that was never written counts none."""
+    """Sessions in a count file, which the counting stage creates before its first run."""
     try:
-        return sum(1 for line in Path(path).read_text().splitlines() if line.strip())
-    except FileNotFoundError:
-        return 0
+        text = Path(path).read_text()
+    except (OSError, UnicodeDecodeError) as exc:
+        raise SimulationError(f"ngspice count file {path} cannot be read ({exc})") from exc
+    return sum(1 for line in text.splitlines() if line.strip())
 
 
 def run_deck(deck: str, run_dir: Path, name: str) -> str:
