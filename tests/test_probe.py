@@ -287,4 +287,3 @@ def test_shared_supply_counts_pre_driver(shared_family, curves):
     excess = pullup - reference
     assert np.min(excess) > LIMIT * np.max(np.abs(reference))
     assert worst(pullup, reference) > LIMIT
-
