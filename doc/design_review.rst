@@ -160,7 +160,48 @@ The two findings on the three-state index and on internal power are listed below
      - Not built, because no internal_power or leakage_power groups are written (``plan:liberty:internal_power``, ``plan:liberty:leakage_power``). The same one-point check exists for input capacitance in ``tests/test_figures.py`` ``test_input_capacitance_second_simulation``.
 
 
-5. Findings against the step rule, the output sets and the slew axis
+5. Findings against the internal-node, kit-baseline and budget change
+--------------------------------------------------------------------
+
+The plan's change for internal nodes, the kit baseline and the budget was reviewed by one reviewer who had the requirements and the changed plan. Its five findings are listed below.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 30 7 29 30
+
+   * - No.
+     - Failing case
+     - Severity
+     - Fix
+     - Covered here by
+   * - 21
+     - The characterisation line of 16 min on two cores was 10.6 min for 40 edges, and the full library has 74 edges before power and disable templates, stack-node tables, extracted netlists and the routed block, which had no line.
+     - high
+     - A measured step rule for captures and direct runs, and a routed-block line in the budget.
+     - The step rule of single-stage cells is built and held by ``tests/test_steprule.py`` ``test_fine_step_sample``. The two-core stage times are in the closing note of each landing, and the missed target stands in ``signoff/pending`` as ``miss:ci:two_core_target``.
+   * - 22
+     - aldric__inv_8 into a 30 kohm, 140 fF ladder at ss_125C_1v60 reaches 3.45 ns at the receiver, where OpenSTA extrapolates without a max_transition violation, so a rule that left points beyond default_max_transition unjudged would drop p009 and p019.
+     - high
+     - index_1 holds every capture slew from 2 ps to 4 ns, and only points beyond max_capacitance are left out of the lookup gate, listed with their error.
+     - The Liberty lookup gate of ``aldric verify`` judges p009 and p019, and ``tests/test_verify.py`` ``test_beyond_max_capacitance`` holds the points beyond max_capacitance to a listed error.
+   * - 23
+     - An exact output-voltage table played back into aldric__inv_2 with 5 fF puts the receiver's output 7.1 ps to 9.5 ps late at 650 ps to 1500 ps, because the receiver input charges less before its threshold than over its swing.
+     - medium
+     - The playback check settles the receiver convention first.
+     - Not built. It stands in ``signoff/pending`` as ``plan:check:playback`` and ``plan:liberty:output_voltage``.
+   * - 24
+     - A fine-step check held within 0.1 % allows 0.005 ps on a -4.77 ps entry and nothing near a zero crossing.
+     - medium
+     - The sample, with the entry nearest zero delay of every edge, is held within 0.1 % or 0.02 ps, whichever is larger.
+     - ``tests/test_steprule.py`` ``test_sample_corners_and_nearest_zero``, ``test_compare_allowance`` and ``test_fine_step_sample``.
+   * - 25
+     - Kit corners left out with their libraries removed are never measured again, and a median computed by the project would judge what the sign-off command checks.
+     - medium
+     - CI runs the sign-off command's reference check on a variant with every kit corner and reads its report.
+     - Not built, because no kit cell is characterised yet (``plan:cell:sky130_fd_sc_hd__ebufn_2``, ``plan:cell:sky130_fd_sc_hd__bufbuf_8``).
+
+
+6. Findings against the step rule, the output sets and the slew axis
 --------------------------------------------------------------------
 
 The repairs of the direct-run step, the output sets, the limit corners and the signal stop were reviewed by one reviewer who had the requirements and the plan, and who worked cases against the code and the logs of the step-rule study. Its five findings are listed below, with what covers each one here.
@@ -234,6 +275,46 @@ The slew axis was then reviewed by one more reviewer, who had the requirement of
    * - 35
      - The plan still gives fourteen capture slews, and the slew interpolation test of section 4.4 checks only 150 ps, not the slow intervals where delays cross zero.
      - low
-     - Update the plan to sixteen slews and add a case at 3500 ps held to 1 % or 0.5 ps.
-     - The plan is not the project's to edit and stands in ``signoff/pending`` as ``miss:plan:capture_slews_seventeen``. The sign-off command's arcs check later found a lookup 2.03 ps off at 3500 ps, so 3500 ps became a capture slew as well (seventeen in all). The interpolation test case at 3500 ps is not built, and the unseen points p190, p191, p194, p196, p197 and p200 judge the calculator at 3750 ps.
+     - Update the plan to the capture slews in use and add a case in the slowest interval held to 1 % or 0.5 ps.
+     - The plan now gives the seventeen capture slews. The sign-off command's arcs check found a lookup 2.03 ps off at 3500 ps, so 3500 ps became a capture slew, and the slowest interval runs from 3500 ps to 4 ns. ``tests/test_slew_capture.py`` ``test_interpolated_slow_slew_matches_capture`` captures aldric__nand2_4 at 3500 ps, 3750 ps and 4 ns at tt_025C_1v80 and holds the model interpolated at 3750 ps to the direct capture within 1 % or 0.5 ps, on both edges into 1 fF and 12.6 fF, where the falling delay crosses zero. The unseen points p190, p191, p194, p196, p197 and p200 judge the calculator at 3750 ps against direct runs.
 
+
+7. Findings against the cost change
+-----------------------------------
+
+The plan's change after run c2a44575d61e (seventeen capture slews, the compiled kernel, the load axis of up to 20 points, the residue-centre audit, split pin and far-end runs, a step rule for multi-stage cells, a measured AC grid and shared test fixtures) was reviewed by one reviewer who had the requirements and the plan. Its five findings are listed below.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 30 7 29 30
+
+   * - No.
+     - Failing case
+     - Severity
+     - Fix
+     - Covered here by
+   * - 36
+     - aldric__buf_16 A to X at ss_125C_1v60, 4000 ps into 0.5 fF. A step from the larger of the input slew and the output transition would be 8 ps, with 3 to 6 points across a 22.7 ps output edge, and a step taken from the model under audit makes the reference depend on what it judges.
+     - high
+     - The step of a multi-stage cell comes from the output stage's edge as ngspice recorded it in the fixture captures, or from a tighter trtol under a larger maximum step, chosen by measurement, and no direct run takes its step from the model under audit. aldric__buf_16 keeps 0.5 ps until then.
+     - aldric__buf_16 keeps the 0.5 ps reference step in its captures and direct runs (``tests/test_steprule.py`` ``test_max_step``). The measured rule is not built and stands in ``signoff/pending`` as ``plan:steprule:multi_stage``, for the capture and direct-run cost issue.
+   * - 37
+     - The two-core budget of the whole library with the three cost changes comes to about 57 min, with 3 min of margin before templates, stack nodes and extraction.
+     - high
+     - The budget is measured again once the changes land, and a shortfall changes the plan by review, never by reducing a check's coverage.
+     - The two-core stage times of each landing are in its closing note, and the missed target stands in ``signoff/pending`` as ``miss:ci:two_core_target``.
+   * - 38
+     - numba for the one-off ``aldric delay`` costs 1.07 s for a whole process with a warm cache and 8.5 s of compilation with an empty one, and a cache folder that cannot be written fails at decoration.
+     - medium
+     - The kernel is written in Cython and compiled by the install step.
+     - Not built. The kernel stands in ``signoff/pending`` as ``plan:calculator:kernel``, for the calculator kernel issue.
+   * - 39
+     - A slew residue of 2 % to 3 % between 282 ps and 651 ps on aldric__inv_8 lies above the grid rule and below 5 %, so the table is written, and with the model's own error a lookup there can reach 5.1 % to 5.8 %, which a residue cannot see.
+     - medium
+     - The audit runs, per table, the Liberty lookup at the cell centre of the worst load residue and of the worst slew residue against direct ngspice, and a table that misses there leaves the library.
+     - RESIDUE_CENTRE_COVER
+   * - 40
+     - An AC grid thinned by a measurement on the schematic cells would serve aldric__ebufn_4, the kit's extracted cells and the extracted own cells, where no full grid was ever compared.
+     - low
+     - The thinned grid is keyed to the netlist's hash in the model file, and a netlist without a measurement runs the full grid.
+     - Not built. Every cell runs the full AC grid, and the thinned grid stands in ``signoff/pending`` as ``plan:ccomp:ac_grid_thinning``, for the capture and direct-run cost issue.
