@@ -86,7 +86,7 @@ The C_out and C_m tables hold their edge values beyond the bias grid, because a 
 4. Slew interpolation
 ---------------------
 
-Between two capture slews, the times at which a coefficient or a drive level reaches 2 %, 5 %, 10 % to 90 % in steps of 5 %, 95 % and 98 % of its swing are interpolated linearly in slew. Between those times the curve keeps its shape as a fraction of each interval, and the two curves are blended in proportion to their local time stretch. A plain blend of values would count the Miller kick, whose height goes as 1 / slew, at the wrong height. The stretch-weighted blend keeps its area, and tests/test_slew_capture.py holds the interpolated model within 1 % of a direct capture at 150 ps.
+Between two capture slews, the times at which a coefficient or a drive level reaches 2 %, 5 %, 10 % to 90 % in steps of 5 %, 95 % and 98 % of its swing are interpolated linearly in slew. Between those times the curve keeps its shape as a fraction of each interval, and the two curves are blended in proportion to their local time stretch. A plain blend of values would count the Miller kick, whose height goes as 1 / slew, at the wrong height. The stretch-weighted blend keeps its area, and tests/test_slew_capture.py holds the interpolated model within 1 % of a direct capture at 150 ps on aldric__inv_2, and within 1 % or 0.5 ps at 3750 ps, in the last capture interval, on aldric__nand2_4 A to Y, whose falling delay into 12.6 fF crosses zero there.
 
 5. Model file
 -------------
@@ -127,7 +127,7 @@ rc:N,R,C[,C_RECEIVER]      N segments of R / N in series, each with C / N at its
 
 Capacitances carry a unit (f, p, n, u or m), and resistances are in ohms with an optional k or meg. A whole load lies above 0 and at most 100 pF, R above 0 and at most 1 Mohm, and a ladder has 1 to 200 segments. A step is linear in the wire nodes, so they are eliminated through the inverse of C / h + G / 2, which is kept per step size, and Newton iteration runs on the pin voltage alone. A batch of loads of one arc, edge and slew shares one time grid, and the step is the smallest that any load asks for. Delay and slew are measured at the pin and at the far end. The Liberty tables are written the same way, one batch of loads per slew and edge.
 
-Each direct ngspice run of a class and corner shares one deck. Every cell in the deck drives a capacitor at its pin, a ladder as long as the longest in the point list, and a receiver capacitor at the far node. The load of each point is set by alterparam, with a reset only where the load changes. Ladder segments beyond the point's count carry 1 milliohm and no capacitance, so the far node sits at the last used segment.
+The direct ngspice runs of one cell, arc and corner share one deck and one session. The cell in the deck drives a capacitor at its pin, a ladder as long as the longest in the point list, and a receiver capacitor at the far node. The load of each point is set by alterparam, with a reset only where the load changes. Ladder segments beyond the point's count carry 1 milliohm and no capacitance, so the far node sits at the last used segment.
 
 7. Known limits
 ---------------
