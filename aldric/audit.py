@@ -2,12 +2,13 @@
 # audit.py  written Liberty tables against direct ngspice runs
 # ==========================================================================
 
+import json
 import math
 import os
 import shutil
 import time
 import tomllib
-from collections import defaultdict
+from collections import Counter, defaultdict
 from concurrent.futures import ThreadPoolExecutor
 from dataclasses import dataclass, field
 from pathlib import Path
@@ -20,7 +21,7 @@ from .liberty import LibertyError, TABLE_NAMES
 from .loads import Load
 from .model import ModelError, load_model, model_path
 from .output import write_text
-from .outputs import SetError, check_set, own_folder
+from .outputs import RESIDUES, SetError, check_set, own_folder, read_manifest
 from .pending import PendingError, left_edges
 from .runid import run_id, run_text
 from .spice import SimulationError, run_deck
@@ -36,6 +37,9 @@ MIN_COLUMNS   = 3          # the first index_2 values are always in the region
 SLEW_MATCH_PS = 1e-3       # a listed slew matches an index_1 value within this
 ENTRY_KEYS    = ("cell", "table", "corner", "slew_ps", "load_index")
 OPTIONAL_KEYS = ("arc",)
+RESIDUE_KEYS  = ("cell", "arc", "corner", "table", "points", "load", "slew")
+PLACE_KEYS    = ("slew", "load", "residue", "ratio")
+RESIDUE_ORIGINS = {"load": "load residue", "slew": "slew residue"}
 
 
 class AuditError(AldricError):
@@ -243,6 +247,119 @@ def select(corner: str, tables: dict, ccomp: dict, listed: list[Listed],
 
 
 # ==========================================================================
+# Residue centres
+# ==========================================================================
+
+def load_residues(path: Path, run: dict) -> list[dict]:
+    """Worst load and slew residue of every written table, as the characterisation left them.
+
+    The file must come from the run that wrote the set, so a file that is
+    missing, garbled or of another run fails the audit.
+    """
+    path = Path(path)
+    try:
+        data = json.loads(path.read_text())
+    except FileNotFoundError as exc:
+        raise AuditError(f"{path}: residue file missing, so the residue centres cannot be "
+                         "audited") from exc
+    except (OSError, UnicodeDecodeError, json.JSONDecodeError) as exc:
+        raise AuditError(f"{path}: residue file garbled ({exc})") from exc
+    if not isinstance(data, dict) or not isinstance(data.get("tables"), list) \
+            or not data["tables"]:
+        raise AuditError(f"{path}: residue file garbled (no list of tables)")
+    if data.get("run") != run:
+        raise AuditError(f"{path}: residue file is not of the run that wrote the set")
+
+    records = []
+    for number, item in enumerate(data["tables"], 1):
+        where = f"{path}: table {number}"
+        if not isinstance(item, dict):
+            raise AuditError(f"{where} is not a mapping")
+        missing = [key for key in RESIDUE_KEYS if key not in item]
+        if missing:
+            raise AuditError(f"{where} lacks {', '.join(missing)}")
+        if item["table"] not in TABLE_NAMES:
+            raise AuditError(f"{where} names table '{item['table']}'")
+        points = item["points"]
+        if isinstance(points, bool) or not isinstance(points, int) or points < 2:
+            raise AuditError(f"{where}: points {points!r} is not a load count")
+        for kind in RESIDUE_ORIGINS:
+            place = item[kind]
+            if not isinstance(place, dict) or any(
+                    isinstance(place.get(key), bool)
+                    or not isinstance(place.get(key), (int, float))
+                    or not math.isfinite(place[key]) for key in PLACE_KEYS):
+                raise AuditError(f"{where}: {kind} residue is garbled ({place!r})")
+        try:
+            find_cell(str(item["cell"])).arc(str(item["arc"]))
+            find_corner(str(item["corner"]))
+        except (CellError, CornerError) as exc:
+            raise AuditError(f"{where}: {exc}") from exc
+        records.append(item)
+    return records
+
+
+def residue_entries(corner: str, tables: dict, records: list[dict]) -> list[Entry]:
+    """Lookups at the cell centres beside the worst load and slew residue of every table.
+
+    records must name every table of the library at this corner once and no
+    other table. Each entry holds the bilinear lookup of the written table.
+    """
+    mine = [r for r in records if r["corner"] == corner]
+    written = set()
+    for (cell_name, related, pin), held in tables.items():
+        written |= {(cell_name, f"{related}-{pin}", name) for name in held}
+    named = Counter((r["cell"], r["arc"], r["table"]) for r in mine)
+    twice = sorted(key for key, count in named.items() if count > 1)
+    missing = sorted(written - set(named))
+    extra = sorted(set(named) - written)
+    for keys, what in ((twice, "names twice"), (missing, "lacks"),
+                       (extra, "names tables the library does not hold:")):
+        if keys:
+            raise AuditError(f"the residue file at {corner} {what} "
+                             + ", ".join(" ".join(key) for key in keys[:3])
+                             + (" ..." if len(keys) > 3 else ""))
+
+    found: dict[tuple, Entry] = {}
+    for record in mine:
+        arc = find_cell(record["cell"]).arc(record["arc"])
+        name = record["table"]
+        index_1, index_2, values = tables[(record["cell"], arc.related_pin, arc.pin)][name]
+        where = f"the residue file at {corner}, {record['cell']} {arc.name} {name}"
+        if record["points"] != len(index_2):
+            raise AuditError(f"{where} gives {record['points']} loads, the library "
+                             f"{len(index_2)}")
+        for kind, origin in RESIDUE_ORIGINS.items():
+            place = record[kind]
+            try:
+                centres = liberty.residue_centres(index_1, index_2, place["slew"],
+                                                  place["load"], kind)
+            except LibertyError as exc:
+                raise AuditError(f"{where}: {exc}") from exc
+            for slew, load in centres:
+                edge = table_edge(name)
+                key = run_key(record["cell"], arc.name, edge, corner, slew, load)
+                entry = found.setdefault(key, Entry(record["cell"], arc.name, edge, corner,
+                                                    float(slew), float(load)))
+                entry.tables[name] = liberty.bilinear(index_1, index_2, values, slew, load)
+                entry.origins.add(origin)
+    return sorted(found.values(), key=lambda e: (e.cell, e.arc, e.edge, e.slew, e.load))
+
+
+def merge(entries: list[Entry], more: list[Entry]) -> list[Entry]:
+    """Entries of both lists, one per direct run."""
+    found = {entry.key: entry for entry in entries}
+    for entry in more:
+        if entry.key in found:
+            found[entry.key].tables.update(entry.tables)
+            found[entry.key].origins |= entry.origins
+        else:
+            found[entry.key] = entry
+    return sorted(found.values(), key=lambda e: (e.corner, e.cell, e.arc, e.edge, e.slew,
+                                                 e.load))
+
+
+# ==========================================================================
 # Direct runs
 # ==========================================================================
 
@@ -340,9 +457,18 @@ def position(record: dict) -> str:
     return f"{record['slew'] * 1e12:g} ps into {record['load'] * 1e15:.4g} fF"
 
 
+def residue_origin(record: dict) -> str:
+    """The residue whose centre an entry looks up, or "" for an entry of the grid."""
+    origins = set(record["origins"])
+    found = [o for o in RESIDUE_ORIGINS.values() if o in origins]
+    return "" if origins - set(RESIDUE_ORIGINS.values()) else " and ".join(found)
+
+
 def describe(record: dict) -> str:
+    origin = residue_origin(record)
+    where = f" (lookup at the {origin} centre)" if origin else ""
     return (f"{record['cell']} {record['arc']} {record['table']} at {record['corner']}, "
-            f"{position(record)}")
+            f"{position(record)}{where}")
 
 
 def error_text(record: dict) -> str:
@@ -369,23 +495,21 @@ def report(records: list[dict], result: dict, run: dict, skipped: list[Listed] =
              f"{verify.BOUND_PS:g} ps.", "",
              "| Cell | Arc | Corner | Table | Entries | Worst error | At | Result |",
              "|---|---|---|---|---|---|---|---|"]
-    groups = defaultdict(list)
-    for record in records:
-        groups[(record["cell"], record["arc"], record["corner"], record["table"])].append(record)
-    corner_order = {name: index for index, name in enumerate(CORNERS)}
-    for key in sorted(groups, key=lambda k: (corner_order.get(k[2], 99), k[2], k[0], k[1],
-                                             TABLE_NAMES.index(k[3]))):
-        group = groups[key]
-        bad = [r for r in group if not _finite(r)]
-        head = " | ".join(key)
-        if bad:
-            lines.append(f"| {head} | {len(group)} | {len(bad)} without a direct figure | "
-                         f"{position(bad[0])} | FAIL |")
-            continue
-        top = verify.worst(group)
-        verdict = "pass" if top["ratio"] <= 1.0 else "FAIL"
-        lines.append(f"| {head} | {len(group)} | {error_text(top)} | {position(top)} | "
-                     f"{verdict} |")
+    grid = [r for r in records if not residue_origin(r)]
+    lines += _group_rows(grid)
+
+    # Lookups at the residue centres
+    centres = [r for r in records if residue_origin(r)]
+    if centres:
+        lines += ["", "## Residue centres", "",
+                  "Each written table is also looked up bilinearly, as OpenSTA does, at the "
+                  "centres of the grid cells beside its worst load residue and its worst slew "
+                  "residue, and the lookup is held to the same bound against ngspice at the "
+                  "same slew into the same lumped load. A table that misses there must leave "
+                  "the library with a left:arc row in signoff/pending.", "",
+                  "| Cell | Arc | Corner | Table | Entries | Worst error | At | Result |",
+                  "|---|---|---|---|---|---|---|---|"]
+        lines += _group_rows(centres, origin=True)
     if skipped:
         edges = sorted({f"{s.cell} {s.edge} at {s.corner}" for s in skipped})
         lines += ["", f"{len(skipped)} listed entries are not run, because signoff/pending "
@@ -399,6 +523,28 @@ def report(records: list[dict], result: dict, run: dict, skipped: list[Listed] =
                  f"{error_text(result['worst'])}." if result["passed"]
                  else f"The audit FAILED: {result['reason']}.")]
     return "\n".join(lines) + "\n"
+
+
+def _group_rows(records: list[dict], origin: bool = False) -> list[str]:
+    groups = defaultdict(list)
+    for record in records:
+        groups[(record["cell"], record["arc"], record["corner"], record["table"])].append(record)
+    corner_order = {name: index for index, name in enumerate(CORNERS)}
+    lines = []
+    for key in sorted(groups, key=lambda k: (corner_order.get(k[2], 99), k[2], k[0], k[1],
+                                             TABLE_NAMES.index(k[3]))):
+        group = groups[key]
+        bad = [r for r in group if not _finite(r)]
+        head = " | ".join(key)
+        if bad:
+            lines.append(f"| {head} | {len(group)} | {len(bad)} without a direct figure | "
+                         f"{position(bad[0])} | FAIL |")
+            continue
+        top = verify.worst(group)
+        verdict = "pass" if top["ratio"] <= 1.0 else "FAIL"
+        at = position(top) + (f" ({residue_origin(top)})" if origin else "")
+        lines.append(f"| {head} | {len(group)} | {error_text(top)} | {at} | {verdict} |")
+    return lines
 
 
 # ==========================================================================
@@ -424,6 +570,11 @@ def audit(build: Path = BUILD, entries_file: Path = ENTRIES_FILE,
     if orphans:
         raise AuditError("listed entries name corners without a written library: "
                          + ", ".join(orphans[:5]) + (" ..." if len(orphans) > 5 else ""))
+    residues = load_residues(source / "reports" / RESIDUES, read_manifest(source)["run"])
+    stray = sorted({r["corner"] for r in residues} - set(corners))
+    if stray:
+        raise AuditError(f"the residue file names corners without a written library: "
+                         f"{', '.join(stray)}")
     left = _left_keys(None)
     entries, skipped = [], []
     for name in corners:
@@ -437,7 +588,7 @@ def audit(build: Path = BUILD, entries_file: Path = ENTRIES_FILE,
             model = load_model(model_path(source, cell_name, name), cell, find_corner(name))
             ccomp[cell_name] = float(model["ccomp"]["value"])
         chosen, left_out = select(name, tables, ccomp, listed, left)
-        entries += chosen
+        entries += merge(chosen, residue_entries(name, tables, residues))
         skipped += left_out
     run(entries, build / "runs" / "audit", workers)
     records = compare(entries)

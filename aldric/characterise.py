@@ -239,7 +239,7 @@ def bound_allowance(value):
 
 def slew_residue_check(residues: list) -> None:
     """Refuse a table whose interpolation between index_1 rows misses the bound."""
-    missed = [r for r in residues if not r["slew_ratio"] <= 1.0]
+    missed = [r for r in residues if r.get("edges", True) and not r["slew_ratio"] <= 1.0]
     if missed:
         raise CharacteriseError(
             "slew interpolation of the written tables misses the 5 % or 2 ps bound: "
@@ -249,21 +249,88 @@ def slew_residue_check(residues: list) -> None:
                         for r in missed))
 
 
+def edge_tables(edge: str) -> tuple[str, str]:
+    return (f"cell_{edge}", f"{edge}_transition")
+
+
+def residue_record(residue) -> dict:
+    return {"table": residue.table, "slew": residue.slew, "load": residue.load,
+            "value": residue.value, "residue": residue.residue,
+            "allowance": residue.allowance, "ratio": residue.ratio}
+
+
+def refine_edges(evaluate_for, edges: tuple, slews, load_min: float,
+                 load_max: float) -> tuple:
+    """Load grid of the edges whose tables meet the bound, and the edges left out.
+
+    Every table is held to the bound halfway in both axes and on its index_1
+    rows halfway between loads, once the load axis is refined. An edge whose
+    table misses there is left out, and the axis is refined again for the
+    edges that remain, so the written grid serves only the written tables.
+    Returns the grid (None when no edge remains), the kept edges and one
+    record per left-out edge with its worst residue.
+    """
+    kept, dropped = tuple(edges), []
+    while kept:
+        grid = liberty.refine_load_axis(evaluate_for(kept), slews, load_min, load_max,
+                                        bound=bound_allowance)
+        over = []
+        for edge in kept:
+            found = [(kind, getattr(grid.by_table[name], kind)) for name in edge_tables(edge)
+                     if name in grid.by_table for kind in ("centre", "load")]
+            kind, worst = max(found, key=lambda pair: pair[1].ratio)
+            if not worst.ratio <= 1.0:
+                over.append(edge)
+                dropped.append({"edge": edge, "kind": kind, "points": len(grid.loads),
+                                **residue_record(worst)})
+        if not over:
+            return grid, kept, dropped
+        kept = tuple(edge for edge in kept if edge not in over)
+    return None, kept, dropped
+
+
+def left_row(record: dict, run: dict) -> str:
+    """The pending row that leaves out an edge whose table misses the bound."""
+    where = ("halfway in both axes" if record["kind"] == "centre"
+             else "on an index_1 row halfway between two loads")
+    key = LeftEdge(record["cell"], record["arc"], record["edge"], record["corner"]).key
+    return (f"{key}   left out of the library, {record['table']} residue "
+            f"{record['residue'] * 1e12:.3f} ps {where} ({record['slew'] * 1e12:g} ps into "
+            f"{record['load'] * 1e15:.2f} fF), {record['ratio']:.2f} of the 5 % or 2 ps bound "
+            f"at {record['points']} load points, run commit {run['commit']} "
+            f"'{run['command']}'")
+
+
 def cell_entry(model: dict, cell_name: str, cmax: float, residues: list, left: set,
                view: str = DEFAULT_VIEW) -> dict:
-    """Liberty entry of one cell, with only the edges that the library holds."""
+    """Liberty entry of one cell, with only the edges that the library holds.
+
+    Appends one residue row per arc to residues. Its "tables" hold the worst
+    residues of every written table, and its "left" the edges whose tables
+    miss the bound and are therefore not written.
+    """
     cell = find_cell(cell_name)
+    corner = model["corner"]
     arcs = []
     for arc in cell.arcs:
         kept = tuple(edge for edge in ("rise", "fall")
-                     if LeftEdge(cell_name, arc.name, edge, model["corner"]) not in left)
+                     if LeftEdge(cell_name, arc.name, edge, corner) not in left)
         if not kept:
             continue
-        grid = liberty.refine_load_axis(table_evaluator(model, arc.name, kept, view),
-                                        np.array(LIBERTY_SLEWS), FIRST_LOAD, cmax,
-                                        bound=bound_allowance)
+        grid, kept, dropped = refine_edges(
+            lambda edges: table_evaluator(model, arc.name, edges, view), kept,
+            np.array(LIBERTY_SLEWS), FIRST_LOAD, cmax)
+        place = {"cell": cell_name, "arc": arc.name, "corner": corner}
+        dropped = [{**place, **record} for record in dropped]
+        if grid is None:
+            residues.append({**place, "edges": [], "tables": [], "left": dropped})
+            continue
+        tables = [{**place, "table": name, "points": len(grid.loads),
+                   **{kind: residue_record(getattr(found, kind))
+                      for kind in ("load", "slew", "centre")}}
+                  for name, found in grid.by_table.items()]
         slew = grid.slew_worst
-        residues.append({"cell": cell_name, "arc": arc.name, "corner": model["corner"],
+        residues.append({"cell": cell_name, "arc": arc.name, "corner": corner,
                          "edges": list(kept), "points": len(grid.loads),
                          "converged": grid.converged, "table": grid.worst.table,
                          "residue": grid.worst.residue, "value": grid.worst.value,
@@ -272,7 +339,11 @@ def cell_entry(model: dict, cell_name: str, cmax: float, residues: list, left: s
                          "slew_residue": slew.residue, "slew_value": slew.value,
                          "slew_ratio": slew.ratio,
                          "load_bound_residue": grid.load_bound_worst.residue,
-                         "load_bound_ratio": grid.load_bound_worst.ratio})
+                         "load_bound_ratio": grid.load_bound_worst.ratio,
+                         "centre_table": grid.centre_worst.table,
+                         "centre_residue": grid.centre_worst.residue,
+                         "centre_ratio": grid.centre_worst.ratio,
+                         "tables": tables, "left": dropped})
         arcs.append({"related_pin": arc.related_pin, "pin": arc.pin,
                      "timing_sense": arc.timing_sense, "timing_type": "combinational",
                      "index_1": list(grid.slews), "index_2": list(grid.loads),
@@ -319,7 +390,7 @@ def write_library(library: str, corners: list[str], run: dict, cells: list[str],
         jobs = {(c, k): pool.submit(entry_job, c, k, limits[c][0], left, view, source)
                 for k in corners for c in cells}
         done = {key: job.result() for key, job in jobs.items()}
-    residues, written = [], {}
+    residues, tables, dropped, written = [], [], [], {}
     for corner_name in corners:
         corner = find_corner(corner_name)
         header = liberty.read_kit_header(corner)
@@ -327,7 +398,11 @@ def write_library(library: str, corners: list[str], run: dict, cells: list[str],
         for cell_name in cells:
             entry, found = done[(cell_name, corner_name)]
             entries.append(entry)
-            residues += found
+            for row in found:
+                tables += row.pop("tables", [])
+                dropped += row.pop("left", [])
+                if row["edges"]:
+                    residues.append(row)
         folder = source / "lib" / library
         folder.mkdir(parents=True, exist_ok=True)
         path = folder / f"{corner_name}.lib"
@@ -335,7 +410,8 @@ def write_library(library: str, corners: list[str], run: dict, cells: list[str],
                               run_text(run))
         written[corner_name] = {"path": path, "cells": entries}
     slew_residue_check(residues)
-    return {"written": written, "residues": residues, "max_capacitance": limits}
+    return {"written": written, "residues": residues, "tables": tables, "left": dropped,
+            "max_capacitance": limits}
 
 
 # ==========================================================================
@@ -358,18 +434,21 @@ def summary(run: dict, models: list[dict], result: dict) -> str:
                      f"{model['ccomp']['value'] * 1e15:.3f} | "
                      f"{pin['rise'] * 1e15:.3f} / {pin['fall'] * 1e15:.3f} | "
                      f"{len(model['fallbacks'])} | {len(model['excursions'])} |")
-    lines += ["", "The load axis of each written timing group is refined to at most 12 points "
-              "under the grid rule of 1 % or 0.5 ps, judged on every index_1 row halfway "
-              "between neighbouring loads. Halfway between neighbouring index_1 rows, at every "
-              "load, the table is held to the 5 % or 2 ps bound, because load points cannot "
-              "lower that residue and a characterisation that misses it fails. The largest of "
-              "each residue against its rule is given for the tables that the library holds, "
-              "as linear interpolation against the calculator, and the load residue is also "
-              "given against the 5 % or 2 ps bound.", "",
+    lines += ["", f"The load axis of each written timing group is refined to at most "
+              f"{liberty.LOAD_CAP} points under the grid rule of 1 % or 0.5 ps, judged on every "
+              "index_1 row halfway between neighbouring loads. Halfway between neighbouring "
+              "index_1 rows, at every load, the table is held to the 5 % or 2 ps bound, because "
+              "load points cannot lower that residue and a characterisation that misses it "
+              "fails. Halfway in both axes, and on the index_1 rows halfway between loads, a "
+              "table that still misses the 5 % or 2 ps bound is not written, and its edge and "
+              "corner leave the library. The largest of each residue against its rule is given "
+              "for the tables that the library holds, as linear or bilinear interpolation "
+              "against the calculator.", "",
               "| Cell | Arc | Corner | Edges written | Loads | max_capacitance (fF) | "
               "Load residue (ps) | Share of the grid rule | Load residue against the bound | "
+              "Halfway in both axes against the bound | "
               "Slew residue (ps) | Share of the bound |",
-              "|---|---|---|---|---|---|---|---|---|---|---|"]
+              "|---|---|---|---|---|---|---|---|---|---|---|---|"]
     for residue in result["residues"]:
         lines.append(f"| {residue['cell']} | {residue['arc']} | {residue['corner']} | "
                      f"{', '.join(residue['edges'])} | {residue['points']} | "
@@ -377,9 +456,20 @@ def summary(run: dict, models: list[dict], result: dict) -> str:
                      f"{residue['residue'] * 1e12:.3f} ({residue['table']}) | "
                      f"{residue['ratio']:.2f} | {residue['load_bound_ratio']:.2f} "
                      f"({residue['load_bound_residue'] * 1e12:.3f} ps) | "
+                     f"{residue['centre_ratio']:.2f} ({residue['centre_residue'] * 1e12:.3f} ps, "
+                     f"{residue['centre_table']}) | "
                      f"{residue['slew_residue'] * 1e12:.3f} "
                      f"({residue['slew_table']}, {residue['slew_at'] * 1e12:g} ps) | "
                      f"{residue['slew_ratio']:.2f} |")
+    dropped = result.get("left", [])
+    if dropped:
+        lines += ["", "## Edges left out by their residue", "",
+                  "The edges below are not written, because a table of theirs misses the "
+                  "5 % or 2 ps bound at its final load points. Each must stand in "
+                  "signoff/pending as the row given, and a build test fails while it does not.",
+                  "", "```"]
+        lines += [left_row(record, run) for record in dropped]
+        lines.append("```")
     return "\n".join(lines) + "\n"
 
 
@@ -406,6 +496,10 @@ def write_reports(folder: Path, run: dict, models: list[dict], result: dict) -> 
                             for c, v in result["max_capacitance"].items()},
         "fallbacks": [f for m in models for f in m["fallbacks"]],
         "excursions": [e for m in models for e in m["excursions"]]}, indent=1))
+    write_text(reports / outputs.RESIDUES, json.dumps({
+        "run": run, "tables": result.get("tables", []),
+        "left": [{**record, "row": left_row(record, run)}
+                 for record in result.get("left", [])]}, indent=1))
     text = summary(run, models, result)
     write_text(reports / "characterisation.md", text)
     return text

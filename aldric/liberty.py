@@ -57,6 +57,9 @@ TABLE_NAMES       = ("cell_rise", "rise_transition", "cell_fall", "fall_transiti
 # Grid rule
 RELATIVE_TOLERANCE = 0.01
 ABSOLUTE_FLOOR     = 0.5e-12        # s
+START_LOADS        = 7
+LOAD_CAP           = 20
+ON_LINE            = 1e-3           # of an interval, for a written index rounded in its text
 
 # Library defaults
 NOM_PROCESS            = 1.0
@@ -228,6 +231,45 @@ def bilinear_grid(index_1, index_2, values, xs, ys):
         raise LibertyError(str(error)) from error
 
 
+def residue_centres(index_1, index_2, slew, load, between):
+    """Centres of the grid cells beside a residue point of a written table.
+
+    A load residue (between "load") lies on an index_1 row halfway between two
+    loads, and a slew residue (between "slew") on an index_2 column halfway
+    between two index_1 rows. The point is on the edge of two cells, or of
+    one at the end of the axis, and the centres of those cells are returned.
+    A point anywhere else is refused.
+    """
+    index_1 = _axis(index_1, "index_1", minimum=2)
+    index_2 = _axis(index_2, "index_2", minimum=2)
+    if between == "load":
+        rows, columns = _beside(index_1, slew, "slew"), [_halfway(index_2, load, "load")]
+    elif between == "slew":
+        rows, columns = [_halfway(index_1, slew, "slew")], _beside(index_2, load, "load")
+    else:
+        raise LibertyError(f"a residue lies between loads or between slews, not '{between}'")
+    return [(0.5 * (index_1[i] + index_1[i + 1]), 0.5 * (index_2[j] + index_2[j + 1]))
+            for i in rows for j in columns]
+
+
+def _beside(index, value, what):
+    last = len(index) - 1
+    for k, point in enumerate(index):
+        width = index[min(k + 1, last)] - index[max(k - 1, 0)]
+        if abs(value - point) <= ON_LINE * width:
+            return [n for n in (k - 1, k) if 0 <= n < last]
+    raise LibertyError(f"residue {what} {value:g} is not an index value of the table")
+
+
+def _halfway(index, value, what):
+    for k in range(len(index) - 1):
+        width = index[k + 1] - index[k]
+        if abs(value - 0.5 * (index[k] + index[k + 1])) <= ON_LINE * width:
+            return k
+    raise LibertyError(f"residue {what} {value:g} is not halfway between two index values "
+                       "of the table")
+
+
 def _axis(index, name, minimum=1):
     try:
         return tables.axis(index, name, minimum)
@@ -253,6 +295,18 @@ class Residue:
         return self.residue / self.allowance
 
 
+@dataclass(frozen=True)
+class TableResidues:
+    """Worst residues of one table against the accuracy bound."""
+    load: Residue         # on an index_1 row, halfway between two loads
+    slew: Residue         # on an index_2 column, halfway between two index_1 rows
+    centre: Residue       # halfway in both axes
+
+    @property
+    def worst(self):
+        return max((self.centre, self.load), key=lambda r: r.ratio)
+
+
 @dataclass
 class LoadGrid:
     slews: np.ndarray
@@ -262,20 +316,24 @@ class LoadGrid:
     converged: bool
     slew_worst: Residue | None = None    # slew axis, between the index_1 rows
     load_bound_worst: Residue | None = None    # load axis against the accuracy bound
+    centre_worst: Residue | None = None        # halfway in both axes, against the bound
+    by_table: dict | None = None               # table name -> TableResidues
 
 
 def allowance(value):
     return np.maximum(RELATIVE_TOLERANCE * np.abs(value), ABSOLUTE_FLOOR)
 
 
-def refine_load_axis(evaluate, slews, load_min, load_max, start_points=7, cap=12,
-                     bound=None):
+def refine_load_axis(evaluate, slews, load_min, load_max, start_points=START_LOADS,
+                     cap=LOAD_CAP, bound=None):
     """Load axis refined until linear interpolation in load meets the grid rule.
 
     The load residue is taken at every index_1 row between neighbouring
     loads, where load points can lower it. The residue between index_1 rows
     depends on the slew axis alone, so it is measured once at the final loads
-    against bound(value), the allowance of the accuracy bound, when given.
+    against bound(value), the allowance of the accuracy bound, when given,
+    together with the residue halfway in both axes and the worst of each
+    residue per table.
     """
     slews = _axis(slews, "slew axis", minimum=2)
     if not (math.isfinite(load_min) and math.isfinite(load_max)) or load_min <= 0.0:
@@ -320,13 +378,24 @@ def refine_load_axis(evaluate, slews, load_min, load_max, start_points=7, cap=12
                                                 corners[name][:, interval + 1:]), axis=1)
         loads = np.insert(loads, interval + 1, middle)
 
-    slew_worst = load_bound_worst = None
-    if bound is not None:
-        between = _evaluate(evaluate, _centres(slews), loads, names)
-        slew_worst = _worst_slew_centre(slews, loads, grid, between, bound)
-        load_bound_worst, _, _ = _worst_load_centre(slews, loads, grid, centres, bound)
+    if bound is None:
+        return LoadGrid(slews=slews, loads=loads, tables=grid, worst=worst,
+                        converged=not failing)
+
+    # Residues against the bound, of the whole grid and of each table
+    between = _evaluate(evaluate, _centres(slews), loads, names)
+    by_table = {}
+    for name in names:
+        one = {name: grid[name]}
+        by_table[name] = TableResidues(
+            load=_worst_load_centre(slews, loads, one, {name: centres[name]}, bound)[0],
+            slew=_worst_slew_centre(slews, loads, one, {name: between[name]}, bound),
+            centre=_worst_cell_centre(slews, loads, one, {name: corners[name]}, bound)[0])
     return LoadGrid(slews=slews, loads=loads, tables=grid, worst=worst, converged=not failing,
-                    slew_worst=slew_worst, load_bound_worst=load_bound_worst)
+                    slew_worst=_worst_slew_centre(slews, loads, grid, between, bound),
+                    load_bound_worst=_worst_load_centre(slews, loads, grid, centres, bound)[0],
+                    centre_worst=_worst_cell_centre(slews, loads, grid, corners, bound)[0],
+                    by_table=by_table)
 
 
 def _centres(axis):
@@ -381,15 +450,25 @@ def _worst_load_centre(slews, loads, grid, centres, bound=allowance):
 
 def _worst_cell_interval(slews, loads, grid, corners, bound):
     """Load interval of the bilinear lookup, halfway in both axes, nearest the bound."""
-    best, interval = -1.0, 0
+    return _worst_cell_centre(slews, loads, grid, corners, bound)[1]
+
+
+def _worst_cell_centre(slews, loads, grid, corners, bound):
+    slew_centres, load_centres = _centres(slews), _centres(loads)
+    worst = None
     for name in grid:
         value = corners[name]
-        estimate = bilinear_grid(slews, loads, grid[name], _centres(slews), _centres(loads))
-        ratio = np.abs(value - estimate) / np.asarray(bound(value), dtype=float)
-        j = int(np.unravel_index(int(np.argmax(ratio)), ratio.shape)[1])
-        if ratio.max() > best:
-            best, interval = float(ratio.max()), j
-    return interval
+        estimate = bilinear_grid(slews, loads, grid[name], slew_centres, load_centres)
+        residue = np.abs(value - estimate)
+        limit = np.asarray(bound(value), dtype=float)
+        ratio = residue / limit
+        i, j = np.unravel_index(int(np.argmax(ratio)), ratio.shape)
+        if worst is None or ratio[i, j] > worst[0].ratio:
+            worst = (Residue(table=name, slew=float(slew_centres[i]),
+                             load=float(load_centres[j]), value=float(value[i, j]),
+                             residue=float(residue[i, j]), allowance=float(limit[i, j])),
+                     int(j))
+    return worst
 
 
 def _worst_slew_centre(slews, loads, grid, between, bound):

@@ -20,7 +20,8 @@ from .runid import run_text
 
 MANIFEST = "manifest.json"
 LINKED   = ("models", "lib", "verilog")               # build folders served by the set
-REPORTS  = ("characterise.json", "characterisation.md")
+RESIDUES = "table_residues.json"                      # under reports, read by the audit
+REPORTS  = ("characterise.json", "characterisation.md", RESIDUES)
 PARTIAL_NOTE = ("This is a partial run of {what}. It was not installed, and the library "
                 "in build/lib was not touched.")
 

@@ -173,11 +173,11 @@ def is_among(load, loads):
     return bool(np.any(np.isclose(load, loads, rtol=1e-12, atol=0.0)))
 
 
-def kink_calculator(kinks, base=2e-12):
+def kink_calculator(kinks, base=2e-12, points=7):
     # Each kink is a tent (table, load interval, centre residue) that peaks one
     # third of the way into a starting interval. Every split leaves the peak
     # one third from an end, so the centre residue halves with each point.
-    loads = start_loads()
+    loads = start_loads(points)
 
     def evaluate(slews, points):
         s, c = np.meshgrid(slews, points, indexing="ij")
@@ -283,13 +283,14 @@ def test_grid_zero_crossing_uses_floor():
 
 
 def test_grid_stops_at_cap():
-    # Six splits are needed, which would give 13 points
-    grid = liberty.refine_load_axis(kink_calculator([("cell_rise", 2, 32 * 1.6 * FLOOR)]),
-                                    SLEWS, LOAD_MIN, LOAD_MAX)
-    loads = start_loads()
+    # Six splits from 15 points are needed, which would give 21
+    kink = kink_calculator([("cell_rise", 2, 32 * 1.6 * FLOOR)], points=15)
+    grid = liberty.refine_load_axis(kink, SLEWS, LOAD_MIN, LOAD_MAX, start_points=15)
+    loads = start_loads(15)
 
+    assert liberty.LOAD_CAP == 20
     assert not grid.converged
-    assert len(grid.loads) == 12
+    assert len(grid.loads) == 20
     assert grid.worst.table == "cell_rise"
     assert grid.worst.ratio == pytest.approx(1.6, rel=1e-6)
     assert grid.worst.residue == pytest.approx(1.6 * FLOOR, rel=1e-6)
@@ -297,25 +298,24 @@ def test_grid_stops_at_cap():
     added = [load for load in grid.loads if not is_among(load, loads)]
     assert len(added) == 5
     assert all(loads[2] < load < loads[3] for load in added)
-    assert grid.tables["cell_rise"].shape == (len(SLEWS), 12)
+    assert grid.tables["cell_rise"].shape == (len(SLEWS), 20)
 
-    wider = liberty.refine_load_axis(kink_calculator([("cell_rise", 2, 32 * 1.6 * FLOOR)]),
-                                     SLEWS, LOAD_MIN, LOAD_MAX, cap=13)
+    wider = liberty.refine_load_axis(kink, SLEWS, LOAD_MIN, LOAD_MAX, start_points=15, cap=21)
     assert wider.converged
-    assert len(wider.loads) == 13
+    assert len(wider.loads) == 21
 
 
 def test_grid_converges_at_cap():
-    # Five splits are needed, which gives exactly 12 points
-    grid = liberty.refine_load_axis(kink_calculator([("cell_fall", 2, 32 * 0.8 * FLOOR)]),
-                                    SLEWS, LOAD_MIN, LOAD_MAX)
+    # Five splits from 15 points are needed, which gives exactly 20
+    kink = kink_calculator([("cell_fall", 2, 32 * 0.8 * FLOOR)], points=15)
+    grid = liberty.refine_load_axis(kink, SLEWS, LOAD_MIN, LOAD_MAX, start_points=15)
 
     assert grid.converged
-    assert len(grid.loads) == 12
+    assert len(grid.loads) == 20
     assert grid.worst.ratio == pytest.approx(0.8, rel=1e-6)
 
-    narrower = liberty.refine_load_axis(kink_calculator([("cell_fall", 2, 32 * 0.8 * FLOOR)]),
-                                        SLEWS, LOAD_MIN, LOAD_MAX, cap=11)
+    narrower = liberty.refine_load_axis(kink, SLEWS, LOAD_MIN, LOAD_MAX, start_points=15,
+                                        cap=19)
     assert not narrower.converged
 
 
@@ -369,7 +369,7 @@ def bad_value(value):
     (smooth_calculator, SLEWS[:1], LOAD_MIN, LOAD_MAX, {}),
     (smooth_calculator, SLEWS[::-1], LOAD_MIN, LOAD_MAX, {}),
     (smooth_calculator, SLEWS, LOAD_MIN, LOAD_MAX, {"start_points": 1}),
-    (smooth_calculator, SLEWS, LOAD_MIN, LOAD_MAX, {"start_points": 13}),
+    (smooth_calculator, SLEWS, LOAD_MIN, LOAD_MAX, {"start_points": 21}),
     (smooth_calculator, SLEWS, 0.0, LOAD_MAX, {}),
     (bad_value(float("nan")), SLEWS, LOAD_MIN, LOAD_MAX, {}),
     (bad_value(float("inf")), SLEWS, LOAD_MIN, LOAD_MAX, {}),

@@ -76,7 +76,9 @@ def fake_entry(model, cell_name, cmax, residues, left, view):
                      "table": "cell_rise", "residue": 0.1e-12, "value": 20e-12, "ratio": 0.2,
                      "slew_table": "cell_fall", "slew_at": 2.6e-9, "slew_load": 3e-15,
                      "slew_residue": 0.5e-12, "slew_value": 60e-12, "slew_ratio": 0.25,
-                     "load_bound_residue": 0.1e-12, "load_bound_ratio": 0.05})
+                     "load_bound_residue": 0.1e-12, "load_bound_ratio": 0.05,
+                     "centre_table": "cell_fall", "centre_residue": 0.6e-12,
+                     "centre_ratio": 0.3})
     return {"name": cell_name, "area": cell.area,
             "inputs": [{"name": pin, "rise_capacitance": 2e-15, "fall_capacitance": 2.1e-15}
                        for pin in cell.inputs],
