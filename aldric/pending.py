@@ -53,3 +53,21 @@ def left_edges(path: Path = PENDING) -> set[LeftEdge]:
                 raise PendingError(f"{path}: row '{key}' is not left:arc:CELL/ARC/EDGE/CORNER")
             edges.add(LeftEdge(*fields))
     return edges
+
+
+def unlisted(left: list, path: Path = PENDING) -> list[str]:
+    """Rows of edges a characterisation left out that the pending list lacks.
+
+    left holds the records of the residue file, each with its edge and row.
+    """
+    listed = rows(path)
+    missing = []
+    for number, record in enumerate(left, 1):
+        try:
+            key = LeftEdge(record["cell"], record["arc"], record["edge"], record["corner"]).key
+            row = str(record["row"])
+        except (KeyError, TypeError) as error:
+            raise PendingError(f"left-out record {number} is garbled ({error!r})") from error
+        if key not in listed:
+            missing.append(row)
+    return missing

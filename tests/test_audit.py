@@ -2,6 +2,7 @@
 # test_audit.py  table audit: selection, listed entries, gate, one direct run
 # ==========================================================================
 
+import json
 import math
 import re
 import subprocess
@@ -236,6 +237,138 @@ def test_report_layout():
     assert "# Table audit" in lines
     assert sum(line.startswith(f"| {CELL} |") for line in lines) == 2
     assert "The audit passed" in lines[-1]
+
+
+# ==========================================================================
+# Residue centres
+# ==========================================================================
+
+RUN = {"commit": "abc", "command": "aldric characterise", "corners": [CORNER], "seed": 1}
+
+# Corners that all differ and a lookup that no plane through them gives
+CURVED = np.array([[(i + 1) ** 2 * 10 + (j + 1) ** 3 + 7 * i * j for j in range(6)]
+                   for i in range(4)], dtype=float) * PS
+
+
+def curved(names=("cell_rise", "rise_transition")):
+    return {KEY: {name: (INDEX_1, INDEX_2, CURVED) for name in names}}
+
+
+def place(slew_ps, load_ff):
+    return {"table": "cell_rise", "slew": slew_ps * PS, "load": load_ff * FF, "value": 50 * PS,
+            "residue": 1 * PS, "allowance": 2 * PS, "ratio": 0.5}
+
+
+def residue_record(table="cell_rise", load=(500, 12), slew=(101, 2), **change):
+    return {"cell": CELL, "arc": "A-Y", "corner": CORNER, "table": table, "points": 6,
+            "load": place(*load), "slew": place(*slew), "centre": place(311, 12), **change}
+
+
+def both_records(**change):
+    return [residue_record(**change), residue_record("rise_transition", (80, 1.5), (311, 16))]
+
+
+def test_residue_lookups_by_hand():
+    entries = audit.residue_entries(CORNER, curved(), both_records())
+    by_place = {(round(e.slew / PS, 3), round(e.load / FF, 3)): e for e in entries}
+    assert set(by_place) == {(311, 12), (101, 1.5), (101, 3), (45, 1.5)}
+    assert all(e.edge == "rise" and e.arc == "A-Y" for e in entries)
+
+    # cell_rise load residue on the last row, last load interval: one cell,
+    # whose corners are 271, 376, 369 and 481 ps
+    assert by_place[(311, 12)].tables["cell_rise"] == pytest.approx(374.25 * PS)
+    # cell_rise slew residue on the 2 fF column: the cells on both sides
+    assert by_place[(101, 1.5)].tables["cell_rise"] == pytest.approx(98.25 * PS)
+    assert by_place[(101, 3)].tables["cell_rise"] == pytest.approx(136.75 * PS)
+    assert set(by_place[(101, 3)].tables) == {"cell_rise"}
+    # rise_transition load residue on the 80 ps row, the rows on both sides
+    assert by_place[(45, 1.5)].tables["rise_transition"] == pytest.approx(47.75 * PS)
+    assert by_place[(101, 1.5)].tables["rise_transition"] == pytest.approx(98.25 * PS)
+    # rise_transition slew residue on the last column, in the last cell
+    assert by_place[(311, 12)].tables["rise_transition"] == pytest.approx(374.25 * PS)
+
+    assert by_place[(311, 12)].origins == {"load residue", "slew residue"}
+    assert by_place[(101, 3)].origins == {"slew residue"}
+    assert by_place[(45, 1.5)].origins == {"load residue"}
+
+
+def test_residue_lookups_join_the_grid_entries():
+    region, _ = audit.select(CORNER, curved(), {CELL: 1.0 * FF}, [], left=set())
+    entries = audit.merge(region, audit.residue_entries(CORNER, curved(), both_records()))
+    assert len(entries) == len(region) + 4
+    assert len({e.key for e in entries}) == len(entries)
+
+
+@pytest.mark.parametrize("records, message", [
+    ([residue_record()], "lacks aldric__inv_2 A-Y rise_transition"),
+    (both_records() + [residue_record("cell_fall")], "does not hold: aldric__inv_2 A-Y cell_fall"),
+    (both_records() + [residue_record()], "names twice aldric__inv_2 A-Y cell_rise"),
+    (both_records(points=7), "gives 7 loads, the library 6"),
+    (both_records(load=(500, 11)), "not halfway between two index values"),
+    (both_records(slew=(100, 2)), "not halfway between two index values"),
+    (both_records(load=(499, 12)), "not an index value"),
+])
+def test_stale_residue_records_fail(records, message):
+    with pytest.raises(AuditError, match=re.escape(message)):
+        audit.residue_entries(CORNER, curved(), records)
+
+
+def test_residue_records_of_another_corner_are_not_this_corners():
+    other = [dict(r, corner="ss_125C_1v60") for r in both_records()]
+    with pytest.raises(AuditError, match="lacks"):
+        audit.residue_entries(CORNER, curved(), other)
+
+
+def residue_file(tmp_path, data):
+    path = tmp_path / "table_residues.json"
+    path.write_text(data if isinstance(data, str) else json.dumps(data))
+    return path
+
+
+def test_residue_file_read(tmp_path):
+    path = residue_file(tmp_path, {"run": RUN, "tables": both_records(), "left": []})
+    assert audit.load_residues(path, RUN) == both_records()
+
+
+@pytest.mark.parametrize("data, message", [
+    ('{"run": ', "residue file garbled"),
+    ({"run": RUN, "tables": []}, "no list of tables"),
+    ({"run": RUN}, "no list of tables"),
+    ({"run": dict(RUN, commit="def"), "tables": both_records()}, "not of the run"),
+    ({"run": RUN, "tables": [residue_record(), 3]}, "table 2 is not a mapping"),
+    ({"run": RUN, "tables": [{k: v for k, v in residue_record().items() if k != "slew"}]},
+     "table 1 lacks slew"),
+    ({"run": RUN, "tables": [residue_record(table="cell_rize")]}, "names table 'cell_rize'"),
+    ({"run": RUN, "tables": [residue_record(points=True)]}, "is not a load count"),
+    ({"run": RUN, "tables": [residue_record(cell="nokit__inv_1")]}, "unknown cell"),
+    ({"run": RUN, "tables": [dict(residue_record(), load=dict(place(500, 12), slew=math.nan))]},
+     "load residue is garbled"),
+    ({"run": RUN, "tables": [dict(residue_record(), slew=dict(place(101, 2), ratio="0.5"))]},
+     "slew residue is garbled"),
+])
+def test_garbled_residue_file_fails(tmp_path, data, message):
+    with pytest.raises(AuditError, match=re.escape(message)):
+        audit.load_residues(residue_file(tmp_path, data), RUN)
+
+
+def test_missing_residue_file_fails(tmp_path):
+    with pytest.raises(AuditError, match="residue file missing"):
+        audit.load_residues(tmp_path / "table_residues.json", RUN)
+
+
+@pytest.mark.parametrize("ratios, passes", [((0.4, 1.001), False), ((1.001, 0.4), False),
+                                            ((0.4, 1.0), True)])
+def test_residue_centre_miss_fails_the_gate(ratios, passes):
+    grid, centre = record(ratios[0]), record(ratios[1], table="rise_transition")
+    centre["origins"] = ["load residue"]
+    result = audit.gate([grid, centre])
+    assert result["passed"] is passes
+    text = audit.report([grid, centre], result, RUN)
+    assert "## Residue centres" in text
+    rows = text.split("## Residue centres")[1]
+    assert f"| {CELL} | A-Y | {CORNER} | rise_transition | 1 |" in rows
+    if not passes and ratios[1] > ratios[0]:
+        assert "lookup at the load residue centre" in result["reason"]
 
 
 # ==========================================================================

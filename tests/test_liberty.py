@@ -722,3 +722,144 @@ def test_grid_split_by_bound(with_bound, split):
                                     bound=bound if with_bound else None)
     added = [load for load in grid.loads / 1e-15 if round(load, 6) not in (1.0, 10.0, 100.0)]
     assert added == [pytest.approx(split)]
+
+
+# ==========================================================================
+# Residues of each table and edges left out
+# ==========================================================================
+
+def load_tent(points, interval, height):
+    """Zero at every starting load and height halfway across one starting interval."""
+    loads = start_loads()
+    low, high = loads[interval], loads[interval + 1]
+    return np.interp(points, [low, 0.5 * (low + high), high], [0.0, height, 0.0])
+
+
+def slew_tent(slews, interval, height):
+    """Zero on every index_1 row and height halfway between two rows."""
+    low, high = SLEWS[interval], SLEWS[interval + 1]
+    return np.interp(slews, [low, 0.5 * (low + high), high], [0.0, height, 0.0])
+
+
+@pytest.mark.parametrize("first, second", [(1.5, 3.0), (3.0, 1.5)])
+def test_table_residues_pick_the_worst(first, second):
+    # Every value stays under 40 ps, so the 2 ps floor is the allowance and
+    # each tent height is its ratio times 2 ps
+    def evaluate(slews, points):
+        s, c = np.meshgrid(slews, points, indexing="ij")
+        rise = 2e-12 + load_tent(c, 1, first * 2e-12) + load_tent(c, 4, second * 2e-12)
+        fall = 2e-12 + slew_tent(s, 0, first * 2e-12) + slew_tent(s, 2, second * 2e-12) + 0 * c
+        return {"cell_rise": rise, "cell_fall": fall}
+
+    grid = liberty.refine_load_axis(evaluate, SLEWS, LOAD_MIN, LOAD_MAX, cap=7, bound=bound)
+    loads = start_loads()
+    rise, fall = grid.by_table["cell_rise"], grid.by_table["cell_fall"]
+    interval = 4 if second > first else 1
+    row = 2 if second > first else 0
+
+    assert rise.load.ratio == pytest.approx(max(first, second), rel=1e-6)
+    assert rise.load.load == pytest.approx(0.5 * (loads[interval] + loads[interval + 1]))
+    assert rise.centre.ratio == pytest.approx(max(first, second), rel=1e-6)
+    assert rise.slew.ratio == pytest.approx(0.0, abs=1e-9)
+    assert fall.slew.ratio == pytest.approx(max(first, second), rel=1e-6)
+    assert fall.slew.slew == pytest.approx(0.5 * (SLEWS[row] + SLEWS[row + 1]))
+    assert fall.load.ratio == pytest.approx(0.0, abs=1e-9)
+    assert grid.centre_worst.ratio == pytest.approx(max(first, second), rel=1e-6)
+
+
+def edge_calculator(rise_jump, fall_delay_jump, fall_slew_jump, at=30e-15):
+    # A step in load leaves half its height at the middle of the interval
+    # that holds it, however often that interval is split
+    def evaluate_for(edges):
+        def evaluate(slews, points):
+            s, c = np.meshgrid(slews, points, indexing="ij")
+            step = (c > at).astype(float)
+            found = {}
+            if "rise" in edges:
+                found["cell_rise"] = 10e-12 + 0.1 * s + 3e2 * c + rise_jump * step
+                found["rise_transition"] = 12e-12 + 0.05 * s + 5e2 * c
+            if "fall" in edges:
+                found["cell_fall"] = 10e-12 + 0.1 * s + fall_delay_jump * step
+                found["fall_transition"] = 12e-12 + 0.05 * s + fall_slew_jump * step
+            return found
+        return evaluate
+    return evaluate_for
+
+
+@pytest.mark.parametrize("delay_jump, slew_jump, table", [
+    (20e-12, 10e-12, "cell_fall"),
+    (10e-12, 20e-12, "fall_transition"),
+    (4.0002e-12, 0.0, "cell_fall"),          # just past the 2 ps floor
+])
+def test_edge_over_the_bound_at_the_cap_is_left_out(delay_jump, slew_jump, table):
+    from aldric.characterise import refine_edges
+    grid, kept, dropped = refine_edges(edge_calculator(0.0, delay_jump, slew_jump),
+                                       ("rise", "fall"), SLEWS, LOAD_MIN, LOAD_MAX)
+
+    assert kept == ("rise",)
+    assert set(grid.tables) == {"cell_rise", "rise_transition"}
+    assert len(grid.loads) == 7 and grid.converged
+    (record,) = dropped
+    assert record["edge"] == "fall" and record["table"] == table
+    assert record["points"] == liberty.LOAD_CAP
+    assert record["ratio"] > 1.0
+    assert record["residue"] == pytest.approx(max(delay_jump, slew_jump) / 2, rel=1e-6)
+
+
+def test_edge_under_the_bound_at_the_cap_is_kept():
+    from aldric.characterise import refine_edges
+    grid, kept, dropped = refine_edges(edge_calculator(0.0, 3.9998e-12, 0.0),
+                                       ("rise", "fall"), SLEWS, LOAD_MIN, LOAD_MAX)
+
+    assert kept == ("rise", "fall") and not dropped
+    assert len(grid.loads) == liberty.LOAD_CAP and not grid.converged
+    assert grid.by_table["cell_fall"].load.ratio == pytest.approx(0.99995, rel=1e-6)
+
+
+def test_every_edge_over_the_bound_leaves_no_grid():
+    from aldric.characterise import left_row, refine_edges
+    grid, kept, dropped = refine_edges(edge_calculator(20e-12, 20e-12, 0.0),
+                                       ("rise", "fall"), SLEWS, LOAD_MIN, LOAD_MAX)
+
+    assert grid is None and kept == ()
+    assert [record["edge"] for record in dropped] == ["rise", "fall"]
+    place = {"cell": "aldric__inv_8", "arc": "A-Y", "corner": "tt_025C_1v80"}
+    row = left_row({**place, **dropped[1]}, {"commit": "abc", "command": "aldric characterise"})
+    assert row.startswith("left:arc:aldric__inv_8/A-Y/fall/tt_025C_1v80   left out of the "
+                          "library, cell_fall residue 10.000 ps ")
+    assert row.endswith(f"of the 5 % or 2 ps bound at {liberty.LOAD_CAP} load points, "
+                        "run commit abc 'aldric characterise'")
+
+
+# ==========================================================================
+# Residue centres
+# ==========================================================================
+
+CENTRE_SLEWS = [10.0, 80.0, 122.0, 500.0]
+CENTRE_LOADS = [0.5, 1.0, 2.0, 4.0, 8.0]
+
+
+@pytest.mark.parametrize("slew, load, between, expected", [
+    (80.0,  1.5,  "load", [(45.0, 1.5), (101.0, 1.5)]),     # inner row, both cells
+    (500.0, 6.0,  "load", [(311.0, 6.0)]),                  # last row, last interval
+    (10.0,  0.75, "load", [(45.0, 0.75)]),                  # first row
+    (101.0, 2.0,  "slew", [(101.0, 1.5), (101.0, 3.0)]),    # inner column, both cells
+    (311.0, 8.0,  "slew", [(311.0, 6.0)]),                  # last column, last interval
+])
+def test_residue_centres(slew, load, between, expected):
+    found = liberty.residue_centres(CENTRE_SLEWS, CENTRE_LOADS, slew, load, between)
+    assert found == [pytest.approx(point) for point in expected]
+
+
+@pytest.mark.parametrize("slew, load, between", [
+    (81.0,  1.5,  "load"),       # off the index_1 row
+    (80.0,  1.6,  "load"),       # not halfway between loads
+    (80.0,  9.0,  "load"),       # beyond the load axis
+    (101.0, 2.1,  "slew"),       # off the index_2 column
+    (80.0,  2.0,  "slew"),       # on a row, not between two
+    (float("nan"), 1.5, "load"),
+    (80.0,  1.5,  "corner"),
+])
+def test_residue_centres_refused(slew, load, between):
+    with pytest.raises(LibertyError):
+        liberty.residue_centres(CENTRE_SLEWS, CENTRE_LOADS, slew, load, between)

@@ -2,11 +2,14 @@
 # test_pending.py  left-out edges in the pending list and the gate
 # ==========================================================================
 
+import json
+
 import pytest
 
-from aldric import verify
+from aldric import outputs, verify
+from aldric.cells import ROOT
 from aldric.loads import parse_load
-from aldric.pending import LeftEdge, PendingError, left_edges, rows
+from aldric.pending import LeftEdge, PendingError, left_edges, rows, unlisted
 
 KEY = ("aldric__inv_2", "A-Y", "fall", "tt_025C_1v80")
 
@@ -69,3 +72,35 @@ def test_left_status_in_both_orders(ratios, passed):
 def test_left_edge_without_points():
     (entry,) = verify.left_status([record("p001", "rise", 3.0)], {KEY})
     assert entry["passed"] is None and "no unseen point" in entry["reason"]
+
+
+# Edges the characterisation leaves out by their residue
+def left_record(edge="fall"):
+    key = LeftEdge(KEY[0], KEY[1], edge, KEY[3]).key
+    return {"cell": KEY[0], "arc": KEY[1], "edge": edge, "corner": KEY[3],
+            "row": f"{key}   left out of the library, cell_{edge} residue 3.000 ps"}
+
+
+def test_left_record_missing_from_the_list(tmp_path):
+    path = tmp_path / "pending"
+    path.write_text("left:arc:aldric__inv_2/A-Y/fall/tt_025C_1v80   left out\n")
+    assert unlisted([left_record("fall")], path) == []
+    assert unlisted([left_record("fall"), left_record("rise")], path) == \
+        [left_record("rise")["row"]]
+
+
+@pytest.mark.parametrize("record", [{"cell": KEY[0], "arc": KEY[1], "edge": "fall"}, "row"])
+def test_garbled_left_record_fails(tmp_path, record):
+    path = tmp_path / "pending"
+    path.write_text("plan:load:pi   not built yet\n")
+    with pytest.raises(PendingError, match="record 1 is garbled"):
+        unlisted([record], path)
+
+
+@pytest.mark.build
+def test_edges_left_out_by_their_residue_are_listed():
+    folder = outputs.check_set(ROOT / "build")
+    path = folder / "reports" / outputs.RESIDUES
+    left = json.loads(path.read_text())["left"]
+    missing = unlisted(left)
+    assert not missing, "signoff/pending lacks the rows:\n" + "\n".join(missing)
