@@ -1759,3 +1759,19 @@ edge    = "fall"
 corner  = "ss_125C_1v60"
 slew_ps = 4
 load    = "c:1.1f"
+
+[[point]]
+cell    = "aldric__inv_8"
+arc     = "A-Y"
+edge    = "fall"
+corner  = "tt_025C_1v80"
+slew_ps = 3200
+load    = "c:90.9f"
+
+[[point]]
+cell    = "aldric__inv_8"
+arc     = "A-Y"
+edge    = "fall"
+corner  = "tt_025C_1v80"
+slew_ps = 3800
+load    = "c:90.9f"
