@@ -239,7 +239,7 @@ def bound_allowance(value):
 
 def slew_residue_check(residues: list) -> None:
     """Refuse a table whose interpolation between index_1 rows misses the bound."""
-    missed = [r for r in residues if r.get("edges", True) and not r["slew_ratio"] <= 1.0]
+    missed = [r for r in residues if not r["slew_ratio"] <= 1.0]
     if missed:
         raise CharacteriseError(
             "slew interpolation of the written tables misses the 5 % or 2 ps bound: "
@@ -276,9 +276,16 @@ def refine_edges(evaluate_for, edges: tuple, slews, load_min: float,
                                         bound=bound_allowance)
         over = []
         for edge in kept:
-            found = [(kind, getattr(grid.by_table[name], kind)) for name in edge_tables(edge)
-                     if name in grid.by_table for kind in ("centre", "load")]
+            names = [name for name in edge_tables(edge) if name in grid.by_table]
+            found = [(kind, getattr(grid.by_table[name], kind))
+                     for name in names for kind in ("centre", "load")]
             kind, worst = max(found, key=lambda pair: pair[1].ratio)
+
+            # An edge over the bound between index_1 rows is kept, so that the
+            # slew residue check fails the run as before instead of a row
+            # leaving it out
+            if any(not grid.by_table[name].slew.ratio <= 1.0 for name in names):
+                continue
             if not worst.ratio <= 1.0:
                 over.append(edge)
                 dropped.append({"edge": edge, "kind": kind, "points": len(grid.loads),

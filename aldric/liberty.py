@@ -302,10 +302,6 @@ class TableResidues:
     slew: Residue         # on an index_2 column, halfway between two index_1 rows
     centre: Residue       # halfway in both axes
 
-    @property
-    def worst(self):
-        return max((self.centre, self.load), key=lambda r: r.ratio)
-
 
 @dataclass
 class LoadGrid:

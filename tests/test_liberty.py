@@ -816,6 +816,30 @@ def test_edge_under_the_bound_at_the_cap_is_kept():
     assert grid.by_table["cell_fall"].load.ratio == pytest.approx(0.99995, rel=1e-6)
 
 
+def test_edge_over_the_bound_between_rows_is_kept():
+    # The slew residue fails the run on its own, so no row may leave the edge out
+    from aldric.characterise import (CharacteriseError, edge_tables, refine_edges,
+                                     slew_residue_check)
+    curved = quadratic_in_slew(3e-12 * 4 / 0.36e-18, 0.0)
+
+    def evaluate_for(edges):
+        def evaluate(slews, points):
+            found = curved(slews, points)
+            return {name: found[f"cell_{edge}"] for edge in edges for name in edge_tables(edge)}
+        return evaluate
+
+    grid, kept, dropped = refine_edges(evaluate_for, ("rise", "fall"), SLEWS, LOAD_MIN,
+                                       LOAD_MAX)
+    assert kept == ("rise", "fall") and not dropped
+    assert grid.by_table["cell_rise"].centre.ratio > 1.0
+    rows = [{"cell": "aldric__inv_2", "arc": "A-Y", "corner": "tt_025C_1v80",
+             "slew_table": grid.slew_worst.table, "slew_at": grid.slew_worst.slew,
+             "slew_load": grid.slew_worst.load, "slew_residue": grid.slew_worst.residue,
+             "slew_ratio": grid.slew_worst.ratio}]
+    with pytest.raises(CharacteriseError, match="misses the 5 % or 2 ps bound"):
+        slew_residue_check(rows)
+
+
 def test_every_edge_over_the_bound_leaves_no_grid():
     from aldric.characterise import left_row, refine_edges
     grid, kept, dropped = refine_edges(edge_calculator(20e-12, 20e-12, 0.0),
