@@ -281,9 +281,9 @@ def refine_edges(evaluate_for, edges: tuple, slews, load_min: float,
                      for name in names for kind in ("centre", "load")]
             kind, worst = max(found, key=lambda pair: pair[1].ratio)
 
-            # An edge over the bound between index_1 rows is kept, so that the
-            # slew residue check fails the run as before instead of a row
-            # leaving it out
+            # An edge over the bound between index_1 rows is kept, because the
+            # slew residue check must fail the run on it rather than a pending
+            # row leave it out
             if any(not grid.by_table[name].slew.ratio <= 1.0 for name in names):
                 continue
             if not worst.ratio <= 1.0:
