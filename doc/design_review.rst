@@ -39,8 +39,8 @@ The thirteen findings against the first plan are listed below.
    * - 3
      - aldric__inv_2 cell_fall at tt_025C_1v80 in the last slew interval, where the delay crosses zero. A relative 2 % rule asks for 0.06 ps at a 3 ps centre and never converges.
      - high
-     - Load points are added until the residue is below 1 % or 0.5 ps, whichever is larger, with at most 12 points per axis. A residue left at the cap is reported and counted (ALDRIC architecture, section 7).
-     - ``tests/test_liberty.py`` ``test_grid_zero_crossing_uses_floor`` converges on a table that crosses zero, and ``test_grid_stops_at_cap`` stops a case that needs 13 points at 12 and reports its residue. ``tests/test_verify.py`` ``test_compare_zero_and_negative_direct`` takes zero and negative direct delays, and the signoff stage checks the written tables between their points.
+     - Load points are added until the residue is below 1 % or 0.5 ps, whichever is larger, with at most 20 load points (at first 12). A residue left at the cap is reported, and a table whose lookup still misses the 5 % or 2 ps bound there is not written (ALDRIC architecture, section 7).
+     - ``tests/test_liberty.py`` ``test_grid_zero_crossing_uses_floor`` converges on a table that crosses zero, ``test_grid_stops_at_cap`` stops a case that needs 21 points at 20 and reports its residue, and ``test_grid_converges_at_cap`` converges on one that needs exactly 20. ``tests/test_verify.py`` ``test_compare_zero_and_negative_direct`` takes zero and negative direct delays, and the signoff stage checks the written tables between their points.
    * - 4
      - aldric__inv_8 into one aldric__inv_2 input gives a 7 ps slew, and aldric__inv_2 into 205 fF at ss_n40C_1v60 gives about 1.9 ns. A capture range of 10 ps to 1.5 ns would refuse the next stage of ordinary paths.
      - medium
@@ -312,7 +312,7 @@ The plan's change after run c2a44575d61e (seventeen capture slews, the compiled 
      - A slew residue of 2 % to 3 % between 282 ps and 651 ps on aldric__inv_8 lies above the grid rule and below 5 %, so the table is written, and with the model's own error a lookup there can reach 5.1 % to 5.8 %, which a residue cannot see.
      - medium
      - The audit runs, per table, the Liberty lookup at the cell centre of the worst load residue and of the worst slew residue against direct ngspice, and a table that misses there leaves the library.
-     - RESIDUE_CENTRE_COVER
+     - The characterisation records the worst load and slew residue of every written table in its set, and ``aldric audit`` looks the written table up at the centre of each grid cell beside them and runs ngspice there, under the audit's gate (``tests/test_audit.py`` ``test_residue_lookups_by_hand``, ``test_residue_centre_miss_fails_the_gate``, ``test_missing_residue_file_fails``). A slew residue is cut only by a capture slew added for every cell.
    * - 40
      - An AC grid thinned by a measurement on the schematic cells would serve aldric__ebufn_4, the kit's extracted cells and the extracted own cells, where no full grid was ever compared.
      - low
