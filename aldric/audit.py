@@ -8,7 +8,6 @@ import shutil
 import time
 import tomllib
 from collections import defaultdict
-from concurrent.futures import ThreadPoolExecutor
 from dataclasses import dataclass, field
 from pathlib import Path
 
@@ -24,6 +23,7 @@ from .outputs import SetError, check_set, own_folder
 from .pending import PendingError, left_edges
 from .runid import run_id, run_text
 from .spice import SimulationError, run_deck
+from .stop import run_jobs
 
 ENTRIES_FILE = ROOT / "tests/cases/table_audit.toml"
 BUILD        = ROOT / "build"
@@ -277,9 +277,7 @@ def run(entries: list[Entry], run_dir: Path, workers: int | None = None) -> None
             if not entry.direct:
                 entry.problem = problem or "direct run gave no figure"
 
-    with ThreadPoolExecutor(max_workers=workers or len(os.sched_getaffinity(0))) as pool:
-        for done in [pool.submit(one, key) for key in verify.session_order(groups)]:
-            done.result()
+    run_jobs(one, verify.session_order(groups), workers or len(os.sched_getaffinity(0)))
     if not any(entry.problem for entry in entries):
         shutil.rmtree(root)
 

@@ -8,7 +8,6 @@ import math
 import os
 import shutil
 import signal
-import threading
 from concurrent.futures import ProcessPoolExecutor, as_completed
 from contextlib import contextmanager
 from pathlib import Path
@@ -27,6 +26,7 @@ from .model import build_model, load_model, model_path, write_model
 from .output import write_text
 from .runid import run_text
 from .spice import set_death_signal
+from .stop import current as current_stop, watch, worker_process
 
 BUILD            = ROOT / "build"
 FIRST_LOAD       = 0.5e-15
@@ -38,10 +38,6 @@ log = logging.getLogger("aldric.characterise")
 
 
 class CharacteriseError(AldricError):
-    pass
-
-
-class Interrupted(CharacteriseError):
     pass
 
 
@@ -63,6 +59,7 @@ def worker_start(parent: int) -> None:
     os.setsid()
     signal.signal(signal.SIGTERM, _stop_worker)
     signal.signal(signal.SIGINT, signal.SIG_IGN)
+    worker_process()
     set_death_signal(signal.SIGTERM)
     stop_if_orphaned("nothing")
 
@@ -86,44 +83,28 @@ def stop_pool(pool: ProcessPoolExecutor) -> None:
     pool.shutdown(wait=True, cancel_futures=True)
 
 
+class StopPool(ProcessPoolExecutor):
+    """A process pool that takes no job once a signal has stopped the verb."""
+
+    def submit(self, *arguments, **options):
+        current_stop().check()
+        return super().submit(*arguments, **options)
+
+
 @contextmanager
 def job_pool(workers: int):
-    pool = ProcessPoolExecutor(max_workers=workers, initializer=worker_start,
-                               initargs=(os.getpid(),))
+    stop = current_stop()
+    stop.check()
+    pool = StopPool(max_workers=workers, initializer=worker_start, initargs=(os.getpid(),))
+    stop.pools[id(pool)] = pool
     try:
         yield pool
+        pool.shutdown(wait=True)
     except BaseException:
         stop_pool(pool)
         raise
-    pool.shutdown(wait=True)
-
-
-class SignalStop:
-    """SIGINT and SIGTERM stop the run once, by raising Interrupted in the main thread."""
-
-    def __init__(self):
-        self.received = None
-        self.armed = True
-        self.previous = {}
-
-    def __call__(self, signum, frame):
-        if self.received is None:
-            self.received = signal.Signals(signum).name
-        if self.armed:
-            self.armed = False
-            raise Interrupted(f"characterisation stopped by {self.received}")
-
-    def __enter__(self):
-        if threading.current_thread() is threading.main_thread():
-            for signum in (signal.SIGINT, signal.SIGTERM):
-                self.previous[signum] = signal.signal(signum, self)
-        return self
-
-    def __exit__(self, *exc):
-        self.armed = False
-        for signum, handler in self.previous.items():
-            signal.signal(signum, handler)
-        return False
+    finally:
+        stop.pools.pop(id(pool), None)
 
 
 # ==========================================================================
@@ -424,7 +405,7 @@ def run_library(library: str, cells: list[str], corners: list[str], run: dict,
     limit_only = [k for k in LIMIT_CORNERS if k not in corners]
     build = Path(build or BUILD)
     staged = runs = None
-    with SignalStop() as stop:
+    with watch("characterise") as stop:
         try:
             staged = outputs.staging_folder(build)
             runs = outputs.own_folder(build / "runs" / "characterise")
@@ -445,26 +426,23 @@ def run_library(library: str, cells: list[str], corners: list[str], run: dict,
             outputs.write_manifest(staged, run)
 
             # A signal from here on is held until the set is in place
-            stop.armed = False
-            if whole:
-                folder = outputs.install(build, staged)
-            else:
-                folder = outputs.keep_partial(build, staged)
-        except Interrupted as exc:
-            if staged is not None:
-                shutil.rmtree(staged, ignore_errors=True)
-            if runs is not None:
-                shutil.rmtree(runs, ignore_errors=True)
-            raise Interrupted(f"{exc}; nothing was installed and its staging folder was "
-                              "removed") from None
+            with stop.held():
+                if whole:
+                    folder = outputs.install(build, staged)
+                    stop.kept = (f"the set of run {run_text(run)} is installed whole and its "
+                                 "run folders were removed")
+                else:
+                    folder = outputs.keep_partial(build, staged)
+                    stop.kept = (f"the partial set of run {run_text(run)} is kept whole "
+                                 "and its run folders were removed")
         except BaseException:
             if staged is not None:
                 shutil.rmtree(staged, ignore_errors=True)
+            if runs is not None and stop.received:
+                shutil.rmtree(runs, ignore_errors=True)
             raise
-    shutil.rmtree(runs, ignore_errors=True)
-    if stop.received:
-        raise CharacteriseError(f"{stop.received} arrived while the set of run "
-                                f"{run_text(run)} was installed; the whole set is in place")
+        shutil.rmtree(runs, ignore_errors=True)
+        stop.check()
     for entry in result["written"].values():
         entry["path"] = (build / "lib" / library / entry["path"].name if whole
                          else folder / "lib" / library / entry["path"].name)

@@ -28,6 +28,7 @@ from .outputs import check_set, own_folder
 from .pending import left_edges, rows as pending_rows
 from .runid import run_id, run_text
 from .spice import ngspice
+from .stop import watch
 
 DEFAULT_POINT = dict(cell="aldric__inv_2", arc="A-Y", edge="fall", slew="60p", load="17f",
                      corner="ss_125C_1v60")
@@ -364,7 +365,7 @@ def cmd_audit(args) -> int:
 def cmd_map(args) -> int:
     from . import mapping
     writable(characterise.BUILD, f"build folder {characterise.BUILD}")
-    return mapping.main()
+    return mapping.main(run_root=mapping.BUILD / "runs" / "mapping")
 
 
 def cmd_ccomp(args) -> int:
@@ -514,11 +515,27 @@ def parser() -> argparse.ArgumentParser:
 def main(argv=None) -> int:
     logging.basicConfig(level=logging.WARNING, format="%(levelname)s %(name)s: %(message)s")
     args = parser().parse_args(argv)
-    try:
-        return args.run(args)
-    except AldricError as exc:
-        print(f"aldric: error: {exc}", file=sys.stderr)
+    failure = None
+    with watch(args.verb) as stop:
+        try:
+            try:
+                status = args.run(args)
+            finally:
+                stop.armed = False
+        except BaseException as exc:
+            failure = exc
+
+        # After a signal, whatever the verb ended with is the signal's doing
+        if stop.received:
+            stop.clean()
+            print(f"aldric: error: {stop.message()}", file=sys.stderr)
+            return 2
+    if isinstance(failure, AldricError):
+        print(f"aldric: error: {failure}", file=sys.stderr)
         return 2
+    if failure is not None:
+        raise failure
+    return status
 
 
 if __name__ == "__main__":

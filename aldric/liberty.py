@@ -13,6 +13,7 @@ from aldric import tables
 from aldric.corners import kit_liberty
 from aldric.errors import AldricError
 from aldric.output import write_text
+from aldric.stop import Interrupted
 from aldric.tables import TableError
 
 
@@ -168,6 +169,8 @@ def _parse_header(source):
 
     try:
         return _parse_liberty("".join(lines) + "}\n")
+    except Interrupted:
+        raise
     except Exception as error:
         raise LibertyError(f"{source}: header does not parse ({error})") from error
 

@@ -20,6 +20,7 @@ from .cells import ROOT
 from .errors import AldricError
 from .liberty import LibertyError, parse_file
 from .outputs import SetError, check_set, own_folder
+from .stop import run_process
 
 DESIGN        = ROOT / "tests" / "cases" / "adder4.v"
 TOP           = "adder4"
@@ -228,8 +229,9 @@ def run_yosys(run_dir: Path, name: str, script: str) -> str:
     environment = dict(os.environ, TMPDIR=str(temporary.resolve()))
 
     try:
-        result = subprocess.run(["yosys", "-q", "-l", log_path.name, "-s", script_path.name],
-                                cwd=run_dir, env=environment, capture_output=True, text=True)
+        result = run_process(["yosys", "-q", "-l", log_path.name, "-s", script_path.name],
+                             cwd=run_dir, env=environment, stdin=subprocess.DEVNULL,
+                             stdout=subprocess.PIPE, stderr=subprocess.PIPE, text=True)
     except FileNotFoundError as error:
         raise MappingError("yosys is not on PATH") from error
 

@@ -14,6 +14,7 @@ import time
 from contextlib import contextmanager
 from pathlib import Path
 
+from . import stop
 from .errors import AldricError
 from .output import write_text
 from .runid import run_text
@@ -42,6 +43,7 @@ def own_folder(parent: Path) -> Path:
     parent.mkdir(parents=True, exist_ok=True)
     stamp = time.strftime("%Y%m%dT%H%M%S")
     folder = Path(tempfile.mkdtemp(prefix=f"{stamp}-{os.getpid()}-", dir=parent))
+    stop.claim(folder)
     folder.chmod(0o755)
     return folder
 

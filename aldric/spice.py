@@ -14,6 +14,7 @@ import numpy as np
 from spicelib.raw.raw_read import RawRead
 
 from .errors import AldricError
+from .stop import run_process
 
 
 class SimulationError(AldricError):
@@ -100,8 +101,8 @@ def run_deck(deck: str, run_dir: Path, name: str) -> str:
     command = [NGSPICE, "-n", "-b", "-o", str(path.with_suffix(".log")),
                "-r", str(path.with_suffix(".raw")), str(path)]
     with open(path.with_suffix(".exe.log"), "w") as console:
-        status = subprocess.run(command, cwd=run_dir, stdout=console, stderr=subprocess.STDOUT,
-                                stdin=subprocess.DEVNULL, preexec_fn=_die_with_parent).returncode
+        status = run_process(command, cwd=run_dir, stdout=console, stderr=subprocess.STDOUT,
+                             stdin=subprocess.DEVNULL, preexec_fn=_die_with_parent).returncode
     log_path = path.with_suffix(".log")
     text = log_path.read_text(errors="replace") if log_path.exists() else ""
     exe = path.with_suffix(".exe.log")

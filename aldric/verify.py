@@ -9,7 +9,6 @@ import shutil
 import tempfile
 import tomllib
 from collections import defaultdict
-from concurrent.futures import ThreadPoolExecutor
 from dataclasses import dataclass, field
 from pathlib import Path
 
@@ -22,6 +21,7 @@ from .loads import KINDS, KIND_NAMES, Load, parse_load
 from .output import write_file, write_text
 from .outputs import own_folder
 from .spice import run_deck
+from .stop import run_jobs
 
 POINTS_FILE      = ROOT / "tests/cases/unseen_points.toml"
 BOUND_PCT        = 5.0
@@ -246,9 +246,7 @@ def run_direct(points: list[Point], run_dir: Path, workers: int | None = None,
         log = run_deck(direct_deck(groups[key], step, window_points), folder, "direct")
         parse_direct(log, groups[key], find_corner(corner_name).vdd)
 
-    with ThreadPoolExecutor(max_workers=workers or len(os.sched_getaffinity(0))) as pool:
-        for done in [pool.submit(run, key) for key in session_order(groups)]:
-            done.result()
+    run_jobs(run, session_order(groups), workers or len(os.sched_getaffinity(0)))
     shutil.rmtree(root)
 
 

@@ -628,8 +628,8 @@ def test_signal_stops_every_worker_and_installs_nothing(installed, tmp_path, sig
 
         assert child.exitcode == 2
         name = signal.Signals(signum).name
-        assert (f"aldric: error: characterisation stopped by {name}; nothing was installed "
-                "and its staging folder was removed") in log.read_text()
+        assert log.read_text() == (f"aldric: error: characterise stopped by {name}; nothing "
+                                   "was installed and its run folders were removed\n")
         assert wait_until(lambda: not any(alive(pid) for pid in started(pids)))
         assert tree(installed) == before
         assert not list((installed / "staging").iterdir())
