@@ -161,7 +161,14 @@ def interpolate_curve(a: Curve, b: Curve, ramp_a: float, ramp_b: float, weight: 
 def check_slew(slew: float) -> None:
     low, high = SLEW_RANGE
     if not (math.isfinite(slew) and low * (1 - 1e-9) <= slew <= high * (1 + 1e-9)):
-        raise CalculatorError(f"input slew {slew * 1e12:g} ps is outside the capture range "
+        # The slew is given to as many digits as tell it from the nearer end
+        # of the range, so a slew just outside is not printed as the end itself
+        end = high if slew > high else low
+        for digits in range(6, 18):
+            shown = f"{slew * 1e12:.{digits}g}"
+            if shown != f"{end * 1e12:.{digits}g}":
+                break
+        raise CalculatorError(f"input slew {shown} ps is outside the capture range "
                               f"{low * 1e12:g} ps to {high * 1e12:g} ps")
 
 

@@ -60,13 +60,17 @@ def parse_load(spec: str) -> Load:
 # ==========================================================================
 
 def name_list(text: str, option: str, known) -> list[str]:
-    """Names of a comma-separated option, each known and given once."""
-    names = [name.strip() for name in text.split(",") if name.strip()]
+    """Names of a comma-separated option, each given once.
+
+    A name is taken exactly as given, as --cell and --corner take it, so a
+    name with a space beside it is refused as unknown by the caller.
+    """
+    names = text.split(",")
     what = option.removeprefix("--").rstrip("s")
-    if not names:
+    if not any(name.strip() for name in names):
         raise UsageError(f"{option} '{text}' names no {what} (known: {', '.join(known)})")
     for name in names:
-        if names.count(name) > 1:
+        if name.strip() and names.count(name) > 1:
             raise UsageError(f"{option} names {what} '{name}' {names.count(name)} times")
     return names
 
@@ -359,19 +363,22 @@ def cmd_audit(args) -> int:
     from . import audit
     report = report_path(args.report, "--report")
     runs_ngspice()
+    check_set(audit.BUILD)
     return audit.main(report)
 
 
 def cmd_map(args) -> int:
     from . import mapping
     writable(characterise.BUILD, f"build folder {characterise.BUILD}")
-    return mapping.main(run_root=mapping.BUILD / "runs" / "mapping")
+    source = check_set(mapping.BUILD)
+    return mapping.main(source / "lib" / mapping.LIBRARY, mapping.BUILD / "runs" / "mapping")
 
 
 def cmd_ccomp(args) -> int:
     from . import ccomp
     cells, corners = cell_corner_lists(args)
-    models = [load_model(model_path(characterise.BUILD, c, k), find_cell(c), find_corner(k))
+    source = check_set(characterise.BUILD)
+    models = [load_model(model_path(source, c, k), find_cell(c), find_corner(k))
               for k in corners for c in cells]
     print(ccomp.report(models))
     return 0
@@ -415,7 +422,7 @@ def _ngspice_times(cell, corner, arc, edge, slew, load) -> tuple:
 def cmd_bench(args) -> int:
     cell, corner, slew, load = _point_args(args)
     runs_ngspice()
-    path = model_path(characterise.BUILD, cell.name, corner.name)
+    path = model_path(check_set(characterise.BUILD), cell.name, corner.name)
     ladder = parse_load(BENCH_LADDER)
     batch = [loads.Load("c", c_near=value) for value in np.geomspace(1e-15, 200e-15, BENCH_BATCH)]
     print(f"benchmark {cell.name} {args.arc} {args.edge} {corner.name} slew {slew * 1e12:g} ps")

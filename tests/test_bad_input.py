@@ -227,6 +227,66 @@ def test_refused_before_capture(guarded, capsys, arguments, message):
     refused(capsys, guarded, arguments, message)
 
 
+# A name is taken exactly as given by every option that names cells or corners
+@pytest.mark.parametrize("arguments, message", [
+    (["characterise", "--cells", " aldric__inv_2 "], "unknown cell ' aldric__inv_2 '"),
+    (["characterise", "--cells", "aldric__inv_2, aldric__inv_8"], "unknown cell ' aldric__inv_8'"),
+    (["characterise", "--corners", "tt_025C_1v80 "], "unknown corner 'tt_025C_1v80 '"),
+    (["ccomp", "--cells", " aldric__inv_2 "], "unknown cell ' aldric__inv_2 '"),
+    (["delay", "--cell", " aldric__inv_2 "], "unknown cell ' aldric__inv_2 '"),
+    (["capture", "--cell", " aldric__inv_2 ", "--corner", "tt_025C_1v80"],
+     "unknown cell ' aldric__inv_2 '"),
+    (["bench", "--cell", " aldric__inv_2 "], "unknown cell ' aldric__inv_2 '"),
+    (["bench", "--corner", " tt_025C_1v80"], "unknown corner ' tt_025C_1v80'"),
+])
+def test_names_with_spaces_refused(guarded, capsys, arguments, message):
+    refused(capsys, guarded, arguments, message)
+
+
+@pytest.mark.parametrize("arguments, message", [
+    (["delay", "--slew", "1.99999999p"],
+     "input slew 1.99999999 ps is outside the capture range 2 ps to 4000 ps"),
+    (["bench", "--slew", "4000.00001p"],
+     "input slew 4000.00001 ps is outside the capture range 2 ps to 4000 ps"),
+    (["delay", "--slew", "1p"], "input slew 1 ps is outside the capture range 2 ps to 4000 ps"),
+])
+def test_slew_just_outside_shown_to_its_digits(guarded, capsys, arguments, message):
+    refused(capsys, guarded, arguments, message)
+
+
+@pytest.mark.parametrize("slew", [2e-12 * (1 - 0.5e-9), 4e-9 * (1 + 0.5e-9)])
+def test_slew_at_the_ends_accepted(slew):
+    calculator.check_slew(slew)
+
+
+# ==========================================================================
+# Tampered sets
+# ==========================================================================
+
+SET_COMMANDS = [
+    ["delay", "--corner", "tt_025C_1v80"],
+    ["delay", "--corner", "tt_025C_1v80", "--check"],
+    ["verify", "--points", "points.toml"],
+    ["audit"],
+    ["map"],
+    ["ccomp", "--cells", "aldric__inv_2", "--corners", "tt_025C_1v80"],
+    ["bench", "--corner", "tt_025C_1v80"],
+]
+
+
+@pytest.mark.parametrize("arguments", SET_COMMANDS, ids=" ".join)
+def test_tampered_set_refused(guarded, capsys, monkeypatch, arguments):
+    from aldric import audit, mapping
+    build = guarded / "build"
+    monkeypatch.setattr(audit, "BUILD", build)
+    monkeypatch.setattr(mapping, "BUILD", build)
+    path = model.model_path((build / "current").resolve(), "aldric__inv_2", "tt_025C_1v80")
+    path.write_text(path.read_text() + " ")
+
+    refused(capsys, guarded, arguments,
+            f"{path} differs from the manifest of run commit {RUN['commit']}")
+
+
 def test_duplicate_cell_refused_before_models_are_rewritten(guarded, capsys):
     served = model.model_path(guarded / "build", "aldric__inv_2", "tt_025C_1v80")
     before = served.read_bytes()

@@ -305,25 +305,24 @@ def test_missing_set_refused(installed):
         outputs.check_set(installed)
 
 
-@pytest.mark.parametrize("arguments, says", [
-    (["delay"], "aldric: error: "),
-    (["verify"], "aldric: error: "),
-    (["audit"], "table audit FAILED: "),
-    (["map"], "mapping FAILED: "),
-])
-def test_commands_refuse_a_mixed_set(installed, tmp_path, arguments, says):
+@pytest.mark.parametrize("arguments", [["delay"], ["delay", "--check"], ["verify"], ["audit"],
+                                       ["map"], ["ccomp"], ["bench"]], ids=" ".join)
+def test_commands_refuse_a_mixed_set(installed, tmp_path, arguments):
     folder = outputs.check_set(installed)
     edit(folder / "lib/aldric/tt_025C_1v80.lib", f"commit {RUN['commit']}",
          f"commit {OTHER['commit']}")
+    before = tree(installed)
     log = tmp_path / "log"
 
     child = command_child(installed, arguments, log)
     child.start()
     child.join(POLLS * POLL)
 
-    assert child.exitcode in (1, 2)
-    assert (f"{says}{folder}/lib/aldric/tt_025C_1v80.lib was written by run commit "
-            f"{OTHER['commit']}") in log.read_text()
+    assert child.exitcode == 2
+    (line,) = log.read_text().splitlines()
+    assert line.startswith(f"aldric: error: {folder}/lib/aldric/tt_025C_1v80.lib was written "
+                           f"by run commit {OTHER['commit']}")
+    assert tree(installed) == before
 
 
 # ==========================================================================
