@@ -19,11 +19,12 @@ from .errors import AldricError
 from .output import write_text
 from .runid import run_text
 
-MANIFEST = "manifest.json"
-LINKED   = ("models", "lib", "verilog")               # build folders served by the set
-REPORTS  = ("characterise.json", "characterisation.md")
-PARTIAL_NOTE = ("This is a partial run of {what}. It was not installed, and the library "
-                "in build/lib was not touched.")
+MANIFEST      = "manifest.json"
+LINKED        = ("models", "lib", "verilog")          # build folders served by the set
+REPORTS       = ("characterise.json", "characterisation.md")
+PARTIAL_SETS  = 3                                     # newest partial sets kept
+PARTIAL_NOTE  = ("This is a partial run of {what}. It was not installed, and the library "
+                 "in build/lib was not touched.")
 
 _RUN_LINE = re.compile(r"^\s*/\* ALDRIC run (.*) \*/\s*$")
 _HEADER_LINES = 8
@@ -168,11 +169,29 @@ def install(build: Path, staged: Path) -> Path:
     return folder
 
 
+def _age(folder: Path) -> tuple:
+    # The manifest is the last file written into a set
+    manifest = folder / MANIFEST
+    return (manifest.stat().st_mtime_ns if manifest.is_file() else 0, folder.name)
+
+
 def keep_partial(build: Path, staged: Path) -> Path:
-    """Move a complete partial set to build/partial, never to be installed."""
-    folder = Path(build) / "partial" / Path(staged).name
-    folder.parent.mkdir(parents=True, exist_ok=True)
-    os.rename(staged, folder)
+    """Move a complete partial set to build/partial, never to be installed.
+
+    Only the newest PARTIAL_SETS sets are kept there, the one moved in among them.
+    """
+    build = Path(build)
+    partial = build / "partial"
+    folder = partial / Path(staged).name
+    with install_lock(build):
+        partial.mkdir(parents=True, exist_ok=True)
+        os.rename(staged, folder)
+        older = sorted((p for p in partial.iterdir() if p != folder), key=_age)
+        for old in older[:max(0, len(older) - PARTIAL_SETS + 1)]:
+            if old.is_dir() and not old.is_symlink():
+                shutil.rmtree(old)
+            else:
+                old.unlink()
     return folder
 
 

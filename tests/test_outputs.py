@@ -346,6 +346,33 @@ def test_partial_run_leaves_the_library(installed):
     assert outputs.check_folder(folder)["run"] == OTHER
 
 
+@pytest.mark.parametrize("runs", [outputs.PARTIAL_SETS, outputs.PARTIAL_SETS + 1])
+def test_partial_sets_kept_by_count(installed, runs):
+    kept = [fake_run(installed, cells=["aldric__inv_2"], corners=["tt_025C_1v80"],
+                     run=OTHER)["folder"] for _ in range(runs)]
+
+    assert sorted(p.name for p in (installed / "partial").iterdir()) == \
+        sorted(folder.name for folder in kept[-outputs.PARTIAL_SETS:])
+    assert kept[-1].is_dir() and (runs == outputs.PARTIAL_SETS) is kept[0].is_dir()
+
+
+def test_oldest_partial_set_removed_whatever_its_name(tmp_path):
+    partial = tmp_path / "build" / "partial"
+    ages = {"a": 3, "b": 1, "c": 2}
+    for name, age in ages.items():
+        manifest = partial / name / outputs.MANIFEST
+        manifest.parent.mkdir(parents=True)
+        manifest.write_text("{}")
+        os.utime(manifest, ns=(age * 10**9, age * 10**9))
+    staged = outputs.staging_folder(tmp_path / "build")
+    (staged / outputs.MANIFEST).write_text("{}")
+    os.utime(staged / outputs.MANIFEST, ns=(0, 0))
+
+    folder = outputs.keep_partial(tmp_path / "build", staged)
+
+    assert sorted(p.name for p in partial.iterdir()) == sorted(["a", "c", folder.name])
+
+
 @pytest.mark.parametrize("cells, corners, whole", [
     (CELLS, BUILT_CORNERS[:3], False),
     (CELLS[1:], BUILT_CORNERS, False),
