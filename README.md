@@ -42,7 +42,7 @@ A load specification is one of the forms below.
 
 A capacitance takes a unit of f, p, n, u or m in either case, with an optional F (17f, 17fF, 17PF). An F alone is the farad (1.7e-14F). Resistances are in ohms with an optional k or meg. A whole load lies above 0 and at most 100 pF, R at most 1 Mohm with each segment (R / N) at least 1 mohm, and a ladder has 1 to 200 segments. The direct runs of `aldric delay --check` double their window up to 16 times, and a direct run of aldric__inv_2 into the 100 pF limit settles within them (tests/test_verify.py test_direct_run_at_load_limit, at tt_025C_1v80).
 
-A characterisation writes its models, its Liberty of every corner, its Verilog views and its summary as one set under build/sets, with a manifest that names the run and the sha256 of every file. The set is installed by one rename of the build/current link, and build/models, build/lib and build/verilog lead into it. A failed or interrupted run installs nothing and leaves the previous set in place. SIGINT or SIGTERM stops every verb in the same way. No run or job starts after the signal, every worker, ngspice and Yosys process is killed with its process group, the run folders of the verb are removed and nothing is installed, and the verb prints one line that names the signal on standard error and exits with status 2. `delay`, `verify`, `audit`, `map`, `ccomp` and `bench` refuse a set whose Liberty, models or files disagree with its manifest, with a message on standard error and exit status 2. A run of fewer cells (`--cells`) or corners than the library holds is a partial run. Its set is written to build/partial with a note that says so, and the installed library is not touched. build/partial keeps the sets of the newest three partial runs. max_capacitance is taken over every corner of LIMIT_CORNERS (aldric/corners.py), so a partial run also captures the limit corners it leaves out, for the limit only. Every run has run folders of its own under build/runs, removed after success or a signal and kept after a failure.
+A characterisation writes its models, its Liberty of every corner, its Verilog views and its summary as one set under build/sets, with a manifest that names the run and the sha256 of every file. The set is installed by one rename of the build/current link, and build/models, build/lib and build/verilog lead into it. A failed or interrupted run installs nothing and leaves the previous set in place. SIGINT or SIGTERM stops every verb in the same way. No run or job starts after the signal, every worker, ngspice and Yosys process is killed with its process group, the run folders of the verb are removed and nothing is installed, and the verb prints one line that names the signal on standard error and exits with status 2. `delay`, `verify`, `audit`, `map`, `ccomp` and `bench` refuse a set whose Liberty, models or files disagree with its manifest, with a message on standard error and exit status 2. A run of fewer cells (`--cells`) or corners than the library holds is a partial run. Its set is written to build/partial with a note that says so, and the installed library is not touched. Only the sets of the newest three partial runs are kept there. max_capacitance is taken over every corner of LIMIT_CORNERS (aldric/corners.py), so a partial run also captures the limit corners it leaves out, for the limit only. Every run has run folders of its own under build/runs, removed after success or a signal and kept after a failure.
 
 `aldric delay` on an edge that the written library leaves out still answers, and prints that edge's row of signoff/pending, with its measured error, above the figures. Bad input stops with a message on standard error and exit status 2, and writes nothing. Every case below is refused before any capture or ngspice run.
 
