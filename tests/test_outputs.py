@@ -307,25 +307,24 @@ def test_missing_set_refused(installed):
         outputs.check_set(installed)
 
 
-@pytest.mark.parametrize("arguments, says", [
-    (["delay"], "aldric: error: "),
-    (["verify"], "aldric: error: "),
-    (["audit"], "table audit FAILED: "),
-    (["map"], "mapping FAILED: "),
-])
-def test_commands_refuse_a_mixed_set(installed, tmp_path, arguments, says):
+@pytest.mark.parametrize("arguments", [["delay"], ["delay", "--check"], ["verify"], ["audit"],
+                                       ["map"], ["ccomp"], ["bench"]], ids=" ".join)
+def test_commands_refuse_a_mixed_set(installed, tmp_path, arguments):
     folder = outputs.check_set(installed)
     edit(folder / "lib/aldric/tt_025C_1v80.lib", f"commit {RUN['commit']}",
          f"commit {OTHER['commit']}")
+    before = tree(installed)
     log = tmp_path / "log"
 
     child = command_child(installed, arguments, log)
     child.start()
     child.join(POLLS * POLL)
 
-    assert child.exitcode in (1, 2)
-    assert (f"{says}{folder}/lib/aldric/tt_025C_1v80.lib was written by run commit "
-            f"{OTHER['commit']}") in log.read_text()
+    assert child.exitcode == 2
+    (line,) = log.read_text().splitlines()
+    assert line.startswith(f"aldric: error: {folder}/lib/aldric/tt_025C_1v80.lib was written "
+                           f"by run commit {OTHER['commit']}")
+    assert tree(installed) == before
 
 
 # ==========================================================================
@@ -347,6 +346,33 @@ def test_partial_run_leaves_the_library(installed):
         "the library in build/lib was not touched.")
     assert sorted(p.name for p in (folder / "lib/aldric").iterdir()) == ["ss_125C_1v60.lib"]
     assert outputs.check_folder(folder)["run"] == OTHER
+
+
+@pytest.mark.parametrize("runs", [outputs.PARTIAL_SETS, outputs.PARTIAL_SETS + 1])
+def test_partial_sets_kept_by_count(installed, runs):
+    kept = [fake_run(installed, cells=["aldric__inv_2"], corners=["tt_025C_1v80"],
+                     run=OTHER)["folder"] for _ in range(runs)]
+
+    assert sorted(p.name for p in (installed / "partial").iterdir()) == \
+        sorted(folder.name for folder in kept[-outputs.PARTIAL_SETS:])
+    assert kept[-1].is_dir() and (runs == outputs.PARTIAL_SETS) is kept[0].is_dir()
+
+
+def test_oldest_partial_set_removed_whatever_its_name(tmp_path):
+    partial = tmp_path / "build" / "partial"
+    ages = {"a": 3, "b": 1, "c": 2}
+    for name, age in ages.items():
+        manifest = partial / name / outputs.MANIFEST
+        manifest.parent.mkdir(parents=True)
+        manifest.write_text("{}")
+        os.utime(manifest, ns=(age * 10**9, age * 10**9))
+    staged = outputs.staging_folder(tmp_path / "build")
+    (staged / outputs.MANIFEST).write_text("{}")
+    os.utime(staged / outputs.MANIFEST, ns=(0, 0))
+
+    folder = outputs.keep_partial(tmp_path / "build", staged)
+
+    assert sorted(p.name for p in partial.iterdir()) == sorted(["a", "c", folder.name])
 
 
 @pytest.mark.parametrize("cells, corners, whole", [
@@ -630,8 +656,8 @@ def test_signal_stops_every_worker_and_installs_nothing(installed, tmp_path, sig
 
         assert child.exitcode == 2
         name = signal.Signals(signum).name
-        assert (f"aldric: error: characterisation stopped by {name}; nothing was installed "
-                "and its staging folder was removed") in log.read_text()
+        assert log.read_text() == (f"aldric: error: characterise stopped by {name}; nothing "
+                                   "was installed and its run folders were removed\n")
         assert wait_until(lambda: not any(alive(pid) for pid in started(pids)))
         assert tree(installed) == before
         assert not list((installed / "staging").iterdir())
