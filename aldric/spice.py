@@ -91,7 +91,7 @@ def _die_with_parent() -> None:
     set_death_signal(signal.SIGKILL)
 
 
-def count_session(name: str) -> None:
+def count_session(executable: str, name: str) -> None:
     """Add a line to the count file, if one is named, for each ngspice process started."""
     counter = os.environ.get(COUNT_VARIABLE)
     if not counter:
@@ -99,18 +99,31 @@ def count_session(name: str) -> None:
     # One short write to a file opened for appending, so processes never interleave
     descriptor = os.open(counter, os.O_WRONLY | os.O_APPEND | os.O_CREAT, 0o644)
     try:
-        os.write(descriptor, f"{name}\n".encode())
+        os.write(descriptor, f"{executable}\t{name}\n".encode())
     finally:
         os.close(descriptor)
 
 
-def counted_sessions(path: Path) -> int:
-    """Sessions in a count file, which the counting stage creates before its first run."""
+def counted_sessions(path: Path, executable: str) -> tuple[int, int]:
+    """Sessions of executable in a count file, and those of any other executable.
+
+    The counting stage creates the file before its first run, so a missing
+    file or a line without an executable is an error.
+    """
     try:
         text = Path(path).read_text()
     except (OSError, UnicodeDecodeError) as exc:
         raise SimulationError(f"ngspice count file {path} cannot be read ({exc})") from exc
-    return sum(1 for line in text.splitlines() if line.strip())
+    mine = others = 0
+    for line in filter(str.strip, text.splitlines()):
+        started, tab, _ = line.partition("\t")
+        if not tab or not started:
+            raise SimulationError(f"ngspice count file {path}: unparsed line '{line}'")
+        if started == executable:
+            mine += 1
+        else:
+            others += 1
+    return mine, others
 
 
 def run_deck(deck: str, run_dir: Path, name: str) -> str:
@@ -124,7 +137,7 @@ def run_deck(deck: str, run_dir: Path, name: str) -> str:
     path = path.resolve()
     command = [NGSPICE, "-n", "-b", "-o", str(path.with_suffix(".log")),
                "-r", str(path.with_suffix(".raw")), str(path)]
-    count_session(name)
+    count_session(NGSPICE, name)
     with open(path.with_suffix(".exe.log"), "w") as console:
         status = run_process(command, cwd=run_dir, stdout=console, stderr=subprocess.STDOUT,
                              stdin=subprocess.DEVNULL, preexec_fn=_die_with_parent).returncode

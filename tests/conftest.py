@@ -36,8 +36,9 @@ def pytest_runtest_logreport(report):
 
 
 def pytest_terminal_summary(terminalreporter):
-    from aldric.spice import counted_sessions
-    sessions = counted_sessions(_NGSPICE["count"])
+    from aldric.spice import NGSPICE, counted_sessions
+    sessions, stand_ins = counted_sessions(_NGSPICE["count"], NGSPICE)
     _NGSPICE["count"].unlink(missing_ok=True)
     terminalreporter.write_line(f"ngspice: {sessions} sessions, {_NGSPICE['tests']} tests ran "
-                                f"ngspice, {_NGSPICE['seconds']:.0f} s in their calls")
+                                f"ngspice, {_NGSPICE['seconds']:.0f} s in their calls; "
+                                f"{stand_ins} runs of stand-in executables")
