@@ -5,8 +5,13 @@
 """Write a fixed set of results with repr-exact floats, or compare with a
 before-file, so that a refactor can be held to bit-identical results.
 
-The captures that feed the model rebuild are taken once with ngspice and
-pickled under build/identity, so later runs compare the solves alone.
+Every case rests on captures of the identity cells at the identity corners,
+taken with ngspice and pickled under build/identity (or the folder given),
+and on the models built from them here. A later run on the same pickles
+compares the solves and the calculator alone. A run with --capture into an
+empty folder takes the captures afresh, which the test stage does, and it
+matches the committed before-file because ngspice with one thread gives
+the same vectors on every run on one machine.
 """
 
 import argparse
@@ -14,7 +19,6 @@ import hashlib
 import json
 import pickle
 import sys
-from concurrent.futures import ProcessPoolExecutor
 from pathlib import Path
 
 import numpy as np
@@ -23,13 +27,17 @@ from aldric import calculator, characterise, liberty
 from aldric.capture import Job, capture_arc
 from aldric.cells import ROOT, cell as find_cell
 from aldric.corners import corner as find_corner
+from aldric.errors import AldricError
 from aldric.loads import parse_load
-from aldric.model import build_model, load_model, model_path
+from aldric.model import build_model, check_structure
 from aldric.output import write_bytes, write_text
 from aldric.runid import run_id
 
 FOLDER         = ROOT / "build" / "identity"
-BEFORE         = FOLDER / "before.json"
+BEFORE         = ROOT / "tests" / "cases" / "identity.json"
+COMMAND        = "scripts/identity_cases.py"
+GENERATED      = (f"written by {COMMAND} with --capture into an empty folder, "
+                  "never edited by hand")
 ARCS           = (("aldric__inv_2", "A-Y"), ("aldric__nand2_4", "A-Y"),
                   ("aldric__nand2_4", "B-Y"), ("aldric__buf_16", "A-X"))
 CORNERS        = ("tt_025C_1v80", "ss_125C_1v60")
@@ -39,14 +47,14 @@ SAMPLES        = 5             # waveform points, evenly spaced in index
 GRID_CELL      = ("aldric__inv_2", "tt_025C_1v80")
 GRID_CMAX      = 100e-15
 LOOKUPS        = ((5e-12, 0.2e-15), (60e-12, 17e-15), (700e-12, 64e-15), (3e-9, 150e-15))
+LIMIT_CELL     = "aldric__inv_2"
 CAPTURE_CELLS  = ("aldric__inv_2", "aldric__nand2_4", "aldric__buf_16")
-CAPTURE_CORNER = "tt_025C_1v80"
-MODEL_RUN      = {"commit": "identity", "command": "scripts/identity_cases.py",
-                  "corners": [CAPTURE_CORNER], "seed": 1}
+MODEL_RUN      = {"commit": "identity", "command": COMMAND, "corners": list(CORNERS),
+                  "seed": 1}
 WORKERS        = 2
 
 
-class IdentityError(RuntimeError):
+class IdentityError(AldricError):
     pass
 
 
@@ -125,30 +133,63 @@ def grid_case(models: dict) -> dict:
 
 
 # ==========================================================================
-# Model rebuilt from pickled captures
+# Transition limit
 # ==========================================================================
 
-def capture_file(cell_name: str) -> Path:
-    return FOLDER / f"captures_{cell_name}_{CAPTURE_CORNER}.pkl"
+def limit_cases(models: dict) -> dict:
+    """Load at the transition limit of every edge, which sets max_capacitance."""
+    found = {}
+    for corner in CORNERS:
+        model = models[(LIMIT_CELL, corner)]
+        for arc in model["arcs"]:
+            for edge in ("rise", "fall"):
+                found[f"{corner} {LIMIT_CELL} {arc} {edge}"] = characterise.load_for_transition(
+                    model, arc, edge, characterise.MAX_TRANSITION)
+    return found
 
 
-def capture_cell(cell_name: str) -> str:
-    cell, corner = find_cell(cell_name), find_corner(CAPTURE_CORNER)
-    job = Job(cell, corner, FOLDER / "runs" / cell_name)
+# ==========================================================================
+# Captures and the models built from them
+# ==========================================================================
+
+def capture_file(folder: Path, cell_name: str, corner: str) -> Path:
+    return folder / f"captures_{cell_name}_{corner}.pkl"
+
+
+def capture_cell(folder: Path, cell_name: str, corner_name: str) -> str:
+    cell, corner = find_cell(cell_name), find_corner(corner_name)
+    job = Job(cell, corner, folder / "runs" / corner_name / cell_name)
     captures = {arc.name: capture_arc(job, arc) for arc in cell.arcs}
-    return str(write_bytes(capture_file(cell_name), pickle.dumps(captures)))
+    return str(write_bytes(capture_file(folder, cell_name, corner_name), pickle.dumps(captures)))
 
 
-def ensure_captures(allow: bool) -> None:
-    missing = [name for name in CAPTURE_CELLS if not capture_file(name).exists()]
+def ensure_captures(folder: Path, allow: bool) -> None:
+    missing = [(name, corner) for corner in CORNERS for name in CAPTURE_CELLS
+               if not capture_file(folder, name, corner).exists()]
     if missing and not allow:
-        raise IdentityError(f"no pickled captures for {', '.join(missing)} in {FOLDER}; "
+        raise IdentityError(f"no pickled captures for "
+                            f"{', '.join(f'{n} at {k}' for n, k in missing)} in {folder}; "
                             "run the script with --capture on the untouched tree first")
     if missing:
-        FOLDER.mkdir(parents=True, exist_ok=True)
-        with ProcessPoolExecutor(max_workers=WORKERS) as pool:
-            for path in pool.map(capture_cell, missing):
-                print(f"captured {path}", flush=True)
+        folder.mkdir(parents=True, exist_ok=True)
+        with characterise.job_pool(WORKERS) as pool:
+            jobs = [pool.submit(capture_cell, folder, name, corner) for name, corner in missing]
+            for job in jobs:
+                print(f"captured {job.result()}", flush=True)
+
+
+def build_models(folder: Path) -> dict:
+    """Models of every capture cell and corner, passed through JSON as the model file is."""
+    models = {}
+    for corner_name in CORNERS:
+        corner = find_corner(corner_name)
+        for cell_name in CAPTURE_CELLS:
+            cell = find_cell(cell_name)
+            captures = pickle.loads(capture_file(folder, cell_name, corner_name).read_bytes())
+            model = json.loads(json.dumps(build_model(cell, corner, captures, MODEL_RUN)))
+            check_structure(model, cell, f"identity model of {cell_name} at {corner_name}")
+            models[(cell_name, corner_name)] = model
+    return models
 
 
 def digest_tree(value):
@@ -161,19 +202,12 @@ def digest_tree(value):
     return value
 
 
-def model_cases() -> dict:
+def model_cases(models: dict) -> dict:
     found = {}
-    corner = find_corner(CAPTURE_CORNER)
-    for cell_name in CAPTURE_CELLS:
-        captures = pickle.loads(capture_file(cell_name).read_bytes())
-        try:
-            model = plain(build_model(find_cell(cell_name), corner, captures, MODEL_RUN))
-        except ValueError as exc:
-            found[cell_name] = failure(exc)
-            continue
+    for (cell_name, corner), model in models.items():
         text = json.dumps(model, sort_keys=True)
-        found[cell_name] = {"sha256": hashlib.sha256(text.encode()).hexdigest(),
-                            "tree": digest_tree(model)}
+        found[f"{corner} {cell_name}"] = {"sha256": hashlib.sha256(text.encode()).hexdigest(),
+                                          "tree": digest_tree(model)}
     return found
 
 
@@ -181,20 +215,18 @@ def model_cases() -> dict:
 # Whole set and comparison
 # ==========================================================================
 
-def results() -> dict:
-    models = {}
-    for cell_name in sorted({name for name, _ in ARCS}):
-        for corner in CORNERS:
-            path = model_path(characterise.BUILD, cell_name, corner)
-            models[(cell_name, corner)] = load_model(path, find_cell(cell_name),
-                                                     find_corner(corner))
-    return plain({"calculator": calculator_cases(models), "grid": grid_case(models),
-                  "models": model_cases()})
+def results(folder: Path) -> dict:
+    models = build_models(folder)
+    found = {"models": model_cases(models), "calculator": calculator_cases(models),
+             "grid": grid_case(models), "limits": limit_cases(models)}
+    return plain(found)
 
 
 def render(run: dict, found: dict) -> str:
-    """The run identifier on the first line alone, so the rest compares byte for byte."""
-    return ('{"run": ' + json.dumps(run, sort_keys=True) + ',\n"results": '
+    """How the file is made and the run identifier on the first line, so the rest compares
+    byte for byte."""
+    return ('{"generated": ' + json.dumps(GENERATED) + ', "run": '
+            + json.dumps(run, sort_keys=True) + ',\n"results": '
             + json.dumps(found, indent=1, sort_keys=True) + "}\n")
 
 
@@ -216,13 +248,19 @@ def main(argv=None) -> int:
     parser.add_argument("--compare", type=Path, help="before-file that the output must match")
     parser.add_argument("--capture", action="store_true",
                         help="run ngspice for captures that are not pickled yet")
+    parser.add_argument("--captures", type=Path, default=FOLDER,
+                        help=f"folder of the pickled captures (default {FOLDER})")
     args = parser.parse_args(argv)
 
     if args.compare and not args.compare.exists():
         print(f"identity FAILED: no before-file {args.compare}")
         return 1
-    ensure_captures(args.capture)
-    text = render(run_id(CORNERS, "scripts/identity_cases.py"), results())
+    try:
+        ensure_captures(args.captures, args.capture)
+        text = render(run_id(CORNERS, COMMAND), results(args.captures))
+    except AldricError as exc:
+        print(f"identity FAILED: {exc}")
+        return 1
     write_text(args.output, text)
     if not args.compare:
         print(f"identity cases written to {args.output}")

@@ -25,7 +25,8 @@ cat signoff/pending
 
 stage install bash scripts/install.sh || exit 1
 stage characterise $python -m aldric characterise --quiet || exit 1
-stage unit-tests $python -m pytest -q tests || status=1
+stage unit-tests $python -m pytest -q -m "not identity" tests || status=1
+stage identity $python -m pytest -q -m identity tests/test_identity.py || status=1
 stage unseen-points $python -m aldric verify || status=1
 stage table-audit $python -m aldric audit || status=1
 stage mapping $python -m aldric map || status=1

@@ -4,6 +4,7 @@
 
 import importlib.util
 import math
+import sys
 
 import pytest
 
@@ -14,8 +15,10 @@ RESULTS = {"case": {"delay": 1.2345678901234567e-11, "slew": 3.0e-11, "points": 
 
 
 def load_script():
+    # Registered by name, so that the capture workers can unpickle its functions
     spec = importlib.util.spec_from_file_location("identity_cases", SCRIPT)
     module = importlib.util.module_from_spec(spec)
+    sys.modules["identity_cases"] = module
     spec.loader.exec_module(module)
     return module
 
@@ -42,6 +45,11 @@ def test_empty_or_garbled_before_file_differs(before):
     assert identity.differences(before, identity.render({}, RESULTS))
 
 
+def test_first_line_says_how_the_file_is_made():
+    first = identity.render({"commit": "a"}, RESULTS).splitlines()[0]
+    assert identity.GENERATED in first and "--capture" in first
+
+
 def test_missing_before_file_fails(tmp_path, capsys):
     status = identity.main([str(tmp_path / "after.json"), "--compare",
                             str(tmp_path / "absent.json")])
@@ -50,8 +58,24 @@ def test_missing_before_file_fails(tmp_path, capsys):
     assert not (tmp_path / "after.json").exists()
 
 
-@pytest.mark.build
+def test_missing_captures_fail(tmp_path, capsys):
+    status = identity.main([str(tmp_path / "after.json"), "--captures",
+                            str(tmp_path / "captures")])
+    assert status == 1
+    assert "no pickled captures" in capsys.readouterr().out
+    assert not (tmp_path / "after.json").exists()
+
+
+def test_before_file_is_committed():
+    assert identity.BEFORE.is_file()
+    assert identity.GENERATED in identity.BEFORE.read_text().splitlines()[0]
+
+
+@pytest.mark.ngspice
 @pytest.mark.identity
 def test_results_match_before_file(tmp_path, capsys):
-    status = identity.main([str(tmp_path / "after.json"), "--compare", str(identity.BEFORE)])
+    # Captures taken afresh, so that pickles of an older tree can never stand in for them
+    status = identity.main([str(tmp_path / "after.json"), "--capture",
+                            "--captures", str(tmp_path / "captures"),
+                            "--compare", str(identity.BEFORE)])
     assert status == 0, capsys.readouterr().out
