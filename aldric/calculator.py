@@ -13,7 +13,8 @@ from .errors import AldricError
 from .loads import Load
 from .model import LEVELS, LEVEL_SAMPLES, NO_SWING, SLEW_RANGE, ModelError
 from .solve import bisect, first_zero
-from .tables import Grid2D, TableError, linear, locate, segment
+from . import tables
+from .tables import Grid2D, TableError, linear, segment
 
 # Integration settings
 LTE_LIMIT         = 1e-4           # V, local error that halves the step
@@ -185,33 +186,23 @@ def driver_curves(edge_model: dict, slew: float, names=("ku", "kd")) -> tuple[Cu
 # Driver views
 # ==========================================================================
 
-@dataclass
-class IV:
-    v0: float
-    dv: float
-    pullup: np.ndarray
-    pulldown: np.ndarray
+class IV(tables.IV):
+    """The shared I-V lookup, with a refused pin voltage raised as a calculator error."""
 
     @classmethod
     def from_model(cls, arc_model: dict) -> "IV":
-        iv = arc_model["iv"]
-        return cls(iv["v0"], iv["dv"], _array(iv, "pullup"), _array(iv, "pulldown"))
-
-    @property
-    def v_max(self) -> float:
-        return self.v0 + self.dv * (len(self.pullup) - 1)
-
-    def currents(self, volts):
-        """Pullup and pulldown currents and their slopes at one or many pin voltages."""
-        count = len(self.pullup)
         try:
-            position = locate(volts, self.v0, self.dv, count, "pin voltage", "I-V range",
-                              slack=0.0)
+            return super().from_model(arc_model["iv"])
+        except KeyError as exc:
+            raise CalculatorError(f"the model arc has no I-V curves ({exc})") from exc
         except TableError as exc:
             raise CalculatorError(str(exc)) from exc
-        index, fraction = segment(position, count)
-        return (*linear(self.pullup, index, fraction, self.dv),
-                *linear(self.pulldown, index, fraction, self.dv))
+
+    def currents(self, volts):
+        try:
+            return super().currents(volts)
+        except TableError as exc:
+            raise CalculatorError(str(exc)) from exc
 
 
 def static_voltage(iv: IV, ku: float, kd: float, vdd: float) -> float:

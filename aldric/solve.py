@@ -8,7 +8,7 @@ import numpy as np
 
 from .capture import FIXTURES
 from .model import ModelError
-from .tables import Grid2D
+from .tables import IV, Grid2D, TableError
 
 CONDITION_LIMIT = 1e3
 OFF_FRACTION    = 1e-3       # of VDD / (2 R_fix), below which a device is off
@@ -77,11 +77,19 @@ def solve_coefficients(volts, pullup, pulldown, waves: dict, edge: str, vdd: flo
     time = waves["gnd"][0]
     if not np.array_equal(time, waves["pwr"][0]):
         raise ModelError(f"{label}: fixture waveforms are not on one time grid")
+    try:
+        iv = IV.from_sweep(volts, pullup, pulldown)
+    except TableError as exc:
+        raise ModelError(f"{label}: {exc}") from exc
     rows, rhs = [], []
     for fixture in ("gnd", "pwr"):
         v = waves[fixture][1]
         vfix = vdd if FIXTURES[fixture] == "VPWR" else 0.0
-        rows.append(np.stack([np.interp(v, volts, pullup), np.interp(v, volts, pulldown)], axis=1))
+        try:
+            up, _, down, _ = iv.currents(v)
+        except TableError as exc:
+            raise ModelError(f"capture error {label}, {fixture} fixture: {exc}") from exc
+        rows.append(np.stack([up, down], axis=1))
         rhs.append(ccomp * np.gradient(v, time) + (v - vfix) / rfix)
     matrices = np.stack(rows, axis=1)                       # [point, fixture, column]
     condition = column_scaled_condition(matrices)

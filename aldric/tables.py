@@ -2,6 +2,7 @@
 # tables.py  table lookup on uniform and Liberty axes
 # ==========================================================================
 
+import math
 from dataclasses import dataclass
 
 import numpy as np
@@ -35,7 +36,7 @@ def locate(x, start, step, count, what, name, clamp=False, slack=EDGE_SLACK, sna
         inside = (position >= -slack) & (position <= last + slack)
         refused = np.isnan(position) if clamp else np.logical_not(inside)
         bad = float(np.asarray(x, dtype=float).flat[int(np.argmax(refused))])
-        raise TableError(f"{what} {bad:.4f} V is outside the {name} "
+        raise TableError(f"{what} {bad:.7g} V is outside the {name} "
                          f"({start:g} V to {start + step * last:g} V)")
     if not (clamp or snap):
         return position
@@ -58,6 +59,88 @@ def linear(values, index, fraction, step):
     low, high = values[index], values[index + 1]
     return low + fraction * (high - low), (high - low) / step
 
+
+# ==========================================================================
+# I-V curves
+# ==========================================================================
+
+@dataclass
+class IV:
+    """Pullup and pulldown currents on one uniform pin-voltage axis.
+
+    Every I-V lookup of the model builder and the calculator goes through
+    currents, which refuses a pin voltage outside the swept range because
+    the curves say nothing about the driver there. A voltage within the
+    edge slack of an end is taken at that end.
+    """
+    v0: float
+    dv: float
+    pullup: np.ndarray
+    pulldown: np.ndarray
+
+    def __post_init__(self):
+        if not (math.isfinite(self.v0) and math.isfinite(self.dv) and self.dv > 0):
+            raise TableError(f"the I-V axis from {self.v0!r} V in steps of {self.dv!r} V "
+                             "is not a rising axis")
+        self.pullup = _curve(self.pullup, "pullup")
+        self.pulldown = _curve(self.pulldown, "pulldown")
+        if len(self.pullup) != len(self.pulldown):
+            raise TableError(f"the I-V curves hold {len(self.pullup)} pullup and "
+                             f"{len(self.pulldown)} pulldown values")
+
+    @classmethod
+    def from_model(cls, stored: dict) -> "IV":
+        """The curves of a model arc, whose lists become arrays in place."""
+        for key in ("v0", "dv", "pullup", "pulldown"):
+            if key not in stored:
+                raise TableError(f"the I-V curves have no '{key}'")
+        iv = cls(stored["v0"], stored["dv"], stored["pullup"], stored["pulldown"])
+        stored["pullup"], stored["pulldown"] = iv.pullup, iv.pulldown
+        return iv
+
+    @classmethod
+    def from_sweep(cls, volts, pullup, pulldown) -> "IV":
+        """The curves of a DC sweep, whose points must lie on one uniform axis."""
+        volts = _curve(volts, "I-V sweep")
+        pullup, pulldown = _curve(pullup, "pullup"), _curve(pulldown, "pulldown")
+        if not len(volts) == len(pullup) == len(pulldown):
+            raise TableError(f"the I-V sweep holds {len(volts)} voltages, {len(pullup)} "
+                             f"pullup and {len(pulldown)} pulldown currents")
+        v0, dv = float(volts[0]), float(volts[1] - volts[0])
+        uniform = v0 + dv * np.arange(len(volts))
+        if not np.max(np.abs(volts - uniform)) <= EDGE_SLACK * abs(dv):
+            raise TableError("the I-V sweep is not evenly spaced")
+        return cls(v0, dv, pullup, pulldown)
+
+    @property
+    def v_max(self) -> float:
+        return self.v0 + self.dv * (len(self.pullup) - 1)
+
+    def currents(self, volts):
+        """Pullup and pulldown currents and their slopes at one or many pin voltages."""
+        count = len(self.pullup)
+        position = locate(volts, self.v0, self.dv, count, "pin voltage", "I-V range", snap=True)
+        index, fraction = segment(position, count)
+        return (*linear(self.pullup, index, fraction, self.dv),
+                *linear(self.pulldown, index, fraction, self.dv))
+
+
+def _curve(values, name: str) -> np.ndarray:
+    """A curve as a one-dimensional array of at least two finite values."""
+    try:
+        values = np.asarray(values, dtype=float)
+    except (TypeError, ValueError) as error:
+        raise TableError(f"the {name} curve is not numeric") from error
+    if values.ndim != 1 or len(values) < 2:
+        raise TableError(f"the {name} curve is not a list of at least 2 values")
+    if not np.all(np.isfinite(values)):
+        raise TableError(f"the {name} curve holds a value that is not finite")
+    return values
+
+
+# ==========================================================================
+# Two-dimensional tables
+# ==========================================================================
 
 @dataclass
 class Grid2D:

@@ -360,3 +360,45 @@ def test_iv_currents_refused(v):
     iv = calculator.IV(-0.5, 0.25, np.arange(5.0), -np.arange(5.0))
     with pytest.raises(CalculatorError, match="outside the I-V range"):
         iv.currents(np.array([0.0, v]))
+
+
+@pytest.mark.parametrize("v, shown", [(-0.5 - 1e-6, "-0.500001"), (0.5 + 1e-6, "0.500001")])
+def test_iv_just_past_an_end_refused(v, shown):
+    iv = calculator.IV(-0.5, 0.25, np.arange(5.0), -np.arange(5.0))
+    message = rf"pin voltage {shown} V is outside the I-V range \(-0.5 V to 0.5 V\)"
+    with pytest.raises(CalculatorError, match=message):
+        iv.currents(v)
+    with pytest.raises(CalculatorError, match=message):
+        iv.currents(np.array([0.0, v]))
+
+
+def test_iv_at_both_ends_accepted():
+    iv = calculator.IV(-0.5, 0.25, np.array([1.0, 3.0, 4.0, 8.0, 9.5]), -np.arange(5.0))
+    ends = np.array([-0.5, 0.5, -0.5 - 1e-12, 0.5 + 1e-12])
+    up, _, down, _ = iv.currents(ends)
+    assert list(up) == [1.0, 9.5, 1.0, 9.5]
+    assert list(down) == [0.0, -4.0, 0.0, -4.0]
+    assert iv.currents(0.5)[0] == 9.5
+
+
+@pytest.mark.parametrize("iv, message", [
+    ({"v0": -0.5, "dv": 0.25, "pullup": [1.0, 2.0]}, "no 'pulldown'"),
+    ({"v0": -0.5, "dv": 0.25, "pullup": [1.0, 2.0], "pulldown": [1.0]},
+     "pulldown curve is not a list of at least 2 values"),
+    ({"v0": -0.5, "dv": 0.25, "pullup": [1.0, 2.0], "pulldown": [1.0, 2.0, 3.0]},
+     "2 pullup and 3 pulldown values"),
+    ({"v0": -0.5, "dv": 0.25, "pullup": [1.0, "x"], "pulldown": [1.0, 2.0]},
+     "pullup curve is not numeric"),
+    ({"v0": -0.5, "dv": 0.25, "pullup": [1.0, math.nan], "pulldown": [1.0, 2.0]},
+     "pullup curve holds a value that is not finite"),
+    ({"v0": -0.5, "dv": 0.0, "pullup": [1.0, 2.0], "pulldown": [1.0, 2.0]},
+     "is not a rising axis"),
+])
+def test_iv_missing_or_garbled_refused(iv, message):
+    with pytest.raises(CalculatorError, match=message):
+        calculator.IV.from_model({"iv": iv})
+
+
+def test_iv_curves_missing_refused():
+    with pytest.raises(CalculatorError, match="has no I-V curves"):
+        calculator.IV.from_model({})

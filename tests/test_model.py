@@ -85,6 +85,51 @@ def test_equal_fixture_voltages(caplog, edge, duration):
 
 
 # ==========================================================================
+# I-V lookup of the solve
+# ==========================================================================
+
+def ramp_waves(top):
+    """Both fixture waveforms rising from the low end of the sweep to top."""
+    volts = np.linspace(-VDD, top, len(TIME))
+    return {"gnd": (TIME, volts), "pwr": (TIME, volts.copy())}
+
+
+@pytest.mark.parametrize("waves, shown", [
+    (ramp_waves(2 * VDD + 1e-6), "3.600001"),
+    ({fixture: (TIME, np.full_like(TIME, -VDD - 1e-6)) for fixture in ("gnd", "pwr")},
+     "-1.800001"),
+])
+def test_waveform_just_past_the_sweep_refused(waves, shown):
+    message = (rf"capture error past, gnd fixture: pin voltage {shown} V is outside the I-V "
+               r"range \(-1.8 V to 3.6 V\)")
+    with pytest.raises(ModelError, match=message):
+        solve.solve_coefficients(VOLTS, PULLUP, PULLDOWN, waves, "rise", VDD, RFIX, CCOMP,
+                                 "past")
+
+
+def test_waveform_at_the_ends_of_the_sweep_accepted():
+    solved = solve.solve_coefficients(VOLTS, PULLUP, PULLDOWN, ramp_waves(2 * VDD), "rise", VDD,
+                                      RFIX, CCOMP, "ends")
+    assert len(solved["ku"]) == len(TIME)
+
+
+@pytest.mark.parametrize("change, message", [
+    (lambda v, u, d: (np.where(np.arange(len(v)) == 100, v + 1e-4, v), u, d),
+     "not evenly spaced"),
+    (lambda v, u, d: (v, np.where(np.arange(len(u)) == 5, np.nan, u), d),
+     "pullup curve holds a value that is not finite"),
+    (lambda v, u, d: (v, u, d[:-1]), "541 voltages, 541 pullup and 540 pulldown"),
+    (lambda v, u, d: (v, None, d), "pullup curve is not a list of at least 2 values"),
+    (lambda v, u, d: (v[::-1], u, d), "not a rising axis"),
+])
+def test_garbled_sweep_refused(change, message):
+    volts, pullup, pulldown = change(VOLTS, PULLUP, PULLDOWN)
+    with pytest.raises(ModelError, match=f"garbled: .*{message}"):
+        solve.solve_coefficients(volts, pullup, pulldown, flat_waves(1.0, 0.0), "rise", VDD,
+                                 RFIX, CCOMP, "garbled")
+
+
+# ==========================================================================
 # Column-scaled condition number
 # ==========================================================================
 
