@@ -43,14 +43,24 @@ class CalculatorError(AldricError):
 
 @dataclass
 class Curve:
+    """A driver curve on a uniform time axis.
+
+    The driver is static before and after its edge, so a time outside the
+    curve takes the end value on that side, for one time and for many.
+    """
     t0: float
     dt: float
     values: np.ndarray
 
-    def at(self, t: float) -> float:
-        """Value at t, held at the end values outside the curve."""
+    def at(self, t):
+        """Value at one time (a float) or at an array of times."""
         position = (t - self.t0) / self.dt
         count = len(self.values)
+        if isinstance(position, np.ndarray):
+            inside = linear(self.values, *segment(np.clip(position, 0.0, count - 1), count),
+                            self.dt)[0]
+            return np.where(position <= 0, self.values[0],
+                            np.where(position >= count - 1, self.values[-1], inside))
         if position <= 0:
             return float(self.values[0])
         if position >= count - 1:
@@ -94,11 +104,6 @@ def level_times(curve: Curve) -> np.ndarray | None:
         fraction = (level - before) / (after - before) if after > before else 0.0
         result.append(times[index - 1] + fraction * curve.dt)
     return np.array(result)
-
-
-def _sample(curve: Curve, times: np.ndarray) -> np.ndarray:
-    grid = curve.t0 + curve.dt * np.arange(len(curve.values))
-    return np.interp(times, grid, curve.values)
 
 
 def interpolate_curve(a: Curve, b: Curve, ramp_a: float, ramp_b: float, weight: float) -> Curve:
@@ -151,7 +156,7 @@ def interpolate_curve(a: Curve, b: Curve, ramp_a: float, ramp_b: float, weight: 
     flat = total <= 0
     share_a[flat], share_b[flat], total[flat] = 1 - weight, weight, 1.0
     times = (1 - weight) * ta + weight * tb
-    values = (share_a * _sample(a, ta) + share_b * _sample(b, tb)) / total
+    values = (share_a * a.at(ta) + share_b * b.at(tb)) / total
     order = np.argsort(times, kind="stable")
     times, values = times[order], values[order]
     step = min(a.dt, b.dt)

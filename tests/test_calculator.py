@@ -131,6 +131,18 @@ def test_driver_curves_between_capture_slews():
     assert np.all(np.abs(calculator.level_times(kd) - want) <= 0.01 * want)
 
 
+@pytest.mark.parametrize("times", [
+    [0.0, 1.0, 2.0, 6.5, 7.0, 99.0],
+    [1.0 - 1e-9, 7.0 + 1e-9, -math.inf, math.inf],
+])
+def test_curve_held_outside_for_one_time_and_many(times):
+    curve = Curve(t0=1.0, dt=2.0, values=np.array([3.0, 7.0, 4.0, 10.0]))
+    many = curve.at(np.array(times))
+    assert list(many) == [curve.at(t) for t in times]
+    held = [t <= 1.0 or t >= 7.0 for t in times]
+    assert all(value in (3.0, 10.0) for value, out in zip(many, held) if out)
+
+
 # ==========================================================================
 # Linear driver into a capacitor
 # ==========================================================================
