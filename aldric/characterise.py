@@ -26,6 +26,7 @@ from .pending import LeftEdge, left_edges
 from .model import build_model, load_model, model_path, write_model
 from .output import write_text
 from .runid import run_text
+from .solve import bracket
 from .spice import set_death_signal
 
 BUILD            = ROOT / "build"
@@ -211,13 +212,10 @@ def load_for_transition(model: dict, arc: str, edge: str, target: float,
         if high > 1e-10:
             raise CharacteriseError(f"{model['cell']} {arc} {edge}: transition stays under "
                                     f"{target * 1e9:g} ns beyond 100 pF")
-    for _ in range(LIMIT_HALVINGS):
-        middle = math.sqrt(low * high)
-        if calculator.lumped_delay(model, arc, edge, slew, middle, view).slew < target:
-            low = middle
-        else:
-            high = middle
-    return low
+    low, _ = bracket(lambda load: calculator.lumped_delay(model, arc, edge, slew, float(load),
+                                                         view).slew >= target,
+                     low, high, LIMIT_HALVINGS, lambda low, high: math.sqrt(low * high))
+    return float(low)
 
 
 def max_capacitance(models_by_corner: dict, cell_name: str,

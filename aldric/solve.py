@@ -23,18 +23,25 @@ log = logging.getLogger("aldric.solve")
 # Root finding
 # ==========================================================================
 
-def bisect(past, low, high, halvings: int):
-    """Middle of what is left of [low, high] after the given number of halvings.
+def bracket(past, low, high, halvings: int, split=None):
+    """What is left of [low, high] after the given number of halvings.
 
     past(x) is true where the sought point lies at or below x. The bounds may
     be arrays, in which case past takes and returns arrays and every interval
-    is halved at once.
+    is halved at once. split(low, high) gives the point that halves an
+    interval, its arithmetic middle unless given.
     """
     for _ in range(halvings):
-        middle = 0.5 * (low + high)
+        middle = 0.5 * (low + high) if split is None else split(low, high)
         left = past(middle)
         high = np.where(left, middle, high)
         low = np.where(left, low, middle)
+    return low, high
+
+
+def bisect(past, low, high, halvings: int):
+    """Middle of what is left of [low, high] after the given number of halvings."""
+    low, high = bracket(past, low, high, halvings)
     return 0.5 * (low + high)
 
 

@@ -9,10 +9,11 @@ import pytest
 from scipy.linalg import expm
 from scipy.optimize import brentq
 
-from aldric import calculator
+from aldric import calculator, characterise
 from aldric.calculator import CalculatorError, Curve
 from aldric.capture import INPUT_DELAY, ramp_time
 from aldric.loads import parse_load
+from aldric.solve import bisect, bracket
 from aldric.spice import run_deck
 
 VDD = 1.8
@@ -414,3 +415,65 @@ def test_iv_missing_or_garbled_refused(iv, message):
 def test_iv_curves_missing_refused():
     with pytest.raises(CalculatorError, match="has no I-V curves"):
         calculator.IV.from_model({})
+
+
+# ==========================================================================
+# Bisection and the transition limit
+# ==========================================================================
+
+def geometric(low, high):
+    return math.sqrt(low * high)
+
+
+@pytest.mark.parametrize("point, low, high", [
+    (4.0, 4.0 * 4 ** -(2.0 ** -20), 4.0),                  # on the first split, counted past
+    (math.nextafter(4.0, math.inf), 4.0, 4.0 * 4 ** (2.0 ** -20)),
+])
+def test_bracket_geometric_split(point, low, high):
+    found = bracket(lambda x: x >= point, 1.0, 16.0, 21, geometric)
+    assert found[0] < point <= found[1]
+    assert found == pytest.approx((low, high), rel=1e-9)
+
+
+def test_bisect_is_the_middle_of_the_bracket():
+    past = lambda x: x >= 0.3                                 # noqa: E731
+    assert bisect(past, 0.0, 1.0, 30) == 0.5 * sum(bracket(past, 0.0, 1.0, 30))
+
+
+def transition_model(monkeypatch, seconds_per_farad):
+    """Lumped delays whose output transition grows linearly with the load."""
+    def lumped_delay(model, arc, edge, slew, load, view):
+        assert isinstance(load, float) and slew == characterise.MAX_TRANSITION
+        return calculator.Result(delay=0.0, slew=load * seconds_per_farad, waveform=None)
+
+    monkeypatch.setattr(calculator, "lumped_delay", lumped_delay)
+
+
+@pytest.mark.parametrize("limit", [1.5e-13, 3e-14, 6.5e-11])
+def test_load_for_transition_geometric_halvings(monkeypatch, limit):
+    rate = characterise.MAX_TRANSITION / limit
+    transition_model(monkeypatch, rate)
+    found = characterise.load_for_transition({"cell": "aldric__inv_2"}, "A-Y", "rise",
+                                             characterise.MAX_TRANSITION)
+
+    # Doublings from 1 fF to the first load past the limit, then halvings of the octave
+    low, high = 1e-15, 1e-15
+    while high * rate < characterise.MAX_TRANSITION:
+        low, high = high, high * 2
+    for _ in range(characterise.LIMIT_HALVINGS):
+        middle = math.sqrt(low * high)
+        if middle * rate < characterise.MAX_TRANSITION:
+            low = middle
+        else:
+            high = middle
+    assert found == low and isinstance(found, float)
+    assert found * rate < characterise.MAX_TRANSITION
+    assert found * 2 ** (2.0 ** -characterise.LIMIT_HALVINGS) * rate >= characterise.MAX_TRANSITION
+
+
+def test_load_for_transition_past_the_last_doubling_fails(monkeypatch):
+    # The doublings stop at 2 ** 16 fF, the last below 100 pF
+    transition_model(monkeypatch, characterise.MAX_TRANSITION / 6.6e-11)
+    with pytest.raises(characterise.CharacteriseError, match="stays under 1.5 ns beyond 100 pF"):
+        characterise.load_for_transition({"cell": "aldric__inv_2"}, "A-Y", "rise",
+                                         characterise.MAX_TRANSITION)
