@@ -5,8 +5,12 @@
 import math
 from dataclasses import dataclass
 
+import numpy as np
+
+from .calculator import DEFAULT_VIEW
 from .capture import fine_step, max_step
 from .cells import cell as find_cell
+from .characterise import table_evaluator
 from .errors import AldricError
 from .loads import Load
 from .verify import Point, run_direct
@@ -32,42 +36,98 @@ class Sampled:
     slew: float
     load: float
     reason: str
+    source: str = "written table"
 
 
-def sample(tables: dict, corner: str) -> list[Sampled]:
-    """Fixed sample of one corner's written tables, chosen by rule.
+def model_table(models: dict, view: str = DEFAULT_VIEW):
+    """Delays that the calculator gives on the models of one corner, keyed by cell name."""
+    def table(cell_name: str, arc: str, edge: str, index_1, index_2):
+        if cell_name not in models:
+            raise StepRuleError(f"no model of {cell_name} for its left-out {arc} {edge} edge")
+        evaluate = table_evaluator(models[cell_name], arc, (edge,), view)
+        return evaluate(index_1, index_2)[f"cell_{edge}"]
+    return table
 
-    Every cell, arc and edge gives its four corner entries (fastest and
-    slowest slew into the lightest and heaviest load) and the entry whose
-    delay lies nearest zero. tables is read_tables of the corner's library.
+
+def _axes(tables: dict, cell, arc) -> tuple:
+    """Axes of the written table of the arc, or else of another arc of the same cell.
+
+    Every arc of a cell spans the same capture slews and the same loads from
+    the first load to the cell's max_capacitance, so the ends of these axes
+    are the ends of the table that a left-out edge would have had.
     """
-    found = {}
-    for (cell_name, related, pin), held in sorted(tables.items()):
-        arc = f"{related}-{pin}"
-        find_cell(cell_name).arc(arc)
+    keys = [(cell.name, arc.related_pin, arc.pin)]
+    keys += [(cell.name, other.related_pin, other.pin) for other in cell.arcs if other != arc]
+    for key in keys:
         for edge in EDGES:
-            name = f"cell_{edge}"
-            if name not in held:
-                continue
-            index_1, index_2, values = held[name]
-            if len(index_1) < 2 or len(index_2) < 2:
-                raise StepRuleError(f"{cell_name} {arc} {name} at {corner} has fewer than "
-                                    "two values on an axis")
-            picks = [(i, j, "fastest slew" if i == 0 else "slowest slew")
-                     for i in (0, len(index_1) - 1) for j in (0, len(index_2) - 1)]
-            nearest = min(((abs(values[i][j]), i, j) for i in range(len(index_1))
-                           for j in range(len(index_2))), key=lambda item: item[0])
-            if not math.isfinite(nearest[0]):
-                raise StepRuleError(f"{cell_name} {arc} {name} at {corner} holds a "
-                                    "non-finite delay")
-            picks.append((nearest[1], nearest[2], "delay nearest zero"))
-            for i, j, reason in picks:
-                key = (cell_name, arc, edge, float(index_1[i]), float(index_2[j]))
-                found.setdefault(key, []).append(reason)
+            if f"cell_{edge}" in tables.get(key, {}):
+                index_1, index_2, _ = tables[key][f"cell_{edge}"]
+                return index_1, index_2
+    return None
+
+
+def sample(tables: dict, corner: str, cells: list[str], left_out_table) -> list[Sampled]:
+    """Fixed sample of one corner's delay tables, chosen by rule.
+
+    Every cell, arc and edge of the cell list gives its four corner entries
+    (fastest and slowest slew into the lightest and heaviest load) and the
+    entry whose delay lies nearest zero. tables is read_tables of the
+    corner's library. An edge that the library leaves out is sampled on the
+    table that left_out_table(cell, arc, edge, index_1, index_2) gives over
+    the axes of its arc, or of another arc of its cell (model_table on the
+    corner's models).
+    """
+    known = {(name, arc.related_pin, arc.pin) for name in cells for arc in find_cell(name).arcs}
+    stray = sorted(set(tables) - known)
+    if stray:
+        raise StepRuleError(f"the written tables at {corner} hold "
+                            + ", ".join(f"{c} {r}-{p}" for c, r, p in stray)
+                            + ", which the cell list does not")
+    found = []
+    for cell_name in cells:
+        cell = find_cell(cell_name)
+        for arc in cell.arcs:
+            held = tables.get((cell_name, arc.related_pin, arc.pin), {})
+            for edge in EDGES:
+                name = f"cell_{edge}"
+                where = f"{cell_name} {arc.name} {name} at {corner}"
+                if name in held:
+                    index_1, index_2, values = held[name]
+                    source = "written table"
+                else:
+                    axes = _axes(tables, cell, arc)
+                    if axes is None:
+                        raise StepRuleError(f"{where} is left out, and no written delay table "
+                                            f"of {cell_name} gives its axes")
+                    index_1, index_2 = axes
+                    values = left_out_table(cell_name, arc.name, edge, index_1, index_2)
+                    source = "model"
+                for (slew, load), reasons in _picks(where, index_1, index_2, values).items():
+                    found.append(Sampled(cell_name, arc.name, edge, corner, slew, load,
+                                         ", ".join(reasons), source))
     if not found:
-        raise StepRuleError(f"the written tables at {corner} hold no delay table")
-    return [Sampled(cell_name, arc, edge, corner, slew, load, ", ".join(reasons))
-            for (cell_name, arc, edge, slew, load), reasons in found.items()]
+        raise StepRuleError(f"the cell list at {corner} holds no cell")
+    return found
+
+
+def _picks(where: str, index_1, index_2, values) -> dict:
+    """Corner entries and the entry nearest zero delay of one table, with their reasons."""
+    values = np.asarray(values, dtype=float)
+    if len(index_1) < 2 or len(index_2) < 2:
+        raise StepRuleError(f"{where} has fewer than two values on an axis")
+    if values.shape != (len(index_1), len(index_2)):
+        raise StepRuleError(f"{where} holds {' by '.join(map(str, values.shape))} values on "
+                            f"axes of {len(index_1)} by {len(index_2)}")
+    if not np.all(np.isfinite(values)):
+        raise StepRuleError(f"{where} holds a non-finite delay")
+    picks = [(i, j, "fastest slew" if i == 0 else "slowest slew")
+             for i in (0, len(index_1) - 1) for j in (0, len(index_2) - 1)]
+    nearest = np.unravel_index(int(np.argmin(np.abs(values))), values.shape)
+    picks.append((*nearest, "delay nearest zero"))
+    chosen = {}
+    for i, j, reason in picks:
+        chosen.setdefault((float(index_1[i]), float(index_2[j])), []).append(reason)
+    return chosen
 
 
 def points(sampled: list[Sampled]) -> list[Point]:

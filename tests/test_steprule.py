@@ -9,8 +9,12 @@ import pytest
 
 from aldric import steprule
 from aldric.capture import CAPTURE_SLEWS, FINE_STEP, STEP_DIVISOR, fine_step, max_step
+from aldric.cells import LIBRARIES, cell as find_cell
+from aldric.corners import corner as find_corner
 from aldric.liberty import read_tables
 from aldric.loads import Load
+from aldric.model import load_model, model_path
+from aldric.pending import left_edges
 from aldric.steprule import StepRuleError
 from aldric.verify import Point
 
@@ -58,8 +62,29 @@ def tables(cell_fall=None):
     return {("aldric__inv_2", "A", "Y"): held}
 
 
+def no_model(*args):
+    raise AssertionError(f"no edge is left out, yet the model was asked for {args}")
+
+
+class ModelTables:
+    """Stands in for model_table, recording each edge it is asked for."""
+
+    def __init__(self, values=None):
+        self.values = values
+        self.asked = []
+
+    def __call__(self, cell_name, arc, edge, index_1, index_2):
+        self.asked.append((cell_name, arc, edge, len(index_1), len(index_2)))
+        if self.values is not None:
+            return self.values
+        # Nearest zero at the second slew into the heaviest load
+        values = np.full((len(index_1), len(index_2)), 80 * PS)
+        values[1, -1] = -1 * PS
+        return values
+
+
 def test_sample_corners_and_nearest_zero():
-    found = steprule.sample(tables(), CORNER)
+    found = steprule.sample(tables(), CORNER, ["aldric__inv_2"], no_model)
     by_edge = {edge: {(round(s.slew / PS), round(s.load / FF, 3)): s.reason for s in found
                       if s.edge == edge} for edge in ("rise", "fall")}
 
@@ -70,6 +95,7 @@ def test_sample_corners_and_nearest_zero():
     # 5 ps for the 10 ps slew and 3 ps for 3 fF, less 20 ps, is the fall delay nearest zero
     assert by_edge["fall"][(10, 3.0)] == "delay nearest zero"
     assert len(found) == 10
+    assert {s.source for s in found} == {"written table"}
 
 
 @pytest.mark.parametrize("first, second, expected", [
@@ -79,30 +105,70 @@ def test_sample_corners_and_nearest_zero():
 def test_sample_nearest_zero_either_order(first, second, expected):
     fall = np.full((len(SLEWS), len(LOADS)), 50.0) * PS
     fall[0, 1], fall[0, 2] = first * PS, second * PS
-    found = steprule.sample(tables(cell_fall=fall), CORNER)
+    found = steprule.sample(tables(cell_fall=fall), CORNER, ["aldric__inv_2"], no_model)
     (nearest,) = [s for s in found if s.edge == "fall" and "delay nearest zero" in s.reason]
     assert (nearest.slew, nearest.load) == (SLEWS[expected[0]], LOADS[expected[1]])
 
 
-@pytest.mark.xfail(strict=True, reason="an edge that the written tables leave out is not "
-                                       "sampled (signoff/pending "
-                                       "miss:steprule:left_out_edge_not_sampled)")
 def test_sample_holds_left_out_edge():
     held = tables()[("aldric__inv_2", "A", "Y")]
     del held["cell_rise"]
-    found = steprule.sample({("aldric__inv_2", "A", "Y"): held}, CORNER)
+    model = ModelTables()
+    found = steprule.sample({("aldric__inv_2", "A", "Y"): held}, CORNER, ["aldric__inv_2"],
+                            model)
     assert {s.edge for s in found} == {"rise", "fall"}
+    assert model.asked == [("aldric__inv_2", "A-Y", "rise", len(SLEWS), len(LOADS))]
+    rise = {(s.slew, s.load): s for s in found if s.edge == "rise"}
+    assert {s.source for s in rise.values()} == {"model"}
+    assert set(rise) == {(SLEWS[i], LOADS[j]) for i in (0, 3) for j in (0, 2)} | {
+        (SLEWS[1], LOADS[2])}
+    assert rise[(SLEWS[1], LOADS[2])].reason == "delay nearest zero"
+
+
+def test_sample_takes_a_left_out_arc_on_the_axes_of_its_cell():
+    written = {("aldric__nand2_4", "A", "Y"): tables()[("aldric__inv_2", "A", "Y")]}
+    model = ModelTables()
+    found = steprule.sample(written, CORNER, ["aldric__nand2_4"], model)
+    assert model.asked == [("aldric__nand2_4", "B-Y", edge, len(SLEWS), len(LOADS))
+                           for edge in ("rise", "fall")]
+    left = [s for s in found if s.arc == "B-Y"]
+    assert {s.edge for s in left} == {"rise", "fall"}
+    assert len(left) == 10 and {s.source for s in left} == {"model"}
 
 
 def test_sample_refused():
-    with pytest.raises(StepRuleError, match="hold no delay table"):
-        steprule.sample({("aldric__inv_2", "A", "Y"): {}}, CORNER)
+    with pytest.raises(StepRuleError, match="no written delay table of aldric__inv_2"):
+        steprule.sample({("aldric__inv_2", "A", "Y"): {}}, CORNER, ["aldric__inv_2"],
+                        ModelTables())
     fall = np.full((len(SLEWS), len(LOADS)), np.nan)
     with pytest.raises(StepRuleError, match="non-finite delay"):
-        steprule.sample(tables(cell_fall=fall), CORNER)
-    narrow = {("aldric__inv_2", "A", "Y"): {"cell_rise": (SLEWS[:1], LOADS, np.zeros((1, 3)))}}
+        steprule.sample(tables(cell_fall=fall), CORNER, ["aldric__inv_2"], no_model)
+    narrow = {("aldric__inv_2", "A", "Y"): {"cell_rise": (SLEWS[:1], LOADS, np.zeros((1, 3))),
+                                           "cell_fall": (SLEWS[:1], LOADS, np.zeros((1, 3)))}}
     with pytest.raises(StepRuleError, match="fewer than two values"):
-        steprule.sample(narrow, CORNER)
+        steprule.sample(narrow, CORNER, ["aldric__inv_2"], no_model)
+    with pytest.raises(StepRuleError, match="which the cell list does not"):
+        steprule.sample(tables(), CORNER, ["aldric__inv_8"], no_model)
+    with pytest.raises(StepRuleError, match="holds no cell"):
+        steprule.sample({}, CORNER, [], no_model)
+
+
+@pytest.mark.parametrize("values, message", [
+    (np.zeros((2, 2)), "holds 2 by 2 values on axes of 4 by 3"),
+    (np.full((4, 3), np.inf), "non-finite delay"),
+])
+def test_sample_refuses_a_garbled_model_table(values, message):
+    held = tables()[("aldric__inv_2", "A", "Y")]
+    del held["cell_rise"]
+    with pytest.raises(StepRuleError, match=message):
+        steprule.sample({("aldric__inv_2", "A", "Y"): held}, CORNER, ["aldric__inv_2"],
+                        ModelTables(values))
+
+
+def test_model_table_without_the_model_fails():
+    table = steprule.model_table({})
+    with pytest.raises(StepRuleError, match="no model of aldric__nand2_4"):
+        table("aldric__nand2_4", "B-Y", "rise", SLEWS, LOADS)
 
 
 # ==========================================================================
@@ -169,10 +235,14 @@ def test_compare_refused():
 @pytest.mark.parametrize("corner", ["tt_025C_1v80", "ss_125C_1v60"])
 def test_fine_step_sample(corner, tmp_path):
     from aldric.characterise import BUILD
+    cells = LIBRARIES["aldric"]
     written = read_tables(BUILD / "lib" / "aldric" / f"{corner}.lib")
-    sampled = steprule.sample(written, corner)
-    assert {s.cell for s in sampled} == {"aldric__inv_2", "aldric__inv_8", "aldric__nand2_4",
-                                         "aldric__buf_16"}
+    models = {name: load_model(model_path(BUILD, name, corner), find_cell(name),
+                               find_corner(corner)) for name in cells}
+    sampled = steprule.sample(written, corner, cells, steprule.model_table(models))
+    assert {s.cell for s in sampled} == set(cells)
+    left = {(edge.cell, edge.arc, edge.edge) for edge in left_edges() if edge.corner == corner}
+    assert left <= {(s.cell, s.arc, s.edge) for s in sampled if s.source == "model"}
     records = steprule.run(sampled, tmp_path, workers=2)
     top = steprule.worst(records)
     assert top["ratio"] <= 1.0, (
