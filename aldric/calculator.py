@@ -13,7 +13,8 @@ from .errors import AldricError
 from .loads import Load
 from .model import LEVELS, LEVEL_SAMPLES, NO_SWING, SLEW_RANGE, ModelError
 from .solve import bisect, first_zero
-from .tables import Grid2D, TableError, linear, locate, segment
+from . import tables
+from .tables import Grid2D, TableError, linear, segment
 
 # Integration settings
 LTE_LIMIT         = 1e-4           # V, local error that halves the step
@@ -42,14 +43,24 @@ class CalculatorError(AldricError):
 
 @dataclass
 class Curve:
+    """A driver curve on a uniform time axis.
+
+    The driver is static before and after its edge, so a time outside the
+    curve takes the end value on that side, for one time and for many.
+    """
     t0: float
     dt: float
     values: np.ndarray
 
-    def at(self, t: float) -> float:
-        """Value at t, held at the end values outside the curve."""
+    def at(self, t):
+        """Value at one time (a float) or at an array of times."""
         position = (t - self.t0) / self.dt
         count = len(self.values)
+        if isinstance(position, np.ndarray):
+            inside = linear(self.values, *segment(np.clip(position, 0.0, count - 1), count),
+                            self.dt)[0]
+            return np.where(position <= 0, self.values[0],
+                            np.where(position >= count - 1, self.values[-1], inside))
         if position <= 0:
             return float(self.values[0])
         if position >= count - 1:
@@ -93,11 +104,6 @@ def level_times(curve: Curve) -> np.ndarray | None:
         fraction = (level - before) / (after - before) if after > before else 0.0
         result.append(times[index - 1] + fraction * curve.dt)
     return np.array(result)
-
-
-def _sample(curve: Curve, times: np.ndarray) -> np.ndarray:
-    grid = curve.t0 + curve.dt * np.arange(len(curve.values))
-    return np.interp(times, grid, curve.values)
 
 
 def interpolate_curve(a: Curve, b: Curve, ramp_a: float, ramp_b: float, weight: float) -> Curve:
@@ -150,7 +156,7 @@ def interpolate_curve(a: Curve, b: Curve, ramp_a: float, ramp_b: float, weight: 
     flat = total <= 0
     share_a[flat], share_b[flat], total[flat] = 1 - weight, weight, 1.0
     times = (1 - weight) * ta + weight * tb
-    values = (share_a * _sample(a, ta) + share_b * _sample(b, tb)) / total
+    values = (share_a * a.at(ta) + share_b * b.at(tb)) / total
     order = np.argsort(times, kind="stable")
     times, values = times[order], values[order]
     step = min(a.dt, b.dt)
@@ -192,33 +198,23 @@ def driver_curves(edge_model: dict, slew: float, names=("ku", "kd")) -> tuple[Cu
 # Driver views
 # ==========================================================================
 
-@dataclass
-class IV:
-    v0: float
-    dv: float
-    pullup: np.ndarray
-    pulldown: np.ndarray
+class IV(tables.IV):
+    """The shared I-V lookup, with a refused pin voltage raised as a calculator error."""
 
     @classmethod
     def from_model(cls, arc_model: dict) -> "IV":
-        iv = arc_model["iv"]
-        return cls(iv["v0"], iv["dv"], _array(iv, "pullup"), _array(iv, "pulldown"))
-
-    @property
-    def v_max(self) -> float:
-        return self.v0 + self.dv * (len(self.pullup) - 1)
-
-    def currents(self, volts):
-        """Pullup and pulldown currents and their slopes at one or many pin voltages."""
-        count = len(self.pullup)
         try:
-            position = locate(volts, self.v0, self.dv, count, "pin voltage", "I-V range",
-                              slack=0.0)
+            return super().from_model(arc_model["iv"])
+        except KeyError as exc:
+            raise CalculatorError(f"the model arc has no I-V curves ({exc})") from exc
         except TableError as exc:
             raise CalculatorError(str(exc)) from exc
-        index, fraction = segment(position, count)
-        return (*linear(self.pullup, index, fraction, self.dv),
-                *linear(self.pulldown, index, fraction, self.dv))
+
+    def currents(self, volts):
+        try:
+            return super().currents(volts)
+        except TableError as exc:
+            raise CalculatorError(str(exc)) from exc
 
 
 def static_voltage(iv: IV, ku: float, kd: float, vdd: float) -> float:

@@ -8,7 +8,7 @@ import numpy as np
 
 from .capture import FIXTURES
 from .model import ModelError
-from .tables import Grid2D
+from .tables import IV, Grid2D, TableError
 
 CONDITION_LIMIT = 1e3
 OFF_FRACTION    = 1e-3       # of VDD / (2 R_fix), below which a device is off
@@ -23,18 +23,25 @@ log = logging.getLogger("aldric.solve")
 # Root finding
 # ==========================================================================
 
-def bisect(past, low, high, halvings: int):
-    """Middle of what is left of [low, high] after the given number of halvings.
+def bracket(past, low, high, halvings: int, split=None):
+    """What is left of [low, high] after the given number of halvings.
 
     past(x) is true where the sought point lies at or below x. The bounds may
     be arrays, in which case past takes and returns arrays and every interval
-    is halved at once.
+    is halved at once. split(low, high) gives the point that halves an
+    interval, its arithmetic middle unless given.
     """
     for _ in range(halvings):
-        middle = 0.5 * (low + high)
+        middle = 0.5 * (low + high) if split is None else split(low, high)
         left = past(middle)
         high = np.where(left, middle, high)
         low = np.where(left, low, middle)
+    return low, high
+
+
+def bisect(past, low, high, halvings: int):
+    """Middle of what is left of [low, high] after the given number of halvings."""
+    low, high = bracket(past, low, high, halvings)
     return 0.5 * (low + high)
 
 
@@ -77,11 +84,19 @@ def solve_coefficients(volts, pullup, pulldown, waves: dict, edge: str, vdd: flo
     time = waves["gnd"][0]
     if not np.array_equal(time, waves["pwr"][0]):
         raise ModelError(f"{label}: fixture waveforms are not on one time grid")
+    try:
+        iv = IV.from_sweep(volts, pullup, pulldown)
+    except TableError as exc:
+        raise ModelError(f"{label}: {exc}") from exc
     rows, rhs = [], []
     for fixture in ("gnd", "pwr"):
         v = waves[fixture][1]
         vfix = vdd if FIXTURES[fixture] == "VPWR" else 0.0
-        rows.append(np.stack([np.interp(v, volts, pullup), np.interp(v, volts, pulldown)], axis=1))
+        try:
+            up, _, down, _ = iv.currents(v)
+        except TableError as exc:
+            raise ModelError(f"capture error {label}, {fixture} fixture: {exc}") from exc
+        rows.append(np.stack([up, down], axis=1))
         rhs.append(ccomp * np.gradient(v, time) + (v - vfix) / rfix)
     matrices = np.stack(rows, axis=1)                       # [point, fixture, column]
     condition = column_scaled_condition(matrices)

@@ -9,10 +9,11 @@ import pytest
 from scipy.linalg import expm
 from scipy.optimize import brentq
 
-from aldric import calculator
+from aldric import calculator, characterise
 from aldric.calculator import CalculatorError, Curve
 from aldric.capture import INPUT_DELAY, ramp_time
 from aldric.loads import parse_load
+from aldric.solve import bisect, bracket
 from aldric.spice import run_deck
 
 VDD = 1.8
@@ -129,6 +130,18 @@ def test_driver_curves_between_capture_slews():
     want = calculator.level_times(coefficient(65e-12))
     assert np.all(np.abs(calculator.level_times(ku) - want) <= 0.01 * want)
     assert np.all(np.abs(calculator.level_times(kd) - want) <= 0.01 * want)
+
+
+@pytest.mark.parametrize("times", [
+    [0.0, 1.0, 2.0, 6.5, 7.0, 99.0],
+    [1.0 - 1e-9, 7.0 + 1e-9, -math.inf, math.inf],
+])
+def test_curve_held_outside_for_one_time_and_many(times):
+    curve = Curve(t0=1.0, dt=2.0, values=np.array([3.0, 7.0, 4.0, 10.0]))
+    many = curve.at(np.array(times))
+    assert list(many) == [curve.at(t) for t in times]
+    held = [t <= 1.0 or t >= 7.0 for t in times]
+    assert all(value in (3.0, 10.0) for value, out in zip(many, held) if out)
 
 
 # ==========================================================================
@@ -360,3 +373,107 @@ def test_iv_currents_refused(v):
     iv = calculator.IV(-0.5, 0.25, np.arange(5.0), -np.arange(5.0))
     with pytest.raises(CalculatorError, match="outside the I-V range"):
         iv.currents(np.array([0.0, v]))
+
+
+@pytest.mark.parametrize("v, shown", [(-0.5 - 1e-6, "-0.500001"), (0.5 + 1e-6, "0.500001")])
+def test_iv_just_past_an_end_refused(v, shown):
+    iv = calculator.IV(-0.5, 0.25, np.arange(5.0), -np.arange(5.0))
+    message = rf"pin voltage {shown} V is outside the I-V range \(-0.5 V to 0.5 V\)"
+    with pytest.raises(CalculatorError, match=message):
+        iv.currents(v)
+    with pytest.raises(CalculatorError, match=message):
+        iv.currents(np.array([0.0, v]))
+
+
+def test_iv_at_both_ends_accepted():
+    iv = calculator.IV(-0.5, 0.25, np.array([1.0, 3.0, 4.0, 8.0, 9.5]), -np.arange(5.0))
+    ends = np.array([-0.5, 0.5, -0.5 - 1e-12, 0.5 + 1e-12])
+    up, _, down, _ = iv.currents(ends)
+    assert list(up) == [1.0, 9.5, 1.0, 9.5]
+    assert list(down) == [0.0, -4.0, 0.0, -4.0]
+    assert iv.currents(0.5)[0] == 9.5
+
+
+@pytest.mark.parametrize("iv, message", [
+    ({"v0": -0.5, "dv": 0.25, "pullup": [1.0, 2.0]}, "no 'pulldown'"),
+    ({"v0": -0.5, "dv": 0.25, "pullup": [1.0, 2.0], "pulldown": [1.0]},
+     "pulldown curve is not a list of at least 2 values"),
+    ({"v0": -0.5, "dv": 0.25, "pullup": [1.0, 2.0], "pulldown": [1.0, 2.0, 3.0]},
+     "2 pullup and 3 pulldown values"),
+    ({"v0": -0.5, "dv": 0.25, "pullup": [1.0, "x"], "pulldown": [1.0, 2.0]},
+     "pullup curve is not numeric"),
+    ({"v0": -0.5, "dv": 0.25, "pullup": [1.0, math.nan], "pulldown": [1.0, 2.0]},
+     "pullup curve holds a value that is not finite"),
+    ({"v0": -0.5, "dv": 0.0, "pullup": [1.0, 2.0], "pulldown": [1.0, 2.0]},
+     "is not a rising axis"),
+])
+def test_iv_missing_or_garbled_refused(iv, message):
+    with pytest.raises(CalculatorError, match=message):
+        calculator.IV.from_model({"iv": iv})
+
+
+def test_iv_curves_missing_refused():
+    with pytest.raises(CalculatorError, match="has no I-V curves"):
+        calculator.IV.from_model({})
+
+
+# ==========================================================================
+# Bisection and the transition limit
+# ==========================================================================
+
+def geometric(low, high):
+    return math.sqrt(low * high)
+
+
+@pytest.mark.parametrize("point, low, high", [
+    (4.0, 4.0 * 4 ** -(2.0 ** -20), 4.0),                  # on the first split, counted past
+    (math.nextafter(4.0, math.inf), 4.0, 4.0 * 4 ** (2.0 ** -20)),
+])
+def test_bracket_geometric_split(point, low, high):
+    found = bracket(lambda x: x >= point, 1.0, 16.0, 21, geometric)
+    assert found[0] < point <= found[1]
+    assert found == pytest.approx((low, high), rel=1e-9)
+
+
+def test_bisect_is_the_middle_of_the_bracket():
+    past = lambda x: x >= 0.3                                 # noqa: E731
+    assert bisect(past, 0.0, 1.0, 30) == 0.5 * sum(bracket(past, 0.0, 1.0, 30))
+
+
+def transition_model(monkeypatch, seconds_per_farad):
+    """Lumped delays whose output transition grows linearly with the load."""
+    def lumped_delay(model, arc, edge, slew, load, view):
+        assert isinstance(load, float) and slew == characterise.MAX_TRANSITION
+        return calculator.Result(delay=0.0, slew=load * seconds_per_farad, waveform=None)
+
+    monkeypatch.setattr(calculator, "lumped_delay", lumped_delay)
+
+
+@pytest.mark.parametrize("limit", [1.5e-13, 3e-14, 6.5e-11])
+def test_load_for_transition_geometric_halvings(monkeypatch, limit):
+    rate = characterise.MAX_TRANSITION / limit
+    transition_model(monkeypatch, rate)
+    found = characterise.load_for_transition({"cell": "aldric__inv_2"}, "A-Y", "rise",
+                                             characterise.MAX_TRANSITION)
+
+    # Doublings from 1 fF to the first load past the limit, then halvings of the octave
+    low, high = 1e-15, 1e-15
+    while high * rate < characterise.MAX_TRANSITION:
+        low, high = high, high * 2
+    for _ in range(characterise.LIMIT_HALVINGS):
+        middle = math.sqrt(low * high)
+        if middle * rate < characterise.MAX_TRANSITION:
+            low = middle
+        else:
+            high = middle
+    assert found == low and isinstance(found, float)
+    assert found * rate < characterise.MAX_TRANSITION
+    assert found * 2 ** (2.0 ** -characterise.LIMIT_HALVINGS) * rate >= characterise.MAX_TRANSITION
+
+
+def test_load_for_transition_past_the_last_doubling_fails(monkeypatch):
+    # The doublings stop at 2 ** 16 fF, the last below 100 pF
+    transition_model(monkeypatch, characterise.MAX_TRANSITION / 6.6e-11)
+    with pytest.raises(characterise.CharacteriseError, match="stays under 1.5 ns beyond 100 pF"):
+        characterise.load_for_transition({"cell": "aldric__inv_2"}, "A-Y", "rise",
+                                         characterise.MAX_TRANSITION)
