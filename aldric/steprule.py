@@ -14,7 +14,6 @@ from .verify import Point, run_direct
 TOLERANCE_PCT = 0.1          # of the fine-step figure
 TOLERANCE_PS  = 0.02         # whichever of the two is larger
 FIGURES       = ("delay", "slew")
-FINE_WINDOW   = 10 ** 12     # window points that leave the reference step alone
 EDGES         = ("rise", "fall")
 
 
@@ -111,7 +110,7 @@ def run(sampled: list[Sampled], run_dir, workers: int | None = None,
         divisor: float | None = None) -> list[dict]:
     """The sample at the reference step and under the step rule, compared."""
     fine, ruled = points(sampled), points(sampled)
-    run_direct(fine, run_dir / "fine", workers, fine_step, FINE_WINDOW)
+    run_direct(fine, run_dir / "fine", workers, fine_step)
     rule = max_step if divisor is None else (lambda slew, multi: max_step(slew, multi, divisor))
     run_direct(ruled, run_dir / "ruled", workers, rule)
     return compare(fine, ruled)

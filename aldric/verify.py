@@ -30,9 +30,10 @@ SETTLE_FRACTION  = 0.01
 MIN_JUDGED       = 8            # points per arc class, corner and load kind
 GATE_KINDS       = KINDS        # load kinds the unseen-point gate requires
 LOOKUP_KINDS     = ("c",)       # load kinds the Liberty lookup covers
-SETTLE_TAU       = 5            # initial stop, in time constants of the wire
-DIRECT_DOUBLINGS = 16           # of the stop, 320 ps to 21 us for a lumped load
-WINDOW_POINTS    = 5000         # the step is at least the stop over this count
+PIN_SETTLE       = 200e-12      # s, initial window after the input ramp
+SETTLE_TAU       = 5            # further window, in time constants of the wire
+DIRECT_DOUBLINGS = 16           # of the window after the ramp, 200 ps to 13 us for a lumped load
+SPLIT_TAU        = 2.0          # far end run apart past this many pin windows of wire tau
 
 
 class VerifyError(AldricError):
@@ -118,7 +119,7 @@ def load_points(path: Path = POINTS_FILE) -> list[Point]:
 # Direct transistor runs
 # ==========================================================================
 
-_POINT = re.compile(r"^point (\S+) delay=(\S+) slew=(\S+) far_delay=(\S+) far_slew=(\S+) "
+_POINT = re.compile(r"^point (\S+) run=(\d+) node=(pin|far) delay=(\S+) slew=(\S+) "
                     r"final=(\S+) stop=(\S+) steps=(\S+)\s*$")
 
 
@@ -130,7 +131,58 @@ def load_params(load: Load) -> dict:
                 cseg=load.c_wire / load.segments, crecv=load.c_receiver)
 
 
-def direct_deck(points: list[Point], step=max_step, window_points: int = WINDOW_POINTS) -> str:
+@dataclass(frozen=True)
+class Run:
+    """One transient of a point: the nodes it measures, its maximum step and its windows."""
+    nodes: tuple[str, ...]
+    step: float
+    stops: tuple[float, ...]
+
+
+def wire_tau(load: Load) -> float:
+    return load.resistance * (load.c_wire + load.c_receiver)
+
+
+def far_edge(load: Load) -> float:
+    """Half the wire's time constant, the least 20 % to 80 % time of any ladder's far end."""
+    return 0.5 * wire_tau(load)
+
+
+def pin_window(slew: float) -> float:
+    return INPUT_DELAY + ramp_time(slew) + PIN_SETTLE
+
+
+def split(point: Point) -> bool:
+    """True where the far end settles so much later than the pin that it is run apart."""
+    return point.load.has_far_end and wire_tau(point.load) > SPLIT_TAU * pin_window(point.slew)
+
+
+def stops(ramp_end: float, window: float, step: float) -> tuple[float, ...]:
+    # Every stop lies a whole number of steps after the input ramp's last corner.
+    # ngspice restarts there at a tenth of the step and doubles it, so the points
+    # of a quiet tail fall half a step off every stop. A stop on those points is
+    # missed by the rounding of the summed steps, and the sliver left over ends
+    # the run with 'Timestep too small'.
+    count = math.ceil((window - ramp_end) / step - 1e-9)
+    return tuple(ramp_end + count * 2 ** doubling * step
+                 for doubling in range(DIRECT_DOUBLINGS + 1))
+
+
+def direct_runs(point: Point, ramp_end: float, step=max_step) -> list[Run]:
+    """The pin run at the rule's step, and the far end with it or in a run of its own."""
+    pin_step = step(point.slew, bool(find_cell(point.cell).gate_net))
+    window = pin_window(point.slew)
+    if not point.load.has_far_end:
+        return [Run(("pin",), pin_step, stops(ramp_end, window, pin_step))]
+    far_window = window + SETTLE_TAU * wire_tau(point.load)
+    if not split(point):
+        return [Run(("pin", "far"), pin_step, stops(ramp_end, far_window, pin_step))]
+    far_step = step(far_edge(point.load), False)
+    return [Run(("pin",), pin_step, stops(ramp_end, window, pin_step)),
+            Run(("far",), far_step, stops(ramp_end, far_window, far_step))]
+
+
+def direct_deck(points: list[Point], step=max_step) -> str:
     corner = find_corner(points[0].corner)
     vdd = corner.vdd
     arcs = sorted({(p.cell, p.arc) for p in points})
@@ -163,7 +215,7 @@ def direct_deck(points: list[Point], step=max_step, window_points: int = WINDOW_
         arc = cell.arc(point.arc)
         before, after = arc.input_level(point.edge)
         rising = point.edge == "rise"
-        ramp = ramp_time(point.slew)
+        ramp = f"{ramp_time(point.slew):.6g}"
         dut = duts[(point.cell, point.arc)]
 
         # Load and input ramp are parameters, and the other cells are parked
@@ -171,7 +223,7 @@ def direct_deck(points: list[Point], step=max_step, window_points: int = WINDOW_
         # when a parameter changes.
         wanted = {(dut, k): f"{v:.6g}" for k, v in load_params(point.load).items()}
         wanted.update({(dut, "v0"): f"{before * vdd:g}", (dut, "v1"): f"{after * vdd:g}",
-                       (dut, "ramp"): f"{ramp:.6g}"})
+                       (dut, "ramp"): ramp})
         for other in duts.values():
             if other != dut and (other, "v0") in state[other]:
                 wanted[(other, "v1")] = state[other][(other, "v0")]
@@ -182,16 +234,22 @@ def direct_deck(points: list[Point], step=max_step, window_points: int = WINDOW_
         reload += "reset\n" if changed else ""
         for key, value in changed.items():
             state[key[0]][key] = value
-        wire_tau = point.load.resistance * (point.load.c_wire + point.load.c_receiver)
-        blocks.append(template("direct.ctl") % dict(
-            label=point.label, dut=dut, reload=reload,
-            stop=f"{INPUT_DELAY + ramp + 200e-12 + SETTLE_TAU * wire_tau:.6g}",
-            tstep=f"{step(point.slew, bool(cell.gate_net)):.6g}", vend=f"{vdd if rising else 0:g}",
-            window_points=f"{window_points:d}", settle=f"{SETTLE_FRACTION * vdd:g}",
-            doublings=DIRECT_DOUBLINGS,
-            vhalf=f"{vdd / 2:g}", vlow=f"{0.2 * vdd:g}", vhigh=f"{0.8 * vdd:g}",
-            in_sense="rise" if after > before else "fall",
-            out_sense="rise" if rising else "fall"))
+
+        levels = dict(label=point.label, dut=dut, vhalf=f"{vdd / 2:g}", vlow=f"{0.2 * vdd:g}",
+                      vhigh=f"{0.8 * vdd:g}", in_sense="rise" if after > before else "fall",
+                      out_sense="rise" if rising else "fall")
+        runs = direct_runs(point, INPUT_DELAY + float(ramp), step)
+        for number, run in enumerate(runs, 1):
+            measured = "".join(template("direct_node.ctl") % dict(
+                levels, run=number, node=node, net=f"{'out' if node == 'pin' else 'far'}_{dut}")
+                for node in run.nodes)
+            blocks.append(template("direct.ctl") % dict(
+                label=point.label, part="" if number == 1 else f" run {number}",
+                reload=reload if number == 1 else "",
+                stops=" ".join(f"{stop:.12g}" for stop in run.stops), step=f"{run.step:.12g}",
+                settle_net=f"{'far' if 'far' in run.nodes else 'out'}_{dut}",
+                vend=f"{vdd if rising else 0:g}", settle=f"{SETTLE_FRACTION * vdd:g}",
+                nodes=measured))
     return template("direct.sp") % dict(
         arc_class=points[0].arc_class, corner=corner.name, models=device_models(),
         process=corner.process, includes="\n".join(includes), temp=f"{corner.temp:g}",
@@ -205,34 +263,43 @@ def parse_direct(log: str, points: list[Point], vdd: float) -> None:
             match = _POINT.match(line.strip())
             if not match:
                 raise VerifyError(f"unparsed direct-run line: {line.strip()}")
+            label, run, node = match.group(1), int(match.group(2)), match.group(3)
+            if (label, node) in found:
+                raise VerifyError(f"direct run gave two {node} figures for point {label}")
             try:
-                found[match.group(1)] = [float(x) for x in match.groups()[1:]]
+                found[(label, node)] = [run] + [float(x) for x in match.groups()[3:]]
             except ValueError as exc:
                 raise VerifyError(f"unparsed direct-run line: {line.strip()}") from exc
+    target = {"rise": vdd, "fall": 0.0}
     for point in points:
-        if point.label not in found:
-            raise VerifyError(f"direct run gave no figure for point {point.label}")
-        delay, slew, far_delay, far_slew, final, _, steps = found[point.label]
-        target = vdd if point.edge == "rise" else 0.0
-        if not abs(final - target) < SETTLE_FRACTION * vdd:
-            raise VerifyError(f"direct run of point {point.label} did not settle "
-                              f"(final {final:.4f} V)")
-        point.direct = {("pin", "delay"): delay, ("pin", "slew"): slew}
-        point.steps = int(steps)
-        if point.load.has_far_end:
-            point.direct.update({("far", "delay"): far_delay, ("far", "slew"): far_slew})
+        if (point.label, "far") in found and not point.load.has_far_end:
+            raise VerifyError(f"direct run gave a far-end figure for point {point.label}, "
+                              "whose load has no far end")
+        point.direct, steps = {}, {}
+        for node in point.nodes:
+            if (point.label, node) not in found:
+                raise VerifyError(f"direct run gave no {'' if node == 'pin' else 'far-end '}"
+                                  f"figure for point {point.label}")
+            run, delay, slew, final, _, count = found[(point.label, node)]
+            if not abs(final - target[point.edge]) < SETTLE_FRACTION * vdd:
+                raise VerifyError(f"direct run of point {point.label} did not settle "
+                                  f"at the {'pin' if node == 'pin' else 'far end'} "
+                                  f"(final {final:.4f} V)")
+            point.direct.update({(node, "delay"): delay, (node, "slew"): slew})
+            steps[run] = int(count)
+        point.steps = sum(steps.values())
 
 
 def session_order(groups: dict) -> list:
     """Session keys, the one of most expected time points first, so no long one runs last."""
     def points(group):
-        return sum((INPUT_DELAY + ramp_time(p.slew) + 200e-12)
-                   / max_step(p.slew, bool(find_cell(p.cell).gate_net)) for p in group)
+        return sum(pin_window(p.slew) / max_step(p.slew, bool(find_cell(p.cell).gate_net))
+                   for p in group)
     return sorted(groups, key=lambda key: (-points(groups[key]), key))
 
 
 def run_direct(points: list[Point], run_dir: Path, workers: int | None = None,
-               step=max_step, window_points: int = WINDOW_POINTS) -> None:
+               step=max_step) -> None:
     """One deck and one ngspice session per cell, arc and corner, sessions side by side."""
     groups = defaultdict(list)
     for point in points:
@@ -243,7 +310,7 @@ def run_direct(points: list[Point], run_dir: Path, workers: int | None = None,
     def run(key):
         cell_name, arc_name, corner_name = key
         folder = root / f"{cell_name}_{arc_name}_{corner_name}"
-        log = run_deck(direct_deck(groups[key], step, window_points), folder, "direct")
+        log = run_deck(direct_deck(groups[key], step), folder, "direct")
         parse_direct(log, groups[key], find_corner(corner_name).vdd)
 
     with ThreadPoolExecutor(max_workers=workers or len(os.sched_getaffinity(0))) as pool:

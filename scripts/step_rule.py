@@ -20,7 +20,7 @@ from aldric.capture import CAPTURE_SLEWS, fine_step, max_step       # noqa: E402
 from aldric.corners import corner as find_corner                    # noqa: E402
 from aldric.loads import Load                                       # noqa: E402
 from aldric.model import model_path                                 # noqa: E402
-from aldric.verify import WINDOW_POINTS, Point, direct_deck, parse_direct  # noqa: E402
+from aldric.verify import Point, direct_deck, parse_direct          # noqa: E402
 from aldric.spice import run_deck                                   # noqa: E402
 
 BUILD = audit.BUILD
@@ -55,8 +55,7 @@ def audit_points(corner: str) -> list[Point]:
             for number, (cell_name, arc, edge, slew, load) in enumerate(sorted(found), 1)]
 
 
-def run_rule(points: list[Point], step, folder: Path, workers: int,
-             window_points: int = WINDOW_POINTS) -> float:
+def run_rule(points: list[Point], step, folder: Path, workers: int) -> float:
     """Every point, one session per cell and arc, and the summed session time."""
     groups = {}
     for point in points:
@@ -65,8 +64,7 @@ def run_rule(points: list[Point], step, folder: Path, workers: int,
     def one(key):
         started = time.monotonic()
         group = groups[key]
-        log = run_deck(direct_deck(group, step, window_points), folder / f"{key[0]}_{key[1]}",
-                       "direct")
+        log = run_deck(direct_deck(group, step), folder / f"{key[0]}_{key[1]}", "direct")
         parse_direct(log, group, find_corner(group[0].corner).vdd)
         return time.monotonic() - started
 
@@ -87,7 +85,7 @@ def main() -> int:
     for corner in args.corners.split(","):
         folder = BUILD / "runs" / "step_rule" / corner
         fine = audit_points(corner)
-        seconds = run_rule(fine, fine_step, folder / "fine", args.workers, steprule.FINE_WINDOW)
+        seconds = run_rule(fine, fine_step, folder / "fine", args.workers)
         print(f"| {corner} | reference | {len(fine)} | {sum(p.steps for p in fine)} | "
               f"{seconds:.0f} | | | |", flush=True)
         for divisor in divisors:

@@ -192,8 +192,7 @@ def one_entry():
                  tables={"cell_rise": 100 * PS, "rise_transition": 120 * PS})
 
 
-LINE = ("point e0001 delay={delay} slew=1.2e-10 far_delay=1e-10 far_slew=1.2e-10 "
-        "final=1.8 stop=3e-09 steps=6020\n")
+LINE = "point e0001 run=1 node=pin delay={delay} slew=1.2e-10 final=1.8 stop=3e-09 steps=6020\n"
 
 
 @pytest.mark.parametrize("log, problem", [

@@ -10,7 +10,7 @@ import numpy as np
 import pytest
 
 from aldric import pending, verify
-from aldric.capture import CAPTURE_SLEWS
+from aldric.capture import CAPTURE_SLEWS, max_step
 from aldric.loads import parse_load
 from aldric.verify import Point, VerifyError
 
@@ -511,32 +511,58 @@ def test_separability_report_without_pin_slew():
 # Direct runs
 # ==========================================================================
 
-def direct_line(label, far="far_delay=6e-11 far_slew=5e-11", final=1.8):
-    return f"point {label} delay=5e-11 slew=4e-11 {far} final={final} stop=4e-10 steps=812"
+def direct_line(label, node="pin", run=1, final=1.8, steps=812, delay="5e-11"):
+    return (f"point {label} run={run} node={node} delay={delay} slew=4e-11 final={final} "
+            f"stop=4e-10 steps={steps}")
 
 
 def test_parse_direct():
     wire, lumped = one_point("pi:2f,1k,30f", "p001"), one_point("c:20f", "p002")
-    log = "\n".join(["Circuit: * ALDRIC direct runs", direct_line("p001"), direct_line("p002")])
+    log = "\n".join(["Circuit: * ALDRIC direct runs", direct_line("p001"),
+                     direct_line("p001", "far", delay="6e-11"), direct_line("p002")])
     verify.parse_direct(log, [wire, lumped], 1.8)
     assert wire.direct == {("pin", "delay"): 5e-11, ("pin", "slew"): 4e-11,
-                           ("far", "delay"): 6e-11, ("far", "slew"): 5e-11}
+                           ("far", "delay"): 6e-11, ("far", "slew"): 4e-11}
     assert lumped.direct == {("pin", "delay"): 5e-11, ("pin", "slew"): 4e-11}
     assert wire.steps == lumped.steps == 812
 
 
-@pytest.mark.parametrize("line, message", [
-    (direct_line("p001", far="far_delay=abc far_slew=5e-11"), "unparsed direct-run line"),
-    (direct_line("p001", far="far_delay=6e-11"), "unparsed direct-run line"),
-    (direct_line("p002"), "gave no figure for point p001"),
-    (direct_line("p001", final=1.78), "did not settle \\(final 1.7800 V\\)"),
-    (direct_line("p001", final="nan"), "did not settle"),
-    (direct_line("p001").replace("steps=812", "steps=many"), "unparsed direct-run line"),
-    (direct_line("p001").replace(" steps=812", ""), "unparsed direct-run line"),
+def test_parse_direct_counts_every_run():
+    wire = one_point("pi:2f,1k,30f", "p001")
+    log = "\n".join([direct_line("p001", steps=812), direct_line("p001", "far", 2, steps=300)])
+    verify.parse_direct(log, [wire], 1.8)
+    assert wire.steps == 1112
+
+
+@pytest.mark.parametrize("lines, message", [
+    ([direct_line("p001", delay="abc"), direct_line("p001", "far")], "unparsed direct-run line"),
+    ([direct_line("p001").replace(" slew=4e-11", ""), direct_line("p001", "far")],
+     "unparsed direct-run line"),
+    ([direct_line("p001", node="mid")], "unparsed direct-run line"),
+    ([direct_line("p001").replace(" run=1", "")], "unparsed direct-run line"),
+    ([direct_line("p001", steps="many"), direct_line("p001", "far")], "unparsed direct-run line"),
+    ([direct_line("p001").replace(" steps=812", ""), direct_line("p001", "far")],
+     "unparsed direct-run line"),
+    ([direct_line("p002"), direct_line("p002", "far")], "gave no figure for point p001"),
+    ([direct_line("p001")], "gave no far-end figure for point p001"),
+    ([direct_line("p001", "far")], "gave no figure for point p001"),
+    ([direct_line("p001"), direct_line("p001"), direct_line("p001", "far")],
+     "gave two pin figures for point p001"),
+    ([direct_line("p001", final=1.78), direct_line("p001", "far")],
+     "did not settle at the pin \\(final 1.7800 V\\)"),
+    ([direct_line("p001"), direct_line("p001", "far", final=1.78)],
+     "did not settle at the far end \\(final 1.7800 V\\)"),
+    ([direct_line("p001", final="nan"), direct_line("p001", "far")], "did not settle"),
 ])
-def test_parse_direct_refused(line, message):
+def test_parse_direct_refused(lines, message):
     with pytest.raises(VerifyError, match=message):
-        verify.parse_direct(line, [one_point("pi:2f,1k,30f", "p001")], 1.8)
+        verify.parse_direct("\n".join(lines), [one_point("pi:2f,1k,30f", "p001")], 1.8)
+
+
+def test_parse_direct_far_end_of_lumped_load_refused():
+    log = "\n".join([direct_line("p001"), direct_line("p001", "far")])
+    with pytest.raises(VerifyError, match="whose load has no far end"):
+        verify.parse_direct(log, [one_point("c:20f", "p001")], 1.8)
 
 
 @pytest.mark.parametrize("spec, params", [
@@ -562,10 +588,11 @@ def test_direct_deck_ladder():
 
 def test_direct_deck_step_rule():
     listed = [one_point("c:7.3f", "p001")]
-    deck = verify.direct_deck(listed, step=lambda slew, multi_stage: 1.25e-12, window_points=300)
-    assert "let tmax = $stop / 300\n  if tmax lt 1.25e-12\n    let tmax = 1.25e-12\n" in deck
-    assert "tran $&tmax $stop 0 $&tmax" in deck
-    assert f"if $doublings ge {verify.DIRECT_DOUBLINGS}" in deck
+    deck = verify.direct_deck(listed, step=lambda slew, multi_stage: 1.25e-12)
+    assert deck.count("  tran 1.25e-12 $stop 0 1.25e-12\n") == 1
+    (stops,) = [line.split()[2:] for line in deck.splitlines() if line.startswith("foreach stop")]
+    assert len(stops) == verify.DIRECT_DOUBLINGS + 1
+    assert "tmax" not in deck
 
 
 @pytest.mark.ngspice
@@ -575,7 +602,7 @@ def test_direct_run_at_load_limit(tmp_path):
                   label="p001")
     verify.run_direct([point], tmp_path, workers=1)
     assert 1e-7 < point.direct[("pin", "delay")] < 5e-6
-    assert point.steps < 3 * verify.WINDOW_POINTS
+    assert point.steps > point.direct[("pin", "delay")] / max_step(point.slew)
 
 
 # ==========================================================================
@@ -584,8 +611,7 @@ def test_direct_run_at_load_limit(tmp_path):
 
 def session_log(points, elapsed_line):
     lines = ["Circuit: * ALDRIC direct runs"]
-    lines += [f"point {p.label} delay=5e-11 slew=4e-11 far_delay=6e-11 far_slew=5e-11 "
-              f"final={1.8 if p.edge == 'rise' else 0} stop=4e-10 steps=812" for p in points]
+    lines += [direct_line(p.label, final=1.8 if p.edge == "rise" else 0) for p in points]
     return "\n".join(lines + [elapsed_line, "ngspice-45 done"])
 
 
