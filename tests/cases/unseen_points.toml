@@ -1759,3 +1759,11 @@ edge    = "fall"
 corner  = "ss_125C_1v60"
 slew_ps = 4
 load    = "c:1.1f"
+
+[[point]]
+cell    = "aldric__nand2_4"
+arc     = "B-Y"
+edge    = "fall"
+corner  = "ss_125C_1v60"
+slew_ps = 12
+load    = "rc:9,350,120f,4f"
