@@ -53,7 +53,7 @@ Input capacitance      charge over one swing at a 53 ps input slew
 
 The Liberty index_1 axis holds every capture slew, so every slew of an ordinary path lies inside the table and no table entry carries slew interpolation. default_max_transition stays 1.5 ns. The slews 2200, 3000 and 3500 ps are captured because linear interpolation in slew between 1500 ps and 4 ns alone misses the calculator by up to 4.48 times the 5 % or 2 ps bound (aldric__nand2_4 A to Y fall at tt_025C_1v80 into 12.6 fF), where the rows at 2200 and 3000 ps bring it to 0.55 or less over aldric__inv_2, aldric__nand2_4 and aldric__inv_8 at 0.5 to 60 fF (``scripts/slew_axis.py`` on the models of run commit 71792b438765, 'aldric characterise --quiet'). The row at 3500 ps followed from the sign-off command's arcs check on the library of run commit dd0fb9a7cbd7, which found aldric__inv_2 A to Y cell_fall at tt_025C_1v80 looked up at 8.876 ps between its grid points (3500 ps, 10.59 fF) where ngspice gave 10.91 ps, 2.03 ps off against 2 ps allowed. The load axis of a table starts at 7 points from 0.5 fF to max_capacitance and gains points, at most 12 in all, until linear interpolation in load meets 1 % or 0.5 ps on every index_1 row. Each new point goes into the interval where a bilinear lookup halfway between two index_1 rows and two loads comes nearest the 5 % or 2 ps bound, because the cap is reached in most tables once index_1 reaches 4 ns. The residue halfway between neighbouring index_1 rows, at every load of the table, is held to the same bound, and a characterisation fails when a table misses it.
 
-The maximum time step of the captures and of the direct runs follows a rule fixed by measurement. The reference step is 0.5 ps, or slew / 50 for a faster ramp. The rule takes slew / 500 where that is larger, and keeps the reference step for a multi-stage cell, whose output stage switches at its own rate however slow the input. A direct run also takes a step of at least its window over 5000, so a window that doubles to settle a heavy load holds a bounded number of points. The study behind the rule (``scripts/step_rule.py --corners tt_025C_1v80 --divisors 50,100,150,200,300``, on the library of run commit 73fea3d01baf) ran the table-audit entries of tt_025C_1v80 and both ends of the capture range, 750 points, at the reference step and under slew / N for every cell. The last two rows ran the same points under the rule as it stands, with windows of 20000 and 5000 points, and were compared with the same reference run. The results are given below against the allowance of 0.1 % or 0.02 ps, whichever is larger.
+The maximum time step of the captures and of the direct runs follows a rule fixed by measurement. The reference step is 0.5 ps, or slew / 50 for a faster ramp. The rule takes slew / 500 where that is larger, and keeps the reference step for a multi-stage cell, whose output stage switches at its own rate however slow the input. The study behind the rule (``scripts/step_rule.py --corners tt_025C_1v80 --divisors 50,100,150,200,300``, on the library of run commit 73fea3d01baf) ran the table-audit entries of tt_025C_1v80 and both ends of the capture range, 750 points, at the reference step and under slew / N for every cell. The last two rows ran the same points under the rule with a floor on the step of the window over 20000 and over 5000 points, which the direct runs no longer take, and were compared with the same reference run. The results are given below against the allowance of 0.1 % or 0.02 ps, whichever is larger.
 
 ========================  ===========  =====================================================
 Rule                      Time points  Worst figure against the reference, share of allowance
@@ -69,6 +69,10 @@ as above, window over     1,644,155    0.67 (the same entry), 0.22 on aldric__bu
 ========================  ===========  =====================================================
 
 The fine-step sample of ``tests/test_steprule.py`` holds the rule to the same allowance at every run, on the written tables of tt_025C_1v80 and ss_125C_1v60: every cell, arc and edge at the fastest and slowest slew into the lightest and heaviest load, and the entry nearest zero delay.
+
+A direct run keeps the rule's step however far its window grows. The window ends 200 ps after the input ramp, and five time constants of the wire later for a far end, and it doubles up to 16 times until the node that it waits for lies within 1 % of VDD of its final level. Where the wire's time constant R (C_wire + C_receiver) exceeds twice the pin's own window (20 ps, the ramp and 200 ps), the pin and the far end are measured in separate runs. The pin run waits for the pin at the rule's step. The far-end run takes the rule's step for an edge of half the wire's time constant, which the far end of no ladder undercuts (1.39 time constants for a pi load and 0.57 for a long ladder without a receiver), so neither figure rests on a step chosen for the other node and neither step comes from the model under test. With a floor of the window over 5000 on its step, the pin of aldric__buf_16 falling from a 2 ps input into pi 1 fF, 1 Mohm, 1 pF at ss_125C_1v60 gave a slew of 31.52 ps, where the same pin into 1 fF alone gives 22.67 ps. Measured apart, it gives 22.69 ps at 0.04 ps steps, while its far end takes 1 ns steps. From one to fifty pin windows of time constant (aldric__buf_16 and aldric__inv_8 into pi loads and a ladder), the far-end figures of a separate run agree with those of one run at the pin's step within 0.10 of the allowance.
+
+Every window stops a whole number of steps after the input ramp's last corner. ngspice restarts its steps there at a tenth of the maximum and doubles them, so in a quiet tail its points lie one and a half steps after the corner and whole steps on, and a stop among them (aldric__nand2_4 B to Y falling from 12 ps into rc:9,350,120f,4f at ss_125C_1v60, 457 ps at 0.24 ps steps) was missed by the rounding of some 1,900 summed steps, which left a last step of 1e-23 s that ended the run with 'Timestep too small'.
 
 3. Drive solve
 --------------
