@@ -55,7 +55,7 @@ The Liberty index_1 axis holds every capture slew, so every slew of an ordinary 
 
 A table whose bilinear lookup still misses the 5 % or 2 ps bound at its final load points, halfway in both axes or on an index_1 row halfway between two loads, is not written, and the characterisation report gives the left:arc row of its edge and corner with the residue. An edge whose table also misses between index_1 rows is not left out this way, because the characterisation fails on it as above. The characterisation records, for every written table, its worst load residue (on an index_1 row, halfway between two loads) and its worst slew residue (on an index_2 column, halfway between two index_1 rows), both against the bound, in reports/table_residues.json of its output set. The cell centre of a residue is the centre of every grid cell whose edge holds it, which gives two cells, or one where the residue lies on the first or last row or column. The table audit looks the written table up at each of these centres and runs ngspice at the same slew into the same lumped load.
 
-The maximum time step of the captures and of the direct runs follows a rule fixed by measurement. The reference step is 0.5 ps, or slew / 50 for a faster ramp. The rule takes slew / 500 where that is larger, and keeps the reference step for a multi-stage cell, whose output stage switches at its own rate however slow the input. A direct run also takes a step of at least its window over 5000, so a window that doubles to settle a heavy load holds a bounded number of points. The study behind the rule (``scripts/step_rule.py --corners tt_025C_1v80 --divisors 50,100,150,200,300``, on the library of run commit 73fea3d01baf) ran the table-audit entries of tt_025C_1v80 and both ends of the capture range, 750 points, at the reference step and under slew / N for every cell. The last two rows ran the same points under the rule as it stands, with windows of 20000 and 5000 points, and were compared with the same reference run. The results are given below against the allowance of 0.1 % or 0.02 ps, whichever is larger.
+The maximum time step of the captures and of the direct runs follows a rule fixed by measurement. The reference step is 0.5 ps, or slew / 50 for a faster ramp. The rule takes slew / 500 where that is larger, and keeps the reference step for a multi-stage cell, whose output stage switches at its own rate however slow the input. The study behind the rule (``scripts/step_rule.py --corners tt_025C_1v80 --divisors 50,100,150,200,300``, on the library of run commit 73fea3d01baf) ran the table-audit entries of tt_025C_1v80 and both ends of the capture range, 750 points, at the reference step and under slew / N for every cell. The last two rows ran the same points under the rule with a floor on the step of the window over 20000 and over 5000 points, which the direct runs no longer take, and were compared with the same reference run. The results are given below against the allowance of 0.1 % or 0.02 ps, whichever is larger.
 
 ========================  ===========  =====================================================
 Rule                      Time points  Worst figure against the reference, share of allowance
@@ -71,6 +71,10 @@ as above, window over     1,644,155    0.67 (the same entry), 0.22 on aldric__bu
 ========================  ===========  =====================================================
 
 The fine-step sample of ``tests/test_steprule.py`` holds the rule to the same allowance at every run, on the written tables of tt_025C_1v80 and ss_125C_1v60: every cell, arc and edge at the fastest and slowest slew into the lightest and heaviest load, and the entry nearest zero delay.
+
+A direct run keeps the rule's step however far its window grows. The window ends 200 ps after the input ramp, and five time constants of the wire later for a far end, and it doubles up to 16 times until the node that it waits for lies within 1 % of VDD of its final level. Where the wire's time constant R (C_wire + C_receiver) exceeds twice the pin's own window (20 ps, the ramp and 200 ps), the pin and the far end are measured in separate runs. The pin run waits for the pin at the rule's step. The far-end run takes the rule's step for an edge of half the wire's time constant, which the far end of no ladder undercuts (1.39 time constants for a pi load and 0.57 for a long ladder without a receiver), so neither figure rests on a step chosen for the other node and neither step comes from the model under test. With a floor of the window over 5000 on its step, the pin of aldric__buf_16 falling from a 2 ps input into pi 1 fF, 1 Mohm, 1 pF at ss_125C_1v60 gave a slew of 31.52 ps, where the same pin into 1 fF alone gives 22.67 ps. Measured apart, it gives 22.69 ps at 0.04 ps steps, while its far end takes 1 ns steps. From one to fifty pin windows of time constant (aldric__buf_16 and aldric__inv_8 into pi loads and a ladder), the far-end figures of a separate run agree with those of one run at the pin's step within 0.10 of the allowance.
+
+Every window stops a whole number of steps after the input ramp's last corner. ngspice restarts its steps there at a tenth of the maximum and doubles them, so in a quiet tail its points lie one and a half steps after the corner and whole steps on, and a stop among them (aldric__nand2_4 B to Y falling from 12 ps into rc:9,350,120f,4f at ss_125C_1v60, 457 ps at 0.24 ps steps) was missed by the rounding of some 1,900 summed steps, which left a last step of 1e-23 s that ended the run with 'Timestep too small'.
 
 3. Drive solve
 --------------
