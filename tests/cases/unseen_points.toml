@@ -9,7 +9,9 @@
 # others, and the multi-stage buffer ten lumped loads and eight of the others,
 # with two more lumped loads per class at slews above 1500 ps. The two-input
 # stack gains six A to Y points per corner and three B to Y points at fast
-# inputs.
+# inputs. The last three points are aldric__nand2_4 B to Y into a nine-segment
+# ladder at ss_125C_1v60, and aldric__inv_8 A to Y fall at 3200 ps and 3800 ps
+# into 90.9 fF at tt_025C_1v80.
 
 [[point]]
 cell    = "aldric__inv_2"
