@@ -5,13 +5,11 @@
 """Write a fixed set of results with repr-exact floats, or compare with a
 before-file, so that a refactor can be held to bit-identical results.
 
-Every case rests on captures of the identity cells at the identity corners,
-taken with ngspice and pickled under build/identity (or the folder given),
-and on the models built from them here. A later run on the same pickles
-compares the solves and the calculator alone. A run with --capture into an
-empty folder takes the captures afresh, which the test stage does, and it
-matches the committed before-file because ngspice with one thread gives
-the same vectors on every run on one machine.
+Every case rests on the models of the identity cells at the identity corners.
+The test stage takes them from the characterised set of the same run
+(--models), whose captures ngspice with one thread repeats exactly on one
+machine. --capture instead takes the captures afresh into a folder, pickles
+them and builds the models from them here, which gives the same models.
 """
 
 import argparse
@@ -29,21 +27,20 @@ from aldric.cells import ROOT, cell as find_cell
 from aldric.corners import corner as find_corner
 from aldric.errors import AldricError
 from aldric.loads import parse_load
-from aldric.model import build_model, check_structure
+from aldric.model import build_model, check_structure, load_model, model_path
 from aldric.output import write_bytes, write_text
 from aldric.runid import run_id
 
 FOLDER         = ROOT / "build" / "identity"
 BEFORE         = ROOT / "tests" / "cases" / "identity.json"
 COMMAND        = "scripts/identity_cases.py"
-GENERATED      = (f"written by {COMMAND} with --capture into an empty folder, "
-                  "never edited by hand")
+GENERATED      = (f"written by {COMMAND} from the models of a characterised set "
+                  "(--models build/current), never edited by hand")
 ARCS           = (("aldric__inv_2", "A-Y"), ("aldric__nand2_4", "A-Y"),
                   ("aldric__nand2_4", "B-Y"), ("aldric__buf_16", "A-X"))
 CORNERS        = ("tt_025C_1v80", "ss_125C_1v60")
 SLEWS          = (7e-12, 60e-12, 700e-12, 2600e-12)
 LOADS          = ("c:0.7f", "c:17f", "pi:5f,1k,20f", "rc:20,1k,200f,5f")
-SAMPLES        = 5             # waveform points, evenly spaced in index
 GRID_CELL      = ("aldric__inv_2", "tt_025C_1v80")
 GRID_CMAX      = 100e-15
 LOOKUPS        = ((5e-12, 0.2e-15), (60e-12, 17e-15), (700e-12, 64e-15), (3e-9, 150e-15))
@@ -81,15 +78,15 @@ def failure(exc: Exception) -> dict:
 # Calculator cases
 # ==========================================================================
 
-def samples(wave) -> dict:
-    count = len(wave.time)
-    picks = sorted({round(k * (count - 1) / (SAMPLES - 1)) for k in range(SAMPLES)})
-    return {"points": count, "time": [wave.time[i] for i in picks],
-            "volts": [wave.volts[i] for i in picks], "slope": [wave.slope[i] for i in picks]}
+def waveform_digest(wave) -> dict:
+    """Point count and the SHA-256 of every time, voltage and slope, repr-exact."""
+    text = json.dumps(plain([wave.time, wave.volts, wave.slope]))
+    return {"points": len(wave.time), "sha256": hashlib.sha256(text.encode()).hexdigest()}
 
 
 def measured(result) -> dict:
-    return {"delay": result.delay, "slew": result.slew, "waveform": samples(result.waveform)}
+    return {"delay": result.delay, "slew": result.slew,
+            "waveform": waveform_digest(result.waveform)}
 
 
 def calculator_cases(models: dict) -> dict:
@@ -192,6 +189,22 @@ def build_models(folder: Path) -> dict:
     return models
 
 
+def set_models(folder: Path) -> dict:
+    """Models of every identity cell and corner from a characterised set, under the
+    identity run identifier, so that only the run field differs from a built model."""
+    models = {}
+    for corner_name in CORNERS:
+        corner = find_corner(corner_name)
+        for cell_name in CAPTURE_CELLS:
+            cell = find_cell(cell_name)
+            model = json.loads(json.dumps(load_model(model_path(folder, cell_name, corner_name),
+                                                     cell, corner)))
+            model["run"] = dict(MODEL_RUN)
+            check_structure(model, cell, f"set model of {cell_name} at {corner_name}")
+            models[(cell_name, corner_name)] = model
+    return models
+
+
 def digest_tree(value):
     """Scalars kept, every list replaced by the SHA-256 of its JSON text."""
     if isinstance(value, dict):
@@ -215,8 +228,7 @@ def model_cases(models: dict) -> dict:
 # Whole set and comparison
 # ==========================================================================
 
-def results(folder: Path) -> dict:
-    models = build_models(folder)
+def results(models: dict) -> dict:
     found = {"models": model_cases(models), "calculator": calculator_cases(models),
              "grid": grid_case(models), "limits": limit_cases(models)}
     return plain(found)
@@ -250,14 +262,22 @@ def main(argv=None) -> int:
                         help="run ngspice for captures that are not pickled yet")
     parser.add_argument("--captures", type=Path, default=FOLDER,
                         help=f"folder of the pickled captures (default {FOLDER})")
+    parser.add_argument("--models", type=Path,
+                        help="characterised set whose models serve instead of captures")
     args = parser.parse_args(argv)
+    if args.models and args.capture:
+        parser.error("--models and --capture exclude each other")
 
     if args.compare and not args.compare.exists():
         print(f"identity FAILED: no before-file {args.compare}")
         return 1
     try:
-        ensure_captures(args.captures, args.capture)
-        text = render(run_id(CORNERS, COMMAND), results(args.captures))
+        if args.models:
+            models = set_models(args.models)
+        else:
+            ensure_captures(args.captures, args.capture)
+            models = build_models(args.captures)
+        text = render(run_id(CORNERS, COMMAND), results(models))
     except AldricError as exc:
         print(f"identity FAILED: {exc}")
         return 1

@@ -71,11 +71,35 @@ def test_before_file_is_committed():
     assert identity.GENERATED in identity.BEFORE.read_text().splitlines()[0]
 
 
-@pytest.mark.ngspice
+@pytest.mark.build
 @pytest.mark.identity
 def test_results_match_before_file(tmp_path, capsys):
-    # Captures taken afresh, so that pickles of an older tree can never stand in for them
-    status = identity.main([str(tmp_path / "after.json"), "--capture",
-                            "--captures", str(tmp_path / "captures"),
+    # The models of the set that this run characterised, never pickles of an older tree
+    from aldric.characterise import BUILD
+    status = identity.main([str(tmp_path / "after.json"), "--models", str(BUILD / "current"),
                             "--compare", str(identity.BEFORE)])
     assert status == 0, capsys.readouterr().out
+
+
+def test_missing_set_models_fail(tmp_path, capsys):
+    status = identity.main([str(tmp_path / "after.json"), "--models", str(tmp_path / "set")])
+    assert status == 1
+    assert "identity FAILED" in capsys.readouterr().out
+    assert not (tmp_path / "after.json").exists()
+
+
+def test_models_and_capture_exclude_each_other(tmp_path):
+    with pytest.raises(SystemExit):
+        identity.main([str(tmp_path / "after.json"), "--models", str(tmp_path), "--capture"])
+
+
+def test_waveform_digest_sees_the_last_bit():
+    from types import SimpleNamespace
+    volts = [0.0, 0.9, 1.8]
+    wave = SimpleNamespace(time=[0.0, 1e-12, 2e-12], volts=volts, slope=[0.0, 1e12, 0.0])
+    moved = SimpleNamespace(time=wave.time, volts=[0.0, math.nextafter(0.9, 1.0), 1.8],
+                            slope=wave.slope)
+    first, second = identity.waveform_digest(wave), identity.waveform_digest(moved)
+    assert first["points"] == second["points"] == 3
+    assert first["sha256"] != second["sha256"]
+    assert identity.waveform_digest(wave) == first
