@@ -239,7 +239,7 @@ The repairs of the direct-run step, the output sets, the limit corners and the s
      - The sample is taken from the written tables, so an edge that ``signoff/pending`` leaves out (aldric__nand2_4 B to Y rise at ss_125C_1v60) is not sampled, and a test that checks only the set of cells still passes.
      - low
      - Take the sampled cells, arcs and edges from the library's cell list, and place a left-out edge on the axes of the written edge of its arc.
-     - Not built. ``tests/test_steprule.py`` ``test_sample_holds_left_out_edge`` is a listed miss (``miss:steprule:left_out_edge_not_sampled``). The left-out edge is measured by the unseen points when it returns to the library.
+     - The sample takes every cell, arc and edge of the library's cell list, and an edge that the library leaves out is sampled on the delays that the calculator gives on its model over the axes of its cell's written tables (``aldric/steprule.py`` ``sample``). ``tests/test_steprule.py`` ``test_sample_holds_left_out_edge`` holds aldric__nand2_4 B to Y in the sample, and ``test_fine_step_sample`` runs the sample, left-out edges included, at tt_025C_1v80 and ss_125C_1v60.
 
 The slew axis was then reviewed by one more reviewer, who had the requirement of the axis, the plan and the measurement that led to the capture slews 2200 and 3000 ps (16 capture slews, all of them in index_1), and who ran the calculator on the installed models. With sixteen slews the reviewer found the worst lookup miss between 1500 ps and 4 ns at 0.60 of the bound, against 4.48 with fourteen. Its five findings are listed below.
 

@@ -70,7 +70,7 @@ as above, window over     1,644,155    0.67 (the same entry), 0.22 on aldric__bu
 5000
 ========================  ===========  =====================================================
 
-The fine-step sample of ``tests/test_steprule.py`` holds the rule to the same allowance at every run, on the written tables of tt_025C_1v80 and ss_125C_1v60: every cell, arc and edge at the fastest and slowest slew into the lightest and heaviest load, and the entry nearest zero delay.
+The fine-step sample of ``tests/test_steprule.py`` holds the rule to the same allowance at every run, at tt_025C_1v80 and ss_125C_1v60: every cell, arc and edge of the library's cell list at the fastest and slowest slew into the lightest and heaviest load, and the entry nearest zero delay. An edge that the library leaves out is sampled on the delays that the calculator gives on its model over the axes of its cell's written tables.
 
 A direct run keeps the rule's step however far its window grows. The window ends 200 ps after the input ramp, and five time constants of the wire later for a far end, and it doubles up to 16 times until the node that it waits for lies within 1 % of VDD of its final level. Where the wire's time constant R (C_wire + C_receiver) exceeds twice the pin's own window (20 ps, the ramp and 200 ps), the pin and the far end are measured in separate runs. The pin run waits for the pin at the rule's step. The far-end run takes the rule's step for an edge of half the wire's time constant, which the far end of no ladder undercuts (1.39 time constants for a pi load and 0.57 for a long ladder without a receiver), so neither figure rests on a step chosen for the other node and neither step comes from the model under test. With a floor of the window over 5000 on its step, the pin of aldric__buf_16 falling from a 2 ps input into pi 1 fF, 1 Mohm, 1 pF at ss_125C_1v60 gave a slew of 31.52 ps, where the same pin into 1 fF alone gives 22.67 ps. Measured apart, it gives 22.69 ps at 0.04 ps steps, while its far end takes 1 ns steps. From one to fifty pin windows of time constant (aldric__buf_16 and aldric__inv_8 into pi loads and a ladder), the far-end figures of a separate run agree with those of one run at the pin's step within 0.10 of the allowance.
 

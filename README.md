@@ -9,7 +9,7 @@ A fresh machine of the project's kind (Debian with ngspice 45, OpenSTA, Yosys, t
 | Command | What it does |
 |---|---|
 | `make main` | Installs the Python environment (build/venv), characterises aldric__inv_2, aldric__inv_8, aldric__nand2_4 and aldric__buf_16 at tt_025C_1v80, ss_100C_1v60, ss_n40C_1v60 and ss_125C_1v60, writes build/lib/aldric/CORNER.lib and the Verilog views, and prints the delay and slew of aldric__inv_2 (A to Y, falling output, 60 ps input slew, 17 fF) at ss_125C_1v60 beside a direct ngspice run of the same point. It ends with the rising output of aldric__inv_2 at a 60 ps input slew into a 20-segment ladder of 1 kohm and 200 fF with a 5 fF receiver (rc:20,1k,200f,5f) at ss_125C_1v60, at the pin and the far end, with its slowdown against tt_025C_1v80 and the direct ngspice figures. |
-| `make test` | Installs everything it uses, characterises the library at its four corners, runs the unit tests, the unseen-point gate on lumped, pi and RC ladder loads with the Liberty lookup, the table audit, the Yosys mapping and the benchmark, and runs `signoff run signoff/aldric.toml`. Each stage prints its wall time and its ngspice sessions and runs. CI runs the install script and then this command through .ci/run. |
+| `make test` | Installs everything it uses, characterises the library at its four corners, runs the unit tests, the identity cases (the calculator, a Liberty grid and the transition limits on the models of this run's set, held bit-identical to tests/cases/identity.json), the unseen-point gate on lumped, pi and RC ladder loads with the Liberty lookup, the table audit, the Yosys mapping and the benchmark, and runs `signoff run signoff/aldric.toml`. Each stage prints its wall time. The characterisation, the unseen points, the table audit and the benchmark print their ngspice sessions and the analyses or transient runs in them, the unit tests print their ngspice sessions, and the mapping and the identity cases run no ngspice. The sign-off stage's ngspice runs are the sign-off command's own. CI runs the install script and then this command through .ci/run. |
 
 `build/venv/bin/python -m pytest -m "not ngspice and not build" tests` runs the unit tests that need neither ngspice nor a characterised library (about a minute on this machine). The markers `ngspice` and `build` name the others.
 
@@ -24,7 +24,7 @@ The package runs as `build/venv/bin/python -m aldric VERB`.
 | characterise --library L --corners C [--cells C] [--view V] [--workers N] [--report F] | capture, model, Liberty and Verilog views, and the characterisation summary, installed together as one set |
 | delay --cell C --arc A --edge E --slew S --load SPEC --corner K [--view V] [--check] | delay and slew at the pin and the far end, the slowdown against tt_025C_1v80 at another corner, and with --check the direct ngspice figures and the error |
 | verify [--points F] [--library L] [--report F] [--summary F] [--separability F] | the unseen points of tests/cases/unseen_points.toml against direct ngspice runs, the drive view and the written Liberty each held to the gate, the IBIS view beside them, with error histograms per arc class and corner under build/reports |
-| audit [--report F] | the written tables against direct ngspice runs, at every entry of 122 ps or more into at most five times C_comp (never fewer than the first three loads) and at the entries of tests/cases/table_audit.toml |
+| audit [--report F] | the written tables against direct ngspice runs, at every entry of 122 ps or more into at most five times C_comp (never fewer than the first three loads), at the entries of tests/cases/table_audit.toml, and by bilinear lookup at the cell centres beside the worst load residue and the worst slew residue of every table |
 | map | a 4-bit ripple adder (tests/cases/adder4.v) synthesised and mapped with ABC to every written library, its cell counts, and its sums checked in Yosys on all 512 input vectors |
 | ccomp [--corners C] [--cells C] | die capacitance of every output pin by the ramp and by AC at 10 MHz, 100 MHz and 1 GHz, the chosen value, and the spread of the AC tables |
 | capture --cell C --corner K | capture one cell at one corner and judge its settling |
@@ -40,7 +40,7 @@ A load specification is one of the forms below.
 | pi:C_NEAR,R,C_FAR | pi load (pi:5f,1k,20f) |
 | rc:N,R,C[,C_RECEIVER] | N equal segments of R / N and C / N, with an optional receiver capacitance at the far end (rc:20,1k,200f,5f) |
 
-A capacitance takes a unit of f, p, n, u or m in either case, with an optional F (17f, 17fF, 17PF). An F alone is the farad (1.7e-14F). Resistances are in ohms with an optional k or meg. A whole load lies above 0 and at most 100 pF, R at most 1 Mohm with each segment (R / N) at least 1 mohm, and a ladder has 1 to 200 segments. The direct runs of `aldric delay --check` double their window up to 16 times, and a direct run of aldric__inv_2 into the 100 pF limit settles within them (tests/test_verify.py test_direct_run_at_load_limit, at tt_025C_1v80).
+A capacitance takes a unit of f, p, n, u or m in either case, with an optional F (17f, 17fF, 17PF). An F alone is the farad (1.7e-14F). Resistances are in ohms with an optional k or meg. A whole load lies above 0 and at most 100 pF, R at most 1 Mohm with each segment (R / N) at least 1 mohm, and a ladder has 1 to 200 segments. The direct runs of `aldric delay --check` double their window after the input ramp up to 16 times, and a direct run of aldric__inv_2 into the 100 pF limit settles within them (tests/test_verify.py test_direct_run_at_load_limit, at tt_025C_1v80).
 
 A characterisation writes its models, its Liberty of every corner, its Verilog views and its summary as one set under build/sets, with a manifest that names the run and the sha256 of every file. The set is installed by one rename of the build/current link, and build/models, build/lib and build/verilog lead into it. A failed or interrupted run installs nothing and leaves the previous set in place. SIGINT or SIGTERM stops every verb in the same way. No run or job starts after the signal, every worker, ngspice and Yosys process is killed with its process group, the run folders of the verb are removed and nothing is installed, and the verb prints one line that names the signal on standard error and exits with status 2. `delay`, `verify`, `audit`, `map`, `ccomp` and `bench` refuse a set whose Liberty, models or files disagree with its manifest, with a message on standard error and exit status 2. A run of fewer cells (`--cells`) or corners than the library holds is a partial run. Its set is written to build/partial with a note that says so, and the installed library is not touched. Only the sets of the newest three partial runs are kept there. max_capacitance is taken over every corner of LIMIT_CORNERS (aldric/corners.py), so a partial run also captures the limit corners it leaves out, for the limit only. Every run has run folders of its own under build/runs, removed after success or a signal and kept after a failure.
 
@@ -63,7 +63,7 @@ Capture runs one ngspice session per arc of each cell and corner, with one threa
 
 The drive levels and the IBIS coefficients are solved at every point of a common time grid. A pair whose column-scaled condition number exceeds 1e3 anywhere falls back to a single waveform, and every fallback is logged and counted. Between capture slews, the times at which each drive level or coefficient reaches 2 %, 5 %, 10 % to 90 % and 95 %, 98 % of its swing are interpolated linearly in slew. The shape between those times is blended in proportion to each curve's local time stretch, so a Miller kick whose height goes as 1 / slew keeps its area.
 
-The calculator drives the load network with Ipu(g_pu(t), V) + Ipd(g_pd(t), V) + C_m dg/dt at a pin that carries C_out (or, in the IBIS view, Ku Ipu(V) + Kd Ipd(V) with C_comp), and integrates every node with the trapezoidal rule, Newton iteration on the pin node and a step that halves where the local error exceeds 0.1 mV. A batch of loads of one arc, edge and slew is integrated as one vector system on a common time grid, which is how the Liberty tables are written. Delay runs from the input's 50 % crossing to the node's 50 % crossing, and slew from 20 % to 80 % of VDD, at the pin and at the far end. The direct ngspice runs of one cell, arc and corner share one deck, in which alterparam sets each point's load and input ramp. They take the same step rule and a step of at least their window over 5000, and the window doubles until the output settles, up to 16 times.
+The calculator drives the load network with Ipu(g_pu(t), V) + Ipd(g_pd(t), V) + C_m dg/dt at a pin that carries C_out (or, in the IBIS view, Ku Ipu(V) + Kd Ipd(V) with C_comp), and integrates every node with the trapezoidal rule, Newton iteration on the pin node and a step that halves where the local error exceeds 0.1 mV. A batch of loads of one arc, edge and slew is integrated as one vector system on a common time grid, which is how the Liberty tables are written. Delay runs from the input's 50 % crossing to the node's 50 % crossing, and slew from 20 % to 80 % of VDD, at the pin and at the far end. The direct ngspice runs of one cell, arc and corner share one deck, in which alterparam sets each point's load and input ramp. They take the step rule at the input slew and never lengthen the step with the window, which ends a whole number of steps after the input ramp and doubles until the output settles, up to 16 times. Where the wire's time constant exceeds twice the pin's window, the far end is measured in a run of its own, whose step follows the same rule at half the wire's time constant (doc/driver_model.rst section 2).
 
 ## 4. Status
 
