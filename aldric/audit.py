@@ -39,7 +39,8 @@ ENTRY_KEYS    = ("cell", "table", "corner", "slew_ps", "load_index")
 OPTIONAL_KEYS = ("arc",)
 RESIDUE_KEYS  = ("cell", "arc", "corner", "table", "points", "load", "slew")
 PLACE_KEYS    = ("slew", "load", "residue", "ratio")
-RESIDUE_ORIGINS = {"load": "load residue", "slew": "slew residue"}
+RESIDUE_ORIGINS = {"load": "load residue", "slew": "slew residue",
+                   "centre": "centre residue"}
 
 
 class AuditError(AldricError):
@@ -502,7 +503,7 @@ def report(records: list[dict], result: dict, run: dict, skipped: list[Listed] =
         lines += ["", "## Residue centres", "",
                   "Each written table is also looked up bilinearly, as OpenSTA does, at the "
                   "centres of the grid cells beside its worst load residue and its worst slew "
-                  "residue, and the lookup is held to the same bound against ngspice at the "
+                  "residue, and at its worst residue halfway in both axes, and the lookup is held to the same bound against ngspice at the "
                   "same slew into the same lumped load. A table that misses there must leave "
                   "the library with a left:arc row in signoff/pending.", "",
                   "| Cell | Arc | Corner | Table | Entries | Worst error | At | Result |",

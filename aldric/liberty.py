@@ -241,7 +241,8 @@ def residue_centres(index_1, index_2, slew, load, between):
     loads, and a slew residue (between "slew") on an index_2 column halfway
     between two index_1 rows. The point is on the edge of two cells, or of
     one at the end of the axis, and the centres of those cells are returned.
-    A point anywhere else is refused.
+    A residue halfway in both axes (between "centre") is the centre of its
+    own cell. A point anywhere else is refused.
     """
     index_1 = _axis(index_1, "index_1", minimum=2)
     index_2 = _axis(index_2, "index_2", minimum=2)
@@ -249,6 +250,8 @@ def residue_centres(index_1, index_2, slew, load, between):
         rows, columns = _beside(index_1, slew, "slew"), [_halfway(index_2, load, "load")]
     elif between == "slew":
         rows, columns = [_halfway(index_1, slew, "slew")], _beside(index_2, load, "load")
+    elif between == "centre":
+        rows, columns = [_halfway(index_1, slew, "slew")], [_halfway(index_2, load, "load")]
     else:
         raise LibertyError(f"a residue lies between loads or between slews, not '{between}'")
     return [(0.5 * (index_1[i] + index_1[i + 1]), 0.5 * (index_2[j] + index_2[j + 1]))

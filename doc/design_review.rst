@@ -312,7 +312,7 @@ The plan's change after run c2a44575d61e (seventeen capture slews, the compiled 
      - A slew residue of 2 % to 3 % between 282 ps and 651 ps on aldric__inv_8 lies above the grid rule and below 5 %, so the table is written, and with the model's own error a lookup there can reach 5.1 % to 5.8 %, which a residue cannot see.
      - medium
      - The audit runs, per table, the Liberty lookup at the cell centre of the worst load residue and of the worst slew residue against direct ngspice, and a table that misses there leaves the library.
-     - The characterisation records the worst load and slew residue of every written table in its set, and ``aldric audit`` looks the written table up at the centre of each grid cell beside them and runs ngspice there, under the audit's gate (``tests/test_audit.py`` ``test_residue_lookups_by_hand``, ``test_residue_centre_miss_fails_the_gate``, ``test_missing_residue_file_fails``). A slew residue is cut only by a capture slew added for every cell.
+     - The characterisation records the worst load and slew residue of every written table in its set, and ``aldric audit`` looks the written table up at the centre of each grid cell beside them, and at the worst residue halfway in both axes, and runs ngspice there, under the audit's gate (``tests/test_audit.py`` ``test_residue_lookups_by_hand``, ``test_residue_centre_miss_fails_the_gate``, ``test_missing_residue_file_fails``). A slew residue is cut only by a capture slew added for every cell.
    * - 40
      - An AC grid thinned by a measurement on the schematic cells would serve aldric__ebufn_4, the kit's extracted cells and the extracted own cells, where no full grid was ever compared.
      - low

@@ -53,7 +53,7 @@ Input capacitance      charge over one swing at a 53 ps input slew
 
 The Liberty index_1 axis holds every capture slew, so every slew of an ordinary path lies inside the table and no table entry carries slew interpolation. default_max_transition stays 1.5 ns. The slews 2200, 3000 and 3500 ps are captured because linear interpolation in slew between 1500 ps and 4 ns alone misses the calculator by up to 4.48 times the 5 % or 2 ps bound (aldric__nand2_4 A to Y fall at tt_025C_1v80 into 12.6 fF), where the rows at 2200 and 3000 ps bring it to 0.55 or less over aldric__inv_2, aldric__nand2_4 and aldric__inv_8 at 0.5 to 60 fF (``scripts/slew_axis.py`` on the models of run commit 71792b438765, 'aldric characterise --quiet'). The row at 3500 ps followed from the sign-off command's arcs check on the library of run commit dd0fb9a7cbd7, which found aldric__inv_2 A to Y cell_fall at tt_025C_1v80 looked up at 8.876 ps between its grid points (3500 ps, 10.59 fF) where ngspice gave 10.91 ps, 2.03 ps off against 2 ps allowed. The load axis of a table starts at 7 points from 0.5 fF to max_capacitance and gains points, at most 20 in all, until linear interpolation in load meets 1 % or 0.5 ps on every index_1 row. Each new point goes into the interval where a bilinear lookup halfway between two index_1 rows and two loads comes nearest the 5 % or 2 ps bound, because the cap is reached in most tables once index_1 reaches 4 ns. The residue halfway between neighbouring index_1 rows, at every load of the table, is held to the same bound, and a characterisation fails when a table misses it.
 
-A table whose bilinear lookup still misses the 5 % or 2 ps bound at its final load points, halfway in both axes or on an index_1 row halfway between two loads, is not written, and the characterisation report gives the left:arc row of its edge and corner with the residue. An edge whose table also misses between index_1 rows is not left out this way, because the characterisation fails on it as above. The characterisation records, for every written table, its worst load residue (on an index_1 row, halfway between two loads) and its worst slew residue (on an index_2 column, halfway between two index_1 rows), both against the bound, in reports/table_residues.json of its output set. The cell centre of a residue is the centre of every grid cell whose edge holds it, which gives two cells, or one where the residue lies on the first or last row or column. The table audit looks the written table up at each of these centres and runs ngspice at the same slew into the same lumped load.
+A table whose bilinear lookup still misses the 5 % or 2 ps bound at its final load points, halfway in both axes or on an index_1 row halfway between two loads, is not written, and the characterisation report gives the left:arc row of its edge and corner with the residue. An edge whose table also misses between index_1 rows is not left out this way, because the characterisation fails on it as above. The characterisation records, for every written table, its worst load residue (on an index_1 row, halfway between two loads) and its worst slew residue (on an index_2 column, halfway between two index_1 rows), both against the bound, in reports/table_residues.json of its output set, with its worst residue halfway in both axes. The cell centre of a residue is the centre of every grid cell whose edge holds it, which gives two cells, or one where the residue lies on the first or last row or column. The table audit looks the written table up at each of these centres, and at the worst residue halfway in both axes, which is itself a cell centre, and runs ngspice at the same slew into the same lumped load.
 
 The maximum time step of the captures and of the direct runs follows a rule fixed by measurement. The reference step is 0.5 ps, or slew / 50 for a faster ramp. The rule takes slew / 500 where that is larger, and keeps the reference step for a multi-stage cell, whose output stage switches at its own rate however slow the input. The study behind the rule (``scripts/step_rule.py --corners tt_025C_1v80 --divisors 50,100,150,200,300``, on the library of run commit 73fea3d01baf) ran the table-audit entries of tt_025C_1v80 and both ends of the capture range, 750 points, at the reference step and under slew / N for every cell. The last two rows ran the same points under the rule with a floor on the step of the window over 20000 and over 5000 points, which the direct runs no longer take, and were compared with the same reference run. The results are given below against the allowance of 0.1 % or 0.02 ps, whichever is larger.
 

@@ -15,6 +15,7 @@ them and builds the models from them here, which gives the same models.
 import argparse
 import hashlib
 import json
+import os
 import pickle
 import sys
 from pathlib import Path
@@ -234,12 +235,39 @@ def results(models: dict) -> dict:
     return plain(found)
 
 
-def render(run: dict, found: dict) -> str:
-    """How the file is made and the run identifier on the first line, so the rest compares
-    byte for byte."""
-    return ('{"generated": ' + json.dumps(GENERATED) + ', "run": '
+def machine() -> dict:
+    """Processor and OpenBLAS core setting, which choose the LAPACK kernels of the solve
+    and the calculator, so that figures compare bit for bit only where they agree."""
+    model = "unknown"
+    try:
+        for line in Path("/proc/cpuinfo").read_text().splitlines():
+            if line.startswith("model name"):
+                model = line.split(":", 1)[1].strip()
+                break
+    except OSError:
+        pass
+    return {"cpu": model, "openblas_coretype": os.environ.get("OPENBLAS_CORETYPE", "unset")}
+
+
+def render(run: dict, found: dict, host: dict | None = None) -> str:
+    """How the file is made, the run identifier and the machine on the first line, so the
+    rest compares byte for byte."""
+    return ('{"generated": ' + json.dumps(GENERATED) + ', "machine": '
+            + json.dumps(host or machine(), sort_keys=True) + ', "run": '
             + json.dumps(run, sort_keys=True) + ',\n"results": '
             + json.dumps(found, indent=1, sort_keys=True) + "}\n")
+
+
+def recorded_machine(text: str) -> dict:
+    """The machine on the first line of a before-file."""
+    first = text.split("\n", 1)[0]
+    try:
+        found = json.loads(first.rstrip(",") + "}")["machine"]
+    except (json.JSONDecodeError, KeyError, TypeError) as exc:
+        raise IdentityError("the before-file names no machine on its first line") from exc
+    if not isinstance(found, dict) or set(found) != {"cpu", "openblas_coretype"}:
+        raise IdentityError(f"the before-file names its machine as {found!r}")
+    return found
 
 
 def differences(before: str, after: str, limit: int = 20) -> list[str]:
@@ -285,7 +313,18 @@ def main(argv=None) -> int:
     if not args.compare:
         print(f"identity cases written to {args.output}")
         return 0
-    found = differences(args.compare.read_text(), text)
+    before = args.compare.read_text()
+    try:
+        made_on = recorded_machine(before)
+    except IdentityError as exc:
+        print(f"identity FAILED: {exc}")
+        return 1
+    if made_on != machine():
+        print(f"identity FAILED: {args.compare} was made on {made_on}, this machine is "
+              f"{machine()}; the solve and the calculator pass through LAPACK, whose kernels "
+              "differ between processors, so the figures cannot be compared bit for bit here")
+        return 1
+    found = differences(before, text)
     if found:
         print(f"identity FAILED: {args.output} differs from {args.compare}")
         print("\n".join(f"  {line}" for line in found))

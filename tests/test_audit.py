@@ -264,13 +264,14 @@ def residue_record(table="cell_rise", load=(500, 12), slew=(101, 2), **change):
 
 
 def both_records(**change):
-    return [residue_record(**change), residue_record("rise_transition", (80, 1.5), (311, 16))]
+    return [residue_record(**{"centre": place(45, 3), **change}),
+            residue_record("rise_transition", (80, 1.5), (311, 16))]
 
 
 def test_residue_lookups_by_hand():
     entries = audit.residue_entries(CORNER, curved(), both_records())
     by_place = {(round(e.slew / PS, 3), round(e.load / FF, 3)): e for e in entries}
-    assert set(by_place) == {(311, 12), (101, 1.5), (101, 3), (45, 1.5)}
+    assert set(by_place) == {(311, 12), (101, 1.5), (101, 3), (45, 1.5), (45, 3)}
     assert all(e.edge == "rise" and e.arc == "A-Y" for e in entries)
 
     # cell_rise load residue on the last row, last load interval: one cell,
@@ -286,7 +287,12 @@ def test_residue_lookups_by_hand():
     # rise_transition slew residue on the last column, in the last cell
     assert by_place[(311, 12)].tables["rise_transition"] == pytest.approx(374.25 * PS)
 
-    assert by_place[(311, 12)].origins == {"load residue", "slew residue"}
+    # cell_rise residue halfway in both axes, its own cell of corners 37, 74,
+    # 81 and 125 ps
+    assert by_place[(45, 3)].tables["cell_rise"] == pytest.approx(79.25 * PS)
+    assert by_place[(45, 3)].origins == {"centre residue"}
+
+    assert by_place[(311, 12)].origins == {"load residue", "slew residue", "centre residue"}
     assert by_place[(101, 3)].origins == {"slew residue"}
     assert by_place[(45, 1.5)].origins == {"load residue"}
 
@@ -294,7 +300,7 @@ def test_residue_lookups_by_hand():
 def test_residue_lookups_join_the_grid_entries():
     region, _ = audit.select(CORNER, curved(), {CELL: 1.0 * FF}, [], left=set())
     entries = audit.merge(region, audit.residue_entries(CORNER, curved(), both_records()))
-    assert len(entries) == len(region) + 4
+    assert len(entries) == len(region) + 5
     assert len({e.key for e in entries}) == len(entries)
 
 

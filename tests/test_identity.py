@@ -47,7 +47,38 @@ def test_empty_or_garbled_before_file_differs(before):
 
 def test_first_line_says_how_the_file_is_made():
     first = identity.render({"commit": "a"}, RESULTS).splitlines()[0]
-    assert identity.GENERATED in first and "--capture" in first
+    assert identity.GENERATED in first and "--models" in first
+    assert identity.recorded_machine(first) == identity.machine()
+
+
+@pytest.mark.parametrize("first", ['{"generated": "x", "run": {},',
+                                   '{"generated": "x", "machine": {"cpu": "a"}, "run": {},',
+                                   "garbled"])
+def test_before_file_without_machine_fails(first):
+    with pytest.raises(identity.IdentityError):
+        identity.recorded_machine(first + "\n")
+
+
+def test_before_file_of_another_processor_fails(tmp_path, capsys, monkeypatch):
+    other = dict(identity.machine(), cpu="another processor")
+    before = tmp_path / "before.json"
+    before.write_text(identity.render({}, RESULTS, other))
+    monkeypatch.setattr(identity, "set_models", lambda folder: {})
+    monkeypatch.setattr(identity, "results", lambda models: RESULTS)
+    status = identity.main([str(tmp_path / "after.json"), "--models", str(tmp_path),
+                            "--compare", str(before)])
+    assert status == 1
+    assert "cannot be compared bit for bit" in capsys.readouterr().out
+
+
+def test_before_file_of_this_machine_compares(tmp_path, capsys, monkeypatch):
+    before = tmp_path / "before.json"
+    before.write_text(identity.render({"commit": "a"}, RESULTS))
+    monkeypatch.setattr(identity, "set_models", lambda folder: {})
+    monkeypatch.setattr(identity, "results", lambda models: RESULTS)
+    status = identity.main([str(tmp_path / "after.json"), "--models", str(tmp_path),
+                            "--compare", str(before)])
+    assert status == 0, capsys.readouterr().out
 
 
 def test_missing_before_file_fails(tmp_path, capsys):

@@ -869,6 +869,8 @@ CENTRE_LOADS = [0.5, 1.0, 2.0, 4.0, 8.0]
     (10.0,  0.75, "load", [(45.0, 0.75)]),                  # first row
     (101.0, 2.0,  "slew", [(101.0, 1.5), (101.0, 3.0)]),    # inner column, both cells
     (311.0, 8.0,  "slew", [(311.0, 6.0)]),                  # last column, last interval
+    (311.0, 6.0,  "centre", [(311.0, 6.0)]),                # last cell, its own centre
+    (45.0,  0.75, "centre", [(45.0, 0.75)]),                # first cell
 ])
 def test_residue_centres(slew, load, between, expected):
     found = liberty.residue_centres(CENTRE_SLEWS, CENTRE_LOADS, slew, load, between)
@@ -883,6 +885,8 @@ def test_residue_centres(slew, load, between, expected):
     (80.0,  2.0,  "slew"),       # on a row, not between two
     (float("nan"), 1.5, "load"),
     (80.0,  1.5,  "corner"),
+    (80.0,  1.5,  "centre"),     # on a row, not halfway in slew
+    (101.0, 2.0,  "centre"),     # on a column, not halfway in load
 ])
 def test_residue_centres_refused(slew, load, between):
     with pytest.raises(LibertyError):

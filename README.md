@@ -24,7 +24,7 @@ The package runs as `build/venv/bin/python -m aldric VERB`.
 | characterise --library L --corners C [--cells C] [--view V] [--workers N] [--report F] | capture, model, Liberty and Verilog views, and the characterisation summary, installed together as one set |
 | delay --cell C --arc A --edge E --slew S --load SPEC --corner K [--view V] [--check] | delay and slew at the pin and the far end, the slowdown against tt_025C_1v80 at another corner, and with --check the direct ngspice figures and the error |
 | verify [--points F] [--library L] [--report F] [--summary F] [--separability F] | the unseen points of tests/cases/unseen_points.toml against direct ngspice runs, the drive view and the written Liberty each held to the gate, the IBIS view beside them, with error histograms per arc class and corner under build/reports |
-| audit [--report F] | the written tables against direct ngspice runs, at every entry of 122 ps or more into at most five times C_comp (never fewer than the first three loads), at the entries of tests/cases/table_audit.toml, and by bilinear lookup at the cell centres beside the worst load residue and the worst slew residue of every table |
+| audit [--report F] | the written tables against direct ngspice runs, at every entry of 122 ps or more into at most five times C_comp (never fewer than the first three loads), at the entries of tests/cases/table_audit.toml, and by bilinear lookup at the cell centres beside the worst load residue and the worst slew residue of every table and at its worst residue halfway in both axes |
 | map | a 4-bit ripple adder (tests/cases/adder4.v) synthesised and mapped with ABC to every written library, its cell counts, and its sums checked in Yosys on all 512 input vectors |
 | ccomp [--corners C] [--cells C] | die capacitance of every output pin by the ramp and by AC at 10 MHz, 100 MHz and 1 GHz, the chosen value, and the spread of the AC tables |
 | capture --cell C --corner K | capture one cell at one corner and judge its settling |
