@@ -318,3 +318,45 @@ The plan's change after run c2a44575d61e (seventeen capture slews, the compiled 
      - low
      - The thinned grid is keyed to the netlist's hash in the model file, and a netlist without a measurement runs the full grid.
      - Not built. Every cell runs the full AC grid, and the thinned grid stands in ``signoff/pending`` as ``plan:ccomp:ac_grid_thinning``, for the capture and direct-run cost issue.
+
+
+8. Findings against the repairs of the direct runs, the load axis and the identity cases
+----------------------------------------------------------------------------------------
+
+The repairs that left the plan's words (the split rule of the far-end runs, an edge left out on its index_1-row residue as well as halfway in both axes, the residue centres and their file, identity cases on the models of the run's own set, and the step-rule sample of a left-out edge) were reviewed by one reviewer who had the requirements and the plan and worked cases against the code. The reviewer found the far-end step floor sound (the 20 % to 80 % time of a ladder's far end is at least 0.568 of its time constant, and a receiver only raises it), a split far end of aldric__inv_8 into rc:50,10k,100f at tt_025C_1v80 within 0.01 of the allowance of one run at the reference step, and the sample positions taken from a model harmless, because the figures compared are ngspice at two steps. Its five findings are listed below.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 30 7 29 30
+
+   * - No.
+     - Failing case
+     - Severity
+     - Fix
+     - Covered here by
+   * - 41
+     - The identity figures pass through LAPACK (``np.linalg.inv`` in the calculator's wire elimination and ``np.linalg.svd`` in the conditioning of the solve). With the OpenBLAS kernels of an AVX2-only processor in place of the AVX-512 ones, 105 delays, 124 slews and 160 waveform digests of the tt_025C_1v80 cases moved by up to 3.5e-13 relative, so a before-file made on one processor fails on another. A landing that moves the captures must also regenerate the file, so it no longer holds the solve across such a landing.
+     - high
+     - Take LAPACK out of the bit-exact path, and until then name the machine in the before-file.
+     - The before-file names its processor and OpenBLAS core setting, and the comparison fails with that reason on another machine (``tests/test_identity.py`` ``test_before_file_of_another_processor_fails``, ``test_before_file_without_machine_fails``). LAPACK stays in the path until the compiled kernel, which stands in ``signoff/pending`` as ``miss:identity:lapack_kernels``.
+   * - 42
+     - The model hashes cover every deck under ``decks/``, so a change of a direct-run deck alone (``direct.ctl`` and ``direct_node.ctl`` in this repair) refuses every model as stale, forces a whole characterisation and changes every model digest of the identity cases.
+     - medium
+     - Hash only the decks that the captures use.
+     - Not built. It stands in ``signoff/pending`` as ``miss:model:verification_decks_hashed``.
+   * - 43
+     - aldric__inv_8 A to Y cell_fall at tt_025C_1v80 on 20 loads: 22 of 304 cell centres lie at 0.5 of the bound or more, all of one sign, and the worst centre residue (2600 ps, 298.2 fF, 0.62) was not among the centres beside the worst load and slew residues. A model error of -2.5 %, inside the 3 % target, would put the lookup at (1245 ps, 16.1 fF) near 5 %, where no audit entry runs.
+     - medium
+     - Audit the worst residue halfway in both axes as well, and rank every centre by its residue plus the measured errors of its audited corner entries, running ngspice at the worst of each table.
+     - ``aldric audit`` also looks up the worst residue halfway in both axes of every table (``tests/test_audit.py`` ``test_residue_lookups_by_hand``, ``tests/test_liberty.py`` ``test_residue_centres``). The ranking by measured corner errors is not built and stands in ``signoff/pending`` as ``miss:audit:centres_not_ranked_by_error``.
+   * - 44
+     - A table with a slew kink at light load and a knee near 300 fF on the 4 ns row: the split goes where a lookup halfway in both axes comes nearest the bound, so all 13 added points land below 2 fF, and the knee is left at 1.15 of the bound on its row, so the edge leaves the library, where splits by the grid rule alone converge at 13 points.
+     - low
+     - Choose the interval by the larger of its row and centre ratios against the bound, and split only intervals whose row residue still fails the grid rule.
+     - ``tests/test_liberty.py`` ``test_kink_and_knee_keeps_its_edge`` is a listed miss (``miss:liberty:split_spent_on_slew_kink``), beside ``test_grid_rule_alone_meets_kink_and_knee``. On the written aldric__inv_8 table at tt_025C_1v80 the present choice ends better than the grid rule alone (0.62 of the bound against 0.71).
+   * - 45
+     - The split looks only at the time constant against twice the pin's window: aldric__buf_16 at 4 ns into rc:20,5k,2.7p runs unsplit for 135,400 steps of 0.5 ps, where rc:20,5k,2.8p splits into about 5,400 steps, and no unseen point splits. The fine-step sample holds lumped loads only, so no run at every landing holds the far-end step.
+     - low
+     - Split wherever the far-end step exceeds the pin step, and add a pi point and a ladder point to the fine-step sample.
+     - Not built. It stands in ``signoff/pending`` as ``miss:steprule:far_run_not_sampled``. ``tests/test_direct.py`` ``test_pin_into_far_load_matches_lumped_pin`` holds one split far end to ln 2 of its time constant within 1 %.
+

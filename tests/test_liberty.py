@@ -891,3 +891,38 @@ def test_residue_centres(slew, load, between, expected):
 def test_residue_centres_refused(slew, load, between):
     with pytest.raises(LibertyError):
         liberty.residue_centres(CENTRE_SLEWS, CENTRE_LOADS, slew, load, between)
+
+
+# ==========================================================================
+# Load points spent where they cannot help
+# ==========================================================================
+
+def kink_and_knee(slews, loads):
+    # A slew kink at light load, which load points cannot lower, and a knee
+    # near 300 fF on the 4 ns row, which they can
+    ps, ff = 1e-12, 1e-15
+    s, c = np.asarray(slews)[:, None], np.asarray(loads)[None, :]
+    base = 5 * ps + 0.002 * s + 0.9 * ps * (c / ff)
+    kink = 1.5 * ps * np.exp(-np.abs(s - 1850e-12) / 100e-12) * np.exp(-c / (20 * ff))
+    knee = np.clip((s - 3500e-12) / 500e-12, 0, 1) * 25 * ps \
+        * np.sqrt(1 + ((c - 300 * ff) / (15 * ff)) ** 2)
+    table = base + kink + knee
+    return {"cell_fall": table, "fall_transition": table}
+
+
+def test_grid_rule_alone_meets_kink_and_knee():
+    from aldric.capture import LIBERTY_SLEWS
+    grid = liberty.refine_load_axis(kink_and_knee, np.array(LIBERTY_SLEWS), 0.5e-15, 600e-15)
+    assert grid.converged and len(grid.loads) == 13
+
+
+@pytest.mark.xfail(strict=True, reason=(
+    "the split goes where a lookup halfway in both axes comes nearest the bound, so every "
+    "added point lands below 2 fF on the slew kink, and the 4 ns knee is left at 1.15 of "
+    "the bound on its index_1 row"))
+def test_kink_and_knee_keeps_its_edge():
+    from aldric import characterise
+    from aldric.capture import LIBERTY_SLEWS
+    _, kept, dropped = characterise.refine_edges(lambda edges: kink_and_knee, ("fall",),
+                                                 np.array(LIBERTY_SLEWS), 0.5e-15, 600e-15)
+    assert kept == ("fall",) and not dropped
