@@ -101,6 +101,15 @@ def run_key(cell, arc, edge, corner, slew, load) -> tuple:
 # Listed entries
 # ==========================================================================
 
+def check_keys(item, keys, where: str, kind: str) -> None:
+    """A mapping of one file entry that holds every key named."""
+    if not isinstance(item, dict):
+        raise AuditError(f"{where} is not a {kind}")
+    missing = [key for key in keys if key not in item]
+    if missing:
+        raise AuditError(f"{where} lacks {', '.join(missing)}")
+
+
 def load_entries(path: Path = ENTRIES_FILE) -> list[Listed]:
     path = Path(path)
     try:
@@ -116,11 +125,7 @@ def load_entries(path: Path = ENTRIES_FILE) -> list[Listed]:
     entries = []
     for number, item in enumerate(raw, 1):
         where = f"{path}: entry {number}"
-        if not isinstance(item, dict):
-            raise AuditError(f"{where} is not a table")
-        missing = [key for key in ENTRY_KEYS if key not in item]
-        if missing:
-            raise AuditError(f"{where} lacks {', '.join(missing)}")
+        check_keys(item, ENTRY_KEYS, where, "table")
         extra = [key for key in item if key not in ENTRY_KEYS + OPTIONAL_KEYS]
         if extra:
             raise AuditError(f"{where} has unknown key(s) {', '.join(extra)}")
@@ -274,11 +279,7 @@ def load_residues(path: Path, run: dict) -> list[dict]:
     records = []
     for number, item in enumerate(data["tables"], 1):
         where = f"{path}: table {number}"
-        if not isinstance(item, dict):
-            raise AuditError(f"{where} is not a mapping")
-        missing = [key for key in RESIDUE_KEYS if key not in item]
-        if missing:
-            raise AuditError(f"{where} lacks {', '.join(missing)}")
+        check_keys(item, RESIDUE_KEYS, where, "mapping")
         if item["table"] not in TABLE_NAMES:
             raise AuditError(f"{where} names table '{item['table']}'")
         points = item["points"]

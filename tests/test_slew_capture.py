@@ -19,25 +19,35 @@ SLOW_PCT     = 1.0
 SLOW_PS      = 0.5             # whichever of the two is larger
 
 
-@pytest.fixture(scope="module")
-def captured_model(tmp_path_factory):
-    cell, corner = find_cell("aldric__inv_2"), find_corner("tt_025C_1v80")
-    job = Job(cell, corner, tmp_path_factory.mktemp("capture"),
-              slews=(122e-12, BETWEEN, 185e-12))
+def captured(cell_name: str, slews: tuple, folder) -> dict:
+    """Model of a cell at tt_025C_1v80 from captures at the given slews alone."""
+    cell, corner = find_cell(cell_name), find_corner("tt_025C_1v80")
+    job = Job(cell, corner, folder, slews=slews)
     captures = {arc.name: capture_arc(job, arc) for arc in cell.arcs}
     return build_model(cell, corner, captures, {"commit": "test"})
+
+
+def captured_and_interpolated(model: dict, edge: str, slew: float, load: float) -> tuple:
+    """A to Y into load with the capture at slew, and with it removed so that slew is
+    interpolated between its neighbours."""
+    direct = calculator.lumped_delay(model, "A-Y", edge, slew, load)
+    without = copy.deepcopy(model)
+    curves = without["arcs"]["A-Y"]["edges"][edge]["curves"]
+    without["arcs"]["A-Y"]["edges"][edge]["curves"] = [c for c in curves if c["slew"] != slew]
+    return direct, calculator.lumped_delay(without, "A-Y", edge, slew, load)
+
+
+@pytest.fixture(scope="module")
+def captured_model(tmp_path_factory):
+    return captured("aldric__inv_2", (122e-12, BETWEEN, 185e-12),
+                    tmp_path_factory.mktemp("capture"))
 
 
 @pytest.mark.parametrize("edge", ["rise", "fall"])
 @pytest.mark.parametrize("load", [2e-15, 30e-15])
 @pytest.mark.ngspice
 def test_interpolated_slew_matches_capture(captured_model, edge, load):
-    direct = calculator.lumped_delay(captured_model, "A-Y", edge, BETWEEN, load)
-    without = copy.deepcopy(captured_model)
-    curves = without["arcs"]["A-Y"]["edges"][edge]["curves"]
-    without["arcs"]["A-Y"]["edges"][edge]["curves"] = [c for c in curves
-                                                       if c["slew"] != BETWEEN]
-    interpolated = calculator.lumped_delay(without, "A-Y", edge, BETWEEN, load)
+    direct, interpolated = captured_and_interpolated(captured_model, edge, BETWEEN, load)
     assert interpolated.delay == pytest.approx(direct.delay, rel=0.01)
     assert interpolated.slew == pytest.approx(direct.slew, rel=0.01)
 
@@ -46,11 +56,8 @@ def test_interpolated_slew_matches_capture(captured_model, edge, load):
 # 12.6 fF crosses zero, so the allowance takes its floor in picoseconds there
 @pytest.fixture(scope="module")
 def slow_model(tmp_path_factory):
-    cell, corner = find_cell("aldric__nand2_4"), find_corner("tt_025C_1v80")
-    job = Job(cell, corner, tmp_path_factory.mktemp("slow_capture"),
-              slews=(3500e-12, SLOW_BETWEEN, 4000e-12))
-    captures = {arc.name: capture_arc(job, arc) for arc in cell.arcs}
-    return build_model(cell, corner, captures, {"commit": "test"})
+    return captured("aldric__nand2_4", (3500e-12, SLOW_BETWEEN, 4000e-12),
+                    tmp_path_factory.mktemp("slow_capture"))
 
 
 def slow_allowance(value: float) -> float:
@@ -61,12 +68,7 @@ def slow_allowance(value: float) -> float:
 @pytest.mark.parametrize("load", [1e-15, 12.6e-15])
 @pytest.mark.ngspice
 def test_interpolated_slow_slew_matches_capture(slow_model, edge, load):
-    direct = calculator.lumped_delay(slow_model, "A-Y", edge, SLOW_BETWEEN, load)
-    without = copy.deepcopy(slow_model)
-    curves = without["arcs"]["A-Y"]["edges"][edge]["curves"]
-    without["arcs"]["A-Y"]["edges"][edge]["curves"] = [c for c in curves
-                                                       if c["slew"] != SLOW_BETWEEN]
-    interpolated = calculator.lumped_delay(without, "A-Y", edge, SLOW_BETWEEN, load)
+    direct, interpolated = captured_and_interpolated(slow_model, edge, SLOW_BETWEEN, load)
     assert abs(interpolated.delay - direct.delay) <= slow_allowance(direct.delay)
     assert abs(interpolated.slew - direct.slew) <= slow_allowance(direct.slew)
 
