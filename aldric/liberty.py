@@ -61,6 +61,7 @@ ABSOLUTE_FLOOR     = 0.5e-12        # s
 START_LOADS        = 7
 LOAD_CAP           = 20
 ON_LINE            = 1e-3           # of an interval, for a written index rounded in its text
+TEXT_SLACK         = {"slew": 1e-15, "load": 1e-20}   # s and F, the last written digit
 
 # Library defaults
 NOM_PROCESS            = 1.0
@@ -258,11 +259,17 @@ def residue_centres(index_1, index_2, slew, load, between):
             for i in rows for j in columns]
 
 
+def _on_line(offset, width, what):
+    # A written index carries 6 decimals of ns and 8 of pF, which an interval
+    # split many times over (0.003 fF near 0.5 fF) can be narrower than
+    return abs(offset) <= max(ON_LINE * width, TEXT_SLACK[what])
+
+
 def _beside(index, value, what):
     last = len(index) - 1
     for k, point in enumerate(index):
         width = index[min(k + 1, last)] - index[max(k - 1, 0)]
-        if abs(value - point) <= ON_LINE * width:
+        if _on_line(value - point, width, what):
             return [n for n in (k - 1, k) if 0 <= n < last]
     raise LibertyError(f"residue {what} {value:g} is not an index value of the table")
 
@@ -270,7 +277,7 @@ def _beside(index, value, what):
 def _halfway(index, value, what):
     for k in range(len(index) - 1):
         width = index[k + 1] - index[k]
-        if abs(value - 0.5 * (index[k] + index[k + 1])) <= ON_LINE * width:
+        if _on_line(value - 0.5 * (index[k] + index[k + 1]), width, what):
             return k
     raise LibertyError(f"residue {what} {value:g} is not halfway between two index values "
                        "of the table")

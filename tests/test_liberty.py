@@ -926,3 +926,23 @@ def test_kink_and_knee_keeps_its_edge():
     _, kept, dropped = characterise.refine_edges(lambda edges: kink_and_knee, ("fall",),
                                                  np.array(LIBERTY_SLEWS), 0.5e-15, 600e-15)
     assert kept == ("fall",) and not dropped
+
+
+# A load axis split down to 0.003 fF near 0.5 fF, as written with 8 decimals
+# of pF, and the exact residue loads that the characterisation recorded
+ROUNDED_LOADS = [0.50000e-15, 0.55011e-15, 0.56264e-15, 0.56577e-15, 0.56890e-15, 0.57517e-15]
+ROUNDED_SLEWS = [1e-9, 2e-9]
+
+
+@pytest.mark.parametrize("offset, accepted", [(0.0, True), (8e-21, True), (-8e-21, True),
+                                              (1.2e-20, False), (-1.2e-20, False)])
+def test_residue_centre_on_a_rounded_index(offset, accepted):
+    halfway = 0.5 * (ROUNDED_LOADS[3] + ROUNDED_LOADS[4])
+    if accepted:
+        found = liberty.residue_centres(ROUNDED_SLEWS, ROUNDED_LOADS, 1.5e-9, halfway + offset,
+                                        "centre")
+        assert found == [(pytest.approx(1.5e-9), pytest.approx(halfway))]
+    else:
+        with pytest.raises(LibertyError):
+            liberty.residue_centres(ROUNDED_SLEWS, ROUNDED_LOADS, 1.5e-9, halfway + offset,
+                                    "centre")
