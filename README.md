@@ -67,17 +67,18 @@ The calculator drives the load network with Ipu(g_pu(t), V) + Ipd(g_pd(t), V) + 
 
 ## 4. Status
 
-The library holds aldric__inv_2 and aldric__inv_8 (single-stage inverting class), aldric__nand2_4 (two-input stack class) and aldric__buf_16 (multi-stage buffer class) at tt_025C_1v80, ss_100C_1v60, ss_n40C_1v60 and ss_125C_1v60, with every capture slew from 2 ps to 4 ns in index_1. The table below gives the results of run commit 1f9a2300a4b1 ('aldric verify --report reports/unseen_points.md --summary reports/error_summary.md --separability reports/separability.md') on the library of run commit 453df383b01c ('aldric characterise --quiet'), at the pin and, for pi loads and ladders, at the far end.
+The library holds aldric__inv_2 and aldric__inv_8 (single-stage inverting class), aldric__nand2_4 (two-input stack class) and aldric__buf_16 (multi-stage buffer class) at tt_025C_1v80, ss_100C_1v60, ss_n40C_1v60 and ss_125C_1v60, with every capture slew from 2 ps to 4 ns in index_1 and up to 20 loads in index_2. The table below gives the results of run commit 506c8ed2dcba ('aldric verify --report reports/unseen_points.md --summary reports/error_summary.md --separability reports/separability.md') on the library of run commit 120f8940e9a1 ('aldric characterise --quiet --report reports/characterisation.md'), at the pin and, for pi loads and ladders, at the far end.
 
 | Item | tt_025C_1v80 | ss_125C_1v60 |
 |---|---|---|
 | Inverting class, worst delay and slew error | +0.40 % (p002), -0.29 % (p189) | -1.14 % (p016), -0.40 % (p032) |
 | Two-input stack, worst delay and slew error | -0.77 % (p081), +1.16 % (p089) | +0.52 % (p103), +1.19 % (p113) |
 | Multi-stage buffer, worst delay and slew error | +1.95 % (p155), -2.00 % (p159) | +1.91 % (p181), -2.06 % (p183) |
-| Liberty lookup, worst figure of the inverting class | -7.66 % (-1.15 ps, p189) delay, +2.04 % (p008) slew | -1.67 % (p026) delay, -1.06 % (p019) slew |
-| Liberty lookup at 2600 ps into 12.6 fF | p009 delay -1.67 % (-1.46 ps), slew -0.32 % | p019 delay -0.97 %, slew -1.06 % |
+| Liberty lookup, worst figure of the inverting class | -6.92 % (-1.04 ps, p189) delay, +2.04 % (p008) slew | -0.99 % (p195) delay, -0.87 % (p032) slew |
+| Liberty lookup at 2600 ps into 12.6 fF | p009 delay -1.67 % (-1.46 ps), slew -0.32 % | p019 delay -0.32 %, slew -0.31 % |
+| Liberty lookup of aldric__inv_8 fall into 90.9 fF | p217 (3200 ps) delay -0.27 %, p218 (3800 ps) delay -0.26 % | |
 
-The figures are those of the drive view, which writes the library. The IBIS view beside it misses the bound in every class (reports/unseen_points.md). Every lumped unseen point lies inside the written tables, so the Liberty lookup gate judges all of them. The edges of aldric__nand2_4 from B are left out where they miss the bound, and each stands in signoff/pending with its measured error: the rising output at the three ss corners (up to +6.15 % on its transition, run commit a3737e0f6ae4) and, since index_1 starts at 2 ps, both outputs at tt_025C_1v80 and the falling output at the ss corners, whose fast-input entries miss by up to -20.3 % on delay. The unseen points p213 to p215 measure them (+7.72 % slew, +17.20 % and +22.28 % delay). reports/error_summary.md gives the worst and median error per class, load kind and corner, reports/separability.md the error at the lightest and the heaviest unseen load of each cell and corner with the fixture resistance used, reports/table_audit.md the audit of the written entries against direct runs (run commit be0a04160231, the library of twelve slews; the table-audit stage of `make test` audits the current one), and reports/characterisation.md the load and slew residues of every table. `aldric verify` also writes a text and a PNG histogram of the signed errors per arc class and corner under build/reports. `aldric map` maps the 4-bit adder to every written library with 20 aldric__inv_2 and 28 aldric__nand2_4, and its sums agree on all 512 input vectors.
+The figures are those of the drive view, which writes the library. The IBIS view beside it misses the bound in every class (reports/unseen_points.md). Every lumped unseen point that lies inside the written tables is judged by the Liberty lookup gate. p142 and p168 (aldric__buf_16 into 1288 fF) lie beyond its max_capacitance of 1243 fF, so reports/unseen_points.md lists their lookup error apart (-0.14 % and -0.13 % on delay), and the calculator is judged there as everywhere. The edges of aldric__nand2_4 from B are left out of the library, and each stands in signoff/pending with its measured error and the run that measured it: the rising output at every corner and the falling output at every corner, whose 2 ps entries miss the bound. In the same verify run the unseen points p213 to p216 measure them, with +7.72 % on the slew of p213 and +17.20 % and +22.28 % on the delays of p214 and p215, while the falling output's 2 ps entry at ss_125C_1v60 is -20.26 % off on delay (its row in signoff/pending), so the error of that edge changes sign between 2 ps and 4 ps. reports/error_summary.md gives the worst and median error per class, load kind and corner, reports/separability.md the error at the lightest and the heaviest unseen load of each cell and corner with the fixture resistance used, reports/table_audit.md the audit of the written entries and the residue centres against direct runs (run commit 506c8ed2dcba, 'aldric audit --report reports/table_audit.md', 8,393 entries from 4,313 direct runs, worst entry 0.90 of the bound and worst residue centre 0.64), and reports/characterisation.md the load and slew residues of every table, of which the worst halfway in both axes is 0.62 of the bound (aldric__inv_8 A to Y cell_fall at tt_025C_1v80). `aldric verify` also writes a text and a PNG histogram of the signed errors per arc class and corner under build/reports. `aldric map` maps the 4-bit adder to every written library with 20 aldric__inv_2 and 28 aldric__nand2_4, and its sums agree on all 512 input vectors.
 
 The benchmark of run commit be0a04160231 ('aldric bench') took 1.39 ms per load in a batch of 100 lumped loads in the drive view, against 14.2 ms for one more point in a loaded ngspice session, a ratio of 10, far from the target of 1000, which stands in signoff/pending. Everything else that is planned and not built stands in the same list.
 
@@ -88,7 +89,7 @@ The benchmark of run commit be0a04160231 ('aldric bench') took 1.39 ms per load 
 | aldric/ | the Python package |
 | decks/ | SPICE deck templates |
 | cells/ | schematics and Verilog models of the own cells |
-| scripts/ | the install and test scripts, the aldric__buf_16 sizing study, the step-rule study and the slew-axis residue |
+| scripts/ | the install and test scripts, the aldric__buf_16 sizing study, the step-rule study, the slew-axis residue and the identity cases |
 | signoff/ | the sign-off configuration, the locked kit limits and the pending list |
 | tests/ | unit tests, tests/cases (inputs the project writes), tests/faults (planted bugs) |
 | reports/ | short result tables, each naming the run that made it |
