@@ -81,19 +81,14 @@ def test_before_file_of_this_machine_compares(tmp_path, capsys, monkeypatch):
     assert status == 0, capsys.readouterr().out
 
 
-def test_missing_before_file_fails(tmp_path, capsys):
-    status = identity.main([str(tmp_path / "after.json"), "--compare",
-                            str(tmp_path / "absent.json")])
+@pytest.mark.parametrize("option, missing, message", [
+    ("--compare", "absent.json", "no before-file"),
+    ("--captures", "captures", "no pickled captures"),
+])
+def test_missing_input_fails(tmp_path, capsys, option, missing, message):
+    status = identity.main([str(tmp_path / "after.json"), option, str(tmp_path / missing)])
     assert status == 1
-    assert "no before-file" in capsys.readouterr().out
-    assert not (tmp_path / "after.json").exists()
-
-
-def test_missing_captures_fail(tmp_path, capsys):
-    status = identity.main([str(tmp_path / "after.json"), "--captures",
-                            str(tmp_path / "captures")])
-    assert status == 1
-    assert "no pickled captures" in capsys.readouterr().out
+    assert message in capsys.readouterr().out
     assert not (tmp_path / "after.json").exists()
 
 
