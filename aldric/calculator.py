@@ -2,8 +2,10 @@
 # calculator.py  driver views integrated into C, pi and RC loads
 # ==========================================================================
 
+import hashlib
 import math
-from dataclasses import dataclass
+from dataclasses import dataclass, field
+from pathlib import Path
 
 import numpy as np
 
@@ -14,7 +16,7 @@ from .loads import Load
 from .model import LEVELS, LEVEL_SAMPLES, NO_SWING, SLEW_RANGE, ModelError
 from .solve import bisect, first_zero
 from . import tables
-from .tables import Grid2D, TableError, linear, segment
+from .tables import EDGE_SLACK, Grid2D, TableError, linear, segment
 
 # Integration settings
 LTE_LIMIT         = 1e-4           # V, local error that halves the step
@@ -195,6 +197,111 @@ def driver_curves(edge_model: dict, slew: float, names=("ku", "kd")) -> tuple[Cu
 
 
 # ==========================================================================
+# Compiled kernel
+# ==========================================================================
+
+KERNEL_SOURCE = Path(__file__).with_name("_kernel.pyx")
+_kernel_module = None
+
+
+def kernel():
+    """The compiled kernel, refused when it is missing or built from another source."""
+    global _kernel_module
+    if _kernel_module is None:
+        try:
+            from . import _kernel
+        except ImportError as exc:
+            raise CalculatorError(f"the compiled calculator kernel is missing ({exc}); "
+                                  "scripts/install.sh builds it") from exc
+        try:
+            digest = hashlib.sha256(KERNEL_SOURCE.read_bytes()).hexdigest()
+        except OSError as exc:
+            raise CalculatorError(f"the kernel source {KERNEL_SOURCE} cannot be read: "
+                                  f"{exc.strerror}") from exc
+        if _kernel.DIGEST != digest:
+            raise CalculatorError(
+                f"the compiled calculator kernel is stale: it was built from another "
+                f"{KERNEL_SOURCE.name} (sha256 {_kernel.DIGEST[:12] or 'not recorded'}, "
+                f"source {digest[:12]}); scripts/install.sh rebuilds it")
+        _kernel_module = _kernel
+    return _kernel_module
+
+
+@dataclass
+class Table:
+    """A table as the kernel reads it: values on a uniform grid of rows by columns.
+
+    A table of one row is a curve in its column axis. mode is "refuse"
+    (refused past the edge slack and extrapolated within it), "snap" (held at
+    the end within the slack) or "clamp" (held at its edge values beyond the grid).
+    """
+    values: np.ndarray
+    x0: float
+    dx: float
+    y0: float
+    dy: float
+    mode: str
+    name: str
+    rows_what: str = "gate voltage"
+    cols_what: str = "pin voltage"
+
+    @classmethod
+    def grid(cls, grid: Grid2D, mode: str | None = None) -> "Table":
+        return cls(grid.values, grid.g0, grid.dg, grid.v0, grid.dv,
+                   "clamp" if grid.clamp else (mode or "snap"), grid.name)
+
+    @classmethod
+    def curve(cls, values: np.ndarray, v0: float, dv: float, name: str) -> "Table":
+        return cls(values[None, :], 0.0, 1.0, v0, dv, "snap", name)
+
+    def refusal(self, axis: int, value: float) -> str:
+        start, step, count = ((self.x0, self.dx, self.values.shape[0]) if axis == 0
+                              else (self.y0, self.dy, self.values.shape[1]))
+        what = self.rows_what if axis == 0 else self.cols_what
+        return (f"{what} {value:.7g} V is outside the {self.name} "
+                f"({start:g} V to {start + step * (count - 1):g} V)")
+
+
+@dataclass
+class Term:
+    """sign * (table(x, y) - shift) * multiplier, added to the current balance of a node.
+
+    Node 0 is the pin, whose terms sum to the driver current into the load,
+    and nodes 1 and up are the view's internal nodes, whose terms sum to zero.
+    A source is ("node", j), ("curve", k), ("input",) or None for the row
+    axis of a one-row table; a multiplier is ("one",), ("curve", k),
+    ("slope",) of the input ramp or ("companion", j), the trapezoidal slope
+    of node j. jacobian says whether the table's own slopes enter Newton's
+    Jacobian.
+    """
+    node: int
+    table: int
+    x: tuple | None
+    y: tuple
+    multiplier: tuple = ("one",)
+    sign: float = 1.0
+    shift: float = 0.0
+    jacobian: bool = True
+
+
+@dataclass
+class Plan:
+    """What the kernel integrates for one view, arc, edge and slew."""
+    tables: list
+    terms: list
+    curves: list
+    internal: list = field(default_factory=list)
+    t_start: float = 0.0
+    t_moving: float = 0.0
+    dt: float = 0.0
+    v_start: float = 0.0
+    v_end: float = 0.0
+    ramp: float = 1.0
+    before: float = 0.0
+    after: float = 0.0
+
+
+# ==========================================================================
 # Driver views
 # ==========================================================================
 
@@ -294,6 +401,15 @@ class IbisDriver:
     def stepper(self, batch: int) -> "PinStep":
         return PinStep(self)
 
+    def plan(self) -> Plan:
+        """Ku(t) Ipu(V) + Kd(t) Ipd(V) into the pin, on the I-V curves' own axis."""
+        tables = [Table.curve(self.iv.pullup, self.iv.v0, self.iv.dv, "I-V range"),
+                  Table.curve(self.iv.pulldown, self.iv.v0, self.iv.dv, "I-V range")]
+        terms = [Term(0, 0, None, ("node", 0), ("curve", 0)),
+                 Term(0, 1, None, ("node", 0), ("curve", 1))]
+        return Plan(tables, terms, [self.ku, self.kd], [], self.t_start, self.t_moving,
+                    self.dt, self.v_start, self.v_end)
+
     def current(self, t: float, volts: np.ndarray):
         up, d_up, down, d_down = self.iv.currents(volts)
         k_up, k_down = self.ku.at(t), self.kd.at(t)
@@ -336,6 +452,19 @@ class DriveView:
 
     def stepper(self, batch: int) -> "PinStep":
         return PinStep(self)
+
+    def plan(self) -> Plan:
+        """Ipu(g_pu(t), V) + Ipd(g_pd(t), V) + C_m(g, V) dg/dt - (C_out(g, V) - C_comp) dV/dt."""
+        tables = [Table.grid(self.pullup, "refuse"), Table.grid(self.pulldown, "refuse"),
+                  Table.grid(self.c_m), Table.grid(self.c_out)]
+        terms = [Term(0, 0, ("curve", 0), ("node", 0)),
+                 Term(0, 1, ("curve", 1), ("node", 0)),
+                 Term(0, 2, ("input",), ("node", 0), ("slope",))]
+        if self.once:
+            terms.append(Term(0, 3, ("input",), ("node", 0), ("companion", 0), sign=-1.0,
+                              shift=self.capacitance, jacobian=False))
+        return Plan(tables, terms, [self.gpu, self.gpd], [], self.t_start, self.t_moving,
+                    self.dt, self.v_start, self.v_end, self.ramp, self.g_before, self.g_after)
 
     def _static(self, g_up: float, g_down: float, vdd: float) -> float:
         try:
@@ -411,6 +540,29 @@ class GateNodeView:
 
     def stepper(self, batch: int) -> "GateStep":
         return GateStep(self, batch)
+
+    def plan(self) -> Plan:
+        """The output stage at the pin and the gate net as internal node 1.
+
+        Pin: Ipu(g, V) + Ipd(g, V) + C_m(g, V) dg/dt - (C_out(g, V) - C_comp) dV/dt.
+        Gate net: I1(A, g) + C_ag(A, g) dA/dt - C_gg(g, V) dg/dt + C_gd(g, V) dV/dt = 0.
+        The capacitance tables' own slopes stay out of the Jacobian.
+        """
+        tables = [Table.grid(self.pullup), Table.grid(self.pulldown), Table.grid(self.stage1),
+                  Table.grid(self.c_out), Table.grid(self.c_m), Table.grid(self.c_gg),
+                  Table.grid(self.c_gd), Table.grid(self.c_ag)]
+        pin, gate = ("node", 0), ("node", 1)
+        terms = [Term(0, 0, gate, pin), Term(0, 1, gate, pin),
+                 Term(0, 4, gate, pin, ("companion", 1), jacobian=False)]
+        if self.once:
+            terms.append(Term(0, 3, gate, pin, ("companion", 0), sign=-1.0,
+                              shift=self.capacitance, jacobian=False))
+        terms += [Term(1, 2, ("input",), gate),
+                  Term(1, 7, ("input",), gate, ("slope",), jacobian=False),
+                  Term(1, 5, gate, pin, ("companion", 1), sign=-1.0, jacobian=False),
+                  Term(1, 6, gate, pin, ("companion", 0), jacobian=False)]
+        return Plan(tables, terms, [], [self.g_start], self.t_start, self.t_moving, self.dt,
+                    self.v_start, self.v_end, self.ramp, self.a_before, self.a_after)
 
     def _static(self, a: float, vdd: float) -> tuple[float, float]:
         try:
@@ -702,6 +854,167 @@ def _stack(networks: list[Network]):
 
 
 # ==========================================================================
+# Integration in the compiled kernel
+# ==========================================================================
+
+MODES = {"refuse": 0, "snap": 1, "clamp": 2}
+SCALARS = 9                      # per system, as the kernel reads them
+
+
+def _source(code, internal: int) -> int:
+    k = kernel()
+    if code is None:
+        return k.SOURCE_NONE
+    if code[0] == "node" and 0 <= code[1] <= internal:
+        return code[1]
+    if code[0] == "curve":
+        return k.SOURCE_CURVE + code[1]
+    if code[0] == "input":
+        return k.SOURCE_INPUT
+    raise CalculatorError(f"unknown table source {code!r}")
+
+
+def _multiplier(code, internal: int) -> int:
+    k = kernel()
+    if code[0] == "one":
+        return k.MULT_ONE
+    if code[0] == "curve":
+        return k.MULT_CURVE + code[1]
+    if code[0] == "slope":
+        return k.MULT_SLOPE
+    if code[0] == "companion" and 0 <= code[1] <= internal:
+        return k.MULT_COMPANION + code[1]
+    raise CalculatorError(f"unknown term multiplier {code!r}")
+
+
+def _finite(what: str, values) -> np.ndarray:
+    values = np.asarray(values, dtype=float)
+    if not np.all(np.isfinite(values)):
+        raise CalculatorError(f"{what} holds a value that is not finite")
+    return values
+
+
+def _pack_tables(tables: list) -> tuple:
+    values = [_finite(f"the {t.name}", t.values) for t in tables]
+    sizes = [v.size for v in values]
+    offset = np.concatenate([[0], np.cumsum(sizes)[:-1]]).astype(np.int64)
+    axes = _finite("a table axis", [[t.x0, t.dx, t.y0, t.dy] for t in tables]).ravel()
+    if not np.all(axes.reshape(-1, 4)[:, [1, 3]] > 0):
+        raise CalculatorError("a table axis is not rising")
+    return (np.concatenate([v.ravel() for v in values]), offset,
+            np.array([v.shape[0] for v in values], dtype=np.int64),
+            np.array([v.shape[1] for v in values], dtype=np.int64), axes,
+            np.array([MODES[t.mode] for t in tables], dtype=np.int64))
+
+
+def _pack_terms(terms: list, internal: int) -> tuple:
+    return (np.array([t.node for t in terms], dtype=np.int64),
+            np.array([t.table for t in terms], dtype=np.int64),
+            np.array([_source(t.x, internal) for t in terms], dtype=np.int64),
+            np.array([_source(t.y, internal) for t in terms], dtype=np.int64),
+            np.array([_multiplier(t.multiplier, internal) for t in terms], dtype=np.int64),
+            _finite("a term sign", [t.sign for t in terms]),
+            _finite("a term shift", [t.shift for t in terms]),
+            np.array([int(t.jacobian) for t in terms], dtype=np.int64))
+
+
+def integrate_plans(systems: list, vdd: float) -> list:
+    """Every system (plan, networks, rising, far ends measured) in one kernel call.
+
+    The systems share the tables and terms of the first plan, so they must
+    come from one view of one model arc. Each system's loads share one time
+    grid. Returns per system a list of (pin, far) pairs of (Result, Waveform).
+    """
+    k = kernel()
+    first = systems[0][0]
+    internal = len(first.internal)
+    for plan, networks, _, _ in systems:
+        if plan.tables is not first.tables and [id(t.values) for t in plan.tables] != \
+                [id(t.values) for t in first.tables]:
+            raise CalculatorError("the systems of one kernel call must share their tables")
+        if len(plan.curves) != len(first.curves) or len(plan.internal) != internal:
+            raise CalculatorError("the systems of one kernel call must share their terms")
+        if not networks:
+            raise CalculatorError("no loads to integrate")
+    tables = _pack_tables(first.tables)
+    terms = _pack_terms(first.terms, internal)
+    if any(t.table >= len(first.tables) or not 0 <= t.node <= internal for t in first.terms):
+        raise CalculatorError("a term names a table or node that the plan does not hold")
+
+    curve_values, curve_count, curve_axes = [], [], []
+    scalars, starts, system_loads = [], [], []
+    sizes, fars, measure, caps, conductance = [], [], [], [], []
+    for plan, networks, rising, far_ends in systems:
+        for curve in plan.curves:
+            curve_values.append(_finite("a driver curve", curve.values))
+            curve_count.append(len(curve.values))
+            curve_axes += [curve.t0, curve.dt]
+        scalars.append([plan.t_start, plan.t_moving, plan.dt, plan.v_start, plan.v_end,
+                        plan.ramp, plan.before, plan.after, 1.0 if rising else 0.0])
+        starts.append(plan.internal)
+        system_loads.append(len(networks))
+        for network, far_end in zip(networks, far_ends):
+            sizes.append(len(network.caps))
+            fars.append(network.far)
+            measure.append(int(far_end))
+            caps.append(network.caps)
+            conductance.append(network.conductance.ravel())
+    scalars = _finite("a driver time or level", np.array(scalars))
+    if not (np.all(scalars[:, 2] > 0) and np.all(scalars[:, 5] > 0)):
+        raise CalculatorError("a driver time step or input ramp is not positive")
+    caps = _finite("a load capacitance", np.concatenate(caps))
+    conductance = _finite("a load conductance", np.concatenate(conductance))
+    if not np.all(caps > 0):
+        raise CalculatorError("a load node has no positive capacitance")
+    counts = np.array(curve_count or [1], dtype=np.int64)
+    offsets = np.concatenate([[0], np.cumsum(counts)[:-1]]).astype(np.int64)
+    try:
+        records, figures = k.integrate(
+            *tables, EDGE_SLACK, *terms, internal,
+            np.concatenate(curve_values) if curve_values else np.zeros(1), offsets, counts,
+            _finite("a curve axis", curve_axes or [0.0, 1.0]), len(first.curves),
+            np.ascontiguousarray(scalars),
+            _finite("an internal node start", np.array(starts, dtype=float).reshape(
+                len(systems), internal)),
+            np.array(system_loads, dtype=np.int64), np.array(sizes, dtype=np.int64),
+            np.array(fars, dtype=np.int64), np.array(measure, dtype=np.int64), caps, conductance,
+            np.array([LTE_LIMIT, LTE_GROW, NEWTON_TOL]),
+            np.array([STEPS_PER_SPAN, NEWTON_LIMIT, MAX_STEPS, MAX_HALVINGS], dtype=np.int64),
+            np.array([DELAY_LEVEL * vdd, SLEW_LEVELS[0] * vdd, SLEW_LEVELS[1] * vdd]),
+            CROSSING_HALVINGS)
+    except k.KernelFailure as failure:
+        raise CalculatorError(_failure_text(k, failure, first)) from None
+
+    results, row = [], 0
+    for (plan, networks, rising, far_ends), (time_axis, pins, fars_, pin_slopes, far_slopes) \
+            in zip(systems, records):
+        found = []
+        for column, far_end in enumerate(far_ends):
+            pin = Waveform(time_axis, pins[:, column], pin_slopes[:, column])
+            far = Waveform(time_axis, fars_[:, column], far_slopes[:, column])
+            delay, slew, far_delay, far_slew = figures[row]
+            found.append((Result(float(delay), float(slew), pin),
+                          Result(float(far_delay), float(far_slew), far) if far_end else None))
+            row += 1
+        results.append(found)
+    return results
+
+
+def _failure_text(k, failure, plan: Plan) -> str:
+    if failure.kind == k.FAIL_TABLE:
+        return plan.tables[failure.table].refusal(failure.axis, failure.value)
+    if failure.kind == k.FAIL_NEWTON:
+        return f"Newton did not converge at t = {failure.time:.4g} s"
+    if failure.kind == k.FAIL_STEP:
+        return f"step control failed at t = {failure.time:.4g} s"
+    if failure.kind == k.FAIL_STEPS:
+        return f"no settled output after {MAX_STEPS} steps"
+    if failure.kind == k.FAIL_CROSSING:
+        return f"the waveform never crosses {failure.value:.4f} V"
+    return "the calculator kernel could not allocate its arrays or holds too many nodes"
+
+
+# ==========================================================================
 # Delay and slew into any load
 # ==========================================================================
 
@@ -728,10 +1041,20 @@ class LoadResult:
 
 def load_delays(model: dict, arc: str, edge: str, slew: float, loads: list[Load],
                 view: str = DEFAULT_VIEW) -> list[LoadResult]:
-    """Delay and slew at the pin and the far end of a batch of loads, in one vector system."""
+    """Delay and slew at the pin and the far end of a batch of loads, on one time grid."""
     driver = make_driver(model, arc, edge, slew, view)
     if not all(isinstance(load, Load) for load in loads):
         raise CalculatorError("every load must be a parsed load specification")
+    networks = [Network.from_load(load, driver.capacitance) for load in loads]
+    (found,) = integrate_plans([(driver.plan(), networks, edge == "rise",
+                                 [load.has_far_end for load in loads])], model["vdd"])
+    return [LoadResult(load, pin, far) for load, (pin, far) in zip(loads, found)]
+
+
+def load_delays_python(model: dict, arc: str, edge: str, slew: float, loads: list[Load],
+                       view: str = DEFAULT_VIEW) -> list[LoadResult]:
+    """The pure-Python stepping loop, kept until the kernel's agreement is measured."""
+    driver = make_driver(model, arc, edge, slew, view)
     networks = [Network.from_load(load, driver.capacitance) for load in loads]
     rising, vdd = edge == "rise", model["vdd"]
     results = []

@@ -1,0 +1,862 @@
+# cython: language_level=3, boundscheck=False, wraparound=False, cdivision=True
+# cython: initializedcheck=False, nonecheck=False
+# ==========================================================================
+# _kernel.pyx  compiled stepping loop, table lookups and measurement
+# ==========================================================================
+#
+# The calculator (calculator.py) describes a driver as tables, time curves,
+# the input ramp and a list of terms, and the loads as nodal capacitances and
+# conductances. This kernel integrates every load of every system with the
+# trapezoidal rule and returns the recorded waveforms and their delay and
+# slew. It reads only the arrays it is given.
+#
+# A term adds sign * (T(x, y) - shift) * m to the current balance of one
+# node: node 0 is the pin, whose terms sum to the driver current into the
+# load network, and nodes 1 to M are the driver's internal nodes, whose
+# terms must sum to zero. x and y are sources (a node voltage, a time curve
+# or the input ramp), T is a table on a uniform grid, and m is a multiplier
+# (one, a time curve, the input ramp's slope or the trapezoidal companion
+# slope 2 (x - x_before) / h - slope_before of a node).
+
+from libc.math cimport fabs
+from libc.stdlib cimport malloc, realloc, free
+from libc.string cimport memcpy
+
+import numpy as np
+
+cdef extern from *:
+    """
+    #ifndef ALDRIC_KERNEL_DIGEST
+    #define ALDRIC_KERNEL_DIGEST ""
+    #endif
+    """
+    const char *ALDRIC_KERNEL_DIGEST
+
+# sha256 of this source at build time, which the calculator checks
+DIGEST = ALDRIC_KERNEL_DIGEST.decode("ascii")
+
+cdef enum:
+    # Sources of the table axes, and multipliers
+    K_SOURCE_NONE = -1        # the axis of a table with one row
+    K_SOURCE_CURVE = 100      # + curve index
+    K_SOURCE_INPUT = 200
+    K_MULT_ONE = -1
+    K_MULT_CURVE = 100        # + curve index
+    K_MULT_SLOPE = 200        # slope of the input ramp
+    K_MULT_COMPANION = 300    # + node index
+    # Table modes: refused past the slack and extrapolated within it, refused
+    # past the slack and held at the end within it, held at the end beyond the grid
+    K_MODE_REFUSE = 0
+    K_MODE_SNAP = 1
+    K_MODE_CLAMP = 2
+    # Failures
+    K_FAIL_TABLE = 1
+    K_FAIL_NEWTON = 2
+    K_FAIL_STEP = 3
+    K_FAIL_STEPS = 4
+    K_FAIL_CROSSING = 5
+    K_FAIL_MEMORY = 6
+
+SOURCE_NONE, SOURCE_CURVE, SOURCE_INPUT = K_SOURCE_NONE, K_SOURCE_CURVE, K_SOURCE_INPUT
+MULT_ONE, MULT_CURVE, MULT_SLOPE, MULT_COMPANION = K_MULT_ONE, K_MULT_CURVE, K_MULT_SLOPE, \
+    K_MULT_COMPANION
+MODE_REFUSE, MODE_SNAP, MODE_CLAMP = K_MODE_REFUSE, K_MODE_SNAP, K_MODE_CLAMP
+FAIL_TABLE, FAIL_NEWTON, FAIL_STEP, FAIL_STEPS, FAIL_CROSSING, FAIL_MEMORY = \
+    K_FAIL_TABLE, K_FAIL_NEWTON, K_FAIL_STEP, K_FAIL_STEPS, K_FAIL_CROSSING, K_FAIL_MEMORY
+
+DEF MAX_NODES = 8
+DEF CACHE = 32
+
+
+class KernelFailure(Exception):
+    """A failure inside the kernel, with what the calculator needs for its message."""
+
+    def __init__(self, kind, system, table=-1, axis=-1, value=0.0, time=0.0, load=-1):
+        super().__init__(kind)
+        self.kind, self.system, self.table, self.axis = kind, system, table, axis
+        self.value, self.time, self.load = value, time, load
+
+
+cdef struct Tables:
+    const double *values
+    const long *offset
+    const long *rows
+    const long *cols
+    const double *axes         # x0, dx, y0, dy of each table
+    const long *mode
+    double slack
+
+
+cdef struct Terms:
+    long count
+    const long *node
+    const long *table
+    const long *xsrc
+    const long *ysrc
+    const long *mult
+    const double *sign
+    const double *shift
+    const long *jac
+
+
+cdef struct Failure:
+    int kind
+    long table
+    long axis
+    double value
+    double time
+    long load
+
+
+cdef inline int locate(double x, double start, double step, long count, long mode,
+                       double slack, double *position) noexcept nogil:
+    """Position on a uniform axis in steps from its start; 1 where refused."""
+    cdef double p = (x - start) / step
+    cdef double last = <double>(count - 1)
+    if p != p:
+        return 1
+    if mode != K_MODE_CLAMP and not (p >= -slack and p <= last + slack):
+        return 1
+    if mode != K_MODE_REFUSE:
+        if p < 0.0:
+            p = 0.0
+        if p > last:
+            p = last
+    position[0] = p
+    return 0
+
+
+cdef inline long segment(double p, long count, double *fraction) noexcept nogil:
+    cdef long index = <long>p
+    if index < 0:
+        index = 0
+    if index > count - 2:
+        index = count - 2
+    fraction[0] = p - index
+    return index
+
+
+cdef int lookup(const Tables *tb, long k, double x, double y, double *value,
+                double *slope_x, double *slope_y, Failure *fail) noexcept nogil:
+    """Value of table k and its slopes, bilinear on two axes or linear on one."""
+    cdef long rows = tb.rows[k], cols = tb.cols[k], i = 0, j
+    cdef const double *v = tb.values + tb.offset[k]
+    cdef const double *axes = tb.axes + 4 * k
+    cdef double px, py, fg = 0.0, fv, v00, v01, v10, v11
+    if rows > 1:
+        if locate(x, axes[0], axes[1], rows, tb.mode[k], tb.slack, &px):
+            fail.kind, fail.table, fail.axis, fail.value = K_FAIL_TABLE, k, 0, x
+            return 1
+        i = segment(px, rows, &fg)
+    if locate(y, axes[2], axes[3], cols, tb.mode[k], tb.slack, &py):
+        fail.kind, fail.table, fail.axis, fail.value = K_FAIL_TABLE, k, 1, y
+        return 1
+    j = segment(py, cols, &fv)
+    if rows == 1:
+        v00, v01 = v[j], v[j + 1]
+        value[0] = v00 + fv * (v01 - v00)
+        slope_x[0] = 0.0
+        slope_y[0] = (v01 - v00) / axes[3]
+        return 0
+    v00, v01 = v[i * cols + j], v[i * cols + j + 1]
+    v10, v11 = v[(i + 1) * cols + j], v[(i + 1) * cols + j + 1]
+    value[0] = ((1 - fg) * (1 - fv) * v00 + fg * (1 - fv) * v10 + (1 - fg) * fv * v01
+                + fg * fv * v11)
+    slope_x[0] = ((1 - fv) * (v10 - v00) + fv * (v11 - v01)) / axes[1]
+    slope_y[0] = ((1 - fg) * (v01 - v00) + fg * (v11 - v10)) / axes[3]
+    return 0
+
+
+cdef inline double curve_at(const double *values, long count, double t0, double dt,
+                            double t) noexcept nogil:
+    """A time curve, held at its end values outside its axis."""
+    cdef double p = (t - t0) / dt, fraction
+    cdef long index
+    if p <= 0:
+        return values[0]
+    if p >= count - 1:
+        return values[count - 1]
+    index = segment(p, count, &fraction)
+    return values[index] + fraction * (values[index + 1] - values[index])
+
+
+cdef inline void input_ramp(double t, double ramp, double before, double after,
+                            double *value, double *slope) noexcept nogil:
+    cdef double fraction = (t + ramp / 2) / ramp
+    if fraction <= 0:
+        value[0], slope[0] = before, 0.0
+    elif fraction >= 1:
+        value[0], slope[0] = after, 0.0
+    else:
+        value[0], slope[0] = before + fraction * (after - before), (after - before) / ramp
+
+
+cdef inline double larger(double worst, double value) noexcept nogil:
+    """The larger of two, NaN once either is NaN."""
+    if worst != worst or value != value:
+        return value + worst
+    return value if value > worst else worst
+
+
+cdef inline double source(long code, const double *x, const double *curves, double a) noexcept nogil:
+    if code >= K_SOURCE_INPUT:
+        return a
+    if code >= K_SOURCE_CURVE:
+        return curves[code - K_SOURCE_CURVE]
+    return x[code]
+
+
+cdef int forces(const Tables *tb, const Terms *tm, long nodes, const double *x,
+                const double *companion, const double *curves, double a, double a_slope,
+                double h, int jacobian, double *force, double *jac, Failure *fail) noexcept nogil:
+    """Current balance of every node at x, and its Jacobian in x when asked.
+
+    companion holds the trapezoidal slope of each node. Table slopes enter
+    the Jacobian only for the terms that ask for them, and a companion
+    multiplier adds 2 / h times the term's table value.
+    """
+    cdef long k, n, xs, ys, mc
+    cdef double value, sx, sy, m, s
+    for n in range(nodes):
+        force[n] = 0.0
+    if jacobian:
+        for n in range(nodes * nodes):
+            jac[n] = 0.0
+    for k in range(tm.count):
+        xs, ys, mc, n = tm.xsrc[k], tm.ysrc[k], tm.mult[k], tm.node[k]
+        if lookup(tb, tm.table[k], source(xs, x, curves, a) if xs != K_SOURCE_NONE else 0.0,
+                  source(ys, x, curves, a), &value, &sx, &sy, fail):
+            return 1
+        value = value - tm.shift[k]
+        if mc == K_MULT_ONE:
+            m = 1.0
+        elif mc >= K_MULT_COMPANION:
+            m = companion[mc - K_MULT_COMPANION]
+        elif mc >= K_MULT_SLOPE:
+            m = a_slope
+        else:
+            m = curves[mc - K_MULT_CURVE]
+        s = tm.sign[k]
+        if mc == K_MULT_ONE:
+            force[n] = force[n] + s * value
+        else:
+            force[n] = force[n] + s * (value * m)
+        if not jacobian:
+            continue
+        if tm.jac[k]:
+            if 0 <= xs < K_SOURCE_CURVE:
+                jac[n * nodes + xs] += s * (sx * m)
+            if 0 <= ys < K_SOURCE_CURVE:
+                jac[n * nodes + ys] += s * (sy * m)
+        if mc >= K_MULT_COMPANION:
+            jac[n * nodes + mc - K_MULT_COMPANION] += s * (2 * value / h)
+    return 0
+
+
+cdef int invert(double *a, double *inverse, long n) noexcept nogil:
+    """Inverse of a dense matrix by Gauss-Jordan elimination with partial pivoting."""
+    cdef long i, j, k, pivot
+    cdef double best, factor, swap
+    for i in range(n):
+        for j in range(n):
+            inverse[i * n + j] = 1.0 if i == j else 0.0
+    for k in range(n):
+        pivot, best = k, fabs(a[k * n + k])
+        for i in range(k + 1, n):
+            if fabs(a[i * n + k]) > best:
+                pivot, best = i, fabs(a[i * n + k])
+        if best == 0.0:
+            return 1
+        if pivot != k:
+            for j in range(n):
+                swap = a[k * n + j]; a[k * n + j] = a[pivot * n + j]; a[pivot * n + j] = swap
+                swap = inverse[k * n + j]; inverse[k * n + j] = inverse[pivot * n + j]
+                inverse[pivot * n + j] = swap
+        factor = a[k * n + k]
+        for j in range(n):
+            a[k * n + j] /= factor
+            inverse[k * n + j] /= factor
+        for i in range(n):
+            if i != k and a[i * n + k] != 0.0:
+                factor = a[i * n + k]
+                for j in range(n):
+                    a[i * n + j] -= factor * a[k * n + j]
+                    inverse[i * n + j] -= factor * inverse[k * n + j]
+    return 0
+
+
+cdef int solve_small(double *a, double *b, long n) noexcept nogil:
+    """b becomes the solution of a x = b, for the Newton step of more than two nodes."""
+    cdef long i, j, k, pivot
+    cdef double best, factor, swap
+    for k in range(n):
+        pivot, best = k, fabs(a[k * n + k])
+        for i in range(k + 1, n):
+            if fabs(a[i * n + k]) > best:
+                pivot, best = i, fabs(a[i * n + k])
+        if best == 0.0:
+            return 1
+        if pivot != k:
+            for j in range(n):
+                swap = a[k * n + j]; a[k * n + j] = a[pivot * n + j]; a[pivot * n + j] = swap
+            swap = b[k]; b[k] = b[pivot]; b[pivot] = swap
+        for i in range(k + 1, n):
+            factor = a[i * n + k] / a[k * n + k]
+            for j in range(k, n):
+                a[i * n + j] -= factor * a[k * n + j]
+            b[i] -= factor * b[k]
+    for i in range(n - 1, -1, -1):
+        for j in range(i + 1, n):
+            b[i] -= a[i * n + j] * b[j]
+        b[i] /= a[i * n + i]
+    return 0
+
+
+cdef double hermite_crossing(const double *time, const double *volts, const double *slope,
+                             long count, long stride, double level, int rising,
+                             long halvings, int *found) noexcept nogil:
+    """First crossing of a level in the edge direction, by cubic Hermite interpolation."""
+    cdef long index = -1, i
+    cdef double t0, t1, v0, v1, h, m0, m1, low = 0.0, high = 1.0, s, value
+    for i in range(count):
+        if (volts[i * stride] >= level) if rising else (volts[i * stride] <= level):
+            index = i
+            break
+    if index <= 0:
+        found[0] = 0
+        return 0.0
+    found[0] = 1
+    t0, t1 = time[index - 1], time[index]
+    v0, v1 = volts[(index - 1) * stride], volts[index * stride]
+    h = t1 - t0
+    m0, m1 = slope[(index - 1) * stride] * h, slope[index * stride] * h
+    for i in range(halvings):
+        s = 0.5 * (low + high)
+        value = ((2 * s * s * s - 3 * s * s + 1) * v0 + (s * s * s - 2 * s * s + s) * m0
+                 + (-2 * s * s * s + 3 * s * s) * v1 + (s * s * s - s * s) * m1)
+        if (value >= level) == rising:
+            high = s
+        else:
+            low = s
+    return t0 + 0.5 * (low + high) * h
+
+
+cdef struct Record:
+    long count
+    long capacity
+    long batch
+    double *time
+    double *pin
+    double *far
+    double *pin_slope
+    double *far_slope
+
+
+cdef int record_grow(Record *r) noexcept nogil:
+    cdef long capacity = 2 * r.capacity if r.capacity else 256
+    cdef double *p
+    p = <double *>realloc(r.time, capacity * sizeof(double))
+    if p == NULL:
+        return 1
+    r.time = p
+    p = <double *>realloc(r.pin, capacity * r.batch * sizeof(double))
+    if p == NULL:
+        return 1
+    r.pin = p
+    p = <double *>realloc(r.far, capacity * r.batch * sizeof(double))
+    if p == NULL:
+        return 1
+    r.far = p
+    p = <double *>realloc(r.pin_slope, capacity * r.batch * sizeof(double))
+    if p == NULL:
+        return 1
+    r.pin_slope = p
+    p = <double *>realloc(r.far_slope, capacity * r.batch * sizeof(double))
+    if p == NULL:
+        return 1
+    r.far_slope = p
+    r.capacity = capacity
+    return 0
+
+
+cdef void record_free(Record *r) noexcept nogil:
+    free(r.time)
+    free(r.pin)
+    free(r.far)
+    free(r.pin_slope)
+    free(r.far_slope)
+
+
+cdef int node_slopes(long batch, const long *size, const long *cap_at, const long *g_at,
+                     const double *caps, const double *g, const double *v, const double *f,
+                     double *slope) noexcept nogil:
+    """dV/dt of every node from the wire currents and the driver current at the pin."""
+    cdef long b, i, j, n, c0, g0
+    cdef double flow
+    for b in range(batch):
+        n, c0, g0 = size[b], cap_at[b], g_at[b]
+        for i in range(n):
+            flow = 0.0
+            for j in range(n):
+                flow = flow + g[g0 + i * n + j] * v[c0 + j]
+            flow = -flow
+            if i == 0:
+                flow = flow + f[b]
+            slope[c0 + i] = flow / caps[c0 + i]
+    return 0
+
+
+cdef int record_step(Record *rec, double t, long batch, const long *far, const long *cap_at,
+                     const double *v, const double *slope) noexcept nogil:
+    cdef long b, row
+    if rec.count == rec.capacity:
+        if record_grow(rec):
+            return 1
+    row = rec.count * batch
+    rec.time[rec.count] = t
+    for b in range(batch):
+        rec.pin[row + b] = v[cap_at[b]]
+        rec.far[row + b] = v[cap_at[b] + far[b]]
+        rec.pin_slope[row + b] = slope[cap_at[b]]
+        rec.far_slope[row + b] = slope[cap_at[b] + far[b]]
+    rec.count += 1
+    return 0
+
+
+cdef int run_system(const Tables *tb, const Terms *tm, long internal,
+                    const double *curve_values, const long *curve_offset,
+                    const long *curve_count, const double *curve_axes, long curves,
+                    const double *scalars, const double *node_start,
+                    long batch, const long *size, const long *far, const long *cap_at,
+                    const long *g_at, const double *caps, const double *g,
+                    const double *limits, const long *counts, Record *rec,
+                    Failure *fail) noexcept nogil:
+    """One driver into a batch of loads, on one common time grid."""
+    cdef double t_start = scalars[0], t_moving = scalars[1], dt = scalars[2]
+    cdef double v_start = scalars[3], v_end = scalars[4], ramp = scalars[5]
+    cdef double before = scalars[6], after = scalars[7]
+    cdef int rising = scalars[8] > 0.5
+    cdef double lte_limit = limits[0], lte_grow = limits[1], newton_tol = limits[2]
+    cdef long steps_per_span = counts[0], newton_limit = counts[1], max_steps = counts[2]
+    cdef long max_halvings = counts[3]
+    cdef long nodes = internal + 1, total = cap_at[batch - 1] + size[batch - 1]
+    cdef long gtotal = g_at[batch - 1] + size[batch - 1] * size[batch - 1]
+    cdef long b, i, j, k, n, c0, g0, steps = 0, halvings = 0, iteration, slot, filled = 0
+    cdef long next_slot = 0
+    cdef double t = t_start, h = dt, h_span, target, t_next, a, a_slope, worst, error
+    cdef double third, h_previous = 0.0, value, det, step_pin, step_gate, r_pin, r_gate
+    cdef double aa, bb, cc, dd, col0, base0
+    cdef int has_previous = 0, converged, settled, goto_done = 0
+    cdef double cv[16]
+    cdef double x[MAX_NODES]
+    cdef double comp[MAX_NODES]
+    cdef double force[MAX_NODES]
+    cdef double jac[MAX_NODES * MAX_NODES]
+    cdef double rhs[MAX_NODES]
+    cdef double cache_h[CACHE]
+    cdef double *cache_inv[CACHE]
+    cdef double *inverse
+    cdef double *work = NULL
+    cdef double *v = NULL
+    cdef double *slope = NULL
+    cdef double *v_next = NULL
+    cdef double *slope_next = NULL
+    cdef double *known = NULL
+    cdef double *base = NULL
+    cdef double *f = NULL
+    cdef double *f_next = NULL
+    cdef double *xi = NULL
+    cdef double *si = NULL
+    cdef double *guess = NULL
+    cdef double *si_next = NULL
+    cdef double *previous = NULL
+    cdef long per = total + batch * internal
+    cdef int status = 0
+
+    if nodes > MAX_NODES or curves > 16:
+        fail.kind = K_FAIL_MEMORY
+        return 1
+    for slot in range(CACHE):
+        cache_inv[slot] = NULL
+    v = <double *>malloc(total * sizeof(double))
+    slope = <double *>malloc(total * sizeof(double))
+    v_next = <double *>malloc(total * sizeof(double))
+    slope_next = <double *>malloc(total * sizeof(double))
+    known = <double *>malloc(total * sizeof(double))
+    base = <double *>malloc(total * sizeof(double))
+    f = <double *>malloc(batch * sizeof(double))
+    f_next = <double *>malloc(batch * sizeof(double))
+    xi = <double *>malloc((batch * internal + 1) * sizeof(double))
+    si = <double *>malloc((batch * internal + 1) * sizeof(double))
+    si_next = <double *>malloc((batch * internal + 1) * sizeof(double))
+    guess = <double *>malloc(batch * nodes * sizeof(double))
+    previous = <double *>malloc(per * sizeof(double))
+    work = <double *>malloc(gtotal * sizeof(double))
+    if (v == NULL or slope == NULL or v_next == NULL or slope_next == NULL or known == NULL
+            or base == NULL or f == NULL or f_next == NULL or xi == NULL or si == NULL
+            or si_next == NULL or guess == NULL or previous == NULL or work == NULL):
+        fail.kind = K_FAIL_MEMORY
+        status = 1
+        goto_done = 1
+
+    if not goto_done:
+        target = v_end - 0.05 * (v_end - v_start)
+        h_span = (t_moving - t) / steps_per_span
+        for i in range(total):
+            v[i] = v_start
+        for b in range(batch):
+            for k in range(internal):
+                xi[b * internal + k] = node_start[k]
+                si[b * internal + k] = 0.0
+
+        # The driver current at the start, every companion slope zero
+        for k in range(curves):
+            cv[k] = curve_at(curve_values + curve_offset[k], curve_count[k],
+                             curve_axes[2 * k], curve_axes[2 * k + 1], t)
+        input_ramp(t, ramp, before, after, &a, &a_slope)
+        for n in range(nodes):
+            comp[n] = 0.0
+        for b in range(batch):
+            x[0] = v[cap_at[b]]
+            for k in range(internal):
+                x[k + 1] = xi[b * internal + k]
+            if forces(tb, tm, nodes, x, comp, cv, a, a_slope, h, 0, force, jac, fail):
+                fail.time = t
+                fail.load = b
+                status = 1
+                break
+            f[b] = force[0]
+
+    if not goto_done and status == 0:
+        node_slopes(batch, size, cap_at, g_at, caps, g, v, f, slope)
+        status = record_step(rec, t, batch, far, cap_at, v, slope)
+        if status:
+            fail.kind = K_FAIL_MEMORY
+
+    while not goto_done and status == 0:
+        settled = t >= t_moving
+        if settled:
+            for i in range(total):
+                if not ((v[i] >= target) if rising else (v[i] <= target)):
+                    settled = 0
+                    break
+        if settled:
+            break
+        steps += 1
+        if steps > max_steps:
+            fail.kind, fail.time = K_FAIL_STEPS, t
+            status = 1
+            break
+        if t < t_moving and h_span < h:
+            h = h_span
+        t_next = t + h
+
+        # Inverse of C / h + G / 2 of every load, kept per step size
+        inverse = NULL
+        for slot in range(filled):
+            if cache_h[slot] == h:
+                inverse = cache_inv[slot]
+                break
+        if inverse == NULL:
+            if filled < CACHE:
+                slot = filled
+                filled += 1
+                cache_inv[slot] = <double *>malloc(gtotal * sizeof(double))
+                if cache_inv[slot] == NULL:
+                    fail.kind = K_FAIL_MEMORY
+                    status = 1
+                    break
+            else:
+                slot = next_slot
+                next_slot = (next_slot + 1) % CACHE
+            cache_h[slot] = h
+            inverse = cache_inv[slot]
+            for b in range(batch):
+                n, c0, g0 = size[b], cap_at[b], g_at[b]
+                for i in range(n * n):
+                    work[g0 + i] = g[g0 + i] / 2
+                for i in range(n):
+                    work[g0 + i * n + i] += caps[c0 + i] / h
+                if invert(work + g0, inverse + g0, n):
+                    fail.kind, fail.time = K_FAIL_STEP, t_next
+                    status = 1
+                    break
+            if status:
+                break
+
+        # Wire nodes eliminated: v_next = base + f_next / 2 * column
+        for b in range(batch):
+            n, c0, g0 = size[b], cap_at[b], g_at[b]
+            for i in range(n):
+                value = 0.0
+                for j in range(n):
+                    value = value + g[g0 + i * n + j] * v[c0 + j]
+                known[c0 + i] = caps[c0 + i] / h * v[c0 + i] - 0.5 * value
+            known[c0] += 0.5 * f[b]
+            for i in range(n):
+                value = 0.0
+                for j in range(n):
+                    value = value + inverse[g0 + i * n + j] * known[c0 + j]
+                base[c0 + i] = value
+
+        # Newton on the pin and the internal nodes of every load together
+        for k in range(curves):
+            cv[k] = curve_at(curve_values + curve_offset[k], curve_count[k],
+                             curve_axes[2 * k], curve_axes[2 * k + 1], t_next)
+        input_ramp(t_next, ramp, before, after, &a, &a_slope)
+        for b in range(batch):
+            guess[b * nodes] = v[cap_at[b]] + h * slope[cap_at[b]]
+            for k in range(internal):
+                guess[b * nodes + k + 1] = xi[b * internal + k] + h * si[b * internal + k]
+        converged = 0
+        for iteration in range(newton_limit):
+            worst = 0.0
+            for b in range(batch):
+                c0, g0 = cap_at[b], g_at[b]
+                n = size[b]
+                col0 = inverse[g0]
+                base0 = base[c0]
+                for k in range(nodes):
+                    x[k] = guess[b * nodes + k]
+                comp[0] = 2 * (x[0] - v[c0]) / h - slope[c0]
+                for k in range(internal):
+                    comp[k + 1] = 2 * (x[k + 1] - xi[b * internal + k]) / h \
+                        - si[b * internal + k]
+                if forces(tb, tm, nodes, x, comp, cv, a, a_slope, h, 1, force, jac, fail):
+                    fail.time, fail.load = t_next, b
+                    status = 1
+                    break
+                r_pin = x[0] - base0 - 0.5 * col0 * force[0]
+                if internal == 0:
+                    step_pin = r_pin / (1 - 0.5 * col0 * jac[0])
+                    guess[b * nodes] = x[0] - step_pin
+                    worst = larger(worst, fabs(step_pin))
+                elif internal == 1:
+                    r_gate = -force[1]
+                    aa = 1 - 0.5 * col0 * jac[0]
+                    bb = -0.5 * col0 * jac[1]
+                    cc = -jac[2]
+                    dd = -jac[3]
+                    det = aa * dd - bb * cc
+                    step_pin = (dd * r_pin - bb * r_gate) / det
+                    step_gate = (aa * r_gate - cc * r_pin) / det
+                    guess[b * nodes] = x[0] - step_pin
+                    guess[b * nodes + 1] = x[1] - step_gate
+                    worst = larger(worst, fabs(step_pin))
+                    worst = larger(worst, fabs(step_gate))
+                else:
+                    rhs[0] = r_pin
+                    for k in range(nodes):
+                        jac[k] = -0.5 * col0 * jac[k]
+                    jac[0] += 1.0
+                    for k in range(1, nodes):
+                        rhs[k] = -force[k]
+                    for k in range(nodes, nodes * nodes):
+                        jac[k] = -jac[k]
+                    if solve_small(jac, rhs, nodes):
+                        worst = 1e300
+                    for k in range(nodes):
+                        guess[b * nodes + k] = x[k] - rhs[k]
+                        worst = larger(worst, fabs(rhs[k]))
+            if status:
+                break
+            if worst < newton_tol:
+                converged = 1
+                break
+        if status:
+            break
+        if not converged:
+            halvings += 1
+            if halvings > max_halvings:
+                fail.kind, fail.time = K_FAIL_NEWTON, t_next
+                status = 1
+                break
+            h /= 2
+            continue
+
+        # Driver current and internal slopes at the converged point
+        for b in range(batch):
+            c0 = cap_at[b]
+            for k in range(nodes):
+                x[k] = guess[b * nodes + k]
+            comp[0] = 2 * (x[0] - v[c0]) / h - slope[c0]
+            for k in range(internal):
+                comp[k + 1] = 2 * (x[k + 1] - xi[b * internal + k]) / h - si[b * internal + k]
+                si_next[b * internal + k] = comp[k + 1]
+            if forces(tb, tm, nodes, x, comp, cv, a, a_slope, h, 0, force, jac, fail):
+                fail.time, fail.load = t_next, b
+                status = 1
+                break
+            f_next[b] = force[0]
+        if status:
+            break
+        for b in range(batch):
+            n, c0, g0 = size[b], cap_at[b], g_at[b]
+            for i in range(n):
+                v_next[c0 + i] = base[c0 + i] + 0.5 * f_next[b] * inverse[g0 + i * n]
+        node_slopes(batch, size, cap_at, g_at, caps, g, v_next, f_next, slope_next)
+
+        # Local error of the trapezoidal rule from three slopes of every node
+        error = 0.0
+        if has_previous:
+            for i in range(total):
+                third = 2 * ((slope_next[i] - slope[i]) / h
+                             - (slope[i] - previous[i]) / h_previous) / (h + h_previous)
+                value = h * h * h / 12 * fabs(third)
+                error = larger(error, value)
+            for i in range(batch * internal):
+                third = 2 * ((si_next[i] - si[i]) / h
+                             - (si[i] - previous[total + i]) / h_previous) / (h + h_previous)
+                value = h * h * h / 12 * fabs(third)
+                error = larger(error, value)
+        if error > lte_limit or error != error:
+            halvings += 1
+            if halvings > max_halvings:
+                fail.kind, fail.time = K_FAIL_STEP, t_next
+                status = 1
+                break
+            h /= 2
+            continue
+        halvings = 0
+        memcpy(previous, slope, total * sizeof(double))
+        if internal:
+            memcpy(previous + total, si, batch * internal * sizeof(double))
+        h_previous = h
+        has_previous = 1
+        for b in range(batch):
+            for k in range(internal):
+                xi[b * internal + k] = guess[b * nodes + k + 1]
+        memcpy(si, si_next, (batch * internal + 1) * sizeof(double))
+        t = t_next
+        memcpy(v, v_next, total * sizeof(double))
+        memcpy(slope, slope_next, total * sizeof(double))
+        memcpy(f, f_next, batch * sizeof(double))
+        if record_step(rec, t, batch, far, cap_at, v, slope):
+            fail.kind = K_FAIL_MEMORY
+            status = 1
+            break
+        if error < lte_grow:
+            h *= 2
+
+    for slot in range(filled):
+        free(cache_inv[slot])
+    free(v); free(slope); free(v_next); free(slope_next); free(known); free(base)
+    free(f); free(f_next); free(xi); free(si); free(si_next); free(guess); free(previous)
+    free(work)
+    return status
+
+
+def integrate(double[::1] table_values, long[::1] table_offset, long[::1] table_rows,
+              long[::1] table_cols, double[::1] table_axes, long[::1] table_mode, double slack,
+              long[::1] term_node, long[::1] term_table, long[::1] term_x, long[::1] term_y,
+              long[::1] term_mult, double[::1] term_sign, double[::1] term_shift,
+              long[::1] term_jac, long internal,
+              double[::1] curve_values, long[::1] curve_offset, long[::1] curve_count,
+              double[::1] curve_axes, long curves_per_system,
+              double[:, ::1] scalars, double[:, ::1] node_start, long[::1] system_loads,
+              long[::1] size, long[::1] far, long[::1] measure_far,
+              double[::1] caps, double[::1] conductance,
+              double[::1] limits, long[::1] counts, double[::1] levels,
+              long crossing_halvings):
+    """Every system into its loads; the recorded waveforms and delay and slew of each load.
+
+    scalars holds per system t_start, t_moving, dt, v_start, v_end, ramp,
+    the input levels before and after and 1 for a rising output, and system_loads the number of loads
+    of each system, which follow each other in size, far and the stacked
+    capacitances and conductances. levels holds the delay level and the two
+    slew levels in volts. Returns one (time, pin, far, pin slope, far slope)
+    record per system and an array of pin delay, pin slew, far delay and far
+    slew per load, NaN where no far end is measured.
+    """
+    cdef long systems = scalars.shape[0], s, b, first = 0, count, row, i, level_index
+    cdef long total_loads = size.shape[0]
+    cdef Tables tb
+    cdef Terms tm
+    cdef Failure fail
+    cdef Record rec
+    cdef int status, found, rising
+    cdef double crossing[3]
+    cdef double[:, ::1] figures
+    cdef long[::1] cap_at = np.zeros(total_loads, dtype=np.int64)
+    cdef long[::1] g_at = np.zeros(total_loads, dtype=np.int64)
+    cdef long c_run = 0, g_run = 0, start_c, start_g
+    cdef double *times_p
+    cdef double[::1] out_time
+    cdef double[:, ::1] out_pin, out_far, out_pin_slope, out_far_slope
+
+    for b in range(total_loads):
+        cap_at[b] = c_run
+        g_at[b] = g_run
+        c_run += size[b]
+        g_run += size[b] * size[b]
+    tb.values, tb.offset, tb.rows, tb.cols = &table_values[0], &table_offset[0], \
+        &table_rows[0], &table_cols[0]
+    tb.axes, tb.mode, tb.slack = &table_axes[0], &table_mode[0], slack
+    tm.count = term_node.shape[0]
+    tm.node, tm.table, tm.xsrc, tm.ysrc = &term_node[0], &term_table[0], &term_x[0], \
+        &term_y[0]
+    tm.mult, tm.sign, tm.shift, tm.jac = &term_mult[0], &term_sign[0], &term_shift[0], \
+        &term_jac[0]
+    figures = np.full((total_loads, 4), np.nan)
+    records = []
+    for s in range(systems):
+        count = system_loads[s]
+        rec.count, rec.capacity, rec.batch = 0, 0, count
+        rec.time = rec.pin = rec.far = rec.pin_slope = rec.far_slope = NULL
+        fail.kind, fail.table, fail.axis, fail.value, fail.time, fail.load = 0, -1, -1, 0.0, 0.0, -1
+        start_c, start_g = cap_at[first], g_at[first]
+        # Offsets of this system's loads start at its first load
+        for b in range(first, first + count):
+            cap_at[b] -= start_c
+            g_at[b] -= start_g
+        with nogil:
+            status = run_system(&tb, &tm, internal,
+                                &curve_values[0], &curve_offset[s * curves_per_system],
+                                &curve_count[s * curves_per_system],
+                                &curve_axes[2 * s * curves_per_system], curves_per_system,
+                                &scalars[s, 0], &node_start[s, 0] if internal else NULL,
+                                count, &size[first], &far[first], &cap_at[first],
+                                &g_at[first], &caps[start_c], &conductance[start_g],
+                                &limits[0], &counts[0], &rec, &fail)
+        for b in range(first, first + count):
+            cap_at[b] += start_c
+            g_at[b] += start_g
+        if status:
+            record_free(&rec)
+            raise KernelFailure(fail.kind, s, fail.table, fail.axis, fail.value, fail.time,
+                                fail.load)
+        out_time = np.empty(rec.count)
+        out_pin = np.empty((rec.count, count))
+        out_far = np.empty((rec.count, count))
+        out_pin_slope = np.empty((rec.count, count))
+        out_far_slope = np.empty((rec.count, count))
+        if rec.count:
+            memcpy(&out_time[0], rec.time, rec.count * sizeof(double))
+            memcpy(&out_pin[0, 0], rec.pin, rec.count * count * sizeof(double))
+            memcpy(&out_far[0, 0], rec.far, rec.count * count * sizeof(double))
+            memcpy(&out_pin_slope[0, 0], rec.pin_slope, rec.count * count * sizeof(double))
+            memcpy(&out_far_slope[0, 0], rec.far_slope, rec.count * count * sizeof(double))
+        record_free(&rec)
+
+        # Delay and slew of every load, at the pin and where asked at the far end
+        rising = scalars[s, 8] > 0.5
+        for b in range(count):
+            for row in range(2):
+                if row == 1 and not measure_far[first + b]:
+                    continue
+                for level_index in range(3):
+                    crossing[level_index] = hermite_crossing(
+                        &out_time[0], (&out_pin[0, b]) if row == 0 else (&out_far[0, b]),
+                        (&out_pin_slope[0, b]) if row == 0 else (&out_far_slope[0, b]),
+                        out_time.shape[0], count, levels[level_index], rising,
+                        crossing_halvings, &found)
+                    if not found:
+                        raise KernelFailure(K_FAIL_CROSSING, s, -1, level_index,
+                                            levels[level_index], 0.0, b)
+                figures[first + b, 2 * row] = crossing[0]
+                figures[first + b, 2 * row + 1] = (crossing[2] - crossing[1]) if rising \
+                    else (crossing[1] - crossing[2])
+        records.append((np.asarray(out_time), np.asarray(out_pin), np.asarray(out_far),
+                        np.asarray(out_pin_slope), np.asarray(out_far_slope)))
+        first += count
+    return records, np.asarray(figures)
