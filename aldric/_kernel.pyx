@@ -24,6 +24,8 @@ from libc.string cimport memcpy
 
 import numpy as np
 
+from .errors import AldricError
+
 cdef extern from *:
     """
     #ifndef ALDRIC_KERNEL_DIGEST
@@ -68,7 +70,7 @@ DEF MAX_NODES = 8
 DEF CACHE = 32
 
 
-class KernelFailure(Exception):
+class KernelFailure(AldricError):
     """A failure inside the kernel, with what the calculator needs for its message."""
 
     def __init__(self, kind, system, table=-1, axis=-1, value=0.0, time=0.0, load=-1):
@@ -860,3 +862,303 @@ def integrate(double[::1] table_values, long[::1] table_offset, long[::1] table_
                         np.asarray(out_pin_slope), np.asarray(out_far_slope)))
         first += count
     return records, np.asarray(figures)
+
+
+# ==========================================================================
+# Driver curves between capture slews
+# ==========================================================================
+
+cdef int level_times(const double *values, long count, double t0, double dt,
+                     const double *levels, long nlevels, double no_swing, double *times,
+                     long *missed) noexcept nogil:
+    """First time the curve reaches each level of its swing; 1 without swing, 2 when
+    a level is never reached (its index in missed)."""
+    cdef double start = values[0], swing = values[count - 1] - values[0]
+    cdef double reached, before, after, fraction, level
+    cdef long i, k = 0
+    if fabs(swing) < no_swing:
+        return 1
+    before = -1e300
+    reached = -1e300
+    for i in range(count):
+        before = reached
+        after = (values[i] - start) / swing
+        if i == 0 or after > reached:
+            reached = after
+        while k < nlevels and reached >= levels[k]:
+            level = levels[k]
+            if i == 0:
+                times[k] = t0
+            else:
+                fraction = (level - before) / (reached - before) if reached > before else 0.0
+                times[k] = (t0 + dt * (i - 1)) + fraction * dt
+            k += 1
+        if k == nlevels:
+            return 0
+    missed[0] = k
+    return 2
+
+
+cdef inline double held(const double *values, long count, double t0, double dt,
+                        double t) noexcept nogil:
+    """A curve at one time, held at its end values outside its axis."""
+    cdef double p = (t - t0) / dt, fraction, clipped
+    cdef long index
+    if p <= 0:
+        return values[0]
+    if p >= count - 1:
+        return values[count - 1]
+    clipped = p
+    index = segment(clipped, count, &fraction)
+    return values[index] + fraction * (values[index + 1] - values[index])
+
+
+cdef void merge_order(const double *key, long *order, long *spare, long count) noexcept nogil:
+    """Stable ascending order of key, by bottom-up merge sort of indices."""
+    cdef long width = 1, left, middle, right, i, j, k
+    cdef long *source = order
+    cdef long *target = spare
+    cdef long *swap
+    for i in range(count):
+        order[i] = i
+    while width < count:
+        left = 0
+        while left < count:
+            middle = left + width if left + width < count else count
+            right = left + 2 * width if left + 2 * width < count else count
+            i, j, k = left, middle, left
+            while i < middle and j < right:
+                if key[source[j]] < key[source[i]]:
+                    target[k] = source[j]
+                    j += 1
+                else:
+                    target[k] = source[i]
+                    i += 1
+                k += 1
+            while i < middle:
+                target[k] = source[i]
+                i += 1
+                k += 1
+            while j < right:
+                target[k] = source[j]
+                j += 1
+                k += 1
+            left += 2 * width
+        swap = source
+        source = target
+        target = swap
+        width *= 2
+    if source != order:
+        memcpy(order, source, count * sizeof(long))
+
+
+def blend(double[::1] a, double a_t0, double a_dt, double[::1] b, double b_t0, double b_dt,
+          double ramp_a, double ramp_b, double weight, double[::1] levels, long samples,
+          double no_swing):
+    """Two capture slews blended by level times interpolated linearly in slew.
+
+    Returns (t0, dt, values) on the finer of the two time steps, or raises
+    ValueError naming the level a curve never reaches.
+    """
+    cdef long na = a.shape[0], nb = b.shape[0], nl = levels.shape[0], i, k, n, count, j
+    cdef long status_a, status_b, missed = 0, grid_count
+    cdef double *la = <double *>malloc(nl * sizeof(double))
+    cdef double *lb = <double *>malloc(nl * sizeof(double))
+    cdef double start_a, start_b, lead, tail, step, span_a, span_b, fraction, offset
+    cdef double a_end = a_t0 + a_dt * (na - 1), b_end = b_t0 + b_dt * (nb - 1)
+    cdef double share_a, share_b, total, delta, x, first, last
+    cdef double *ta
+    cdef double *tb
+    cdef double *sa
+    cdef double *sb
+    cdef double *times
+    cdef double *values
+    cdef long *order
+    cdef long *spare
+    cdef double[::1] out
+    if la == NULL or lb == NULL:
+        free(la)
+        free(lb)
+        raise MemoryError()
+    status_a = level_times(&a[0], na, a_t0, a_dt, &levels[0], nl, no_swing, la, &missed)
+    if status_a == 2:
+        free(la)
+        free(lb)
+        raise ValueError(levels[missed])
+    status_b = level_times(&b[0], nb, b_t0, b_dt, &levels[0], nl, no_swing, lb, &missed)
+    if status_b == 2:
+        free(la)
+        free(lb)
+        raise ValueError(levels[missed])
+    if status_a or status_b:
+        free(la)
+        free(lb)
+        total = (1 - weight) * a[na - 1] + weight * b[nb - 1]
+        return (a_t0 if a_t0 < b_t0 else b_t0), (a_dt if a_dt < b_dt else b_dt), \
+            np.array([total, total])
+
+    # Sample times of both curves, with the time stretch of each sample
+    count = samples * (nl + 1) + 4 * samples
+    ta = <double *>malloc(count * sizeof(double))
+    tb = <double *>malloc(count * sizeof(double))
+    sa = <double *>malloc(count * sizeof(double))
+    sb = <double *>malloc(count * sizeof(double))
+    times = <double *>malloc(count * sizeof(double))
+    values = <double *>malloc(count * sizeof(double))
+    order = <long *>malloc(count * sizeof(long))
+    spare = <long *>malloc(count * sizeof(long))
+    n = 0
+
+    # Before the first level
+    start_a = -ramp_a / 2 if -ramp_a / 2 < la[0] else la[0]
+    start_b = -ramp_b / 2 if -ramp_b / 2 < lb[0] else lb[0]
+    lead = start_a - a_t0
+    if start_b - b_t0 > lead:
+        lead = start_b - b_t0
+    if lead < 0.0:
+        lead = 0.0
+    step = (0.0 - lead) / samples
+    for i in range(samples):
+        offset = i * step + lead
+        ta[n], tb[n], sa[n], sb[n] = start_a - offset, start_b - offset, 1.0, 1.0
+        n += 1
+    step = 1.0 / samples
+    span_a, span_b = la[0] - start_a, lb[0] - start_b
+    for i in range(samples):
+        fraction = i * step
+        ta[n], tb[n] = start_a + fraction * span_a, start_b + fraction * span_b
+        sa[n], sb[n] = span_a, span_b
+        n += 1
+
+    # Between levels
+    for k in range(nl - 1):
+        span_a, span_b = la[k + 1] - la[k], lb[k + 1] - lb[k]
+        for i in range(samples):
+            fraction = i * step
+            ta[n], tb[n] = la[k] + fraction * span_a, lb[k] + fraction * span_b
+            sa[n], sb[n] = span_a, span_b
+            n += 1
+
+    # After the last level
+    tail = a_end - la[nl - 1]
+    if b_end - lb[nl - 1] > tail:
+        tail = b_end - lb[nl - 1]
+    if tail < 0.0:
+        tail = 0.0
+    step = tail / (4 * samples - 1)
+    for i in range(4 * samples):
+        offset = i * step if step != 0.0 else (i / (4.0 * samples - 1)) * tail
+        if i == 4 * samples - 1:
+            offset = tail
+        ta[n], tb[n], sa[n], sb[n] = la[nl - 1] + offset, lb[nl - 1] + offset, 1.0, 1.0
+        n += 1
+
+    # Values blended in proportion to each curve's local time stretch
+    for i in range(n):
+        share_a = (1 - weight) * sa[i]
+        share_b = weight * sb[i]
+        total = share_a + share_b
+        if total <= 0:
+            share_a, share_b, total = 1 - weight, weight, 1.0
+        times[i] = (1 - weight) * ta[i] + weight * tb[i]
+        values[i] = (share_a * held(&a[0], na, a_t0, a_dt, ta[i])
+                     + share_b * held(&b[0], nb, b_t0, b_dt, tb[i])) / total
+    merge_order(times, order, spare, n)
+    for i in range(n):
+        ta[i] = times[order[i]]
+        tb[i] = values[order[i]]
+
+    # Resampled on the finer time step
+    step = a_dt if a_dt < b_dt else b_dt
+    first, last = ta[0], ta[n - 1] + step
+    grid_count = <long>np.ceil((last - first) / step)
+    if grid_count < 1:
+        grid_count = 1
+    out = np.empty(grid_count)
+    delta = (first + step) - first
+    j = 0
+    for i in range(grid_count):
+        x = first if i == 0 else (first + step if i == 1 else first + i * delta)
+        if x > ta[n - 1]:
+            out[i] = tb[n - 1]
+            continue
+        if x < ta[0]:
+            out[i] = tb[0]
+            continue
+        while j + 1 < n and ta[j + 1] <= x:
+            j += 1
+        if j == n - 1 or ta[j] == x:
+            out[i] = tb[j]
+        else:
+            out[i] = (tb[j + 1] - tb[j]) / (ta[j + 1] - ta[j]) * (x - ta[j]) + tb[j]
+    free(la); free(lb); free(ta); free(tb); free(sa); free(sb); free(times); free(values)
+    free(order); free(spare)
+    return first, step, np.asarray(out)
+
+
+# ==========================================================================
+# Static operating point of the IBIS view
+# ==========================================================================
+
+def ibis_static(double[::1] pullup, double[::1] pulldown, double v0, double dv, double ku,
+                double kd, double low, double high, long halvings, double slack):
+    """Pin voltage where Ku Ipu(V) + Kd Ipd(V) is zero, by bisection between low and high.
+
+    Returns NaN where the current has one sign at both ends, and raises
+    ValueError with the refused voltage where the curves do not reach.
+    """
+    cdef double f_low, f_high, sign, middle
+    cdef long i
+    f_low = iv_total(pullup, pulldown, v0, dv, ku, kd, low, slack)
+    f_high = iv_total(pullup, pulldown, v0, dv, ku, kd, high, slack)
+    if f_low * f_high > 0:
+        return float("nan")
+    sign = (f_low > 0) - (f_low < 0)
+    for i in range(halvings):
+        middle = 0.5 * (low + high)
+        if sign * iv_total(pullup, pulldown, v0, dv, ku, kd, middle, slack) <= 0:
+            high = middle
+        else:
+            low = middle
+    return 0.5 * (low + high)
+
+
+cdef double iv_total(double[::1] pullup, double[::1] pulldown, double v0, double dv,
+                     double ku, double kd, double v, double slack) except? -1e300:
+    cdef double p, fraction
+    cdef long count = pullup.shape[0], index
+    if locate(v, v0, dv, count, K_MODE_SNAP, slack, &p):
+        raise ValueError(v)
+    index = segment(p, count, &fraction)
+    return (ku * (pullup[index] + fraction * (pullup[index + 1] - pullup[index]))
+            + kd * (pulldown[index] + fraction * (pulldown[index + 1] - pulldown[index])))
+
+
+# ==========================================================================
+# Lookups as the stepping loop makes them
+# ==========================================================================
+
+def curve_values(double[::1] values, double t0, double dt, double[::1] times):
+    """A driver curve at many times, held at its end values outside its axis."""
+    cdef long i
+    cdef double[::1] out = np.empty(times.shape[0])
+    for i in range(times.shape[0]):
+        out[i] = curve_at(&values[0], values.shape[0], t0, dt, times[i])
+    return np.asarray(out)
+
+
+def table_values(double[:, ::1] values, double x0, double dx, double y0, double dy, long mode,
+                 double slack, double[::1] xs, double[::1] ys):
+    """Value and slopes of one table at many points, or ValueError (axis, value) where refused."""
+    cdef Tables tb
+    cdef Failure fail
+    cdef long offset = 0, rows = values.shape[0], cols = values.shape[1], i
+    cdef double axes[4]
+    cdef double[:, ::1] out = np.empty((xs.shape[0], 3))
+    axes[0], axes[1], axes[2], axes[3] = x0, dx, y0, dy
+    tb.values, tb.offset, tb.rows, tb.cols = &values[0, 0], &offset, &rows, &cols
+    tb.axes, tb.mode, tb.slack = axes, &mode, slack
+    for i in range(xs.shape[0]):
+        if lookup(&tb, 0, xs[i], ys[i], &out[i, 0], &out[i, 1], &out[i, 2], &fail):
+            raise ValueError(fail.axis, fail.value)
+    return np.asarray(out)

@@ -14,9 +14,9 @@ from .cells import cell as find_cell
 from .errors import AldricError
 from .loads import Load
 from .model import LEVELS, LEVEL_SAMPLES, NO_SWING, SLEW_RANGE, ModelError
-from .solve import bisect, first_zero
+from .solve import first_zero
 from . import tables
-from .tables import EDGE_SLACK, Grid2D, TableError, linear, segment
+from .tables import EDGE_SLACK, Grid2D, TableError
 
 # Integration settings
 LTE_LIMIT         = 1e-4           # V, local error that halves the step
@@ -33,6 +33,7 @@ CROSSING_HALVINGS = 45
 VIEWS             = ("drive", "ibis")
 GATE_LEAD         = 20e-12         # flat input before the ramp of a gate-node driver
 DEFAULT_VIEW      = "drive"
+_LEVELS           = np.array(LEVELS)
 
 
 class CalculatorError(AldricError):
@@ -47,27 +48,12 @@ class CalculatorError(AldricError):
 class Curve:
     """A driver curve on a uniform time axis.
 
-    The driver is static before and after its edge, so a time outside the
-    curve takes the end value on that side, for one time and for many.
+    The driver is static before and after its edge, so the kernel takes a
+    time outside the curve at the end value on that side.
     """
     t0: float
     dt: float
     values: np.ndarray
-
-    def at(self, t):
-        """Value at one time (a float) or at an array of times."""
-        position = (t - self.t0) / self.dt
-        count = len(self.values)
-        if isinstance(position, np.ndarray):
-            inside = linear(self.values, *segment(np.clip(position, 0.0, count - 1), count),
-                            self.dt)[0]
-            return np.where(position <= 0, self.values[0],
-                            np.where(position >= count - 1, self.values[-1], inside))
-        if position <= 0:
-            return float(self.values[0])
-        if position >= count - 1:
-            return float(self.values[-1])
-        return float(linear(self.values, *segment(position, count), self.dt)[0])
 
     @property
     def end(self) -> float:
@@ -85,29 +71,6 @@ def _curve(stored: dict, name: str) -> Curve:
     return Curve(stored["t0"], stored["dt"], _array(stored, name))
 
 
-def level_times(curve: Curve) -> np.ndarray | None:
-    """First time the curve reaches each level of its swing, or None without swing."""
-    start, end = curve.values[0], curve.values[-1]
-    swing = end - start
-    if abs(swing) < NO_SWING:
-        return None
-    progress = (curve.values - start) / swing
-    reached = np.maximum.accumulate(progress)
-    times = curve.t0 + curve.dt * np.arange(len(progress))
-    result = []
-    for level in LEVELS:
-        index = int(np.argmax(reached >= level))
-        if reached[index] < level:
-            raise ModelError(f"coefficient never reaches {level:.0%} of its swing")
-        if index == 0:
-            result.append(times[0])
-            continue
-        before, after = reached[index - 1], reached[index]
-        fraction = (level - before) / (after - before) if after > before else 0.0
-        result.append(times[index - 1] + fraction * curve.dt)
-    return np.array(result)
-
-
 def interpolate_curve(a: Curve, b: Curve, ramp_a: float, ramp_b: float, weight: float) -> Curve:
     """Blend two capture slews by interpolating level times linearly in slew.
 
@@ -116,54 +79,15 @@ def interpolate_curve(a: Curve, b: Curve, ramp_a: float, ramp_b: float, weight: 
     start, and after the last level by its time offset. Values are blended in
     proportion to each curve's local time stretch, which keeps the area of a
     feature whose height goes as 1 / slew (the Miller kick) instead of its height.
+    A curve without swing blends to a constant.
     """
-    levels_a, levels_b = level_times(a), level_times(b)
-    if levels_a is None or levels_b is None:
-        constant = (1 - weight) * a.values[-1] + weight * b.values[-1]
-        return Curve(min(a.t0, b.t0), min(a.dt, b.dt), np.array([constant, constant]))
-
-    fractions = np.linspace(0.0, 1.0, LEVEL_SAMPLES, endpoint=False)
-    times_a, times_b, stretch_a, stretch_b = [], [], [], []
-
-    def add(ta, tb, sa, sb):
-        times_a.append(ta)
-        times_b.append(tb)
-        stretch_a.append(np.broadcast_to(sa, np.shape(ta)))
-        stretch_b.append(np.broadcast_to(sb, np.shape(tb)))
-
-    # Before the first level
-    start_a, start_b = min(-ramp_a / 2, levels_a[0]), min(-ramp_b / 2, levels_b[0])
-    lead = max(start_a - a.t0, start_b - b.t0, 0.0)
-    offsets = np.linspace(lead, 0.0, LEVEL_SAMPLES, endpoint=False)
-    add(start_a - offsets, start_b - offsets, 1.0, 1.0)
-    add(start_a + fractions * (levels_a[0] - start_a), start_b + fractions * (levels_b[0] - start_b),
-        levels_a[0] - start_a, levels_b[0] - start_b)
-
-    # Between levels
-    for index in range(len(LEVELS) - 1):
-        span_a = levels_a[index + 1] - levels_a[index]
-        span_b = levels_b[index + 1] - levels_b[index]
-        add(levels_a[index] + fractions * span_a, levels_b[index] + fractions * span_b,
-            span_a, span_b)
-
-    # After the last level
-    tail = max(a.end - levels_a[-1], b.end - levels_b[-1], 0.0)
-    offsets = np.linspace(0.0, tail, 4 * LEVEL_SAMPLES)
-    add(levels_a[-1] + offsets, levels_b[-1] + offsets, 1.0, 1.0)
-
-    ta, tb = np.concatenate(times_a), np.concatenate(times_b)
-    share_a = (1 - weight) * np.concatenate(stretch_a)
-    share_b = weight * np.concatenate(stretch_b)
-    total = share_a + share_b
-    flat = total <= 0
-    share_a[flat], share_b[flat], total[flat] = 1 - weight, weight, 1.0
-    times = (1 - weight) * ta + weight * tb
-    values = (share_a * a.at(ta) + share_b * b.at(tb)) / total
-    order = np.argsort(times, kind="stable")
-    times, values = times[order], values[order]
-    step = min(a.dt, b.dt)
-    grid = np.arange(times[0], times[-1] + step, step)
-    return Curve(float(grid[0]), step, np.interp(grid, times, values))
+    try:
+        t0, dt, values = kernel().blend(a.values, a.t0, a.dt, b.values, b.t0, b.dt,
+                                        ramp_a, ramp_b, weight, _LEVELS, LEVEL_SAMPLES,
+                                        NO_SWING)
+    except ValueError as exc:
+        raise ModelError(f"coefficient never reaches {exc.args[0]:.0%} of its swing") from None
+    return Curve(t0, dt, values)
 
 
 def check_slew(slew: float) -> None:
@@ -325,17 +249,16 @@ class IV(tables.IV):
 
 
 def static_voltage(iv: IV, ku: float, kd: float, vdd: float) -> float:
-    """Pin voltage where the driver supplies no current."""
-    def current(v):
-        up, _, down, _ = iv.currents(v)
-        return ku * up + kd * down
-
-    low, high = -0.5 * vdd, 1.5 * vdd
-    f_low = current(low)
-    if f_low * current(high) > 0:
+    """Pin voltage where the driver supplies no current, by bisection between the rails."""
+    try:
+        found = kernel().ibis_static(iv.pullup, iv.pulldown, iv.v0, iv.dv, float(ku), float(kd),
+                                     -0.5 * vdd, 1.5 * vdd, STATIC_HALVINGS, EDGE_SLACK)
+    except ValueError as exc:
+        raise CalculatorError(Table.curve(iv.pullup, iv.v0, iv.dv, "I-V range").refusal(
+            1, exc.args[0])) from None
+    if math.isnan(found):
         raise CalculatorError("the driver has no static operating point between the rails")
-    sign = np.sign(f_low)
-    return float(bisect(lambda v: sign * current(v) <= 0, low, high, STATIC_HALVINGS))
+    return found
 
 
 def operating_point(axis: np.ndarray, total: np.ndarray, vdd: float) -> float:
@@ -346,41 +269,11 @@ def operating_point(axis: np.ndarray, total: np.ndarray, vdd: float) -> float:
     return found
 
 
-def input_ramp(t: float, ramp: float, before: float, after: float) -> tuple[float, float]:
-    """Input voltage of the edge and its slope."""
-    fraction = (t + ramp / 2) / ramp
-    if fraction <= 0:
-        return before, 0.0
-    if fraction >= 1:
-        return after, 0.0
-    swing = after - before
-    return before + fraction * swing, swing / ramp
-
-
 @dataclass
 class Waveform:
     time: np.ndarray
     volts: np.ndarray
     slope: np.ndarray
-
-    def crossing(self, level: float, rising: bool) -> float:
-        """First crossing of a level in the edge direction, by cubic Hermite interpolation."""
-        v = self.volts
-        above = v >= level if rising else v <= level
-        index = int(np.argmax(above))
-        if not above[index] or index == 0:
-            raise CalculatorError(f"the waveform never crosses {level:.4f} V")
-        t0, t1 = self.time[index - 1], self.time[index]
-        v0, v1 = v[index - 1], v[index]
-        h = t1 - t0
-        m0, m1 = self.slope[index - 1] * h, self.slope[index] * h
-
-        def past(s):
-            value = ((2 * s**3 - 3 * s**2 + 1) * v0 + (s**3 - 2 * s**2 + s) * m0
-                     + (-2 * s**3 + 3 * s**2) * v1 + (s**3 - s**2) * m1)
-            return (value >= level) == rising
-
-        return float(t0 + bisect(past, 0.0, 1.0, CROSSING_HALVINGS) * h)
 
 
 class IbisDriver:
@@ -398,9 +291,6 @@ class IbisDriver:
         self.v_start = static_voltage(self.iv, self.ku.values[0], self.kd.values[0], vdd)
         self.v_end = static_voltage(self.iv, self.ku.values[-1], self.kd.values[-1], vdd)
 
-    def stepper(self, batch: int) -> "PinStep":
-        return PinStep(self)
-
     def plan(self) -> Plan:
         """Ku(t) Ipu(V) + Kd(t) Ipd(V) into the pin, on the I-V curves' own axis."""
         tables = [Table.curve(self.iv.pullup, self.iv.v0, self.iv.dv, "I-V range"),
@@ -409,15 +299,6 @@ class IbisDriver:
                  Term(0, 1, None, ("node", 0), ("curve", 1))]
         return Plan(tables, terms, [self.ku, self.kd], [], self.t_start, self.t_moving,
                     self.dt, self.v_start, self.v_end)
-
-    def current(self, t: float, volts: np.ndarray):
-        up, d_up, down, d_down = self.iv.currents(volts)
-        k_up, k_down = self.ku.at(t), self.kd.at(t)
-        return k_up * up + k_down * down, k_up * d_up + k_down * d_down
-
-    def extra_capacitance(self, t: float, volts: np.ndarray):
-        return None
-
 
 class DriveView:
     """Ipu(g_pu(t), V) + Ipd(g_pd(t), V) + C_m(g, V) dg/dt with C_out(g, V) at the pin.
@@ -442,16 +323,12 @@ class DriveView:
         self.g_before, self.g_after = before * vdd, after * vdd
         self.ramp = ramp_time(slew)
         self.once = model["ccomp"]["rule"] == "once"
-        self._cached_time, self._cached = None, None
         self.capacitance = model["ccomp"]["value"] if self.once else 0.0
         self.t_start = min(self.gpu.t0, self.gpd.t0)
         self.t_moving = max(self.gpu.end, self.gpd.end)
         self.dt = min(self.gpu.dt, self.gpd.dt)
         self.v_start = self._static(self.gpu.values[0], self.gpd.values[0], vdd)
         self.v_end = self._static(self.gpu.values[-1], self.gpd.values[-1], vdd)
-
-    def stepper(self, batch: int) -> "PinStep":
-        return PinStep(self)
 
     def plan(self) -> Plan:
         """Ipu(g_pu(t), V) + Ipd(g_pd(t), V) + C_m(g, V) dg/dt - (C_out(g, V) - C_comp) dV/dt."""
@@ -472,35 +349,6 @@ class DriveView:
         except TableError as exc:
             raise CalculatorError(str(exc)) from exc
         return operating_point(self.pullup.pins, total, vdd)
-
-    def _rows_at(self, t: float):
-        if self._cached_time != t:
-            g, slope = input_ramp(t, self.ramp, self.g_before, self.g_after)
-            self._cached = (self.pullup.row(self.gpu.at(t)), self.pulldown.row(self.gpd.at(t)),
-                            self.c_m.row(g), self.c_out.row(g), slope)
-            self._cached_time = t
-        return self._cached
-
-    def current(self, t: float, volts: np.ndarray):
-        try:
-            up_row, down_row, coupling_row, _, slope = self._rows_at(t)
-            up, d_up = self.pullup.along(up_row, volts)
-            down, d_down = self.pulldown.along(down_row, volts)
-            if slope == 0.0:
-                return up + down, d_up + d_down
-            coupling, d_coupling = self.c_m.along(coupling_row, volts)
-        except TableError as exc:
-            raise CalculatorError(str(exc)) from exc
-        return up + down + coupling * slope, d_up + d_down + d_coupling * slope
-
-    def extra_capacitance(self, t: float, volts: np.ndarray):
-        if not self.once:
-            return None
-        try:
-            return self.c_out.along(self._rows_at(t)[3], volts)[0] - self.capacitance
-        except TableError as exc:
-            raise CalculatorError(str(exc)) from exc
-
 
 class GateNodeView:
     """Drive view of a multi-stage cell whose output-stage gate net is a node of its own.
@@ -538,9 +386,6 @@ class GateNodeView:
         self.g_start, self.v_start = self._static(self.a_before, vdd)
         self.g_end, self.v_end = self._static(self.a_after, vdd)
 
-    def stepper(self, batch: int) -> "GateStep":
-        return GateStep(self, batch)
-
     def plan(self) -> Plan:
         """The output stage at the pin and the gate net as internal node 1.
 
@@ -572,29 +417,6 @@ class GateNodeView:
             raise CalculatorError(str(exc)) from exc
         return g, operating_point(self.pullup.pins, total, vdd)
 
-    def pin_terms(self, g: np.ndarray, v: np.ndarray):
-        """Output-stage current and its slopes in g and V, and the pin capacitances."""
-        try:
-            up, up_g, up_v = self.pullup.lookup(g, v)
-            down, down_g, down_v = self.pulldown.lookup(g, v)
-        except TableError as exc:
-            raise CalculatorError(str(exc)) from exc
-        extra = self.c_out.lookup(g, v)[0] - self.capacitance if self.once else 0.0 * g
-        return up + down, up_g + down_g, up_v + down_v, extra, self.c_m.lookup(g, v)[0]
-
-    def gate_terms(self, t: float, g: np.ndarray, v: np.ndarray):
-        """First-stage current into the gate net and its slope in g, and the gate capacitances."""
-        a, slope = input_ramp(t, self.ramp, self.a_before, self.a_after)
-        inputs = np.full(g.shape, a)
-        try:
-            current, _, current_g = self.stage1.lookup(inputs, g)
-        except TableError as exc:
-            raise CalculatorError(str(exc)) from exc
-        if slope:
-            current = current + self.c_ag.lookup(inputs, g)[0] * slope
-        return current, current_g, self.c_gg.lookup(g, v)[0], self.c_gd.lookup(g, v)[0]
-
-
 def make_driver(model: dict, arc: str, edge: str, slew: float, view: str = DEFAULT_VIEW):
     if arc not in model["arcs"]:
         raise CalculatorError(f"model of {model['cell']} has no arc '{arc}'")
@@ -605,107 +427,6 @@ def make_driver(model: dict, arc: str, edge: str, slew: float, view: str = DEFAU
     if view == "drive" and find_cell(model["cell"]).gate_net:
         return GateNodeView(model, arc, edge, slew)
     return (DriveView if view == "drive" else IbisDriver)(model, arc, edge, slew)
-
-
-# ==========================================================================
-# Newton steps of the views
-# ==========================================================================
-
-class PinStep:
-    """Newton on the pin voltages alone, for a view given as a current at a time.
-
-    A pin capacitance that varies with time and voltage enters as the
-    trapezoidal companion current of its part above the constant one.
-    """
-
-    def __init__(self, driver):
-        self.driver = driver
-
-    def start(self, t: float, volts: np.ndarray) -> np.ndarray:
-        return self.driver.current(t, volts)[0]
-
-    def _force(self, t, volts, h, v_before, slope_before):
-        current, d_current = self.driver.current(t, volts)
-        extra = self.driver.extra_capacitance(t, volts)
-        if extra is not None:
-            current = current - extra * (2 * (volts - v_before) / h - slope_before)
-            d_current = d_current - 2 * extra / h
-        return current, d_current
-
-    def solve(self, t, h, v_pin, slope_pin, base, column):
-        """Pin current at the end of the step, or None where Newton does not converge."""
-        guess = v_pin + h * slope_pin
-        for _ in range(NEWTON_LIMIT):
-            f_next, df_next = self._force(t, guess, h, v_pin, slope_pin)
-            residual = guess - base - 0.5 * column * f_next
-            correction = residual / (1 - 0.5 * column * df_next)
-            guess = guess - correction
-            if np.max(np.abs(correction)) < NEWTON_TOL:
-                break
-        else:
-            return None
-        return self._force(t, guess, h, v_pin, slope_pin)[0]
-
-    def slopes(self, slope, slope_next):
-        return slope, slope_next
-
-    def accept(self):
-        pass
-
-
-class GateStep:
-    """Newton on the gate net and the pin of every load together.
-
-    The capacitances enter as trapezoidal companions, and their slopes are
-    left out of the Jacobian.
-    """
-
-    def __init__(self, driver, batch: int):
-        self.driver = driver
-        self.g = np.full(batch, driver.g_start)
-        self.gate_slope = np.zeros(batch)
-        self.pending = None
-
-    def start(self, t: float, volts: np.ndarray) -> np.ndarray:
-        return self.driver.pin_terms(self.g, volts)[0]
-
-    def solve(self, t, h, v_pin, slope_pin, base, column):
-        """Pin current at the end of the step, or None where Newton does not converge."""
-        driver = self.driver
-        g_next, guess = self.g + h * self.gate_slope, v_pin + h * slope_pin
-        for _ in range(NEWTON_LIMIT):
-            s_gate = 2 * (g_next - self.g) / h - self.gate_slope
-            s_pin = 2 * (guess - v_pin) / h - slope_pin
-            current, current_g, current_v, extra, coupling = driver.pin_terms(g_next, guess)
-            f_next = current + coupling * s_gate - extra * s_pin
-            into, into_g, c_gg, c_gd = driver.gate_terms(t, g_next, guess)
-            r_pin = guess - base - 0.5 * column * f_next
-            r_gate = c_gg * s_gate - c_gd * s_pin - into
-            a = 1 - 0.5 * column * (current_v - 2 * extra / h)
-            b = -0.5 * column * (current_g + 2 * coupling / h)
-            c = -2 * c_gd / h
-            d = 2 * c_gg / h - into_g
-            det = a * d - b * c
-            step_pin = (d * r_pin - b * r_gate) / det
-            step_gate = (a * r_gate - c * r_pin) / det
-            guess, g_next = guess - step_pin, g_next - step_gate
-            if max(np.max(np.abs(step_pin)), np.max(np.abs(step_gate))) < NEWTON_TOL:
-                break
-        else:
-            return None
-        s_gate = 2 * (g_next - self.g) / h - self.gate_slope
-        s_pin = 2 * (guess - v_pin) / h - slope_pin
-        current, _, _, extra, coupling = driver.pin_terms(g_next, guess)
-        self.pending = (g_next, s_gate)
-        return current + coupling * s_gate - extra * s_pin
-
-    def slopes(self, slope, slope_next):
-        """Node slopes with the gate net's appended, before and after the step."""
-        return (np.concatenate([slope, self.gate_slope[:, None]], axis=1),
-                np.concatenate([slope_next, self.pending[1][:, None]], axis=1))
-
-    def accept(self):
-        self.g, self.gate_slope = self.pending
 
 
 # ==========================================================================
@@ -727,130 +448,6 @@ class Network:
             raise CalculatorError(f"load {load} with {pin_capacitance * 1e15:g} fF at the pin "
                                   "leaves a node without capacitance")
         return cls(caps, load.conductances(), load.nodes - 1)
-
-
-def local_error(h: float, previous, slope, slope_next) -> float:
-    """Trapezoidal local error, h^3 / 12 times the third derivative taken from three slopes."""
-    if previous is None:
-        return 0.0
-    h_previous, slope_previous = previous
-    third = 2 * ((slope_next - slope) / h - (slope - slope_previous) / h_previous) / (h + h_previous)
-    return float(np.max(h**3 / 12 * np.abs(third)))
-
-
-def integrate_networks(driver, networks: list[Network], vdd: float,
-                       rising: bool) -> list[tuple[Waveform, Waveform]]:
-    """Trapezoidal rule on every node of every load on one common time grid.
-
-    Each step is linear in the wire nodes, so they are eliminated through the
-    inverse of C / h + G / 2 (kept per step size) and the view's Newton step
-    runs on the pin voltages and its own nodes alone. The step is the
-    smallest that every load asks for. Returns the pin and far-end waveform
-    of each load.
-    """
-    if not networks:
-        raise CalculatorError("no loads to integrate")
-    caps, conductance, real, far = _stack(networks)
-    batch, size = caps.shape
-    rows = np.arange(batch)
-    stepper = driver.stepper(batch)
-
-    t, t_moving = driver.t_start, driver.t_moving
-    v_start, v_end = driver.v_start, driver.v_end
-    target = v_end - 0.05 * (v_end - v_start)
-    h_span = (t_moving - t) / STEPS_PER_SPAN
-    h = driver.dt
-    inverses = {}
-
-    def slopes_of(volts, pin_current):
-        return _node_slopes(conductance, caps, volts, pin_current)
-
-    v = np.full((batch, size), v_start)
-    f = stepper.start(t, v[:, 0])
-    slope = slopes_of(v, f)
-    times, pins, fars, pin_slopes, far_slopes = [t], [v[:, 0].copy()], [v[rows, far]], \
-        [slope[:, 0].copy()], [slope[rows, far]]
-    previous = None
-    steps = halvings = 0
-    while True:
-        settled = (v >= target) if rising else (v <= target)
-        if t >= t_moving and np.all(settled | ~real):
-            break
-        steps += 1
-        if steps > MAX_STEPS:
-            raise CalculatorError(f"no settled output after {MAX_STEPS} steps")
-        if t < t_moving:
-            h = min(h, h_span)
-        t_next = t + h
-        if h not in inverses:
-            system = conductance / 2
-            system[:, np.arange(size), np.arange(size)] += caps / h
-            inverses[h] = np.linalg.inv(system)
-        inverse = inverses[h]
-        known = caps / h * v - 0.5 * np.einsum("bij,bj->bi", conductance, v)
-        known[:, 0] += 0.5 * f
-        base = np.einsum("bij,bj->bi", inverse, known)
-        column = inverse[:, :, 0]
-        f_next = stepper.solve(t_next, h, v[:, 0], slope[:, 0], base[:, 0], column[:, 0])
-        if f_next is None:
-            halvings += 1
-            if halvings > MAX_HALVINGS:
-                raise CalculatorError(f"Newton did not converge at t = {t_next:.4g} s")
-            h /= 2
-            continue
-        v_next = base + 0.5 * f_next[:, None] * column
-        slope_next = slopes_of(v_next, f_next)
-        both, both_next = stepper.slopes(slope, slope_next)
-        error = local_error(h, previous, both, both_next)
-        if error > LTE_LIMIT:
-            halvings += 1
-            if halvings > MAX_HALVINGS:
-                raise CalculatorError(f"step control failed at t = {t_next:.4g} s")
-            h /= 2
-            continue
-        halvings = 0
-        previous = (h, both)
-        stepper.accept()
-        t, v, f, slope = t_next, v_next, f_next, slope_next
-        times.append(t)
-        pins.append(v[:, 0].copy())
-        fars.append(v[rows, far])
-        pin_slopes.append(slope[:, 0].copy())
-        far_slopes.append(slope[rows, far])
-        if error < LTE_GROW:
-            h *= 2
-
-    return _waveforms(times, pins, fars, pin_slopes, far_slopes)
-
-
-def _waveforms(times, pins, fars, pin_slopes, far_slopes) -> list[tuple[Waveform, Waveform]]:
-    """Pin and far-end waveform of every load from the recorded steps."""
-    time_axis = np.array(times)
-    pins, fars = np.array(pins), np.array(fars)
-    pin_slopes, far_slopes = np.array(pin_slopes), np.array(far_slopes)
-    return [(Waveform(time_axis, pins[:, row], pin_slopes[:, row]),
-             Waveform(time_axis, fars[:, row], far_slopes[:, row]))
-            for row in range(pins.shape[1])]
-
-
-def _node_slopes(conductance, caps, volts, pin_current):
-    """dV/dt of every node from the wire currents and the driver current at the pin."""
-    flow = -np.einsum("bij,bj->bi", conductance, volts)
-    flow[:, 0] += pin_current
-    return flow / caps
-
-
-def _stack(networks: list[Network]):
-    batch, size = len(networks), max(len(n.caps) for n in networks)
-    caps = np.ones((batch, size))
-    conductance = np.zeros((batch, size, size))
-    real = np.zeros((batch, size), dtype=bool)
-    for row, network in enumerate(networks):
-        count = len(network.caps)
-        caps[row, :count] = network.caps
-        conductance[row, :count, :count] = network.conductance
-        real[row, :count] = True
-    return caps, conductance, real, np.array([n.far for n in networks])
 
 
 # ==========================================================================
@@ -894,7 +491,35 @@ def _finite(what: str, values) -> np.ndarray:
     return values
 
 
+_PACKED = {}
+PACKED_KEPT = 64
+
+
 def _pack_tables(tables: list) -> tuple:
+    """The tables as the kernel reads them, kept for the latest table sets.
+
+    Each kept entry holds its tables, so the arrays whose identities key it
+    stay alive and no other array can take an identity that it names.
+    """
+    key = tuple((id(_root(t.values)), t.x0, t.dx, t.y0, t.dy, t.mode) for t in tables)
+    found = _PACKED.get(key)
+    if found is not None and all(_root(a.values) is _root(b.values)
+                                 for a, b in zip(found[0], tables)):
+        return found[1]
+    packed = _packed_tables(tables)
+    if len(_PACKED) >= PACKED_KEPT:
+        _PACKED.pop(next(iter(_PACKED)))
+    _PACKED[key] = (list(tables), packed)
+    return packed
+
+
+def _root(values: np.ndarray) -> np.ndarray:
+    while isinstance(values.base, np.ndarray):
+        values = values.base
+    return values
+
+
+def _packed_tables(tables: list) -> tuple:
     values = [_finite(f"the {t.name}", t.values) for t in tables]
     sizes = [v.size for v in values]
     offset = np.concatenate([[0], np.cumsum(sizes)[:-1]]).astype(np.int64)
@@ -1025,13 +650,6 @@ class Result:
     waveform: Waveform
 
 
-def measure(wave: Waveform, vdd: float, rising: bool) -> Result:
-    t50 = wave.crossing(DELAY_LEVEL * vdd, rising)
-    low, high = (wave.crossing(level * vdd, rising) for level in SLEW_LEVELS)
-    slew = high - low if rising else low - high
-    return Result(delay=t50, slew=slew, waveform=wave)
-
-
 @dataclass
 class LoadResult:
     load: Load
@@ -1049,19 +667,6 @@ def load_delays(model: dict, arc: str, edge: str, slew: float, loads: list[Load]
     (found,) = integrate_plans([(driver.plan(), networks, edge == "rise",
                                  [load.has_far_end for load in loads])], model["vdd"])
     return [LoadResult(load, pin, far) for load, (pin, far) in zip(loads, found)]
-
-
-def load_delays_python(model: dict, arc: str, edge: str, slew: float, loads: list[Load],
-                       view: str = DEFAULT_VIEW) -> list[LoadResult]:
-    """The pure-Python stepping loop, kept until the kernel's agreement is measured."""
-    driver = make_driver(model, arc, edge, slew, view)
-    networks = [Network.from_load(load, driver.capacitance) for load in loads]
-    rising, vdd = edge == "rise", model["vdd"]
-    results = []
-    for load, (pin, far) in zip(loads, integrate_networks(driver, networks, vdd, rising)):
-        results.append(LoadResult(load, measure(pin, vdd, rising),
-                                  measure(far, vdd, rising) if load.has_far_end else None))
-    return results
 
 
 def load_delay(model: dict, arc: str, edge: str, slew: float, load: Load,

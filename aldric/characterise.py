@@ -169,16 +169,33 @@ def analysis_count(cells: list[str], corners: list[str]) -> dict:
 # ==========================================================================
 
 def table_evaluator(model: dict, arc: str, edges=("rise", "fall"), view: str = DEFAULT_VIEW):
-    """Tables at every slew and load, each slew and edge one batch of lumped loads."""
+    """Tables at every slew and load, every slew and edge of one call in one kernel call.
+
+    Each slew and edge is one batch of lumped loads on its own time grid, and
+    its driver is prepared once for every call of the evaluator.
+    """
+    plans = {}
+
+    def plan(edge, slew):
+        if (edge, slew) not in plans:
+            driver = calculator.make_driver(model, arc, edge, slew, view)
+            plans[(edge, slew)] = (driver.plan(), driver.capacitance)
+        return plans[(edge, slew)]
+
     def evaluate(slews, loads):
         tables = {kind: np.zeros((len(slews), len(loads)))
                   for edge in edges for kind in (f"cell_{edge}", f"{edge}_transition")}
         batch = [Load("c", c_near=float(load)) for load in loads]
+        systems, places = [], []
         for i, slew in enumerate(slews):
             for edge in edges:
-                results = calculator.load_delays(model, arc, edge, float(slew), batch, view)
-                tables[f"cell_{edge}"][i] = [r.pin.delay for r in results]
-                tables[f"{edge}_transition"][i] = [r.pin.slew for r in results]
+                found, capacitance = plan(edge, float(slew))
+                networks = [calculator.Network.from_load(load, capacitance) for load in batch]
+                systems.append((found, networks, edge == "rise", [False] * len(batch)))
+                places.append((i, edge))
+        for (i, edge), results in zip(places, calculator.integrate_plans(systems, model["vdd"])):
+            tables[f"cell_{edge}"][i] = [pin.delay for pin, _ in results]
+            tables[f"{edge}_transition"][i] = [pin.slew for pin, _ in results]
         return tables
     return evaluate
 

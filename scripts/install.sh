@@ -7,7 +7,7 @@ cd "$(dirname "$0")/.."
 
 # System packages
 missing=()
-for command in make rsync patch; do
+for command in make rsync patch gcc; do
     command -v "$command" >/dev/null 2>&1 || missing+=("$command")
 done
 if [ ${#missing[@]} -gt 0 ]; then
@@ -49,8 +49,20 @@ if [ -z "$python" ]; then
     echo "install: Python 3.11 not found" >&2
     exit 1
 fi
+if ! "$python" -c 'import os, sys, sysconfig
+sys.exit(not os.path.isfile(os.path.join(sysconfig.get_paths()["include"], "Python.h")))'; then
+    echo "install: the C headers of $python are missing, so the calculator kernel" \
+         "cannot be compiled" >&2
+    exit 1
+fi
 if [ ! -x build/venv/bin/python ]; then
     mkdir -p build
     "$python" -m venv build/venv
 fi
+
+# The package, with its calculator kernel compiled in place
 build/venv/bin/python -m pip install -q --disable-pip-version-check -e ".[test]"
+build/venv/bin/python -c 'from aldric.calculator import kernel; kernel()' || {
+    echo "install: the compiled calculator kernel does not load" >&2
+    exit 1
+}

@@ -2,11 +2,16 @@
 # ==========================================================================
 # kernel_agreement.py  compiled kernel against the pure-Python stepping loop
 # ==========================================================================
-"""Run the identity cases and the unseen points through the compiled kernel
-and through the pure-Python stepping loop, on the models of a characterised
-set, and report the largest relative difference of every delay and slew."""
+"""Write the delays, slews, table entries and limits of the identity cases
+and the unseen points on the models of a characterised set (--write), with
+whichever calculator the tree holds, or compare two such files (--compare)
+and report the largest relative difference of each part.
+
+The pure-Python calculator's file is written from a tree before the kernel
+(the script copied into it), the kernel's from the tree that holds it."""
 
 import argparse
+import json
 import sys
 from pathlib import Path
 
@@ -20,6 +25,8 @@ sys.path.insert(0, str(Path(__file__).parent))
 import identity_cases  # noqa: E402
 
 LIMIT = 1e-6
+GENERATED = ("written by scripts/kernel_agreement.py --write from the models of a "
+             "characterised set, never edited by hand")
 
 
 def numbers(value, path=""):
@@ -59,29 +66,53 @@ def unseen(folder: Path) -> dict:
     return found
 
 
-def both(run) -> tuple[dict, dict]:
-    kernel = run()
-    compiled = calculator.load_delays
-    calculator.load_delays = calculator.load_delays_python
-    try:
-        python = run()
-    finally:
-        calculator.load_delays = compiled
-    return kernel, python
-
-
 def main(argv=None) -> int:
     parser = argparse.ArgumentParser(description=__doc__.splitlines()[0])
-    parser.add_argument("--models", type=Path, required=True, help="characterised set")
+    parser.add_argument("--models", type=Path, help="characterised set")
+    parser.add_argument("--write", type=Path, help="file of figures to write")
+    parser.add_argument("--compare", type=Path, nargs=2, help="two files of figures")
+    parser.add_argument("--identity-only", action="store_true",
+                        help="write the identity cases alone, without the unseen points")
     args = parser.parse_args(argv)
-    models = identity_cases.set_models(args.models)
-    failed = False
-    for name, run in (("identity cases", lambda: identity(models)),
-                      ("unseen points", lambda: unseen(args.models))):
-        kernel, python = both(run)
-        ours, theirs = dict(numbers(kernel)), dict(numbers(python))
+    if args.write:
+        if not args.models:
+            parser.error("--write needs --models")
+        models = identity_cases.set_models(args.models)
+        digests = {key: case["sha256"]
+                   for key, case in identity_cases.model_cases(models).items()}
+        found = {"generated": GENERATED, "models": digests,
+                 "identity cases": dict(numbers(identity(models)))}
+        if not args.identity_only:
+            found["unseen points"] = unseen(args.models)
+        args.write.write_text(json.dumps(found, indent=0) + "\n")
+        return 0
+    if not args.compare:
+        parser.error("give --write or --compare")
+    return compare(*args.compare)
+
+
+def compare(one: Path, other: Path) -> int:
+    """Largest relative difference of each part of two files of figures, 1 past the limit."""
+    try:
+        first, second = (json.loads(path.read_text()) for path in (one, other))
+    except (OSError, ValueError) as exc:
+        print(f"agreement FAILED: {exc}")
+        return 1
+    if first.get("models") != second.get("models"):
+        print("agreement FAILED: the two files come from different models")
+        return 1
+    parts = [name for name in first if name not in ("generated", "models")]
+    failed = not parts or parts != [n for n in second if n not in ("generated", "models")]
+    if failed:
+        print("agreement FAILED: the two files hold different parts")
+    for name in parts:
+        ours, theirs = first[name], second.get(name, {})
+        if not ours:
+            print(f"{name}: no figures")
+            failed = True
+            continue
         if ours.keys() != theirs.keys():
-            print(f"{name}: the two loops give different entries")
+            print(f"{name}: the two files hold different entries")
             failed = True
             continue
         worst, where = 0.0, "none"

@@ -11,6 +11,7 @@ from scipy.optimize import brentq
 
 from aldric import calculator, characterise
 from aldric.calculator import CalculatorError, Curve
+from aldric.model import LEVELS, NO_SWING
 from aldric.capture import INPUT_DELAY, ramp_time
 from aldric.loads import parse_load
 from aldric.solve import bisect, bracket
@@ -65,6 +66,29 @@ def coefficient(slew, kick_area=0.0):
     return Curve(t0, dt, values)
 
 
+def level_times(curve: Curve) -> np.ndarray | None:
+    """First time the curve reaches each level of its swing, the blend's reference."""
+    start, end = curve.values[0], curve.values[-1]
+    swing = end - start
+    if abs(swing) < NO_SWING:
+        return None
+    progress = (curve.values - start) / swing
+    reached = np.maximum.accumulate(progress)
+    times = curve.t0 + curve.dt * np.arange(len(progress))
+    result = []
+    for level in LEVELS:
+        index = int(np.argmax(reached >= level))
+        if reached[index] < level:
+            raise AssertionError(f"coefficient never reaches {level:.0%} of its swing")
+        if index == 0:
+            result.append(times[0])
+            continue
+        before, after = reached[index - 1], reached[index]
+        fraction = (level - before) / (after - before) if after > before else 0.0
+        result.append(times[index - 1] + fraction * curve.dt)
+    return np.array(result)
+
+
 def blend(slews, slew, kick_area=0.0, falling=False):
     low, high = slews
     curves = [coefficient(s, kick_area) for s in slews]
@@ -90,8 +114,8 @@ def test_level_times_scale_with_slew(slews, slew, falling):
     if falling:
         exact = Curve(exact.t0, exact.dt, 1 - exact.values)
 
-    got = calculator.level_times(blend(slews, slew, falling=falling))
-    want = calculator.level_times(exact)
+    got = level_times(blend(slews, slew, falling=falling))
+    want = level_times(exact)
 
     assert np.all(np.abs(got - want) <= 0.01 * np.abs(want))
 
@@ -127,21 +151,9 @@ def test_driver_curves_between_capture_slews():
 
     ku, kd = calculator.driver_curves({"slews": list(slews), "curves": stored}, 65e-12)
 
-    want = calculator.level_times(coefficient(65e-12))
-    assert np.all(np.abs(calculator.level_times(ku) - want) <= 0.01 * want)
-    assert np.all(np.abs(calculator.level_times(kd) - want) <= 0.01 * want)
-
-
-@pytest.mark.parametrize("times", [
-    [0.0, 1.0, 2.0, 6.5, 7.0, 99.0],
-    [1.0 - 1e-9, 7.0 + 1e-9, -math.inf, math.inf],
-])
-def test_curve_held_outside_for_one_time_and_many(times):
-    curve = Curve(t0=1.0, dt=2.0, values=np.array([3.0, 7.0, 4.0, 10.0]))
-    many = curve.at(np.array(times))
-    assert list(many) == [curve.at(t) for t in times]
-    held = [t <= 1.0 or t >= 7.0 for t in times]
-    assert all(value in (3.0, 10.0) for value, out in zip(many, held) if out)
+    want = level_times(coefficient(65e-12))
+    assert np.all(np.abs(level_times(ku) - want) <= 0.01 * want)
+    assert np.all(np.abs(level_times(kd) - want) <= 0.01 * want)
 
 
 # ==========================================================================

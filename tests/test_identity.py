@@ -129,3 +129,79 @@ def test_waveform_digest_sees_the_last_bit():
     assert first["points"] == second["points"] == 3
     assert first["sha256"] != second["sha256"]
     assert identity.waveform_digest(wave) == first
+
+
+# ==========================================================================
+# Compiled kernel against the pure-Python loop's figures
+# ==========================================================================
+
+AGREEMENT = ROOT / "scripts" / "kernel_agreement.py"
+PYTHON_FIGURES = ROOT / "tests" / "cases" / "identity_python.json"
+
+
+def load_agreement():
+    spec = importlib.util.spec_from_file_location("kernel_agreement", AGREEMENT)
+    module = importlib.util.module_from_spec(spec)
+    spec.loader.exec_module(module)
+    return module
+
+
+agreement = load_agreement()
+
+
+def figures_file(path, values, models=None):
+    import json
+    path.write_text(json.dumps({"generated": "x", "models": models or {"m": "a"},
+                                "identity cases": values}))
+    return path
+
+
+@pytest.mark.parametrize("scale, status", [(1 + 0.9e-6, 0), (1 + 1.1e-6, 1),
+                                           (1 - 0.9e-6, 0), (1 - 1.1e-6, 1)])
+def test_agreement_limit(tmp_path, scale, status):
+    one = figures_file(tmp_path / "one.json", {"a": 2e-11, "b": 3e-11})
+    other = figures_file(tmp_path / "other.json", {"a": 2e-11, "b": 3e-11 * scale})
+    assert agreement.compare(one, other) == status
+    assert agreement.compare(other, one) == status
+
+
+def test_agreement_reports_the_worst_in_both_orders(tmp_path, capsys):
+    one = figures_file(tmp_path / "one.json", {"a": 1.0, "b": 1.0})
+    for values in ({"a": 1.0 + 1e-9, "b": 1.0 + 1e-7}, {"a": 1.0 + 1e-7, "b": 1.0 + 1e-9}):
+        other = figures_file(tmp_path / "other.json", values)
+        assert agreement.compare(one, other) == 0
+        worst = "a" if values["a"] > values["b"] else "b"
+        assert f"at {worst}, limit" in capsys.readouterr().out
+
+
+@pytest.mark.parametrize("case", ["garbled", "missing", "models", "entries", "empty"])
+def test_agreement_bad_input_fails(tmp_path, case):
+    one = figures_file(tmp_path / "one.json", {"a": 1.0})
+    other = tmp_path / "other.json"
+    if case == "garbled":
+        other.write_text("{garbled")
+    elif case == "models":
+        figures_file(other, {"a": 1.0}, {"m": "b"})
+    elif case == "entries":
+        figures_file(other, {"b": 1.0})
+    elif case == "empty":
+        one = figures_file(tmp_path / "one.json", {})
+        figures_file(other, {})
+    assert agreement.compare(one, other) == 1
+
+
+def test_python_figures_are_committed():
+    import json
+    figures = json.loads(PYTHON_FIGURES.read_text())
+    assert figures["generated"] == agreement.GENERATED
+    assert len(figures["identity cases"]) > 3000
+
+
+@pytest.mark.build
+@pytest.mark.identity
+def test_kernel_agrees_with_the_pure_python_loop(tmp_path, capsys):
+    from aldric.characterise import BUILD
+    ours = tmp_path / "kernel.json"
+    assert agreement.main(["--models", str(BUILD / "current"), "--identity-only",
+                           "--write", str(ours)]) == 0
+    assert agreement.compare(ours, PYTHON_FIGURES) == 0, capsys.readouterr().out

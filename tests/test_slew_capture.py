@@ -80,11 +80,9 @@ def test_slow_allowance_floor_and_share():
 
 # One-dimensional interpolation
 def test_curve_off_grid_and_last_interval():
-    curve = calculator.Curve(t0=1.0, dt=2.0, values=np.array([3.0, 7.0, 4.0, 10.0]))
-    assert curve.at(2.0) == pytest.approx(5.0)
-    assert curve.at(6.5) == pytest.approx(4.0 + 0.75 * 6.0)
-    assert curve.at(0.0) == 3.0
-    assert curve.at(99.0) == 10.0
+    found = calculator.kernel().curve_values(np.array([3.0, 7.0, 4.0, 10.0]), 1.0, 2.0,
+                                             np.array([2.0, 6.5, 0.0, 99.0, 1.0, 7.0]))
+    assert list(found) == pytest.approx([5.0, 4.0 + 0.75 * 6.0, 3.0, 10.0, 3.0, 10.0])
 
 
 def test_iv_off_grid_and_last_interval():
