@@ -444,7 +444,8 @@ cdef int run_system(const Tables *tb, const Terms *tm, long internal,
     cdef long nodes = internal + 1, total = cap_at[batch - 1] + size[batch - 1]
     cdef long gtotal = g_at[batch - 1] + size[batch - 1] * size[batch - 1]
     cdef long b, i, j, k, n, c0, g0, steps = 0, halvings = 0, iteration, slot, filled = 0
-    cdef long next_slot = 0
+    cdef long next_slot = 0, remaining
+    cdef char *done = NULL
     cdef double t = t_start, h = dt, h_span, target, t_next, a, a_slope, worst, error
     cdef double third, h_previous = 0.0, value, det, step_pin, step_gate, r_pin, r_gate
     cdef double aa, bb, cc, dd, col0, base0
@@ -494,7 +495,8 @@ cdef int run_system(const Tables *tb, const Terms *tm, long internal,
     guess = <double *>malloc(batch * nodes * sizeof(double))
     previous = <double *>malloc(per * sizeof(double))
     work = <double *>malloc(gtotal * sizeof(double))
-    if (v == NULL or slope == NULL or v_next == NULL or slope_next == NULL or known == NULL
+    done = <char *>malloc(batch * sizeof(char))
+    if (done == NULL or v == NULL or slope == NULL or v_next == NULL or slope_next == NULL or known == NULL
             or base == NULL or f == NULL or f_next == NULL or xi == NULL or si == NULL
             or si_next == NULL or guess == NULL or previous == NULL or work == NULL):
         fail.kind = K_FAIL_MEMORY
@@ -610,12 +612,16 @@ cdef int run_system(const Tables *tb, const Terms *tm, long internal,
             guess[b * nodes] = v[cap_at[b]] + h * slope[cap_at[b]]
             for k in range(internal):
                 guess[b * nodes + k + 1] = xi[b * internal + k] + h * si[b * internal + k]
+        # Each load iterates until its own step is below the tolerance
+        for b in range(batch):
+            done[b] = 0
+        remaining = batch
         converged = 0
         for iteration in range(newton_limit):
-            worst = 0.0
             for b in range(batch):
+                if done[b]:
+                    continue
                 c0, g0 = cap_at[b], g_at[b]
-                n = size[b]
                 col0 = inverse[g0]
                 base0 = base[c0]
                 for k in range(nodes):
@@ -632,7 +638,7 @@ cdef int run_system(const Tables *tb, const Terms *tm, long internal,
                 if internal == 0:
                     step_pin = r_pin / (1 - 0.5 * col0 * jac[0])
                     guess[b * nodes] = x[0] - step_pin
-                    worst = larger(worst, fabs(step_pin))
+                    worst = fabs(step_pin)
                 elif internal == 1:
                     r_gate = -force[1]
                     aa = 1 - 0.5 * col0 * jac[0]
@@ -644,8 +650,7 @@ cdef int run_system(const Tables *tb, const Terms *tm, long internal,
                     step_gate = (aa * r_gate - cc * r_pin) / det
                     guess[b * nodes] = x[0] - step_pin
                     guess[b * nodes + 1] = x[1] - step_gate
-                    worst = larger(worst, fabs(step_pin))
-                    worst = larger(worst, fabs(step_gate))
+                    worst = larger(fabs(step_pin), fabs(step_gate))
                 else:
                     rhs[0] = r_pin
                     for k in range(nodes):
@@ -655,14 +660,18 @@ cdef int run_system(const Tables *tb, const Terms *tm, long internal,
                         rhs[k] = -force[k]
                     for k in range(nodes, nodes * nodes):
                         jac[k] = -jac[k]
+                    worst = 0.0
                     if solve_small(jac, rhs, nodes):
                         worst = 1e300
                     for k in range(nodes):
                         guess[b * nodes + k] = x[k] - rhs[k]
                         worst = larger(worst, fabs(rhs[k]))
+                if worst < newton_tol:
+                    done[b] = 1
+                    remaining -= 1
             if status:
                 break
-            if worst < newton_tol:
+            if remaining == 0:
                 converged = 1
                 break
         if status:
@@ -745,35 +754,75 @@ cdef int run_system(const Tables *tb, const Terms *tm, long internal,
     free(v); free(slope); free(v_next); free(slope_next); free(known); free(base)
     free(f); free(f_next); free(xi); free(si); free(si_next); free(guess); free(previous)
     free(work)
+    free(done)
     return status
 
 
-def integrate(double[::1] table_values, long[::1] table_offset, long[::1] table_rows,
-              long[::1] table_cols, double[::1] table_axes, long[::1] table_mode, double slack,
-              long[::1] term_node, long[::1] term_table, long[::1] term_x, long[::1] term_y,
-              long[::1] term_mult, double[::1] term_sign, double[::1] term_shift,
-              long[::1] term_jac, long internal,
-              double[::1] curve_values, long[::1] curve_offset, long[::1] curve_count,
-              double[::1] curve_axes, long curves_per_system,
-              double[:, ::1] scalars, double[:, ::1] node_start, long[::1] system_loads,
-              long[::1] size, long[::1] far, long[::1] measure_far,
-              double[::1] caps, double[::1] conductance,
-              double[::1] limits, long[::1] counts, double[::1] levels,
-              long crossing_halvings):
-    """Every system into its loads; the recorded waveforms and delay and slew of each load.
-
-    scalars holds per system t_start, t_moving, dt, v_start, v_end, ramp,
-    the input levels before and after and 1 for a rising output, and system_loads the number of loads
-    of each system, which follow each other in size, far and the stacked
-    capacitances and conductances. levels holds the delay level and the two
-    slew levels in volts. Returns one (time, pin, far, pin slope, far slope)
-    record per system and an array of pin delay, pin slew, far delay and far
-    slew per load, NaN where no far end is measured.
-    """
-    cdef long systems = scalars.shape[0], s, b, first = 0, count, row, i, level_index
-    cdef long total_loads = size.shape[0]
+cdef class Prepared:
+    """Tables, terms and settings of one view of one model arc, packed once for many calls."""
+    cdef double[::1] table_values, table_axes, term_sign, term_shift, limits, levels
+    cdef long[::1] table_offset, table_rows, table_cols, table_mode
+    cdef long[::1] term_node, term_table, term_x, term_y, term_mult, term_jac, counts
+    cdef long internal, curves, crossing_halvings
     cdef Tables tb
     cdef Terms tm
+
+    def __init__(self, double[::1] table_values, long[::1] table_offset, long[::1] table_rows,
+                 long[::1] table_cols, double[::1] table_axes, long[::1] table_mode,
+                 double slack, long[::1] term_node, long[::1] term_table, long[::1] term_x,
+                 long[::1] term_y, long[::1] term_mult, double[::1] term_sign,
+                 double[::1] term_shift, long[::1] term_jac, long internal, long curves,
+                 double[::1] limits, long[::1] counts, double[::1] levels,
+                 long crossing_halvings):
+        self.table_values, self.table_offset = table_values, table_offset
+        self.table_rows, self.table_cols = table_rows, table_cols
+        self.table_axes, self.table_mode = table_axes, table_mode
+        self.term_node, self.term_table, self.term_x, self.term_y = term_node, term_table, \
+            term_x, term_y
+        self.term_mult, self.term_sign, self.term_shift, self.term_jac = term_mult, term_sign, \
+            term_shift, term_jac
+        self.internal, self.curves, self.crossing_halvings = internal, curves, crossing_halvings
+        self.limits, self.counts, self.levels = limits, counts, levels
+        self.tb.values, self.tb.offset = &self.table_values[0], &self.table_offset[0]
+        self.tb.rows, self.tb.cols = &self.table_rows[0], &self.table_cols[0]
+        self.tb.axes, self.tb.mode, self.tb.slack = &self.table_axes[0], &self.table_mode[0], \
+            slack
+        self.tm.count = term_node.shape[0]
+        self.tm.node, self.tm.table = &self.term_node[0], &self.term_table[0]
+        self.tm.xsrc, self.tm.ysrc = &self.term_x[0], &self.term_y[0]
+        self.tm.mult, self.tm.sign = &self.term_mult[0], &self.term_sign[0]
+        self.tm.shift, self.tm.jac = &self.term_shift[0], &self.term_jac[0]
+
+
+def integrate(Prepared prepared, double[::1] curve_values, long[:, ::1] curve_index,
+              double[:, ::1] curve_axes, double[:, ::1] scalars, double[:, ::1] node_start,
+              long[::1] system_loads, long[:, ::1] loads, double[::1] caps,
+              double[::1] conductance):
+    """Every system into its loads; the recorded waveforms and delay and slew of each load.
+
+    curve_index holds the offset and length of each curve in curve_values
+    and curve_axes its t0 and dt, the curves of one system after each other.
+    scalars holds per system t_start, t_moving, dt, v_start, v_end, ramp, the
+    input levels before and after and 1 for a rising output, and
+    system_loads the number of loads of each system. loads holds per load
+    its node count, its far node and 1 where its far end is measured, and
+    caps and conductance their stacked capacitances and conductance
+    matrices. Returns one (time, pin, far, pin slope, far slope) record per
+    system and an array of pin delay, pin slew, far delay and far slew per
+    load, NaN where no far end is measured.
+    """
+    cdef long internal = prepared.internal, curves_per_system = prepared.curves
+    cdef long crossing_halvings = prepared.crossing_halvings
+    cdef double[::1] levels = prepared.levels
+    cdef long total_loads = loads.shape[0]
+    cdef long[::1] size = np.ascontiguousarray(np.asarray(loads)[:, 0])
+    cdef long[::1] far = np.ascontiguousarray(np.asarray(loads)[:, 1])
+    cdef long[::1] measure_far = np.ascontiguousarray(np.asarray(loads)[:, 2])
+    cdef long[::1] curve_offset = np.ascontiguousarray(np.asarray(curve_index)[:, 0])
+    cdef long[::1] curve_count = np.ascontiguousarray(np.asarray(curve_index)[:, 1])
+    cdef long systems = scalars.shape[0], s, b, first = 0, count, row, i, level_index
+    cdef Tables *tb = &prepared.tb
+    cdef Terms *tm = &prepared.tm
     cdef Failure fail
     cdef Record rec
     cdef int status, found, rising
@@ -791,14 +840,6 @@ def integrate(double[::1] table_values, long[::1] table_offset, long[::1] table_
         g_at[b] = g_run
         c_run += size[b]
         g_run += size[b] * size[b]
-    tb.values, tb.offset, tb.rows, tb.cols = &table_values[0], &table_offset[0], \
-        &table_rows[0], &table_cols[0]
-    tb.axes, tb.mode, tb.slack = &table_axes[0], &table_mode[0], slack
-    tm.count = term_node.shape[0]
-    tm.node, tm.table, tm.xsrc, tm.ysrc = &term_node[0], &term_table[0], &term_x[0], \
-        &term_y[0]
-    tm.mult, tm.sign, tm.shift, tm.jac = &term_mult[0], &term_sign[0], &term_shift[0], \
-        &term_jac[0]
     figures = np.full((total_loads, 4), np.nan)
     records = []
     for s in range(systems):
@@ -812,14 +853,14 @@ def integrate(double[::1] table_values, long[::1] table_offset, long[::1] table_
             cap_at[b] -= start_c
             g_at[b] -= start_g
         with nogil:
-            status = run_system(&tb, &tm, internal,
+            status = run_system(tb, tm, internal,
                                 &curve_values[0], &curve_offset[s * curves_per_system],
                                 &curve_count[s * curves_per_system],
-                                &curve_axes[2 * s * curves_per_system], curves_per_system,
+                                &curve_axes[s * curves_per_system, 0], curves_per_system,
                                 &scalars[s, 0], &node_start[s, 0] if internal else NULL,
                                 count, &size[first], &far[first], &cap_at[first],
                                 &g_at[first], &caps[start_c], &conductance[start_g],
-                                &limits[0], &counts[0], &rec, &fail)
+                                &prepared.limits[0], &prepared.counts[0], &rec, &fail)
         for b in range(first, first + count):
             cap_at[b] += start_c
             g_at[b] += start_g

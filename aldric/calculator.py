@@ -485,32 +485,14 @@ def _multiplier(code, internal: int) -> int:
 
 
 def _finite(what: str, values) -> np.ndarray:
-    values = np.asarray(values, dtype=float)
-    if not np.all(np.isfinite(values)):
+    values = np.ascontiguousarray(values, dtype=float)
+    if not np.isfinite(values).all():
         raise CalculatorError(f"{what} holds a value that is not finite")
     return values
 
 
-_PACKED = {}
-PACKED_KEPT = 64
-
-
-def _pack_tables(tables: list) -> tuple:
-    """The tables as the kernel reads them, kept for the latest table sets.
-
-    Each kept entry holds its tables, so the arrays whose identities key it
-    stay alive and no other array can take an identity that it names.
-    """
-    key = tuple((id(_root(t.values)), t.x0, t.dx, t.y0, t.dy, t.mode) for t in tables)
-    found = _PACKED.get(key)
-    if found is not None and all(_root(a.values) is _root(b.values)
-                                 for a, b in zip(found[0], tables)):
-        return found[1]
-    packed = _packed_tables(tables)
-    if len(_PACKED) >= PACKED_KEPT:
-        _PACKED.pop(next(iter(_PACKED)))
-    _PACKED[key] = (list(tables), packed)
-    return packed
+_PREPARED = {}
+PREPARED_KEPT = 16
 
 
 def _root(values: np.ndarray) -> np.ndarray:
@@ -519,28 +501,61 @@ def _root(values: np.ndarray) -> np.ndarray:
     return values
 
 
-def _packed_tables(tables: list) -> tuple:
+def _term_key(term: Term) -> tuple:
+    return (term.node, term.table, term.x, term.y, term.multiplier, term.sign, term.shift,
+            term.jacobian)
+
+
+def prepared(plan: Plan, vdd: float):
+    """The plan's tables, terms and settings as the kernel reads them, kept for reuse.
+
+    Each kept entry holds its tables, so the arrays whose identities key it
+    stay alive and no other array can take an identity that it names.
+    """
+    internal = len(plan.internal)
+    key = (tuple((id(_root(t.values)), t.x0, t.dx, t.y0, t.dy, t.mode) for t in plan.tables),
+           tuple(_term_key(t) for t in plan.terms), internal, len(plan.curves), vdd)
+    found = _PREPARED.get(key)
+    if found is not None and all(_root(a.values) is _root(b.values)
+                                 for a, b in zip(found[0], plan.tables)):
+        return found[1]
+    made = _prepare(plan, internal, vdd)
+    if len(_PREPARED) >= PREPARED_KEPT:
+        _PREPARED.pop(next(iter(_PREPARED)))
+    _PREPARED[key] = (list(plan.tables), made)
+    return made
+
+
+def _prepare(plan: Plan, internal: int, vdd: float):
+    k = kernel()
+    tables, terms = plan.tables, plan.terms
+    if any(t.table >= len(tables) or not 0 <= t.node <= internal for t in terms):
+        raise CalculatorError("a term names a table or node that the plan does not hold")
     values = [_finite(f"the {t.name}", t.values) for t in tables]
     sizes = [v.size for v in values]
-    offset = np.concatenate([[0], np.cumsum(sizes)[:-1]]).astype(np.int64)
     axes = _finite("a table axis", [[t.x0, t.dx, t.y0, t.dy] for t in tables]).ravel()
     if not np.all(axes.reshape(-1, 4)[:, [1, 3]] > 0):
         raise CalculatorError("a table axis is not rising")
-    return (np.concatenate([v.ravel() for v in values]), offset,
-            np.array([v.shape[0] for v in values], dtype=np.int64),
-            np.array([v.shape[1] for v in values], dtype=np.int64), axes,
-            np.array([MODES[t.mode] for t in tables], dtype=np.int64))
-
-
-def _pack_terms(terms: list, internal: int) -> tuple:
-    return (np.array([t.node for t in terms], dtype=np.int64),
-            np.array([t.table for t in terms], dtype=np.int64),
-            np.array([_source(t.x, internal) for t in terms], dtype=np.int64),
-            np.array([_source(t.y, internal) for t in terms], dtype=np.int64),
-            np.array([_multiplier(t.multiplier, internal) for t in terms], dtype=np.int64),
-            _finite("a term sign", [t.sign for t in terms]),
-            _finite("a term shift", [t.shift for t in terms]),
-            np.array([int(t.jacobian) for t in terms], dtype=np.int64))
+    if not math.isfinite(vdd) or vdd <= 0:
+        raise CalculatorError(f"supply {vdd!r} V is not a positive voltage")
+    return k.Prepared(
+        np.concatenate([v.ravel() for v in values]),
+        np.concatenate([[0], np.cumsum(sizes)[:-1]]).astype(np.int64),
+        np.array([v.shape[0] for v in values], dtype=np.int64),
+        np.array([v.shape[1] for v in values], dtype=np.int64), axes,
+        np.array([MODES[t.mode] for t in tables], dtype=np.int64), EDGE_SLACK,
+        np.array([t.node for t in terms], dtype=np.int64),
+        np.array([t.table for t in terms], dtype=np.int64),
+        np.array([_source(t.x, internal) for t in terms], dtype=np.int64),
+        np.array([_source(t.y, internal) for t in terms], dtype=np.int64),
+        np.array([_multiplier(t.multiplier, internal) for t in terms], dtype=np.int64),
+        _finite("a term sign", [t.sign for t in terms]),
+        _finite("a term shift", [t.shift for t in terms]),
+        np.array([int(t.jacobian) for t in terms], dtype=np.int64), internal, len(plan.curves),
+        np.array([LTE_LIMIT, LTE_GROW, NEWTON_TOL]),
+        np.array([STEPS_PER_SPAN, NEWTON_LIMIT, MAX_STEPS, MAX_HALVINGS], dtype=np.int64),
+        np.array([DELAY_LEVEL * vdd, SLEW_LEVELS[0] * vdd, SLEW_LEVELS[1] * vdd]),
+        CROSSING_HALVINGS)
 
 
 def integrate_plans(systems: list, vdd: float) -> list:
@@ -552,74 +567,63 @@ def integrate_plans(systems: list, vdd: float) -> list:
     """
     k = kernel()
     first = systems[0][0]
-    internal = len(first.internal)
+    internal, curves = len(first.internal), len(first.curves)
     for plan, networks, _, _ in systems:
         if plan.tables is not first.tables and [id(t.values) for t in plan.tables] != \
                 [id(t.values) for t in first.tables]:
             raise CalculatorError("the systems of one kernel call must share their tables")
-        if len(plan.curves) != len(first.curves) or len(plan.internal) != internal:
+        if plan.terms is not first.terms and plan.terms != first.terms \
+                or len(plan.curves) != curves or len(plan.internal) != internal:
             raise CalculatorError("the systems of one kernel call must share their terms")
         if not networks:
             raise CalculatorError("no loads to integrate")
-    tables = _pack_tables(first.tables)
-    terms = _pack_terms(first.terms, internal)
-    if any(t.table >= len(first.tables) or not 0 <= t.node <= internal for t in first.terms):
-        raise CalculatorError("a term names a table or node that the plan does not hold")
+    packed = prepared(first, vdd)
 
-    curve_values, curve_count, curve_axes = [], [], []
-    scalars, starts, system_loads = [], [], []
-    sizes, fars, measure, caps, conductance = [], [], [], [], []
+    curve_values, curve_index, curve_axes, at = [], [], [], 0
+    scalars, starts, system_loads, loads, caps, conductance = [], [], [], [], [], []
     for plan, networks, rising, far_ends in systems:
         for curve in plan.curves:
-            curve_values.append(_finite("a driver curve", curve.values))
-            curve_count.append(len(curve.values))
-            curve_axes += [curve.t0, curve.dt]
-        scalars.append([plan.t_start, plan.t_moving, plan.dt, plan.v_start, plan.v_end,
-                        plan.ramp, plan.before, plan.after, 1.0 if rising else 0.0])
+            curve_values.append(curve.values)
+            curve_index.append((at, len(curve.values)))
+            curve_axes.append((curve.t0, curve.dt))
+            at += len(curve.values)
+        scalars.append((plan.t_start, plan.t_moving, plan.dt, plan.v_start, plan.v_end,
+                        plan.ramp, plan.before, plan.after, 1.0 if rising else 0.0))
         starts.append(plan.internal)
         system_loads.append(len(networks))
         for network, far_end in zip(networks, far_ends):
-            sizes.append(len(network.caps))
-            fars.append(network.far)
-            measure.append(int(far_end))
+            loads.append((len(network.caps), network.far, int(far_end)))
             caps.append(network.caps)
             conductance.append(network.conductance.ravel())
-    scalars = _finite("a driver time or level", np.array(scalars))
+    scalars = _finite("a driver time or level", scalars)
     if not (np.all(scalars[:, 2] > 0) and np.all(scalars[:, 5] > 0)):
         raise CalculatorError("a driver time step or input ramp is not positive")
     caps = _finite("a load capacitance", np.concatenate(caps))
-    conductance = _finite("a load conductance", np.concatenate(conductance))
     if not np.all(caps > 0):
         raise CalculatorError("a load node has no positive capacitance")
-    counts = np.array(curve_count or [1], dtype=np.int64)
-    offsets = np.concatenate([[0], np.cumsum(counts)[:-1]]).astype(np.int64)
+    curve_values = _finite("a driver curve",
+                           np.concatenate(curve_values) if curve_values else np.zeros(1))
     try:
         records, figures = k.integrate(
-            *tables, EDGE_SLACK, *terms, internal,
-            np.concatenate(curve_values) if curve_values else np.zeros(1), offsets, counts,
-            _finite("a curve axis", curve_axes or [0.0, 1.0]), len(first.curves),
-            np.ascontiguousarray(scalars),
-            _finite("an internal node start", np.array(starts, dtype=float).reshape(
-                len(systems), internal)),
-            np.array(system_loads, dtype=np.int64), np.array(sizes, dtype=np.int64),
-            np.array(fars, dtype=np.int64), np.array(measure, dtype=np.int64), caps, conductance,
-            np.array([LTE_LIMIT, LTE_GROW, NEWTON_TOL]),
-            np.array([STEPS_PER_SPAN, NEWTON_LIMIT, MAX_STEPS, MAX_HALVINGS], dtype=np.int64),
-            np.array([DELAY_LEVEL * vdd, SLEW_LEVELS[0] * vdd, SLEW_LEVELS[1] * vdd]),
-            CROSSING_HALVINGS)
+            packed, curve_values, np.array(curve_index or [(0, 1)], dtype=np.int64),
+            _finite("a curve axis", curve_axes or [(0.0, 1.0)]), scalars,
+            _finite("an internal node start", starts).reshape(len(systems), internal),
+            np.array(system_loads, dtype=np.int64), np.array(loads, dtype=np.int64), caps,
+            _finite("a load conductance", np.concatenate(conductance)))
     except k.KernelFailure as failure:
         raise CalculatorError(_failure_text(k, failure, first)) from None
 
     results, row = [], 0
-    for (plan, networks, rising, far_ends), (time_axis, pins, fars_, pin_slopes, far_slopes) \
+    for (plan, networks, rising, far_ends), (time_axis, pins, fars, pin_slopes, far_slopes) \
             in zip(systems, records):
         found = []
         for column, far_end in enumerate(far_ends):
-            pin = Waveform(time_axis, pins[:, column], pin_slopes[:, column])
-            far = Waveform(time_axis, fars_[:, column], far_slopes[:, column])
-            delay, slew, far_delay, far_slew = figures[row]
-            found.append((Result(float(delay), float(slew), pin),
-                          Result(float(far_delay), float(far_slew), far) if far_end else None))
+            delay, slew, far_delay, far_slew = figures[row].tolist()
+            pin = Result(delay, slew, Waveform(time_axis, pins[:, column], pin_slopes[:, column]))
+            far = Result(far_delay, far_slew, Waveform(time_axis, fars[:, column],
+                                                       far_slopes[:, column])) \
+                if far_end else None
+            found.append((pin, far))
             row += 1
         results.append(found)
     return results

@@ -8,6 +8,7 @@ import math
 import os
 import re
 import shutil
+import subprocess
 import sys
 import tempfile
 import time
@@ -38,6 +39,10 @@ BENCH_REPEATS = 50
 BENCH_SWEEP = 11            # points of the warm ngspice session, the first untimed
 BENCH_BATCH = 100
 BENCH_LADDER = "rc:20,1k,200f,5f"
+BENCH_ONE_OFF = 3             # one-off aldric delay processes, their median taken
+BENCH_ONE_TARGET = 100        # batch of one against one more ngspice point
+BENCH_BATCH_TARGET = 1000     # per load at a batch of 100
+BENCH_START_LIMIT = 1.0       # s, one-off aldric delay process
 
 
 def quantity(text: str, what: str) -> float:
@@ -419,6 +424,26 @@ def _ngspice_times(cell, corner, arc, edge, slew, load) -> tuple:
     return one_off, verify.session_point_time(points, folder / "session")
 
 
+def _one_off_delay(cell, corner, arc, edge, slew, load) -> float:
+    """Wall time of a whole `aldric delay` process, start-up and model load included."""
+    command = [sys.executable, "-m", "aldric", "delay", "--cell", cell.name, "--arc", arc,
+               "--edge", edge, "--slew", f"{slew * 1e12:g}p", "--load", load.spec(),
+               "--corner", corner.name]
+    times = []
+    for _ in range(BENCH_ONE_OFF):
+        started = time.perf_counter()
+        done = subprocess.run(command, capture_output=True, text=True)
+        times.append(time.perf_counter() - started)
+        if done.returncode != 0:
+            raise AldricError(f"one-off 'aldric delay' failed: {done.stderr.strip()}")
+    return float(np.median(times))
+
+
+def _target(name: str, ratio: float, target: float) -> str:
+    return f"    {name:<62} {ratio:8.0f}x, target {target:g}x: " + \
+        ("met" if ratio >= target else "MISSED")
+
+
 def cmd_bench(args) -> int:
     cell, corner, slew, load = _point_args(args)
     runs_ngspice()
@@ -426,7 +451,7 @@ def cmd_bench(args) -> int:
     ladder = parse_load(BENCH_LADDER)
     batch = [loads.Load("c", c_near=value) for value in np.geomspace(1e-15, 200e-15, BENCH_BATCH)]
     print(f"benchmark {cell.name} {args.arc} {args.edge} {corner.name} slew {slew * 1e12:g} ps")
-    measured = (load, ladder)
+    measured, targets = (load, ladder), []
     for item in measured:
         one_off, marginal = _ngspice_times(cell, corner, args.arc, args.edge, slew, item)
         print(f"  load {item.spec()}")
@@ -440,14 +465,28 @@ def cmd_bench(args) -> int:
                   f"ratio {marginal / warm:6.0f}x against one more ngspice point")
             print(f"    {view:<5} view, model load and evaluation    {cold * 1e3:10.3f} ms, "
                   f"ratio {one_off / cold:6.0f}x against a one-off run")
+            if item is load:
+                targets.append(_target(f"{view} view, batch of one against one more point",
+                                       marginal / warm, BENCH_ONE_TARGET))
         if item is load:
             for view in calculator.VIEWS:
                 _, per_load = _calculator_times(path, cell, corner, args.arc, args.edge, slew,
                                                 batch, view)
                 print(f"    {view:<5} view, batch of {BENCH_BATCH} lumped loads (1 fF to "
                       f"200 fF), per load {per_load * 1e3:8.3f} ms, ratio "
-                      f"{marginal / per_load:6.0f}x against one more ngspice point "
-                      "(target 1000x)")
+                      f"{marginal / per_load:6.0f}x against one more ngspice point")
+                targets.append(_target(f"{view} view, batch of {BENCH_BATCH} per load against "
+                                       "one more point", marginal / per_load,
+                                       BENCH_BATCH_TARGET))
+            whole = _one_off_delay(cell, corner, args.arc, args.edge, slew, item)
+            print(f"    aldric delay, one-off process (median of {BENCH_ONE_OFF}) "
+                  f"{whole * 1e3:10.1f} ms, ratio {one_off / whole:6.0f}x against a one-off "
+                  "ngspice run")
+            targets.append(f"    {'one-off aldric delay, start-up included':<62} "
+                           f"{whole * 1e3:8.0f} ms, target under {BENCH_START_LIMIT * 1e3:g} ms: "
+                           + ("met" if whole < BENCH_START_LIMIT else "MISSED"))
+    print("  targets")
+    print("\n".join(targets))
     # A one-off run and a warm session per load
     print(f"ngspice: {2 * len(measured)} sessions, "
           f"{len(measured) * (1 + BENCH_SWEEP)} direct transient runs")

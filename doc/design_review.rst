@@ -307,7 +307,7 @@ The plan's change after run c2a44575d61e (seventeen capture slews, the compiled 
      - numba for the one-off ``aldric delay`` costs 1.07 s for a whole process with a warm cache and 8.5 s of compilation with an empty one, and a cache folder that cannot be written fails at decoration.
      - medium
      - The kernel is written in Cython and compiled by the install step.
-     - Not built. The kernel stands in ``signoff/pending`` as ``plan:calculator:kernel``, for the calculator kernel issue.
+     - The kernel is compiled from ``aldric/_kernel.pyx`` by ``scripts/install.sh`` with the package, with the interpreter's flags, ``-ffp-contract=off`` and ``-fno-fast-math``, and a missing or stale kernel stops the calculator with exit status 2 (``tests/test_kernel.py`` ``test_delay_stops_without_a_current_kernel``). The one-off ``aldric delay`` measured by ``aldric bench`` is given in the README's status.
    * - 39
      - A slew residue of 2 % to 3 % between 282 ps and 651 ps on aldric__inv_8 lies above the grid rule and below 5 %, so the table is written, and with the model's own error a lookup there can reach 5.1 % to 5.8 %, which a residue cannot see.
      - medium

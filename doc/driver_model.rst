@@ -131,7 +131,27 @@ rc:N,R,C[,C_RECEIVER]      N segments of R / N in series, each with C / N at its
                            and C_RECEIVER at the last node
 =========================  ==================================================================
 
-Capacitances carry a unit (f, p, n, u or m), and resistances are in ohms with an optional k or meg. A whole load lies above 0 and at most 100 pF, R above 0 and at most 1 Mohm, and a ladder has 1 to 200 segments. A step is linear in the wire nodes, so they are eliminated through the inverse of C / h + G / 2, which is kept per step size, and Newton iteration runs on the pin voltage alone. A batch of loads of one arc, edge and slew shares one time grid, and the step is the smallest that any load asks for. Delay and slew are measured at the pin and at the far end. The Liberty tables are written the same way, one batch of loads per slew and edge.
+Capacitances carry a unit (f, p, n, u or m), and resistances are in ohms with an optional k or meg. A whole load lies above 0 and at most 100 pF, R above 0 and at most 1 Mohm, and a ladder has 1 to 200 segments. A step is linear in the wire nodes, so they are eliminated through the inverse of C / h + G / 2, which is kept per step size, and Newton iteration runs on the pin voltage and the view's internal nodes alone. A batch of loads of one arc, edge and slew shares one time grid, and the step is the smallest that any load asks for, while each load iterates Newton until its own step falls below 0.1 uV. Delay and slew are measured at the pin and at the far end, by cubic Hermite interpolation of the recorded points. The Liberty tables are written the same way, one batch of loads per slew and edge, and every slew and edge of one evaluation of the grid rule goes to the kernel in one call.
+
+The stepping loop, the wire elimination, the table lookups, the blending of the driver curves between capture slews, the IBIS view's static point and the measurement run in one compiled kernel (aldric/_kernel.pyx, Cython, compiled by scripts/install.sh with the package). The kernel reads arrays alone. A view describes itself to the kernel as tables on uniform grids, time curves, the input ramp and a list of terms, each of which adds sign x (T(x, y) - shift) x m to the current balance of one node.
+
+=======================  ===================================================================
+Part of a term           Choices
+=======================  ===================================================================
+node                     0 (the pin, whose terms sum to the current into the load) or an
+                         internal node 1 to 7 (whose terms sum to zero)
+x, y                     a node voltage, a time curve, the input ramp, or none for the row
+                         axis of a one-row table
+T                        a table with its lookup rule: refused past the edge slack, held at
+                         the edge within it, or held at the edge beyond the grid
+m                        one, a time curve, the input ramp's slope, or the trapezoidal
+                         companion slope 2 (x - x_before) / h - slope_before of a node
+Jacobian                 whether the table's own slopes enter Newton's Jacobian
+=======================  ===================================================================
+
+The IBIS view is two terms, Ku(t) Ipu(V) and Kd(t) Ipd(V). The drive view of a single-stage cell is four, the pullup and pulldown families at the solved levels, C_m dA/dt, and -(C_out - C_comp) dV/dt. The gate net of aldric__buf_16 is internal node 1, with I1(A, g), C_ag dA/dt, -C_gg dg/dt and C_gd dV/dt, and the pin carries C_m dg/dt. A stack node takes the same form. The capacitance terms leave their table slopes out of the Jacobian, as the earlier loop did, and a Newton step that does not converge or a local error over 0.1 mV halves the step for the whole batch. A view with more than one internal node solves its Newton step by Gaussian elimination with partial pivoting, and a linear chain of one to three internal nodes is held to an implicit solver within 0.5 % (tests/test_kernel.py). NaN, infinite and negative inputs are refused before the kernel runs, and a kernel missing or built from another source stops every verb with exit status 2.
+
+The kernel replaced a pure-Python loop. Before that loop was removed, both computed every delay, slew, table entry and transition limit of the identity cases and every figure of the unseen points on the models of run commit 120f8940e9a1. The pure-Python figures came from the tree of commit 9a98549 with scripts/kernel_agreement.py copied in, the kernel's from the tree that holds it. The largest relative difference was 3.0e-12 over 1,364 unseen-point figures (p052, drive view, far-end delay) and 1.0e-7 over 3,041 identity figures (an entry of the cell_fall table of aldric__inv_2 at tt_025C_1v80), against 1e-6. The differences below 1e-11 come from rounding, and the larger ones from the per-load Newton stop, which leaves a load's last iterate within 0.1 uV where the earlier loop iterated every load until the slowest converged. tests/cases/identity_python.json holds the pure-Python figures of the identity cases, and the identity stage holds the kernel to them within 1e-6 as long as the models are those of that run.
 
 The direct ngspice runs of one cell, arc and corner share one deck and one session. The cell in the deck drives a capacitor at its pin, a ladder as long as the longest in the point list, and a receiver capacitor at the far node. The load of each point is set by alterparam, with a reset only where the load changes. Ladder segments beyond the point's count carry 1 milliohm and no capacitance, so the far node sits at the last used segment.
 

@@ -11,6 +11,7 @@ The pure-Python calculator's file is written from a tree before the kernel
 (the script copied into it), the kernel's from the tree that holds it."""
 
 import argparse
+import hashlib
 import json
 import sys
 from pathlib import Path
@@ -19,6 +20,7 @@ from aldric import calculator
 from aldric.cells import cell as find_cell
 from aldric.corners import corner as find_corner
 from aldric.model import load_model, model_path
+from aldric.runid import run_id
 from aldric.verify import load_points
 
 sys.path.insert(0, str(Path(__file__).parent))
@@ -40,6 +42,17 @@ def numbers(value, path=""):
             yield from numbers(item, f"{path}[{index}]")
     elif isinstance(value, float):
         yield path, value
+
+
+def model_digests(models: dict) -> dict:
+    """SHA-256 of every model without its provenance hashes, which a deck change alters
+    while the captured figures stay the same."""
+    found = {}
+    for (cell_name, corner), model in models.items():
+        figures = {key: value for key, value in model.items() if key != "hashes"}
+        text = json.dumps(figures, sort_keys=True)
+        found[f"{corner} {cell_name}"] = hashlib.sha256(text.encode()).hexdigest()
+    return found
 
 
 def identity(models: dict) -> dict:
@@ -78,9 +91,11 @@ def main(argv=None) -> int:
         if not args.models:
             parser.error("--write needs --models")
         models = identity_cases.set_models(args.models)
-        digests = {key: case["sha256"]
-                   for key, case in identity_cases.model_cases(models).items()}
-        found = {"generated": GENERATED, "models": digests,
+        digests = model_digests(models)
+        command = "scripts/kernel_agreement.py " + " ".join(argv if argv is not None
+                                                             else sys.argv[1:])
+        found = {"generated": GENERATED, "run": run_id(identity_cases.CORNERS, command),
+                 "models": digests,
                  "identity cases": dict(numbers(identity(models)))}
         if not args.identity_only:
             found["unseen points"] = unseen(args.models)
@@ -101,8 +116,9 @@ def compare(one: Path, other: Path) -> int:
     if first.get("models") != second.get("models"):
         print("agreement FAILED: the two files come from different models")
         return 1
-    parts = [name for name in first if name not in ("generated", "models")]
-    failed = not parts or parts != [n for n in second if n not in ("generated", "models")]
+    kept = ("generated", "run", "models")
+    parts = [name for name in first if name not in kept]
+    failed = not parts or parts != [name for name in second if name not in kept]
     if failed:
         print("agreement FAILED: the two files hold different parts")
     for name in parts:

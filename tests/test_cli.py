@@ -207,3 +207,10 @@ def test_delay_into_ladder_with_slowdown(served_root):
     slowdown = ours["ss_125C_1v60"].far.delay / ours["tt_025C_1v80"].far.delay
     assert f"far end delay {slowdown:.3f}x" in run.stdout
     assert found["far end"] > found["pin"]
+
+
+@pytest.mark.parametrize("ratio, verdict", [(999.9, "MISSED"), (1000.0, "met"), (1000.1, "met")])
+def test_bench_target_just_past_the_limit(ratio, verdict):
+    from aldric import cli
+    line = cli._target("ibis view, batch of 100 per load", ratio, cli.BENCH_BATCH_TARGET)
+    assert line.endswith(f"target 1000x: {verdict}")

@@ -9,7 +9,7 @@ A fresh machine of the project's kind (Debian with ngspice 45, OpenSTA, Yosys, t
 | Command | What it does |
 |---|---|
 | `make main` | Installs the Python environment (build/venv), characterises aldric__inv_2, aldric__inv_8, aldric__nand2_4 and aldric__buf_16 at tt_025C_1v80, ss_100C_1v60, ss_n40C_1v60 and ss_125C_1v60, writes build/lib/aldric/CORNER.lib and the Verilog views, and prints the delay and slew of aldric__inv_2 (A to Y, falling output, 60 ps input slew, 17 fF) at ss_125C_1v60 beside a direct ngspice run of the same point. It ends with the rising output of aldric__inv_2 at a 60 ps input slew into a 20-segment ladder of 1 kohm and 200 fF with a 5 fF receiver (rc:20,1k,200f,5f) at ss_125C_1v60, at the pin and the far end, with its slowdown against tt_025C_1v80 and the direct ngspice figures. |
-| `make test` | Installs everything it uses, characterises the library at its four corners, runs the unit tests, the identity cases (the calculator, a Liberty grid and the transition limits on the models of this run's set, held bit-identical to tests/cases/identity.json), the unseen-point gate on lumped, pi and RC ladder loads with the Liberty lookup, the table audit, the Yosys mapping and the benchmark, and runs `signoff run signoff/aldric.toml`. Each stage prints its wall time. The characterisation, the unseen points, the table audit and the benchmark print their ngspice sessions and the analyses or transient runs in them, the unit tests print their ngspice sessions, and the mapping and the identity cases run no ngspice. The sign-off stage's ngspice runs are the sign-off command's own. CI runs the install script and then this command through .ci/run. |
+| `make test` | Installs everything it uses, characterises the library at its four corners, runs the unit tests, the identity cases (the calculator, a Liberty grid and the transition limits on the models of this run's set, held bit-identical to tests/cases/identity.json, and within 1e-6 of the figures that the pure-Python calculator gave on the same models, tests/cases/identity_python.json), the unseen-point gate on lumped, pi and RC ladder loads with the Liberty lookup, the table audit, the Yosys mapping and the benchmark, and runs `signoff run signoff/aldric.toml`. Each stage prints its wall time. The characterisation, the unseen points, the table audit and the benchmark print their ngspice sessions and the analyses or transient runs in them, the unit tests print their ngspice sessions, and the mapping and the identity cases run no ngspice. The sign-off stage's ngspice runs are the sign-off command's own. CI runs the install script and then this command through .ci/run. |
 
 `build/venv/bin/python -m pytest -m "not ngspice and not build" tests` runs the unit tests that need neither ngspice nor a characterised library (about a minute on this machine). The markers `ngspice` and `build` name the others.
 
@@ -28,7 +28,7 @@ The package runs as `build/venv/bin/python -m aldric VERB`.
 | map | a 4-bit ripple adder (tests/cases/adder4.v) synthesised and mapped with ABC to every written library, its cell counts, and its sums checked in Yosys on all 512 input vectors |
 | ccomp [--corners C] [--cells C] | die capacitance of every output pin by the ramp and by AC at 10 MHz, 100 MHz and 1 GHz, the chosen value, and the spread of the AC tables |
 | capture --cell C --corner K | capture one cell at one corner and judge its settling |
-| bench | calculator time of both views per evaluation into a lumped load and a 20-segment ladder, and per load in a batch of 100, against one more point in a loaded ngspice session and against a one-off run |
+| bench | calculator time of both views per evaluation into a lumped load and a 20-segment ladder, and per load in a batch of 100, against one more point in a loaded ngspice session and against a one-off run, the wall time of a one-off `aldric delay` process, and each ratio against its target (1000x per load at a batch of 100, 100x at a batch of one, under one second for the one-off process) |
 
 A view V is drive (the default) or ibis. `verify --library none` runs the unseen points without the Liberty lookup, for cells not written to a library. `build/venv/bin/python scripts/buf_sizing.py` reruns the first-stage sizing study of aldric__buf_16 (doc/buf_16_sizing.rst).
 
@@ -63,7 +63,7 @@ Capture runs one ngspice session per arc of each cell and corner, with one threa
 
 The drive levels and the IBIS coefficients are solved at every point of a common time grid. A pair whose column-scaled condition number exceeds 1e3 anywhere falls back to a single waveform, and every fallback is logged and counted. Between capture slews, the times at which each drive level or coefficient reaches 2 %, 5 %, 10 % to 90 % and 95 %, 98 % of its swing are interpolated linearly in slew. The shape between those times is blended in proportion to each curve's local time stretch, so a Miller kick whose height goes as 1 / slew keeps its area.
 
-The calculator drives the load network with Ipu(g_pu(t), V) + Ipd(g_pd(t), V) + C_m dg/dt at a pin that carries C_out (or, in the IBIS view, Ku Ipu(V) + Kd Ipd(V) with C_comp), and integrates every node with the trapezoidal rule, Newton iteration on the pin node and a step that halves where the local error exceeds 0.1 mV. A batch of loads of one arc, edge and slew is integrated as one vector system on a common time grid, which is how the Liberty tables are written. Delay runs from the input's 50 % crossing to the node's 50 % crossing, and slew from 20 % to 80 % of VDD, at the pin and at the far end. The direct ngspice runs of one cell, arc and corner share one deck, in which alterparam sets each point's load and input ramp. They take the step rule at the input slew and never lengthen the step with the window, which ends a whole number of steps after the input ramp and doubles until the output settles, up to 16 times. Where the wire's time constant exceeds twice the pin's window, the far end is measured in a run of its own, whose step follows the same rule at half the wire's time constant (doc/driver_model.rst section 2).
+The calculator drives the load network with Ipu(g_pu(t), V) + Ipd(g_pd(t), V) + C_m dg/dt at a pin that carries C_out (or, in the IBIS view, Ku Ipu(V) + Kd Ipd(V) with C_comp), and integrates every node with the trapezoidal rule, Newton iteration on the pin and the view's internal nodes and a step that halves where the local error exceeds 0.1 mV. The stepping loop, the table lookups and the measurement run in a kernel compiled from aldric/_kernel.pyx (Cython) by `scripts/install.sh`, which needs gcc and the interpreter's C headers, and a kernel that is missing or was built from another source stops every verb with exit status 2 (doc/driver_model.rst section 6). A batch of loads of one arc, edge and slew is integrated as one vector system on a common time grid, which is how the Liberty tables are written. Delay runs from the input's 50 % crossing to the node's 50 % crossing, and slew from 20 % to 80 % of VDD, at the pin and at the far end. The direct ngspice runs of one cell, arc and corner share one deck, in which alterparam sets each point's load and input ramp. They take the step rule at the input slew and never lengthen the step with the window, which ends a whole number of steps after the input ramp and doubles until the output settles, up to 16 times. Where the wire's time constant exceeds twice the pin's window, the far end is measured in a run of its own, whose step follows the same rule at half the wire's time constant (doc/driver_model.rst section 2).
 
 ## 4. Status
 
