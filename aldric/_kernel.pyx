@@ -67,6 +67,7 @@ FAIL_TABLE, FAIL_NEWTON, FAIL_STEP, FAIL_STEPS, FAIL_CROSSING, FAIL_MEMORY = \
     K_FAIL_TABLE, K_FAIL_NEWTON, K_FAIL_STEP, K_FAIL_STEPS, K_FAIL_CROSSING, K_FAIL_MEMORY
 
 DEF MAX_NODES = 8
+DEF MAX_TERMS = 64
 DEF CACHE = 32
 
 
@@ -138,23 +139,19 @@ cdef inline long segment(double p, long count, double *fraction) noexcept nogil:
     return index
 
 
-cdef int lookup(const Tables *tb, long k, double x, double y, double *value,
-                double *slope_x, double *slope_y, Failure *fail) noexcept nogil:
-    """Value of table k and its slopes, bilinear on two axes or linear on one."""
-    cdef long rows = tb.rows[k], cols = tb.cols[k], i = 0, j
+cdef inline int lookup_row(const Tables *tb, long k, long i, double fg, double y,
+                           double *value, double *slope_x, double *slope_y,
+                           Failure *fail) noexcept nogil:
+    """Value of table k and its slopes on row position i + fg, at y."""
+    cdef long cols = tb.cols[k], j
     cdef const double *v = tb.values + tb.offset[k]
     cdef const double *axes = tb.axes + 4 * k
-    cdef double px, py, fg = 0.0, fv, v00, v01, v10, v11
-    if rows > 1:
-        if locate(x, axes[0], axes[1], rows, tb.mode[k], tb.slack, &px):
-            fail.kind, fail.table, fail.axis, fail.value = K_FAIL_TABLE, k, 0, x
-            return 1
-        i = segment(px, rows, &fg)
+    cdef double py, fv, v00, v01, v10, v11
     if locate(y, axes[2], axes[3], cols, tb.mode[k], tb.slack, &py):
         fail.kind, fail.table, fail.axis, fail.value = K_FAIL_TABLE, k, 1, y
         return 1
     j = segment(py, cols, &fv)
-    if rows == 1:
+    if tb.rows[k] == 1:
         v00, v01 = v[j], v[j + 1]
         value[0] = v00 + fv * (v01 - v00)
         slope_x[0] = 0.0
@@ -167,6 +164,31 @@ cdef int lookup(const Tables *tb, long k, double x, double y, double *value,
     slope_x[0] = ((1 - fv) * (v10 - v00) + fv * (v11 - v01)) / axes[1]
     slope_y[0] = ((1 - fg) * (v01 - v00) + fg * (v11 - v10)) / axes[3]
     return 0
+
+
+cdef inline int row_of(const Tables *tb, long k, double x, long *i, double *fg,
+                       Failure *fail) noexcept nogil:
+    """Row position of x in table k, 0 for a table of one row."""
+    cdef double px
+    cdef const double *axes = tb.axes + 4 * k
+    if tb.rows[k] == 1:
+        i[0], fg[0] = 0, 0.0
+        return 0
+    if locate(x, axes[0], axes[1], tb.rows[k], tb.mode[k], tb.slack, &px):
+        fail.kind, fail.table, fail.axis, fail.value = K_FAIL_TABLE, k, 0, x
+        return 1
+    i[0] = segment(px, tb.rows[k], fg)
+    return 0
+
+
+cdef int lookup(const Tables *tb, long k, double x, double y, double *value,
+                double *slope_x, double *slope_y, Failure *fail) noexcept nogil:
+    """Value of table k and its slopes, bilinear on two axes or linear on one."""
+    cdef long i
+    cdef double fg
+    if row_of(tb, k, x, &i, &fg, fail):
+        return 1
+    return lookup_row(tb, k, i, fg, y, value, slope_x, slope_y, fail)
 
 
 cdef inline double curve_at(const double *values, long count, double t0, double dt,
@@ -208,28 +230,45 @@ cdef inline double source(long code, const double *x, const double *curves, doub
     return x[code]
 
 
+cdef struct Rows:
+    long index[MAX_TERMS]
+    double fraction[MAX_TERMS]
+
+
+cdef int time_rows(const Tables *tb, const Terms *tm, const double *curves, double a,
+                   Rows *rows, Failure *fail) noexcept nogil:
+    """Row positions of the terms whose row axis follows time alone, once per time point."""
+    cdef long k, xs
+    for k in range(tm.count):
+        xs = tm.xsrc[k]
+        if xs >= K_SOURCE_CURVE or xs == K_SOURCE_NONE:
+            if row_of(tb, tm.table[k], source(xs, NULL, curves, a) if xs != K_SOURCE_NONE
+                      else 0.0, &rows.index[k], &rows.fraction[k], fail):
+                return 1
+    return 0
+
+
 cdef int forces(const Tables *tb, const Terms *tm, long nodes, const double *x,
                 const double *companion, const double *curves, double a, double a_slope,
-                double h, int jacobian, double *force, double *jac, Failure *fail) noexcept nogil:
+                double h, int jacobian, const Rows *rows, double *force, double *jac,
+                Failure *fail) noexcept nogil:
     """Current balance of every node at x, and its Jacobian in x when asked.
 
-    companion holds the trapezoidal slope of each node. Table slopes enter
-    the Jacobian only for the terms that ask for them, and a companion
-    multiplier adds 2 / h times the term's table value.
+    companion holds the trapezoidal slope of each node, and rows the row
+    positions of the terms whose row axis follows time alone. Table slopes
+    enter the Jacobian only for the terms that ask for them, and a companion
+    multiplier adds 2 / h times the term's table value. A term of a clamped
+    table whose time multiplier is zero adds nothing and is not looked up.
     """
-    cdef long k, n, xs, ys, mc
-    cdef double value, sx, sy, m, s
+    cdef long k, n, xs, ys, mc, i, table
+    cdef double value, sx, sy, m, s, fg
     for n in range(nodes):
         force[n] = 0.0
     if jacobian:
         for n in range(nodes * nodes):
             jac[n] = 0.0
     for k in range(tm.count):
-        xs, ys, mc, n = tm.xsrc[k], tm.ysrc[k], tm.mult[k], tm.node[k]
-        if lookup(tb, tm.table[k], source(xs, x, curves, a) if xs != K_SOURCE_NONE else 0.0,
-                  source(ys, x, curves, a), &value, &sx, &sy, fail):
-            return 1
-        value = value - tm.shift[k]
+        xs, ys, mc, n, table = tm.xsrc[k], tm.ysrc[k], tm.mult[k], tm.node[k], tm.table[k]
         if mc == K_MULT_ONE:
             m = 1.0
         elif mc >= K_MULT_COMPANION:
@@ -238,6 +277,16 @@ cdef int forces(const Tables *tb, const Terms *tm, long nodes, const double *x,
             m = a_slope
         else:
             m = curves[mc - K_MULT_CURVE]
+        if m == 0.0 and mc != K_MULT_ONE and mc < K_MULT_COMPANION \
+                and tb.mode[table] == K_MODE_CLAMP:
+            continue
+        if xs >= K_SOURCE_CURVE or xs == K_SOURCE_NONE:
+            i, fg = rows.index[k], rows.fraction[k]
+        elif row_of(tb, table, x[xs], &i, &fg, fail):
+            return 1
+        if lookup_row(tb, table, i, fg, source(ys, x, curves, a), &value, &sx, &sy, fail):
+            return 1
+        value = value - tm.shift[k]
         s = tm.sign[k]
         if mc == K_MULT_ONE:
             force[n] = force[n] + s * value
@@ -456,6 +505,7 @@ cdef int run_system(const Tables *tb, const Terms *tm, long internal,
     cdef double force[MAX_NODES]
     cdef double jac[MAX_NODES * MAX_NODES]
     cdef double rhs[MAX_NODES]
+    cdef Rows rows
     cdef double cache_h[CACHE]
     cdef double *cache_inv[CACHE]
     cdef double *inverse
@@ -476,7 +526,7 @@ cdef int run_system(const Tables *tb, const Terms *tm, long internal,
     cdef long per = total + batch * internal
     cdef int status = 0
 
-    if nodes > MAX_NODES or curves > 16:
+    if nodes > MAX_NODES or curves > 16 or tm.count > MAX_TERMS:
         fail.kind = K_FAIL_MEMORY
         return 1
     for slot in range(CACHE):
@@ -518,13 +568,16 @@ cdef int run_system(const Tables *tb, const Terms *tm, long internal,
             cv[k] = curve_at(curve_values + curve_offset[k], curve_count[k],
                              curve_axes[2 * k], curve_axes[2 * k + 1], t)
         input_ramp(t, ramp, before, after, &a, &a_slope)
+        if time_rows(tb, tm, cv, a, &rows, fail):
+            fail.time = t
+            status = 1
         for n in range(nodes):
             comp[n] = 0.0
-        for b in range(batch):
+        for b in range(batch if status == 0 else 0):
             x[0] = v[cap_at[b]]
             for k in range(internal):
                 x[k + 1] = xi[b * internal + k]
-            if forces(tb, tm, nodes, x, comp, cv, a, a_slope, h, 0, force, jac, fail):
+            if forces(tb, tm, nodes, x, comp, cv, a, a_slope, h, 0, &rows, force, jac, fail):
                 fail.time = t
                 fail.load = b
                 status = 1
@@ -608,6 +661,10 @@ cdef int run_system(const Tables *tb, const Terms *tm, long internal,
             cv[k] = curve_at(curve_values + curve_offset[k], curve_count[k],
                              curve_axes[2 * k], curve_axes[2 * k + 1], t_next)
         input_ramp(t_next, ramp, before, after, &a, &a_slope)
+        if time_rows(tb, tm, cv, a, &rows, fail):
+            fail.time = t_next
+            status = 1
+            break
         for b in range(batch):
             guess[b * nodes] = v[cap_at[b]] + h * slope[cap_at[b]]
             for k in range(internal):
@@ -630,7 +687,7 @@ cdef int run_system(const Tables *tb, const Terms *tm, long internal,
                 for k in range(internal):
                     comp[k + 1] = 2 * (x[k + 1] - xi[b * internal + k]) / h \
                         - si[b * internal + k]
-                if forces(tb, tm, nodes, x, comp, cv, a, a_slope, h, 1, force, jac, fail):
+                if forces(tb, tm, nodes, x, comp, cv, a, a_slope, h, 1, &rows, force, jac, fail):
                     fail.time, fail.load = t_next, b
                     status = 1
                     break
@@ -694,7 +751,7 @@ cdef int run_system(const Tables *tb, const Terms *tm, long internal,
             for k in range(internal):
                 comp[k + 1] = 2 * (x[k + 1] - xi[b * internal + k]) / h - si[b * internal + k]
                 si_next[b * internal + k] = comp[k + 1]
-            if forces(tb, tm, nodes, x, comp, cv, a, a_slope, h, 0, force, jac, fail):
+            if forces(tb, tm, nodes, x, comp, cv, a, a_slope, h, 0, &rows, force, jac, fail):
                 fail.time, fail.load = t_next, b
                 status = 1
                 break

@@ -493,6 +493,7 @@ def _finite(what: str, values) -> np.ndarray:
 
 _PREPARED = {}
 PREPARED_KEPT = 16
+kernel_calls = 0                   # of this process, which the characterisation reports
 
 
 def _root(values: np.ndarray) -> np.ndarray:
@@ -578,6 +579,8 @@ def integrate_plans(systems: list, vdd: float) -> list:
         if not networks:
             raise CalculatorError("no loads to integrate")
     packed = prepared(first, vdd)
+    global kernel_calls
+    kernel_calls += 1
 
     curve_values, curve_index, curve_axes, at = [], [], [], 0
     scalars, starts, system_loads, loads, caps, conductance = [], [], [], [], [], []

@@ -17,7 +17,7 @@ from scipy.integrate import solve_ivp
 from aldric import calculator
 from aldric.calculator import CalculatorError, Curve, Network, Plan, Table, Term
 from aldric.cells import ROOT
-from aldric.loads import parse_load
+from aldric.loads import Load, parse_load
 from aldric.tables import EDGE_SLACK
 
 from test_calculator import (LOAD, PIN_CCOMP, RESISTANCE, SLEW, VDD, exact_crossings,
@@ -344,3 +344,19 @@ def test_delay_stops_without_a_current_kernel(tmp_path, with_kernel, line, messa
     assert message in done.stderr
     assert "Traceback" not in done.stderr
     assert done.stdout == ""
+
+
+def test_table_evaluation_is_one_kernel_call():
+    from aldric import characterise
+    model = linear_driver_model("rise", PIN_CCOMP)
+    loads = np.array([2e-15, 9e-15, 30e-15])
+    evaluate = characterise.table_evaluator(model, "A-Y", ("rise",))
+
+    before = calculator.kernel_calls
+    tables = evaluate(np.array([SLEW]), loads)
+    assert calculator.kernel_calls == before + 1
+
+    alone = calculator.load_delays(model, "A-Y", "rise", SLEW,
+                                   [Load("c", c_near=float(load)) for load in loads])
+    assert list(tables["cell_rise"][0]) == [result.pin.delay for result in alone]
+    assert list(tables["rise_transition"][0]) == [result.pin.slew for result in alone]
