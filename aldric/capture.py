@@ -3,6 +3,8 @@
 # ==========================================================================
 
 import re
+import resource
+import time
 from dataclasses import dataclass
 from pathlib import Path
 
@@ -44,6 +46,7 @@ AC_STEP         = 0.1          # V, bias grid step
 AC_VOLTS        = 1e-3
 AC_FREQUENCIES  = (1e7, 1e8, 1e9)
 AC_TABLE_INDEX  = 1            # 100 MHz
+CLOCK_PHASES    = ("iv", "vt", "ramp", "pincap", "drive", "ac")
 
 
 class CaptureError(AldricError):
@@ -133,7 +136,7 @@ def session_deck(job: Job, arc) -> tuple[str, dict]:
     vdd = corner.vdd
     multi = bool(cell.gate_net)
     tag = f"{arc.related_pin}{arc.pin}".lower()
-    blocks, plan = [], {"iv": {}, "vt": {}, "ramp": {}, "pincap": {}}
+    blocks, plan = [template("clock_start.ctl")], {"iv": {}, "vt": {}, "ramp": {}, "pincap": {}}
 
     # I-V sweeps
     high_in = output_high_input(arc, vdd)
@@ -147,6 +150,7 @@ def session_deck(job: Job, arc) -> tuple[str, dict]:
     blocks.append(template("rfix.ctl") % dict(arc=tag, pullup=plan["iv"]["pullup"],
                                               pulldown=plan["iv"]["pulldown"],
                                               vhalf=f"{vdd / 2:.9g}"))
+    blocks.append(clock("iv"))
 
     # V-t waveforms
     for edge in EDGES:
@@ -162,6 +166,7 @@ def session_deck(job: Job, arc) -> tuple[str, dict]:
                     window=f"{SETTLE_WINDOW:g}", flat_mv=f"{FLAT_MV:g}",
                     steady_mv=f"{STEADY_MV:g}", doublings=MAX_DOUBLINGS))
                 plan["vt"][(edge, slew, fixture)] = name
+    blocks.append(clock("vt"))
 
     # Die capacitance ramps
     vlow, vhigh = -RAMP_MARGIN, vdd + RAMP_MARGIN
@@ -177,6 +182,7 @@ def session_deck(job: Job, arc) -> tuple[str, dict]:
             t4=f"{times[3]:.6g}", t5=f"{times[4]:.6g}", tstep=f"{RAMP_STEP:g}",
             stop=f"{times[4]:.6g}"))
         plan["ramp"][state] = dict(name=name, times=times, vlow=vlow, vhigh=vhigh)
+    blocks.append(clock("ramp"))
 
     # Input pin charge
     for edge, (v0, v1) in (("rise", (0.0, vdd)), ("fall", (vdd, 0.0))):
@@ -187,6 +193,7 @@ def session_deck(job: Job, arc) -> tuple[str, dict]:
             ramp=f"{ramp_time(PINCAP_SLEW):.6g}", stop=f"{stop:.6g}",
             tstep=f"{max_step(PINCAP_SLEW, multi):.6g}"))
         plan["pincap"][edge] = dict(name=name, stop=stop)
+    blocks.append(clock("pincap"))
 
     # Drive sweep, gate by pin, with the supply currents kept apart. The gate
     # of a multi-stage cell is its output-stage gate net, forced in a probe copy.
@@ -218,9 +225,11 @@ def session_deck(job: Job, arc) -> tuple[str, dict]:
             label=name, gstart=f"{-vdd:g}", gstop=f"{2 * vdd:g}", gstep=f"{IV_STEP:g}",
             astart=f"{inputs[0]:g}", astop=f"{inputs[-1]:g}", astep=f"{DRIVE_STEP:g}"))
         plan["stage1"] = dict(name=name, inputs=inputs)
+    blocks.append(clock("drive"))
 
     # Small-signal capacitance
     blocks += ac_blocks(tag, gate, vdd, static, plan, bool(cell.gate_net))
+    blocks.append(clock("ac"))
 
     deck = template("capture.sp") % dict(
         cell=cell.name if not cell.gate_net else f"{cell.name}__probe", corner=corner.name,
@@ -229,6 +238,10 @@ def session_deck(job: Job, arc) -> tuple[str, dict]:
         ports=" ".join(nodes[p] for p in ports), probe=probe, record=record,
         blocks="\n".join(blocks))
     return deck, plan
+
+
+def clock(phase: str) -> str:
+    return template("clock.ctl") % dict(phase=phase)
 
 
 def bias_values(start: float, stop: float, step: float) -> np.ndarray:
@@ -320,6 +333,48 @@ def parse_ac(log: str, pattern=_AC, prefix: str = "ac ") -> dict:
             if not all(np.isfinite(values)):
                 raise CaptureError(f"non-finite AC current: {line.strip()}")
             found[match.group(1)] = values
+    return found
+
+
+_PHASE   = re.compile(r"^phase (\S+)$")
+_STARTED = re.compile(r"^Total elapsed time \(seconds\) = (\S+)$")
+_ELAPSED = re.compile(r"^elapsed time since last call \(seconds\) = (\S+)$")
+
+
+def parse_phases(log: str) -> dict:
+    """Seconds of the session's start-up and of each capture phase, by ngspice's clock.
+
+    ngspice 45 reads its clock as wall time (it prints "elapsed"), so a
+    phase is timed as CPU time only while its session has a core of its own.
+    """
+    lines = [line.strip() for line in log.splitlines() if line.strip()]
+    phases = ("start",) + CLOCK_PHASES
+    found = {}
+    for index, line in enumerate(lines):
+        if not line.startswith("phase "):
+            continue
+        match = _PHASE.match(line)
+        if not match or match.group(1) not in phases:
+            raise CaptureError(f"unparsed phase line: {line}")
+        phase = match.group(1)
+        if phase in found:
+            raise CaptureError(f"the session printed phase {phase} twice")
+        reading = lines[index + 1] if index + 1 < len(lines) else ""
+        clock = (_STARTED if phase == "start" else _ELAPSED).match(reading)
+        if not clock:
+            raise CaptureError(f"no clock reading after phase {phase}: '{reading}'")
+        try:
+            seconds = float(clock.group(1))
+        except ValueError as exc:
+            raise CaptureError(f"unparsed clock reading after phase {phase}: "
+                               f"'{reading}'") from exc
+        if not (np.isfinite(seconds) and seconds >= 0):
+            raise CaptureError(f"clock reading after phase {phase} is {seconds:g} s")
+        found[phase] = seconds
+    missing = [phase for phase in phases if phase not in found]
+    if missing:
+        raise CaptureError(f"the session printed no clock reading for phase "
+                           f"{', '.join(missing)}")
     return found
 
 
@@ -505,7 +560,12 @@ def _waveform(run_dir: Path, name: str, settle: dict, gate: bool = False) -> dic
     return wave
 
 
+def cpu_seconds(usage) -> float:
+    return usage.ru_utime + usage.ru_stime
+
+
 def capture_arc(job: Job, arc) -> dict:
+    started = time.process_time()
     cell, corner, vdd = job.cell, job.corner, job.corner.vdd
     deck, plan = session_deck(job, arc)
     run_dir = job.run_dir
@@ -513,8 +573,14 @@ def capture_arc(job: Job, arc) -> dict:
         path, text = plan["probe"]
         path.parent.mkdir(parents=True, exist_ok=True)
         path.write_text(text)
+    before = cpu_seconds(resource.getrusage(resource.RUSAGE_CHILDREN))
     log = run_deck(deck, run_dir.resolve(), f"capture_{arc.related_pin}{arc.pin}".lower())
+    session_cpu = cpu_seconds(resource.getrusage(resource.RUSAGE_CHILDREN)) - before
     where = f"{cell.name} {arc.name} {corner.name}"
+    try:
+        clock = parse_phases(log)
+    except CaptureError as exc:
+        raise CaptureError(f"{where}: {exc}") from exc
 
     # I-V curves and fixture
     volts, pullup = _iv(run_dir, plan["iv"]["pullup"], vdd)
@@ -557,6 +623,16 @@ def capture_arc(job: Job, arc) -> dict:
                 "ac": ac}
     if "stage1" in plan:
         captured["stage1"] = _stage1_family(run_dir, plan["stage1"], vdd)
+
+    # Phase times and runs
+    runs = {"start": 1, "iv": len(plan["iv"]),
+            "vt": sum(1 + settles[name]["doublings"] for name in plan["vt"].values()),
+            "ramp": len(plan["ramp"]), "pincap": len(plan["pincap"]),
+            "drive": 1 + ("stage1" in plan), "ac": len(plan["ac"]["points"])}
+    phases = {phase: {"seconds": seconds, "runs": runs[phase]} for phase, seconds in clock.items()}
+    phases["session"] = {"seconds": session_cpu, "runs": 1}
+    phases["reading"] = {"seconds": time.process_time() - started, "runs": 1}
+    captured["phases"] = phases
     return captured
 
 

@@ -2,6 +2,7 @@
 # test_capture.py  settling judgement, ngspice log and vector checks
 # ==========================================================================
 
+import re
 import subprocess
 import sys
 import time
@@ -79,6 +80,82 @@ def test_rfix_from_iv():
     assert capture.rfix_from_iv(pullup, pulldown, volts, 1.8) == 2000.0
     with pytest.raises(CaptureError, match="no current at VDD / 2"):
         capture.rfix_from_iv(pullup, np.zeros_like(volts), volts, 1.8)
+
+
+# ==========================================================================
+# Session clock
+# ==========================================================================
+
+CLOCK_LOG = """Circuit: * ALDRIC capture session aldric__inv_2 tt_025C_1v80
+phase start
+Total elapsed time (seconds) = 8.806 
+Doing analysis at TEMP = 25.000000 and TNOM = 27.000000
+rfix ay 1964
+phase iv
+elapsed time since last call (seconds) = 0.033 
+settle vt_ay_rise_53p_gnd stop=2.5e-10 doublings=0 final=0 dc=0 flat_mv=0 steady_mv=0
+phase vt
+elapsed time since last call (seconds) = 0.072 
+phase ramp
+elapsed time since last call (seconds) = 0.333 
+
+phase pincap
+elapsed time since last call (seconds) = 0.049 
+phase drive
+elapsed time since last call (seconds) = 0.975 
+ac ay_pin_0_0 -1e-9 -1e-8 -1e-7
+phase ac
+elapsed time since last call (seconds) = 1.130 
+ngspice-45 done
+"""
+
+
+def test_phase_clock_parsed():
+    assert capture.parse_phases(CLOCK_LOG) == {"start": 8.806, "iv": 0.033, "vt": 0.072,
+                                               "ramp": 0.333, "pincap": 0.049, "drive": 0.975,
+                                               "ac": 1.13}
+
+
+@pytest.mark.parametrize("spoil, message", [
+    (("Total elapsed time (seconds) = 8.806 \n", ""), "no clock reading after phase start"),
+    (("phase ac\nelapsed time since last call (seconds) = 1.130 \n", ""),
+     "no clock reading for phase ac"),
+    (("phase vt\n", ""), "no clock reading for phase vt"),
+    (("elapsed time since last call (seconds) = 0.975 \n", ""),
+     "no clock reading after phase drive: 'ac ay_pin_0_0"),
+    (("(seconds) = 0.333", "(seconds) = 0.3x3"), "unparsed clock reading after phase ramp"),
+    (("(seconds) = 0.049", "(seconds) = -0.049"), "clock reading after phase pincap is -0.049"),
+    (("(seconds) = 0.072", "(seconds) = nan"), "clock reading after phase vt is nan"),
+    (("phase drive", "phase drives"), "unparsed phase line: phase drives"),
+    (("phase pincap", "phase iv"), "printed phase iv twice"),
+    (("Total elapsed time", "Total CPU time"), "no clock reading after phase start"),
+])
+def test_phase_clock_refused(spoil, message):
+    old, new = spoil
+    with pytest.raises(CaptureError, match=re.escape(message)):
+        capture.parse_phases(CLOCK_LOG.replace(old, new))
+
+
+def test_every_phase_timed_in_the_session_deck(tmp_path):
+    job = capture.Job(cell("aldric__buf_16"), corner("tt_025C_1v80"), tmp_path, slews=(SLEW,))
+    deck, _ = capture.session_deck(job, job.cell.arc("A-X"))
+    marks = [deck.index(f'echo "phase {phase}"') for phase in ("start",) + capture.CLOCK_PHASES]
+    blocks = ["* ---- I-V sweep", "* ---- fixture resistance", "* ---- V-t waveform",
+              "* ---- die capacitance ramp", "* ---- input pin charge",
+              "* ---- output-stage gate net forced", "* ---- first-stage sweep",
+              "* ---- AC source"]
+
+    assert marks == sorted(marks)
+    assert deck.count("rusage cputime") == len(marks)
+    assert deck.index("rusage totalcputime") < deck.index("rusage cputime") < \
+        deck.index("* ---- I-V sweep")
+    bounds = dict(zip(("start",) + capture.CLOCK_PHASES, marks))
+    assert bounds["start"] < deck.index(blocks[0]) < deck.rindex(blocks[1]) < bounds["iv"]
+    assert bounds["iv"] < deck.index(blocks[2]) < deck.rindex(blocks[2]) < bounds["vt"]
+    assert bounds["vt"] < deck.index(blocks[3]) < deck.rindex(blocks[3]) < bounds["ramp"]
+    assert bounds["ramp"] < deck.index(blocks[4]) < deck.rindex(blocks[4]) < bounds["pincap"]
+    assert bounds["pincap"] < deck.index(blocks[5]) < deck.rindex(blocks[6]) < bounds["drive"]
+    assert bounds["drive"] < deck.index(blocks[7]) < deck.rindex("* ---- AC") < bounds["ac"]
 
 
 # ==========================================================================
@@ -180,6 +257,12 @@ def test_standin_capture_settles(standin):
     for record in (w["settle"] for w in captured["waveforms"].values()):
         assert record["doublings"] == 0
         capture.judge_settling(record, "stand-in")
+    phases = captured["phases"]
+    assert {phase: found["runs"] for phase, found in phases.items()} == {
+        "start": 1, "iv": 2, "vt": 4, "ramp": 2, "pincap": 2, "drive": 1,
+        "ac": len(capture.session_deck(job, arc)[1]["ac"]["points"]), "session": 1, "reading": 1}
+    assert all(found["seconds"] >= 0 for found in phases.values())
+    assert phases["session"]["seconds"] > 0 and phases["reading"]["seconds"] > 0
 
 
 # ==========================================================================

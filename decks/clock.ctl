@@ -1,0 +1,3 @@
+* ---- session clock after phase %(phase)s
+echo "phase %(phase)s"
+rusage cputime
