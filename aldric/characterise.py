@@ -8,6 +8,7 @@ import math
 import os
 import shutil
 import signal
+import time
 from concurrent.futures import ProcessPoolExecutor, as_completed
 from contextlib import contextmanager
 from pathlib import Path
@@ -40,6 +41,74 @@ log = logging.getLogger("aldric.characterise")
 
 class CharacteriseError(AldricError):
     pass
+
+
+# ==========================================================================
+# Phase times
+# ==========================================================================
+
+# Phase, clock and what its runs count, in the order printed
+PHASES = {
+    "start":   ("ngspice start",   "ngspice", "sessions (deck and device models read)"),
+    "iv":      ("I-V",             "ngspice", "DC sweeps"),
+    "vt":      ("V-t",             "ngspice", "transients, doublings included"),
+    "ramp":    ("ramp",            "ngspice", "transients"),
+    "pincap":  ("pin charge",      "ngspice", "transients"),
+    "drive":   ("drive",           "ngspice", "DC sweeps, first stage included"),
+    "ac":      ("AC",              "ngspice", "AC analyses"),
+    "session": ("ngspice process", "CPU",     "sessions, the phases above and their set-up"),
+    "reading": ("capture reading", "CPU",     "sessions (decks written, raw files read)"),
+    "model":   ("model",           "CPU",     "models built"),
+    "limits":  ("limits",          "CPU",     "calculator calls (load_delays, lumped_delay)"),
+    "tables":  ("tables",          "CPU",     "calculator calls (load_delays, lumped_delay)"),
+    "reports": ("reports",         "CPU",     "files written (Verilog and reports)"),
+}
+
+
+def add_phases(*records: dict) -> dict:
+    """Seconds and runs of every phase summed over jobs, in the order of PHASES."""
+    total = {}
+    for record in records:
+        for phase, found in record.items():
+            if phase not in PHASES:
+                raise CharacteriseError(f"unknown phase '{phase}'")
+            seconds, runs = found["seconds"], found["runs"]
+            if not (math.isfinite(seconds) and seconds >= 0) or runs < 0:
+                raise CharacteriseError(f"phase {phase}: {seconds} s over {runs} runs")
+            before = total.get(phase, {"seconds": 0.0, "runs": 0})
+            total[phase] = {"seconds": before["seconds"] + seconds, "runs": before["runs"] + runs}
+    return {phase: total[phase] for phase in PHASES if phase in total}
+
+
+def phase_rows(phases: dict) -> list[dict]:
+    return [{"phase": PHASES[phase][0], "clock": PHASES[phase][1],
+             "seconds": found["seconds"], "runs": found["runs"], "counted": PHASES[phase][2]}
+            for phase, found in add_phases(phases).items()]
+
+
+# Calculator calls of this process, counted by the table jobs
+calculator_calls = 0
+
+
+def _load_delays(*arguments):
+    global calculator_calls
+    calculator_calls += 1
+    return calculator.load_delays(*arguments)
+
+
+def _lumped_delay(*arguments):
+    global calculator_calls
+    calculator_calls += 1
+    return calculator.lumped_delay(*arguments)
+
+
+def timed_calls(job) -> tuple:
+    """Result of a table job, its CPU seconds and its calculator calls."""
+    global calculator_calls
+    calculator_calls = 0
+    started = time.process_time()
+    result = job()
+    return result, {"seconds": time.process_time() - started, "runs": calculator_calls}
 
 
 # ==========================================================================
@@ -112,30 +181,42 @@ def job_pool(workers: int):
 # Capture jobs
 # ==========================================================================
 
-def capture_job(cell_name: str, corner_name: str, run: dict, target: Path, runs: Path) -> str:
-    """One cell at one corner: capture every arc, build and write its model."""
+def capture_job(cell_name: str, corner_name: str, run: dict, target: Path,
+                runs: Path) -> tuple[str, dict]:
+    """One cell at one corner: capture every arc, build and write its model, with phase times."""
     cell, corner = find_cell(cell_name), find_corner(corner_name)
     job = Job(cell, corner, Path(runs) / corner_name / cell_name)
     captures = {arc.name: capture_arc(job, arc) for arc in cell.arcs}
+    phases = []
+    for arc_name, captured in captures.items():
+        if "phases" not in captured:
+            raise CharacteriseError(f"{cell_name} {arc_name} {corner_name}: the capture "
+                                    "returned no phase times")
+        phases.append(captured.pop("phases"))
+    started = time.process_time()
     model = build_model(cell, corner, captures, run)
+    phases.append({"model": {"seconds": time.process_time() - started, "runs": 1}})
     path = model_path(Path(target), cell_name, corner_name)
     stop_if_orphaned(f"no model of {cell_name} at {corner_name}")
     write_model(model, path)
-    return str(path)
+    return str(path), add_phases(*phases)
 
 
 def capture_all(cells: list[str], corners: list[str], run: dict, target: Path, runs: Path,
-                workers: int | None = None, progress=None) -> None:
-    """Models of every cell and corner into target, each job in its own folder under runs."""
+                workers: int | None = None, progress=None) -> dict:
+    """Models of every cell and corner into target, each job in its own folder under runs.
+
+    Returns the phase times summed over the jobs.
+    """
     jobs = [(c, k) for k in corners for c in cells]
     workers = workers or min(len(jobs), len(os.sched_getaffinity(0)))
-    failures = []
+    failures, phases = [], []
     with job_pool(workers) as pool:
         futures = {pool.submit(capture_job, c, k, run, target, runs): (c, k) for c, k in jobs}
         for future in as_completed(futures):
             cell_name, corner_name = futures[future]
             try:
-                future.result()
+                phases.append(future.result()[1])
             except AldricError as exc:
                 failures.append(f"{cell_name} at {corner_name}: {exc}")
                 model_path(Path(target), cell_name, corner_name).unlink(missing_ok=True)
@@ -144,6 +225,7 @@ def capture_all(cells: list[str], corners: list[str], run: dict, target: Path, r
     if failures:
         raise CharacteriseError("characterisation failed, models of the voided jobs deleted:\n  "
                                 + "\n  ".join(failures))
+    return add_phases(*phases)
 
 
 def analysis_count(cells: list[str], corners: list[str]) -> dict:
@@ -176,7 +258,7 @@ def table_evaluator(model: dict, arc: str, edges=("rise", "fall"), view: str = D
         batch = [Load("c", c_near=float(load)) for load in loads]
         for i, slew in enumerate(slews):
             for edge in edges:
-                results = calculator.load_delays(model, arc, edge, float(slew), batch, view)
+                results = _load_delays(model, arc, edge, float(slew), batch, view)
                 tables[f"cell_{edge}"][i] = [r.pin.delay for r in results]
                 tables[f"{edge}_transition"][i] = [r.pin.slew for r in results]
         return tables
@@ -188,13 +270,13 @@ def load_for_transition(model: dict, arc: str, edge: str, target: float,
     """Load at which the output transition reaches target with an input at the same limit."""
     slew = MAX_TRANSITION
     low, high = 1e-15, 1e-15
-    while calculator.lumped_delay(model, arc, edge, slew, high, view).slew < target:
+    while _lumped_delay(model, arc, edge, slew, high, view).slew < target:
         low, high = high, high * 2
         if high > 1e-10:
             raise CharacteriseError(f"{model['cell']} {arc} {edge}: transition stays under "
                                     f"{target * 1e9:g} ns beyond 100 pF")
-    low, _ = bracket(lambda load: calculator.lumped_delay(model, arc, edge, slew, float(load),
-                                                         view).slew >= target,
+    low, _ = bracket(lambda load: _lumped_delay(model, arc, edge, slew, float(load),
+                                                view).slew >= target,
                      low, high, LIMIT_HALVINGS, lambda low, high: math.sqrt(low * high))
     return float(low)
 
@@ -347,17 +429,17 @@ def _load(source: Path, cell_name: str, corner_name: str) -> dict:
                       find_corner(corner_name))
 
 
-def limit_job(cell_name: str, source: Path, view: str) -> tuple[float, str]:
-    return max_capacitance({k: _load(source, cell_name, k) for k in LIMIT_CORNERS}, cell_name,
-                           view)
+def limit_job(cell_name: str, source: Path, view: str) -> tuple[tuple[float, str], dict]:
+    return timed_calls(lambda: max_capacitance({k: _load(source, cell_name, k)
+                                                for k in LIMIT_CORNERS}, cell_name, view))
 
 
 def entry_job(cell_name: str, corner_name: str, cmax: float, left: set, view: str,
               source: Path):
     residues = []
-    entry = cell_entry(_load(source, cell_name, corner_name), cell_name, cmax, residues, left,
-                       view)
-    return entry, residues
+    entry, phase = timed_calls(lambda: cell_entry(_load(source, cell_name, corner_name),
+                                                  cell_name, cmax, residues, left, view))
+    return entry, residues, phase
 
 
 def write_library(library: str, corners: list[str], run: dict, cells: list[str], source: Path,
@@ -371,20 +453,23 @@ def write_library(library: str, corners: list[str], run: dict, cells: list[str],
     left = left_edges()
     workers = workers or len(os.sched_getaffinity(0))
     with job_pool(workers) as pool:
-        limits = dict(zip(cells, pool.map(limit_job, cells, [source] * len(cells),
-                                          [view] * len(cells))))
+        found = dict(zip(cells, pool.map(limit_job, cells, [source] * len(cells),
+                                         [view] * len(cells))))
+        limits = {c: limit for c, (limit, _) in found.items()}
         jobs = {(c, k): pool.submit(entry_job, c, k, limits[c][0], left, view, source)
                 for k in corners for c in cells}
         done = {key: job.result() for key, job in jobs.items()}
+    phases = add_phases(*({"limits": phase} for _, phase in found.values()),
+                        *({"tables": phase} for *_, phase in done.values()))
     residues, tables, dropped, written = [], [], [], {}
     for corner_name in corners:
         corner = find_corner(corner_name)
         header = liberty.read_kit_header(corner)
         entries = []
         for cell_name in cells:
-            entry, found = done[(cell_name, corner_name)]
+            entry, rows, _ = done[(cell_name, corner_name)]
             entries.append(entry)
-            for row in found:
+            for row in rows:
                 tables += row.pop("tables", [])
                 dropped += row.pop("left", [])
                 if row["edges"]:
@@ -397,7 +482,7 @@ def write_library(library: str, corners: list[str], run: dict, cells: list[str],
         written[corner_name] = {"path": path, "cells": entries}
     slew_residue_check(residues)
     return {"written": written, "residues": residues, "tables": tables, "left": dropped,
-            "max_capacitance": limits}
+            "max_capacitance": limits, "phases": phases}
 
 
 # ==========================================================================
@@ -474,20 +559,30 @@ def whole_library(library: str, cells: list[str], corners: list[str]) -> bool:
     return set(cells) == set(LIBRARIES[library]) and set(corners) == set(BUILT_CORNERS)
 
 
-def write_reports(folder: Path, run: dict, models: list[dict], result: dict) -> str:
+def write_reports(folder: Path, run: dict, models: list[dict], result: dict, started: float,
+                  files: int) -> str:
+    """The summary, the residues and characterise.json, written last with the phase times.
+
+    The reports phase, added to result, runs from started (a process_time
+    reading) to the writing of characterise.json, and its runs count the
+    files written, the reports and the given files.
+    """
     reports = Path(folder) / "reports"
-    write_text(reports / "characterise.json", json.dumps({
-        "run": run, "residues": result["residues"],
-        "max_capacitance": {c: {"farads": v[0], "corner": v[1]}
-                            for c, v in result["max_capacitance"].items()},
-        "fallbacks": [f for m in models for f in m["fallbacks"]],
-        "excursions": [e for m in models for e in m["excursions"]]}, indent=1))
     write_text(reports / outputs.RESIDUES, json.dumps({
         "run": run, "tables": result.get("tables", []),
         "left": [{**record, "row": left_row(record, run)}
                  for record in result.get("left", [])]}, indent=1))
     text = summary(run, models, result)
     write_text(reports / "characterisation.md", text)
+    result["phases"] = add_phases(result["phases"], {"reports": {
+        "seconds": time.process_time() - started, "runs": files + len(outputs.REPORTS)}})
+    write_text(reports / "characterise.json", json.dumps({
+        "run": run, "residues": result["residues"],
+        "max_capacitance": {c: {"farads": v[0], "corner": v[1]}
+                            for c, v in result["max_capacitance"].items()},
+        "fallbacks": [f for m in models for f in m["fallbacks"]],
+        "excursions": [e for m in models for e in m["excursions"]],
+        "phases": phase_rows(result["phases"])}, indent=1))
     return text
 
 
@@ -508,16 +603,19 @@ def run_library(library: str, cells: list[str], corners: list[str], run: dict,
         try:
             staged = outputs.staging_folder(build)
             runs = outputs.own_folder(build / "runs" / "characterise")
-            capture_all(cells, list(corners) + limit_only, run, staged, runs, workers, progress)
+            captured = capture_all(cells, list(corners) + limit_only, run, staged, runs, workers,
+                                   progress)
             result = write_library(library, corners, run, cells, staged, view, workers)
+            result["phases"] = add_phases(captured, result["phases"])
+            started, verilog = time.process_time(), []
             if REFERENCE_CORNER in result["written"]:
                 from .verilog import write_models
                 order = [REFERENCE_CORNER] + [c for c in corners if c != REFERENCE_CORNER]
-                write_models({c: result["written"][c]["cells"] for c in order},
-                             staged / "verilog", VERILOG_ENTRY)
+                verilog = write_models({c: result["written"][c]["cells"] for c in order},
+                                       staged / "verilog", VERILOG_ENTRY)
             models = [json.loads(model_path(staged, c, k).read_text())
                       for k in corners for c in cells]
-            text = write_reports(staged, run, models, result)
+            text = write_reports(staged, run, models, result, started, len(verilog))
             note = None
             if not whole:
                 note = outputs.partial_note(f"{', '.join(cells)} at {', '.join(corners)}")

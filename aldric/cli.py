@@ -159,6 +159,12 @@ def cmd_characterise(args) -> int:
     print(f"ngspice: {sessions} sessions, "
           + ", ".join(f"{count} {kind}" for kind, count in
                       characterise.analysis_count(cells, captured).items()) + " analyses planned")
+    print("phases: seconds summed over every job, ngspice phases by the session's own clock "
+          "(wall time), the others CPU time")
+    print(f"  {'phase':<16} {'clock':<8} {'seconds':>10} {'runs':>8}  counted")
+    for row in characterise.phase_rows(result["phases"]):
+        print(f"  {row['phase']:<16} {row['clock']:<8} {row['seconds']:>10.2f} "
+              f"{row['runs']:>8}  {row['counted']}")
     if result["limit_only"]:
         print(f"limit: {', '.join(result['limit_only'])} captured for max_capacitance only, "
               "no Liberty written for them")

@@ -462,7 +462,7 @@ def test_full_disk_model_write(tmp_path, monkeypatch):
 
 
 def _fake_capture(monkeypatch):
-    monkeypatch.setattr(characterise, "capture_arc", lambda job, arc: {})
+    monkeypatch.setattr(characterise, "capture_arc", lambda job, arc: {"phases": {}})
     monkeypatch.setattr(characterise, "build_model",
                         lambda cell, corner, captures, run: {"cell": cell.name,
                                                              "corner": corner.name})

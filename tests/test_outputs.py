@@ -11,6 +11,7 @@ import subprocess
 import sys
 import time
 from pathlib import Path
+from types import SimpleNamespace
 
 import numpy as np
 import pytest
@@ -50,7 +51,7 @@ def fake_model(cell, corner, captures, run, view="schematic"):
 def fake_capture(job, arc):
     job.run_dir.mkdir(parents=True, exist_ok=True)
     (job.run_dir / f"{arc.name}.log").write_text("captured\n")
-    return {}
+    return {"phases": {}}
 
 
 def fake_load(source, cell_name, corner_name):
@@ -441,6 +442,96 @@ def test_failed_run_leaves_the_set_in_place(installed, monkeypatch):
 
 
 # ==========================================================================
+# Phase times
+# ==========================================================================
+
+FIRST_JOB  = {"vt": {"seconds": 2.5, "runs": 68}, "iv": {"seconds": 0.25, "runs": 2},
+              "model": {"seconds": 0.125, "runs": 1}}
+SECOND_JOB = {"ac": {"seconds": 9.0, "runs": 1080}, "iv": {"seconds": 0.5, "runs": 2},
+              "vt": {"seconds": 1.0, "runs": 70}}
+
+
+def test_phases_summed_in_either_order():
+    forward = characterise.add_phases(FIRST_JOB, SECOND_JOB)
+    backward = characterise.add_phases(SECOND_JOB, FIRST_JOB)
+
+    assert list(forward.items()) == list(backward.items()) == [
+        ("iv", {"seconds": 0.75, "runs": 4}), ("vt", {"seconds": 3.5, "runs": 138}),
+        ("ac", {"seconds": 9.0, "runs": 1080}), ("model", {"seconds": 0.125, "runs": 1})]
+
+
+@pytest.mark.parametrize("record, message", [
+    ({"tables ": {"seconds": 1.0, "runs": 1}}, "unknown phase 'tables '"),
+    ({"ac": {"seconds": -0.001, "runs": 1}}, "phase ac: -0.001 s over 1 runs"),
+    ({"ac": {"seconds": float("nan"), "runs": 1}}, "phase ac: nan s over 1 runs"),
+    ({"ac": {"seconds": 1.0, "runs": -1}}, "phase ac: 1.0 s over -1 runs"),
+])
+def test_phase_record_refused(record, message):
+    with pytest.raises(characterise.CharacteriseError, match=re.escape(message)):
+        characterise.add_phases(FIRST_JOB, record)
+
+
+def untimed_capture(job, arc):
+    fake_capture(job, arc)
+    return {}
+
+
+def test_capture_without_phase_times_fails(tmp_path, monkeypatch):
+    use_fakes(monkeypatch.setattr, capture_arc=untimed_capture)
+
+    with pytest.raises(characterise.CharacteriseError,
+                       match="aldric__inv_2 at tt_025C_1v80: aldric__inv_2 A-Y tt_025C_1v80: "
+                             "the capture returned no phase times"):
+        fake_run(tmp_path / "build", cells=["aldric__inv_2"], corners=["tt_025C_1v80"])
+
+
+def timed_capture(job, arc):
+    fake_capture(job, arc)
+    return {"phases": {"start": {"seconds": 8.5, "runs": 1},
+                       "ac": {"seconds": 0.25 if job.corner.name == "tt_025C_1v80" else 0.5,
+                              "runs": 1080}}}
+
+
+def test_phases_of_a_run_summed_and_reported(tmp_path, monkeypatch):
+    use_fakes(monkeypatch.setattr, capture_arc=timed_capture)
+    cells = ["aldric__inv_2", "aldric__nand2_4"]
+    sessions = 3 * len(LIMIT_CORNERS)
+
+    result = fake_run(tmp_path / "build", cells=cells, corners=BUILT_CORNERS)
+
+    phases = result["phases"]
+    assert list(phases) == ["start", "ac", "model", "limits", "tables", "reports"]
+    assert phases["start"] == {"seconds": 8.5 * sessions, "runs": sessions}
+    assert phases["ac"] == {"seconds": 0.25 * 3 + 0.5 * (sessions - 3), "runs": 1080 * sessions}
+    assert phases["model"]["runs"] == 2 * len(LIMIT_CORNERS)
+    assert phases["limits"]["runs"] == phases["tables"]["runs"] == 0
+    assert phases["reports"]["runs"] == len(cells) + len(outputs.REPORTS)
+    report = json.loads((result["folder"] / "reports/characterise.json").read_text())
+    assert report["phases"] == characterise.phase_rows(phases)
+    assert report["phases"][0] == {"phase": "ngspice start", "clock": "ngspice",
+                                   "seconds": 8.5 * sessions, "runs": sessions,
+                                   "counted": "sessions (deck and device models read)"}
+
+
+def test_calculator_calls_of_a_limit_counted(monkeypatch):
+    calls = []
+
+    def lumped_delay(model, arc, edge, slew, load, view):
+        calls.append(load)
+        return SimpleNamespace(slew=1e-9 + load / 100e-15 * 1e-9)
+    monkeypatch.setattr(characterise.calculator, "lumped_delay", lumped_delay)
+
+    load, phase = characterise.timed_calls(lambda: characterise.load_for_transition(
+        {"cell": "aldric__inv_2"}, "A-Y", "rise", characterise.MAX_TRANSITION, "drive"))
+
+    assert load == pytest.approx(50e-15, rel=1e-3)
+    assert phase["runs"] == len(calls) > characterise.LIMIT_HALVINGS
+    assert phase["seconds"] >= 0
+    _, again = characterise.timed_calls(lambda: None)
+    assert again["runs"] == 0
+
+
+# ==========================================================================
 # Command line
 # ==========================================================================
 
@@ -474,6 +565,27 @@ def test_partial_run_is_printed_as_such(tmp_path):
                            "It was not installed, and the library in build/lib was not "
                            "touched. Its set is ")
     assert not (tmp_path / "build" / "current").exists()
+
+
+def test_phase_table_printed_under_quiet(tmp_path):
+    log = tmp_path / "log"
+    child = command_child(tmp_path / "build", ["characterise", "--quiet", "--workers", "2",
+                                               "--cells", "aldric__inv_2",
+                                               "--corners", "tt_025C_1v80"], log)
+    child.start()
+    child.join(POLLS * POLL)
+
+    lines = log.read_text().splitlines()
+    assert child.exitcode == 0, lines
+    start = lines.index("phases: seconds summed over every job, ngspice phases by the "
+                        "session's own clock (wall time), the others CPU time")
+    assert lines[start + 1].split() == ["phase", "clock", "seconds", "runs", "counted"]
+    rows = [line.split(maxsplit=4) for line in lines[start + 2:start + 6]]
+    assert [row[0] for row in rows] == ["model", "limits", "tables", "reports"]
+    assert [(row[1], row[3]) for row in rows] == [
+        ("CPU", "4"), ("CPU", "0"), ("CPU", "0"), ("CPU", str(1 + len(outputs.REPORTS)))]
+    assert rows[3][4] == "files written (Verilog and reports)"
+    assert float(rows[0][2]) >= 0
 
 
 @pytest.mark.parametrize("cells, message", [
@@ -510,7 +622,7 @@ def gated_capture(job, arc):
     time.sleep(10 * POLL)
     if not marker.exists():
         raise CaptureError(f"{job.run_dir} was removed by another run")
-    return {}
+    return {"phases": {}}
 
 
 def test_two_runs_of_one_cell_and_corner_keep_their_folders(tmp_path):
@@ -611,7 +723,7 @@ def spawning_capture(pids):
         simulator = subprocess.Popen(["sleep", "300"])
         (pids / f"{os.getpid()}-{simulator.pid}").write_text("")
         simulator.wait()
-        return {}
+        return {"phases": {}}
     return capture
 
 
@@ -676,7 +788,7 @@ def orphan_child(target_folder, runs, pids, go, death_signal):
         wait_until(go.exists, 10 * POLLS)
         simulator.kill()
         simulator.wait()
-        return {}
+        return {"phases": {}}
 
     def target():
         use_fakes(capture_arc=capture)
