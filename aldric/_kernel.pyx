@@ -403,29 +403,21 @@ cdef struct Record:
     double *far_slope
 
 
+cdef int grown(double **values, long count) noexcept nogil:
+    """values reallocated to count doubles; 1 where memory runs out, values kept."""
+    cdef double *p = <double *>realloc(values[0], count * sizeof(double))
+    if p == NULL:
+        return 1
+    values[0] = p
+    return 0
+
+
 cdef int record_grow(Record *r) noexcept nogil:
     cdef long capacity = 2 * r.capacity if r.capacity else 256
-    cdef double *p
-    p = <double *>realloc(r.time, capacity * sizeof(double))
-    if p == NULL:
+    if (grown(&r.time, capacity) or grown(&r.pin, capacity * r.batch)
+            or grown(&r.far, capacity * r.batch) or grown(&r.pin_slope, capacity * r.batch)
+            or grown(&r.far_slope, capacity * r.batch)):
         return 1
-    r.time = p
-    p = <double *>realloc(r.pin, capacity * r.batch * sizeof(double))
-    if p == NULL:
-        return 1
-    r.pin = p
-    p = <double *>realloc(r.far, capacity * r.batch * sizeof(double))
-    if p == NULL:
-        return 1
-    r.far = p
-    p = <double *>realloc(r.pin_slope, capacity * r.batch * sizeof(double))
-    if p == NULL:
-        return 1
-    r.pin_slope = p
-    p = <double *>realloc(r.far_slope, capacity * r.batch * sizeof(double))
-    if p == NULL:
-        return 1
-    r.far_slope = p
     r.capacity = capacity
     return 0
 

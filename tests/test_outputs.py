@@ -549,7 +549,7 @@ def command_child(build, arguments, log):
     return multiprocessing.get_context("fork").Process(target=target)
 
 
-def test_partial_run_is_printed_as_such(tmp_path):
+def test_partial_run_and_its_phases_are_printed(tmp_path):
     log = tmp_path / "log"
     child = command_child(tmp_path / "build", ["characterise", "--quiet", "--workers", "2",
                                                "--cells", "aldric__inv_2",
@@ -567,17 +567,7 @@ def test_partial_run_is_printed_as_such(tmp_path):
                            "touched. Its set is ")
     assert not (tmp_path / "build" / "current").exists()
 
-
-def test_phase_table_printed_under_quiet(tmp_path):
-    log = tmp_path / "log"
-    child = command_child(tmp_path / "build", ["characterise", "--quiet", "--workers", "2",
-                                               "--cells", "aldric__inv_2",
-                                               "--corners", "tt_025C_1v80"], log)
-    child.start()
-    child.join(POLLS * POLL)
-
-    lines = log.read_text().splitlines()
-    assert child.exitcode == 0, lines
+    # The phase table, printed under --quiet
     start = lines.index("phases: seconds summed over every job, ngspice phases by the "
                         "session's own clock (wall time), the others CPU time")
     assert lines[start + 1].split() == ["phase", "clock", "seconds", "runs", "counted"]
