@@ -80,7 +80,7 @@ The library holds aldric__inv_2 and aldric__inv_8 (single-stage inverting class)
 
 The figures are those of the drive view, which writes the library. The IBIS view beside it misses the bound in every class (reports/unseen_points.md). Every lumped unseen point that lies inside the written tables is judged by the Liberty lookup gate. p142 and p168 (aldric__buf_16 into 1288 fF) lie beyond its max_capacitance of 1243 fF, so reports/unseen_points.md lists their lookup error apart (-0.14 % and -0.13 % on delay), and the calculator is judged there as everywhere. The edges of aldric__nand2_4 from B are left out of the library, and each stands in signoff/pending with its measured error and the run that measured it: the rising output at every corner and the falling output at every corner, whose 2 ps entries miss the bound. In the same verify run the unseen points p213 to p216 measure them, with +7.72 % on the slew of p213 and +17.20 % and +22.28 % on the delays of p214 and p215, while the falling output's 2 ps entry at ss_125C_1v60 is -20.26 % off on delay (its row in signoff/pending), so the error of that edge changes sign between 2 ps and 4 ps. reports/error_summary.md gives the worst and median error per class, load kind and corner, reports/separability.md the error at the lightest and the heaviest unseen load of each cell and corner with the fixture resistance used, reports/table_audit.md the audit of the written entries and the residue centres against direct runs (run commit 506c8ed2dcba, 'aldric audit --report reports/table_audit.md', 8,393 entries from 4,313 direct runs, worst entry 0.90 of the bound and worst residue centre 0.64), and reports/characterisation.md the load and slew residues of every table, of which the worst halfway in both axes is 0.62 of the bound (aldric__inv_8 A to Y cell_fall at tt_025C_1v80). `aldric verify` also writes a text and a PNG histogram of the signed errors per arc class and corner under build/reports. `aldric map` maps the 4-bit adder to every written library with 20 aldric__inv_2 and 28 aldric__nand2_4, and its sums agree on all 512 input vectors.
 
-The benchmark of run commit 1e30b6e2bcd1 ('aldric bench', aldric__inv_2 A to Y falling at ss_125C_1v60, 60 ps into 17 fF) measured one more point in a loaded ngspice session at 37.6 ms. In the compiled kernel a batch of 100 lumped loads took 0.246 ms per load in the drive view and 0.129 ms in the IBIS view (153x and 291x, against 1000x), one evaluation took 1.077 ms in the drive view and 0.362 ms in the IBIS view (35x and 104x, against 100x), and a one-off `aldric delay` process took 5.6 s against one second, most of it in the check of the 101 MB set. The pure-Python calculator had taken 5.1 ms per load at a batch of 100 and 91 ms for one evaluation in the drive view in a bench run of commit 9a985490a3bf on the same machine earlier the same day. The three missed targets stand in signoff/pending. The characterisation of run commit 47b4e1f169b4 took 360 s on six cores, of which the Liberty tables took 15.7 CPU-seconds in 520 kernel calls and the transition limits 5.7 CPU-seconds, where the pure-Python calculator had spent 4,171 and 194 CPU-seconds on the same work (run commit 035e0e161a6b on two cores). The figures of the table above come from the pure-Python calculator, and the kernel gives the same figures within 3e-12 on every unseen point (doc/driver_model.rst section 6). Everything else that is planned and not built stands in the same list.
+The benchmark of run commit 1e30b6e2bcd1 ('aldric bench', aldric__inv_2 A to Y falling at ss_125C_1v60, 60 ps into 17 fF) measured one more point in a loaded ngspice session at 37.6 ms. In the compiled kernel a batch of 100 lumped loads took 0.246 ms per load in the drive view and 0.129 ms in the IBIS view (153x and 291x, against 1000x), one evaluation took 1.077 ms in the drive view and 0.362 ms in the IBIS view (35x and 104x, against 100x, where the clean-clone CI run of commit 0de580890325 on six cores measured 33x and 59x against an ngspice point of 22.9 ms), and a one-off `aldric delay` process took 5.6 s against one second, most of it in the check of the 101 MB set. The pure-Python calculator had taken 5.1 ms per load at a batch of 100 and 91 ms for one evaluation in the drive view in a bench run of commit 9a985490a3bf on the same machine earlier the same day. The three missed targets stand in signoff/pending. The characterisation of run commit 47b4e1f169b4 took 360 s on six cores, of which the Liberty tables took 15.7 CPU-seconds in 520 kernel calls and the transition limits 5.7 CPU-seconds, where the pure-Python calculator had spent 4,171 and 194 CPU-seconds on the same work (run commit 035e0e161a6b on two cores). The figures of the table above come from the pure-Python calculator, and the kernel gives the same figures within 3e-12 on every unseen point (doc/driver_model.rst section 6). Everything else that is planned and not built stands in the same list.
 
 ## 5. Repository
 
