@@ -304,13 +304,11 @@ cdef int forces(const Tables *tb, const Terms *tm, long nodes, const double *x,
     return 0
 
 
-cdef int invert(double *a, double *inverse, long n) noexcept nogil:
-    """Inverse of a dense matrix by Gauss-Jordan elimination with partial pivoting."""
+cdef int gauss_jordan(double *a, double *right, long n, long columns) noexcept nogil:
+    """a reduced to the identity by Gauss-Jordan elimination with partial pivoting, and
+    right (n rows of columns values) to the solution of a x = right; 1 where a is singular."""
     cdef long i, j, k, pivot
     cdef double best, factor, swap
-    for i in range(n):
-        for j in range(n):
-            inverse[i * n + j] = 1.0 if i == j else 0.0
     for k in range(n):
         pivot, best = k, fabs(a[k * n + k])
         for i in range(k + 1, n):
@@ -321,46 +319,32 @@ cdef int invert(double *a, double *inverse, long n) noexcept nogil:
         if pivot != k:
             for j in range(n):
                 swap = a[k * n + j]; a[k * n + j] = a[pivot * n + j]; a[pivot * n + j] = swap
-                swap = inverse[k * n + j]; inverse[k * n + j] = inverse[pivot * n + j]
-                inverse[pivot * n + j] = swap
+            for j in range(columns):
+                swap = right[k * columns + j]
+                right[k * columns + j] = right[pivot * columns + j]
+                right[pivot * columns + j] = swap
         factor = a[k * n + k]
         for j in range(n):
             a[k * n + j] /= factor
-            inverse[k * n + j] /= factor
+        for j in range(columns):
+            right[k * columns + j] /= factor
         for i in range(n):
             if i != k and a[i * n + k] != 0.0:
                 factor = a[i * n + k]
                 for j in range(n):
                     a[i * n + j] -= factor * a[k * n + j]
-                    inverse[i * n + j] -= factor * inverse[k * n + j]
+                for j in range(columns):
+                    right[i * columns + j] -= factor * right[k * columns + j]
     return 0
 
 
-cdef int solve_small(double *a, double *b, long n) noexcept nogil:
-    """b becomes the solution of a x = b, for the Newton step of more than two nodes."""
-    cdef long i, j, k, pivot
-    cdef double best, factor, swap
-    for k in range(n):
-        pivot, best = k, fabs(a[k * n + k])
-        for i in range(k + 1, n):
-            if fabs(a[i * n + k]) > best:
-                pivot, best = i, fabs(a[i * n + k])
-        if best == 0.0:
-            return 1
-        if pivot != k:
-            for j in range(n):
-                swap = a[k * n + j]; a[k * n + j] = a[pivot * n + j]; a[pivot * n + j] = swap
-            swap = b[k]; b[k] = b[pivot]; b[pivot] = swap
-        for i in range(k + 1, n):
-            factor = a[i * n + k] / a[k * n + k]
-            for j in range(k, n):
-                a[i * n + j] -= factor * a[k * n + j]
-            b[i] -= factor * b[k]
-    for i in range(n - 1, -1, -1):
-        for j in range(i + 1, n):
-            b[i] -= a[i * n + j] * b[j]
-        b[i] /= a[i * n + i]
-    return 0
+cdef int invert(double *a, double *inverse, long n) noexcept nogil:
+    """Inverse of a dense matrix; a is destroyed."""
+    cdef long i, j
+    for i in range(n):
+        for j in range(n):
+            inverse[i * n + j] = 1.0 if i == j else 0.0
+    return gauss_jordan(a, inverse, n, n)
 
 
 cdef double hermite_crossing(const double *time, const double *volts, const double *slope,
@@ -710,7 +694,7 @@ cdef int run_system(const Tables *tb, const Terms *tm, long internal,
                     for k in range(nodes, nodes * nodes):
                         jac[k] = -jac[k]
                     worst = 0.0
-                    if solve_small(jac, rhs, nodes):
+                    if gauss_jordan(jac, rhs, nodes, 1):
                         worst = 1e300
                     for k in range(nodes):
                         guess[b * nodes + k] = x[k] - rhs[k]
@@ -989,20 +973,6 @@ cdef int level_times(const double *values, long count, double t0, double dt,
     return 2
 
 
-cdef inline double held(const double *values, long count, double t0, double dt,
-                        double t) noexcept nogil:
-    """A curve at one time, held at its end values outside its axis."""
-    cdef double p = (t - t0) / dt, fraction, clipped
-    cdef long index
-    if p <= 0:
-        return values[0]
-    if p >= count - 1:
-        return values[count - 1]
-    clipped = p
-    index = segment(clipped, count, &fraction)
-    return values[index] + fraction * (values[index + 1] - values[index])
-
-
 cdef void merge_order(const double *key, long *order, long *spare, long count) noexcept nogil:
     """Stable ascending order of key, by bottom-up merge sort of indices."""
     cdef long width = 1, left, middle, right, i, j, k
@@ -1151,8 +1121,8 @@ def blend(double[::1] a, double a_t0, double a_dt, double[::1] b, double b_t0, d
         if total <= 0:
             share_a, share_b, total = 1 - weight, weight, 1.0
         times[i] = (1 - weight) * ta[i] + weight * tb[i]
-        values[i] = (share_a * held(&a[0], na, a_t0, a_dt, ta[i])
-                     + share_b * held(&b[0], nb, b_t0, b_dt, tb[i])) / total
+        values[i] = (share_a * curve_at(&a[0], na, a_t0, a_dt, ta[i])
+                     + share_b * curve_at(&b[0], nb, b_t0, b_dt, tb[i])) / total
     merge_order(times, order, spare, n)
     for i in range(n):
         ta[i] = times[order[i]]
