@@ -161,3 +161,5 @@ The direct ngspice runs of one cell, arc and corner share one deck and one sessi
 The IBIS view misses the 5 % or 2 ps bound at input slews of 800 ps and more into loads of a few femtofarads, where the output follows the inverter's DC transfer curve during the input ramp and no pair of scale factors on the full-drive curves describes the partly switched devices. The drive view meets the bound there (run commit ab8075924841, 'aldric verify --report reports/unseen_points.md --summary reports/error_summary.md --separability reports/separability.md', reports/unseen_points.md). At a 10 ps slew the solved levels of a synthetic inverter miss its gate ramp by up to 10 mV next to the ramp corners, because the slopes come from the 0.2 ps common grid, and that case stands in signoff/pending as a listed miss.
 
 The solved levels of a multi-stage cell are kept in the model but not used by the calculator, and the 20 mV rule of the levels is held only on the inverters. The AC die capacitance of aldric__buf_16 lies 24 % to 31 % below its ramp value, because the ramp runs with the first stage driving the gate net while the AC tables hold it forced, and that finding stands in signoff/pending. The edges of aldric__nand2_4 from B miss the bound at fast inputs and, rising, at the ss corners, and README section 4 lists which are left out of the library. The cause is not settled. The node between the two series nfets is a candidate, because the family holds it at its DC level.
+
+The input capacitance is the charge over the whole swing, more than a driving stage sees before its 50 % point, so a stage that drives the input of aldric__inv_8 or aldric__buf_16 is timed slow, and a one-cell path into such an input misses the 10 % path bound.
