@@ -338,7 +338,7 @@ The repairs that left the plan's words (the split rule of the far-end runs, an e
      - The identity figures pass through LAPACK (``np.linalg.inv`` in the calculator's wire elimination and ``np.linalg.svd`` in the conditioning of the solve). With the OpenBLAS kernels of an AVX2-only processor in place of the AVX-512 ones, 105 delays, 124 slews and 160 waveform digests of the tt_025C_1v80 cases moved by up to 3.5e-13 relative, so a before-file made on one processor fails on another. A landing that moves the captures must also regenerate the file, so it no longer holds the solve across such a landing.
      - high
      - Take LAPACK out of the bit-exact path, and until then name the machine in the before-file.
-     - The before-file names its processor and OpenBLAS core setting, and the comparison fails with that reason on another machine (``tests/test_identity.py`` ``test_before_file_of_another_processor_fails``, ``test_before_file_without_machine_fails``). LAPACK stays in the path until the compiled kernel, which stands in ``signoff/pending`` as ``miss:identity:lapack_kernels``.
+     - Each before-file names its processor and OpenBLAS core setting, one per processor in ``tests/cases/identity/``, and the identity stage compares with the one of its own processor and fails where there is none (``tests/test_identity.py`` ``test_before_file_of_another_processor_fails``, ``test_before_file_without_machine_fails``, ``test_before_file_not_one_of_this_machine_fails``, ``test_folder_without_this_machine_fails``). The compiled kernel calls no LAPACK; the solve's condition numbers still do, which stands in ``signoff/pending`` as ``miss:identity:lapack_kernels``.
    * - 42
      - The model hashes cover every deck under ``decks/``, so a change of a direct-run deck alone (``direct.ctl`` and ``direct_node.ctl`` in this repair) refuses every model as stale, forces a whole characterisation and changes every model digest of the identity cases.
      - medium

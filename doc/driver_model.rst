@@ -151,7 +151,7 @@ Jacobian                 whether the table's own slopes enter Newton's Jacobian
 
 The IBIS view is two terms, Ku(t) Ipu(V) and Kd(t) Ipd(V). The drive view of a single-stage cell is four, the pullup and pulldown families at the solved levels, C_m dA/dt, and -(C_out - C_comp) dV/dt. The gate net of aldric__buf_16 is internal node 1, with I1(A, g), C_ag dA/dt, -C_gg dg/dt and C_gd dV/dt, and the pin carries C_m dg/dt. A stack node takes the same form. The capacitance terms leave their table slopes out of the Jacobian, as the earlier loop did, and a Newton step that does not converge or a local error over 0.1 mV halves the step for the whole batch. A view with more than one internal node solves its Newton step by Gauss-Jordan elimination with partial pivoting, as the wire elimination inverts C / h + G / 2, and a linear chain of one to three internal nodes is held to an implicit solver within 0.5 % (tests/test_kernel.py). NaN, infinite and negative inputs are refused before the kernel runs, and a kernel missing or built from another source stops every verb with exit status 2.
 
-The kernel replaced a pure-Python loop. Before that loop was removed, both computed every delay, slew, table entry and transition limit of the identity cases and every figure of the unseen points on the models of run commit 120f8940e9a1. The pure-Python figures came from the tree of commit 9a98549 with scripts/kernel_agreement.py copied in, the kernel's from the tree that holds it. tests/cases/identity_python.json was written again the same way on the models of run 47b4e1f169b4, whose figures equal those of run 120f8940e9a1, with the two session-clock decks of that run copied into the tree as well, so that it accepts their deck hashes, and its figures equal the first writing's. The largest relative difference was 3.0e-12 over 1,364 unseen-point figures (p052, drive view, far-end delay) and 1.0e-7 over 3,041 identity figures (an entry of the cell_fall table of aldric__inv_2 at tt_025C_1v80), against 1e-6. The differences below 1e-11 come from rounding, and the larger ones from the per-load Newton stop, which leaves a load's last iterate within 0.1 uV where the earlier loop iterated every load until the slowest converged. tests/cases/identity_python.json holds the pure-Python figures of the identity cases, and the identity stage holds the kernel to them within 1e-6 as long as the models are those of that run.
+The kernel replaced a pure-Python loop. Before that loop was removed, both computed every delay, slew, table entry and transition limit of the identity cases and every figure of the unseen points on the models of run commit 120f8940e9a1. The pure-Python figures came from the tree of commit 9a98549 with scripts/kernel_agreement.py copied in, the kernel's from the tree that holds it. tests/cases/identity_python/intel_xeon_2_00ghz.json (first written as tests/cases/identity_python.json) was written again the same way on the models of run 47b4e1f169b4, whose figures equal those of run 120f8940e9a1, with the two session-clock decks of that run copied into the tree as well, so that it accepts their deck hashes, and its figures equal the first writing's. The largest relative difference was 3.0e-12 over 1,364 unseen-point figures (p052, drive view, far-end delay) and 1.0e-7 over 3,041 identity figures (an entry of the cell_fall table of aldric__inv_2 at tt_025C_1v80), against 1e-6. The differences below 1e-11 come from rounding, and the larger ones from the per-load Newton stop, which leaves a load's last iterate within 0.1 uV where the earlier loop iterated every load until the slowest converged. The models of a set differ between processors (every model digest of the identity cases differed between an Intel Xeon and an AMD EPYC), and the solve's condition numbers are the only model figures that pass through LAPACK, so tests/cases/identity_python/ holds one file of pure-Python figures per processor, each with the digests of the models that it was written from, and the identity stage holds the kernel within 1e-6 to the file of the same models and fails where there is none. tests/cases/identity_python/amd_epyc.json was written the same way, on an AMD EPYC, from the models of run c53c7c4e2295 ('aldric characterise --quiet' in a clean-clone .ci/run): its largest relative difference from the kernel was again 1.0e-7 over the 3,041 identity figures, at the same cell_fall entry. On the two processors the kernel gave every figure of the identity cases bit for bit equal, while the pure-Python loop, whose wire elimination called LAPACK, gave 468 of the 3,041 differently.
 
 The direct ngspice runs of one cell, arc and corner share one deck and one session. The cell in the deck drives a capacitor at its pin, a ladder as long as the longest in the point list, and a receiver capacitor at the far node. The load of each point is set by alterparam, with a reset only where the load changes. Ladder segments beyond the point's count carry 1 milliohm and no capacitance, so the far node sits at the last used segment.
 

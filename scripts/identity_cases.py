@@ -10,6 +10,10 @@ The test stage takes them from the characterised set of the same run
 (--models), whose captures ngspice with one thread repeats exactly on one
 machine. --capture instead takes the captures afresh into a folder, pickles
 them and builds the models from them here, which gives the same models.
+
+The solve's condition numbers pass through LAPACK, so the before-files in
+tests/cases/identity/ are one per processor, each naming its machine on its
+first line, and --compare with that folder takes the one of this machine.
 """
 
 import argparse
@@ -33,7 +37,7 @@ from aldric.output import write_bytes, write_text
 from aldric.runid import run_id
 
 FOLDER         = ROOT / "build" / "identity"
-BEFORE         = ROOT / "tests" / "cases" / "identity.json"
+BEFORE         = ROOT / "tests" / "cases" / "identity"
 COMMAND        = "scripts/identity_cases.py"
 GENERATED      = (f"written by {COMMAND} from the models of a characterised set "
                   "(--models build/current), never edited by hand")
@@ -50,6 +54,8 @@ CAPTURE_CELLS  = ("aldric__inv_2", "aldric__nand2_4", "aldric__buf_16")
 MODEL_RUN      = {"commit": "identity", "command": COMMAND, "corners": list(CORNERS),
                   "seed": 1}
 WORKERS        = 2
+LAPACK         = ("the solve passes through LAPACK, whose kernels differ between processors, "
+                  "so the figures of one processor cannot be compared bit for bit on another")
 
 
 class IdentityError(AldricError):
@@ -236,8 +242,8 @@ def results(models: dict) -> dict:
 
 
 def machine() -> dict:
-    """Processor and OpenBLAS core setting, which choose the LAPACK kernels of the solve
-    and the calculator, so that figures compare bit for bit only where they agree."""
+    """Processor and OpenBLAS core setting, which choose the LAPACK kernels of the solve,
+    so that figures compare bit for bit only where they agree."""
     model = "unknown"
     try:
         for line in Path("/proc/cpuinfo").read_text().splitlines():
@@ -270,6 +276,24 @@ def recorded_machine(text: str) -> dict:
     return found
 
 
+def before_file(folder: Path, host: dict | None = None) -> Path:
+    """The one before-file in folder that names this machine (or host) on its first line."""
+    host = host or machine()
+    files = sorted(folder.glob("*.json"))
+    if not files:
+        raise IdentityError(f"no before-file in {folder}")
+    named = {path: recorded_machine(path.read_text()) for path in files}
+    found = [path for path, made_on in named.items() if made_on == host]
+    if len(found) > 1:
+        raise IdentityError(f"{len(found)} before-files in {folder} name this machine "
+                            f"{host}: {', '.join(path.name for path in found)}")
+    if not found:
+        others = "; ".join(f"{path.name} {made_on}" for path, made_on in named.items())
+        raise IdentityError(f"no before-file in {folder} was made on this machine {host} "
+                            f"({others}); {LAPACK}")
+    return found[0]
+
+
 def differences(before: str, after: str, limit: int = 20) -> list[str]:
     """Lines after the run identifier that differ, or an empty list when identical."""
     old, new = before.splitlines()[1:], after.splitlines()[1:]
@@ -285,7 +309,9 @@ def differences(before: str, after: str, limit: int = 20) -> list[str]:
 def main(argv=None) -> int:
     parser = argparse.ArgumentParser(description=__doc__.splitlines()[0])
     parser.add_argument("output", type=Path, help="JSON file to write")
-    parser.add_argument("--compare", type=Path, help="before-file that the output must match")
+    parser.add_argument("--compare", type=Path,
+                        help="before-file that the output must match, or a folder of them, "
+                             "of which the one made on this machine is taken")
     parser.add_argument("--capture", action="store_true",
                         help="run ngspice for captures that are not pickled yet")
     parser.add_argument("--captures", type=Path, default=FOLDER,
@@ -299,6 +325,12 @@ def main(argv=None) -> int:
     if args.compare and not args.compare.exists():
         print(f"identity FAILED: no before-file {args.compare}")
         return 1
+    if args.compare and args.compare.is_dir():
+        try:
+            args.compare = before_file(args.compare)
+        except IdentityError as exc:
+            print(f"identity FAILED: {exc}")
+            return 1
     try:
         if args.models:
             models = set_models(args.models)
@@ -321,8 +353,7 @@ def main(argv=None) -> int:
         return 1
     if made_on != machine():
         print(f"identity FAILED: {args.compare} was made on {made_on}, this machine is "
-              f"{machine()}; the solve and the calculator pass through LAPACK, whose kernels "
-              "differ between processors, so the figures cannot be compared bit for bit here")
+              f"{machine()}; {LAPACK}")
         return 1
     found = differences(before, text)
     if found:

@@ -8,7 +8,11 @@ whichever calculator the tree holds, or compare two such files (--compare)
 and report the largest relative difference of each part.
 
 The pure-Python calculator's file is written from a tree before the kernel
-(the script copied into it), the kernel's from the tree that holds it."""
+(the script copied into it), the kernel's from the tree that holds it. The
+models differ between processors in the solve's condition numbers, so the
+pure-Python files in tests/cases/identity_python/ are one per processor, and
+--compare with that folder as the second file takes the one written from the
+same models as the first."""
 
 import argparse
 import hashlib
@@ -83,7 +87,8 @@ def main(argv=None) -> int:
     parser = argparse.ArgumentParser(description=__doc__.splitlines()[0])
     parser.add_argument("--models", type=Path, help="characterised set")
     parser.add_argument("--write", type=Path, help="file of figures to write")
-    parser.add_argument("--compare", type=Path, nargs=2, help="two files of figures")
+    parser.add_argument("--compare", type=Path, nargs=2,
+                        help="two files of figures, the second of which may be a folder")
     parser.add_argument("--identity-only", action="store_true",
                         help="write the identity cases alone, without the unseen points")
     args = parser.parse_args(argv)
@@ -106,8 +111,30 @@ def main(argv=None) -> int:
     return compare(*args.compare)
 
 
+def same_models(one: Path, folder: Path) -> Path | None:
+    """The one file of figures in folder written from the models of the file one, or None
+    after saying why there is none."""
+    try:
+        models = json.loads(one.read_text()).get("models")
+        files = sorted(folder.glob("*.json"))
+        found = [path for path in files if json.loads(path.read_text()).get("models") == models]
+    except (OSError, ValueError, AttributeError) as exc:
+        print(f"agreement FAILED: {exc}")
+        return None
+    if len(found) != 1:
+        print(f"agreement FAILED: {len(found)} of the {len(files)} files in {folder} come from "
+              f"the models of {one}")
+        return None
+    return found[0]
+
+
 def compare(one: Path, other: Path) -> int:
     """Largest relative difference of each part of two files of figures, 1 past the limit."""
+    if other.is_dir():
+        other = same_models(one, other)
+        if other is None:
+            return 1
+        print(f"agreement: {other} comes from the same models")
     try:
         first, second = (json.loads(path.read_text()) for path in (one, other))
     except (OSError, ValueError) as exc:

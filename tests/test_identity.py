@@ -3,6 +3,7 @@
 # ==========================================================================
 
 import importlib.util
+import json
 import math
 import sys
 
@@ -59,14 +60,19 @@ def test_before_file_without_machine_fails(first):
         identity.recorded_machine(first + "\n")
 
 
+def compare_without_models(tmp_path, monkeypatch, before):
+    """identity.main's status against before, with RESULTS in place of the models' cases."""
+    monkeypatch.setattr(identity, "set_models", lambda folder: {})
+    monkeypatch.setattr(identity, "results", lambda models: RESULTS)
+    return identity.main([str(tmp_path / "after.json"), "--models", str(tmp_path),
+                          "--compare", str(before)])
+
+
 def test_before_file_of_another_processor_fails(tmp_path, capsys, monkeypatch):
     other = dict(identity.machine(), cpu="another processor")
     before = tmp_path / "before.json"
     before.write_text(identity.render({}, RESULTS, other))
-    monkeypatch.setattr(identity, "set_models", lambda folder: {})
-    monkeypatch.setattr(identity, "results", lambda models: RESULTS)
-    status = identity.main([str(tmp_path / "after.json"), "--models", str(tmp_path),
-                            "--compare", str(before)])
+    status = compare_without_models(tmp_path, monkeypatch, before)
     assert status == 1
     assert "cannot be compared bit for bit" in capsys.readouterr().out
 
@@ -74,10 +80,7 @@ def test_before_file_of_another_processor_fails(tmp_path, capsys, monkeypatch):
 def test_before_file_of_this_machine_compares(tmp_path, capsys, monkeypatch):
     before = tmp_path / "before.json"
     before.write_text(identity.render({"commit": "a"}, RESULTS))
-    monkeypatch.setattr(identity, "set_models", lambda folder: {})
-    monkeypatch.setattr(identity, "results", lambda models: RESULTS)
-    status = identity.main([str(tmp_path / "after.json"), "--models", str(tmp_path),
-                            "--compare", str(before)])
+    status = compare_without_models(tmp_path, monkeypatch, before)
     assert status == 0, capsys.readouterr().out
 
 
@@ -92,9 +95,57 @@ def test_missing_input_fails(tmp_path, capsys, option, missing, message):
     assert not (tmp_path / "after.json").exists()
 
 
-def test_before_file_is_committed():
-    assert identity.BEFORE.is_file()
-    assert identity.GENERATED in identity.BEFORE.read_text().splitlines()[0]
+def test_before_files_are_committed():
+    files = sorted(identity.BEFORE.glob("*.json"))
+    assert files
+    for path in files:
+        assert identity.GENERATED in path.read_text().splitlines()[0]
+    machines = [identity.recorded_machine(path.read_text()) for path in files]
+    assert len({json.dumps(made_on, sort_keys=True) for made_on in machines}) == len(files)
+
+
+def before_folder(tmp_path, names_and_hosts):
+    folder = tmp_path / "before"
+    folder.mkdir()
+    for name, host in names_and_hosts:
+        (folder / name).write_text(identity.render({}, RESULTS, host))
+    return folder
+
+
+@pytest.mark.parametrize("names", [("a.json", "b.json"), ("b.json", "a.json")])
+def test_before_file_of_this_machine_is_taken(tmp_path, names):
+    other = dict(identity.machine(), cpu="another processor")
+    folder = before_folder(tmp_path, zip(names, (identity.machine(), other)))
+    assert identity.before_file(folder) == folder / names[0]
+    assert identity.before_file(folder, other) == folder / names[1]
+
+
+@pytest.mark.parametrize("case", ["none", "two", "garbled", "empty"])
+def test_before_file_not_one_of_this_machine_fails(tmp_path, case):
+    other = dict(identity.machine(), cpu="another processor")
+    hosts = {"none": [other], "two": [identity.machine(), identity.machine()],
+             "garbled": [identity.machine(), other], "empty": []}[case]
+    folder = before_folder(tmp_path, [(f"{index}.json", host) for index, host in enumerate(hosts)])
+    if case == "garbled":
+        (folder / "1.json").write_text("garbled\n")
+    with pytest.raises(identity.IdentityError):
+        identity.before_file(folder)
+
+
+def test_folder_without_this_machine_fails(tmp_path, capsys, monkeypatch):
+    folder = before_folder(tmp_path, [("a.json", dict(identity.machine(), cpu="another"))])
+    status = compare_without_models(tmp_path, monkeypatch, folder)
+    assert status == 1
+    assert "was made on this machine" in capsys.readouterr().out
+    assert not (tmp_path / "after.json").exists()
+
+
+def test_folder_with_this_machine_compares(tmp_path, capsys, monkeypatch):
+    other = dict(identity.machine(), cpu="another")
+    folder = before_folder(tmp_path, [("a.json", other), ("b.json", identity.machine())])
+    (folder / "a.json").write_text(identity.render({}, {"case": {"delay": 1.0}}, other))
+    status = compare_without_models(tmp_path, monkeypatch, folder)
+    assert status == 0, capsys.readouterr().out
 
 
 @pytest.mark.build
@@ -136,7 +187,7 @@ def test_waveform_digest_sees_the_last_bit():
 # ==========================================================================
 
 AGREEMENT = ROOT / "scripts" / "kernel_agreement.py"
-PYTHON_FIGURES = ROOT / "tests" / "cases" / "identity_python.json"
+PYTHON_FIGURES = ROOT / "tests" / "cases" / "identity_python"
 
 
 def load_agreement():
@@ -150,7 +201,6 @@ agreement = load_agreement()
 
 
 def figures_file(path, values, models=None):
-    import json
     path.write_text(json.dumps({"generated": "x", "models": models or {"m": "a"},
                                 "identity cases": values}))
     return path
@@ -191,10 +241,41 @@ def test_agreement_bad_input_fails(tmp_path, case):
 
 
 def test_python_figures_are_committed():
-    import json
-    figures = json.loads(PYTHON_FIGURES.read_text())
-    assert figures["generated"] == agreement.GENERATED
-    assert len(figures["identity cases"]) > 3000
+    files = sorted(PYTHON_FIGURES.glob("*.json"))
+    assert files
+    models = []
+    for path in files:
+        figures = json.loads(path.read_text())
+        assert figures["generated"] == agreement.GENERATED
+        assert len(figures["identity cases"]) > 3000
+        models.append(json.dumps(figures["models"], sort_keys=True))
+    assert len(set(models)) == len(files)
+
+
+@pytest.mark.parametrize("names", [("a.json", "b.json"), ("b.json", "a.json")])
+def test_agreement_takes_the_file_of_the_same_models(tmp_path, names):
+    ours = figures_file(tmp_path / "ours.json", {"a": 1.0}, {"m": "a"})
+    folder = tmp_path / "python"
+    folder.mkdir()
+    figures_file(folder / names[0], {"a": 1.0}, {"m": "a"})
+    figures_file(folder / names[1], {"a": 2.0}, {"m": "b"})
+    assert agreement.same_models(ours, folder) == folder / names[0]
+    assert agreement.compare(ours, folder) == 0
+
+
+@pytest.mark.parametrize("case", ["none", "two", "garbled", "empty"])
+def test_agreement_without_one_file_of_the_same_models_fails(tmp_path, case):
+    ours = figures_file(tmp_path / "ours.json", {"a": 1.0}, {"m": "a"})
+    folder = tmp_path / "python"
+    folder.mkdir()
+    models = {"none": [{"m": "b"}], "two": [{"m": "a"}, {"m": "a"}],
+              "garbled": [{"m": "a"}, {"m": "b"}], "empty": []}[case]
+    for index, found in enumerate(models):
+        figures_file(folder / f"{index}.json", {"a": 1.0}, found)
+    if case == "garbled":
+        (folder / "1.json").write_text("{garbled")
+    assert agreement.same_models(ours, folder) is None
+    assert agreement.compare(ours, folder) == 1
 
 
 @pytest.mark.build

@@ -9,7 +9,7 @@ A fresh machine of the project's kind (Debian with ngspice 45, OpenSTA, Yosys, t
 | Command | What it does |
 |---|---|
 | `make main` | Installs the Python environment (build/venv), characterises aldric__inv_2, aldric__inv_8, aldric__nand2_4 and aldric__buf_16 at tt_025C_1v80, ss_100C_1v60, ss_n40C_1v60 and ss_125C_1v60, writes build/lib/aldric/CORNER.lib and the Verilog views, and prints the delay and slew of aldric__inv_2 (A to Y, falling output, 60 ps input slew, 17 fF) at ss_125C_1v60 beside a direct ngspice run of the same point. It ends with the rising output of aldric__inv_2 at a 60 ps input slew into a 20-segment ladder of 1 kohm and 200 fF with a 5 fF receiver (rc:20,1k,200f,5f) at ss_125C_1v60, at the pin and the far end, with its slowdown against tt_025C_1v80 and the direct ngspice figures. |
-| `make test` | Installs everything it uses, characterises the library at its four corners, runs the unit tests, the identity cases (the calculator, a Liberty grid and the transition limits on the models of this run's set, held bit-identical to tests/cases/identity.json, and within 1e-6 of the figures that the pure-Python calculator gave on the same models, tests/cases/identity_python.json), the unseen-point gate on lumped, pi and RC ladder loads with the Liberty lookup, the table audit, the Yosys mapping and the benchmark, and runs `signoff run signoff/aldric.toml`. Each stage prints its wall time. The characterisation, the unseen points, the table audit and the benchmark print their ngspice sessions and the analyses or transient runs in them, the unit tests print their ngspice sessions, and the mapping and the identity cases run no ngspice. The characterisation also prints the seconds and runs of each of its phases, the ngspice phases by ngspice's own clock (which is wall time) and the others as CPU time, and keeps the same table in reports/characterise.json. The sign-off stage's ngspice runs are the sign-off command's own. CI runs the install script and then this command through .ci/run. |
+| `make test` | Installs everything it uses, characterises the library at its four corners, runs the unit tests, the identity cases (the calculator, a Liberty grid and the transition limits on the models of this run's set, held bit-identical to the before-file of this processor in tests/cases/identity/, and within 1e-6 of the figures that the pure-Python calculator gave on the same models, in tests/cases/identity_python/; a processor without its files fails the stage), the unseen-point gate on lumped, pi and RC ladder loads with the Liberty lookup, the table audit, the Yosys mapping and the benchmark, and runs `signoff run signoff/aldric.toml`. Each stage prints its wall time. The characterisation, the unseen points, the table audit and the benchmark print their ngspice sessions and the analyses or transient runs in them, the unit tests print their ngspice sessions, and the mapping and the identity cases run no ngspice. The characterisation also prints the seconds and runs of each of its phases, the ngspice phases by ngspice's own clock (which is wall time) and the others as CPU time, and keeps the same table in reports/characterise.json. The sign-off stage's ngspice runs are the sign-off command's own. CI runs the install script and then this command through .ci/run. |
 
 `build/venv/bin/python -m pytest -m "not ngspice and not build" tests` runs the unit tests that need neither ngspice nor a characterised library (about a minute on this machine). The markers `ngspice` and `build` name the others.
 
