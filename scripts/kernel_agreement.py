@@ -9,10 +9,10 @@ and report the largest relative difference of each part.
 
 The pure-Python calculator's file is written from a tree before the kernel
 (the script copied into it), the kernel's from the tree that holds it. The
-models differ between processors in the solve's condition numbers, so the
-pure-Python files in tests/cases/identity_python/ are one per processor, and
---compare with that folder as the second file takes the one written from the
-same models as the first."""
+models of a set differ between processors (the solve's condition numbers
+pass through LAPACK), so the pure-Python files in tests/cases/identity_python/
+are one per processor, and --compare with that folder as the second file
+takes the one written from the same models as the first."""
 
 import argparse
 import hashlib
